@@ -1,0 +1,57 @@
+PYTHON ?= python3
+CORNER ?= tt
+
+CELLS := $(basename $(notdir $(wildcard analog/cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+KIT_CELLS := INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlist kit rtl rtl-test unit test signoff loop tuning buffer benches clean
+
+all: netlist kit rtl
+
+# LEAF CELLS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: analog/cells/%.sch analog/cells/%.sym tools/netlist_cell.sh
+	tools/netlist_cell.sh $< $@
+
+# KIT CELLS FOR STANDALONE DECKS
+kit: $(KIT_CELLS:%=build/kit/%.spice)
+
+build/kit/%.spice: tools/kit_cell.py
+	$(PYTHON) tools/kit_cell.py $* --out build/kit
+
+# LOGIC
+rtl: build/rtl/dorilo_ctrl.json
+
+build/rtl/dorilo_ctrl.json: $(RTL)
+	mkdir -p build/rtl
+	verilator --lint-only -Wall -Irtl --top-module dorilo_ctrl $(RTL)
+	yosys -q -p "read_slang $(RTL); hierarchy -top dorilo_ctrl; synth -top dorilo_ctrl; write_json $@"
+
+rtl-test: $(RTL)
+	bash tests/rtl/run.sh
+
+# UNIT TESTS OF THE MEASUREMENT CODE
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# THE WHOLE CHECK: unit tests, logic tests, then every signoff check
+test: netlist kit rtl unit rtl-test
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/dorilo.toml
+
+# ONE BENCH AT ONE CORNER
+loop: netlist kit rtl
+	signoff sim signoff/dorilo.toml loop --corner $(CORNER)
+
+tuning: netlist
+	signoff sim signoff/dorilo.toml tuning --corner $(CORNER)
+
+buffer: netlist
+	signoff sim signoff/dorilo.toml buffer --corner $(CORNER)
+
+clean:
+	rm -rf build

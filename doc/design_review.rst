@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers given only the
+requirements and the plan, who worked concrete cases through it and reported the
+faults they could show. A second review of the plan added four cases. The table
+keeps each finding, how the design answers it, and the run or test that covers
+it today. Where a part is not built yet, the row says so, and the item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Lock was flagged only after 32 alternating tracker decisions, so
+       ``lock_cycles`` could never fall under 33 cycles against a limit of 20,
+       and bang-bang decisions with loop latency come in runs anyway.
+     - blocks lock rows
+     - ``dorilo_lock`` flags lock after 8 pulses of steady polarity with no run
+       of more than 4 equal decisions, and drops it on a polarity flip or 64
+       equal decisions.
+     - ``lock_typical`` in the acquire deck at tt; ``tests/rtl`` lock cases.
+       Other corners and the model: not built yet.
+   * - 2
+     - The tuning range follows 1/RC, which moves by 0.69 at ss and 1.56 at ff,
+       so a 2.0 GHz bottom at tt becomes 3.13 GHz at ff, and the bank grows
+       with ``cap_scale`` while device capacitance does not.
+     - blocks ``band_low`` at ff
+     - Bands planned for about 1.8 to 7 GHz at tt; fine span at least 1.8 times
+       the largest band step; the band saturates and never wraps.
+     - ``tuning`` bench at every corner, -40 and 125 C. Crossing runs: not
+       run yet.
+   * - 3
+     - A short across node A leaves node B's state, so one pulse corrects at
+       most 90 degrees less the phase advanced during the pulse. The ceiling at
+       N = 18 is 1.39%, and a 3% remainder with a 5 ps freeze gives 0.96%.
+     - blocks ``lock_range``
+     - Switches sized to collapse V_A to about 1% within the pulse; narrow
+       pulse widths selectable.
+     - Injection bench with the correction curve: not built yet.
+   * - 4
+     - The correction repeats every 180 degrees, so the tank can lock rising or
+       falling, and a detector that assumes one polarity walks the tracker off.
+     - blocks lock from one sign
+     - ``sampler_b`` reads the sign of V_B inside the pulse and the tracker
+       multiplies its decision by it.
+     - Acquire deck from +90 degrees in CI and once from -90 degrees (see the
+       README). Model runs: not built yet.
+   * - 5
+     - At full collapse the crossing after release is set by the pulse, so a
+       sampler on that edge is blind and the tracker settles anywhere within
+       the pulse width (about -24 dBc at 4 GHz).
+     - blocks ``spur``
+     - One pulse in 4 is skipped, and ``sampler_a``, strobed by a replica of
+       the release edge, reads the free-running crossing in that cycle.
+     - The acquire deck counts decisions of the wrong sign against the
+       waveform. Spur deck: not built yet.
+   * - 6
+     - The band search leaves fine at mid-scale, up to half a band step from
+       the target, beyond what a bang-bang loop pulls in.
+     - blocks ``model_start``
+     - A counted fine search to within 0.2% before injection.
+     - Not built yet (sequencer searches come with the model).
+   * - 7
+     - At a band change the bank switches at once while the DAC rail settles
+       slowly, and a model updated only at reference edges misses the slip.
+     - ``ramp_slips`` could pass falsely
+     - Band and fine move together after a pulse; a re-band bench feeds the
+       measured kick into the model.
+     - Not built yet.
+   * - 8
+     - ``div_sync`` at injection enable picked an oscillator edge before
+       pull-in, and nothing resynchronised after a slip.
+     - blocks lock at some ratios
+     - The divider is out of the detector path; ``div_sync`` is released when
+       lock is flagged and raised again when lock is lost.
+     - ``tests/rtl`` lock cases; the acquire deck runs the divider.
+   * - 9
+     - Every instance draws 10 mV of threshold offset whatever its size, which
+       gives about 1.8% duty sigma in a plain converter.
+     - blocks ``duty_low``, ``duty_high``
+     - The output buffer is built to keep the duty sigma near 1.2%.
+     - ``buffer`` bench, 30 seeds at every corner.
+   * - 10
+     - One loop deck for lock, settling, spur and step needs about 80 cycles,
+       near the 30-minute split, and the tuning bench as planned ran 768
+       transients.
+     - CI overrun
+     - Two loop decks side by side (acquire, 30 cycles; steady, 40 cycles);
+       one transient per band with the fine code stepped inside it.
+     - Every bench prints ``cpu_s``; CI's time is in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - With one pulse in 4 skipped, the pulse after a skip corrects two
+       periods of drift. At ss, 4.5 GHz, N = 18 and 1% detuning that is 130
+       degrees, past the 90-degree ceiling, so the range held in operation is
+       about half of the figure measured with a pulse every period, and the
+       re-band budget is a larger share of it than its row allows.
+     - ``lock_range``, ``ramp_detuning`` judged on the wrong range
+     - ``lock_range`` is to be measured, and ``ramp_detuning`` normalised, with
+       the pulse pattern used in operation (one skip in M). Whether to keep
+       skipping or to sense detuning without a skip is open.
+     - Not built yet; listed in ``signoff/pending``.
+   * - 12
+     - ``sampler_a`` decides after its strobe, when the switches have already
+       opened, so a trim taken then absorbs tank signal as offset (about 31 mV
+       after 5 ps at 4 GHz) with the sign of the polarity.
+     - ``spur`` at ss
+     - ``pulse_gen`` has a hold mode that keeps the switches closed through
+       ``sampler_a``'s whole decision, so the trim sees V_A at exactly zero.
+     - ``benches/sampler_trim.sp`` with input offsets of both signs.
+   * - 13
+     - The spur deck starts from codes called settled, and 40 cycles give the
+       tracker too few decisions to show where it really settles.
+     - ``spur`` could pass falsely
+     - The steady deck must find its starting code from the transistor
+       sampler's decisions and fail unless decisions of both signs occur
+       about equally in its window.
+     - Not built yet; listed in ``signoff/pending``.
+   * - 14
+     - A valid ratio written while locked changes the divider, but the tank
+       stays on the old harmonic with lock still flagged.
+     - wrong frequency reported as locked
+     - A valid ratio change must drop lock and restart the band search, and a
+       periodic count of ``div_out`` against the reference must drop lock on a
+       mismatch.
+     - Not built yet (sequencer and registers); listed in
+       ``signoff/pending``.
