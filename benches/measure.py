@@ -1,0 +1,366 @@
+import math
+
+import numpy as np
+
+
+# INPUT CHECKS
+
+def _series(name, values):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a non-finite value at index {int(np.argmin(np.isfinite(array)))}")
+    return array
+
+
+def _increasing(name, values):
+    array = _series(name, values)
+    steps = np.diff(array)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0))
+        raise ValueError(f"{name} is not strictly increasing at index {index + 1}")
+    return array
+
+
+def _number(name, value):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _waveform(time, value):
+    time = _increasing("time", time)
+    value = _series("value", value)
+    if time.size != value.size:
+        raise ValueError(f"time has {time.size} points but value has {value.size}")
+    if time.size < 2:
+        raise ValueError("a waveform needs at least two points")
+    return time, value
+
+
+def _window(time, start, stop):
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not start < stop:
+        raise ValueError(f"window start {start:g} is not before stop {stop:g}")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(
+            f"window {start:g} to {stop:g} s is outside the record ({time[0]:g} to {time[-1]:g} s)"
+        )
+    return start, stop
+
+
+# WRDATA FILES
+
+def read_wrdata(path, count):
+    """Read an ngspice wrdata file holding count vectors.
+
+    Both layouts are accepted: a time column before each vector (the default)
+    and one shared time column (wr_singlescale). A header line of names
+    (wr_vecnames) is skipped. Returns (time, [vector, ...]).
+    """
+    if count is None or int(count) != count or count < 1:
+        raise ValueError(f"vector count must be a positive integer, not {count!r}")
+    count = int(count)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            if rows or number != 1:
+                raise ValueError(f"{path}:{number}: not numeric: {line.strip()[:60]!r}") from None
+    if not rows:
+        raise ValueError(f"{path} holds no data")
+
+    width = len(rows[0])
+    if width == 2 * count:
+        paired = True
+    elif width == count + 1:
+        paired = False
+    else:
+        raise ValueError(f"{path} has {width} columns, which fits neither layout for {count} vectors")
+    for number, row in enumerate(rows, start=1):
+        if len(row) != width:
+            raise ValueError(f"{path}: data row {number} has {len(row)} columns, not {width} (truncated?)")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds a non-finite value")
+    time = _increasing(f"time in {path}", table[:, 0])
+    if paired and count > 1:
+        for column in range(2, width, 2):
+            if not np.array_equal(table[:, column], time):
+                raise ValueError(f"{path}: time column {column + 1} differs from the first")
+        vectors = [table[:, column] for column in range(1, width, 2)]
+    else:
+        vectors = [table[:, column] for column in range(1, width)]
+    return time, vectors
+
+
+# EDGES AND FREQUENCY
+
+def crossings(time, value, level, direction):
+    """Times at which value crosses level, interpolated linearly.
+
+    direction is +1 for rising and -1 for falling crossings. A point exactly
+    at level counts as above it.
+    """
+    time, value = _waveform(time, value)
+    level = _number("level", level)
+    if direction not in (1, -1):
+        raise ValueError(f"direction must be +1 or -1, not {direction!r}")
+
+    above = value >= level
+    if direction == 1:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    before = value[index]
+    after = value[index + 1]
+    fraction = (level - before) / (after - before)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, value, level, start, stop):
+    """Mean frequency in Hz from the rising crossings inside start..stop."""
+    time, value = _waveform(time, value)
+    start, stop = _window(time, start, stop)
+    edges = crossings(time, value, level, 1)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ValueError(f"only {edges.size} rising crossings of {level:g} in the window, 3 needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# PHASE
+
+def cycle_phase(ref_edges, out_edges, multiple):
+    """Output phase in degrees (0 to 360) after each reference edge.
+
+    The phase is 360 (t_out - t_ref) f_out, where t_out is the first output
+    rising edge after the reference edge and f_out is multiple over that
+    reference period (the last edge uses the period before it). Reference
+    edges past the last output edge get no phase, so index k always belongs
+    to reference edge k. A missing output edge inside a reference period
+    raises.
+    """
+    ref_edges = _increasing("reference edges", ref_edges)
+    out_edges = _increasing("output edges", out_edges)
+    multiple = _number("multiple", multiple)
+    if multiple <= 0:
+        raise ValueError(f"multiple must be positive, not {multiple:g}")
+    if ref_edges.size < 2:
+        raise ValueError("at least two reference edges are needed for a period")
+
+    periods = np.diff(ref_edges)
+    periods = np.append(periods, periods[-1])
+    following = np.searchsorted(out_edges, ref_edges, side="right")
+    covered = following < out_edges.size
+    if not covered[0]:
+        raise ValueError("no output edge follows the first reference edge")
+    count = int(np.argmin(covered)) if not covered.all() else covered.size
+
+    delay = out_edges[following[:count]] - ref_edges[:count]
+    late = delay >= periods[:count]
+    if np.any(late):
+        index = int(np.argmax(late))
+        raise ValueError(f"no output edge within the reference period after reference edge {index}")
+    phase = 360.0 * delay * multiple / periods[:count]
+    return np.mod(phase, 360.0)
+
+
+def wrap(angle):
+    """Angle in degrees folded into -180..180."""
+    if np.ndim(angle) == 0:
+        value = _number("angle", angle)
+        return (value + 180.0) % 360.0 - 180.0
+    array = _series("angle", angle)
+    return np.mod(array + 180.0, 360.0) - 180.0
+
+
+def settled(phases, count):
+    """Circular mean of the last count phases, in degrees 0 to 360."""
+    phases = _series("phases", phases)
+    if count is None or int(count) != count or count < 1:
+        raise ValueError(f"count must be a positive integer, not {count!r}")
+    count = int(count)
+    if count > phases.size:
+        raise ValueError(f"count {count} exceeds the {phases.size} phases given")
+    radians = np.radians(phases[-count:])
+    sine = np.mean(np.sin(radians))
+    cosine = np.mean(np.cos(radians))
+    if math.hypot(sine, cosine) < 0.5:
+        raise ValueError("the last phases are spread around the circle and have no settled value")
+    return math.degrees(math.atan2(sine, cosine)) % 360.0
+
+
+def flag_cycle(ref_edges, time, flag, level):
+    """Index of the reference edge that launched the lock flag's last rise.
+
+    The flag must end high. A flag that is high from the start, or that never
+    rises, raises.
+    """
+    ref_edges = _increasing("reference edges", ref_edges)
+    time, flag = _waveform(time, flag)
+    level = _number("level", level)
+    if flag[0] >= level:
+        raise ValueError("the lock flag is high at the start of the record")
+    if flag[-1] < level:
+        raise ValueError("the lock flag is low at the end of the record (never rises or drops again)")
+    rise = crossings(time, flag, level, 1)[-1]
+    index = int(np.searchsorted(ref_edges, rise, side="right")) - 1
+    if index < 0:
+        raise ValueError("the lock flag rises before the first reference edge")
+    return index
+
+
+def lock_cycles(phases, settled_value, tolerance_deg, enable_index, flag_index):
+    """Reference cycles from injection enable until the loop is locked.
+
+    The phase must stay within tolerance_deg of settled_value from that cycle
+    to the end of the record, and the lock flag must be asserted; the count is
+    the larger of the two.
+    """
+    phases = _series("phases", phases)
+    settled_value = _number("settled value", settled_value)
+    tolerance_deg = _number("tolerance", tolerance_deg)
+    if tolerance_deg <= 0:
+        raise ValueError(f"tolerance must be positive, not {tolerance_deg:g}")
+    if flag_index is None:
+        raise ValueError("the lock flag never rises")
+    for name, index in (("enable index", enable_index), ("flag index", flag_index)):
+        if int(index) != index or index < 0:
+            raise ValueError(f"{name} must be a non-negative integer, not {index!r}")
+    enable_index = int(enable_index)
+    flag_index = int(flag_index)
+    if enable_index >= phases.size:
+        raise ValueError(f"enable index {enable_index} is past the {phases.size} phases")
+    if flag_index < enable_index:
+        raise ValueError(f"the lock flag rises at cycle {flag_index}, before injection enable at {enable_index}")
+    if flag_index >= phases.size:
+        raise ValueError(f"the lock flag rises at cycle {flag_index}, past the {phases.size} phases")
+
+    error = np.abs(wrap(phases[enable_index:] - settled_value))
+    outside = np.nonzero(error > tolerance_deg)[0]
+    if outside.size and outside[-1] == error.size - 1:
+        raise ValueError(
+            f"the phase never settles: the last cycle is {error[-1]:.1f} degrees from the settled value"
+        )
+    phase_cycles = int(outside[-1]) + 1 if outside.size else 0
+    return max(phase_cycles, flag_index - enable_index)
+
+
+# SUPPLY POWER
+
+def power(time, current, volts, start, stop):
+    """Mean power in mW delivered by a supply over start..stop.
+
+    current is the ngspice current of the voltage source, i(vsupply), which
+    is positive when it flows into the source's positive terminal, so a
+    supply that delivers power shows a negative current. A supply that
+    absorbs power on average raises, because it points to a reversed source.
+    """
+    time, current = _waveform(time, current)
+    volts = _number("volts", volts)
+    if volts <= 0:
+        raise ValueError(f"supply voltage must be positive, not {volts:g}")
+    start, stop = _window(time, start, stop)
+
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, current)
+    charge = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
+    milliwatts = -volts * charge / (stop - start) * 1e3
+    if milliwatts < 0:
+        raise ValueError(f"the supply absorbs {-milliwatts:.3g} mW on average: reversed source?")
+    return milliwatts
+
+
+# TRACKING DECISIONS
+
+def sample_code(time, bits, level, at):
+    """Integer code of the bit waveforms (least significant first) at the times in at."""
+    if bits is None or len(bits) == 0:
+        raise ValueError("no bit waveforms given")
+    at = _increasing("sample times", at)
+    level = _number("level", level)
+    codes = np.zeros(at.size, dtype=int)
+    for weight, bit in enumerate(bits):
+        time_checked, bit = _waveform(time, bit)
+        if at[0] < time_checked[0] or at[-1] > time_checked[-1]:
+            raise ValueError("a sample time is outside the record")
+        codes += (np.interp(at, time_checked, bit) >= level).astype(int) << weight
+    return codes
+
+
+def tracking_decisions(crossing_times, release_times, change_times, change_steps, window, reach, margin):
+    """Count the tracker's decisions and those that moved the wrong way.
+
+    For each release replica time of a skipped cycle, the nearest zero
+    crossing of the tank (within reach seconds) tells whether the tank was
+    truly early (crossing before the release, fine code must go down) or late.
+    The decision is the first fine code change within window seconds after
+    the release; a release followed by no change is not a decision. A
+    crossing within margin seconds of the release is too close to call and
+    never counts as wrong. Returns (decisions, wrong).
+    """
+    crossing_times = _increasing("crossing times", crossing_times)
+    release_times = _increasing("release times", release_times)
+    window = _number("window", window)
+    reach = _number("reach", reach)
+    margin = _number("margin", margin)
+    if window <= 0 or reach <= 0:
+        raise ValueError("window and reach must be positive")
+    if margin < 0 or margin >= reach:
+        raise ValueError("margin must be at least zero and less than reach")
+    if change_times is None or change_steps is None:
+        raise ValueError("fine code changes are missing")
+    change_times = np.asarray(change_times, dtype=float)
+    change_steps = np.asarray(change_steps, dtype=float)
+    if change_times.shape != change_steps.shape or change_times.ndim != 1:
+        raise ValueError("change times and steps differ in shape")
+    if change_times.size:
+        change_times = _increasing("change times", change_times)
+        change_steps = _series("change steps", change_steps)
+        if np.any(change_steps == 0):
+            raise ValueError("a fine code change of zero is not a change")
+
+    decisions = 0
+    wrong = 0
+    for release in release_times:
+        nearest = crossing_times[np.argmin(np.abs(crossing_times - release))]
+        if abs(nearest - release) > reach:
+            raise ValueError(f"no tank crossing within {reach:g} s of the release at {release:g} s")
+        after = np.nonzero((change_times > release) & (change_times <= release + window))[0]
+        if after.size == 0:
+            continue
+        decisions += 1
+        if abs(nearest - release) < margin:
+            continue
+        wanted = -1.0 if nearest < release else 1.0
+        if np.sign(change_steps[after[0]]) != wanted:
+            wrong += 1
+    return decisions, wrong

@@ -1,0 +1,108 @@
+// Bang-bang tracker that steers the fine code from the skipped-cycle sampler.
+module dorilo_track #(
+    parameter int TRACK_GAIN    = 1,
+    parameter int ACQUIRE_SHIFT = 4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       polarity_valid,
+    input  logic       early_valid,
+    input  logic       pd_polarity,
+    input  logic       pd_early,
+    input  logic [5:0] preset_band,
+    input  logic [9:0] preset_fine,
+    output logic [5:0] band,
+    output logic [9:0] fine,
+    output logic       fine_limit,
+    output logic       polarity,
+    output logic       decision_valid,
+    output logic       decision_early
+);
+
+  localparam logic [10:0] FINE_MAX    = 11'd1023;
+  localparam logic [10:0] GAIN        = 11'(TRACK_GAIN);
+  localparam logic [3:0]  SHIFT_FIRST = 4'(ACQUIRE_SHIFT);
+
+  if ((TRACK_GAIN << ACQUIRE_SHIFT) > 1023) begin : step_check
+    $error("TRACK_GAIN << ACQUIRE_SHIFT exceeds the fine range");
+  end
+
+  logic [5:0]  band_held;
+  logic [9:0]  fine_code;
+  logic [10:0] fine_raised;
+  logic        fine_floor;
+  logic        fine_ceiling;
+  logic [3:0]  shift;
+  logic [3:0]  shift_next;
+  logic [10:0] step;
+  logic        previous_valid;
+  logic        previous_early;
+
+  // POLARITY OF THE LAST PULSE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      polarity <= 1'b0;
+    else if (polarity_valid)
+      polarity <= pd_polarity;
+  end
+
+  // DECISION
+  assign decision_valid = early_valid;
+  assign decision_early = (pd_early == polarity);
+
+  // GEAR
+  // A decision that reverses the previous one already moves by the smaller step.
+  assign shift_next = (previous_valid && decision_early != previous_early && shift != '0) ?
+                      shift - 4'd1 : shift;
+  assign step       = GAIN << shift_next;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      shift          <= SHIFT_FIRST;
+      previous_valid <= 1'b0;
+      previous_early <= 1'b0;
+    end else if (!enable) begin
+      shift          <= SHIFT_FIRST;
+      previous_valid <= 1'b0;
+      previous_early <= 1'b0;
+    end else if (decision_valid) begin
+      shift          <= shift_next;
+      previous_valid <= 1'b1;
+      previous_early <= decision_early;
+    end
+  end
+
+  // FINE INTEGRATOR
+  assign fine_raised  = {1'b0, fine_code} + step;
+  assign fine_floor   = {1'b0, fine_code} < step;
+  assign fine_ceiling = fine_raised > FINE_MAX;
+
+  // fine_limit is set when a decision is clipped at either end and cleared by
+  // the next decision that moves fine freely.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band_held  <= '0;
+      fine_code  <= '0;
+      fine_limit <= 1'b0;
+    end else if (!enable) begin
+      band_held  <= preset_band;
+      fine_code  <= preset_fine;
+      fine_limit <= 1'b0;
+    end else if (decision_valid) begin
+      if (decision_early) begin
+        fine_code  <= fine_floor ? 10'd0 : fine_code - step[9:0];
+        fine_limit <= fine_floor;
+      end else begin
+        fine_code  <= fine_ceiling ? FINE_MAX[9:0] : fine_raised[9:0];
+        fine_limit <= fine_ceiling;
+      end
+    end
+  end
+
+  // The presets pass straight through until tracking starts, so the codes
+  // equal the presets during reset as well.
+  assign band = enable ? band_held : preset_band;
+  assign fine = enable ? fine_code : preset_fine;
+
+endmodule
