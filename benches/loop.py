@@ -26,6 +26,7 @@ TARGET_HZ = REFERENCE_HZ * RATIO
 GATE_PERIOD = 4
 SETTLE_CYCLES = 1
 ACQUIRE_CYCLES = 30
+CALIBRATION_CYCLES = 10
 STEPS_PER_CYCLE = 50
 
 # STIMULUS
@@ -61,7 +62,9 @@ RELEASE = "xdut.strobe_release"
 # The tank is kicked at time zero so that it runs independently of the reference. A tank
 # that started only with osc_en would move with the reference, and its delay would then
 # leave the start error where it was.
-START_VOLTS = {TANK_P: 0.45, TANK_N: 0.25}
+# A kick of 50 mV about the tank's common mode is enough; a larger one leaves the frequency
+# drifting by about 0.4% over the next 50 ns.
+START_VOLTS = {TANK_P: 0.325, TANK_N: 0.275}
 # The supplies ramp up from zero, because a direct operating point of the whole deck at full
 # supply does not converge.
 SUPPLY_RAMP_S = 100e-12
@@ -237,6 +240,7 @@ def deck_text(settings, analog, kit_cells, image, ref_delay, stop, wave, probes)
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=15",
         "run",
         f"wrdata {wave} " + " ".join(probes),
         ".endc",
@@ -416,6 +420,40 @@ def start_delay(runner, preset, start_deg):
     return ref_delay + shift
 
 
+# LOCK POINT
+
+def lock_point_delay(runner, preset, ref_delay, start_deg):
+    """Shift the reference so that the tank meets the first pulse start_deg from its lock point.
+
+    The free-running run puts the crossing at the release replica, but the tank settles a little
+    away from that point. A short injected run finds the lock point, and because the tank runs
+    from time zero whatever the reference does, moving the reference moves the start error alone.
+    """
+    enable = first_pulse_edge(ref_delay)
+    count = enable + CALIBRATION_CYCLES + 1
+    stop = reference_edges(ref_delay, count)[-1]
+    time, waves = runner.run("lock_point", preset["band"], preset["fine"], SETTLE_CYCLES, ref_delay, stop,
+                             ["v(ref_source)", "v(clk_out)", "v(gate)"])
+    half = runner.settings["vdd"] / 2
+    period = 1.0 / REFERENCE_HZ
+    try:
+        edges = measure.crossings(time, waves["v(ref_source)"], half, 1)
+        outputs = measure.crossings(time, waves["v(clk_out)"], half, 1)
+        phases = measure.cycle_phase(edges + PHASE_OFFSET_CYCLES * period / RATIO, outputs, RATIO)
+    except ValueError as error:
+        raise BenchError(f"lock point run: {error}") from None
+    # only cycles whose own pulse fired: a skipped cycle shows the free-running drift
+    middles = edges[:-1] + period / 2
+    skipped = {index + 1 for index in np.nonzero(np.interp(middles, time, waves["v(gate)"]) >= half)[0]}
+    pulsed = [index for index in range(enable + 2, len(phases)) if index not in skipped]
+    if len(pulsed) < 3:
+        raise BenchError("lock point run: too few pulsed cycles")
+    lock = measure.settled(np.array([phases[index] for index in pulsed]), len(pulsed))
+    start_error = measure.wrap(phases[enable - 1] - lock)
+    shift = ((start_error - start_deg) / 360.0 * period / RATIO) % (period / RATIO)
+    return ref_delay + shift
+
+
 # ACQUIRE
 
 def acquire_probes():
@@ -529,6 +567,7 @@ def main():
           file=sys.stderr)
 
     ref_delay = start_delay(runner, preset, options.start_deg)
+    ref_delay = lock_point_delay(runner, preset, ref_delay, options.start_deg)
     time, waves, enable = acquire(runner, preset, ref_delay)
     try:
         result = figures(settings, time, waves, enable)

@@ -20,8 +20,8 @@ cw_clk clk vss {wire_ff*cap_scale*1e-15}
 * INPUTS
 * the first decision is forced by pre, the second sees vid; ramp adds a 4.6 mV/ps crossing (V_A of 0.185 V at 4 GHz) near the second edge
 vcm source_cm 0 {cm}
-vpre_p pre_p source_cm pwl(0 {pre/2} 400p {pre/2} 401p 0)
-vpre_n pre_n source_cm pwl(0 {-pre/2} 400p {-pre/2} 401p 0)
+vpre_p pre_p source_cm pwl(0 {pre/2} 200p {pre/2} 201p 0)
+vpre_n pre_n source_cm pwl(0 {-pre/2} 200p {-pre/2} 201p 0)
 vid_p vid_p pre_p {vid/2}
 vid_n vid_n pre_n {-vid/2}
 vramp_p source_p vid_p pwl(0 {-0.1*ramp} 571.5p {-0.1*ramp} 658.5p {0.1*ramp})
@@ -49,9 +49,9 @@ xload vss vdd q q_n INVx1_ASAP7_75t_L
 vprobe_low probe_low_source 0 dc {cm} ac 1
 vprobe_high probe_high_source 0 dc {cm} ac 1
 vprobe_ref probe_ref_source 0 {cm}
-rprobe_low probe_low_source probe_low 1k
-rprobe_high probe_high_source probe_high 1k
-rprobe_ref probe_ref_source probe_ref 1k
+rprobe_low probe_low_source probe_low {1k*res_scale}
+rprobe_high probe_high_source probe_high {1k*res_scale}
+rprobe_ref probe_ref_source probe_ref {1k*res_scale}
 xprobe_low vss probe_low probe_ref vss vss vss vdd probe_q_low vdd vss sampler
 xprobe_high vdd probe_high probe_ref vss vss vss vdd probe_q_high vdd vss sampler
 
@@ -65,6 +65,7 @@ echo "input_cap_evaluate_ff = $&input_cap_evaluate_ff"
 
 * THRESHOLD AT CODES 0, 8 AND 15
 * bisection on vid; q is read 200 ps after the second clock edge
+* trials 1 to 3 start from q = 1, trial 4 repeats code 8 from q = 0 to show any hysteresis
 * the results live in the const plot so that they outlast each transient
 setplot const
 let lo = 0
@@ -74,12 +75,25 @@ let step = 0
 let threshold_low = 0
 let threshold_mid = 0
 let threshold_high = 0
-foreach trim 0 8 15
-  alterparam code = $trim
+let threshold_mid_from_low = 0
+foreach trial 1 2 3 4
+  if $trial = 1
+    alterparam code = 0
+  end
+  if $trial = 2
+    alterparam code = 8
+  end
+  if $trial = 3
+    alterparam code = 15
+  end
+  if $trial = 4
+    alterparam code = 8
+    alterparam pre = -0.05
+  end
   let lo = -0.08
   let hi = 0.08
   let step = 0
-  while step < 11
+  while step lt 11
     let mid = (lo+hi)/2
     alterparam vid = $&mid
     reset
@@ -94,27 +108,32 @@ foreach trim 0 8 15
     let step = step + 1
   end
   let threshold = (lo+hi)/2*1000
-  if $trim = 0
+  if $trial = 1
     let threshold_low = threshold
     echo "threshold_code0_mv = $&threshold"
   end
-  if $trim = 8
+  if $trial = 2
     let threshold_mid = threshold
     echo "threshold_code8_mv = $&threshold"
   end
-  if $trim = 15
+  if $trial = 3
     let threshold_high = threshold
     echo "threshold_code15_mv = $&threshold"
+  end
+  if $trial = 4
+    let threshold_mid_from_low = threshold
   end
 end
 let trim_range_below_mv = threshold_low - threshold_mid
 let trim_range_above_mv = threshold_mid - threshold_high
+let hysteresis_mv = threshold_mid - threshold_mid_from_low
 echo "trim_range_below_mv = $&trim_range_below_mv"
 echo "trim_range_above_mv = $&trim_range_above_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
 
 * DECISION TIME FOR 1 MV AT CODE 8
-alterparam code = 8
-let vid_up = threshold_mid/1000 + 0.001
+* each overdrive is taken from the threshold found with the same previous decision
+let vid_up = threshold_mid_from_low/1000 + 0.001
 alterparam vid = $&vid_up
 alterparam pre = -0.05
 reset
@@ -169,7 +188,7 @@ alterparam ramp = 1
 let lo = -0.06
 let hi = 0.06
 let step = 0
-while step < 11
+while step lt 11
   let mid = (lo+hi)/2
   alterparam vid = $&mid
   reset

@@ -123,14 +123,14 @@ def window_frequency(start, middle, end, cycles=WINDOW_CYCLES):
 
 def estimate_ghz(band, res_scale, cap_scale):
     # Rough fit of the band plan at tt, fine mid-scale; it only sizes windows and steps.
-    return 1.0 / (0.145 + 0.00677 * band) / (res_scale * cap_scale)
+    return 1.0 / (0.147 + 0.00505 * band) / (res_scale * cap_scale)
 
 
 def timing(band, res_scale, cap_scale):
     guess = estimate_ghz(band, res_scale, cap_scale) * 1e9
     slow = 1.0 / (0.75 * guess)
-    fast = 1.0 / (1.6 * guess)
-    low_from = 2.0e-9 + 6 * slow
+    fast = 1.0 / (1.3 * guess)
+    low_from = 2.5e-9 + 8 * slow
     step_at = low_from + (WINDOW_CYCLES + 1.5) * slow
     high_from = step_at + 1.0e-9 + 3 * slow
     stop = high_from + (WINDOW_CYCLES + 1.5) * slow
@@ -138,7 +138,7 @@ def timing(band, res_scale, cap_scale):
     times = {name: round(value * 1e12) * 1e-12 for name, value in times.items()}
     # ngspice can abort on its very last step when the stop time sits on the step grid, so move it off.
     times["stop"] += 0.37e-12
-    times["max_step"] = min(2e-12, fast / 50)
+    times["max_step"] = fast / 50
     return times
 
 
@@ -220,10 +220,12 @@ def deck(band, header, netlist, present, res_scale, cap_scale, vdd_defined, vdd)
     high_to = times["stop"]
     lines += ["",
               "* START",
-              "* Nothing drives node A while osc_en is low, so this offset survives until the bias runs.",
+              "* The run starts from zero with uic because the operating point with the bias off",
+              "* leaves node A to leakage and can fail to converge. The offset on node A survives",
+              "* until the bias runs, since nothing drives node A while osc_en is low.",
               ".ic v(a_p)=0.05 v(a_n)=0",
               ".options method=trap",
-              f".tran {times['max_step']:.3e} {times['stop']:.6e} 0 {times['max_step']:.3e}",
+              f".tran {times['max_step']:.3e} {times['stop']:.6e} 0 {times['max_step']:.3e} uic",
               "",
               ".control",
               "run",
@@ -239,6 +241,36 @@ def deck(band, header, netlist, present, res_scale, cap_scale, vdd_defined, vdd)
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", times
+
+
+# BAND SELECTION
+# The lowest and highest frequencies come from the end bands, since the band code moves the
+# frequency monotonically, and the overlap only from bands that reach into the output range.
+# So the bench measures both end bands and the run of bands around the output range, and widens
+# that run until a measured band lies wholly above it and another wholly below it.
+
+def first_bands(res_scale, cap_scale):
+    near = [band for band in range(BANDS)
+            if 0.9 * TARGET_LOW_GHZ <= estimate_ghz(band, res_scale, cap_scale) <= 1.1 * TARGET_HIGH_GHZ]
+    if not near:
+        near = [min(range(BANDS), key=lambda band: abs(estimate_ghz(band, res_scale, cap_scale) - TARGET_LOW_GHZ))]
+    return sorted({0, BANDS - 1, *range(min(near), max(near) + 1)})
+
+
+def more_bands(table):
+    """The bands to measure next, or none once the measured run brackets the output range."""
+    inner = sorted(band for band in table if 0 < band < BANDS - 1)
+    if not inner:
+        return []
+    first, last = inner[0], inner[-1]
+    if any(band not in table for band in range(first, last + 1)):
+        raise ValueError(f"the measured bands {first} to {last} have a gap")
+    extra = []
+    if table[first][0] <= TARGET_HIGH_GHZ and first > 1:
+        extra += [band for band in range(max(1, first - 4), first)]
+    if table[last][1] >= TARGET_LOW_GHZ and last < BANDS - 2:
+        extra += [band for band in range(last + 1, min(BANDS - 1, last + 5))]
+    return extra
 
 
 # RUNS
@@ -281,7 +313,8 @@ def environment():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4, choices=range(1, 5))
-    parser.add_argument("--bands", type=int, nargs="*", default=list(range(BANDS)))
+    parser.add_argument("--bands", type=int, nargs="*", default=[],
+                        help="measure these bands only (default: the end bands and every band near the output range)")
     arguments = parser.parse_args()
 
     values = environment()
@@ -307,14 +340,18 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     table = {}
     failures = []
+    wanted = set(arguments.bands) if arguments.bands else None
+    todo = sorted(wanted) if wanted else first_bands(settings["res_scale"], settings["cap_scale"])
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        jobs = [pool.submit(run_band, band, folder, settings) for band in arguments.bands]
-        for job in concurrent.futures.as_completed(jobs):
-            try:
-                band, low, high = job.result()
-                table[band] = (low, high)
-            except (RuntimeError, ValueError) as error:
-                failures.append(str(error))
+        while todo and not failures:
+            jobs = [pool.submit(run_band, band, folder, settings) for band in todo]
+            for job in concurrent.futures.as_completed(jobs):
+                try:
+                    band, low, high = job.result()
+                    table[band] = (low, high)
+                except (RuntimeError, ValueError) as error:
+                    failures.append(str(error))
+            todo = [] if wanted or failures else more_bands(table)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 

@@ -112,5 +112,41 @@ class Measures(unittest.TestCase):
             tuning.window_frequency(3e-9, 2e-9, 1e-9)
 
 
+
+class BandSelection(unittest.TestCase):
+    def run_of(self, first, last, spacing=0.1, top=7.0):
+        # band code up moves f down by `spacing` GHz; each band spans 0.3 GHz
+        return {band: (top - spacing * band - 0.3, top - spacing * band)
+                for band in [0, tuning.BANDS - 1, *range(first, last + 1)]}
+
+    def test_bracketed_run_needs_nothing_more(self):
+        # band 20 starts at 4.7 GHz, above the range; band 45 ends at 2.5 GHz, below it
+        table = self.run_of(20, 45)
+        self.assertEqual(tuning.more_bands(table), [])
+
+    def test_run_too_high_widens_downwards_only(self):
+        # band 25 starts at 4.2 GHz, inside the range, so bands 21 to 24 come next
+        table = self.run_of(25, 45)
+        self.assertEqual(tuning.more_bands(table), [21, 22, 23, 24])
+
+    def test_run_too_low_widens_upwards_only(self):
+        # band 35 ends at 3.5 GHz, inside the range, so bands 36 to 39 come next
+        table = self.run_of(20, 35)
+        self.assertEqual(tuning.more_bands(table), [36, 37, 38, 39])
+
+    def test_gap_in_the_run_raises(self):
+        table = self.run_of(20, 45)
+        del table[30]
+        with self.assertRaises(ValueError):
+            tuning.more_bands(table)
+
+    def test_first_bands_hold_both_ends(self):
+        bands = tuning.first_bands(1.0, 1.0)
+        self.assertIn(0, bands)
+        self.assertIn(tuning.BANDS - 1, bands)
+        inner = [band for band in bands if 0 < band < tuning.BANDS - 1]
+        self.assertEqual(inner, list(range(inner[0], inner[-1] + 1)))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -29,5 +29,7 @@ if [ "$drawn" != "$written" ]; then
 fi
 {
     echo "* $cell, netlisted by tools/netlist_cell.sh from analog/cells/$cell.sch"
-    sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' -e '/^\*\*/d' -e '/^\*\./d' "$raw"
+    # xschem folds long lines with '+', which would carry a size comment into the device line
+    awk '/^\+/ { line = line " " substr($0, 2); next } { if (NR > 1) print line; line = $0 } END { print line }' "$raw" |
+        sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$/d' -e '/^\*\*/d' -e '/^\*\./d' 
 } >"$output"

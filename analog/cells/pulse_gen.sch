@@ -73,7 +73,7 @@ C {lab_pin.sym} 1060 110 0 0 {name=l41 lab=start_stack2}
 C {lab_pin.sym} 1020 140 0 0 {name=l42 lab=fire}
 C {lab_pin.sym} 1060 170 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1060 140 0 0 {name=l44 lab=vss}
-C {asap7/pfet_lvt.sym} 1300 140 0 0 {name=N12 l=21n nfin=16 why="only resets start_n after ref falls"}
+C {asap7/pfet_lvt.sym} 1300 140 0 0 {name=N12 l=21n nfin=16 why="after ref falls set_n must rise before reset falls, else a second pulse appears; this gives 65 ps of margin"}
 C {lab_pin.sym} 1320 110 0 0 {name=l45 lab=start_n}
 C {lab_pin.sym} 1280 140 0 0 {name=l46 lab=ref}
 C {lab_pin.sym} 1320 170 0 0 {name=l47 lab=vdd}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 800 250 0 0 {name=l61 lab=start}
 C {lab_pin.sym} 760 280 0 0 {name=l62 lab=start_n}
 C {lab_pin.sym} 800 310 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 800 280 0 0 {name=l64 lab=vdd}
-C {asap7/nfet_lvt.sym} 1040 280 0 0 {name=N17 l=21n nfin=144 why="fanout 1.4 into the output stage, so set_n falls in 5 ps"}
+C {asap7/nfet_lvt.sym} 1040 280 0 0 {name=N17 l=21n nfin=144 why="fanout 0.7 into the output stage, so set_n falls in 5 ps"}
 C {lab_pin.sym} 1060 250 0 0 {name=l65 lab=set_n}
 C {lab_pin.sym} 1020 280 0 0 {name=l66 lab=start}
 C {lab_pin.sym} 1060 310 0 0 {name=l67 lab=vss}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1280 280 0 0 {name=l70 lab=start}
 C {lab_pin.sym} 1320 310 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 1320 280 0 0 {name=l72 lab=vdd}
 T {release path} -20 360 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 0 420 0 0 {name=N19 l=21n nfin=3 why="with N22 sets the narrowest width, 6.5 ps"}
+C {asap7/nfet_lvt.sym} 0 420 0 0 {name=N19 l=21n nfin=3 why="with N22 sets the narrowest width, 6 ps"}
 C {lab_pin.sym} 20 390 0 0 {name=l73 lab=ref_n}
 C {lab_pin.sym} -20 420 0 0 {name=l74 lab=ref}
 C {lab_pin.sym} 20 450 0 0 {name=l75 lab=vss}
@@ -119,17 +119,17 @@ C {lab_pin.sym} 280 390 0 0 {name=l77 lab=ref_n}
 C {lab_pin.sym} 240 420 0 0 {name=l78 lab=ref}
 C {lab_pin.sym} 280 450 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 280 420 0 0 {name=l80 lab=vdd}
-C {asap7/nfet_lvt.sym} 520 420 0 0 {name=N21 l=21n nfin=2 why="resets delayed after ref falls"}
+C {asap7/nfet_lvt.sym} 520 420 0 0 {name=N21 l=21n nfin=2 why="clears delayed slowly after ref falls, see N12"}
 C {lab_pin.sym} 540 390 0 0 {name=l81 lab=delayed}
 C {lab_pin.sym} 500 420 0 0 {name=l82 lab=ref_n}
 C {lab_pin.sym} 540 450 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 540 420 0 0 {name=l84 lab=vss}
-C {asap7/pfet_lvt.sym} 780 420 0 0 {name=N22 l=21n nfin=9 why="charges C1 and C2, about 3 ps per width step"}
+C {asap7/pfet_lvt.sym} 780 420 0 0 {name=N22 l=21n nfin=9 why="charges C1 and C2 at about 3.2 ps per width step"}
 C {lab_pin.sym} 800 390 0 0 {name=l85 lab=delayed}
 C {lab_pin.sym} 760 420 0 0 {name=l86 lab=ref_n}
 C {lab_pin.sym} 800 450 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 800 420 0 0 {name=l88 lab=vdd}
-C {asap7/nfet_lvt.sym} 1040 420 0 0 {name=N23 l=21n nfin=6 why="0.9 ps with C1, the node trips N25 and N26 below 0.4 V where an NMOS passes well"}
+C {asap7/nfet_lvt.sym} 1040 420 0 0 {name=N23 l=21n nfin=6 why="about 2 ps of RC with C1, small against the step; delayed trips N25 and N26 below 0.4 V, where an NMOS passes well"}
 C {lab_pin.sym} 1060 390 0 0 {name=l89 lab=delayed}
 C {lab_pin.sym} 1020 420 0 0 {name=l90 lab=w0}
 C {lab_pin.sym} 1060 450 0 0 {name=l91 lab=width0}
@@ -139,13 +139,13 @@ C {lab_pin.sym} 1320 390 0 0 {name=l93 lab=delayed}
 C {lab_pin.sym} 1280 420 0 0 {name=l94 lab=w1}
 C {lab_pin.sym} 1320 450 0 0 {name=l95 lab=width1}
 C {lab_pin.sym} 1320 420 0 0 {name=l96 lab=vss}
-C {asap7/cap.sym} 0 560 0 0 {name=C1 value=2.1f why="one width step of about 3 ps"}
+C {asap7/cap.sym} 0 560 0 0 {name=C1 value=2.1f why="one width step, 3.2 ps"}
 C {lab_pin.sym} 0 530 0 0 {name=l97 lab=width0}
 C {lab_pin.sym} 0 590 0 0 {name=l98 lab=vss}
-C {asap7/cap.sym} 260 560 0 0 {name=C2 value=4.4f why="two width steps"}
+C {asap7/cap.sym} 260 560 0 0 {name=C2 value=4.4f why="two width steps, a little over twice C1 since N24 passes less of the swing"}
 C {lab_pin.sym} 260 530 0 0 {name=l99 lab=width1}
 C {lab_pin.sym} 260 590 0 0 {name=l100 lab=vss}
-C {asap7/nfet_lvt.sym} 520 560 0 0 {name=N25 l=21n nfin=64 why="fanout 3 into the reset gate and its replica"}
+C {asap7/nfet_lvt.sym} 520 560 0 0 {name=N25 l=21n nfin=64 why="fanout 2 into the reset gate"}
 C {lab_pin.sym} 540 530 0 0 {name=l101 lab=release_n}
 C {lab_pin.sym} 500 560 0 0 {name=l102 lab=delayed}
 C {lab_pin.sym} 540 590 0 0 {name=l103 lab=vss}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1320 530 0 0 {name=l113 lab=reset_stack}
 C {lab_pin.sym} 1280 560 0 0 {name=l114 lab=hold}
 C {lab_pin.sym} 1320 590 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 1320 560 0 0 {name=l116 lab=vdd}
-C {asap7/nfet_lvt.sym} 0 700 0 0 {name=N29 l=21n nfin=8 why="clears reset after ref falls, not timing critical"}
+C {asap7/nfet_lvt.sym} 0 700 0 0 {name=N29 l=21n nfin=8 why="clears reset slowly after ref falls, see N12"}
 C {lab_pin.sym} 20 670 0 0 {name=l117 lab=reset}
 C {lab_pin.sym} -20 700 0 0 {name=l118 lab=release_n}
 C {lab_pin.sym} 20 730 0 0 {name=l119 lab=vss}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 800 670 0 0 {name=l129 lab=pulse_stack}
 C {lab_pin.sym} 760 700 0 0 {name=l130 lab=reset}
 C {lab_pin.sym} 800 730 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 800 700 0 0 {name=l132 lab=vdd}
-C {asap7/nfet_lvt.sym} 1040 700 0 0 {name=N33 l=21n nfin=120 why="release edge, 3.5 ps from 90 to 10%"}
+C {asap7/nfet_lvt.sym} 1040 700 0 0 {name=N33 l=21n nfin=120 why="release edge, 4.2 ps from 90 to 10% into about 16 fF"}
 C {lab_pin.sym} 1060 670 0 0 {name=l133 lab=pulse}
 C {lab_pin.sym} 1020 700 0 0 {name=l134 lab=reset}
 C {lab_pin.sym} 1060 730 0 0 {name=l135 lab=vss}
@@ -196,141 +196,112 @@ C {lab_pin.sym} 1320 670 0 0 {name=l137 lab=pulse}
 C {lab_pin.sym} 1280 700 0 0 {name=l138 lab=set_n}
 C {lab_pin.sym} 1320 730 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1320 700 0 0 {name=l140 lab=vss}
-T {release replica} -20 780 0 0 0.25 0.25 {layer=4}
-C {asap7/pfet_lvt.sym} 0 840 0 0 {name=N35 l=21n nfin=44 why="copy of N27, lighter loaded so that the replica gains the time of the extra stage below"}
-C {lab_pin.sym} 20 810 0 0 {name=l141 lab=replica_reset}
-C {lab_pin.sym} -20 840 0 0 {name=l142 lab=release_n}
-C {lab_pin.sym} 20 870 0 0 {name=l143 lab=replica_reset_stack}
-C {lab_pin.sym} 20 840 0 0 {name=l144 lab=vdd}
-C {asap7/pfet_lvt.sym} 260 840 0 0 {name=N36 l=21n nfin=44 why="copy of N28 with hold low"}
-C {lab_pin.sym} 280 810 0 0 {name=l145 lab=replica_reset_stack}
-C {lab_pin.sym} 240 840 0 0 {name=l146 lab=vss}
+T {release strobe, ahead of the release by the sampler aperture} -20 780 0 0 0.25 0.25 {layer=4}
+C {asap7/nfet_lvt.sym} 0 840 0 0 {name=N35 l=21n nfin=12 why="strong against N36, so it trips early on the slow ramp of delayed, which follows the width code"}
+C {lab_pin.sym} 20 810 0 0 {name=l141 lab=strobe_n}
+C {lab_pin.sym} -20 840 0 0 {name=l142 lab=delayed}
+C {lab_pin.sym} 20 870 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 20 840 0 0 {name=l144 lab=vss}
+C {asap7/pfet_lvt.sym} 260 840 0 0 {name=N36 l=21n nfin=1 why="weak, only restores strobe_n after ref falls"}
+C {lab_pin.sym} 280 810 0 0 {name=l145 lab=strobe_n}
+C {lab_pin.sym} 240 840 0 0 {name=l146 lab=delayed}
 C {lab_pin.sym} 280 870 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 280 840 0 0 {name=l148 lab=vdd}
-C {asap7/nfet_lvt.sym} 520 840 0 0 {name=N37 l=21n nfin=4 why="clears replica_reset after ref falls, not timing critical"}
-C {lab_pin.sym} 540 810 0 0 {name=l149 lab=replica_reset}
-C {lab_pin.sym} 500 840 0 0 {name=l150 lab=release_n}
+C {asap7/nfet_lvt.sym} 520 840 0 0 {name=N37 l=21n nfin=8 why="sharp edge into one sampler clock input, about 1 fF"}
+C {lab_pin.sym} 540 810 0 0 {name=l149 lab=strobe_release}
+C {lab_pin.sym} 500 840 0 0 {name=l150 lab=strobe_n}
 C {lab_pin.sym} 540 870 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 540 840 0 0 {name=l152 lab=vss}
-C {asap7/pfet_lvt.sym} 780 840 0 0 {name=N38 l=21n nfin=4 why="copy of N31 with set_n low, only the falling edge matters"}
-C {lab_pin.sym} 800 810 0 0 {name=l153 lab=replica_pulse_n}
-C {lab_pin.sym} 760 840 0 0 {name=l154 lab=replica_reset}
-C {lab_pin.sym} 800 870 0 0 {name=l155 lab=replica_pulse_stack}
+C {asap7/pfet_lvt.sym} 780 840 0 0 {name=N38 l=21n nfin=12 why="with N35 puts the strobe 6 ps ahead of the release at tt (9 ss, 4 ff), most of the sampler aperture"}
+C {lab_pin.sym} 800 810 0 0 {name=l153 lab=strobe_release}
+C {lab_pin.sym} 760 840 0 0 {name=l154 lab=strobe_n}
+C {lab_pin.sym} 800 870 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 800 840 0 0 {name=l156 lab=vdd}
-C {asap7/pfet_lvt.sym} 1040 840 0 0 {name=N39 l=21n nfin=4 why="as N38"}
-C {lab_pin.sym} 1060 810 0 0 {name=l157 lab=replica_pulse_stack}
-C {lab_pin.sym} 1020 840 0 0 {name=l158 lab=vss}
-C {lab_pin.sym} 1060 870 0 0 {name=l159 lab=vdd}
-C {lab_pin.sym} 1060 840 0 0 {name=l160 lab=vdd}
-C {asap7/nfet_lvt.sym} 1300 840 0 0 {name=N40 l=21n nfin=18 why="copy of N33, sets strobe_release within 1 ps of the release at every width"}
-C {lab_pin.sym} 1320 810 0 0 {name=l161 lab=replica_pulse_n}
-C {lab_pin.sym} 1280 840 0 0 {name=l162 lab=replica_reset}
-C {lab_pin.sym} 1320 870 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 1320 840 0 0 {name=l164 lab=vss}
-C {asap7/nfet_lvt.sym} 0 980 0 0 {name=N41 l=21n nfin=14 why="sharp edge into one sampler clock input, about 1.2 fF"}
-C {lab_pin.sym} 20 950 0 0 {name=l165 lab=strobe_release}
-C {lab_pin.sym} -20 980 0 0 {name=l166 lab=replica_pulse_n}
+T {hold strobe} 1020 780 0 0 0.25 0.25 {layer=4}
+C {asap7/nfet_lvt.sym} 1040 840 0 0 {name=N43 l=21n nfin=2 why="taps ref_n before the width capacitors, so the strobe follows the pulse start"}
+C {lab_pin.sym} 1060 810 0 0 {name=l157 lab=hold1}
+C {lab_pin.sym} 1020 840 0 0 {name=l158 lab=ref_n}
+C {lab_pin.sym} 1060 870 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 1060 840 0 0 {name=l160 lab=vss}
+C {asap7/pfet_lvt.sym} 1300 840 0 0 {name=N44 l=21n nfin=2 why="as N43"}
+C {lab_pin.sym} 1320 810 0 0 {name=l161 lab=hold1}
+C {lab_pin.sym} 1280 840 0 0 {name=l162 lab=ref_n}
+C {lab_pin.sym} 1320 870 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 1320 840 0 0 {name=l164 lab=vdd}
+C {asap7/nfet_lvt.sym} 0 980 0 0 {name=N45 l=21n nfin=2 why="fanout 5, slow enough to place the strobe just after the pulse rises"}
+C {lab_pin.sym} 20 950 0 0 {name=l165 lab=hold2}
+C {lab_pin.sym} -20 980 0 0 {name=l166 lab=hold1}
 C {lab_pin.sym} 20 1010 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 20 980 0 0 {name=l168 lab=vss}
-C {asap7/pfet_lvt.sym} 260 980 0 0 {name=N42 l=21n nfin=14 why="as N41"}
-C {lab_pin.sym} 280 950 0 0 {name=l169 lab=strobe_release}
-C {lab_pin.sym} 240 980 0 0 {name=l170 lab=replica_pulse_n}
+C {asap7/pfet_lvt.sym} 260 980 0 0 {name=N46 l=21n nfin=2 why="as N45"}
+C {lab_pin.sym} 280 950 0 0 {name=l169 lab=hold2}
+C {lab_pin.sym} 240 980 0 0 {name=l170 lab=hold1}
 C {lab_pin.sym} 280 1010 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 280 980 0 0 {name=l172 lab=vdd}
-T {hold strobe} 500 920 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 520 980 0 0 {name=N43 l=21n nfin=2 why="taps ref_n before the width capacitors, so the strobe follows the pulse start"}
-C {lab_pin.sym} 540 950 0 0 {name=l173 lab=hold1}
-C {lab_pin.sym} 500 980 0 0 {name=l174 lab=ref_n}
+C {asap7/nfet_lvt.sym} 520 980 0 0 {name=N47 l=21n nfin=10 why="sharp edge into one sampler clock input, about 1.2 fF"}
+C {lab_pin.sym} 540 950 0 0 {name=l173 lab=strobe_hold}
+C {lab_pin.sym} 500 980 0 0 {name=l174 lab=hold2}
 C {lab_pin.sym} 540 1010 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 540 980 0 0 {name=l176 lab=vss}
-C {asap7/pfet_lvt.sym} 780 980 0 0 {name=N44 l=21n nfin=2 why="as N43"}
-C {lab_pin.sym} 800 950 0 0 {name=l177 lab=hold1}
-C {lab_pin.sym} 760 980 0 0 {name=l178 lab=ref_n}
+C {asap7/pfet_lvt.sym} 780 980 0 0 {name=N48 l=21n nfin=10 why="as N47"}
+C {lab_pin.sym} 800 950 0 0 {name=l177 lab=strobe_hold}
+C {lab_pin.sym} 760 980 0 0 {name=l178 lab=hold2}
 C {lab_pin.sym} 800 1010 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 800 980 0 0 {name=l180 lab=vdd}
-C {asap7/nfet_lvt.sym} 1040 980 0 0 {name=N45 l=21n nfin=2 why="fanout 3, places the strobe 2 ps after the pulse rises"}
-C {lab_pin.sym} 1060 950 0 0 {name=l181 lab=hold2}
-C {lab_pin.sym} 1020 980 0 0 {name=l182 lab=hold1}
-C {lab_pin.sym} 1060 1010 0 0 {name=l183 lab=vss}
-C {lab_pin.sym} 1060 980 0 0 {name=l184 lab=vss}
-C {asap7/pfet_lvt.sym} 1300 980 0 0 {name=N46 l=21n nfin=2 why="as N45"}
-C {lab_pin.sym} 1320 950 0 0 {name=l185 lab=hold2}
-C {lab_pin.sym} 1280 980 0 0 {name=l186 lab=hold1}
-C {lab_pin.sym} 1320 1010 0 0 {name=l187 lab=vdd}
-C {lab_pin.sym} 1320 980 0 0 {name=l188 lab=vdd}
-C {asap7/nfet_lvt.sym} 0 1120 0 0 {name=N47 l=21n nfin=10 why="sharp edge into one sampler clock input, about 1.2 fF"}
-C {lab_pin.sym} 20 1090 0 0 {name=l189 lab=strobe_hold}
-C {lab_pin.sym} -20 1120 0 0 {name=l190 lab=hold2}
-C {lab_pin.sym} 20 1150 0 0 {name=l191 lab=vss}
-C {lab_pin.sym} 20 1120 0 0 {name=l192 lab=vss}
-C {asap7/pfet_lvt.sym} 260 1120 0 0 {name=N48 l=21n nfin=10 why="as N47"}
-C {lab_pin.sym} 280 1090 0 0 {name=l193 lab=strobe_hold}
-C {lab_pin.sym} 240 1120 0 0 {name=l194 lab=hold2}
-C {lab_pin.sym} 280 1150 0 0 {name=l195 lab=vdd}
-C {lab_pin.sym} 280 1120 0 0 {name=l196 lab=vdd}
-C {asap7/wire_load.sym} 520 1120 0 0 {name=Cw_skip}
-C {lab_pin.sym} 520 1090 0 0 {name=l197 lab=skip}
-C {lab_pin.sym} 520 1150 0 0 {name=l198 lab=vss}
-C {asap7/wire_load.sym} 780 1120 0 0 {name=Cw_fire}
-C {lab_pin.sym} 780 1090 0 0 {name=l199 lab=fire}
-C {lab_pin.sym} 780 1150 0 0 {name=l200 lab=vss}
-C {asap7/wire_load.sym} 1040 1120 0 0 {name=Cw_skip_fb}
-C {lab_pin.sym} 1040 1090 0 0 {name=l201 lab=skip_fb}
-C {lab_pin.sym} 1040 1150 0 0 {name=l202 lab=vss}
-C {asap7/wire_load.sym} 1300 1120 0 0 {name=Cw_start_n}
-C {lab_pin.sym} 1300 1090 0 0 {name=l203 lab=start_n}
-C {lab_pin.sym} 1300 1150 0 0 {name=l204 lab=vss}
-C {asap7/wire_load.sym} 0 1260 0 0 {name=Cw_start_stack1}
-C {lab_pin.sym} 0 1230 0 0 {name=l205 lab=start_stack1}
-C {lab_pin.sym} 0 1290 0 0 {name=l206 lab=vss}
-C {asap7/wire_load.sym} 260 1260 0 0 {name=Cw_start_stack2}
-C {lab_pin.sym} 260 1230 0 0 {name=l207 lab=start_stack2}
-C {lab_pin.sym} 260 1290 0 0 {name=l208 lab=vss}
-C {asap7/wire_load.sym} 520 1260 0 0 {name=Cw_start}
-C {lab_pin.sym} 520 1230 0 0 {name=l209 lab=start}
-C {lab_pin.sym} 520 1290 0 0 {name=l210 lab=vss}
-C {asap7/wire_load.sym} 780 1260 0 0 {name=Cw_set_n}
-C {lab_pin.sym} 780 1230 0 0 {name=l211 lab=set_n}
-C {lab_pin.sym} 780 1290 0 0 {name=l212 lab=vss}
-C {asap7/wire_load.sym} 1040 1260 0 0 {name=Cw_ref_n}
-C {lab_pin.sym} 1040 1230 0 0 {name=l213 lab=ref_n}
-C {lab_pin.sym} 1040 1290 0 0 {name=l214 lab=vss}
-C {asap7/wire_load.sym} 1300 1260 0 0 {name=Cw_delayed}
-C {lab_pin.sym} 1300 1230 0 0 {name=l215 lab=delayed}
-C {lab_pin.sym} 1300 1290 0 0 {name=l216 lab=vss}
-C {asap7/wire_load.sym} 0 1400 0 0 {name=Cw_width0}
-C {lab_pin.sym} 0 1370 0 0 {name=l217 lab=width0}
-C {lab_pin.sym} 0 1430 0 0 {name=l218 lab=vss}
-C {asap7/wire_load.sym} 260 1400 0 0 {name=Cw_width1}
-C {lab_pin.sym} 260 1370 0 0 {name=l219 lab=width1}
-C {lab_pin.sym} 260 1430 0 0 {name=l220 lab=vss}
-C {asap7/wire_load.sym} 520 1400 0 0 {name=Cw_release_n}
-C {lab_pin.sym} 520 1370 0 0 {name=l221 lab=release_n}
-C {lab_pin.sym} 520 1430 0 0 {name=l222 lab=vss}
-C {asap7/wire_load.sym} 780 1400 0 0 {name=Cw_reset}
-C {lab_pin.sym} 780 1370 0 0 {name=l223 lab=reset}
-C {lab_pin.sym} 780 1430 0 0 {name=l224 lab=vss}
-C {asap7/wire_load.sym} 1040 1400 0 0 {name=Cw_reset_stack}
-C {lab_pin.sym} 1040 1370 0 0 {name=l225 lab=reset_stack}
-C {lab_pin.sym} 1040 1430 0 0 {name=l226 lab=vss}
-C {asap7/wire_load.sym} 1300 1400 0 0 {name=Cw_pulse_stack}
-C {lab_pin.sym} 1300 1370 0 0 {name=l227 lab=pulse_stack}
-C {lab_pin.sym} 1300 1430 0 0 {name=l228 lab=vss}
-C {asap7/wire_load.sym} 0 1540 0 0 {name=Cw_replica_reset}
-C {lab_pin.sym} 0 1510 0 0 {name=l229 lab=replica_reset}
-C {lab_pin.sym} 0 1570 0 0 {name=l230 lab=vss}
-C {asap7/wire_load.sym} 260 1540 0 0 {name=Cw_replica_reset_stack}
-C {lab_pin.sym} 260 1510 0 0 {name=l231 lab=replica_reset_stack}
-C {lab_pin.sym} 260 1570 0 0 {name=l232 lab=vss}
-C {asap7/wire_load.sym} 520 1540 0 0 {name=Cw_replica_pulse_n}
-C {lab_pin.sym} 520 1510 0 0 {name=l233 lab=replica_pulse_n}
-C {lab_pin.sym} 520 1570 0 0 {name=l234 lab=vss}
-C {asap7/wire_load.sym} 780 1540 0 0 {name=Cw_replica_pulse_stack}
-C {lab_pin.sym} 780 1510 0 0 {name=l235 lab=replica_pulse_stack}
-C {lab_pin.sym} 780 1570 0 0 {name=l236 lab=vss}
-C {asap7/wire_load.sym} 1040 1540 0 0 {name=Cw_hold1}
-C {lab_pin.sym} 1040 1510 0 0 {name=l237 lab=hold1}
-C {lab_pin.sym} 1040 1570 0 0 {name=l238 lab=vss}
-C {asap7/wire_load.sym} 1300 1540 0 0 {name=Cw_hold2}
-C {lab_pin.sym} 1300 1510 0 0 {name=l239 lab=hold2}
-C {lab_pin.sym} 1300 1570 0 0 {name=l240 lab=vss}
+C {asap7/wire_load.sym} 1040 980 0 0 {name=Cw_skip}
+C {lab_pin.sym} 1040 950 0 0 {name=l181 lab=skip}
+C {lab_pin.sym} 1040 1010 0 0 {name=l182 lab=vss}
+C {asap7/wire_load.sym} 1300 980 0 0 {name=Cw_fire}
+C {lab_pin.sym} 1300 950 0 0 {name=l183 lab=fire}
+C {lab_pin.sym} 1300 1010 0 0 {name=l184 lab=vss}
+C {asap7/wire_load.sym} 0 1120 0 0 {name=Cw_skip_fb}
+C {lab_pin.sym} 0 1090 0 0 {name=l185 lab=skip_fb}
+C {lab_pin.sym} 0 1150 0 0 {name=l186 lab=vss}
+C {asap7/wire_load.sym} 260 1120 0 0 {name=Cw_start_n}
+C {lab_pin.sym} 260 1090 0 0 {name=l187 lab=start_n}
+C {lab_pin.sym} 260 1150 0 0 {name=l188 lab=vss}
+C {asap7/wire_load.sym} 520 1120 0 0 {name=Cw_start_stack1}
+C {lab_pin.sym} 520 1090 0 0 {name=l189 lab=start_stack1}
+C {lab_pin.sym} 520 1150 0 0 {name=l190 lab=vss}
+C {asap7/wire_load.sym} 780 1120 0 0 {name=Cw_start_stack2}
+C {lab_pin.sym} 780 1090 0 0 {name=l191 lab=start_stack2}
+C {lab_pin.sym} 780 1150 0 0 {name=l192 lab=vss}
+C {asap7/wire_load.sym} 1040 1120 0 0 {name=Cw_start}
+C {lab_pin.sym} 1040 1090 0 0 {name=l193 lab=start}
+C {lab_pin.sym} 1040 1150 0 0 {name=l194 lab=vss}
+C {asap7/wire_load.sym} 1300 1120 0 0 {name=Cw_set_n}
+C {lab_pin.sym} 1300 1090 0 0 {name=l195 lab=set_n}
+C {lab_pin.sym} 1300 1150 0 0 {name=l196 lab=vss}
+C {asap7/wire_load.sym} 0 1260 0 0 {name=Cw_ref_n}
+C {lab_pin.sym} 0 1230 0 0 {name=l197 lab=ref_n}
+C {lab_pin.sym} 0 1290 0 0 {name=l198 lab=vss}
+C {asap7/wire_load.sym} 260 1260 0 0 {name=Cw_delayed}
+C {lab_pin.sym} 260 1230 0 0 {name=l199 lab=delayed}
+C {lab_pin.sym} 260 1290 0 0 {name=l200 lab=vss}
+C {asap7/wire_load.sym} 520 1260 0 0 {name=Cw_width0}
+C {lab_pin.sym} 520 1230 0 0 {name=l201 lab=width0}
+C {lab_pin.sym} 520 1290 0 0 {name=l202 lab=vss}
+C {asap7/wire_load.sym} 780 1260 0 0 {name=Cw_width1}
+C {lab_pin.sym} 780 1230 0 0 {name=l203 lab=width1}
+C {lab_pin.sym} 780 1290 0 0 {name=l204 lab=vss}
+C {asap7/wire_load.sym} 1040 1260 0 0 {name=Cw_release_n}
+C {lab_pin.sym} 1040 1230 0 0 {name=l205 lab=release_n}
+C {lab_pin.sym} 1040 1290 0 0 {name=l206 lab=vss}
+C {asap7/wire_load.sym} 1300 1260 0 0 {name=Cw_reset}
+C {lab_pin.sym} 1300 1230 0 0 {name=l207 lab=reset}
+C {lab_pin.sym} 1300 1290 0 0 {name=l208 lab=vss}
+C {asap7/wire_load.sym} 0 1400 0 0 {name=Cw_reset_stack}
+C {lab_pin.sym} 0 1370 0 0 {name=l209 lab=reset_stack}
+C {lab_pin.sym} 0 1430 0 0 {name=l210 lab=vss}
+C {asap7/wire_load.sym} 260 1400 0 0 {name=Cw_pulse_stack}
+C {lab_pin.sym} 260 1370 0 0 {name=l211 lab=pulse_stack}
+C {lab_pin.sym} 260 1430 0 0 {name=l212 lab=vss}
+C {asap7/wire_load.sym} 520 1400 0 0 {name=Cw_strobe_n}
+C {lab_pin.sym} 520 1370 0 0 {name=l213 lab=strobe_n}
+C {lab_pin.sym} 520 1430 0 0 {name=l214 lab=vss}
+C {asap7/wire_load.sym} 780 1400 0 0 {name=Cw_hold1}
+C {lab_pin.sym} 780 1370 0 0 {name=l215 lab=hold1}
+C {lab_pin.sym} 780 1430 0 0 {name=l216 lab=vss}
+C {asap7/wire_load.sym} 1040 1400 0 0 {name=Cw_hold2}
+C {lab_pin.sym} 1040 1370 0 0 {name=l217 lab=hold2}
+C {lab_pin.sym} 1040 1430 0 0 {name=l218 lab=vss}
