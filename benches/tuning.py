@@ -138,7 +138,8 @@ def timing(band, res_scale, cap_scale):
     times = {name: round(value * 1e12) * 1e-12 for name, value in times.items()}
     # ngspice can abort on its very last step when the stop time sits on the step grid, so move it off.
     times["stop"] += 0.37e-12
-    times["max_step"] = fast / 50
+    # Steps above 2 ps let ngspice stop with "timestep too small" during start-up in the low bands.
+    times["max_step"] = min(2e-12, fast / 50)
     return times
 
 

@@ -44,8 +44,9 @@ First review
        most 90 degrees less the phase advanced during the pulse. The ceiling at
        N = 18 is 1.39%, and a 3% remainder with a 5 ps freeze gives 0.96%.
      - blocks ``lock_range``
-     - Switches sized to collapse V_A to about 1% within the pulse; narrow
-       pulse widths selectable.
+     - Four pulse widths. On the tank at tt, V_A is left at 25%, 5.7%, 0.6%
+       and 0% of its amplitude at release for width codes 00 to 11, so 1%
+       needs code 10 (12 ps); the logic's default is still code 01.
      - Injection bench with the correction curve: not built yet.
    * - 4
      - The correction repeats every 180 degrees, so the tank can lock rising or
@@ -63,7 +64,10 @@ First review
      - One pulse in 4 is skipped, and ``sampler_a``, strobed by a replica of
        the release edge, reads the free-running crossing in that cycle.
      - The acquire deck counts decisions of the wrong sign against the
-       waveform. Spur deck: not built yet.
+       waveform. The sampler decides about 9 ps after its clock at tt, so
+       ``strobe_release`` now leads the release by 6 ps (9 at ss, 4 at ff),
+       which leaves about 3 ps against the spur budget's 1 ps. Spur deck: not
+       built yet.
    * - 6
      - The band search leaves fine at mid-scale, up to half a band step from
        the target, beyond what a bang-bang loop pulls in.
@@ -129,7 +133,10 @@ Second review
      - ``spur`` at ss
      - ``pulse_gen`` has a hold mode that keeps the switches closed through
        ``sampler_a``'s whole decision, so the trim sees V_A at exactly zero.
-     - ``benches/sampler_trim.sp`` with input offsets of both signs.
+     - ``benches/sampler_trim.sp``: with the tank running, the switches held
+       and +15 mV or -15 mV in series with the input, the decision flips
+       between trim codes 4 and 5 or 11 and 12 at tt (similar at ss and ff).
+       The trim sequence in the logic is not built yet.
    * - 13
      - The spur deck starts from codes called settled, and 40 cycles give the
        tracker too few decisions to show where it really settles.

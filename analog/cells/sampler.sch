@@ -103,19 +103,19 @@ C {lab_pin.sym} 1060 250 0 0 {name=l65 lab=trim3}
 C {lab_pin.sym} 1020 280 0 0 {name=l66 lab=t3}
 C {lab_pin.sym} 1060 310 0 0 {name=l67 lab=clk_n}
 C {lab_pin.sym} 1060 280 0 0 {name=l68 lab=vdd}
-C {asap7/cap.sym} 1300 280 0 0 {name=C1 value=0.06f why="one step of about 5 mV"}
+C {asap7/cap.sym} 1300 280 0 0 {name=C1 value=0.065f why="one step of about 5 mV"}
 C {lab_pin.sym} 1300 250 0 0 {name=l69 lab=side_p}
 C {lab_pin.sym} 1300 310 0 0 {name=l70 lab=trim0}
-C {asap7/cap.sym} 0 420 0 0 {name=C2 value=0.12f why="two steps"}
+C {asap7/cap.sym} 0 420 0 0 {name=C2 value=0.13f why="two steps"}
 C {lab_pin.sym} 0 390 0 0 {name=l71 lab=side_p}
 C {lab_pin.sym} 0 450 0 0 {name=l72 lab=trim1}
-C {asap7/cap.sym} 260 420 0 0 {name=C3 value=0.24f why="four steps"}
+C {asap7/cap.sym} 260 420 0 0 {name=C3 value=0.26f why="four steps"}
 C {lab_pin.sym} 260 390 0 0 {name=l73 lab=side_p}
 C {lab_pin.sym} 260 450 0 0 {name=l74 lab=trim2}
-C {asap7/cap.sym} 520 420 0 0 {name=C4 value=0.6f why="eight steps; larger than eight units since the PMOS pass swings its plate less"}
+C {asap7/cap.sym} 520 420 0 0 {name=C4 value=0.65f why="eight steps; larger than eight units since the PMOS pass swings its plate less"}
 C {lab_pin.sym} 520 390 0 0 {name=l75 lab=side_n}
 C {lab_pin.sym} 520 450 0 0 {name=l76 lab=trim3}
-C {asap7/cap.sym} 780 420 0 0 {name=C5 value=0.07f why="matches the floating trim capacitors of side_p, puts code 8 within 1 mV of zero"}
+C {asap7/cap.sym} 780 420 0 0 {name=C5 value=0.075f why="matches the floating trim capacitors of side_p, puts code 8 within 1 mV of zero"}
 C {lab_pin.sym} 780 390 0 0 {name=l77 lab=side_n}
 C {lab_pin.sym} 780 450 0 0 {name=l78 lab=vss}
 T {output buffers} 1020 360 0 0 0.25 0.25 {layer=4}
