@@ -20,7 +20,21 @@ ref_in -> ref_buffer --clk_ref--> pulse_gen --pulse--> inj_switch (across node A
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (pre-layout) on transistors, except where a row says otherwise. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
+
+| row | figure | corner | kind | run |
+|---|---|---|---|---|
+| lock_typical | 28 cycles (limit 20): not met | tt | transistors, logic co-simulated | `signoff sim signoff/dorilo.toml loop --corner tt` at commit e6b7571 |
+| lock (every corner) | 28 cycles at tt; ss and ff not brought up | tt | transistors | as above |
+| power | 0.66 mW (limit 12) | tt | transistors, locked at 4 GHz | as above, supply of dorilo_ilcm over the last 8 cycles |
+| band_low | 1.69 GHz at tt 25 C; 3.10 GHz at ff 125 C: not met | tt, ff | transistors, oscillator bench | `benches/tuning.py` in scratch runs: tt with capacitors standing in for the switch and samplers, ff 125 C (band 63) with the cells of commit e6b7571 |
+| band_high | 7.34 GHz at tt 25 C; 4.16 GHz at ss -40 C: not met | tt, ss | transistors, oscillator bench | as band_low; ss -40 C from band 0 |
+| band_overlap | 57% at tt 25 C; -14% at ss 125 C: not met | tt, ss | transistors, oscillator bench | `benches/tuning.py` in scratch runs of every band, with capacitors standing in for the switch and samplers |
+| duty_low, duty_high | 48.99% and 51.38% over 30 seeds (limits 47 and 53) | ss | transistors, buffer bench with a sine source standing in for the tank | `benches/buffer.py` in a scratch run at ss |
+| logic_reset | 0 unknown outputs | (logic) | RTL in Icarus | `signoff sim signoff/dorilo.toml logic` |
+| lock_range, spur, model_agreement, jitter, ramp_slips, ramp_detuning, model_start, model_lock, logic_bench, logic_scenarios, flow rows | not built yet | | | |
+
+In the acquire deck the loop locks on transistors from a 90 degree start error (measured start error -102 degrees against the settled phase), and the lock flag rises 14 reference cycles after injection is enabled. The output phase keeps moving by about 13 degrees while the tracker's acquisition steps settle, so it stays within 5 degrees of its final value only after 28 cycles. The run from -90 degrees was started once and stopped unfinished to give the CI run its cores, so its result is not recorded yet. The acquire deck takes about 2,070 CPU seconds at tt (search, lock-point run and the 30-cycle acquire run together).
 
 ## Commands
 
