@@ -136,7 +136,9 @@ def timing(band, res_scale, cap_scale):
     stop = high_from + (WINDOW_CYCLES + 1.5) * slow
     times = {"low_from": low_from, "step_at": step_at, "high_from": high_from, "stop": stop}
     times = {name: round(value * 1e12) * 1e-12 for name, value in times.items()}
-    # ngspice can abort on its very last step when the stop time sits on the step grid, so move it off.
+    # ngspice can abort with "timestep too small" when a breakpoint (the fine step or the stop time)
+    # sits on the step grid, so both are moved off it.
+    times["step_at"] += 0.37e-12
     times["stop"] += 0.37e-12
     # Steps above 2 ps let ngspice stop with "timestep too small" during start-up in the low bands.
     times["max_step"] = min(2e-12, fast / 50)

@@ -10,4 +10,4 @@ Two effects add up at the slow, hot corner. The gm_cell inverters there run clos
 
 ## Fix
 
-The gm_cell main inverters went from 10 to 13 fins (common-mode inverters 8 to 10, neg_res 4 to 5 to keep the same ratios), which lowers the ss rails to about 0.60 V with 65 to 70 mV across the sources. The code mirror went from 66 to 74 fins per rail, the largest that keeps the LSB at tt under 0.02% of f at fine 0 (0.019%, band 17, pre-layout). The bank unit went from 1 fF to 0.9 fF, so every band step is 10% smaller, and the fixed tank capacitors from 13 fF to 17 fF to put the top band back near 7.1 GHz. In a partial ss run of the top bands with the larger DAC the spans were 7.0% and the least overlap 38%. The fine span now changes by about three times over the corners (ss about 6%, tt 14%, ff at -40 C 21%), and at ff the LSB at fine 0 is 0.024% of f, above the 0.02% target.
+The gm_cell main inverters went from 10 to 13 fins (common-mode inverters 8 to 10, neg_res 4 to 5 to keep the same ratios), which lowers the ss rails to about 0.60 V with 65 to 70 mV across the sources. The code mirror went from 66 to 74 fins per rail, the largest that keeps the LSB at tt under 0.02% of f at fine 0 (0.019%, band 17, pre-layout). The bank unit went from 1 fF to 0.9 fF, so every band step is 10% smaller, and the fixed tank capacitors from 13 fF to 17 fF to put the top band back near 7.1 GHz. The tuning testbench at ss 125 C then gave low_ghz 1.385, high_ghz 4.795 and overlap_pct 41.4, with a fine span of 6.4% in every band (schematic, pre-layout, with the inj_switch, sampler and out_buffer drafts as load). The fine span now changes by about three times over the corners (ss about 6%, tt 14%, ff at -40 C 21%), and at ff the LSB at fine 0 is 0.024% of f, above the 0.02% target.
