@@ -1,8 +1,10 @@
 """Netlist handling, kit cells and ngspice runs shared by the benches."""
+import hashlib
 import os
 import re
 import subprocess
 from pathlib import Path
+from statistics import NormalDist
 
 ROOT = Path(__file__).resolve().parents[1]
 ANALOG = ROOT / "analog"
@@ -152,6 +154,7 @@ def run(deck, stop=None):
                                    stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
+    process.returncode = code
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     if code != 0:
@@ -192,3 +195,262 @@ def measures(text, names):
         if value != value or value in (float("inf"), float("-inf")):
             raise BenchError(f"{name} is not finite")
     return values
+
+
+# MISMATCH
+# Every transistor gets a threshold offset drawn from (seed, instance path), so an edit elsewhere in
+# the circuit leaves the other draws alone. Each instance of a cell becomes its own copy of the
+# subcircuit, with the offsets written on its device lines, and keeps its instance name, so node
+# names such as xosc.rail1 read as before. A positive delvtrand is a stronger device of either type
+# (it acts as a gate overdrive, in volts).
+
+SIGMA_VOLTS = 0.010
+KIT_MODELS = re.compile(r"^[np]mos_(lvt|rvt|slvt|sram)$", re.IGNORECASE)
+EXTRACTION_OHMS = 100.0  # smaller plain-number resistors are a kit cell's extraction; their nets count as one
+GROUND_NETS = {"0", "gnd"}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+
+
+def offset_volts(seed, key, sigma=SIGMA_VOLTS):
+    """A normal draw that depends only on the seed and the device key."""
+    if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
+        raise BenchError(f"seed must be a positive integer, got {seed!r}")
+    if not key:
+        raise BenchError("device key is empty")
+    digest = hashlib.sha256(f"{seed}/{key.lower()}".encode()).digest()
+    uniform = (int.from_bytes(digest[:8], "big") + 0.5) / 2.0 ** 64
+    return sigma * NormalDist().inv_cdf(uniform)
+
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+class _Cell:
+    def __init__(self, header):
+        fields = strip_comment(header).split()
+        self.header = strip_comment(header)
+        self.name = fields[1].lower()
+        self.ports = []
+        for field in fields[2:]:
+            if "=" in field or field.lower() == "params:":
+                break
+            self.ports.append(field.lower())
+        self.lines = []
+
+
+def _positional(fields):
+    return [field for field in fields if "=" not in field and field.lower() != "params:"]
+
+
+def _instance_parts(fields, cells, where):
+    """Nets and cell of an X line; the cell is the last field that is not a parameter."""
+    positional = _positional(fields)
+    if len(positional) < 2:
+        raise BenchError(f"{where}: instance without a subcircuit: {' '.join(fields)}")
+    cell = positional[-1].lower()
+    if cell not in cells:
+        raise BenchError(f"{where}: unknown subcircuit {positional[-1]}")
+    nets = [net.lower() for net in positional[1:-1]]
+    if len(nets) != len(cells[cell].ports):
+        raise BenchError(f"{where}: {fields[0]} gives {len(nets)} nets to {cell}, which has {len(cells[cell].ports)} ports")
+    return nets, cell
+
+
+def _transistor_parts(fields, where):
+    """Drain, gate, source and model of an N line; fails on a line that is not a kit transistor."""
+    positional = _positional(fields)
+    if any("delvtrand" in field.lower() for field in fields):
+        raise BenchError(f"{where}: device already carries an offset: {' '.join(fields)}")
+    if len(positional) < 6 or not KIT_MODELS.match(positional[5]):
+        if any(KIT_MODELS.match(field) for field in positional[1:5]):
+            raise BenchError(f"{where}: device line misses a node: {' '.join(fields)}")
+        raise BenchError(f"{where}: device without a kit transistor model: {' '.join(fields)}")
+    return [net.lower() for net in positional[1:4]], positional[5].lower()
+
+
+def _parse(text):
+    cells = {}
+    top = []
+    current = None
+    globals_ = set(GROUND_NETS)
+    for number, line in enumerate(joined_lines(text), 1):
+        fields = strip_comment(line).split()
+        if not fields or fields[0].startswith("*"):
+            (current.lines if current else top).append(line)
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise BenchError(f"line {number}: .subckt {fields[1]} inside {current.name}")
+            if len(fields) < 2:
+                raise BenchError(f"line {number}: .subckt without a name")
+            current = _Cell(line)
+            if current.name in cells:
+                raise BenchError(f"line {number}: subcircuit {fields[1]} defined twice")
+            continue
+        if keyword == ".ends":
+            if current is None:
+                raise BenchError(f"line {number}: .ends outside a subcircuit")
+            cells[current.name] = current
+            current = None
+            continue
+        if keyword == ".global":
+            globals_.update(field.lower() for field in fields[1:])
+        (current.lines if current else top).append(line)
+    if current is not None:
+        raise BenchError(f"subcircuit {current.name} has no .ends")
+    return cells, top, globals_
+
+
+class _Nets:
+    """Union of nets joined by extraction resistors."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def root(self, net):
+        self.parent.setdefault(net, net)
+        while self.parent[net] != net:
+            self.parent[net] = self.parent[self.parent[net]]
+            net = self.parent[net]
+        return net
+
+    def join(self, first, second):
+        first, second = self.root(first), self.root(second)
+        if first != second:
+            self.parent[max(first, second)] = min(first, second)
+
+
+def _walk(cells, lines, path, mapping, globals_, nets, devices, stack):
+    """Collect every transistor below these lines as (path, drain, gate, source, model) on flat nets."""
+
+    def flat(net):
+        if net in globals_:
+            return net
+        if net in mapping:
+            return mapping[net]
+        return f"{path}.{net}" if path else net
+
+    where = path or "top level"
+    for line in lines:
+        fields = strip_comment(line).split()
+        if not fields or fields[0].startswith(("*", ".")):
+            continue
+        letter = fields[0][0].lower()
+        name = fields[0].lower()
+        full = f"{path}.{name}" if path else name
+        if letter == "x":
+            child_nets, cell = _instance_parts(fields, cells, where)
+            if cell in stack:
+                raise BenchError(f"{where}: subcircuit {cell} instantiates itself")
+            child = dict(zip(cells[cell].ports, (flat(net) for net in child_nets)))
+            _walk(cells, cells[cell].lines, full, child, globals_, nets, devices, stack + [cell])
+        elif letter == "m":
+            positional = _positional(fields)
+            if any(KIT_MODELS.match(field) for field in positional[1:]):
+                raise BenchError(f"{where}: M device {fields[0]} with a kit model; the OSDI model needs N devices")
+            raise BenchError(f"{where}: M device {fields[0]} without a known model")
+        elif letter == "n":
+            (drain, gate, source), model = _transistor_parts(fields, where)
+            devices.append((full, flat(drain), flat(gate), flat(source), model))
+        elif letter == "r":
+            positional = _positional(fields)
+            if len(positional) < 4:
+                raise BenchError(f"{where}: resistor line misses a node or its value: {' '.join(fields)}")
+            value = spice_number(positional[3])
+            if value is not None and abs(value) < EXTRACTION_OHMS:
+                nets.join(flat(positional[1].lower()), flat(positional[2].lower()))
+
+
+def draws(text, seed, sigma=SIGMA_VOLTS):
+    """{device path: offset volts} for every transistor instantiated from the top level of text.
+
+    Parallel copies (same model, gate, and drain and source in either order, on flat nets) share
+    the draw of the first copy by path, so a device has sigma whatever its size or split.
+    """
+    cells, top, globals_ = _parse(text)
+    nets = _Nets()
+    devices = []
+    _walk(cells, top, "", {}, globals_, nets, devices, [])
+    if not devices:
+        raise BenchError("no transistor is instantiated from the top level")
+    groups = {}
+    for full, drain, gate, source, model in devices:
+        signature = (model, nets.root(gate), frozenset((nets.root(drain), nets.root(source))))
+        groups.setdefault(signature, []).append(full)
+    offsets = {}
+    for members in groups.values():
+        value = offset_volts(seed, min(members), sigma)
+        offsets.update((member, value) for member in members)
+    return offsets
+
+
+def with_offsets(text, seed, sigma=SIGMA_VOLTS):
+    """(text, {device path: offset}) with every instance of a cell holding transistors made its own copy.
+
+    text holds the subcircuits and the top-level lines (instances, sources, loads) of one circuit.
+    """
+    offsets = draws(text, seed, sigma)
+    cells, top, _ = _parse(text)
+    copies = []
+    count = 0
+
+    def has_transistors(cell, seen=()):
+        for line in cells[cell].lines:
+            fields = strip_comment(line).split()
+            if not fields:
+                continue
+            if fields[0][0] in "Nn" and not fields[0].startswith("*"):
+                return True
+            if fields[0][0] in "Xx":
+                _, child = _instance_parts(fields, cells, cell)
+                if child not in seen and has_transistors(child, seen + (cell,)):
+                    return True
+        return False
+
+    holding = {name for name in cells if has_transistors(name)}
+
+    def rewrite(lines, path):
+        nonlocal count
+        result = []
+        for line in lines:
+            fields = strip_comment(line).split()
+            if not fields or fields[0].startswith(("*", ".")):
+                result.append(line)
+                continue
+            letter = fields[0][0].lower()
+            full = f"{path}.{fields[0].lower()}" if path else fields[0].lower()
+            if letter == "n":
+                result.append(f"{strip_comment(line)} delvtrand={offsets[full]:.6f}")
+            elif letter == "x":
+                _, cell = _instance_parts(fields, cells, path)
+                if cell in holding:
+                    count += 1
+                    copy = f"{cell}_i{count}"
+                    copies.append((full, cell, copy, rewrite(cells[cell].lines, full)))
+                    body = strip_comment(line).split()
+                    index = max(k for k, field in enumerate(body) if field.lower() == cell)
+                    body[index] = copy
+                    result.append(" ".join(body))
+                else:
+                    result.append(line)
+            else:
+                result.append(line)
+        return result
+
+    top_lines = rewrite(top, "")
+    out = []
+    for name in sorted(set(cells) - holding):
+        cell = cells[name]
+        out += [cell.header, *cell.lines, ".ends"]
+    for full, cell, copy, lines in copies:
+        header = cells[cell].header.split()
+        out += [f"* {cell} as {full}", " ".join([".subckt", copy] + header[2:]), *lines, ".ends"]
+    out += top_lines
+    return "\n".join(out) + "\n", offsets
