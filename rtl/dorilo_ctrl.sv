@@ -33,6 +33,7 @@ module dorilo_ctrl #(
   logic polarity;
   logic decision_valid;
   logic decision_early;
+  logic acquiring;
 
   // FIXED SETTINGS
   assign width = 2'b01;
@@ -46,6 +47,7 @@ module dorilo_ctrl #(
       .clk           (clk),
       .rst_n         (rst_n),
       .ratio         (ratio),
+      .acquiring     (acquiring),
       .osc_en        (osc_en),
       .inj_en        (inj_en),
       .gate          (gate),
@@ -74,7 +76,8 @@ module dorilo_ctrl #(
       .fine_limit    (fine_limit),
       .polarity      (polarity),
       .decision_valid(decision_valid),
-      .decision_early(decision_early)
+      .decision_early(decision_early),
+      .acquiring     (acquiring)
   );
 
   dorilo_lock lock (

@@ -6,6 +6,7 @@ module dorilo_seq #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic [4:0] ratio,
+    input  logic       acquiring,       // skip every other pulse
     output logic       osc_en,
     output logic       inj_en,
     output logic       gate,
@@ -22,6 +23,7 @@ module dorilo_seq #(
   localparam logic [SETTLE_WIDTH-1:0] SETTLE_LAST = SETTLE_WIDTH'(SETTLE_CYCLES - 1);
   localparam logic [PHASE_WIDTH-1:0]  PHASE_LAST  = PHASE_WIDTH'(GATE_PERIOD - 1);
   localparam logic [PHASE_WIDTH-1:0]  PHASE_GATE  = PHASE_WIDTH'(GATE_PERIOD - 2);
+  localparam logic [PHASE_WIDTH-1:0]  PHASE_ONE   = PHASE_WIDTH'(1);
 
   localparam logic [4:0] RATIO_MIN     = 5'd12;
   localparam logic [4:0] RATIO_MAX     = 5'd18;
@@ -49,7 +51,15 @@ module dorilo_seq #(
 
   // PULSE GATING
   // The first pulse after inj_en rises is never skipped, so the tracker always
-  // holds a measured polarity when it reads its first skipped cycle.
+  // holds a measured polarity when it reads its first skipped cycle. While the
+  // tracker acquires, every other pulse is skipped, which doubles its decision
+  // rate; then one pulse in GATE_PERIOD.
+  logic [PHASE_WIDTH-1:0] phase_last;
+  logic [PHASE_WIDTH-1:0] phase_gate;
+
+  assign phase_last = acquiring ? PHASE_ONE : PHASE_LAST;
+  assign phase_gate = acquiring ? '0 : PHASE_GATE;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= '0;
@@ -58,8 +68,8 @@ module dorilo_seq #(
       phase <= '0;
       gate  <= 1'b0;
     end else begin
-      phase <= (phase == PHASE_LAST) ? '0 : phase + 1'b1;
-      gate  <= (phase == PHASE_GATE);
+      phase <= (phase >= phase_last) ? '0 : phase + 1'b1;
+      gate  <= (phase == phase_gate);
     end
   end
 

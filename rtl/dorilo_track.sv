@@ -17,7 +17,8 @@ module dorilo_track #(
     output logic       fine_limit,
     output logic       polarity,
     output logic       decision_valid,
-    output logic       decision_early
+    output logic       decision_early,
+    output logic       acquiring        // the gear is above TRACK_GAIN
 );
 
   localparam logic [10:0] FINE_MAX    = 11'd1023;
@@ -34,10 +35,7 @@ module dorilo_track #(
   logic        fine_floor;
   logic        fine_ceiling;
   logic [3:0]  shift;
-  logic [3:0]  shift_next;
   logic [10:0] step;
-  logic        previous_valid;
-  logic        previous_early;
 
   // POLARITY OF THE LAST PULSE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -52,25 +50,18 @@ module dorilo_track #(
   assign decision_early = (pd_early == polarity);
 
   // GEAR
-  // A decision that reverses the previous one already moves by the smaller step.
-  assign shift_next = (previous_valid && decision_early != previous_early && shift != '0) ?
-                      shift - 4'd1 : shift;
-  assign step       = GAIN << shift_next;
+  // Acquisition is a successive approximation: every decision moves by the
+  // present step and halves it, down to TRACK_GAIN, where tracking continues.
+  assign step      = GAIN << shift;
+  assign acquiring = enable && shift != '0;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      shift          <= SHIFT_FIRST;
-      previous_valid <= 1'b0;
-      previous_early <= 1'b0;
-    end else if (!enable) begin
-      shift          <= SHIFT_FIRST;
-      previous_valid <= 1'b0;
-      previous_early <= 1'b0;
-    end else if (decision_valid) begin
-      shift          <= shift_next;
-      previous_valid <= 1'b1;
-      previous_early <= decision_early;
-    end
+    if (!rst_n)
+      shift <= SHIFT_FIRST;
+    else if (!enable)
+      shift <= SHIFT_FIRST;
+    else if (decision_valid && shift != '0)
+      shift <= shift - 4'd1;
   end
 
   // FINE INTEGRATOR

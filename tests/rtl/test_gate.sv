@@ -1,10 +1,12 @@
 `timescale 1ns/1ps
 
-// Three instances share the clock: the default settle time, a short one, and a
-// longer gating period. Edge 1 is the first rising edge after reset release.
+// Four instances share the clock: the default settle time, a short one, and a
+// longer gating period, all without the acquisition gear, and a fourth with
+// the default gear of four decisions. Edge 1 is the first rising edge after
+// reset release.
 module test_gate;
 
-  localparam int CASES = 3;
+  localparam int CASES = 4;
 
   function automatic int settle_of(input int i);
     return i == 0 ? 256 : i == 1 ? 5 : 3;
@@ -12,6 +14,23 @@ module test_gate;
 
   function automatic int period_of(input int i);
     return i == 2 ? 6 : 4;
+  endfunction
+
+  function automatic int shift_of(input int i);
+    return i == 3 ? 4 : 0;
+  endfunction
+
+  // Gate high after edge enable + since. While acquiring, every other pulse is
+  // skipped; the skip set up at the edge of the last acquiring decision is kept,
+  // and the tracking pattern continues from there.
+  function automatic bit gate_expected(input int i, input int since);
+    int last_acquiring;
+    last_acquiring = 2 * shift_of(i) + 1;
+    if (shift_of(i) == 0)
+      return since >= period_of(i) - 1 && (since - (period_of(i) - 1)) % period_of(i) == 0;
+    if (since <= last_acquiring)
+      return since >= 1 && since % 2 == 1;
+    return since >= last_acquiring + 2 && (since - last_acquiring - 2) % period_of(i) == 0;
   endfunction
 
   logic clk = 1'b0;
@@ -22,12 +41,13 @@ module test_gate;
   logic [CASES-1:0] osc_en, inj_en, gate;
 
   int errors = 0;
-  int gates_seen[CASES] = '{0, 0, 0};
+  int gates_seen[CASES] = '{0, 0, 0, 0};
 
   for (genvar i = 0; i < CASES; i++) begin : cases
     dorilo_ctrl #(
         .SETTLE_CYCLES(settle_of(i)),
-        .GATE_PERIOD  (period_of(i))
+        .GATE_PERIOD  (period_of(i)),
+        .ACQUIRE_SHIFT(shift_of(i))
     ) dut (
         .clk        (clk),
         .rst_n      (rst_n),
@@ -55,7 +75,8 @@ module test_gate;
 
   always #2 clk = ~clk;
 
-  // pd_early toggles every cycle to show that gating ignores the samplers
+  // pd_early toggles every cycle to show that gating ignores the samplers'
+  // values; only the number of decisions moves the gear
   initial begin
     int enable_edge;
     int since;
@@ -70,7 +91,7 @@ module test_gate;
       for (int i = 0; i < CASES; i++) begin
         enable_edge = 1 + settle_of(i);
         since = edge_number - enable_edge;
-        expected = since >= period_of(i) - 1 && (since - (period_of(i) - 1)) % period_of(i) == 0;
+        expected = gate_expected(i, since);
         if (osc_en[i] !== 1'b1) begin
           errors++;
           $display("  case %0d edge %0d: osc_en is %b", i, edge_number, osc_en[i]);

@@ -1,11 +1,14 @@
 `timescale 1ns/1ps
 
 // Two instances see the same samplers: the default gear (TRACK_GAIN 1 and
-// ACQUIRE_SHIFT 4, first step 16) and TRACK_GAIN 2 with ACQUIRE_SHIFT 2 (first
-// step 8, never under 2). Each scenario starts from reset and scripts its
-// decisions and the step each instance must take; the bench moves its expected
-// codes by those steps and clips them at 0 and 1023. Edge n is the n-th rising
-// edge after inj_en rose, and pulse polarities are random.
+// ACQUIRE_SHIFT 4, first step 16) and TRACK_GAIN 2 with the same shift (first
+// step 32, never under 2). Every decision halves the step down to TRACK_GAIN,
+// whatever its sign. Each scenario starts from reset and scripts its decisions
+// and the step each instance must take; the bench moves its expected codes by
+// those steps and clips them at 0 and 1023. Edge n is the n-th rising edge
+// after inj_en rose, and pulse polarities are random. While the gear is above
+// TRACK_GAIN every other pulse is skipped (edges 2, 4, .., 10), then one in
+// four (edges 12, 16, ..).
 module test_gear;
 
   logic       clk = 1'b0;
@@ -52,8 +55,7 @@ module test_gear;
 
   dorilo_ctrl #(
       .SETTLE_CYCLES(4),
-      .TRACK_GAIN   (2),
-      .ACQUIRE_SHIFT(2)
+      .TRACK_GAIN   (2)
   ) dut_small (
       .clk        (clk),
       .rst_n      (rst_n),
@@ -79,6 +81,12 @@ module test_gear;
   );
 
   always #2 clk = ~clk;
+
+  function automatic bit skip_expected(input int n);
+    if (n <= 10)
+      return n >= 2 && n % 2 == 0;
+    return n >= 12 && n % 4 == 0;
+  endfunction
 
   task automatic run_scenario(input string name, input int preset);
     int n;
@@ -143,9 +151,9 @@ module test_gear;
         errors++;
         $display("  %s, edge %0d: the instances disagree on inj_en or gate", name, n);
       end
-      if (skipped && n % 4 != 0) begin
+      if (inj_en[0] && skipped != skip_expected(n)) begin
         errors++;
-        $display("  %s, edge %0d: skipped out of pattern", name, n);
+        $display("  %s, edge %0d: skipped is %b, expected %b", name, n, skipped, skip_expected(n));
       end
       for (int i = 0; i < 2; i++)
         if (fine[i] !== 10'(expected[i]) || fine_limit[i] !== clipped[i]) begin
@@ -161,29 +169,29 @@ module test_gear;
     #0.05;
 
     // HALVING
-    // Equal decisions keep the step; each reversal halves it down to TRACK_GAIN.
+    // Each decision halves the step, equal or not, down to TRACK_GAIN.
     early_script  = '{1, 1, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0};
-    steps_default = '{16, 16, 16, 8, 8, 4, 4, 2, 1, 1, 1, 1, 1};
-    steps_small   = '{8, 8, 8, 4, 4, 2, 2, 2, 2, 2, 2, 2, 2};
+    steps_default = '{16, 8, 4, 2, 1, 1, 1, 1, 1, 1, 1, 1, 1};
+    steps_small   = '{32, 16, 8, 4, 2, 2, 2, 2, 2, 2, 2, 2, 2};
     run_scenario("halving", 500);
 
     // RESTART
     // The sequencer lowers inj_en only in reset, so the gear restarts there.
     early_script  = '{0, 0, 1};
-    steps_default = '{16, 16, 8};
-    steps_small   = '{8, 8, 4};
+    steps_default = '{16, 8, 4};
+    steps_small   = '{32, 16, 8};
     run_scenario("restart after reset", 500);
 
     // SATURATION WITH A LARGE STEP
-    // Default gear: 4, then 0 and 0 clipped, then 8. Small gear: 12, 4, then 0
-    // clipped, then 4.
+    // Default gear: 4, then 0 and 0 clipped, then 2. Small gear: 0 clipped three
+    // times, then 4.
     early_script  = '{1, 1, 1, 0};
-    steps_default = '{16, 16, 16, 8};
-    steps_small   = '{8, 8, 8, 4};
+    steps_default = '{16, 8, 4, 2};
+    steps_small   = '{32, 16, 8, 4};
     run_scenario("low end", 20);
 
-    // Default gear: 1023 clipped three times, then 1015. Small gear: 1018, then
-    // 1023 clipped twice, then 1019.
+    // Default gear: 1023 clipped three times, then 1021. Small gear: the same,
+    // then 1019.
     early_script  = '{0, 0, 0, 1};
     run_scenario("high end", 1010);
 

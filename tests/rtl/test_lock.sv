@@ -17,7 +17,11 @@ module test_lock;
 
   int errors = 0;
 
-  dorilo_ctrl #(.SETTLE_CYCLES(4)) dut (
+  // without the acquisition gear, so that one pulse in four is skipped throughout
+  dorilo_ctrl #(
+      .SETTLE_CYCLES(4),
+      .ACQUIRE_SHIFT(0)
+  ) dut (
       .clk        (clk),
       .rst_n      (rst_n),
       .pd_early   (pd_early),

@@ -3,8 +3,8 @@
 // Two instances with gains 1 and 3 take four decisions from presets near each
 // end of the fine range: three towards the end, then one away from it. The
 // presets sit one acquisition step (16 and 48) from each end, so the first
-// decision reaches the end unclipped, and the fourth, a reversal, moves back by
-// half that step.
+// decision reaches the end unclipped, the next two clip, and the fourth moves
+// back by an eighth of the first step.
 module test_saturation;
 
   logic       clk = 1'b0;
@@ -85,10 +85,10 @@ module test_saturation;
 
   initial begin
     #0.05;
-    run_end("low end", 1'b1, 16, 48, {10'd0, 10'd0, 10'd0, 10'd8}, {10'd0, 10'd0, 10'd0, 10'd24},
+    run_end("low end", 1'b1, 16, 48, {10'd0, 10'd0, 10'd0, 10'd2}, {10'd0, 10'd0, 10'd0, 10'd6},
             4'b0110);
-    run_end("high end", 1'b0, 1007, 975, {10'd1023, 10'd1023, 10'd1023, 10'd1015},
-            {10'd1023, 10'd1023, 10'd1023, 10'd999}, 4'b0110);
+    run_end("high end", 1'b0, 1007, 975, {10'd1023, 10'd1023, 10'd1023, 10'd1021},
+            {10'd1023, 10'd1023, 10'd1023, 10'd1017}, 4'b0110);
 
     if (errors == 0)
       $display("PASS test_saturation");

@@ -3,9 +3,9 @@
 // Two instances with gains 3 and 1 see the same samplers. Pulse n is the n-th
 // rising edge after inj_en rose. The sampler model puts random values in the
 // cycles where a sampler output carries no meaning, and the opposite of the
-// last pulse's polarity on pd_polarity in skipped cycles. Each decision here
-// reverses the one before, so with the default ACQUIRE_SHIFT of 4 the steps are
-// TRACK_GAIN times 16, 8, 4, 2, 1 and 1.
+// last pulse's polarity on pd_polarity in skipped cycles. Both instances run
+// without the acquisition gear (ACQUIRE_SHIFT 0), so every decision moves by
+// TRACK_GAIN and one pulse in four is skipped from the start.
 module test_track;
 
   localparam logic [9:0] PRESET_FINE = 10'd500;
@@ -25,7 +25,8 @@ module test_track;
   for (genvar i = 0; i < 2; i++) begin : cases
     dorilo_ctrl #(
         .SETTLE_CYCLES(4),
-        .TRACK_GAIN   (i == 0 ? 3 : 1)
+        .TRACK_GAIN   (i == 0 ? 3 : 1),
+        .ACQUIRE_SHIFT(0)
     ) dut (
         .clk        (clk),
         .rst_n      (rst_n),
@@ -76,12 +77,12 @@ module test_track;
 
   function automatic int fine_after(input int gain, input int skipped);
     case (skipped)
-      4: return 500 - 16 * gain;
-      8: return 500 - 8 * gain;
-      12: return 500 - 12 * gain;
-      16: return 500 - 10 * gain;
-      20: return 500 - 11 * gain;
-      default: return 500 - 10 * gain;
+      4: return 500 - gain;
+      8: return 500;
+      12: return 500 - gain;
+      16: return 500;
+      20: return 500 - gain;
+      default: return 500;
     endcase
   endfunction
 

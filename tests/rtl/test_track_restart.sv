@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 // Drives dorilo_track alone, because only its enable input can fall without a
-// reset: the gear walks down to 1 LSB, enable falls, and the first decisions
-// after enable rises again take 16 LSB.
+// reset: the gear halves down to 1 LSB at every decision, enable falls, and
+// the first decision after enable rises again takes 16 LSB.
 module test_track_restart;
 
   logic       clk = 1'b0;
@@ -16,6 +16,7 @@ module test_track_restart;
 
   logic [9:0] fine;
   logic       fine_limit;
+  logic       acquiring;
 
   int errors = 0;
 
@@ -34,7 +35,8 @@ module test_track_restart;
       .fine_limit    (fine_limit),
       .polarity      (),
       .decision_valid(),
-      .decision_early()
+      .decision_early(),
+      .acquiring     (acquiring)
   );
 
   always #2 clk = ~clk;
@@ -65,23 +67,31 @@ module test_track_restart;
 
     // FIRST TRACKING
     enable = 1'b1;
+    #0.1 check(acquiring == 1'b1, "not acquiring at enable");
     decide(1'b1, 584);
     decide(1'b0, 592);
     decide(1'b1, 588);
+    check(acquiring == 1'b1, "acquisition ended after three decisions");
     decide(1'b0, 590);
+    check(acquiring == 1'b0, "still acquiring after four decisions");
     decide(1'b1, 589);
     decide(1'b0, 590);
+    decide(1'b0, 591);
 
     // ENABLE LOW, DECISIONS IGNORED
     @(negedge clk) enable = 1'b0;
+    #0.1 check(acquiring == 1'b0, "acquiring while enable is low");
     decide(1'b1, 600);
     decide(1'b1, 600);
 
     // SECOND TRACKING
+    // Equal decisions halve the step as well.
     @(negedge clk) enable = 1'b1;
     decide(1'b1, 584);
-    decide(1'b1, 568);
-    decide(1'b0, 576);
+    decide(1'b1, 576);
+    decide(1'b0, 580);
+    decide(1'b0, 582);
+    decide(1'b0, 583);
 
     if (errors == 0)
       $display("PASS test_track_restart");
