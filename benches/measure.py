@@ -364,3 +364,143 @@ def tracking_decisions(crossing_times, release_times, change_times, change_steps
         if np.sign(change_steps[after[0]]) != wanted:
             wrong += 1
     return decisions, wrong
+
+
+# RELEASE AND START ERROR
+
+def carried_releases(releases, at, period):
+    """Release instant of each cycle that starts at a time in at.
+
+    A cycle with its own pulse takes that pulse's release, the first one within a
+    period after its start. A skipped cycle takes the last release before it,
+    carried forward by whole reference periods.
+    """
+    releases = _increasing("releases", releases)
+    at = _increasing("cycle starts", at)
+    period = _number("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period:g}")
+    result = np.empty(at.size)
+    for index, start in enumerate(at):
+        own = releases[(releases > start) & (releases <= start + period)]
+        if own.size:
+            result[index] = own[0]
+            continue
+        before = releases[releases <= start]
+        if before.size == 0:
+            raise ValueError(f"no release before the cycle that starts at {start:g} s")
+        count = math.floor((start - before[-1]) / period) + 1
+        result[index] = before[-1] + count * period
+    return result
+
+
+def fold_half_turn(angle):
+    """Angle in degrees folded to the nearer of two lock points 180 degrees apart, -90 to 90."""
+    if np.ndim(angle) == 0:
+        value = _number("angle", angle)
+        return (value + 90.0) % 180.0 - 90.0
+    array = _series("angle", angle)
+    return np.mod(array + 90.0, 180.0) - 90.0
+
+
+def crossing_phase(crossing_times, at, frequency):
+    """Phase in degrees (-180 to 180) of the tank's rising crossing nearest each time in at.
+
+    Positive means the crossing comes after the time; the crossing is read from the
+    free-running record and may lie on either side.
+    """
+    crossing_times = _increasing("crossing times", crossing_times)
+    at = _series("times", at)
+    frequency = _number("frequency", frequency)
+    if frequency <= 0:
+        raise ValueError(f"frequency must be positive, not {frequency:g}")
+    period = 1.0 / frequency
+    result = np.empty(at.size)
+    for index, time in enumerate(at):
+        nearest = crossing_times[np.argmin(np.abs(crossing_times - time))]
+        if abs(nearest - time) > period:
+            raise ValueError(f"no crossing within a period of {time:g} s")
+        result[index] = wrap(360.0 * (nearest - time) / period)
+    return result
+
+
+def mean_frequency(time, value, level, start, stop):
+    """Mean frequency in Hz over exactly start..stop, from the rising crossings.
+
+    The cycle count is read from the phase, which is interpolated linearly between
+    crossings, so a window that does not hold a whole number of cycles is weighted
+    correctly. The window must have a crossing on each side.
+    """
+    time, value = _waveform(time, value)
+    start, stop = _window(time, start, stop)
+    edges = crossings(time, value, level, 1)
+    if edges.size < 2 or edges[0] > start or edges[-1] < stop:
+        raise ValueError("the window needs a rising crossing on each side")
+    count = np.arange(edges.size, dtype=float)
+    cycles = np.interp(stop, edges, count) - np.interp(start, edges, count)
+    return cycles / (stop - start)
+
+
+# SETTLING
+
+def phase_slope(phases, count):
+    """Phase slope in degrees a cycle over the last count phases, unwrapped.
+
+    The mean of the second half of the window less the mean of the first, over half the
+    window: exact for a steady slope, and blind to a pattern that repeats within each half,
+    such as the drift of the skipped cycle, which a least-squares line is not.
+    """
+    phases = _series("phases", phases)
+    if count is None or int(count) != count or count < 2 or count % 2:
+        raise ValueError(f"count must be an even integer of at least 2, not {count!r}")
+    count = int(count)
+    if count > phases.size:
+        raise ValueError(f"count {count} exceeds the {phases.size} phases given")
+    tail = np.degrees(np.unwrap(np.radians(phases[-count:])))
+    half = count // 2
+    return float((np.mean(tail[half:]) - np.mean(tail[:half])) / half)
+
+
+# SPECTRUM
+
+def spur_dbc(time, value, start, stop, carrier, pattern, span=0.5):
+    """Largest sideband around the carrier at a multiple of the pattern rate, in dBc.
+
+    The record between start and stop must hold a whole number of pattern periods,
+    and the carrier must be a multiple of the pattern rate, so that every line falls on
+    a bin and no window is needed. Sidebands are taken out to span times the carrier on
+    either side. Returns (dBc, offset in Hz of the largest).
+    """
+    time, value = _waveform(time, value)
+    start, stop = _window(time, start, stop)
+    carrier = _number("carrier", carrier)
+    pattern = _number("pattern rate", pattern)
+    span = _number("span", span)
+    if carrier <= 0 or pattern <= 0 or not 0 < span < 1:
+        raise ValueError("carrier and pattern rate must be positive and span between 0 and 1")
+    periods = (stop - start) * pattern
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise ValueError(f"the window holds {periods:.4f} pattern periods, not a whole number")
+    ratio = carrier / pattern
+    if abs(ratio - round(ratio)) > 1e-6:
+        raise ValueError(f"the carrier is {ratio:.6f} times the pattern rate, not a whole multiple")
+    periods = int(round(periods))
+    ratio = int(round(ratio))
+    # 64 points a carrier cycle, rounded up to a power of two
+    points = int(2 ** math.ceil(math.log2(ratio * periods * 64)))
+    grid = start + (stop - start) * np.arange(points) / points
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, value)))
+    carrier_bin = ratio * periods
+    if carrier_bin >= spectrum.size:
+        raise ValueError("the carrier lies above the resampled record's Nyquist rate")
+    level = spectrum[carrier_bin]
+    if level <= 0:
+        raise ValueError("no carrier in the record")
+    worst = None
+    for harmonic in range(1, int(span * ratio) + 1):
+        for sign in (-1, 1):
+            line = carrier_bin + sign * harmonic * periods
+            ratio_db = 20 * math.log10(max(spectrum[line], 1e-300) / level)
+            if worst is None or ratio_db > worst[0]:
+                worst = (ratio_db, sign * harmonic * pattern)
+    return worst

@@ -457,5 +457,158 @@ class TrackingTest(unittest.TestCase):
             measure.tracking_decisions([], [1e-9], [2e-9], [1], 4e-9, 125e-12, 0.0)
 
 
+class ReleaseTest(unittest.TestCase):
+    def test_own_and_carried_releases(self):
+        period = 4e-9
+        # pulses released 50 ps after edges 0, 1 and 3; edge 2 is skipped, edge 4 too
+        releases = [0.05e-9, 4.05e-9, 12.06e-9]
+        starts = np.arange(5) * period
+        result = measure.carried_releases(releases, starts, period)
+        np.testing.assert_allclose(result, [0.05e-9, 4.05e-9, 8.05e-9, 12.06e-9, 16.06e-9], rtol=0, atol=1e-18)
+
+    def test_carried_over_two_skips(self):
+        result = measure.carried_releases([0.05e-9], [8e-9], 4e-9)
+        np.testing.assert_allclose(result, [8.05e-9], rtol=0, atol=1e-18)
+
+    def test_no_release_before(self):
+        with self.assertRaises(ValueError):
+            measure.carried_releases([10.05e-9], [4e-9], 4e-9)
+
+    def test_bad_inputs(self):
+        with self.assertRaises(ValueError):
+            measure.carried_releases([], [1e-9], 4e-9)
+        with self.assertRaises(ValueError):
+            measure.carried_releases([1e-9], [2e-9], 0.0)
+        with self.assertRaises(ValueError):
+            measure.carried_releases([2e-9, 1e-9], [3e-9], 4e-9)
+
+
+class FoldTest(unittest.TestCase):
+    def test_fold(self):
+        self.assertAlmostEqual(measure.fold_half_turn(10.0), 10.0)
+        self.assertAlmostEqual(measure.fold_half_turn(100.0), -80.0)
+        self.assertAlmostEqual(measure.fold_half_turn(-100.0), 80.0)
+        self.assertAlmostEqual(measure.fold_half_turn(190.0), 10.0)
+        self.assertAlmostEqual(measure.fold_half_turn(88.0), 88.0)
+        self.assertAlmostEqual(measure.fold_half_turn(-88.0), -88.0)
+        np.testing.assert_allclose(measure.fold_half_turn([92.0, -92.0]), [-88.0, 88.0])
+
+    def test_bad_input(self):
+        with self.assertRaises(ValueError):
+            measure.fold_half_turn(float("nan"))
+        with self.assertRaises(ValueError):
+            measure.fold_half_turn(None)
+
+
+class CrossingPhaseTest(unittest.TestCase):
+    def test_known_phase(self):
+        crossings = np.arange(20) * 250e-12
+        # a crossing 25 ps after 1000 ps is 36 degrees late at 4 GHz, one 50 ps before is 72 early
+        np.testing.assert_allclose(measure.crossing_phase(crossings, [975e-12, 1300e-12], 4e9), [36.0, -72.0])
+
+    def test_far_from_record(self):
+        with self.assertRaises(ValueError):
+            measure.crossing_phase(np.arange(4) * 250e-12, [3e-9], 4e9)
+
+
+class MeanFrequencyTest(unittest.TestCase):
+    def test_window_of_a_fraction_of_cycles(self):
+        time, value = sine(4e9, 0.0, 40)
+        self.assertAlmostEqual(measure.mean_frequency(time, value, 0.0, 1.03e-9, 5.11e-9) / 4e9, 1.0, places=4)
+
+    def test_two_halves_weighted_by_time(self):
+        # 4 GHz for 2 ns, then 5 GHz for 2 ns, then 4 GHz: 18 cycles in 0.3 to 4.3 ns
+        time = np.linspace(0, 6e-9, 60001)
+        phase = np.where(time < 2e-9, 4e9 * time, 8 + 5e9 * (time - 2e-9))
+        phase = np.where(time < 4e-9, phase, 18 + 4e9 * (time - 4e-9))
+        value = np.sin(2 * math.pi * phase)
+        self.assertAlmostEqual(measure.mean_frequency(time, value, 0.0, 0.3e-9, 4.3e-9) / 4.5e9, 1.0, places=3)
+        self.assertAlmostEqual(measure.mean_frequency(time, value, 0.0, 2.1e-9, 3.9e-9) / 5e9, 1.0, places=3)
+
+    def test_no_crossing_before_window(self):
+        time, value = sine(1e9, 0.0, 4)
+        with self.assertRaises(ValueError):
+            measure.mean_frequency(time, value, 0.0, 0.0, 3e-9)
+
+    def test_window_outside_record(self):
+        time, value = sine(1e9, 0.0, 4)
+        with self.assertRaises(ValueError):
+            measure.mean_frequency(time, value, 0.0, 1e-9, 5e-9)
+
+
+class PhaseSlopeTest(unittest.TestCase):
+    def test_known_slope_across_zero(self):
+        phases = np.mod(350.0 + 0.5 * np.arange(12), 360.0)
+        self.assertAlmostEqual(measure.phase_slope(phases, 8), 0.5)
+        self.assertAlmostEqual(measure.phase_slope(phases[::-1], 8), -0.5)
+
+    def test_uses_the_last_phases(self):
+        phases = np.concatenate([np.arange(10) * 5.0, np.full(8, 50.0)])
+        self.assertAlmostEqual(measure.phase_slope(phases, 8), 0.0)
+
+    def test_pattern_of_whole_periods_has_no_slope(self):
+        phases = np.tile([10.0, 10.0, 10.0, 14.0], 3)
+        self.assertAlmostEqual(measure.phase_slope(phases, 8), 0.0)
+
+    def test_bad_inputs(self):
+        with self.assertRaises(ValueError):
+            measure.phase_slope([1.0, 2.0], 8)
+        with self.assertRaises(ValueError):
+            measure.phase_slope(np.zeros(10), 3)
+        with self.assertRaises(ValueError):
+            measure.phase_slope([1.0, float("nan"), 2.0], 3)
+
+
+class SpurTest(unittest.TestCase):
+    def modulated(self, carrier, rate, depth_rad, periods, sideband=1):
+        time = np.linspace(0, periods / rate, int(periods / rate * carrier * 100) + 1)
+        value = np.sin(2 * math.pi * carrier * time + depth_rad * np.sin(2 * math.pi * sideband * rate * time))
+        return time, value
+
+    def test_known_phase_modulation(self):
+        # a small phase modulation of beta radians gives sidebands of beta / 2
+        time, value = self.modulated(4e9, 62.5e6, 0.02, 4)
+        level, offset = measure.spur_dbc(time, value, 0.0, time[-1], 4e9, 62.5e6)
+        self.assertAlmostEqual(level, 20 * math.log10(0.01), delta=0.1)
+        self.assertAlmostEqual(abs(offset), 62.5e6)
+
+    def test_larger_sideband_at_a_higher_multiple(self):
+        time, value = self.modulated(4e9, 62.5e6, 0.02, 4, sideband=4)
+        level, offset = measure.spur_dbc(time, value, 0.0, time[-1], 4e9, 62.5e6)
+        self.assertAlmostEqual(abs(offset), 250e6)
+        self.assertAlmostEqual(level, -40.0, delta=0.1)
+
+    def test_doubling_the_depth_adds_six_db(self):
+        time, value = self.modulated(4e9, 62.5e6, 0.01, 4)
+        small, _ = measure.spur_dbc(time, value, 0.0, time[-1], 4e9, 62.5e6)
+        time, value = self.modulated(4e9, 62.5e6, 0.02, 4)
+        large, _ = measure.spur_dbc(time, value, 0.0, time[-1], 4e9, 62.5e6)
+        self.assertAlmostEqual(large - small, 6.02, delta=0.05)
+
+    def test_clean_carrier(self):
+        time, value = sine(4e9, 0.0, 256, points_per_cycle=100)
+        level, _ = measure.spur_dbc(time, value, 0.0, time[-1], 4e9, 62.5e6)
+        self.assertLess(level, -80.0)
+
+    def test_window_not_whole_periods(self):
+        time, value = self.modulated(4e9, 62.5e6, 0.02, 4)
+        with self.assertRaises(ValueError):
+            measure.spur_dbc(time, value, 0.0, time[-1] * 0.9, 4e9, 62.5e6)
+
+    def test_carrier_not_a_multiple(self):
+        time, value = self.modulated(4e9, 62.5e6, 0.02, 4)
+        with self.assertRaises(ValueError):
+            measure.spur_dbc(time, value, 0.0, time[-1], 4.01e9, 62.5e6)
+
+    def test_bad_inputs(self):
+        time, value = self.modulated(4e9, 62.5e6, 0.02, 4)
+        with self.assertRaises(ValueError):
+            measure.spur_dbc(time, value, 0.0, time[-1] * 2, 4e9, 62.5e6)
+        with self.assertRaises(ValueError):
+            measure.spur_dbc(time, value, 0.0, time[-1], 4e9, 0.0)
+        with self.assertRaises(ValueError):
+            measure.spur_dbc(time, np.zeros(3), 0.0, time[-1], 4e9, 62.5e6)
+
+
 if __name__ == "__main__":
     unittest.main()
