@@ -1,63 +1,93 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import re
+import math
 import subprocess
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 import measure
+import spice
+from spice import BenchError
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_NETLIST = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_L.sp"
-OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
-KIT_INVERTER = "INVx1_ASAP7_75t_L"
+ROOT = spice.ROOT
 WRAPPER = ROOT / "benches/cosim/dorilo_ctrl_cosim.sv"
+KIT_INVERTER = "INVx1_ASAP7_75t_L"
 
 # LOOP
 REFERENCE_HZ = 250e6
+PERIOD = 1.0 / REFERENCE_HZ
 RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
 GATE_PERIOD = 4
 SETTLE_CYCLES = 1
-ACQUIRE_CYCLES = 30
-CALIBRATION_CYCLES = 10
 STEPS_PER_CYCLE = 50
+LOCK_LIMIT_CYCLES = 20
+PAST_LOCK_CYCLES = 20
+ACQUIRE_CYCLES = LOCK_LIMIT_CYCLES + PAST_LOCK_CYCLES
 
 # STIMULUS
 REFERENCE_EDGE_S = 30e-12
 REFERENCE_OHMS = 200
 REFERENCE_DELAY_S = 1e-9
 RESET_RELEASE_S = 0.5e-9
+CONTROL_OHMS = 1000  # search deck: control pins driven through a resistor
+CONTROL_EDGE_S = 20e-12
 
 # The free-running runs hold injection off with a settle count that cannot end within the run.
 HOLD_OFF_SETTLE = 1 << 20
 
 # SEARCH
+# The search deck is dorilo_ilcm without the divider, which runs from clk_out and does not
+# load the tank, and without the logic: about half the devices of the loop deck.
+SEARCH_BANDS = (0, 21, 42, 63)
+SEARCH_FINES = (0, 341, 682, 1023)
+FINE_MID = 512
 BAND_MAX = 63
 FINE_MAX = 1023
-FINE_MID = 512
-FINE_FIRST_STEP = 64
-FREQUENCY_TOLERANCE = 5e-4
-SECANT_ROUNDS = 8
+FREE_SETTLE_S = 4.5e-9  # the tank reaches full swing about 3 ns after its kick
+STEP_SETTLE_S = 1.0e-9  # the fine DAC settles within 1 ns of a code step
+BAND_TRIES = 2
+# The tank runs about 1.5% faster in one half of the reference period than in the other
+# (the samplers' clocks load node A and B differently), so every frequency is read over a
+# whole reference period.
+
+# PRESET
+# The product's counted search leaves the fine code within 0.2% of the target. The preset
+# is moved by that much against the lock point, which lies above the free-running code
+# (higher code, faster tank), so the tracker must cross the searched code.
+SEARCH_RESOLUTION = 0.002
+LOCK_ABOVE_FREE = True
+PRESET_TOLERANCE = 0.0004
+PRESET_RUNS = 4
+START_TOLERANCE_DEG = 3.0
+START_AIM_DEG = 1.0
+# The successive approximation reaches twice its first step, which is set from the gain
+# that the search measured so that it reaches this share of f.
+ACQUIRE_REACH = 0.012
 
 # MEASUREMENT
 TOLERANCE_DEG = 5.0
 SETTLED_CYCLES = 8
-POWER_CYCLES = 8
-DECISION_MARGIN_S = 1e-12  # sampler offset budget after trim
+SLOPE_LIMIT_DEG = 0.3
 # Phases are read half a reference period after each edge, a whole number of output
 # cycles, so that no output edge is read while the pulse holds node A at zero.
 PHASE_OFFSET_CYCLES = RATIO // 2
+
+# SAMPLER DEAD BAND
+# A decision is judged only when the tank's crossing lies further from the release than the
+# sampler can resolve: the aperture left after the release strobe's lead (about 3 ps at
+# every corner) plus the voltage the trim takes as offset (V_A held by the switches in trim
+# mode), turned into time by the tank's slope at its crossing in this run.
+APERTURE_RESIDUAL_S = 3e-12
+TRIM_RESIDUAL_V = {"tt": 8.3e-3, "ss": 2.0e-3, "ff": 4.6e-3}
+
 # inner nets of dorilo_ilcm
 TANK_P = "xdut.a_p"
 TANK_N = "xdut.a_n"
-RELEASE = "xdut.strobe_release"
+PULSE = "xdut.pulse"
+RELEASE_STROBE = "xdut.strobe_release"
 
 # The tank is kicked at time zero so that it runs independently of the reference. A tank
 # that started only with osc_en would move with the reference, and its delay would then
@@ -77,6 +107,10 @@ LOGIC_OUTPUTS = (["osc_en", "inj_en", "gate", "w1", "w0", "trim3", "trim2", "tri
                  + [f"fine{bit}" for bit in range(9, -1, -1)]
                  + ["div_p3", "div_p2", "div_p1", "div_p0", "div_s", "div_sync"])
 LOGIC_FLAGS = ["locked", "ratio_error", "fine_limit"]
+# levels the logic holds while injection is off (width 10, trim 8, ratio 16)
+HELD_LEVELS = {"osc_en": 1, "inj_en": 0, "gate": 0, "w0": 0, "w1": 1, "hold": 0,
+               "trim0": 0, "trim1": 0, "trim2": 0, "trim3": 1,
+               "div_p0": 0, "div_p1": 0, "div_p2": 0, "div_p3": 1, "div_s": 0, "div_sync": 1}
 
 ILCM_PORTS = (["ref_in", "clk_ref", "clk_out", "div_out", "pd_early", "pd_polarity"]
               + [f"band{bit}" for bit in range(6)]
@@ -85,82 +119,101 @@ ILCM_PORTS = (["ref_in", "clk_ref", "clk_out", "div_out", "pd_early", "pd_polari
                  "div_p0", "div_p1", "div_p2", "div_p3", "div_s", "div_sync", "vdd_ip", "0"])
 
 
-class BenchError(Exception):
-    pass
+# TIMING
+
+def reference_edges(ref_delay, count):
+    return ref_delay + REFERENCE_EDGE_S / 2 + np.arange(count) * PERIOD
 
 
-# ENVIRONMENT
-
-def environment():
-    names = ["HEADER", "NETLIST", "DIR", "CORNER", "TEMP", "VDD", "RES_SCALE", "CAP_SCALE", "WIRE_FF"]
-    missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
-    if missing:
-        raise BenchError("missing " + " ".join(missing))
-    settings = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
-    for name in ["header", "netlist"]:
-        path = Path(settings[name]).resolve()
-        if not path.is_file():
-            raise BenchError(f"SIGNOFF_{name.upper()} is not a file: {path}")
-        settings[name] = path
-    settings["dir"] = Path(settings["dir"]).resolve()
-    settings["vdd"] = float(settings["vdd"])
-    return settings
+def first_pulse_edge(ref_delay):
+    # osc_en rises at the first edge that sees reset released, inj_en SETTLE_CYCLES edges later,
+    # and pulse_gen acts on inj_en from the edge after that
+    edges = reference_edges(ref_delay, 64)
+    released = int(np.searchsorted(edges, RESET_RELEASE_S + REFERENCE_EDGE_S))
+    return released + SETTLE_CYCLES + 1
 
 
-# KIT CELLS
-
-def strip_comment(line):
-    return re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
+def bits(code, count):
+    return [(code >> bit) & 1 for bit in range(count)]
 
 
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] = strip_comment(lines[-1]) + " " + line[1:].strip()
-        else:
-            lines.append(line)
+# DECK PARTS
+
+def deck_head(settings, title, kit_cells, divider=True):
+    analog = settings["analog"]
+    lines = [
+        title,
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        f".include {kit_cells}",
+        f".include {analog / 'dorilo_osc.spice'}",
+    ]
+    if divider:
+        lines.append(f".include {analog / 'dorilo_div.spice'}")
+    else:
+        lines += ["* the search deck leaves the divider out; its clock input keeps a wire load",
+                  ".subckt dorilo_div clk p0 p1 p2 p3 s sync out vdd vss",
+                  "Cw_clk clk vss {wire_ff*cap_scale*1e-15}",
+                  ".ends"]
+    lines += [
+        f".include {analog / 'dorilo_ilcm.spice'}",
+        "",
+        "* SUPPLIES",
+        f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP_S:.3g} {settings['vdd']:.4g})",
+        f"vip vdd_ip 0 pwl(0 0 {SUPPLY_RAMP_S:.3g} {settings['vdd']:.4g})",
+        "",
+        "* REFERENCE",
+        reference_source(settings["vdd"], settings["ref_delay"]),
+        f"rref ref_source ref_in {REFERENCE_OHMS}",
+        "",
+    ]
     return lines
 
 
-def defines(text, name):
-    return re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.IGNORECASE | re.MULTILINE) is not None
+def reference_source(vdd, ref_delay):
+    high = PERIOD / 2 - REFERENCE_EDGE_S
+    return (f"vref ref_source 0 pulse(0 {vdd:.4g} {ref_delay:.6e} {REFERENCE_EDGE_S:.3g} "
+            f"{REFERENCE_EDGE_S:.3g} {high:.6e} {PERIOD:.6e})")
 
 
-def kit_cell(text, name):
-    chosen = []
-    for prefix in [f"PM_{name}%", f"{name} "]:
-        inside = False
-        for line in joined_lines(text):
-            if line.startswith(".subckt " + prefix):
-                inside = True
-            if inside:
-                chosen.append(line)
-            if inside and line.startswith(".ends"):
-                inside = False
-    if not any(line.startswith(f".subckt {name} ") for line in chosen):
-        raise BenchError(f"kit cell {name} not found in {KIT_NETLIST}")
-    renamed = []
-    for line in chosen:
-        fields = line.split()
-        if line[:1] in "Mm" and len(fields) > 5 and re.match(r"[np]mos", fields[5], re.IGNORECASE):
-            line = "N" + re.sub(r"\sW=\S+", "", strip_comment(line)[1:])
-        renamed.append(line)
-    return "\n".join(renamed) + "\n"
+def deck_tail(stop, wave, probes):
+    step = 1.0 / (TARGET_HZ * STEPS_PER_CYCLE)
+    return [
+        "",
+        "* ILCM AND LOAD",
+        "xdut " + " ".join(ILCM_PORTS) + " dorilo_ilcm",
+        f"xload 0 vdd clk_out clk_out_load {KIT_INVERTER}",
+        ".ic " + " ".join(f"v({node})={volts:.4g}" for node, volts in START_VOLTS.items()),
+        "",
+        ".options method=trap chgtol=1e-16 rshunt=1e10",
+        f".tran {step:.4g} {stop:.9e} 0 {step:.4g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        "run",
+        "let end_time = time[length(time) - 1]",
+        "print end_time",
+        f"wrdata {wave} " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
 
 
-def write_kit_cells(settings):
-    path = settings["dir"] / "kit_cells.sp"
-    if defines(settings["netlist"].read_text(), KIT_INVERTER):
-        path.write_text("* the netlist already holds the kit inverter\n")
-    else:
-        path.write_text(kit_cell(KIT_NETLIST.read_text(), KIT_INVERTER))
-    return path
+def control_source(name, level_at, vdd):
+    """A control pin driven through a resistor; level_at is [(time, 0 or 1), ...] from time zero."""
+    points = [f"0 {level_at[0][1] * vdd:.4g}"]
+    for (time, level), (_, previous) in zip(level_at[1:], level_at[:-1]):
+        if level != previous:
+            points.append(f"{time:.6e} {previous * vdd:.4g}")
+            points.append(f"{time + CONTROL_EDGE_S:.6e} {level * vdd:.4g}")
+    return [f"v{name} {name}_source 0 pwl({' '.join(points)})",
+            f"r{name} {name}_source {name} {CONTROL_OHMS}"]
 
 
 # LOGIC IMAGE
 
-def compile_logic(settings, tag, band, fine, settle):
+def compile_logic(settings, tag, band, fine, settle, acquire_shift):
     image = settings["dir"] / f"logic_{tag}.vvp"
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources or not WRAPPER.is_file():
@@ -170,6 +223,7 @@ def compile_logic(settings, tag, band, fine, settle):
                f"-Pdorilo_ctrl_cosim.PRESET_FINE={fine}",
                f"-Pdorilo_ctrl_cosim.SETTLE_CYCLES={settle}",
                f"-Pdorilo_ctrl_cosim.GATE_PERIOD={GATE_PERIOD}",
+               f"-Pdorilo_ctrl_cosim.ACQUIRE_SHIFT={acquire_shift}",
                f"-Pdorilo_ctrl_cosim.RATIO={RATIO}",
                "-Pdorilo_ctrl_cosim.OSC_RUNNING=1"]
     result = subprocess.run(command + [str(path) for path in sources + [WRAPPER]],
@@ -179,8 +233,6 @@ def compile_logic(settings, tag, band, fine, settle):
     return image
 
 
-# DECK
-
 def logic_lines(image, vdd):
     inputs_analog = [f"{name}_inverted" for name in LOGIC_INPUTS]
     inputs_digital = [f"{name}_digital" for name in LOGIC_INPUTS]
@@ -188,7 +240,9 @@ def logic_lines(image, vdd):
     outputs_digital = [f"{name}_digital" for name in outputs]
     outputs_analog = [f"{name}_inverted" for name in outputs]
 
-    lines = ["* LOGIC"]
+    lines = ["* LOGIC",
+             f"vreset reset_n 0 pwl(0 0 {RESET_RELEASE_S:.4g} 0 {RESET_RELEASE_S + REFERENCE_EDGE_S:.4g} "
+             f"{vdd:.4g})"]
     for name in LOGIC_INPUTS:
         lines.append(f"xin_{name} 0 vdd {name} {name}_inverted {KIT_INVERTER}")
     lines.append(f"alogic_in [{' '.join(inputs_analog)}] [{' '.join(inputs_digital)}] logic_in")
@@ -204,278 +258,254 @@ def logic_lines(image, vdd):
     return lines
 
 
-def deck_text(settings, analog, kit_cells, image, ref_delay, stop, wave, probes):
-    vdd = settings["vdd"]
-    period = 1.0 / REFERENCE_HZ
-    step = 1.0 / (TARGET_HZ * STEPS_PER_CYCLE)
-    high = period / 2 - REFERENCE_EDGE_S
-    lines = [
-        f"dorilo loop at {TARGET_HZ / 1e9:g} GHz, corner {settings['corner']}",
-        f".include {settings['header']}",
-        f".include {settings['netlist']}",
-        f".include {kit_cells}",
-        f".include {analog / 'dorilo_osc.spice'}",
-        f".include {analog / 'dorilo_div.spice'}",
-        f".include {analog / 'dorilo_ilcm.spice'}",
-        "",
-        "* SUPPLIES",
-        f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP_S:.3g} {vdd:.4g})",
-        f"vip vdd_ip 0 pwl(0 0 {SUPPLY_RAMP_S:.3g} {vdd:.4g})",
-        "",
-        "* REFERENCE AND RESET",
-        f"vref ref_source 0 pulse(0 {vdd:.4g} {ref_delay:.6e} {REFERENCE_EDGE_S:.3g} {REFERENCE_EDGE_S:.3g}"
-        f" {high:.6e} {period:.6e})",
-        f"rref ref_source ref_in {REFERENCE_OHMS}",
-        f"vreset reset_n 0 pwl(0 0 {RESET_RELEASE_S:.4g} 0 {RESET_RELEASE_S + REFERENCE_EDGE_S:.4g} {vdd:.4g})",
-        "",
-        *logic_lines(image, vdd),
-        "",
-        "* ILCM AND LOAD",
-        "xdut " + " ".join(ILCM_PORTS) + " dorilo_ilcm",
-        f"xload 0 vdd clk_out clk_out_load {KIT_INVERTER}",
-        ".ic " + " ".join(f"v({node})={volts:.4g}" for node, volts in START_VOLTS.items()),
-        "",
-        ".options method=trap chgtol=1e-16",
-        f".tran {step:.4g} {stop:.9e} 0 {step:.4g}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        "run",
-        f"wrdata {wave} " + " ".join(probes),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-# SIMULATION
-
-def simulate(folder, deck_path, wave):
-    log = deck_path.with_suffix(".log")
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
-                                   stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise BenchError(f"{deck_path.name}: ngspice exited with {process.returncode}, see {log}")
-    problem = re.search(r"^\s*(error|fatal).*$|^.*(timestep too small|simulation interrupted|aborted).*$",
-                        text, re.IGNORECASE | re.MULTILINE)
-    if problem:
-        raise BenchError(f"{deck_path.name}: {problem.group(0).strip()} (see {log})")
-    path = folder / wave
-    if not path.is_file():
-        raise BenchError(f"{deck_path.name}: no waveform written")
-    return path, cpu
-
-
-def read_run(path, probes, stop):
-    try:
-        time, vectors = measure.read_wrdata(path, len(probes))
-    except ValueError as error:
-        raise BenchError(str(error)) from None
-    if time[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{path.name}: the run stopped at {time[-1]:.4g} s, short of {stop:.4g} s")
-    return time, dict(zip(probes, vectors))
-
+# RUNS
 
 class Runner:
-    def __init__(self, settings, analog, jobs):
+    def __init__(self, settings):
         self.settings = settings
-        self.analog = analog
-        self.jobs = jobs
         self.folder = settings["dir"]
-        self.kit_cells = write_kit_cells(settings)
+        self.kit_cells = self.folder / "kit_cells.sp"
+        self.kit_cells.write_text(spice.kit_cells([KIT_INVERTER], settings["netlist"].read_text())
+                                  or "* the netlist already holds the kit inverter\n")
+        spice.write_spiceinit(self.folder)
         self.cpu = 0.0
         self.count = 0
-        self.lock = threading.Lock()
 
-    def run(self, tag, band, fine, settle, ref_delay, stop, probes):
-        image = compile_logic(self.settings, tag, band, fine, settle)
+    def simulate(self, tag, lines, stop, probes):
         wave = f"{tag}.txt"
         deck = self.folder / f"{tag}.sp"
-        deck.write_text(deck_text(self.settings, self.analog, self.kit_cells, image,
-                                  ref_delay, stop, wave, probes))
-        path, cpu = simulate(self.folder, deck, wave)
-        with self.lock:
-            self.cpu += cpu
-            self.count += 1
-        return read_run(path, probes, stop)
+        deck.write_text("\n".join(lines) + "\n")
+        _, cpu = spice.run(deck, stop)
+        self.cpu += cpu
+        self.count += 1
+        try:
+            time, vectors = measure.read_wrdata(self.folder / wave, len(probes))
+        except ValueError as error:
+            raise BenchError(f"{tag}: {error}") from None
+        if time[-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{tag}: the record stops at {time[-1]:.4g} s, short of {stop:.4g} s")
+        return time, dict(zip(probes, vectors))
 
-    def parallel(self, function, items):
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            return list(pool.map(function, items))
+    def search_run(self, tag, schedule, pulse_after, ref_delay):
+        """Free-running run of the search deck; schedule is [(time, band, fine), ...] from time zero.
+
+        inj_en rises after pulse_after, so one pulse follows at the next reference edge; the
+        run stops just after its release.
+        """
+        vdd = self.settings["vdd"]
+        settings = dict(self.settings, ref_delay=ref_delay)
+        edges = reference_edges(ref_delay, 64)
+        pulse_edge = edges[np.searchsorted(edges, pulse_after + 0.2e-9)]
+        stop = pulse_edge + 0.4e-9
+        lines = deck_head(settings, f"dorilo loop search at {TARGET_HZ / 1e9:g} GHz, corner "
+                          f"{settings['corner']}", self.kit_cells, divider=False)
+        lines.append("* CONTROL PINS")
+        for bit in range(6):
+            lines += control_source(f"band{bit}", [(time, bits(band, 6)[bit]) for time, band, _ in schedule], vdd)
+        for bit in range(10):
+            lines += control_source(f"fine{bit}", [(time, bits(fine, 10)[bit]) for time, _, fine in schedule], vdd)
+        for name, level in HELD_LEVELS.items():
+            if name == "inj_en":
+                lines += control_source(name, [(0.0, 0), (pulse_after, 1)], vdd)
+            else:
+                lines += control_source(name, [(0.0, level)], vdd)
+        for name in ["clk_ref", "pd_early", "pd_polarity"]:
+            lines.append(f"xin_{name} 0 vdd {name} {name}_inverted {KIT_INVERTER}")
+        probes = ["v(ref_source)", f"v({TANK_P})", f"v({TANK_N})", f"v({PULSE})"]
+        time, waves = self.simulate(tag, lines + deck_tail(stop, f"{tag}.txt", probes), stop, probes)
+        return time, waves, pulse_edge
+
+    def loop_run(self, tag, band, fine, settle, acquire_shift, ref_delay, stop, probes):
+        image = compile_logic(self.settings, tag, band, fine, settle, acquire_shift)
+        settings = dict(self.settings, ref_delay=ref_delay)
+        lines = deck_head(settings, f"dorilo loop at {TARGET_HZ / 1e9:g} GHz, corner {settings['corner']}",
+                          self.kit_cells)
+        lines += logic_lines(image, settings["vdd"])
+        return self.simulate(tag, lines + deck_tail(stop, f"{tag}.txt", probes), stop, probes)
 
 
-# TIMING
-
-def reference_edges(ref_delay, count):
-    return ref_delay + REFERENCE_EDGE_S / 2 + np.arange(count) / REFERENCE_HZ
+def tank(waves):
+    return waves[f"v({TANK_P})"] - waves[f"v({TANK_N})"]
 
 
-def first_pulse_edge(ref_delay):
-    # osc_en rises at the first edge that sees reset released, inj_en SETTLE_CYCLES edges later,
-    # and pulse_gen acts on inj_en from the edge after that
-    edges = reference_edges(ref_delay, 64)
-    released = int(np.searchsorted(edges, RESET_RELEASE_S + REFERENCE_EDGE_S))
-    return released + SETTLE_CYCLES + 1
+def release_after(time, waves, edge, vdd):
+    falls = measure.crossings(time, waves[f"v({PULSE})"], vdd / 2, -1)
+    falls = falls[(falls > edge) & (falls < edge + PERIOD / 2)]
+    if falls.size == 0:
+        raise BenchError(f"no pulse after the reference edge at {edge:.4g} s")
+    return falls[0]
 
 
 # FREE-RUNNING SEARCH
 
-# The tank starts from its .ic at time zero and reaches full swing within about 3 ns.
-FREE_SETTLE_S = 4.5e-9
-FREE_TAIL_S = 1e-9
-FREE_PROBES = ["v(ref_source)", "v(clk_out)", f"v({TANK_P})", f"v({TANK_N})", f"v({RELEASE})"]
+def search_windows(count):
+    """Code change times and frequency windows (one reference period each) of a stepped run."""
+    changes = [0.0]
+    windows = [(FREE_SETTLE_S, FREE_SETTLE_S + PERIOD)]
+    for _ in range(count - 1):
+        change = windows[-1][1] + 0.05e-9
+        changes.append(change)
+        windows.append((change + STEP_SETTLE_S, change + STEP_SETTLE_S + PERIOD))
+    return changes, windows
 
 
-def free_run(runner, band, fine, ref_delay=REFERENCE_DELAY_S):
-    enable = first_pulse_edge(ref_delay)
-    stop = reference_edges(ref_delay, enable + 1)[-1] + FREE_TAIL_S
-    time, waves = runner.run(f"free_b{band}_f{fine}", band, fine, HOLD_OFF_SETTLE, ref_delay, stop, FREE_PROBES)
-    half = runner.settings["vdd"] / 2
+def stepped_run(runner, tag, codes):
+    changes, windows = search_windows(len(codes))
+    schedule = [(change, band, fine) for change, (band, fine) in zip(changes, codes)]
+    time, waves, pulse_edge = runner.search_run(tag, schedule, windows[-1][1], REFERENCE_DELAY_S)
     try:
-        frequency = measure.frequency(time, waves["v(clk_out)"], half, FREE_SETTLE_S, stop)
+        frequencies = [measure.mean_frequency(time, tank(waves), 0.0, start, stop) for start, stop in windows]
+        release = release_after(time, waves, pulse_edge, runner.settings["vdd"])
+        rise = measure.crossings(time, waves[f"v({PULSE})"], runner.settings["vdd"] / 2, 1)
+        rise = rise[(rise > pulse_edge) & (rise < release)]
     except ValueError as error:
-        raise BenchError(f"band {band} fine {fine}: {error}") from None
-    return {"band": band, "fine": fine, "frequency": frequency, "time": time, "waves": waves,
-            "ref_delay": ref_delay}
+        raise BenchError(f"{tag}: {error}") from None
+    if rise.size == 0:
+        raise BenchError(f"{tag}: the pulse has no rising edge")
+    return np.array(frequencies), release - pulse_edge, release - rise[0]
 
 
-def band_search(runner):
-    results = {}
-    low, high = 0, BAND_MAX
-    while high - low > 1:
-        points = sorted({low + (high - low) * (i + 1) // (runner.jobs + 1) for i in range(runner.jobs)}
-                        - {low, high})
-        for result in runner.parallel(lambda band: free_run(runner, band, FINE_MID), points):
-            results[result["band"]] = result
-        for band in points:
-            if results[band]["frequency"] >= TARGET_HZ:
-                low = max(low, band)
-            else:
-                high = min(high, band)
-    missing = [band for band in (low, high) if band not in results]
-    for result in runner.parallel(lambda band: free_run(runner, band, FINE_MID), missing):
-        results[result["band"]] = result
-    if results[low]["frequency"] < TARGET_HZ:
-        raise BenchError(f"band {low} runs at {results[low]['frequency'] / 1e9:.4f} GHz, below the target")
-    if results[high]["frequency"] > TARGET_HZ:
-        raise BenchError(f"band {high} runs at {results[high]['frequency'] / 1e9:.4f} GHz, above the target")
-    return min((results[low], results[high]), key=lambda result: abs(result["frequency"] - TARGET_HZ))
+def choose_band(frequencies, bands=SEARCH_BANDS):
+    """Band whose frequency at mid fine is nearest the target; 1/f is close to linear in the band."""
+    inverse = 1.0 / np.asarray(frequencies)
+    if np.any(np.diff(inverse) <= 0):
+        raise BenchError("the frequency does not fall steadily with the band code: "
+                         + ", ".join(f"{f / 1e9:.4f}" for f in frequencies))
+    if not inverse[0] <= 1.0 / TARGET_HZ <= inverse[-1]:
+        raise BenchError(f"{TARGET_HZ / 1e9:g} GHz lies outside bands {bands[0]} to {bands[-1]} "
+                         f"({frequencies[-1] / 1e9:.4f} to {frequencies[0] / 1e9:.4f} GHz)")
+    return int(round(float(np.interp(1.0 / TARGET_HZ, inverse, bands))))
 
 
-def fine_search(runner, start):
-    if abs(start["frequency"] / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE:
-        return start
-    tried = {start["fine"]: start}
-    previous = start
-    step = FINE_FIRST_STEP if start["frequency"] < TARGET_HZ else -FINE_FIRST_STEP
-    current = free_run(runner, start["band"], start["fine"] + step)
-    tried[current["fine"]] = current
-    for _ in range(SECANT_ROUNDS):
-        if abs(current["frequency"] / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE:
-            return current
-        slope = (current["frequency"] - previous["frequency"]) / (current["fine"] - previous["fine"])
-        if slope <= 0:
-            raise BenchError(f"band {start['band']}: frequency does not rise with the fine code")
-        fine = current["fine"] + round((TARGET_HZ - current["frequency"]) / slope)
-        fine = min(max(fine, 0), FINE_MAX)
-        if fine in tried:
+def fine_fit(frequencies, fines=SEARCH_FINES):
+    """Cubic through the stepped fine codes: (code for the target, gain in Hz per LSB there)."""
+    frequencies = np.asarray(frequencies)
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError("the frequency does not rise steadily with the fine code: "
+                         + ", ".join(f"{f / 1e9:.5f}" for f in frequencies))
+    if not frequencies[0] <= TARGET_HZ <= frequencies[-1]:
+        return None, None
+    poly = np.polynomial.Polynomial.fit(fines, frequencies, len(fines) - 1)
+    roots = [root.real for root in (poly - TARGET_HZ).roots()
+             if abs(root.imag) < 1e-6 and fines[0] - 1 <= root.real <= fines[-1] + 1]
+    if len(roots) != 1:
+        raise BenchError("the fitted fine curve crosses the target other than once")
+    code = roots[0]
+    gain = poly.deriv()(code)
+    if gain <= 0:
+        raise BenchError("the fitted fine curve does not rise at the target")
+    return code, gain
+
+
+def search(runner):
+    frequencies, release_delay, width = stepped_run(runner, "search_bands",
+                                                    [(band, FINE_MID) for band in SEARCH_BANDS])
+    band = choose_band(frequencies)
+    tried = set()
+    for _ in range(BAND_TRIES):
+        tried.add(band)
+        fines, _, _ = stepped_run(runner, f"search_fine_b{band}", [(band, fine) for fine in SEARCH_FINES])
+        code, gain = fine_fit(fines)
+        if code is not None:
+            return {"band": band, "code": code, "gain": gain, "release_delay": release_delay,
+                    "width": width, "band_frequencies": frequencies, "fine_frequencies": fines}
+        band = band - 1 if fines[-1] < TARGET_HZ else band + 1
+        if band in tried or not 0 <= band <= BAND_MAX:
             break
-        previous, current = current, free_run(runner, start["band"], fine)
-        tried[fine] = current
-    best = min(tried.values(), key=lambda result: abs(result["frequency"] - TARGET_HZ))
-    if abs(best["frequency"] / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
-        raise BenchError(f"band {best['band']}: the closest fine code {best['fine']} runs at "
-                         f"{best['frequency'] / 1e9:.5f} GHz")
-    return best
+    raise BenchError(f"no band reaches {TARGET_HZ / 1e9:g} GHz within its fine range near band {band}")
 
 
-# START PHASE
+# PRESET AND START PHASE
 
-def start_delay(runner, preset, start_deg):
-    time, waves = preset["time"], preset["waves"]
-    ref_delay = preset["ref_delay"]
-    enable = first_pulse_edge(ref_delay)
-    edge = reference_edges(ref_delay, enable + 1)[enable]
-    tank = waves[f"v({TANK_P})"] - waves[f"v({TANK_N})"]
-    try:
-        releases = measure.crossings(time, waves[f"v({RELEASE})"], runner.settings["vdd"] / 2, 1)
-        rising = measure.crossings(time, tank, 0.0, 1)
-    except ValueError as error:
-        raise BenchError(str(error)) from None
-    releases = releases[releases > edge]
-    if releases.size == 0 or rising.size == 0:
-        raise BenchError("no release replica or tank crossing in the free-running run")
-    release = releases[0]
-    crossing = rising[np.argmin(np.abs(rising - release))]
-    period = 1.0 / preset["frequency"]
-    # positive error: the tank's rising crossing comes after the release
-    error_deg = measure.wrap(360.0 * (crossing - release) / period)
-    shift = ((error_deg - start_deg) / 360.0 * period) % period
-    return ref_delay + shift
+def preset_code(found):
+    """Searched code moved by the counted search's resolution against the lock point."""
+    searched = int(round(found["code"]))
+    offset = int(round(SEARCH_RESOLUTION * TARGET_HZ / found["gain"]))
+    preset = searched - offset if LOCK_ABOVE_FREE else searched + offset
+    if not 0 <= preset <= FINE_MAX:
+        raise BenchError(f"the preset fine code {preset} lies outside the fine range")
+    return searched, preset
 
 
-# LOCK POINT
+def acquire_shift(gain):
+    steps = ACQUIRE_REACH / 2 * TARGET_HZ / gain
+    return int(min(max(math.ceil(math.log2(steps)), 0), 9))
 
-def lock_point_delay(runner, preset, ref_delay, start_deg):
-    """Shift the reference so that the tank meets the first pulse start_deg from its lock point.
 
-    The free-running run puts the crossing at the release replica, but the tank settles a little
-    away from that point. A short injected run finds the lock point, and because the tank runs
-    from time zero whatever the reference does, moving the reference moves the start error alone.
+def start_phase(time, waves, release):
+    """Phase in degrees of the free-running tank's rising crossing nearest the release (+ late).
+
+    The tank's period is read from the two crossings around the release, because the tank
+    runs at different speeds in the two halves of the reference period.
     """
-    enable = first_pulse_edge(ref_delay)
-    count = enable + CALIBRATION_CYCLES + 1
-    stop = reference_edges(ref_delay, count)[-1]
-    time, waves = runner.run("lock_point", preset["band"], preset["fine"], SETTLE_CYCLES, ref_delay, stop,
-                             ["v(ref_source)", "v(clk_out)", "v(gate)"])
-    half = runner.settings["vdd"] / 2
-    period = 1.0 / REFERENCE_HZ
-    try:
-        edges = measure.crossings(time, waves["v(ref_source)"], half, 1)
-        outputs = measure.crossings(time, waves["v(clk_out)"], half, 1)
-        phases = measure.cycle_phase(edges + PHASE_OFFSET_CYCLES * period / RATIO, outputs, RATIO)
-    except ValueError as error:
-        raise BenchError(f"lock point run: {error}") from None
-    # only cycles whose own pulse fired: a skipped cycle shows the free-running drift
-    middles = edges[:-1] + period / 2
-    skipped = {index + 1 for index in np.nonzero(np.interp(middles, time, waves["v(gate)"]) >= half)[0]}
-    pulsed = [index for index in range(enable + 2, len(phases)) if index not in skipped]
-    if len(pulsed) < 3:
-        raise BenchError("lock point run: too few pulsed cycles")
-    lock = measure.settled(np.array([phases[index] for index in pulsed]), len(pulsed))
-    start_error = measure.wrap(phases[enable - 1] - lock)
-    shift = ((start_error - start_deg) / 360.0 * period / RATIO) % (period / RATIO)
-    return ref_delay + shift
+    rising = measure.crossings(time, tank(waves), 0.0, 1)
+    after = np.nonzero(rising > release)[0]
+    if after.size == 0 or after[0] == 0:
+        raise BenchError("no tank crossing on each side of the release")
+    later, earlier = rising[after[0]], rising[after[0] - 1]
+    return measure.wrap(360.0 * (later - release) / (later - earlier))
+
+
+def free_runs(runner, found, band, fine, start_deg):
+    """Free-running runs of the loop deck at the preset, moving the reference until the tank meets
+    the first release start_deg from its crossing; returns the last run's record and delay."""
+    vdd = runner.settings["vdd"]
+    ref_delay = REFERENCE_DELAY_S
+    aimed = TARGET_HZ * (1 - SEARCH_RESOLUTION if LOCK_ABOVE_FREE else 1 + SEARCH_RESOLUTION)
+    for run in range(PRESET_RUNS):
+        enable = first_pulse_edge(ref_delay)
+        edges = reference_edges(ref_delay, enable + 1)
+        release = edges[enable] + found["release_delay"]
+        stop = release + 0.5e-9
+        time, waves = runner.loop_run(f"free_{run}", band, fine, HOLD_OFF_SETTLE, 0, ref_delay, stop,
+                                      ["v(ref_source)", f"v({TANK_P})", f"v({TANK_N})"])
+        try:
+            frequency = measure.mean_frequency(time, tank(waves), 0.0, edges[enable - 1], edges[enable])
+        except ValueError as error:
+            raise BenchError(f"free run {run}: {error}") from None
+        error_deg = start_phase(time, waves, release)
+        offset = frequency / aimed - 1
+        print(f"free run {run}: fine {fine}, {frequency / 1e9:.5f} GHz ({offset * 100:+.3f}% from the aimed "
+              f"preset), start {error_deg:+.2f} deg at reference delay {ref_delay * 1e9:.4f} ns", file=sys.stderr)
+        if abs(offset) > PRESET_TOLERANCE:
+            fine = int(round(fine - offset * aimed / found["gain"]))
+            if not 0 <= fine <= FINE_MAX:
+                raise BenchError(f"the preset fine code {fine} lies outside the fine range")
+            continue
+        miss = measure.wrap(error_deg - start_deg)
+        if abs(miss) <= START_AIM_DEG:
+            return {"time": time, "waves": waves, "ref_delay": ref_delay, "fine": fine,
+                    "frequency": frequency, "vdd": vdd}
+        # a later reference moves the release later, so the tank's crossing comes earlier against it
+        ref_delay += measure.wrap(miss) / 360.0 / frequency
+    raise BenchError(f"the preset and start phase did not converge in {PRESET_RUNS} free runs")
 
 
 # ACQUIRE
 
 def acquire_probes():
-    return (["v(ref_source)", "v(clk_out)", f"v({TANK_P})", f"v({TANK_N})", f"v({RELEASE})",
-             "v(locked)", "v(inj_en)", "v(gate)"]
+    return (["v(ref_source)", "v(clk_out)", f"v({TANK_P})", f"v({TANK_N})", f"v({PULSE})",
+             f"v({RELEASE_STROBE})", "v(locked)", "v(inj_en)", "v(gate)", "v(pd_early)", "v(pd_polarity)"]
             + [f"v(fine{bit})" for bit in range(10)] + ["i(vip)"])
 
 
-def acquire(runner, preset, ref_delay):
+def acquire(runner, band, fine, shift, ref_delay):
     enable = first_pulse_edge(ref_delay)
     count = enable + ACQUIRE_CYCLES + 1
-    stop = reference_edges(ref_delay, count)[-1]
-    probes = acquire_probes()
-    time, waves = runner.run("acquire", preset["band"], preset["fine"], SETTLE_CYCLES, ref_delay, stop, probes)
+    stop = reference_edges(ref_delay, count)[-1] + PERIOD / 2 + 0.3e-9
+    time, waves = runner.loop_run("acquire", band, fine, SETTLE_CYCLES, shift, ref_delay, stop, acquire_probes())
     return time, waves, enable
 
 
-def figures(settings, time, waves, predicted_enable):
+def tank_slope(time, value, crossings):
+    slope = np.gradient(value, time)
+    return float(np.median(np.abs(np.interp(crossings, time, slope))))
+
+
+def figures(settings, time, waves, predicted_enable, free):
     vdd = settings["vdd"]
     half = vdd / 2
-    period = 1.0 / REFERENCE_HZ
-    output_period = period / RATIO
+    output_period = PERIOD / RATIO
 
     # The bridges hold every logic output low at the operating point, and the wrapper drives
     # them inverted, so inj_en and the flag read high until the logic's first values arrive.
@@ -489,110 +519,198 @@ def figures(settings, time, waves, predicted_enable):
     if enable != predicted_enable:
         raise ValueError(f"the first pulse follows edge {enable}, but the delay was set for edge {predicted_enable}")
 
-    # phase and lock
+    # PHASE AND LOCK
     phases = measure.cycle_phase(edges + PHASE_OFFSET_CYCLES * output_period, outputs, RATIO)
     settled = measure.settled(phases, SETTLED_CYCLES)
+    slope = measure.phase_slope(phases, SETTLED_CYCLES)
     flag = measure.flag_cycle(edges, time[awake], waves["v(locked)"][awake], half)
     cycles = measure.lock_cycles(phases, settled, TOLERANCE_DEG, enable, flag)
-    # the last free-running phase, read half a period before the first pulse
-    start_error = measure.wrap(phases[enable - 1] - settled)
+    past_lock = phases.size - 1 - (enable + cycles)
 
-    # supply power
-    power = measure.power(time, waves["i(vip)"], vdd, time[-1] - POWER_CYCLES * period, time[-1])
+    # START ERROR
+    # The first release against the free-running tank's crossing, read in the free run at the
+    # same codes and delay, whose tank must match this one's up to the pulse.
+    pulse = waves[f"v({PULSE})"]
+    rises = measure.crossings(time, pulse, half, 1)
+    releases = measure.crossings(time, pulse, half, -1)
+    releases = releases[releases > edges[enable]]
+    first = releases[0]
+    if first > edges[enable] + PERIOD / 2:
+        raise ValueError("no pulse after the enable edge")
+    start = rises[rises > edges[enable]][0]
+    before = measure.crossings(time, tank(waves), 0.0, 1)
+    before = before[(before > FREE_SETTLE_S) & (before < start)]
+    reference = measure.crossings(free["time"], tank(free["waves"]), 0.0, 1)
+    reference = reference[(reference > FREE_SETTLE_S) & (reference < start)]
+    if before.size < 8 or before.size != reference.size:
+        raise ValueError("the tank crossings before the first pulse do not match the free run's")
+    mismatch = float(np.max(np.abs(before - reference)))
+    if mismatch > 0.5e-12:
+        raise ValueError(f"the tank before the first pulse departs from the free run by {mismatch * 1e12:.2f} ps")
+    start_error = start_phase(free["time"], free["waves"], first)
 
-    # tracker decisions
-    # gate high in cycle k skips the pulse of edge k + 1, and the decision is read in that cycle
-    tank = waves[f"v({TANK_P})"] - waves[f"v({TANK_N})"]
-    crossings = np.sort(np.concatenate([measure.crossings(time, tank, 0.0, 1),
-                                        measure.crossings(time, tank, 0.0, -1)]))
-    releases = measure.crossings(time, waves[f"v({RELEASE})"], half, 1)
-    middles = edges[:-1] + period / 2
+    # SUPPLY POWER AND SPUR over the locked tail, a whole number of pattern periods
+    first_steady = enable + cycles
+    periods = (edges.size - 1 - first_steady) // GATE_PERIOD
+    if periods < 1:
+        raise ValueError("no whole pattern period after the reported lock")
+    window = (edges[edges.size - 1 - periods * GATE_PERIOD], edges[edges.size - 1])
+    power = measure.power(time, waves["i(vip)"], vdd, *window)
+    spur, spur_offset = measure.spur_dbc(time, waves["v(clk_out)"], window[0], window[1], TARGET_HZ,
+                                         REFERENCE_HZ / GATE_PERIOD)
+
+    # TRACKER DECISIONS
+    # gate high in cycle k skips the pulse of edge k + 1, whose release is carried from the
+    # last pulse; the decision moves the fine code after edge k + 2
+    middles = edges[:-1] + PERIOD / 2
     gated = np.interp(middles, time, waves["v(gate)"]) >= half
-    skipped = [index + 1 for index in np.nonzero(gated)[0] if index + 1 >= enable and index + 1 < edges.size]
-    skipped_releases = []
-    for index in skipped:
-        after = releases[releases > edges[index]]
-        if after.size == 0 or after[0] > edges[index] + period / 2:
-            raise ValueError(f"no release replica after reference edge {index}")
-        skipped_releases.append(after[0])
+    skipped = np.array([index + 1 for index in np.nonzero(gated)[0] if enable <= index + 1 < edges.size - 1])
+    if skipped.size == 0:
+        raise ValueError("no skipped cycle")
+    inferred = measure.carried_releases(releases, edges[skipped], PERIOD)
+    strobes = measure.crossings(time, waves[f"v({RELEASE_STROBE})"], half, 1)
+    strobe_times = np.array([strobes[(strobes > edges[index])][0] for index in skipped])
+    crossings = np.sort(np.concatenate([measure.crossings(time, tank(waves), 0.0, 1),
+                                        measure.crossings(time, tank(waves), 0.0, -1)]))
+    trim = TRIM_RESIDUAL_V.get(settings["corner"])
+    if trim is None:
+        raise ValueError(f"no sampler trim residual stated for corner {settings['corner']}")
+    dead_band = APERTURE_RESIDUAL_S + trim / tank_slope(time, tank(waves), crossings)
     codes = measure.sample_code(time, [waves[f"v(fine{bit})"] for bit in range(10)], half, middles)
     moved = np.nonzero(np.diff(codes))[0] + 1
-    decisions, wrong = measure.tracking_decisions(
-        crossings, skipped_releases, middles[moved], np.diff(codes)[moved - 1],
-        GATE_PERIOD * period, output_period / 2, DECISION_MARGIN_S)
+    change_times, change_steps = middles[moved], np.diff(codes)[moved - 1]
+    window_s = 1.5 * PERIOD
+    decisions, wrong = measure.tracking_decisions(crossings, inferred, change_times, change_steps,
+                                                  window_s, output_period / 2, dead_band)
+    _, wrong_strobe = measure.tracking_decisions(crossings, strobe_times, change_times, change_steps,
+                                                 window_s, output_period / 2, 1e-12)
+    rows = []
+    for index, release, strobe in zip(skipped, inferred, strobe_times):
+        nearest = crossings[np.argmin(np.abs(crossings - release))]
+        after = np.nonzero((change_times > release) & (change_times <= release + window_s))[0]
+        step = int(change_steps[after[0]]) if after.size else 0
+        rows.append((int(index), (nearest - release) * 1e12, (nearest - strobe) * 1e12, step))
+
+    # decisions of both signs in the steady window
+    inside = (change_times >= window[0]) & (change_times <= window[1])
+    ups = int(np.sum(change_steps[inside] > 0))
+    downs = int(np.sum(change_steps[inside] < 0))
 
     return {
         "lock_cycles": cycles,
+        "past_lock": past_lock,
+        "slope": slope,
         "start_error_deg": start_error,
         "power_mw": power,
+        "spur_dbc": spur,
+        "spur_offset": spur_offset,
+        "window": window,
         "decisions": decisions,
         "wrong_decisions": wrong,
+        "wrong_against_strobe": wrong_strobe,
+        "dead_band": dead_band,
+        "decision_rows": rows,
+        "steady_ups": ups,
+        "steady_downs": downs,
         "settled_deg": settled,
         "enable_edge": enable,
         "flag_edge": flag,
         "phases": phases,
         "codes": codes,
+        "final_code": int(codes[-1]),
     }
 
 
-def start_matches(start_error, start_deg):
-    # the tank may settle on either polarity, so a start error is also met 180 degrees away
-    return min(abs(measure.wrap(start_error - start_deg)), abs(measure.wrap(start_error - start_deg - 180))) <= 15.0
+def check(result, start_deg, searched):
+    problems = []
+    if abs(measure.wrap(result["start_error_deg"] - start_deg)) > START_TOLERANCE_DEG:
+        problems.append(f"the start error is {result['start_error_deg']:.1f} degrees, not {start_deg:g} "
+                        f"+- {START_TOLERANCE_DEG:g}")
+    if result["past_lock"] < PAST_LOCK_CYCLES:
+        problems.append(f"the run ends {result['past_lock']} cycles after the reported lock, "
+                        f"not {PAST_LOCK_CYCLES}")
+    if abs(result["slope"]) > SLOPE_LIMIT_DEG:
+        problems.append(f"the phase still moves by {result['slope']:.2f} degrees a cycle over the last "
+                        f"{SETTLED_CYCLES} cycles")
+    if result["wrong_decisions"]:
+        problems.append(f"{result['wrong_decisions']} of {result['decisions']} tracker decisions have the "
+                        f"wrong sign outside the {result['dead_band'] * 1e12:.1f} ps dead band")
+    if not (result["steady_ups"] and result["steady_downs"]):
+        problems.append(f"the steady window holds {result['steady_ups']} raising and {result['steady_downs']} "
+                        "lowering decisions, not both")
+    crossed = result["final_code"] > searched if LOCK_ABOVE_FREE else result["final_code"] < searched
+    if not crossed:
+        problems.append(f"the tracker ends at fine {result['final_code']}, on the preset's side of the "
+                        f"searched code {searched}")
+    return problems
 
 
 # MAIN
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--start-deg", type=float, default=90.0)
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--analog", type=Path, default=ROOT / "analog")
+    parser.add_argument("--start-deg", type=float, default=90.0,
+                        help="start error at the first pulse, tank crossing after the release (+90 or -90)")
+    parser.add_argument("--analog", type=Path, default=spice.ANALOG)
     options = parser.parse_args()
-    if not 1 <= options.jobs <= 4:
-        raise BenchError("--jobs must be 1 to 4")
+    if abs(abs(options.start_deg) - 90.0) > 1e-9:
+        raise BenchError("--start-deg must be 90 or -90")
 
-    settings = environment()
-    settings["dir"].mkdir(parents=True, exist_ok=True)
-    (settings["dir"] / ".spiceinit").write_text(
-        f"set num_threads=1\nset ngbehavior=hsa\nosdi {OSDI}\n")
+    settings = spice.environment()
     analog = options.analog.resolve()
     for name in ["dorilo_osc.spice", "dorilo_div.spice", "dorilo_ilcm.spice"]:
         if not (analog / name).is_file():
             raise BenchError(f"missing {analog / name}")
+    settings["analog"] = analog
+    runner = Runner(settings)
 
-    runner = Runner(settings, analog, options.jobs)
-    coarse = band_search(runner)
-    preset = fine_search(runner, coarse)
-    print(f"preset band {preset['band']} fine {preset['fine']} at {preset['frequency'] / 1e9:.5f} GHz",
-          file=sys.stderr)
-
-    ref_delay = start_delay(runner, preset, options.start_deg)
-    ref_delay = lock_point_delay(runner, preset, ref_delay, options.start_deg)
-    time, waves, enable = acquire(runner, preset, ref_delay)
     try:
-        result = figures(settings, time, waves, enable)
+        found = search(runner)
+        searched, preset = preset_code(found)
+        shift = acquire_shift(found["gain"])
+        print(f"band {found['band']}, searched fine {searched}, preset {preset}, gain "
+              f"{found['gain'] / 1e3:.1f} kHz per LSB, first step {1 << shift}, release "
+              f"{found['release_delay'] * 1e12:.1f} ps after the reference edge, width {found['width'] * 1e12:.1f} ps",
+              file=sys.stderr)
+        free = free_runs(runner, found, found["band"], preset, options.start_deg)
+        # the loop deck's own searched code, should its frequency differ from the search deck's
+        searched += free["fine"] - preset
+        time, waves, enable = acquire(runner, found["band"], free["fine"], shift, free["ref_delay"])
+        result = figures(settings, time, waves, enable, free)
     except ValueError as error:
         raise BenchError(str(error)) from None
 
-    table = settings["dir"] / "phases.csv"
-    with open(table, "w") as output:
+    folder = settings["dir"]
+    with open(folder / "phases.csv", "w") as output:
         output.write("edge,phase_deg,fine\n")
         for index, phase in enumerate(result["phases"]):
             fine = result["codes"][index] if index < result["codes"].size else ""
             output.write(f"{index},{phase:.3f},{fine}\n")
-    print(f"reference delay {ref_delay * 1e9:.4f} ns, first pulse at edge {result['enable_edge']}, "
-          f"lock flag at edge {result['flag_edge']}, settled phase {result['settled_deg']:.1f} deg, "
-          f"{runner.count} runs", file=sys.stderr)
+    with open(folder / "decisions.csv", "w") as output:
+        output.write("skipped_edge,crossing_minus_release_ps,crossing_minus_strobe_ps,fine_step\n")
+        for row in result["decision_rows"]:
+            output.write(f"{row[0]},{row[1]:.2f},{row[2]:.2f},{row[3]}\n")
+    print(f"reference delay {free['ref_delay'] * 1e9:.4f} ns, first pulse at edge {result['enable_edge']}, "
+          f"lock flag at edge {result['flag_edge']}, settled phase {result['settled_deg']:.1f} deg, final fine "
+          f"{result['final_code']}, steady window {result['window'][0] * 1e9:.2f} to {result['window'][1] * 1e9:.2f} "
+          f"ns, largest sideband at {result['spur_offset'] / 1e6:+.1f} MHz, dead band "
+          f"{result['dead_band'] * 1e12:.1f} ps, {runner.count} runs", file=sys.stderr)
 
     print(f"lock_cycles = {result['lock_cycles']}")
     print(f"start_error_deg = {result['start_error_deg']:.2f}")
+    print(f"start_folded_deg = {measure.fold_half_turn(result['start_error_deg']):.2f}")
+    print(f"phase_slope_deg = {result['slope']:.3f}")
+    print(f"spur_dbc = {result['spur_dbc']:.2f}")
     print(f"power_mw = {result['power_mw']:.4f}")
+    print(f"preset_offset_pct = {(free['frequency'] / TARGET_HZ - 1) * 100:.3f}")
+    print(f"gain_khz_per_lsb = {found['gain'] / 1e3:.2f}")
     print(f"decisions = {result['decisions']}")
     print(f"wrong_decisions = {result['wrong_decisions']}")
+    print(f"wrong_against_strobe = {result['wrong_against_strobe']}")
     print(f"cpu_s = {runner.cpu:.1f}")
-    if not start_matches(result["start_error_deg"], options.start_deg):
-        raise BenchError(f"the start error is {result['start_error_deg']:.1f} degrees, "
-                         f"not the {options.start_deg:g} asked for")
+    problems = check(result, options.start_deg, searched)
+    if problems:
+        raise BenchError("; ".join(problems))
 
 
 if __name__ == "__main__":

@@ -36,7 +36,7 @@ module dorilo_ctrl #(
   logic acquiring;
 
   // FIXED SETTINGS
-  assign width = 2'b01;
+  assign width = 2'b10;  // the only width code that collapses node A to 1%
   assign trim  = 4'd8;
   assign hold  = 1'b0;
 

@@ -46,7 +46,7 @@ module test_cosim_order;
     // RESET VALUES BY DECK BIT
     #0.05 rst_n = 1'b0;
     #0.05;
-    check(deck_word() === {1'b0, 1'b0, 1'b0, 2'b01, 4'd8, 1'b0, 6'd32, 10'd512, 4'd8, 1'b0,
+    check(deck_word() === {1'b0, 1'b0, 1'b0, 2'b10, 4'd8, 1'b0, 6'd32, 10'd512, 4'd8, 1'b0,
                            1'b1, 1'b0, 1'b0, 1'b0},
           "reset word differs from the documented order");
     check(deck_bit(16) === 1'b1 && deck_bit(25) === 1'b0, "fine9 or fine0 misplaced");

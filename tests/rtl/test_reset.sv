@@ -40,7 +40,7 @@ module test_reset;
   task automatic check_reset_values(input string when);
     check_known(when);
     check(osc_en == 1'b0 && inj_en == 1'b0 && gate == 1'b0, {"enables not clear ", when});
-    check(width == 2'b01 && trim == 4'd8 && hold == 1'b0, {"fixed settings wrong ", when});
+    check(width == 2'b10 && trim == 4'd8 && hold == 1'b0, {"fixed settings wrong ", when});
     check(band == preset_band && fine == preset_fine, {"codes differ from presets ", when});
     check(div_p == 4'd8 && div_s == 1'b0, {"divider not at the default 16 ", when});
     check(div_sync == 1'b1 && locked == 1'b0, {"sync or lock wrong ", when});

@@ -1,0 +1,144 @@
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+import loop  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+
+def tank_record(frequency, crossing, stop, points_per_cycle=200):
+    """Differential tank voltage with a rising zero crossing at the given time."""
+    time = np.arange(int(stop * frequency * points_per_cycle) + 1) / (frequency * points_per_cycle)
+    value = 0.1 * np.sin(2 * math.pi * frequency * (time - crossing))
+    return time, {f"v({loop.TANK_P})": value / 2 + 0.3, f"v({loop.TANK_N})": -value / 2 + 0.3}
+
+
+class BandTest(unittest.TestCase):
+    def frequencies(self, bands):
+        # 1/f linear in the band: 7 GHz at band 0, 0.0066 per GHz a band
+        return [1e9 / (1 / 7.0 + 0.0066 * band) for band in bands]
+
+    def test_band_for_the_target(self):
+        expected = round((0.25 - 1 / 7.0) / 0.0066)
+        self.assertEqual(loop.choose_band(self.frequencies(loop.SEARCH_BANDS)), expected)
+
+    def test_target_outside_the_bands(self):
+        with self.assertRaises(BenchError):
+            loop.choose_band(self.frequencies([30, 40, 50, 63]), [30, 40, 50, 63])
+
+    def test_frequency_rising_with_band(self):
+        with self.assertRaises(BenchError):
+            loop.choose_band(self.frequencies(loop.SEARCH_BANDS)[::-1])
+
+
+class FineTest(unittest.TestCase):
+    def curve(self, fine):
+        # concave, as the rail current's share falls: 3.9 GHz at 0 to about 4.1 at 1023
+        return 3.9e9 + 0.3e9 * (1 - np.exp(-np.asarray(fine, dtype=float) / 800.0))
+
+    def test_code_and_gain(self):
+        code, gain = loop.fine_fit(self.curve(loop.SEARCH_FINES))
+        expected = -800.0 * math.log(1 - 0.1 / 0.3)
+        self.assertAlmostEqual(code, expected, delta=3.0)
+        self.assertAlmostEqual(gain / (0.3e9 / 800.0 * math.exp(-expected / 800.0)), 1.0, delta=0.05)
+
+    def test_target_above_the_band(self):
+        self.assertEqual(loop.fine_fit(self.curve(loop.SEARCH_FINES) - 0.3e9), (None, None))
+
+    def test_falling_curve(self):
+        with self.assertRaises(BenchError):
+            loop.fine_fit(self.curve(loop.SEARCH_FINES)[::-1])
+
+
+class PresetTest(unittest.TestCase):
+    def test_moved_against_the_lock_point(self):
+        searched, preset = loop.preset_code({"code": 641.6, "gain": 286e3})
+        self.assertEqual(searched, 642)
+        offset = round(loop.SEARCH_RESOLUTION * loop.TARGET_HZ / 286e3)
+        self.assertEqual(preset, 642 - offset if loop.LOCK_ABOVE_FREE else 642 + offset)
+        self.assertEqual(abs(preset - searched), 28)
+
+    def test_outside_the_range(self):
+        with self.assertRaises(BenchError):
+            loop.preset_code({"code": 3.0 if loop.LOCK_ABOVE_FREE else 1020.0, "gain": 286e3})
+
+    def test_acquire_shift_reaches_the_span(self):
+        for gain in (100e3, 286e3, 800e3):
+            shift = loop.acquire_shift(gain)
+            reach = 2 * (1 << shift) * gain / loop.TARGET_HZ
+            self.assertGreaterEqual(reach, loop.ACQUIRE_REACH)
+            self.assertLess(reach, 2 * loop.ACQUIRE_REACH)
+        self.assertGreater(loop.acquire_shift(100e3), loop.acquire_shift(800e3))
+
+
+class StartPhaseTest(unittest.TestCase):
+    def test_late_and_early(self):
+        # release at 10 ns, tank crossing 62.5 ps (90 degrees) after it, or before it
+        time, waves = tank_record(4e9, 10.0625e-9, 12e-9)
+        self.assertAlmostEqual(loop.start_phase(time, waves, 10e-9), 90.0, delta=0.2)
+        time, waves = tank_record(4e9, 9.9375e-9, 12e-9)
+        self.assertAlmostEqual(loop.start_phase(time, waves, 10e-9), -90.0, delta=0.2)
+        time, waves = tank_record(4e9, 10.010e-9, 12e-9)
+        self.assertAlmostEqual(loop.start_phase(time, waves, 10e-9), 14.4, delta=0.2)
+
+    def test_no_crossing_after_release(self):
+        time, waves = tank_record(4e9, 1.01e-9, 2e-9)
+        with self.assertRaises(BenchError):
+            loop.start_phase(time, waves, 1.9e-9)
+
+
+class ScheduleTest(unittest.TestCase):
+    def test_windows(self):
+        changes, windows = loop.search_windows(4)
+        self.assertEqual(len(changes), 4)
+        self.assertEqual(changes[0], 0.0)
+        for change, (start, stop) in zip(changes, windows):
+            self.assertAlmostEqual(stop - start, loop.PERIOD)
+            self.assertGreaterEqual(start - change, min(loop.STEP_SETTLE_S, loop.FREE_SETTLE_S) - 1e-15)
+        for (_, stop), change in zip(windows, changes[1:]):
+            self.assertGreater(change, stop)
+
+    def test_control_source(self):
+        lines = loop.control_source("fine3", [(0.0, 1), (2e-9, 1), (5e-9, 0)], 0.7)
+        self.assertEqual(lines[0], "vfine3 fine3_source 0 pwl(0 0.7 5.000000e-09 0.7 5.020000e-09 0)")
+        self.assertEqual(lines[1], f"rfine3 fine3_source fine3 {loop.CONTROL_OHMS}")
+
+    def test_first_pulse_edge(self):
+        self.assertEqual(loop.first_pulse_edge(loop.REFERENCE_DELAY_S), 2)
+
+    def test_bits(self):
+        self.assertEqual(loop.bits(0b1000000001, 10), [1, 0, 0, 0, 0, 0, 0, 0, 0, 1])
+        self.assertEqual(loop.bits(21, 6), [1, 0, 1, 0, 1, 0])
+
+
+class CheckTest(unittest.TestCase):
+    def result(self, **changes):
+        good = {"start_error_deg": 89.0, "past_lock": 22, "slope": 0.1, "wrong_decisions": 0, "decisions": 9,
+                "dead_band": 4e-12, "steady_ups": 2, "steady_downs": 3,
+                "final_code": 700 if loop.LOCK_ABOVE_FREE else 600}
+        good.update(changes)
+        return good
+
+    def test_good_run(self):
+        self.assertEqual(loop.check(self.result(), 90.0, 642), [])
+
+    def test_each_failure(self):
+        self.assertEqual(len(loop.check(self.result(start_error_deg=86.5), 90.0, 642)), 1)
+        self.assertEqual(len(loop.check(self.result(start_error_deg=-88.0), 90.0, 642)), 1)
+        self.assertEqual(len(loop.check(self.result(start_error_deg=-88.0), -90.0, 642)), 0)
+        self.assertEqual(len(loop.check(self.result(past_lock=19), 90.0, 642)), 1)
+        self.assertEqual(len(loop.check(self.result(slope=-0.31), 90.0, 642)), 1)
+        self.assertEqual(len(loop.check(self.result(wrong_decisions=1), 90.0, 642)), 1)
+        self.assertEqual(len(loop.check(self.result(steady_ups=0), 90.0, 642)), 1)
+        self.assertEqual(len(loop.check(self.result(steady_downs=0), 90.0, 642)), 1)
+        wrong_side = 600 if loop.LOCK_ABOVE_FREE else 700
+        self.assertEqual(len(loop.check(self.result(final_code=wrong_side), 90.0, 642)), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
