@@ -1,31 +1,63 @@
 #!/usr/bin/env python3
 import argparse
-import concurrent.futures
 import csv
 import math
-import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-OSCILLATOR = ROOT / "analog" / "dorilo_osc.spice"
+import numpy as np
+
+import measure
+import spice
+from spice import BenchError
+
+OSCILLATOR = spice.ANALOG / "dorilo_osc.spice"
 
 BANDS = 64
 FINE_TOP = 1023
-WINDOW_CYCLES = 10
 TARGET_LOW_GHZ = 3.0
 TARGET_HIGH_GHZ = 4.5
-MIN_AMPLITUDE_V = 0.05
-SETTLED_SPREAD = 0.002
-ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-               "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE",
-               "SIGNOFF_WIRE_FF")
-MEASURES = ("low_start", "low_middle", "low_end", "low_peak",
-            "high_start", "high_middle", "high_end", "high_peak", "end_time")
+
+WINDOW_CYCLES = 6
+STEPS_PER_CYCLE = 50
+SETTLED_SPREAD = 0.001  # the two halves of a window agree within this share of f
+AMPLITUDE_SPREAD = 0.02  # and within this share of the peak swing
+MIN_SWING_V = 0.05  # differential peak on node A
+KICK_V = 0.3  # differential start on node A
+ENABLE_AT = 0.05e-9
+# From osc_en to the first usable cycle at fine 0, and from the fine step to the first usable
+# cycle at fine 1023: the rails settle in about 1 ns and the swing in a few cycles (tt, -40 C).
+START_TIME = 1.4e-9
+START_CYCLES = 3
+SETTLE_TIME = 0.8e-9
+SETTLE_CYCLES = 1
+FINE_EDGE = 25e-12
+ABSTOL = 1e-10
+MAX_STEP = 7e-12
+GUARD_CYCLES = 1  # a window of N cycles needs N + 1 crossings, so up to one cycle more
+START_GRID = 4e-12  # breakpoint spacing while the supply and bias start
+START_GRID_END = 120e-12
+
+# Guesses for the first end band only: the band plan at tt (1.8 to 7.0 GHz) moved by 1/RC.
+# Every later window comes from the bands measured at this condition.
+PLAN_LOW_GHZ = 1.8
+PLAN_HIGH_GHZ = 7.0
+GUESS_MARGIN = 0.7
+FAR_MARGIN = 0.9  # estimated from bands more than two codes away
+NEAR_MARGIN = 0.97
+STEP_MARGIN = 0.9
+GUESS_SPAN = 1.25  # f at fine 1023 over f at fine 0, before any band is measured
+
 NEXT_STAGES = ("inj_switch", "sampler", "out_buffer")
+
+
+class Unsettled(ValueError):
+    """No settled window of WINDOW_CYCLES periods in a phase; ghz is the frequency seen, if any."""
+
+    def __init__(self, message, ghz=None):
+        super().__init__(message)
+        self.ghz = ghz
 
 
 # BAND TABLE FIGURES
@@ -33,6 +65,8 @@ NEXT_STAGES = ("inj_switch", "sampler", "out_buffer")
 def _frequency(name, value):
     if value is None:
         raise ValueError(f"{name} is missing")
+    if isinstance(value, bool):
+        raise ValueError(f"{name} is not a number: {value!r}")
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -48,7 +82,7 @@ def check_table(table):
         raise ValueError("the band table is empty")
     checked = {}
     for band, pair in table.items():
-        if not isinstance(band, int) or isinstance(band, bool) or band < 0:
+        if not isinstance(band, int) or isinstance(band, bool) or not 0 <= band < BANDS:
             raise ValueError(f"band {band!r} is not a band number")
         try:
             low, high = pair
@@ -85,68 +119,160 @@ def least_overlap(table, window=(TARGET_LOW_GHZ, TARGET_HIGH_GHZ)):
     return min(shares)
 
 
-def band_figures(table):
+def span_pct(low, high):
+    """Fine span as a percentage of the band's centre frequency."""
+    return 200.0 * (high - low) / (high + low)
+
+
+def band_figures(table, need_overlap=True):
+    """Range, least overlap and fine spans; without need_overlap a table that has no pair in the
+    output range gives an overlap of None."""
     low, high = tuning_range(table)
-    return {"low_ghz": low, "high_ghz": high, "overlap_pct": least_overlap(table)}
+    spans = {band: span_pct(*pair) for band, pair in check_table(table).items()}
+    try:
+        overlap = least_overlap(table)
+    except ValueError:
+        if need_overlap:
+            raise
+        overlap = None
+    return {"low_ghz": low, "high_ghz": high, "overlap_pct": overlap,
+            "span_min_pct": min(spans.values()), "spans": spans}
 
 
-# NGSPICE OUTPUT
-
-def parse_measures(text, names=MEASURES):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
-        if match and match.group(1).lower() in names:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ValueError("ngspice gave no value for " + ", ".join(missing))
-    for name, value in values.items():
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-    return values
+def rail_figures(rails, vdd):
+    """Lowest and highest mean rail voltage over every band and code, and the headroom left above the highest."""
+    if not rails:
+        raise ValueError("no rail voltages")
+    values = [_volts("rail voltage", value) for value in rails]
+    vdd = _volts("vdd", vdd)
+    highest = max(values)
+    if highest >= vdd:
+        raise ValueError(f"a rail sits at {highest:.4f} V, at or above vdd {vdd:.4f} V")
+    return {"rail_min_v": min(values), "rail_max_v": highest, "headroom_mv": 1000.0 * (vdd - highest)}
 
 
-def window_frequency(start, middle, end, cycles=WINDOW_CYCLES):
-    """Frequency in GHz from crossing times over cycles periods; the two halves must agree."""
-    start, middle, end = (float(value) for value in (start, middle, end))
-    if not start < middle < end:
-        raise ValueError(f"crossing times out of order: {start:g}, {middle:g}, {end:g}")
-    half = cycles / 2
-    first, second = half / (middle - start), half / (end - middle)
-    if abs(second - first) > SETTLED_SPREAD * first:
-        raise ValueError(f"frequency still moving: {first / 1e9:.4f} then {second / 1e9:.4f} GHz")
-    return cycles / (end - start) / 1e9
+def _volts(name, value):
+    if value is None or isinstance(value, bool):
+        raise ValueError(f"{name} is missing or not a number: {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise ValueError(f"{name} is not a positive voltage: {value!r}")
+    return number
+
+
+# WAVEFORM FIGURES
+
+def window_mean(time, value, start, stop):
+    """Time average of a sampled waveform over start..stop, trapezoidal."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)) / (stop - start))
+
+
+def phase_figures(time, swing, rails, start, stop, cycles=WINDOW_CYCLES):
+    """Frequency in GHz, differential peak and mean rail voltages over the last cycles periods in start..stop.
+
+    The window ends at the last rising zero crossing of swing before stop. Its two halves must give
+    the same frequency within SETTLED_SPREAD and the same peak within AMPLITUDE_SPREAD, otherwise
+    Unsettled is raised with the later half's frequency, so that a longer run can be timed from it.
+    """
+    edges = measure.crossings(time, swing, 0.0, 1)
+    time = np.asarray(time, dtype=float)
+    swing = np.asarray(swing, dtype=float)
+    # the stop time comes back from ngspice rounded in its last digits
+    if time[-1] < stop <= time[-1] * (1 + 1e-9):
+        stop = time[-1]
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is outside the record ({time[0]:g} to {time[-1]:g} s)")
+    if cycles < 2 or cycles % 2:
+        raise ValueError(f"the window needs an even number of cycles, not {cycles!r}")
+    rails = [np.asarray(rail, dtype=float) for rail in rails]
+    for rail in rails:
+        if rail.shape != time.shape or not np.all(np.isfinite(rail)):
+            raise ValueError(f"a rail record has {rail.size} points or a non-finite one, where time has {time.size}")
+
+    inside = (time >= start) & (time <= stop)
+    peak = float(np.max(np.abs(swing[inside]))) if inside.any() else 0.0
+    if peak < MIN_SWING_V:
+        raise ValueError(f"no oscillation: peak {1000 * peak:.1f} mV differential")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ValueError(f"no oscillation: {edges.size} rising crossings with a peak of {1000 * peak:.1f} mV")
+    seen = (edges.size - 1) / (edges[-1] - edges[0]) / 1e9
+    if edges.size < cycles + 1:
+        raise Unsettled(f"{edges.size - 1} cycles where {cycles} are needed", seen)
+
+    edges = edges[-(cycles + 1):]
+    half = cycles // 2
+    first = half / (edges[half] - edges[0]) / 1e9
+    second = half / (edges[-1] - edges[half]) / 1e9
+    if abs(second - first) > SETTLED_SPREAD * second:
+        raise Unsettled(f"frequency still moving: {first:.4f} then {second:.4f} GHz", second)
+    peaks = [float(np.max(np.abs(swing[(time >= begin) & (time <= end)])))
+             for begin, end in ((edges[0], edges[half]), (edges[half], edges[-1]))]
+    if abs(peaks[1] - peaks[0]) > AMPLITUDE_SPREAD * peaks[1]:
+        raise Unsettled(f"amplitude still moving: {1000 * peaks[0]:.1f} then {1000 * peaks[1]:.1f} mV", second)
+    return {"ghz": cycles / (edges[-1] - edges[0]) / 1e9,
+            "peak_v": max(peaks),
+            "rails_v": [window_mean(time, rail, edges[0], edges[-1]) for rail in rails]}
 
 
 # DECKS
 
-def estimate_ghz(band, res_scale, cap_scale):
-    # Rough fit of the band plan at tt, fine mid-scale; it only sizes windows and steps.
-    return 1.0 / (0.147 + 0.00505 * band) / (res_scale * cap_scale)
+def schedule(low_ghz, high_ghz, margin, patience=1):
+    """Times of one band's run from its estimated frequencies (GHz) at fine 0 and fine 1023.
+
+    Each phase waits the start or settling time and cycles (times patience), then holds the
+    window and GUARD_CYCLES more at its estimate lowered by margin. Steps are a STEPS_PER_CYCLE-th of the
+    period at fine 1023, with that estimate raised by margin (at most by STEP_MARGIN).
+    """
+    if not 0 < margin <= 1 or not 0 < low_ghz < high_ghz or patience < 1:
+        raise ValueError(f"no timing from {low_ghz!r} to {high_ghz!r} GHz with margin {margin!r}")
+    cycles = WINDOW_CYCLES + GUARD_CYCLES
+    low_from = ENABLE_AT + patience * (START_TIME + START_CYCLES / (low_ghz * 1e9))
+    step_at = low_from + cycles / (margin * low_ghz * 1e9)
+    # ngspice can abort with "timestep too small" when a breakpoint sits on the step grid,
+    # so the fine step and the stop time are moved off it.
+    step_at = round(step_at * 1e12) * 1e-12 + 0.37e-12
+    high_from = step_at + FINE_EDGE + patience * (SETTLE_TIME + SETTLE_CYCLES / (high_ghz * 1e9))
+    stop = high_from + cycles / (margin * high_ghz * 1e9)
+    stop = round(stop * 1e12) * 1e-12 + 0.37e-12
+    # Steps above about 10 ps stopped runs of the bottom band with "timestep too small" on the bias line.
+    max_step = min(MAX_STEP, max(margin, STEP_MARGIN) / (high_ghz * 1e9 * STEPS_PER_CYCLE))
+    return {"low_from": low_from, "step_at": step_at, "high_from": high_from, "stop": stop, "max_step": max_step}
 
 
-def timing(band, res_scale, cap_scale):
-    guess = estimate_ghz(band, res_scale, cap_scale) * 1e9
-    slow = 1.0 / (0.75 * guess)
-    fast = 1.0 / (1.3 * guess)
-    low_from = 2.5e-9 + 8 * slow
-    step_at = low_from + (WINDOW_CYCLES + 1.5) * slow
-    high_from = step_at + 1.0e-9 + 3 * slow
-    stop = high_from + (WINDOW_CYCLES + 1.5) * slow
-    times = {"low_from": low_from, "step_at": step_at, "high_from": high_from, "stop": stop}
-    times = {name: round(value * 1e12) * 1e-12 for name, value in times.items()}
-    # ngspice can abort with "timestep too small" when a breakpoint (the fine step or the stop time)
-    # sits on the step grid, so both are moved off it.
-    times["step_at"] += 0.37e-12
-    times["stop"] += 0.37e-12
-    # Steps above 2 ps let ngspice stop with "timestep too small" during start-up in the low bands.
-    times["max_step"] = min(2e-12, fast / 50)
-    return times
-
-
-def cells_in(netlist_text):
-    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+def rail_nets(oscillator_text, netlist_text):
+    """Nets that supply the gyrator: those on the rail port of every gm_cell instance in dorilo_osc."""
+    cells = spice.subcircuits(netlist_text)
+    if "gm_cell" not in cells:
+        raise BenchError("the netlist has no gm_cell, whose rail port the bench reads")
+    if "rail" not in cells["gm_cell"]:
+        raise BenchError(f"gm_cell has no port named rail (ports: {' '.join(cells['gm_cell'])})")
+    index = cells["gm_cell"].index("rail")
+    inside = False
+    nets = []
+    for line in spice.joined_lines(oscillator_text):
+        fields = spice.strip_comment(line).split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "dorilo_osc"
+        elif fields[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and fields[0][0] in "xX":
+            positional = [field for field in fields if "=" not in field]
+            if positional[-1].lower() == "gm_cell" and len(positional) == len(cells["gm_cell"]) + 2:
+                net = positional[1 + index].lower()
+                if net not in nets:
+                    nets.append(net)
+    if not nets:
+        raise BenchError("dorilo_osc has no gm_cell instance, so the bench finds no rail net to read")
+    return nets
 
 
 def loads(present):
@@ -154,15 +280,15 @@ def loads(present):
     lines = ["* NEXT STAGES"]
     local = []
     if "inj_switch" in present:
-        lines += ["rpulse code_low inj_pulse 1k",
+        lines += ["vpulse inj_pulse vss 0",
                   "xinj a_p a_n inj_pulse vss inj_switch"]
         local += ["inj_pulse"]
     else:
         lines += ["cinj_a_p a_p vss {0.7f*cap_scale}",
                   "cinj_a_n a_n vss {0.7f*cap_scale}"]
     if "sampler" in present:
-        lines += ["rstrobe code_low strobe 1k",
-                  "rtrim code_high trim_mid 1k",
+        lines += ["vstrobe strobe vss 0",
+                  "vtrim trim_mid vss {vdd}",
                   "xsampler_a strobe a_p a_n vss vss vss trim_mid pd_early vdd vss sampler",
                   "xsampler_b strobe b_p b_n vss vss vss trim_mid pd_polarity vdd vss sampler"]
         local += ["strobe", "trim_mid", "pd_early", "pd_polarity"]
@@ -184,84 +310,146 @@ def loads(present):
     return lines
 
 
-def deck(band, header, netlist, present, res_scale, cap_scale, vdd_defined, vdd):
-    times = timing(band, res_scale, cap_scale)
+def start_grid():
+    count = int(round(START_GRID_END / START_GRID))
+    return " ".join(f"{k * START_GRID + 0.37e-12:.4e} 0" for k in range(count + 1))
+
+
+def data_name(band):
+    return f"tuning_band_{band:02d}.dat"
+
+
+def deck(band, times, settings):
     bits = " ".join(f"band{k}" for k in range(6))
     fine = " ".join(f"fine{k}" for k in range(10))
     lines = [f"dorilo_osc tuning, band {band}",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {OSCILLATOR}"]
-    if not vdd_defined:
-        lines.append(f".param vdd={vdd}")
+             f".include {settings['header']}",
+             f".include {settings['netlist']}",
+             f".include {settings['oscillator']}"]
+    if not settings["vdd_defined"]:
+        lines.append(f".param vdd={settings['vdd']}")
+
+    step_at = times["step_at"]
     lines += ["",
               "* SUPPLY AND CODES",
+              "* Every code and control line is driven straight from a source. Through 1 kOhm into a",
+              "* few fF of gate these nodes had sub-ps time constants, on which ngspice stopped with",
+              "* \"timestep too small\" in the first picoseconds of the run.",
               "vvss vss 0 0",
               "vdd vdd vss {vdd}",
-              "vhigh code_high vss {vdd}",
-              "vlow code_low vss 0",
-              "ven enable_source vss pulse(0 {vdd} 0.2n 25p 25p 1 2)",
-              "renable enable_source osc_en 1k"]
-    for k in range(6):
-        level = "code_high" if band >> k & 1 else "code_low"
-        lines.append(f"rband{k} {level} band{k} 1k")
-    lines.append(f"vfine fine_source vss pwl(0 0 {times['step_at']:.6e} 0 {times['step_at'] + 25e-12:.6e} {{vdd}})")
-    for k in range(10):
-        lines.append(f"rfine{k} fine_source fine{k} 1k")
+              f"ven osc_en vss pulse(0 {{vdd}} {ENABLE_AT:.3e} 25p 25p 1 2)"]
+    lines += [f"vband{k} band{k} vss {'{vdd}' if band >> k & 1 else 0}" for k in range(6)]
+    lines += [f"vfine{k} fine{k} vss pwl(0 0 {step_at:.6e} 0 {step_at + FINE_EDGE:.6e} {{vdd}})" for k in range(10)]
+    lines += ["* Breakpoints every few ps hold the steps short while the supply and the bias start:",
+              "* with uic every node starts at 0 V, and full-length steps there stopped ngspice with",
+              "* \"timestep too small\" on the bias line. They sit off the step grid like the others.",
+              f"vgrid start_grid vss pwl({start_grid()})"]
+
     lines += ["",
               "* OSCILLATOR",
               f"xosc a_p a_n b_p b_n {bits} {fine} osc_en vdd vss dorilo_osc",
               ""]
-    lines += loads(present)
+    lines += loads(settings["present"])
     wire = "{wire_ff*cap_scale*1e-15}"
-    lines += [f"Cw_code_high code_high vss {wire}", f"Cw_code_low code_low vss {wire}",
-              f"Cw_osc_en osc_en vss {wire}", f"Cw_fine_source fine_source vss {wire}",
-              f"Cw_enable_source enable_source vss {wire}"]
+    lines.append(f"Cw_osc_en osc_en vss {wire}")
     lines += [f"Cw_band{k} band{k} vss {wire}" for k in range(6)]
     lines += [f"Cw_fine{k} fine{k} vss {wire}" for k in range(10)]
-    low_to = times["step_at"]
-    high_to = times["stop"]
+
+    rails = " ".join(f"v(xosc.{net})" for net in settings["rails"])
     lines += ["",
               "* START",
               "* The run starts from zero with uic because the operating point with the bias off",
-              "* leaves node A to leakage and can fail to converge. The offset on node A survives",
-              "* until the bias runs, since nothing drives node A while osc_en is low.",
-              ".ic v(a_p)=0.05 v(a_n)=0",
-              ".options method=trap",
-              f".tran {times['max_step']:.3e} {times['stop']:.6e} 0 {times['max_step']:.3e} uic",
+              "* leaves node A to leakage and can fail to converge. The kick on node A survives",
+              "* until the bias runs, since nothing drives node A while osc_en is low, so the tank",
+              "* starts near full swing.",
+              f".ic v(a_p)={KICK_V} v(a_n)=0",
+              "* An absolute current tolerance of 100 pA, against the default 1 pA, halves the Newton",
+              "* iterations a step and moves no frequency in the fifth digit; the rail and tank currents",
+              "* are tens of microamperes.",
+              f".options method=trap abstol={ABSTOL:g}",
+              f".tran {times['max_step']:.4e} {times['stop']:.6e} 0 {times['max_step']:.4e} uic",
               "",
               ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=9",
               "run",
-              "let va = v(a_p) - v(a_n)"]
-    half = WINDOW_CYCLES // 2
-    for phase, start, stop in (("low", times["low_from"], low_to), ("high", times["high_from"], high_to)):
-        lines += [f"meas tran {phase}_start when va=0 rise=1 from={start:.6e}",
-                  f"meas tran {phase}_middle when va=0 rise={1 + half} from={start:.6e}",
-                  f"meas tran {phase}_end when va=0 rise={1 + WINDOW_CYCLES} from={start:.6e}",
-                  f"meas tran {phase}_peak max va from={start:.6e} to={stop:.6e}"]
-    lines += ["let end_time = time[length(time) - 1]",
+              "let swing = v(a_p) - v(a_n)",
+              f"wrdata {data_name(band)} swing {rails}",
+              "let end_time = time[length(time) - 1]",
               "print end_time",
               ".endc",
               ".end"]
-    return "\n".join(lines) + "\n", times
+    return "\n".join(lines) + "\n"
+
+
+# BAND ESTIMATES
+# Both banks switch together, so f = gm / C follows 1 / (C0 + k * band): 1/f is linear in the band
+# code. A band is estimated from the two nearest measured bands, so that a run of bands measured
+# in order extrapolates from its last two.
+
+def estimate(table, band):
+    """(f at fine 0, f at fine 1023) in GHz for band from the measured bands, or None with fewer than two."""
+    if band in table:
+        return table[band]
+    if len(table) < 2:
+        return None
+    first, second = sorted(sorted(table), key=lambda other: abs(other - band))[:2]
+    pair = []
+    for end in range(2):
+        inverse_first, inverse_second = 1.0 / table[first][end], 1.0 / table[second][end]
+        inverse = inverse_first + (inverse_second - inverse_first) * (band - first) / (second - first)
+        if inverse <= 0:
+            raise ValueError(f"band {band} extrapolates to no frequency from bands {first} and {second}")
+        pair.append(1.0 / inverse)
+    return tuple(pair)
+
+
+def planned(band, res_scale, cap_scale):
+    """f at fine 0 in the band plan, 1/f linear in the band code, moved by 1/RC."""
+    inverse = 1.0 / PLAN_HIGH_GHZ + (1.0 / PLAN_LOW_GHZ - 1.0 / PLAN_HIGH_GHZ) * band / (BANDS - 1)
+    return 1.0 / inverse / (res_scale * cap_scale)
+
+
+def guess(table, band, res_scale, cap_scale):
+    """(f at fine 0, f at fine 1023, margin) that time a band's run."""
+    estimated = estimate(table, band)
+    if estimated is not None:
+        near = min(abs(other - band) for other in table)
+        return estimated[0], estimated[1], NEAR_MARGIN if near <= 2 else FAR_MARGIN
+    low = planned(band, res_scale, cap_scale)
+    if not table:
+        return low, GUESS_SPAN * low, GUESS_MARGIN
+    (known, (measured_low, measured_high)), = table.items()
+    low *= measured_low / planned(known, res_scale, cap_scale)
+    return low, low * measured_high / measured_low, GUESS_MARGIN
 
 
 # BAND SELECTION
 # The lowest and highest frequencies come from the end bands, since the band code moves the
 # frequency monotonically, and the overlap only from bands that reach into the output range.
-# So the bench measures both end bands and the run of bands around the output range, and widens
-# that run until a measured band lies wholly above it and another wholly below it.
+# So the bench measures both end bands, then the run of bands estimated to reach into the output
+# range, and widens that run one band at a time until a measured band lies wholly above the range
+# and another wholly below it.
 
-def first_bands(res_scale, cap_scale):
-    near = [band for band in range(BANDS)
-            if 0.9 * TARGET_LOW_GHZ <= estimate_ghz(band, res_scale, cap_scale) <= 1.1 * TARGET_HIGH_GHZ]
-    if not near:
-        near = [min(range(BANDS), key=lambda band: abs(estimate_ghz(band, res_scale, cap_scale) - TARGET_LOW_GHZ))]
-    return sorted({0, BANDS - 1, *range(min(near), max(near) + 1)})
+def first_bands(table, res_scale=1.0, cap_scale=1.0):
+    """The inner bands whose estimated range reaches into the output range, with one more on each side."""
+    reaching = []
+    nearest = None
+    for band in range(1, BANDS - 1):
+        low, high, _ = guess(table, band, res_scale, cap_scale)
+        if low <= TARGET_HIGH_GHZ and high >= TARGET_LOW_GHZ:
+            reaching.append(band)
+        distance = max(low - TARGET_HIGH_GHZ, TARGET_LOW_GHZ - high)
+        if nearest is None or distance < nearest[0]:
+            nearest = (distance, band)
+    if not reaching:
+        reaching = [nearest[1]]
+    return list(range(max(1, reaching[0] - 1), min(BANDS - 2, reaching[-1] + 1) + 1))
 
 
 def more_bands(table):
-    """The bands to measure next, or none once the measured run brackets the output range."""
+    """The next bands to measure, or none once the measured run brackets the output range."""
     inner = sorted(band for band in table if 0 < band < BANDS - 1)
     if not inner:
         return []
@@ -270,115 +458,167 @@ def more_bands(table):
         raise ValueError(f"the measured bands {first} to {last} have a gap")
     extra = []
     if table[first][0] <= TARGET_HIGH_GHZ and first > 1:
-        extra += [band for band in range(max(1, first - 4), first)]
+        extra.append(first - 1)
     if table[last][1] >= TARGET_LOW_GHZ and last < BANDS - 2:
-        extra += [band for band in range(last + 1, min(BANDS - 1, last + 5))]
+        extra.append(last + 1)
     return extra
 
 
 # RUNS
 
-def run_band(band, folder, settings):
-    text, times = deck(band, **settings)
-    path = folder / f"tuning_band_{band:02d}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"tuning_band_{band:02d}.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"band {band}: ngspice exited with {result.returncode}")
-    if re.search(r"measure .* failed|error", log, re.I):
-        raise RuntimeError(f"band {band}: ngspice reported an error or a failed measure")
-    values = parse_measures(result.stdout)
-    if values["end_time"] < times["stop"] - 0.1e-12:
-        raise RuntimeError(f"band {band}: stopped at {values['end_time']:.6e} s of {times['stop']:.6e} s")
-    for phase in ("low", "high"):
-        if values[f"{phase}_peak"] < MIN_AMPLITUDE_V:
-            raise RuntimeError(f"band {band}: no oscillation at fine {'0' if phase == 'low' else FINE_TOP}")
-        if values[f"{phase}_end"] > (times["step_at"] if phase == "low" else times["stop"]):
-            raise RuntimeError(f"band {band}: window at fine {phase} runs past its phase")
-    low = window_frequency(values["low_start"], values["low_middle"], values["low_end"])
-    high = window_frequency(values["high_start"], values["high_middle"], values["high_end"])
-    return band, low, high
+def run_band(band, low_ghz, high_ghz, margin, settings, patience=1):
+    """One transient with the fine code stepped from 0 to 1023; returns (figures at 0, at 1023, CPU s).
+
+    A window that misses the settled cycles raises Unsettled, with the fine code in code; a band
+    that does not oscillate, or a run that fails, raises BenchError.
+    """
+    times = schedule(low_ghz, high_ghz, margin, patience)
+    path = settings["folder"] / f"tuning_band_{band:02d}.sp"
+    path.write_text(deck(band, times, settings))
+    _, cpu = spice.run(path, times["stop"])
+    try:
+        time, vectors = measure.read_wrdata(settings["folder"] / data_name(band), 1 + len(settings["rails"]))
+    except ValueError as error:
+        raise BenchError(f"band {band}: {error}") from None
+    results = []
+    for code, start, stop in ((0, times["low_from"], times["step_at"]),
+                              (FINE_TOP, times["high_from"], times["stop"])):
+        try:
+            results.append(phase_figures(time, vectors[0], vectors[1:], start, stop))
+        except Unsettled as error:
+            error.args = (f"band {band} at fine {code}: {error}",)
+            error.code = code
+            raise
+        except ValueError as error:
+            raise BenchError(f"band {band} at fine {code}: {error}") from None
+    return results[0], results[1], cpu
 
 
-def environment():
-    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError("environment lacks " + ", ".join(missing))
-    values = {name: os.environ[name] for name in ENVIRONMENT}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(values[name]).is_file():
-            raise RuntimeError(f"{name} is not a file: {values[name]}")
-    return values
+def measure_band(band, table, settings, log):
+    """Figures of one band, timed from the bands measured before it.
+
+    A window that missed the settled cycles is run once more, timed from the frequency it saw
+    and waiting twice as long.
+    """
+    low, high, margin = guess(table, band, settings["res_scale"], settings["cap_scale"])
+    try:
+        fine_low, fine_high, cpu = run_band(band, low, high, margin, settings)
+    except Unsettled as error:
+        log(f"{error}; run again")
+        if error.ghz is not None:
+            if error.code == 0:
+                low = error.ghz
+            else:
+                high = error.ghz
+            high = max(high, 1.05 * low)
+        try:
+            fine_low, fine_high, cpu = run_band(band, low, high, 0.9 * margin, settings, patience=2)
+        except Unsettled as again:
+            raise BenchError(str(again)) from None
+    rails = fine_low["rails_v"] + fine_high["rails_v"]
+    log(f"band {band:2d}: {fine_low['ghz']:.4f} to {fine_high['ghz']:.4f} GHz, "
+        f"peak {fine_low['peak_v']:.3f} and {fine_high['peak_v']:.3f} V, "
+        f"rails {min(rails):.3f} to {max(rails):.3f} V, {cpu:.1f} s")
+    return fine_low, fine_high
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=4, choices=range(1, 5))
     parser.add_argument("--bands", type=int, nargs="*", default=[],
-                        help="measure these bands only (default: the end bands and every band near the output range)")
+                        help="measure these bands only (default: the end bands and the bands around the output range)")
+    parser.add_argument("--oscillator", type=Path, default=OSCILLATOR, help="dorilo_osc netlist to include")
     arguments = parser.parse_args()
+    for band in arguments.bands:
+        if not 0 <= band < BANDS:
+            raise BenchError(f"band {band} is not a band number")
 
-    values = environment()
-    folder = Path(values["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ngbehavior=hsa\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-
-    header = Path(values["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(values["SIGNOFF_NETLIST"]).resolve()
-    header_text = header.read_text()
+    values = spice.environment()
+    folder = values["dir"]
+    spice.write_spiceinit(folder)
+    netlist_text = values["netlist"].read_text()
+    oscillator = arguments.oscillator.resolve()
     settings = {
-        "header": header,
-        "netlist": netlist,
-        "present": cells_in(netlist.read_text()) & set(NEXT_STAGES),
-        "res_scale": float(values["SIGNOFF_RES_SCALE"]),
-        "cap_scale": float(values["SIGNOFF_CAP_SCALE"]),
-        "vdd_defined": re.search(r"^\s*\.param\b.*\bvdd\s*=", header_text, re.M | re.I) is not None,
-        "vdd": float(values["SIGNOFF_VDD"]),
+        "header": values["header"],
+        "netlist": values["netlist"],
+        "oscillator": oscillator,
+        "folder": folder,
+        "present": set(spice.subcircuits(netlist_text)) & set(NEXT_STAGES),
+        "rails": rail_nets(oscillator.read_text(), netlist_text),
+        "res_scale": values["res_scale"],
+        "cap_scale": values["cap_scale"],
+        "vdd_defined": spice.header_defines_vdd(values["header"].read_text()),
+        "vdd": values["vdd"],
     }
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    def log(text):
+        print(text, file=sys.stderr, flush=True)
+
     table = {}
-    failures = []
-    wanted = set(arguments.bands) if arguments.bands else None
-    todo = sorted(wanted) if wanted else first_bands(settings["res_scale"], settings["cap_scale"])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        while todo and not failures:
-            jobs = [pool.submit(run_band, band, folder, settings) for band in todo]
-            for job in concurrent.futures.as_completed(jobs):
-                try:
-                    band, low, high = job.result()
-                    table[band] = (low, high)
-                except (RuntimeError, ValueError) as error:
-                    failures.append(str(error))
-            todo = [] if wanted or failures else more_bands(table)
+    rails = {}
+    failures = {}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    def measure_some(bands):
+        for band in bands:
+            try:
+                low, high = measure_band(band, table, settings, log)
+            except BenchError as error:
+                log(str(error))
+                failures[band] = str(error)
+                continue
+            table[band] = (low["ghz"], high["ghz"])
+            rails[band] = low["rails_v"] + high["rails_v"]
+
+    # A failed band stops the widening but not the bands already planned, so that one run
+    # shows every band that fails.
+    if arguments.bands:
+        measure_some(sorted(set(arguments.bands)))
+    else:
+        measure_some([BANDS - 1, 0])
+        if table:
+            measure_some(first_bands(table, settings["res_scale"], settings["cap_scale"]))
+        while table and not failures:
+            todo = more_bands(table)
+            if not todo:
+                break
+            measure_some(todo)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "f_fine0_ghz", f"f_fine{FINE_TOP}_ghz"])
+        rail_names = [f"{net}_fine{code}_v" for code in (0, FINE_TOP) for net in settings["rails"]]
+        writer.writerow(["band", "f_fine0_ghz", f"f_fine{FINE_TOP}_ghz", *rail_names])
         for band in sorted(table):
-            writer.writerow([band, f"{table[band][0]:.5f}", f"{table[band][1]:.5f}"])
+            writer.writerow([band, f"{table[band][0]:.5f}", f"{table[band][1]:.5f}",
+                             *(f"{value:.4f}" for value in rails[band])])
 
+    print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     if failures:
-        for failure in sorted(failures):
-            print(failure, file=sys.stderr)
-        sys.exit(1)
+        raise BenchError("the bench gives no figures: " + "; ".join(reason for _, reason in sorted(failures.items())))
+    if not table:
+        raise BenchError("no band was measured")
 
-    figures = band_figures(table)
+    # chosen bands give an overlap only as a run of neighbouring codes
+    contiguous = sorted(table) == list(range(min(table), max(table) + 1))
+    figures = band_figures(table, need_overlap=not arguments.bands)
+    if arguments.bands and not contiguous:
+        figures["overlap_pct"] = None
+    supply = rail_figures([value for values in rails.values() for value in values], settings["vdd"])
     print(f"low_ghz = {figures['low_ghz']:.4f}")
     print(f"high_ghz = {figures['high_ghz']:.4f}")
-    print(f"overlap_pct = {figures['overlap_pct']:.2f}")
-    print(f"cpu_s = {cpu:.1f}")
+    if figures["overlap_pct"] is not None:
+        print(f"overlap_pct = {figures['overlap_pct']:.2f}")
+    print(f"rail_min_v = {supply['rail_min_v']:.4f}")
+    print(f"rail_max_v = {supply['rail_max_v']:.4f}")
+    print(f"headroom_mv = {supply['headroom_mv']:.1f}")
+    for band, span in sorted(figures["spans"].items()):
+        print(f"span_pct_band{band:02d} = {span:.3f}")
+    print(f"span_min_pct = {figures['span_min_pct']:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError) as error:
+    except (BenchError, ValueError, OSError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)
