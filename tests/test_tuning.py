@@ -3,9 +3,12 @@ import sys
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import tuning  # noqa: E402
+from spice import BenchError  # noqa: E402
 
 
 # Four bands, band code up moves f down. Neighbours in frequency are (3, 2), (2, 1), (1, 0).
@@ -25,6 +28,19 @@ class BandFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["low_ghz"], 2.5, places=9)
         self.assertAlmostEqual(figures["high_ghz"], 4.6, places=9)
         self.assertAlmostEqual(figures["overlap_pct"], 100 * 0.2 / 0.6, places=6)
+        # band 3: 0.5 GHz over a centre of 2.75 GHz
+        self.assertAlmostEqual(figures["spans"][3], 100 * 0.5 / 2.75, places=6)
+        self.assertAlmostEqual(figures["span_min_pct"], 100 * 0.5 / 2.75, places=6)
+
+    def test_span_is_a_share_of_the_centre(self):
+        # 3.0 to 3.3 GHz: 0.3 over 3.15, not over 3.0 or 3.3
+        self.assertAlmostEqual(tuning.span_pct(3.0, 3.3), 100 * 0.3 / 3.15, places=9)
+
+    def test_least_span_in_both_orders(self):
+        narrow_first = {0: (3.0, 3.1), 1: (2.9, 3.5)}
+        narrow_last = {0: (3.0, 3.6), 1: (2.9, 3.0)}
+        self.assertAlmostEqual(tuning.band_figures(narrow_first)["span_min_pct"], 100 * 0.1 / 3.05, places=6)
+        self.assertAlmostEqual(tuning.band_figures(narrow_last)["span_min_pct"], 100 * 0.1 / 2.95, places=6)
 
     def test_band_order_does_not_matter(self):
         reversed_table = {3 - band: pair for band, pair in TABLE.items()}
@@ -63,54 +79,174 @@ class BandFigures(unittest.TestCase):
         for table in ({}, {0: (3.6, 4.6)}, {0: (3.6, None), 1: (3.2, 4.0)},
                       {0: (3.6, "4.6x"), 1: (3.2, 4.0)}, {0: (3.6, math.nan), 1: (3.2, 4.0)},
                       {0: (3.6,), 1: (3.2, 4.0)}, {0: (-1.0, 4.6), 1: (3.2, 4.0)},
-                      {"0": (3.6, 4.6), 1: (3.2, 4.0)}):
+                      {"0": (3.6, 4.6), 1: (3.2, 4.0)}, {64: (3.6, 4.6), 1: (3.2, 4.0)},
+                      {0: (True, 4.6), 1: (3.2, 4.0)}):
             with self.subTest(table=table), self.assertRaises(ValueError):
                 tuning.band_figures(table)
 
-    def test_no_pair_in_the_window_raises(self):
+    def test_no_pair_in_the_window_raises_unless_allowed(self):
+        table = {0: (1.0, 1.5), 1: (1.4, 2.0)}
         with self.assertRaises(ValueError):
-            tuning.least_overlap({0: (1.0, 1.5), 1: (1.4, 2.0)})
-
-
-class Measures(unittest.TestCase):
-    LOG = "\n".join([
-        "low_start           =  4.000000e-09",
-        "low_middle          =  5.000000e-09",
-        "low_end             =  6.000000e-09",
-        "low_peak            =  2.000000e-01 at=  5.5e-09",
-        "high_start          =  1.000000e-08",
-        "high_middle         =  1.050000e-08",
-        "high_end            =  1.100000e-08",
-        "high_peak           =  1.900000e-01 at=  1.05e-08",
-        "end_time = 1.200000e-08",
-    ])
-
-    def test_parse(self):
-        values = tuning.parse_measures(self.LOG)
-        self.assertEqual(values["low_middle"], 5e-9)
-        self.assertEqual(values["high_peak"], 0.19)
-        self.assertEqual(values["end_time"], 1.2e-8)
-
-    def test_missing_measure_raises(self):
+            tuning.least_overlap(table)
         with self.assertRaises(ValueError):
-            tuning.parse_measures(self.LOG.replace("high_end", "high_ending"))
+            tuning.band_figures(table)
+        self.assertIsNone(tuning.band_figures(table, need_overlap=False)["overlap_pct"])
 
-    def test_garbled_measure_raises(self):
+
+class RailFigures(unittest.TestCase):
+    def test_known_rails(self):
+        figures = tuning.rail_figures([0.52, 0.61, 0.55, 0.58], 0.665)
+        self.assertAlmostEqual(figures["rail_min_v"], 0.52, places=9)
+        self.assertAlmostEqual(figures["rail_max_v"], 0.61, places=9)
+        self.assertAlmostEqual(figures["headroom_mv"], 55.0, places=6)
+
+    def test_extremes_in_both_orders(self):
+        for rails in ([0.40, 0.60], [0.60, 0.40]):
+            with self.subTest(rails=rails):
+                figures = tuning.rail_figures(rails, 0.70)
+                self.assertAlmostEqual(figures["rail_min_v"], 0.40, places=9)
+                self.assertAlmostEqual(figures["headroom_mv"], 100.0, places=6)
+
+    def test_missing_or_garbled_rails_raise(self):
+        for rails, vdd in (([], 0.7), (None, 0.7), ([0.5, math.nan], 0.7), ([0.5, "x"], 0.7),
+                           ([0.5, -0.1], 0.7), ([0.5], None), ([0.72], 0.7)):
+            with self.subTest(rails=rails, vdd=vdd), self.assertRaises((ValueError, TypeError)):
+                tuning.rail_figures(rails, vdd)
+
+
+def record(ghz, stop_ns=10.0, points_per_cycle=200, amplitude=0.25, rail=0.55):
+    time = np.linspace(0.0, stop_ns * 1e-9, int(stop_ns * ghz * points_per_cycle) + 1)
+    phase = 2 * np.pi * ghz * 1e9 * time
+    return time, amplitude * np.sin(phase), rail + 0.02 * np.sin(2 * phase)
+
+
+class PhaseFigures(unittest.TestCase):
+    def test_known_sine(self):
+        time, swing, rail = record(4.0)
+        figures = tuning.phase_figures(time, swing, [rail, rail - 0.05], 2e-9, 9e-9)
+        # 4 GHz, not 2 or 8; the second-harmonic ripple averages out over whole cycles
+        self.assertAlmostEqual(figures["ghz"], 4.0, places=4)
+        self.assertAlmostEqual(figures["peak_v"], 0.25, places=3)
+        self.assertAlmostEqual(figures["rails_v"][0], 0.55, places=4)
+        self.assertAlmostEqual(figures["rails_v"][1], 0.50, places=4)
+
+    def test_window_takes_the_last_cycles(self):
+        # 3 GHz up to 5 ns, then 4 GHz: the window ends at stop, in the 4 GHz part
+        time = np.linspace(0.0, 10e-9, 20001)
+        phase = 2 * np.pi * np.where(time < 5e-9, 3e9 * time, 3e9 * 5e-9 + 4e9 * (time - 5e-9))
+        figures = tuning.phase_figures(time, 0.2 * np.sin(phase), [np.full(time.size, 0.6)], 1e-9, 9.9e-9)
+        self.assertAlmostEqual(figures["ghz"], 4.0, places=3)
+
+    def test_moving_frequency_is_unsettled(self):
+        time = np.linspace(0.0, 10e-9, 40001)
+        # 4 GHz falling by 1% a ns
+        phase = 2 * np.pi * (4e9 * time - 0.5 * 0.04e18 * time ** 2)
+        with self.assertRaises(tuning.Unsettled) as caught:
+            tuning.phase_figures(time, 0.2 * np.sin(phase), [np.full(time.size, 0.6)], 5e-9, 9e-9)
+        self.assertGreater(caught.exception.ghz, 3.5)
+
+    def test_growing_swing_is_unsettled(self):
+        time, swing, rail = record(4.0)
+        with self.assertRaises(tuning.Unsettled):
+            tuning.phase_figures(time, swing * (1 + 0.05e9 * time), [rail], 6e-9, 9e-9)
+
+    def test_too_few_cycles_is_unsettled_with_the_frequency_seen(self):
+        time, swing, rail = record(4.0)
+        with self.assertRaises(tuning.Unsettled) as caught:
+            tuning.phase_figures(time, swing, [rail], 8e-9, 9.2e-9)
+        self.assertAlmostEqual(caught.exception.ghz, 4.0, places=2)
+
+    def test_no_oscillation_raises(self):
+        time, swing, rail = record(4.0)
+        for quiet in (0.01 * swing, np.full(time.size, 0.2)):
+            with self.subTest(), self.assertRaises(ValueError) as caught:
+                tuning.phase_figures(time, quiet, [rail], 2e-9, 9e-9)
+            self.assertNotIsInstance(caught.exception, tuning.Unsettled)
+
+    def test_garbled_records_raise(self):
+        time, swing, rail = record(4.0)
+        broken = swing.copy()
+        broken[100] = math.nan
+        for args in ((time, broken, [rail]), (time, swing, [rail[:-1]]), (time, swing, [rail * math.nan]),
+                     (time[::-1], swing, [rail])):
+            with self.subTest(), self.assertRaises(ValueError):
+                tuning.phase_figures(*args, 2e-9, 9e-9)
+
+    def test_window_outside_the_record_raises(self):
+        time, swing, rail = record(4.0)
         with self.assertRaises(ValueError):
-            tuning.parse_measures(self.LOG.replace("1.100000e-08", "nan"))
+            tuning.phase_figures(time, swing, [rail], 2e-9, 11e-9)
 
-    def test_window_frequency(self):
-        # Ten periods of 0.2 ns: 5 GHz, not 2.5 or 10.
-        self.assertAlmostEqual(tuning.window_frequency(1e-9, 2e-9, 3e-9), 5.0, places=9)
+    def test_window_mean(self):
+        time = np.linspace(0.0, 1.0, 11)
+        # a ramp from 0 to 1 averages 0.5 over the whole record and 0.25 over its first half
+        self.assertAlmostEqual(tuning.window_mean(time, time, 0.0, 1.0), 0.5, places=12)
+        self.assertAlmostEqual(tuning.window_mean(time, time, 0.0, 0.5), 0.25, places=12)
 
-    def test_unsettled_window_raises(self):
-        with self.assertRaises(ValueError):
-            tuning.window_frequency(1e-9, 2e-9, 3.05e-9)
 
-    def test_crossings_out_of_order_raise(self):
-        with self.assertRaises(ValueError):
-            tuning.window_frequency(3e-9, 2e-9, 1e-9)
+class Schedule(unittest.TestCase):
+    def test_known_times(self):
+        times = tuning.schedule(2.0, 4.0, 1.0)
+        # start 0.05 ns + 1.4 ns + 3 cycles at 2 GHz; window and guard 7 cycles at 2 GHz
+        self.assertAlmostEqual(times["low_from"], 2.95e-9, delta=1e-15)
+        self.assertAlmostEqual(times["step_at"], 6.45e-9 + 0.37e-12, delta=1e-15)
+        # fine edge 25 ps, settling 0.8 ns + 1 cycle at 4 GHz, then 7 cycles at 4 GHz
+        self.assertAlmostEqual(times["high_from"], times["step_at"] + 1.075e-9, delta=1e-15)
+        self.assertAlmostEqual(times["stop"], times["step_at"] + 2.825e-9, delta=1e-15)
+        self.assertAlmostEqual(times["max_step"], 5e-12, delta=1e-18)
 
+    def test_breakpoints_sit_off_the_picosecond_grid(self):
+        times = tuning.schedule(3.1, 3.6, 0.97)
+        for name in ("step_at", "stop"):
+            fraction = times[name] * 1e12 % 1
+            self.assertAlmostEqual(fraction, 0.37, places=4, msg=name)
+
+    def test_margin_lengthens_windows_and_shortens_steps(self):
+        tight, loose = tuning.schedule(3.0, 3.5, 1.0), tuning.schedule(3.0, 3.5, 0.8)
+        self.assertGreater(loose["stop"], tight["stop"])
+        self.assertLess(loose["max_step"], tight["max_step"])
+
+    def test_low_frequencies_keep_the_step_cap(self):
+        self.assertEqual(tuning.schedule(0.5, 0.6, 1.0)["max_step"], tuning.MAX_STEP)
+
+    def test_bad_estimates_raise(self):
+        for args in ((3.0, 3.0, 1.0), (3.5, 3.0, 1.0), (0.0, 3.0, 1.0), (3.0, 3.5, 0.0), (3.0, 3.5, 1.2)):
+            with self.subTest(args=args), self.assertRaises(ValueError):
+                tuning.schedule(*args)
+
+
+# 1/f at fine 0 is 0.150 + 0.008 band ns and at fine 1023 0.130 + 0.007 band ns
+ENDS = {0: (1 / 0.150, 1 / 0.130), 63: (1 / 0.654, 1 / 0.571)}
+
+
+class Estimates(unittest.TestCase):
+    def test_one_over_f_is_linear_in_the_band(self):
+        low, high = tuning.estimate(ENDS, 10)
+        self.assertAlmostEqual(low, 1 / 0.230, places=9)
+        self.assertAlmostEqual(high, 1 / 0.200, places=9)
+
+    def test_nearest_bands_in_both_orders(self):
+        # band 20 lies between 19 and 21 whatever the order of the table
+        table = {19: (3.0, 3.5), 21: (2.8, 3.3), 63: (1.0, 1.2)}
+        for ordered in (table, dict(reversed(list(table.items())))):
+            low, _ = tuning.estimate(ordered, 20)
+            self.assertAlmostEqual(low, 1 / (0.5 / 3.0 + 0.5 / 2.8), places=9)
+
+    def test_extrapolates_from_the_last_two(self):
+        table = {10: (4.0, 4.5), 11: (1 / 0.26, 1 / 0.23)}
+        low, high = tuning.estimate(table, 12)
+        self.assertAlmostEqual(low, 1 / 0.27, places=9)
+        self.assertAlmostEqual(high, 1 / (2 * 0.23 - 1 / 4.5), places=9)
+
+    def test_guess_without_bands_uses_the_plan_moved_by_rc(self):
+        low, high, margin = tuning.guess({}, 63, 1.2, 1.2)
+        self.assertAlmostEqual(low, 1.8 / 1.44, places=9)
+        self.assertAlmostEqual(high, tuning.GUESS_SPAN * low, places=9)
+        self.assertEqual(margin, tuning.GUESS_MARGIN)
+
+    def test_guess_margins(self):
+        self.assertEqual(tuning.guess(ENDS, 10, 1.0, 1.0)[2], tuning.FAR_MARGIN)
+        self.assertEqual(tuning.guess({**ENDS, 9: tuning.estimate(ENDS, 9)}, 10, 1.0, 1.0)[2], tuning.NEAR_MARGIN)
 
 
 class BandSelection(unittest.TestCase):
@@ -119,20 +255,21 @@ class BandSelection(unittest.TestCase):
         return {band: (top - spacing * band - 0.3, top - spacing * band)
                 for band in [0, tuning.BANDS - 1, *range(first, last + 1)]}
 
+    def test_first_bands_reach_the_range_with_one_more_each_side(self):
+        # f at fine 0 is under 4.5 GHz from band 10; f at fine 1023 is over 3.0 GHz up to band 29
+        self.assertEqual(tuning.first_bands(ENDS), list(range(9, 31)))
+
     def test_bracketed_run_needs_nothing_more(self):
         # band 20 starts at 4.7 GHz, above the range; band 45 ends at 2.5 GHz, below it
-        table = self.run_of(20, 45)
-        self.assertEqual(tuning.more_bands(table), [])
+        self.assertEqual(tuning.more_bands(self.run_of(20, 45)), [])
 
     def test_run_too_high_widens_downwards_only(self):
-        # band 25 starts at 4.2 GHz, inside the range, so bands 21 to 24 come next
-        table = self.run_of(25, 45)
-        self.assertEqual(tuning.more_bands(table), [21, 22, 23, 24])
+        # band 25 starts at 4.2 GHz, inside the range, so band 24 comes next
+        self.assertEqual(tuning.more_bands(self.run_of(25, 45)), [24])
 
     def test_run_too_low_widens_upwards_only(self):
-        # band 35 ends at 3.5 GHz, inside the range, so bands 36 to 39 come next
-        table = self.run_of(20, 35)
-        self.assertEqual(tuning.more_bands(table), [36, 37, 38, 39])
+        # band 35 ends at 3.5 GHz, inside the range, so band 36 comes next
+        self.assertEqual(tuning.more_bands(self.run_of(20, 35)), [36])
 
     def test_gap_in_the_run_raises(self):
         table = self.run_of(20, 45)
@@ -140,12 +277,49 @@ class BandSelection(unittest.TestCase):
         with self.assertRaises(ValueError):
             tuning.more_bands(table)
 
-    def test_first_bands_hold_both_ends(self):
-        bands = tuning.first_bands(1.0, 1.0)
-        self.assertIn(0, bands)
-        self.assertIn(tuning.BANDS - 1, bands)
-        inner = [band for band in bands if 0 < band < tuning.BANDS - 1]
-        self.assertEqual(inner, list(range(inner[0], inner[-1] + 1)))
+
+GM_CELL = """.subckt gm_cell inp inn outp outn rail vdd vss
+N1 outp inp vss vss nmos_lvt l=21n nfin=4
+.ends
+"""
+OSCILLATOR = """.subckt dorilo_osc a_p a_n b_p b_n vdd vss
+xgm1 a_p a_n b_p b_n supply_a vdd vss gm_cell
+xgm2 b_p b_n a_n a_p
++ supply_b vdd vss gm_cell
+xneg a_p a_n supply_b vss neg_res
+.ends
+"""
+
+
+class RailNets(unittest.TestCase):
+    def test_rails_follow_the_gm_cell_port(self):
+        self.assertEqual(tuning.rail_nets(OSCILLATOR, GM_CELL), ["supply_a", "supply_b"])
+
+    def test_missing_rails_fail_clearly(self):
+        cases = (
+            (OSCILLATOR, GM_CELL.replace("gm_cell", "gm_block")),
+            (OSCILLATOR, GM_CELL.replace(" rail ", " supply ")),
+            (OSCILLATOR.replace("gm_cell", "other"), GM_CELL),
+        )
+        for oscillator, netlist in cases:
+            with self.subTest(), self.assertRaises(BenchError):
+                tuning.rail_nets(oscillator, netlist)
+
+
+class Deck(unittest.TestCase):
+    def test_codes_rails_and_stop(self):
+        settings = {"header": "header.sp", "netlist": "cells.sp", "oscillator": "osc.spice",
+                    "vdd_defined": True, "vdd": 0.7, "present": set(), "rails": ["rail1", "rail2"]}
+        times = tuning.schedule(3.1, 3.6, 0.97)
+        text = tuning.deck(5, times, settings)
+        # band 5 is bits 0 and 2
+        self.assertIn("vband0 band0 vss {vdd}", text)
+        self.assertIn("vband1 band1 vss 0", text)
+        self.assertIn("vband2 band2 vss {vdd}", text)
+        self.assertIn(f"vfine9 fine9 vss pwl(0 0 {times['step_at']:.6e} 0", text)
+        self.assertIn("wrdata tuning_band_05.dat swing v(xosc.rail1) v(xosc.rail2)", text)
+        self.assertIn(f" {times['stop']:.6e} 0 ", text)
+        self.assertNotIn(" 1k", text)
 
 
 if __name__ == "__main__":
