@@ -1,6 +1,6 @@
 pulse_gen widths, release timing, strobes, gating and hold
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include build/netlist/asap7_cells.spice
+.include build/kit/INVx1_ASAP7_75t_L.spice
 .include build/netlist/ref_buffer.spice
 .include build/netlist/pulse_gen.spice
 .include build/netlist/inj_switch.spice
@@ -117,6 +117,15 @@ echo "ref_fall_ps = $&ref_fall_ps"
 echo "pulse_rise_01_ps = $&pulse_rise_01_ps"
 echo "pulse_fall_01_ps = $&pulse_fall_01_ps"
 echo "pulse_peak_00_v = $&pulse_peak_00"
+
+* STROBE LENGTH
+* each sampler evaluates only while its strobe is high, since an evaluating sampler loads the tank more
+meas tran release_high trig v(strobe_release) val=$&half rise=3 targ v(strobe_release) val=$&half fall=3
+meas tran hold_high trig v(strobe_hold) val=$&half rise=3 targ v(strobe_hold) val=$&half fall=3
+let strobe_release_high_ps = release_high*1e12
+let strobe_hold_high_ps = hold_high*1e12
+echo "strobe_release_high_ps = $&strobe_release_high_ps"
+echo "strobe_hold_high_ps = $&strobe_hold_high_ps"
 
 * HOLD STROBE INSIDE THE NARROWEST PULSE
 meas tran hold_after trig v(pulse) val=$&half rise=1 targ v(strobe_hold) val=$&half rise=1

@@ -1,6 +1,7 @@
 sampler threshold over trim, decision time, aperture, input load and kickback
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include build/netlist/asap7_cells.spice
+.include build/kit/INVx1_ASAP7_75t_L.spice
+.include build/kit/INVx4_ASAP7_75t_L.spice
 .include build/netlist/sampler.spice
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_ff=0.15
 .param cm=0.305 vid=0 pre=0.05 code=8 ramp=0 rsource=1k

@@ -1,6 +1,6 @@
 sampler_a trim on the running tank, V_A held at zero by a pulse in hold mode
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include build/netlist/asap7_cells.spice
+.include build/kit/INVx1_ASAP7_75t_L.spice
 .include build/netlist/bias_cgm.spice
 .include build/netlist/gm_cell.spice
 .include build/netlist/fine_dac.spice

@@ -212,96 +212,145 @@ C {lab_pin.sym} 540 810 0 0 {name=l149 lab=strobe_release}
 C {lab_pin.sym} 500 840 0 0 {name=l150 lab=strobe_n}
 C {lab_pin.sym} 540 870 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 540 840 0 0 {name=l152 lab=vss}
-C {asap7/pfet_lvt.sym} 780 840 0 0 {name=N38 l=21n nfin=12 why="with N35 puts the strobe 6 ps ahead of the release at tt (9 ss, 4 ff), most of the sampler aperture"}
+C {asap7/pfet_lvt.sym} 780 840 0 0 {name=N38 l=21n nfin=24 why="in series with N40 acts as 12 fins, which with N35 puts the strobe 6 ps ahead of the release at tt"}
 C {lab_pin.sym} 800 810 0 0 {name=l153 lab=strobe_release}
 C {lab_pin.sym} 760 840 0 0 {name=l154 lab=strobe_n}
-C {lab_pin.sym} 800 870 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 800 870 0 0 {name=l155 lab=release_stack}
 C {lab_pin.sym} 800 840 0 0 {name=l156 lab=vdd}
-T {hold strobe} 1020 780 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 1040 840 0 0 {name=N43 l=21n nfin=2 why="taps ref_n before the width capacitors, so the strobe follows the pulse start"}
-C {lab_pin.sym} 1060 810 0 0 {name=l157 lab=hold1}
-C {lab_pin.sym} 1020 840 0 0 {name=l158 lab=ref_n}
-C {lab_pin.sym} 1060 870 0 0 {name=l159 lab=vss}
-C {lab_pin.sym} 1060 840 0 0 {name=l160 lab=vss}
-C {asap7/pfet_lvt.sym} 1300 840 0 0 {name=N44 l=21n nfin=2 why="as N43"}
-C {lab_pin.sym} 1320 810 0 0 {name=l161 lab=hold1}
-C {lab_pin.sym} 1280 840 0 0 {name=l162 lab=ref_n}
-C {lab_pin.sym} 1320 870 0 0 {name=l163 lab=vdd}
-C {lab_pin.sym} 1320 840 0 0 {name=l164 lab=vdd}
-C {asap7/nfet_lvt.sym} 0 980 0 0 {name=N45 l=21n nfin=2 why="fanout 5, slow enough to place the strobe just after the pulse rises"}
-C {lab_pin.sym} 20 950 0 0 {name=l165 lab=hold2}
-C {lab_pin.sym} -20 980 0 0 {name=l166 lab=hold1}
+C {asap7/pfet_lvt.sym} 1040 840 0 0 {name=N40 l=21n nfin=24 why="as N38, on the supply side so release_stack is already charged"}
+C {lab_pin.sym} 1060 810 0 0 {name=l157 lab=release_stack}
+C {lab_pin.sym} 1020 840 0 0 {name=l158 lab=late}
+C {lab_pin.sym} 1060 870 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} 1060 840 0 0 {name=l160 lab=vdd}
+C {asap7/nfet_lvt.sym} 1300 840 0 0 {name=N39 l=21n nfin=4 why="ends the strobe, not timing critical"}
+C {lab_pin.sym} 1320 810 0 0 {name=l161 lab=strobe_release}
+C {lab_pin.sym} 1280 840 0 0 {name=l162 lab=late}
+C {lab_pin.sym} 1320 870 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 1320 840 0 0 {name=l164 lab=vss}
+T {hold strobe} -20 920 0 0 0.25 0.25 {layer=4}
+C {asap7/nfet_lvt.sym} 0 980 0 0 {name=N43 l=21n nfin=2 why="taps ref_n before the width capacitors, so the strobe follows the pulse start"}
+C {lab_pin.sym} 20 950 0 0 {name=l165 lab=hold1}
+C {lab_pin.sym} -20 980 0 0 {name=l166 lab=ref_n}
 C {lab_pin.sym} 20 1010 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 20 980 0 0 {name=l168 lab=vss}
-C {asap7/pfet_lvt.sym} 260 980 0 0 {name=N46 l=21n nfin=2 why="as N45"}
-C {lab_pin.sym} 280 950 0 0 {name=l169 lab=hold2}
-C {lab_pin.sym} 240 980 0 0 {name=l170 lab=hold1}
+C {asap7/pfet_lvt.sym} 260 980 0 0 {name=N44 l=21n nfin=2 why="as N43"}
+C {lab_pin.sym} 280 950 0 0 {name=l169 lab=hold1}
+C {lab_pin.sym} 240 980 0 0 {name=l170 lab=ref_n}
 C {lab_pin.sym} 280 1010 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 280 980 0 0 {name=l172 lab=vdd}
-C {asap7/nfet_lvt.sym} 520 980 0 0 {name=N47 l=21n nfin=10 why="sharp edge into one sampler clock input, about 1.2 fF"}
-C {lab_pin.sym} 540 950 0 0 {name=l173 lab=strobe_hold}
-C {lab_pin.sym} 500 980 0 0 {name=l174 lab=hold2}
+C {asap7/nfet_lvt.sym} 520 980 0 0 {name=N45 l=21n nfin=2 why="fanout 5, slow enough to place the strobe just after the pulse rises"}
+C {lab_pin.sym} 540 950 0 0 {name=l173 lab=hold2}
+C {lab_pin.sym} 500 980 0 0 {name=l174 lab=hold1}
 C {lab_pin.sym} 540 1010 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 540 980 0 0 {name=l176 lab=vss}
-C {asap7/pfet_lvt.sym} 780 980 0 0 {name=N48 l=21n nfin=10 why="as N47"}
-C {lab_pin.sym} 800 950 0 0 {name=l177 lab=strobe_hold}
-C {lab_pin.sym} 760 980 0 0 {name=l178 lab=hold2}
+C {asap7/pfet_lvt.sym} 780 980 0 0 {name=N46 l=21n nfin=2 why="as N45"}
+C {lab_pin.sym} 800 950 0 0 {name=l177 lab=hold2}
+C {lab_pin.sym} 760 980 0 0 {name=l178 lab=hold1}
 C {lab_pin.sym} 800 1010 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 800 980 0 0 {name=l180 lab=vdd}
-C {asap7/wire_load.sym} 1040 980 0 0 {name=Cw_skip}
-C {lab_pin.sym} 1040 950 0 0 {name=l181 lab=skip}
-C {lab_pin.sym} 1040 1010 0 0 {name=l182 lab=vss}
-C {asap7/wire_load.sym} 1300 980 0 0 {name=Cw_fire}
-C {lab_pin.sym} 1300 950 0 0 {name=l183 lab=fire}
-C {lab_pin.sym} 1300 1010 0 0 {name=l184 lab=vss}
-C {asap7/wire_load.sym} 0 1120 0 0 {name=Cw_skip_fb}
-C {lab_pin.sym} 0 1090 0 0 {name=l185 lab=skip_fb}
-C {lab_pin.sym} 0 1150 0 0 {name=l186 lab=vss}
-C {asap7/wire_load.sym} 260 1120 0 0 {name=Cw_start_n}
-C {lab_pin.sym} 260 1090 0 0 {name=l187 lab=start_n}
-C {lab_pin.sym} 260 1150 0 0 {name=l188 lab=vss}
-C {asap7/wire_load.sym} 520 1120 0 0 {name=Cw_start_stack1}
-C {lab_pin.sym} 520 1090 0 0 {name=l189 lab=start_stack1}
-C {lab_pin.sym} 520 1150 0 0 {name=l190 lab=vss}
-C {asap7/wire_load.sym} 780 1120 0 0 {name=Cw_start_stack2}
-C {lab_pin.sym} 780 1090 0 0 {name=l191 lab=start_stack2}
-C {lab_pin.sym} 780 1150 0 0 {name=l192 lab=vss}
-C {asap7/wire_load.sym} 1040 1120 0 0 {name=Cw_start}
-C {lab_pin.sym} 1040 1090 0 0 {name=l193 lab=start}
-C {lab_pin.sym} 1040 1150 0 0 {name=l194 lab=vss}
-C {asap7/wire_load.sym} 1300 1120 0 0 {name=Cw_set_n}
-C {lab_pin.sym} 1300 1090 0 0 {name=l195 lab=set_n}
-C {lab_pin.sym} 1300 1150 0 0 {name=l196 lab=vss}
-C {asap7/wire_load.sym} 0 1260 0 0 {name=Cw_ref_n}
-C {lab_pin.sym} 0 1230 0 0 {name=l197 lab=ref_n}
-C {lab_pin.sym} 0 1290 0 0 {name=l198 lab=vss}
-C {asap7/wire_load.sym} 260 1260 0 0 {name=Cw_delayed}
-C {lab_pin.sym} 260 1230 0 0 {name=l199 lab=delayed}
-C {lab_pin.sym} 260 1290 0 0 {name=l200 lab=vss}
-C {asap7/wire_load.sym} 520 1260 0 0 {name=Cw_width0}
-C {lab_pin.sym} 520 1230 0 0 {name=l201 lab=width0}
-C {lab_pin.sym} 520 1290 0 0 {name=l202 lab=vss}
-C {asap7/wire_load.sym} 780 1260 0 0 {name=Cw_width1}
-C {lab_pin.sym} 780 1230 0 0 {name=l203 lab=width1}
-C {lab_pin.sym} 780 1290 0 0 {name=l204 lab=vss}
-C {asap7/wire_load.sym} 1040 1260 0 0 {name=Cw_release_n}
-C {lab_pin.sym} 1040 1230 0 0 {name=l205 lab=release_n}
-C {lab_pin.sym} 1040 1290 0 0 {name=l206 lab=vss}
-C {asap7/wire_load.sym} 1300 1260 0 0 {name=Cw_reset}
-C {lab_pin.sym} 1300 1230 0 0 {name=l207 lab=reset}
-C {lab_pin.sym} 1300 1290 0 0 {name=l208 lab=vss}
-C {asap7/wire_load.sym} 0 1400 0 0 {name=Cw_reset_stack}
-C {lab_pin.sym} 0 1370 0 0 {name=l209 lab=reset_stack}
-C {lab_pin.sym} 0 1430 0 0 {name=l210 lab=vss}
-C {asap7/wire_load.sym} 260 1400 0 0 {name=Cw_pulse_stack}
-C {lab_pin.sym} 260 1370 0 0 {name=l211 lab=pulse_stack}
-C {lab_pin.sym} 260 1430 0 0 {name=l212 lab=vss}
-C {asap7/wire_load.sym} 520 1400 0 0 {name=Cw_strobe_n}
-C {lab_pin.sym} 520 1370 0 0 {name=l213 lab=strobe_n}
-C {lab_pin.sym} 520 1430 0 0 {name=l214 lab=vss}
-C {asap7/wire_load.sym} 780 1400 0 0 {name=Cw_hold1}
-C {lab_pin.sym} 780 1370 0 0 {name=l215 lab=hold1}
-C {lab_pin.sym} 780 1430 0 0 {name=l216 lab=vss}
-C {asap7/wire_load.sym} 1040 1400 0 0 {name=Cw_hold2}
-C {lab_pin.sym} 1040 1370 0 0 {name=l217 lab=hold2}
-C {lab_pin.sym} 1040 1430 0 0 {name=l218 lab=vss}
+C {asap7/nfet_lvt.sym} 1040 980 0 0 {name=N47 l=21n nfin=10 why="sharp edge into one sampler clock input, about 1.2 fF"}
+C {lab_pin.sym} 1060 950 0 0 {name=l181 lab=strobe_hold}
+C {lab_pin.sym} 1020 980 0 0 {name=l182 lab=hold2}
+C {lab_pin.sym} 1060 1010 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} 1060 980 0 0 {name=l184 lab=vss}
+C {asap7/pfet_lvt.sym} 1300 980 0 0 {name=N48 l=21n nfin=20 why="in series with N42 acts as 10 fins, as N47"}
+C {lab_pin.sym} 1320 950 0 0 {name=l185 lab=strobe_hold}
+C {lab_pin.sym} 1280 980 0 0 {name=l186 lab=hold2}
+C {lab_pin.sym} 1320 1010 0 0 {name=l187 lab=hold_stack}
+C {lab_pin.sym} 1320 980 0 0 {name=l188 lab=vdd}
+C {asap7/pfet_lvt.sym} 0 1120 0 0 {name=N42 l=21n nfin=20 why="as N48, on the supply side"}
+C {lab_pin.sym} 20 1090 0 0 {name=l189 lab=hold_stack}
+C {lab_pin.sym} -20 1120 0 0 {name=l190 lab=late}
+C {lab_pin.sym} 20 1150 0 0 {name=l191 lab=vdd}
+C {lab_pin.sym} 20 1120 0 0 {name=l192 lab=vdd}
+C {asap7/nfet_lvt.sym} 260 1120 0 0 {name=N41 l=21n nfin=4 why="ends the strobe, not timing critical"}
+C {lab_pin.sym} 280 1090 0 0 {name=l193 lab=strobe_hold}
+C {lab_pin.sym} 240 1120 0 0 {name=l194 lab=late}
+C {lab_pin.sym} 280 1150 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 280 1120 0 0 {name=l196 lab=vss}
+T {strobe end} 500 1060 0 0 0.25 0.25 {layer=4}
+C {asap7/res.sym} 520 1120 0 0 {name=R1 value=18k why="with C3 ends both strobes about 110 ps after they rise at tt (150 ss, 75 ff); taken from strobe_n so that the end signal falls only after strobe_n is high again, which leaves no strobe at the falling reference edge; a sampler left in evaluation loads the tank more and pulled it 1.9% slower at ss"}
+C {lab_pin.sym} 520 1090 0 0 {name=l197 lab=strobe_n}
+C {lab_pin.sym} 520 1150 0 0 {name=l198 lab=slow}
+C {asap7/cap.sym} 780 1120 0 0 {name=C3 value=4f why="with R1, the strobe length"}
+C {lab_pin.sym} 780 1090 0 0 {name=l199 lab=slow}
+C {lab_pin.sym} 780 1150 0 0 {name=l200 lab=vss}
+C {asap7/nfet_lvt.sym} 1040 1120 0 0 {name=N49 l=21n nfin=4 why="fanout 6 into the strobe drivers, whose falling edges are not timing critical"}
+C {lab_pin.sym} 1060 1090 0 0 {name=l201 lab=late}
+C {lab_pin.sym} 1020 1120 0 0 {name=l202 lab=slow}
+C {lab_pin.sym} 1060 1150 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 1060 1120 0 0 {name=l204 lab=vss}
+C {asap7/pfet_lvt.sym} 1300 1120 0 0 {name=N50 l=21n nfin=4 why="as N49"}
+C {lab_pin.sym} 1320 1090 0 0 {name=l205 lab=late}
+C {lab_pin.sym} 1280 1120 0 0 {name=l206 lab=slow}
+C {lab_pin.sym} 1320 1150 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 1320 1120 0 0 {name=l208 lab=vdd}
+C {asap7/wire_load.sym} 0 1260 0 0 {name=Cw_skip}
+C {lab_pin.sym} 0 1230 0 0 {name=l209 lab=skip}
+C {lab_pin.sym} 0 1290 0 0 {name=l210 lab=vss}
+C {asap7/wire_load.sym} 260 1260 0 0 {name=Cw_fire}
+C {lab_pin.sym} 260 1230 0 0 {name=l211 lab=fire}
+C {lab_pin.sym} 260 1290 0 0 {name=l212 lab=vss}
+C {asap7/wire_load.sym} 520 1260 0 0 {name=Cw_skip_fb}
+C {lab_pin.sym} 520 1230 0 0 {name=l213 lab=skip_fb}
+C {lab_pin.sym} 520 1290 0 0 {name=l214 lab=vss}
+C {asap7/wire_load.sym} 780 1260 0 0 {name=Cw_start_n}
+C {lab_pin.sym} 780 1230 0 0 {name=l215 lab=start_n}
+C {lab_pin.sym} 780 1290 0 0 {name=l216 lab=vss}
+C {asap7/wire_load.sym} 1040 1260 0 0 {name=Cw_start_stack1}
+C {lab_pin.sym} 1040 1230 0 0 {name=l217 lab=start_stack1}
+C {lab_pin.sym} 1040 1290 0 0 {name=l218 lab=vss}
+C {asap7/wire_load.sym} 1300 1260 0 0 {name=Cw_start_stack2}
+C {lab_pin.sym} 1300 1230 0 0 {name=l219 lab=start_stack2}
+C {lab_pin.sym} 1300 1290 0 0 {name=l220 lab=vss}
+C {asap7/wire_load.sym} 0 1400 0 0 {name=Cw_start}
+C {lab_pin.sym} 0 1370 0 0 {name=l221 lab=start}
+C {lab_pin.sym} 0 1430 0 0 {name=l222 lab=vss}
+C {asap7/wire_load.sym} 260 1400 0 0 {name=Cw_set_n}
+C {lab_pin.sym} 260 1370 0 0 {name=l223 lab=set_n}
+C {lab_pin.sym} 260 1430 0 0 {name=l224 lab=vss}
+C {asap7/wire_load.sym} 520 1400 0 0 {name=Cw_ref_n}
+C {lab_pin.sym} 520 1370 0 0 {name=l225 lab=ref_n}
+C {lab_pin.sym} 520 1430 0 0 {name=l226 lab=vss}
+C {asap7/wire_load.sym} 780 1400 0 0 {name=Cw_delayed}
+C {lab_pin.sym} 780 1370 0 0 {name=l227 lab=delayed}
+C {lab_pin.sym} 780 1430 0 0 {name=l228 lab=vss}
+C {asap7/wire_load.sym} 1040 1400 0 0 {name=Cw_width0}
+C {lab_pin.sym} 1040 1370 0 0 {name=l229 lab=width0}
+C {lab_pin.sym} 1040 1430 0 0 {name=l230 lab=vss}
+C {asap7/wire_load.sym} 1300 1400 0 0 {name=Cw_width1}
+C {lab_pin.sym} 1300 1370 0 0 {name=l231 lab=width1}
+C {lab_pin.sym} 1300 1430 0 0 {name=l232 lab=vss}
+C {asap7/wire_load.sym} 0 1540 0 0 {name=Cw_release_n}
+C {lab_pin.sym} 0 1510 0 0 {name=l233 lab=release_n}
+C {lab_pin.sym} 0 1570 0 0 {name=l234 lab=vss}
+C {asap7/wire_load.sym} 260 1540 0 0 {name=Cw_reset}
+C {lab_pin.sym} 260 1510 0 0 {name=l235 lab=reset}
+C {lab_pin.sym} 260 1570 0 0 {name=l236 lab=vss}
+C {asap7/wire_load.sym} 520 1540 0 0 {name=Cw_reset_stack}
+C {lab_pin.sym} 520 1510 0 0 {name=l237 lab=reset_stack}
+C {lab_pin.sym} 520 1570 0 0 {name=l238 lab=vss}
+C {asap7/wire_load.sym} 780 1540 0 0 {name=Cw_pulse_stack}
+C {lab_pin.sym} 780 1510 0 0 {name=l239 lab=pulse_stack}
+C {lab_pin.sym} 780 1570 0 0 {name=l240 lab=vss}
+C {asap7/wire_load.sym} 1040 1540 0 0 {name=Cw_strobe_n}
+C {lab_pin.sym} 1040 1510 0 0 {name=l241 lab=strobe_n}
+C {lab_pin.sym} 1040 1570 0 0 {name=l242 lab=vss}
+C {asap7/wire_load.sym} 1300 1540 0 0 {name=Cw_release_stack}
+C {lab_pin.sym} 1300 1510 0 0 {name=l243 lab=release_stack}
+C {lab_pin.sym} 1300 1570 0 0 {name=l244 lab=vss}
+C {asap7/wire_load.sym} 0 1680 0 0 {name=Cw_hold_stack}
+C {lab_pin.sym} 0 1650 0 0 {name=l245 lab=hold_stack}
+C {lab_pin.sym} 0 1710 0 0 {name=l246 lab=vss}
+C {asap7/wire_load.sym} 260 1680 0 0 {name=Cw_slow}
+C {lab_pin.sym} 260 1650 0 0 {name=l247 lab=slow}
+C {lab_pin.sym} 260 1710 0 0 {name=l248 lab=vss}
+C {asap7/wire_load.sym} 520 1680 0 0 {name=Cw_late}
+C {lab_pin.sym} 520 1650 0 0 {name=l249 lab=late}
+C {lab_pin.sym} 520 1710 0 0 {name=l250 lab=vss}
+C {asap7/wire_load.sym} 780 1680 0 0 {name=Cw_hold1}
+C {lab_pin.sym} 780 1650 0 0 {name=l251 lab=hold1}
+C {lab_pin.sym} 780 1710 0 0 {name=l252 lab=vss}
+C {asap7/wire_load.sym} 1040 1680 0 0 {name=Cw_hold2}
+C {lab_pin.sym} 1040 1650 0 0 {name=l253 lab=hold2}
+C {lab_pin.sym} 1040 1710 0 0 {name=l254 lab=vss}

@@ -1,0 +1,640 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import spice
+from spice import BenchError
+
+# OPERATING POINT
+REFERENCE_HZ = 250e6
+RATIO = 18
+TARGET_HZ = REFERENCE_HZ * RATIO
+GATE_PERIOD = 4
+# Width code 10 is the narrowest that collapses V_A to about 1% at ss; code 01 leaves several percent.
+WIDTH_CODE = (0, 1)  # (w0, w1)
+
+# STIMULUS
+REFERENCE_EDGE_S = 30e-12
+REFERENCE_OHMS = 200
+CONTROL_EDGE_S = 20e-12
+CONTROL_DELAY_S = 100.37e-12  # logic outputs change this long after a reference edge
+KIT_INVERTER = "INVx1_ASAP7_75t_L"
+SAMPLER_TRIM_MID = 8
+STEP_S = 2e-12
+
+# START
+# The tank is kicked by its .ic and settles within about 3 ns of osc_en.
+START_S = 3.5e-9
+FIRST_EDGE_S = START_S + 1.1e-9  # splits the first free window
+# An evaluating sampler loads the tank, so the strobes slow it for a moment at every reference edge.
+# Free-running frequencies are taken over whole reference periods with the reference running, and
+# the settling check compares stretches clear of the edges.
+STROBE_CLEAR_S = (50e-12, 600e-12)
+
+# FREE-RUNNING MAP
+MAP_CODES = (0, 512, 1023)
+MAP_SETTLE_S = 1.0e-9
+SETTLED_SPREAD = 3e-4  # stretches of a window must agree this closely
+MAP_BANDS_MAX = 4
+BAND_FIRST = {"tt": 12, "ss": 1, "ff": 20}
+BAND_MAX = 63
+FINE_MAX = 1023
+
+# CORRECTION CURVE
+# Single pulses a few nanoseconds apart. The first sets the tank's phase, and each later one is
+# placed for a target phase error, assuming the last pulse left the tank CURVE_RESET_DEG ahead.
+# Each sweep runs out to the polarity flip and is followed by a small error, because a pulse near
+# the flip leaves little swing and the next error lands anywhere.
+CURVE_TARGETS_DEG = (-10, -30, -50, -65, -80, -95, 5, 20, 40, 60, 75, 90, 105, 120)
+CURVE_RESET_DEG = 10.0
+CURVE_INTERVAL_S = 3.0e-9
+CURVE_HIGH_S = 1.2e-9
+# The tank's phase before each pulse is fitted just before it. The phase after a pulse is fitted
+# just before the next one, where the swing and frequency have settled again, and is carried back
+# to the release with the free period.
+FIT_BEFORE_S = 1.0e-9
+FIT_MARGIN_S = 20e-12
+
+# LOCKED RUNS
+SETTLE_CYCLES = 1  # injected cycles before the check
+SKIP_SLOT = 1  # the first skipped pulse follows the first injected one
+CHECK_SLOTS = 2  # cycles compared with the same cycles one pattern period later: skipped and the one after
+LOCK_REPEAT_DEG = 30.0  # a slip moves the phase by 180 degrees
+SEARCH_START = 0.9  # first detuning, as a fraction of the edge the curve predicts
+SEARCH_STEP = 1.25  # until the edge is bracketed, then bisection
+LOCK_RUNS_MAX = 3  # a side
+
+
+# PHASE FITS
+
+def rising_fit(crossings, start, stop, least=4):
+    """Period and a crossing time from the rising crossings inside start..stop (least squares)."""
+    crossings = np.asarray(crossings, dtype=float)
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < least:
+        raise ValueError(f"only {inside.size} rising crossings between {start:.4g} and {stop:.4g} s, {least} needed")
+    count = np.arange(inside.size)
+    period, first = np.polyfit(count, inside, 1)
+    if period <= 0:
+        raise ValueError("the crossings do not advance")
+    return period, first
+
+
+def phase_at(period, crossing, time):
+    """Phase in degrees (-180..180) of a tank whose rising crossings are crossing + k period, at time."""
+    return float(measure.wrap(360.0 * (time - crossing) / period))
+
+
+def correction(before_deg, after_deg):
+    """Phase removed by one pulse, from the tank's phase at the release before and after it."""
+    return float(measure.wrap(before_deg - after_deg))
+
+
+def fold(angle_deg):
+    """Angle folded into -90..90, the period of the correction."""
+    return float((angle_deg + 90.0) % 180.0 - 90.0)
+
+
+def curve_peaks(errors, corrections):
+    """Largest correction of each sign that keeps the polarity: (positive, negative as a magnitude).
+
+    A pulse that leaves the tank more than 90 degrees from the release has flipped its polarity, a
+    slip of half a cycle, so those points do not count.
+    """
+    errors = np.asarray(errors, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
+    if errors.size == 0 or errors.size != corrections.size:
+        raise ValueError("the correction curve is empty or its columns differ in length")
+    if not np.all(np.isfinite(corrections)) or not np.all(np.isfinite(errors)):
+        raise ValueError("the correction curve holds a non-finite value")
+    folded = np.array([fold(error) for error in errors])
+    kept = np.abs(measure.wrap(folded - corrections)) <= 90.0
+    positive = corrections[kept & (corrections > 0)]
+    negative = corrections[kept & (corrections < 0)]
+    if positive.size == 0 or negative.size == 0:
+        raise ValueError("the correction curve does not reach both signs")
+    return float(positive.max()), float(-negative.min())
+
+
+def no_work_phase(errors, corrections):
+    """Phase error in degrees at which a pulse corrects nothing, from the sign change nearest zero error."""
+    order = np.argsort([fold(error) for error in errors])
+    errors = np.array([fold(errors[index]) for index in order])
+    corrections = np.asarray(corrections, dtype=float)[order]
+    changes = [index for index in range(errors.size - 1)
+               if corrections[index] <= 0 < corrections[index + 1]]
+    if not changes:
+        raise ValueError("the correction never changes sign from negative to positive")
+    index = min(changes, key=lambda index: abs(errors[index] + errors[index + 1]))
+    low, high = corrections[index], corrections[index + 1]
+    return float(errors[index] + (errors[index + 1] - errors[index]) * -low / (high - low))
+
+
+def predicted_edge_pct(peak_deg, reach_deg, skip=True):
+    """Detuning in percent that the curve holds on one side.
+
+    With every pulse a pulse must remove one period of drift. With one pulse skipped in GATE_PERIOD
+    the pulses share GATE_PERIOD periods of drift, so each removes GATE_PERIOD / (GATE_PERIOD - 1)
+    periods, and the pulse after the skip must still see less error than reach_deg, the furthest
+    error from the no-work point that the curve corrects without flipping the polarity.
+    """
+    if peak_deg <= 0 or reach_deg <= 0:
+        raise ValueError("the peak correction and the reach must be positive")
+    if not skip:
+        return 100.0 * min(peak_deg, reach_deg) / (360.0 * RATIO)
+    periods = GATE_PERIOD / (GATE_PERIOD - 1)
+    return 100.0 * min(peak_deg / periods, reach_deg / 2) / (360.0 * RATIO)
+
+
+def reach(errors, corrections, no_work_deg):
+    """Furthest error on each side of the no-work point up to the first flip: (above, below), in degrees.
+
+    The curve repeats every 180 degrees, so the walk may pass the end of the folded axis.
+    """
+    folded = np.array([fold(error) for error in errors])
+    corrections = np.asarray(corrections, dtype=float)
+    if folded.size < 2 or folded.size != corrections.size:
+        raise ValueError("the correction curve needs at least two points")
+    kept = np.abs(measure.wrap(folded - corrections)) <= 90.0
+    order = np.argsort(folded)
+    points = [(folded[index] + shift, kept[index]) for shift in (-180.0, 0.0, 180.0) for index in order]
+    above = [error for error, _ in points if error > no_work_deg]
+    below = [error for error, _ in points if error < no_work_deg][::-1]
+    result = []
+    for side in (above, below):
+        furthest = None
+        for error in side:
+            if not dict(points)[error] or abs(error - no_work_deg) >= 180.0:
+                break
+            furthest = error
+        if furthest is None:
+            raise ValueError("the correction curve flips next to the no-work point")
+        result.append(abs(furthest - no_work_deg))
+    return tuple(result)
+
+
+# LOCK CHECK
+
+def repeat_error(phases, period, first, slots):
+    """Largest phase change in degrees between cycle k and cycle k + period, for k = first .. first + slots - 1."""
+    phases = np.asarray(phases, dtype=float)
+    if first < 0 or slots < 1:
+        raise ValueError("the check needs a first cycle and at least one slot")
+    if phases.size < first + slots + period:
+        raise ValueError(f"{phases.size} phases, {first + slots + period} needed")
+    now = phases[first:first + slots]
+    later = phases[first + period:first + period + slots]
+    return float(np.max(np.abs(measure.wrap(later - now))))
+
+
+def bisect_edge(locks, fails):
+    """Middle of the gap between the largest locked and the smallest failing detuning."""
+    if not locks or not fails:
+        raise ValueError("the edge needs a locked and a failing detuning")
+    held = max(locks)
+    lost = min(fails)
+    if held >= lost:
+        raise ValueError(f"locked at {held:.3f}% but lost at {lost:.3f}%: lock is not monotonic")
+    return held, lost
+
+
+def free_frequency(crossings, edges, start, period):
+    """(frequency over one reference period from start, frequency clear of the edges).
+
+    Both come from the rising crossings. The stretches between the reference edges, clear of each
+    strobe, must agree, or the tank has not settled.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    stop = start + period
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 7:
+        raise ValueError(f"only {inside.size} rising crossings in the free window")
+    edges = [edge for edge in edges if start < edge < stop]
+    if len(edges) != 1:
+        raise ValueError(f"the free window holds {len(edges)} reference edges, not one")
+    stretches = [(start, edges[0] - STROBE_CLEAR_S[0]), (edges[0] + STROBE_CLEAR_S[1], stop)]
+    clear = []
+    for low, high in stretches:
+        part = crossings[(crossings >= low) & (crossings <= high)]
+        if part.size >= 3:
+            clear.append((part.size - 1) / (part[-1] - part[0]))
+    if len(clear) < 2:
+        raise ValueError("the free window has too few crossings clear of the reference edge")
+    if abs(clear[1] - clear[0]) > SETTLED_SPREAD * clear[0]:
+        raise ValueError(f"the frequency still moves: {clear[0] / 1e9:.4f} then {clear[1] / 1e9:.4f} GHz")
+    clear = float(np.mean(clear))
+    # cycles lost across the edge, spread over one reference period
+    lost = (inside[-1] - inside[0]) * clear - (inside.size - 1)
+    return clear - lost / period, clear
+
+
+def strobe_phase(whole, clear, period):
+    """Phase in degrees that the strobes take from the tank at each reference edge."""
+    return 360.0 * period * (clear - whole)
+
+
+def fine_for(map_codes, map_hz, target_hz):
+    """Fine code for target_hz by linear interpolation of the measured map, or None outside it."""
+    codes = np.asarray(map_codes, dtype=float)
+    hz = np.asarray(map_hz, dtype=float)
+    if codes.size < 2 or codes.size != hz.size:
+        raise ValueError("the map needs at least two codes with a frequency each")
+    if np.any(np.diff(hz) <= 0):
+        raise ValueError("the frequency does not rise with the fine code")
+    if not hz[0] <= target_hz <= hz[-1]:
+        return None
+    return int(round(float(np.interp(target_hz, hz, codes))))
+
+
+# DECK
+
+def pwl(changes, low, high):
+    """PWL text of a logic level that starts at changes[0][1] and steps at the given times."""
+    points = [f"0 {high if changes[0][1] else low:.4g}"]
+    level = changes[0][1]
+    for time, new in changes[1:]:
+        if new == level:
+            continue
+        points.append(f"{time:.6e} {high if level else low:.4g}")
+        points.append(f"{time + CONTROL_EDGE_S:.6e} {high if new else low:.4g}")
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def reference_pwl(edges, high_s, vdd):
+    points = ["0 0", "1e-12 0"]
+    for edge in edges:
+        rise = edge - REFERENCE_EDGE_S / 2
+        fall = edge + high_s - REFERENCE_EDGE_S / 2
+        points += [f"{rise:.6e} 0", f"{rise + REFERENCE_EDGE_S:.6e} {vdd:.4g}",
+                   f"{fall:.6e} {vdd:.4g}", f"{fall + REFERENCE_EDGE_S:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def code_bits(code, width):
+    return [code >> bit & 1 for bit in range(width)]
+
+
+def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, wave):
+    """fine is a code or a list of (time, code) steps; controls maps each logic input to its (time, level) changes."""
+    vdd = settings["vdd"]
+    lines = [title,
+             f".include {settings['header']}",
+             f".include {settings['netlist']}",
+             f".include {kit}",
+             f".include {spice.ANALOG / 'dorilo_osc.spice'}",
+             "",
+             "* SUPPLY AND CODES",
+             "vvss vss 0 0",
+             "vdd vdd vss {vdd}",
+             "vhigh code_high vss {vdd}",
+             "vlow code_low vss 0",
+             "ven enable_source vss pulse(0 {vdd} 0.2n 25p 25p 1 2)",
+             "renable enable_source osc_en {1k*res_scale}"]
+    for bit, level in enumerate(code_bits(band, 6)):
+        lines.append(f"rband{bit} {'code_high' if level else 'code_low'} band{bit} {{1k*res_scale}}")
+    if isinstance(fine, int):
+        for bit, level in enumerate(code_bits(fine, 10)):
+            lines.append(f"rfine{bit} {'code_high' if level else 'code_low'} fine{bit} {{1k*res_scale}}")
+    else:
+        for bit in range(10):
+            steps = [(time, code >> bit & 1) for time, code in fine]
+            lines.append(f"vfine{bit} fine_source{bit} vss {pwl(steps, 0, vdd)}")
+            lines.append(f"rfine{bit} fine_source{bit} fine{bit} {{1k*res_scale}}")
+
+    lines += ["",
+              "* REFERENCE",
+              f"vsource ref_source vss {reference_pwl(edges, high_s, vdd)}",
+              f"rsource ref_source ref_in {{{REFERENCE_OHMS}*res_scale}}",
+              "xref ref_in ref vdd vss ref_buffer",
+              f"xclock vss vdd ref clock_logic {KIT_INVERTER}",
+              "",
+              "* LOGIC INPUTS",
+              "* each source gives the inverted level to a kit inverter"]
+    for name in ("inj_en", "gate", "w0", "w1", "hold"):
+        inverted = [(time, 1 - level) for time, level in controls[name]]
+        lines.append(f"v{name} {name}_n vss {pwl(inverted, 0, vdd)}")
+        lines.append(f"x{name} vss vdd {name}_n {name} {KIT_INVERTER}")
+    for bit, level in enumerate(code_bits(SAMPLER_TRIM_MID, 4)):
+        lines.append(f"xtrim{bit} vss vdd {'code_low' if level else 'code_high'} trim{bit} {KIT_INVERTER}")
+
+    bits = " ".join(f"band{bit}" for bit in range(6))
+    fines = " ".join(f"fine{bit}" for bit in range(10))
+    lines += ["",
+              "* INJECTION PATH AND TANK",
+              "xpulse ref inj_en gate w0 w1 hold pulse strobe_release strobe_hold vdd vss pulse_gen",
+              f"xosc a_p a_n b_p b_n {bits} {fines} osc_en vdd vss dorilo_osc",
+              "xswitch a_p a_n pulse vss inj_switch",
+              "",
+              "* LOADS",
+              "xsample_a strobe_release a_p a_n trim0 trim1 trim2 trim3 pd_early vdd vss sampler",
+              "xsample_b strobe_hold b_p b_n vss vss vss vdd pd_polarity vdd vss sampler",
+              f"xearly vss vdd pd_early pd_early_n {KIT_INVERTER}",
+              f"xpolarity vss vdd pd_polarity pd_polarity_n {KIT_INVERTER}",
+              "xbuffer a_p a_n clk_out vdd vss out_buffer",
+              "* the divider's first stage",
+              "cdivider clk_out vss {1f*cap_scale}",
+              "",
+              "* WIRE LOADS"]
+    local = (["a_p", "a_n", "b_p", "b_n", "pulse", "strobe_release", "strobe_hold", "ref", "clk_out",
+              "pd_early", "pd_polarity", "osc_en", "inj_en", "gate", "w0", "w1", "hold"]
+             + [f"trim{bit}" for bit in range(4)] + [f"band{bit}" for bit in range(6)]
+             + [f"fine{bit}" for bit in range(10)])
+    lines += [f"Cw_{net} {net} vss {{wire_ff*cap_scale*1e-15}}" for net in local]
+
+    lines += ["",
+              "* START",
+              "* from zero with uic and a kick on node A, as the oscillator bench starts",
+              ".ic v(a_p)=0.05 v(a_n)=0",
+              ".options method=trap chgtol=1e-16 rshunt=1e10",
+              f".tran {STEP_S:.3g} {stop:.6e} 0 {STEP_S:.3g} uic",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=15",
+              "run",
+              f"wrdata {wave} v(a_p)-v(a_n) v(pulse)",
+              "let end_time = time[length(time) - 1]",
+              "print end_time",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def steady(level):
+    return [(0.0, level)]
+
+
+def width_controls(code=WIDTH_CODE):
+    return {"w0": steady(code[0]), "w1": steady(code[1]), "hold": steady(0)}
+
+
+# RUNS
+
+class Bench:
+    def __init__(self, settings):
+        self.settings = settings
+        self.folder = settings["dir"]
+        spice.write_spiceinit(self.folder)
+        kit = self.folder / "kit_cells.sp"
+        kit.write_text(spice.kit_cells([KIT_INVERTER], settings["netlist"].read_text())
+                       or "* the netlist holds the kit inverter\n")
+        self.kit = kit
+        self.cpu = 0.0
+        self.skip = True
+        self.width = WIDTH_CODE
+
+    def simulate(self, tag, title, band, fine, edges, high_s, controls, stop):
+        wave = f"{tag}.txt"
+        deck = self.folder / f"{tag}.sp"
+        deck.write_text(deck_text(self.settings, self.kit, title, band, fine, edges, high_s, controls, stop, wave))
+        _, cpu = spice.run(deck, stop)
+        self.cpu += cpu
+        time, (tank, pulse) = measure.read_wrdata(self.folder / wave, 2)
+        if time[-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{tag}: the record ends at {time[-1]:.4g} s, short of {stop:.4g} s")
+        return time, tank, pulse
+
+    # free-running map of one band, fine code stepped inside one run, reference running
+    def map_band(self, band):
+        period = 1.0 / REFERENCE_HZ
+        steps = [(0.0, MAP_CODES[0])]
+        windows = [START_S]
+        for code in MAP_CODES[1:]:
+            change = windows[-1] + period
+            steps.append((change, code))
+            windows.append(change + MAP_SETTLE_S)
+        stop = windows[-1] + period + 0.05e-9
+        edges = [start + FIRST_EDGE_S - START_S for start in windows]
+        off = {"inj_en": steady(0), "gate": steady(0), **width_controls(self.width)}
+        time, tank, _ = self.simulate(f"map_band{band:02d}", f"injection bench, free run of band {band}",
+                                      band, steps, edges, period / 2, off, stop)
+        rising = measure.crossings(time, tank, 0.0, 1)
+        return [free_frequency(rising, edges, start, period) for start in windows]
+
+    # single pulses on a free-running tank, one phase error each
+    def curve(self, band, fine, frequency, strobe_deg):
+        period = 1.0 / frequency
+        cycles = round(CURVE_INTERVAL_S / period)
+        edges = [START_S + FIT_BEFORE_S + 0.1e-9]
+        for target in CURVE_TARGETS_DEG:
+            edges.append(edges[-1] + (cycles + (target - CURVE_RESET_DEG) / 360.0) * period)
+        stop = edges[-1] + CURVE_INTERVAL_S
+        controls = {"inj_en": steady(1), "gate": steady(0), **width_controls(self.width)}
+        time, tank, pulse = self.simulate("curve", f"injection bench, single pulses at {frequency / 1e9:.4f} GHz",
+                                          band, fine, edges, CURVE_HIGH_S, controls, stop)
+        return pulse_corrections(time, tank, pulse, self.settings["vdd"], len(edges), strobe_deg, stop)
+
+    # operating pattern at one fine code
+    def locked(self, tag, band, fine):
+        period = 1.0 / REFERENCE_HZ
+        first = FIRST_EDGE_S + period
+        count = SETTLE_CYCLES + GATE_PERIOD + CHECK_SLOTS
+        edges = [FIRST_EDGE_S] + [first + period * index for index in range(count + 1)]
+        gate = [(0.0, 0)]
+        for index in range(count + 1 if self.skip else 0):
+            if index % GATE_PERIOD == SKIP_SLOT - 1:
+                gate.append((first + index * period + CONTROL_DELAY_S, 1))
+            elif index % GATE_PERIOD == SKIP_SLOT:
+                gate.append((first + index * period + CONTROL_DELAY_S, 0))
+        controls = {"inj_en": [(0.0, 0), (first - 0.25e-9, 1)], "gate": gate, **width_controls(self.width)}
+        stop = first + (count - 0.5) * period + 0.3e-9
+        time, tank, pulse = self.simulate(tag, f"injection bench, operating pattern at band {band}, fine {fine}",
+                                          band, fine, edges, period / 2, controls, stop)
+        rising = measure.crossings(time, tank, 0.0, 1)
+        free, _ = free_frequency(rising, edges, START_S, period)
+        injected = first + period * np.arange(count)
+        phases = measure.cycle_phase(injected + period / 2, rising, RATIO)
+        if phases.size < count:
+            raise BenchError(f"{tag}: the tank stopped before the end of the run")
+        spread = repeat_error(phases, GATE_PERIOD, SETTLE_CYCLES, CHECK_SLOTS)
+        return free, spread, phases
+
+
+def pulse_corrections(time, tank, pulse, vdd, expected, strobe_deg, stop):
+    """(phase error, correction, swing before, swing after) for every pulse in the record.
+
+    The phase error is the free-running tank's phase at the release, positive when its rising
+    crossing came before the release. The correction is the phase the pulse removed, judged from the
+    settled tank before the next pulse (or the end of the record) carried back to the release; the
+    strobes' own phase step at the same edge is not counted.
+    """
+    starts = measure.crossings(time, pulse, vdd / 2, 1)
+    releases = measure.crossings(time, pulse, vdd / 2, -1)
+    if starts.size != expected or releases.size != expected:
+        raise BenchError(f"{starts.size} pulse starts and {releases.size} releases, {expected} expected")
+    if np.any(releases <= starts):
+        raise BenchError("a release comes before its pulse starts")
+    rising = measure.crossings(time, tank, 0.0, 1)
+    ends = list(starts[1:]) + [stop]
+    fits = [rising_fit(rising, end - FIT_BEFORE_S, end - FIT_MARGIN_S) for end in [starts[0]] + ends]
+    rows = []
+    for index, release in enumerate(releases):
+        error = phase_at(*fits[index], release)
+        after = phase_at(*fits[index + 1], release) + strobe_deg
+        window_before = (time >= starts[index] - FIT_BEFORE_S) & (time <= starts[index])
+        window_after = (time >= ends[index] - FIT_BEFORE_S) & (time <= ends[index])
+        rows.append((error, correction(error, after), float(np.max(np.abs(tank[window_before]))),
+                     float(np.max(np.abs(tank[window_after])))))
+    return rows
+
+
+def read_environment():
+    settings = spice.environment()
+    if not spice.header_defines_vdd(settings["header"].read_text()):
+        raise BenchError("the header sets no vdd")
+    return settings
+
+
+# FLOW
+
+class Tuning:
+    """Free-running maps of the measured bands, and the band and fine code for a wanted frequency."""
+
+    def __init__(self, bench, first_band):
+        self.bench = bench
+        self.maps = {}
+        self.clear = {}
+        self.next_band = first_band
+
+    def strobe_deg(self, band, fine):
+        """Strobe phase step and frequency clear of the edges, at fine, interpolated in the map of band."""
+        whole = np.interp(fine, MAP_CODES, self.maps[band])
+        clear = np.interp(fine, MAP_CODES, self.clear[band])
+        return strobe_phase(whole, clear, 1.0 / REFERENCE_HZ), float(clear)
+
+    def code(self, target_hz):
+        for band in sorted(self.maps, key=lambda band: self.centring(band, target_hz)):
+            fine = fine_for(MAP_CODES, self.maps[band], target_hz)
+            if fine is not None:
+                return band, fine
+        while len(self.maps) < MAP_BANDS_MAX:
+            band = self.band_towards(target_hz)
+            measured = self.bench.map_band(band)
+            self.maps[band] = [whole for whole, _ in measured]
+            self.clear[band] = [clear for _, clear in measured]
+            fine = fine_for(MAP_CODES, self.maps[band], target_hz)
+            if fine is not None:
+                return band, fine
+        spans = ", ".join(f"band {band} {hz[0] / 1e9:.4f} to {hz[-1] / 1e9:.4f} GHz" for band, hz in sorted(self.maps.items()))
+        raise BenchError(f"no measured band reaches {target_hz / 1e9:.4f} GHz ({spans})")
+
+    def centring(self, band, target_hz):
+        low, high = self.maps[band][0], self.maps[band][-1]
+        return abs(target_hz - (low + high) / 2) / (high - low)
+
+    def band_towards(self, target_hz):
+        # a higher band number adds capacitance and lowers the frequency
+        if not self.maps:
+            return self.next_band
+        above = [band for band, hz in self.maps.items() if hz[0] > target_hz]
+        below = [band for band, hz in self.maps.items() if hz[-1] < target_hz]
+        if above and below and max(above) + 1 == min(below):
+            raise BenchError(f"{target_hz / 1e9:.4f} GHz falls in the gap between bands {max(above)} and {min(below)}")
+        band = max(above) + 1 if above and not below else min(below) - 1 if below and not above else \
+            (max(above) + 1 if above else min(below) - 1)
+        if not 0 <= band <= BAND_MAX or band in self.maps:
+            raise BenchError(f"no band left to reach {target_hz / 1e9:.4f} GHz")
+        return band
+
+
+def write_curve(folder, rows):
+    path = folder / "correction_curve.csv"
+    ordered = sorted(rows, key=lambda row: fold(row[0]))
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["phase_error_deg", "correction_deg", "swing_before_v", "swing_after_v"])
+        for error, removed, before, after in ordered:
+            writer.writerow([f"{fold(error):.2f}", f"{removed:.2f}", f"{before:.4f}", f"{after:.4f}"])
+    return path
+
+
+def edge_search(bench, tuning, side, predicted_pct, log):
+    """Largest locked and smallest failing detuning in percent on one side (+1 high, -1 low)."""
+    locks, fails = [], []
+    trial = predicted_pct * SEARCH_START
+    runs = 0
+    while runs < LOCK_RUNS_MAX:
+        band, fine = tuning.code(TARGET_HZ * (1 + side * trial / 100))
+        tag = f"lock_{'high' if side > 0 else 'low'}_{runs}"
+        free, repeat, _ = bench.locked(tag, band, fine)
+        runs += 1
+        detuning = 100 * (free / TARGET_HZ - 1) * side
+        held = repeat <= LOCK_REPEAT_DEG
+        (locks if held else fails).append(detuning)
+        log.append((tag, band, fine, free, side * detuning, repeat, held))
+        if locks and fails:
+            held_pct, lost_pct = bisect_edge(locks, fails)
+            trial = (held_pct + lost_pct) / 2
+        elif fails:
+            trial = min(fails) / SEARCH_STEP
+        else:
+            trial = max(locks) * SEARCH_STEP
+    side_name = "high" if side > 0 else "low"
+    if not locks:
+        raise BenchError(f"no lock on the {side_name} side down to {min(fails):.3f}%")
+    if not fails:
+        raise BenchError(f"the {side_name} side still locks at {max(locks):.3f}%, edge not found")
+    return bisect_edge(locks, fails)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--every-pulse", action="store_true",
+                        help="lock with a pulse in every reference cycle instead of the operating pattern")
+    parser.add_argument("--width", choices=["00", "01", "10", "11"], default=None,
+                        help="width code w1 w0 (default: the operating code)")
+    arguments = parser.parse_args()
+    settings = read_environment()
+    bench = Bench(settings)
+    if arguments.every_pulse:
+        bench.skip = False
+    if arguments.width:
+        bench.width = (int(arguments.width[1]), int(arguments.width[0]))
+    tuning = Tuning(bench, BAND_FIRST.get(settings["corner"], BAND_FIRST["tt"]))
+
+    # correction curve at the target
+    band, fine = tuning.code(TARGET_HZ)
+    strobe_deg, clear_hz = tuning.strobe_deg(band, fine)
+    print(f"strobe_step_deg = {strobe_deg:.2f}")
+    rows = bench.curve(band, fine, clear_hz, strobe_deg)
+    write_curve(settings["dir"], rows)
+    peak_positive, peak_negative = curve_peaks([row[0] for row in rows], [row[1] for row in rows])
+    print(f"correction_peak_positive_deg = {peak_positive:.1f}")
+    print(f"correction_peak_negative_deg = {peak_negative:.1f}")
+    no_work = no_work_phase([row[0] for row in rows], [row[1] for row in rows])
+    print(f"no_work_phase_deg = {no_work:.1f}")
+    print(f"no_work_ps = {no_work / 360 / TARGET_HZ * 1e12:.2f}")
+    reach_above, reach_below = reach([row[0] for row in rows], [row[1] for row in rows], no_work)
+
+    # locked runs at the edges
+    # A fast tank gains phase on the release each period, which the positive side of the curve removes.
+    log = []
+    high = edge_search(bench, tuning, 1, predicted_edge_pct(peak_positive, reach_above, bench.skip), log)
+    low = edge_search(bench, tuning, -1, predicted_edge_pct(peak_negative, reach_below, bench.skip), log)
+    with open(settings["dir"] / "locked_runs.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["run", "band", "fine", "free_ghz", "detuning_pct", "repeat_error_deg", "locked"])
+        for tag, band_, fine_, free, detuning, repeat, held in log:
+            writer.writerow([tag, band_, fine_, f"{free / 1e9:.5f}", f"{detuning:.3f}", f"{repeat:.1f}", int(held)])
+
+    print(f"lock_range_high_pct = {high[0]:.3f}")
+    print(f"lock_range_low_pct = {low[0]:.3f}")
+    print(f"lock_range_pct = {min(high[0], low[0]):.3f}")
+    print(f"lost_high_pct = {high[1]:.3f}")
+    print(f"lost_low_pct = {low[1]:.3f}")
+    print(f"cpu_s = {bench.cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"injection: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,237 @@
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import injection  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+PERIOD = 1 / 4.5e9
+
+
+def tank(time, phase_deg, amplitude=0.17, frequency=4.5e9):
+    return amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase_deg))
+
+
+class PhaseFit(unittest.TestCase):
+    def test_period_and_crossing(self):
+        crossings = 1e-9 + PERIOD * np.arange(10)
+        period, first = injection.rising_fit(crossings, 0.9e-9, 2.9e-9)
+        self.assertAlmostEqual(period / PERIOD, 1.0, places=9)
+        self.assertAlmostEqual(first, 1e-9, delta=1e-16)
+
+    def test_too_few_crossings_fail(self):
+        with self.assertRaises(ValueError):
+            injection.rising_fit([1e-9, 1.2e-9, 1.4e-9], 0, 2e-9)
+
+    def test_phase_is_positive_when_the_crossing_came_first(self):
+        # a crossing 20 ps before the time is 32.4 degrees ahead at 4.5 GHz
+        self.assertAlmostEqual(injection.phase_at(PERIOD, 1e-9, 1.02e-9), 32.4, places=6)
+        self.assertAlmostEqual(injection.phase_at(PERIOD, 1.02e-9, 1e-9), -32.4, places=6)
+
+    def test_correction_wraps(self):
+        self.assertAlmostEqual(injection.correction(60.0, 10.0), 50.0)
+        self.assertAlmostEqual(injection.correction(-170.0, 170.0), 20.0)
+        # a reset onto the other polarity removes the error measured from the nearer crossing
+        self.assertAlmostEqual(injection.correction(120.0, 180.0), -60.0)
+
+    def test_fold(self):
+        self.assertAlmostEqual(injection.fold(100.0), -80.0)
+        self.assertAlmostEqual(injection.fold(-100.0), 80.0)
+        self.assertAlmostEqual(injection.fold(45.0), 45.0)
+
+
+class CurvePeaks(unittest.TestCase):
+    def test_each_side_in_both_orders(self):
+        errors = [-80, -40, 0, 40, 80]
+        corrections = [-85.0, -45.0, -3.0, 35.0, 72.0]
+        self.assertEqual(injection.curve_peaks(errors, corrections), (72.0, 85.0))
+        self.assertEqual(injection.curve_peaks(errors[::-1], corrections[::-1]), (72.0, 85.0))
+
+    def test_flipped_points_do_not_count(self):
+        # -70 corrected by +140 ends at -210, the other polarity
+        errors = [-70, -40, 0, 40]
+        corrections = [140.0, -45.0, -3.0, 35.0]
+        self.assertEqual(injection.curve_peaks(errors, corrections), (35.0, 45.0))
+        # the same tank state written from the other polarity
+        self.assertEqual(injection.curve_peaks([110, -40, 0, 40], corrections), (35.0, 45.0))
+
+    def test_no_work_phase(self):
+        errors = [-60, -20, 10, 30, 60]
+        corrections = [-70.0, -20.0, -5.0, 15.0, 30.0]
+        self.assertAlmostEqual(injection.no_work_phase(errors, corrections), 15.0)
+        self.assertAlmostEqual(injection.no_work_phase(errors[::-1], corrections[::-1]), 15.0)
+        with self.assertRaises(ValueError):
+            injection.no_work_phase([10, 20], [5.0, 6.0])
+
+    def test_one_sign_only_fails(self):
+        with self.assertRaises(ValueError):
+            injection.curve_peaks([10, 20], [5.0, 15.0])
+
+    def test_empty_or_uneven_fails(self):
+        with self.assertRaises(ValueError):
+            injection.curve_peaks([], [])
+        with self.assertRaises(ValueError):
+            injection.curve_peaks([1, 2], [1.0])
+
+    def test_predicted_edge(self):
+        # every pulse: 90 degrees a period at N = 18 is 1.389%; three pulses in four periods take 3/4 of it
+        self.assertAlmostEqual(injection.predicted_edge_pct(90.0, 180.0, False), 100 * 90 / (360 * 18), places=9)
+        self.assertAlmostEqual(injection.predicted_edge_pct(90.0, 180.0, True), 0.75 * 100 * 90 / (360 * 18), places=9)
+        # the pulse after a skip sees two periods of drift, so a reach of 60 degrees holds 30 a period
+        self.assertAlmostEqual(injection.predicted_edge_pct(90.0, 60.0, True), 100 * 30 / (360 * 18), places=9)
+        with self.assertRaises(ValueError):
+            injection.predicted_edge_pct(0.0, 90.0)
+
+    def test_reach(self):
+        errors = [-85, -70, -50, -20, 10, 40, 80]
+        corrections = [-20.0, 140.0, -110.0, -30.0, 2.0, 30.0, 10.0]
+        # -70 flips; walking up from 8 passes 80 and -85 (95 from the other polarity) before it
+        self.assertEqual(injection.reach(errors, corrections, 8.0), (87.0, 58.0))
+        self.assertEqual(injection.reach(errors[::-1], corrections[::-1], 8.0), (87.0, 58.0))
+
+
+class PulseCorrections(unittest.TestCase):
+    def record(self, jumps, errors_deg):
+        # a tank that jumps to a new phase at each release, with pulses 3 ns apart
+        time = np.arange(0, 12e-9, 0.5e-12)
+        vdd = 0.7
+        starts = 2e-9 + 3e-9 * np.arange(len(jumps))
+        releases = starts + 15e-12
+        corners = []
+        for start, release in zip(starts, releases):
+            corners += [(start - 2e-12, 0), (start + 2e-12, vdd), (release - 2e-12, vdd), (release + 2e-12, 0)]
+        pulse = np.interp(time, [0] + [t for t, _ in corners] + [time[-1]], [0] + [v for _, v in corners] + [0])
+        phase = np.zeros_like(time)
+        offset = errors_deg[0] - 360 * 4.5e9 * releases[0]
+        for release, jump in zip(releases, jumps):
+            phase[time >= release] -= jump
+        signal = tank(time, offset + phase)
+        return time, signal, pulse, vdd, starts
+
+    def test_known_corrections(self):
+        jumps = [40.0, -25.0, 70.0]
+        time, signal, pulse, vdd, _ = self.record(jumps, [30.0])
+        rows = injection.pulse_corrections(time, signal, pulse, vdd, 3, 0.0, time[-1])
+        self.assertEqual(len(rows), 3)
+        for row, jump in zip(rows, jumps):
+            self.assertAlmostEqual(row[1], jump, delta=0.2)
+            self.assertAlmostEqual(row[2], 0.17, delta=0.005)
+
+    def test_strobe_step_is_not_counted(self):
+        jumps = [40.0, 40.0, 40.0]
+        time, signal, pulse, vdd, _ = self.record(jumps, [30.0])
+        rows = injection.pulse_corrections(time, signal, pulse, vdd, 3, 5.0, time[-1])
+        for row in rows:
+            self.assertAlmostEqual(row[1], 35.0, delta=0.2)
+
+    def test_phase_error_sign(self):
+        time, signal, pulse, vdd, starts = self.record([0.0, 0.0, 0.0], [30.0])
+        rows = injection.pulse_corrections(time, signal, pulse, vdd, 3, 0.0, time[-1])
+        self.assertAlmostEqual(rows[0][0], 30.0, delta=0.2)
+
+    def test_missing_pulse_fails(self):
+        time, signal, pulse, vdd, _ = self.record([10.0, 10.0, 10.0], [0.0])
+        with self.assertRaises(BenchError):
+            injection.pulse_corrections(time, signal, pulse, vdd, 4, 0.0, time[-1])
+
+
+class LockCheck(unittest.TestCase):
+    def test_locked_pattern_repeats(self):
+        phases = [10, 40, 12, 11, 10, 41, 12, 11]
+        self.assertAlmostEqual(injection.repeat_error(phases, 4, 1, 3), 1.0)
+        self.assertAlmostEqual(injection.repeat_error(phases[:7], 4, 1, 2), 1.0)
+
+    def test_slip_is_seen_in_both_orders(self):
+        slipped = [10, 40, 12, 11, 10, 40, 192, 191]
+        self.assertAlmostEqual(injection.repeat_error(slipped, 4, 1, 3), 180.0)
+        early = [10, 40, 192, 11, 10, 40, 12, 11]
+        self.assertAlmostEqual(injection.repeat_error(early, 4, 1, 3), 180.0)
+
+    def test_wraps_across_zero(self):
+        self.assertAlmostEqual(injection.repeat_error([0, 359, 0, 0, 0, 1, 0, 0], 4, 1, 3), 2.0)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(ValueError):
+            injection.repeat_error([1, 2, 3, 4, 5, 6], 4, 1, 3)
+
+    def test_bisect_edge(self):
+        self.assertEqual(injection.bisect_edge([0.5, 0.6], [0.8, 0.7]), (0.6, 0.7))
+        self.assertEqual(injection.bisect_edge([0.6, 0.5], [0.7, 0.8]), (0.6, 0.7))
+        with self.assertRaises(ValueError):
+            injection.bisect_edge([0.7], [0.6])
+        with self.assertRaises(ValueError):
+            injection.bisect_edge([], [0.6])
+
+
+class FreeFrequency(unittest.TestCase):
+    def crossings(self, step_deg):
+        # 4.5 GHz that loses step_deg at the reference edge at 5.8 ns
+        edge = 5.8e-9
+        times = 3.4e-9 + PERIOD * np.arange(40)
+        return np.where(times > edge + 20e-12, times + step_deg / 360 * PERIOD, times), edge
+
+    def test_known_frequency_and_step(self):
+        crossings, edge = self.crossings(36.0)
+        whole, clear = injection.free_frequency(crossings, [edge], 3.5e-9, 4e-9)
+        self.assertAlmostEqual(clear / 4.5e9, 1.0, places=9)
+        step = injection.strobe_phase(whole, clear, 4e-9)
+        self.assertAlmostEqual(step, 36.0, delta=0.5)
+
+    def test_unsettled_tank_fails(self):
+        times = 3.4e-9 + np.cumsum(PERIOD * (1 + 0.002 * np.arange(40) / 40))
+        with self.assertRaises(ValueError):
+            injection.free_frequency(times, [5.8e-9], 3.5e-9, 4e-9)
+
+    def test_window_without_an_edge_fails(self):
+        crossings, _ = self.crossings(0.0)
+        with self.assertRaises(ValueError):
+            injection.free_frequency(crossings, [9.8e-9], 3.5e-9, 4e-9)
+
+    def test_fine_for(self):
+        codes = (0, 512, 1023)
+        hz = (4.40e9, 4.50e9, 4.55e9)
+        self.assertEqual(injection.fine_for(codes, hz, 4.45e9), 256)
+        self.assertEqual(injection.fine_for(codes, hz, 4.525e9), 768)
+        self.assertIsNone(injection.fine_for(codes, hz, 4.6e9))
+        with self.assertRaises(ValueError):
+            injection.fine_for(codes, (4.5e9, 4.4e9, 4.6e9), 4.45e9)
+
+
+class EdgeSearch(unittest.TestCase):
+    class FakeBench:
+        def __init__(self, edge_pct, side):
+            self.edge = edge_pct
+            self.side = side
+            self.runs = 0
+
+        def locked(self, tag, band, fine):
+            self.runs += 1
+            free = fine * 1e6
+            detuning = 100 * (free / injection.TARGET_HZ - 1) * self.side
+            return free, (5.0 if detuning < self.edge else 180.0), []
+
+    class FakeTuning:
+        def code(self, target_hz):
+            return 1, int(round(target_hz / 1e6))
+
+    def test_edge_is_bracketed_on_each_side(self):
+        for side in (1, -1):
+            bench = self.FakeBench(0.62, side)
+            log = []
+            held, lost = injection.edge_search(bench, self.FakeTuning(), side, 0.6, log)
+            self.assertLess(held, 0.62)
+            self.assertGreaterEqual(lost, 0.62)
+            self.assertLessEqual(bench.runs, injection.LOCK_RUNS_MAX)
+
+    def test_no_lock_at_all_fails(self):
+        bench = self.FakeBench(0.0, 1)
+        with self.assertRaises(BenchError):
+            injection.edge_search(bench, self.FakeTuning(), 1, 0.6, [])
+
+
+if __name__ == "__main__":
+    unittest.main()
