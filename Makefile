@@ -55,3 +55,11 @@ buffer: netlist
 
 clean:
 	rm -rf build
+
+# MISMATCH: oscillation and reach of the fixed seeds at tt and ff, written to doc/mismatch.md
+.PHONY: mismatch
+mismatch: netlist kit
+	mkdir -p build/mismatch
+	cat $(NETLISTS) > build/mismatch/netlist.sp
+	$(PYTHON) benches/buffer.py --reach --netlist build/mismatch/netlist.sp --folder build/mismatch \
+		--out doc/mismatch.md --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- analog benches || echo ', with uncommitted edits')"

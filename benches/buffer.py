@@ -1,136 +1,60 @@
 #!/usr/bin/env python3
-import os
+import argparse
 import re
-import resource
-import subprocess
 import sys
-import zlib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
+import measure
+import spice
+
 # MISMATCH ON EVERY TRANSISTOR
+# Every transistor of the oscillator, the output buffer and their loads carries a threshold offset
+# of 10 mV sigma, drawn per device per instance path (benches/spice.py), for the fixed seeds 1 to 30.
 SIGMA_VOLTS = 0.010
-SEEDS = range(1, 31)
+SEEDS = tuple(range(1, 31))
 
-# TANK STAND-IN
-# The oscillator does not yet start in every mismatch seed, so antiphase sines behind the tank's
-# impedance drive the buffer in place of node A.
-FREQUENCY_HZ = 4.5e9
-COMMON_MODE_VOLTS = 0.30
-AMPLITUDE_VOLTS = {"tt": 0.093, "ss": 0.048, "ff": 0.112}  # single-ended swing of the nominal oscillator at 4.5 GHz
-SOURCE_OHMS = 1100  # tank impedance 1/gm, with the gyrator's gm of 0.9 mS
-TSPC_CLOCK_FF = 2.0
-STEPS_PER_CYCLE = 200
-SETTLE_CYCLES = 30
-MEASURE_CYCLES = 12
+TARGET_HZ = 4.5e9
+TOLERANCE = 0.005  # the duty run must sit within 0.5% of the target frequency
+FINE_TOP = 1023
+BANDS = 64
+MIN_AMPLITUDE_V = 0.03  # single-ended, below it the tank is taken as stopped
+SETTLED = 0.003  # the two halves of a frequency window agree to 0.3%
+PLAN_SETTLED = 0.02
 
-WORKERS = 4
-KIT_CELLS = ["INVx4_ASAP7_75t_L"]
-TEMPLATE = Path(__file__).with_name("buffer_seed.sp")
+# SEARCH TIMING
+# The first window follows the bias and rail start-up, a fine step settles the DAC rails, a band
+# step settles only the tank amplitude.
+START_S = 4.0e-9
+FINE_SETTLE_S = 1.1e-9
+BAND_SETTLE_S = 0.4e-9
+PLAN_SETTLE_S = 1.0e-9
+WINDOW_CYCLES = 5
+SEARCH_STEPS = 50  # per cycle
+MAX_STEP_S = 4.0e-12  # longer steps stopped ngspice with "timestep too small" in the fastest bands
+PLAN_BANDS = (0, 6, 12, 24, 40)
+PLAN_WINDOW_S = 2.0e-9
+PLAN_FINE = 512
+CANDIDATES = 3
+SEARCHES = 3
+REFINEMENTS = 2
 
+# DUTY RUN
+DUTY_STEPS = 60
+DUTY_SETTLE_S = 1.2e-9
+DUTY_CYCLES = 10
+DUTY_SETTLED = 0.2  # percent between the two halves of the window
 
-# NETLIST WITH OFFSETS
-
-def strip_comment(line):
-    return re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] = strip_comment(lines[-1]) + " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def is_transistor(line):
-    fields = strip_comment(line).split()
-    return (len(fields) >= 6 and fields[0][0] in "NnMm"
-            and re.match(r"[np]mos", fields[5], re.IGNORECASE) is not None)
-
-
-def seeded_offset(seed, key, sigma=SIGMA_VOLTS):
-    if not isinstance(seed, int) or seed < 1:
-        raise ValueError(f"seed must be a positive integer, got {seed!r}")
-    if not key:
-        raise ValueError("device key is empty")
-    # Each draw is keyed by cell and device, so an edit elsewhere in the netlist leaves these offsets alone.
-    sequence = np.random.SeedSequence([seed, zlib.crc32(key.encode())])
-    return float(np.random.default_rng(sequence).normal(0.0, sigma))
-
-
-def with_offsets(text, seed, sigma=SIGMA_VOLTS):
-    result = []
-    cell = ""
-    count = 0
-    for line in joined_lines(text):
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            cell = fields[1]
-        elif fields and fields[0].lower() == ".ends":
-            cell = ""
-        if is_transistor(line):
-            body = strip_comment(line)
-            if "delvtrand" in body.lower():
-                raise ValueError(f"device already carries an offset: {body}")
-            offset = seeded_offset(seed, f"{cell}/{fields[0].lower()}", sigma)
-            line = f"{body} delvtrand={offset:.6f}"
-            count += 1
-        result.append(line)
-    if count == 0:
-        raise ValueError("no transistor found in the netlist")
-    return "\n".join(result) + "\n", count
-
-
-def kit_cell(text, name):
-    lines = text.splitlines()
-    chosen = []
-    for helper in [f"PM_{name}%", f"{name} "]:
-        inside = False
-        for line in lines:
-            if line.startswith(".subckt " + helper):
-                inside = True
-            if inside:
-                chosen.append(line)
-            if inside and line.startswith(".ends"):
-                inside = False
-    if not chosen:
-        raise ValueError(f"kit cell {name} not found")
-    renamed = []
-    for line in joined_lines("\n".join(chosen)):
-        if line[:1] in "Mm" and is_transistor(line):
-            line = "N" + re.sub(r"\sW=\S+", "", strip_comment(line)[1:])
-        renamed.append(line)
-    return "\n".join(renamed) + "\n"
-
-
-def defines(text, name):
-    return re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.IGNORECASE | re.MULTILINE) is not None
+OSCILLATOR = spice.ANALOG / "dorilo_osc.spice"
+DIVIDER_CLOCK_FF = 0.5  # gates of div_counter on the oscillator clock
+COUNTER_FF = 1.0  # twelve counter clock gates on the prescaler output
+KIT = ["INVx1_ASAP7_75t_L"]
+CELLS = ["bias_cgm", "gm_cell", "fine_dac", "neg_res", "cap_bank", "inj_switch", "sampler", "tspc_23", "out_buffer"]
+SOURCE_NETS = ["vdd", "vss", "code_high", "code_low", "osc_en"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(10)]
 
 
 # WAVEFORM TO DUTY
-
-def crossings(time, value, level):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be equal one-dimensional arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
-    above = value >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    at = time[index] + fraction * (time[index + 1] - time[index])
-    rising = above[index + 1]
-    return at[rising], at[~rising]
-
 
 def duty_pct(rising, falling, cycles):
     rising = np.asarray(rising, dtype=float)
@@ -153,7 +77,7 @@ def check_clock(time, value, vdd, rising, reference_hz, cycles):
     edges = np.asarray(rising, dtype=float)[-(cycles + 1):]
     periods = np.diff(edges)
     if np.any(np.abs(periods * reference_hz - 1.0) > 0.02):
-        raise ValueError("output period departs from the input's by more than 2%")
+        raise ValueError("output period departs from the tank's by more than 2%")
     window = np.asarray(time) >= edges[0]
     level = np.asarray(value)[window]
     if level.min() > 0.1 * vdd or level.max() < 0.9 * vdd:
@@ -167,113 +91,492 @@ def spread(duties):
     return float(duties.min()), float(duties.max()), float(duties.std(ddof=1))
 
 
-# SIMULATION
+# TANK FREQUENCY
 
-def environment():
-    names = ["HEADER", "NETLIST", "DIR", "CORNER", "VDD"]
-    missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+def window_frequency(time, positive, negative, start, stop, settled=SETTLED, least_edges=5):
+    """Tank frequency in Hz over start..stop; the tank must swing and its period must have settled."""
+    time = np.asarray(time, dtype=float)
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside) or time[0] > start or time[-1] < stop:
+        raise ValueError(f"the record does not cover {start:.4g} to {stop:.4g} s")
+    swing = max(np.ptp(positive[inside]), np.ptp(negative[inside])) / 2
+    if swing < MIN_AMPLITUDE_V:
+        raise ValueError(f"no oscillation: {1e3 * swing:.1f} mV single-ended swing")
+    edges = measure.crossings(time, positive - negative, 0.0, 1)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < least_edges:
+        rate = f", about {1e-9 * (edges.size - 1) / (edges[-1] - edges[0]):.2f} GHz" if edges.size > 1 else ""
+        raise ValueError(f"{edges.size} rising crossings in the window, {least_edges} needed{rate}")
+    periods = np.diff(edges)
+    half = periods.size // 2
+    first, second = periods[:half].mean(), periods[-half:].mean()
+    if abs(first / second - 1.0) > settled:
+        raise ValueError(f"frequency still moving: {1e-9 / first:.4f} then {1e-9 / second:.4f} GHz")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# BAND AND FINE CODE
+
+def band_estimate(table, target):
+    """Band whose fine mid-scale lands nearest the target, from 1/f^2 linear in the band code."""
+    bands = np.array(sorted(table), dtype=float)
+    if bands.size < 2:
+        raise ValueError("the band plan needs two bands or more")
+    inverse = np.array([table[int(band)] ** -2 for band in bands])
+    if np.any(np.diff(inverse) <= 0):
+        raise ValueError("frequency does not fall with the band code")
+    return int(np.clip(round(float(np.interp(target ** -2, inverse, bands))), 0, BANDS - 1))
+
+
+def choose(spans, target):
+    """(band, fine code) for the target from {band: (f at fine 0, f at fine 1023)}.
+
+    The band holding the target nearest the middle of its fine span wins, and the fine code is
+    interpolated in frequency. Without such a band, the answer is the direction to search next:
+    'higher' for bands above the measured ones in frequency, 'lower' for bands below.
+    """
+    if not spans:
+        raise ValueError("no band was measured")
+    best = None
+    for band, (low, high) in spans.items():
+        if not high > low:
+            raise ValueError(f"band {band} does not rise with the fine code: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+        place = (target - low) / (high - low)
+        if 0.0 <= place <= 1.0 and (best is None or abs(place - 0.5) < abs(best[1] - 0.5)):
+            best = (band, place)
+    if best is not None:
+        return best[0], int(round(best[1] * FINE_TOP))
+    if all(high < target for _, high in spans.values()):
+        return "higher", None
+    if all(low > target for low, _ in spans.values()):
+        return "lower", None
+    listed = ", ".join(f"band {band} {low / 1e9:.3f} to {high / 1e9:.3f}" for band, (low, high) in sorted(spans.items()))
+    raise ValueError(f"{target / 1e9:.3f} GHz falls between the fine spans of adjacent bands ({listed} GHz)")
+
+
+def next_bands(spans, direction, count=CANDIDATES):
+    """Bands beyond the measured ones; band 0 is the highest in frequency."""
+    if direction == "higher":
+        first = min(spans)
+        return list(range(max(0, first - count), first))
+    last = max(spans)
+    return list(range(last + 1, min(BANDS, last + 1 + count)))
+
+
+def refine(code, measured, target, low, high):
+    """Next fine code from one measured point and the fine ends of its band (secant on the near side)."""
+    if measured < target:
+        other_code, other = FINE_TOP, high
+    else:
+        other_code, other = 0, low
+    if other == measured:
+        return code
+    step = (target - measured) * (other_code - code) / (other - measured)
+    return int(np.clip(round(code + step), 0, FINE_TOP))
+
+
+# CIRCUIT
+
+def circuit(netlist_text, kit_text=""):
+    """The oscillator with its loads and the buffer, as subcircuits and top-level lines."""
+    bits = " ".join(f"band{k}" for k in range(6)) + " " + " ".join(f"fine{k}" for k in range(10))
+    top = ["* OSCILLATOR AND ITS LOADS",
+           f"xosc a_p a_n b_p b_n {bits} osc_en vdd vss dorilo_osc",
+           "* the injection switch is held off and the samplers wait in reset at the mid trim code",
+           "rpulse code_low inj_pulse 1k",
+           "xinj a_p a_n inj_pulse vss inj_switch",
+           "rstrobe code_low strobe 1k",
+           "xsample_a strobe a_p a_n code_low code_low code_low code_high pd_early vdd vss sampler",
+           "xsample_b strobe b_p b_n code_low code_low code_low code_high pd_polarity vdd vss sampler",
+           "",
+           "* BUFFER, DIVIDER INPUT AND PORT",
+           "xbuffer a_p a_n clk_out vdd vss out_buffer",
+           "xprescaler clk_out code_low clk2 vdd vss tspc_23",
+           f"cclock clk_out vss {{{DIVIDER_CLOCK_FF}f*cap_scale}}",
+           f"ccounter clk2 vss {{{COUNTER_FF}f*cap_scale}}",
+           f"xport vss vdd clk_out port_y {KIT[0]}",
+           "",
+           "* WIRE LOADS"]
+    for net in ["a_p", "a_n", "b_p", "b_n", "inj_pulse", "strobe", "pd_early", "pd_polarity", "clk_out", "clk2",
+                "port_y"] + SOURCE_NETS[2:]:
+        top.append(f"Cw_{net} {net} vss {{wire_ff*cap_scale*1e-15}}")
+    return netlist_text + "\n" + OSCILLATOR.read_text() + "\n" + kit_text + "\n".join(top) + "\n"
+
+
+def code_sources(steps, vdd, ramp=True):
+    """Supply and PWL sources for the band and fine bits; steps is [(time, band, fine)] from time 0.
+
+    From zero the supply ramps over 100 ps, because the bias start-up with the full supply at once
+    can stop ngspice with "timestep too small".
+    """
+    supply = "pwl(0 0 100p {vdd})" if ramp else "{vdd}"
+    lines = ["vvss vss 0 0", f"vdd vdd vss {supply}", f"vhigh code_high vss {supply}", "vlow code_low vss 0",
+             "ven osc_en vss pwl(0 0 0.2n 0 0.225n {vdd})" if ramp else "ven osc_en vss {vdd}"]
+    for name, count, index in (("band", 6, 1), ("fine", 10, 2)):
+        for k in range(count):
+            points = []
+            last = None
+            for step in steps:
+                level = vdd if step[index] >> k & 1 else 0.0
+                if last is None:
+                    points.append(f"0 {level:g}")
+                elif level != last:
+                    points += [f"{step[0]:.6e} {last:g}", f"{step[0] + 25e-12:.6e} {level:g}"]
+                last = level
+            lines.append(f"v{name}{k} {name}{k} vss pwl({' '.join(points)})")
+    return lines
+
+
+def deck(title, header, circuit_file, sources, stop, step, wave, state_nets, start_state=None):
+    lines = [title, f".include {header}", f".include {circuit_file}", "", "* CODES", *sources, ""]
+    if start_state:
+        lines.append("* START FROM THE STATE WHERE THE LAST RUN ENDED")
+        lines += [f".ic v({net})={volts:.6g}" for net, volts in sorted(start_state.items())]
+    else:
+        lines += ["* START", "* The run starts from zero with uic, because the operating point of the self-biased",
+                  "* buffer chain and of the bias with its start-up can fail to converge.",
+                  ".ic v(a_p)=0.05 v(a_n)=0"]
+    lines += ["", ".options method=trap",
+              f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
+              ".control",
+              "save v(a_p) v(a_n) v(clk_out) i(vdd) " + " ".join(f"v({net})" for net in state_nets),
+              "run",
+              f"wrdata {wave} v(a_p) v(a_n) v(clk_out) i(vdd)",
+              "let last = length(time) - 1"]
+    lines += [f"print v({net})[last]" for net in state_nets]
+    lines += ["let end_time = time[last]", "print end_time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def final_state(log, nets):
+    values = {}
+    for match in re.finditer(r"^v\(([^)]+)\)\[last\]\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE):
+        values[match.group(1).lower()] = float(match.group(2))
+    missing = [net for net in nets if net not in values]
     if missing:
-        raise SystemExit("missing " + " ".join(missing))
-    return {name: os.environ[f"SIGNOFF_{name}"] for name in names}
+        raise spice.BenchError(f"no final value for {len(missing)} nets, first {missing[0]}")
+    return {net: values[net] for net in nets}
 
 
-def write_deck(folder, seed, header, netlist, amplitude):
-    text, _ = with_offsets(netlist, seed)
-    (folder / f"netlist_{seed:02d}.sp").write_text(text)
-    period = 1.0 / FREQUENCY_HZ
-    deck = Template(TEMPLATE.read_text()).substitute(
-        header=header,
-        netlist=f"netlist_{seed:02d}.sp",
-        common_mode=COMMON_MODE_VOLTS,
-        amplitude=amplitude,
-        frequency=FREQUENCY_HZ,
-        source_ohms=SOURCE_OHMS,
-        tspc_ff=TSPC_CLOCK_FF,
-        step=f"{period / STEPS_PER_CYCLE:.4g}",
-        stop=f"{period * (SETTLE_CYCLES + MEASURE_CYCLES + 1):.6g}",
-        wave=f"buffer_{seed:02d}.txt",
-    )
-    path = folder / f"buffer_{seed:02d}.sp"
-    path.write_text(deck)
-    return path
+# RUNS
+
+class Seed:
+    """Runs of one seed at one corner: searches for band and fine code, then the duty run."""
+
+    def __init__(self, seed, folder, settings, text, target):
+        self.seed = seed
+        self.folder = folder
+        self.header = settings["header"]
+        self.vdd = settings["vdd"]
+        self.target = target
+        self.cpu = 0.0
+        self.runs = 0
+        self.state = None
+        name = f"s{seed:02d}" if seed else "nominal"
+        self.name = name
+        self.nets = [net for net in spice.flat_nets(text) if net not in SOURCE_NETS]
+        if seed:
+            text, _ = spice.with_offsets(text, seed, SIGMA_VOLTS)
+        self.circuit = folder / f"circuit_{name}.sp"
+        self.circuit.write_text(text)
+
+    def simulate(self, steps, stop, steps_per_cycle, start_state):
+        self.runs += 1
+        stem = f"{self.name}_run{self.runs}"
+        step = min(1.0 / (self.target * steps_per_cycle), MAX_STEP_S)
+        # breakpoints kept off the step grid, where ngspice can stop with "timestep too small"
+        stop = float(f"{stop + 0.37e-12:.6e}")
+        path = self.folder / f"{stem}.sp"
+        path.write_text(deck(f"dorilo_osc and out_buffer, {self.name}, run {self.runs}", self.header, self.circuit.name,
+                             code_sources(steps, self.vdd, start_state is None), stop, step, f"{stem}.txt",
+                             self.nets, start_state))
+        log, cpu = spice.run(path, stop)
+        self.cpu += cpu
+        self.state = final_state(log, self.nets)
+        time, (positive, negative, out, current) = measure.read_wrdata(self.folder / f"{stem}.txt", 4)
+        return time, positive, negative, out, current
+
+    def spans(self, bands):
+        """{band: (f at fine 0, f at fine 1023)} for a run of adjacent bands.
+
+        Every band is measured at fine 0 and the middle one also at fine 1023; the others take its
+        ratio, since the fine code scales the gyrator's gm whatever the band. The duty run measures
+        the frequency it lands on and refines the fine code from there.
+        """
+        middle = bands[len(bands) // 2]
+        order = [band for band in bands if band != middle] + [middle]
+        window = WINDOW_CYCLES / self.target
+        steps, windows = [], []
+        now = 0.0
+        for index, (band, fine) in enumerate([(band, 0) for band in order] + [(middle, FINE_TOP)]):
+            if index == 0:
+                settle = START_S if self.state is None else FINE_SETTLE_S
+            else:
+                settle = FINE_SETTLE_S if fine else BAND_SETTLE_S
+            steps.append((now, band, fine))
+            windows.append((band, fine, now + settle, now + settle + window))
+            now += settle + window
+        time, positive, negative, _, _ = self.simulate(steps, now, SEARCH_STEPS, self.state)
+        low, high = {}, None
+        for band, fine, start, stop in windows:
+            try:
+                frequency = window_frequency(time, positive, negative, start, stop, least_edges=4)
+            except ValueError as error:
+                raise spice.BenchError(f"{self.name}: band {band} fine {fine}: {error}") from None
+            if fine:
+                high = frequency
+            else:
+                low[band] = frequency
+        ratio = high / low[middle]
+        return {band: (frequency, frequency * ratio) for band, frequency in low.items()}
+
+    def plan(self, bands):
+        """{band: f at fine mid-scale}, for the nominal band plan."""
+        steps, windows = [], []
+        now = 0.0
+        for band in bands:
+            settle = START_S if not steps else PLAN_SETTLE_S
+            steps.append((now, band, PLAN_FINE))
+            windows.append((band, now + settle, now + settle + PLAN_WINDOW_S))
+            now += settle + PLAN_WINDOW_S
+        time, positive, negative, _, _ = self.simulate(steps, now, SEARCH_STEPS, None)
+        table = {}
+        for band, start, stop in windows:
+            try:
+                table[band] = window_frequency(time, positive, negative, start, stop, PLAN_SETTLED, 3)
+            except ValueError as error:
+                raise spice.BenchError(f"{self.name}: band {band} at fine {PLAN_FINE}: {error}") from None
+        return table
+
+    def search(self, first, plan=None):
+        """(band, fine code, spans) reaching the target, or a BenchError saying why not.
+
+        When no measured band holds the target, the next run is centred by the nominal band plan
+        scaled to this seed's measured frequency, or else takes the bands next to the measured ones.
+        """
+        spans = {}
+        bands = sorted(first)
+        for _ in range(SEARCHES):
+            spans.update(self.spans(bands))
+            try:
+                choice, fine = choose(spans, self.target)
+            except ValueError as error:
+                raise spice.BenchError(f"{self.name}: {error}") from None
+            if fine is not None:
+                return choice, fine, spans
+            bands = recentred(spans, plan, self.target, choice) if plan else []
+            if not bands or set(bands) <= set(spans):
+                bands = next_bands(spans, choice)
+            if not bands:
+                edge = "band 0 at fine 1023" if choice == "higher" else f"band {BANDS - 1} at fine 0"
+                raise spice.BenchError(f"{self.name}: cannot reach {self.target / 1e9:.3f} GHz, {edge} is as far as it goes")
+        raise spice.BenchError(f"{self.name}: no band reaches {self.target / 1e9:.3f} GHz after {SEARCHES} searches")
+
+    def duty(self, band, fine, spans, vdd):
+        """(duty %, tank frequency Hz) at the target, the fine code refined from the measured frequency."""
+        low, high = spans[band]
+        window = DUTY_CYCLES / self.target
+        for attempt in range(REFINEMENTS + 1):
+            stop = DUTY_SETTLE_S + window * 1.05
+            time, positive, negative, out, _ = self.simulate([(0.0, band, fine)], stop, DUTY_STEPS, self.state)
+            frequency = window_frequency(time, positive, negative, DUTY_SETTLE_S, stop)
+            if abs(frequency / self.target - 1.0) <= TOLERANCE:
+                rising = measure.crossings(time, out, vdd / 2, 1)
+                falling = measure.crossings(time, out, vdd / 2, -1)
+                rising = rising[rising > DUTY_SETTLE_S]
+                falling = falling[falling > DUTY_SETTLE_S]
+                cycles = DUTY_CYCLES - 2
+                check_clock(time, out, vdd, rising, frequency, cycles)
+                duty = duty_pct(rising, falling, cycles)
+                early = duty_pct(rising[:-(cycles // 2)], falling, cycles // 2)
+                late = duty_pct(rising, falling, cycles // 2)
+                if abs(late - early) > DUTY_SETTLED:
+                    raise spice.BenchError(f"{self.name}: duty still moving, {early:.3f}% then {late:.3f}%")
+                return duty, frequency, fine
+            fine = refine(fine, frequency, self.target, low, high)
+        raise spice.BenchError(f"{self.name}: band {band} fine {fine} runs at {frequency / 1e9:.4f} GHz, "
+                               f"more than {100 * TOLERANCE:g}% from the target after {REFINEMENTS} refinements")
 
 
-def simulate(folder, deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=output, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise ValueError(f"ngspice failed, see {log.name}")
-    stop = float(re.search(r"^\.tran \S+ (\S+)", deck.read_text(), re.MULTILINE).group(1))
-    wave = deck.with_suffix(".txt")
-    if not wave.exists():
-        raise ValueError(f"{deck.name} wrote no waveform")
-    data = np.loadtxt(wave, ndmin=2)
-    if data.shape[1] < 2 or data[-1, 0] < stop * (1 - 1e-6):
-        raise ValueError(f"{deck.name} stopped short of {stop:.4g} s")
-    return data[:, 0], data[:, 1]
+def recentred(spans, plan, target, direction):
+    """Candidate bands from the nominal plan scaled by this seed's frequency in its measured bands."""
+    bands = sorted(plan)
+    inverse = np.array([plan[band] ** -2 for band in bands])
+    ratios = []
+    for band, (low, high) in spans.items():
+        nominal = float(np.interp(band, bands, inverse)) ** -0.5
+        ratios.append(np.sqrt(low * high) / nominal)
+    scaled = {band: frequency * float(np.mean(ratios)) for band, frequency in plan.items()}
+    centre = band_estimate(scaled, target)
+    if direction == "higher":
+        centre = min(centre, min(spans) - 1 - CANDIDATES // 2)
+    else:
+        centre = max(centre, max(spans) + 1 + CANDIDATES // 2)
+    low = min(max(0, centre - CANDIDATES // 2), BANDS - CANDIDATES)
+    return [band for band in range(low, low + CANDIDATES) if band not in spans]
 
 
-def seed_duty(folder, deck, vdd):
-    time, out = simulate(folder, deck)
-    rising, falling = crossings(time, out, vdd / 2)
-    check_clock(time, out, vdd, rising, FREQUENCY_HZ, MEASURE_CYCLES)
-    return duty_pct(rising, falling, MEASURE_CYCLES)
+def first_bands(plan, target):
+    centre = band_estimate(plan, target)
+    low = min(max(0, centre - CANDIDATES // 2), BANDS - CANDIDATES)
+    return list(range(low, low + CANDIDATES))
 
 
-def main():
-    settings = environment()
-    folder = Path(settings["DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ngbehavior=hsa\nosdi {pdk / 'asap7/models/osdi/bsimcmg.osdi'}\n")
-
-    netlist = Path(settings["NETLIST"]).read_text()
-    if not defines(netlist, "out_buffer"):
-        raise SystemExit("the netlist holds no out_buffer")
-    missing = [name for name in KIT_CELLS if not defines(netlist, name)]
+def prepare(settings):
+    netlist = settings["netlist"].read_text()
+    missing = [cell for cell in CELLS if not spice.defines(netlist, cell)]
     if missing:
-        kit_text = (pdk / "asap7/netlist/asap7sc7p5t_28_L.sp").read_text()
-        netlist += "".join(kit_cell(kit_text, name) for name in missing)
+        raise spice.BenchError("the netlist lacks " + ", ".join(missing))
+    folder = settings["dir"]
+    spice.write_spiceinit(folder)
+    return circuit(netlist, spice.kit_cells(KIT, netlist))
 
-    header = str(Path(settings["HEADER"]).resolve())
-    vdd = float(settings["VDD"])
-    if settings["CORNER"] not in AMPLITUDE_VOLTS:
-        raise SystemExit(f"no tank swing known for corner {settings['CORNER']}")
-    amplitude = AMPLITUDE_VOLTS[settings["CORNER"]]
-    decks = {seed: write_deck(folder, seed, header, netlist, amplitude) for seed in SEEDS}
 
-    def attempt(seed):
-        try:
-            return seed_duty(folder, decks[seed], vdd)
-        except ValueError as error:
-            return error
+# MAIN
 
-    workers = max(1, min(WORKERS, int(os.environ.get("BUFFER_JOBS", WORKERS))))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = dict(zip(SEEDS, pool.map(attempt, SEEDS)))
-
-    failures = [f"seed {seed}: {result}" for seed, result in results.items() if isinstance(result, Exception)]
+def duty_bench(settings):
+    text = prepare(settings)
+    folder = settings["dir"]
+    nominal = Seed(0, folder, settings, text, TARGET_HZ)
+    plan = nominal.plan(PLAN_BANDS)
+    first = first_bands(plan, TARGET_HZ)
+    print("nominal band plan at fine 512: " + ", ".join(f"band {band} {frequency / 1e9:.3f} GHz"
+                                                        for band, frequency in sorted(plan.items())), flush=True)
+    cpu = nominal.cpu
+    results, failures = {}, []
     with open(folder / "duty.csv", "w") as table:
-        table.write("seed,duty_pct\n")
-        for seed, result in results.items():
-            if not isinstance(result, Exception):
-                table.write(f"{seed},{result:.4f}\n")
+        table.write("seed,band,fine,frequency_ghz,duty_pct,runs,cpu_s\n")
+        for seed in SEEDS:
+            runner = Seed(seed, folder, settings, text, TARGET_HZ)
+            try:
+                band, fine, spans = runner.search(first, plan)
+                duty, frequency, fine = runner.duty(band, fine, spans, settings["vdd"])
+                results[seed] = duty
+                table.write(f"{seed},{band},{fine},{frequency / 1e9:.4f},{duty:.3f},{runner.runs},{runner.cpu:.1f}\n")
+            except (spice.BenchError, ValueError) as error:
+                failures.append(f"seed {seed}: {error}")
+                table.write(f"{seed},,,,failed,{runner.runs},{runner.cpu:.1f}\n")
+            table.flush()
+            cpu += runner.cpu
+    print(f"cpu_s = {cpu:.1f}")
     if failures:
-        sys.stderr.write("\n".join(failures) + "\n")
+        print("\n".join(failures), file=sys.stderr)
         return 1
-
     low, high, sigma = spread(list(results.values()))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"duty_low_pct = {low:.3f}")
     print(f"duty_high_pct = {high:.3f}")
     print(f"duty_sigma_pct = {sigma:.3f}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 
+# REACH AT THE OTHER CORNERS
+# Each seed must oscillate and some band must hold the target inside its fine span: 4.5 GHz at tt,
+# 3.0 and 4.5 GHz at ff. The corners are the locked ones at their own temperatures.
+
+CORNERS = {
+    "tt": {"models": "7nm_TT.pm", "temp": 25, "vdd": 0.70, "scale": 1.0, "targets": (4.5e9,)},
+    "ff": {"models": "7nm_FF.pm", "temp": -40, "vdd": 0.735, "scale": 0.8, "targets": (3.0e9, 4.5e9)},
+}
+WIRE_FF = 0.15
+
+
+def corner_settings(corner, folder, netlist):
+    values = CORNERS[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.sp"
+    header.write_text(f"* {corner}\n.include {spice.PDK_ROOT / 'asap7/models/ngspice' / values['models']}\n"
+                      f".option seed=1 method=trap\n.temp {values['temp']}\n.param vdd={values['vdd']}\n"
+                      f".param res_scale={values['scale']}\n.param cap_scale={values['scale']}\n"
+                      f".param wire_ff={WIRE_FF}\n")
+    return {"header": header, "netlist": netlist, "dir": folder, "corner": corner, "vdd": values["vdd"]}
+
+
+def reach(settings, target, seeds):
+    """{seed: (band, fine code, f at fine 0, f at fine 1023) or the reason it failed}, and CPU seconds."""
+    text = prepare(settings)
+    nominal = Seed(0, settings["dir"], settings, text, target)
+    plan = nominal.plan(PLAN_BANDS)
+    first = first_bands(plan, target)
+    cpu = nominal.cpu
+    found = {}
+    for seed in seeds:
+        runner = Seed(seed, settings["dir"], settings, text, target)
+        try:
+            band, fine, spans = runner.search(first, plan)
+            found[seed] = (band, fine) + spans[band]
+        except (spice.BenchError, ValueError) as error:
+            found[seed] = str(error).split(": ", 1)[-1]
+        cpu += runner.cpu
+    return found, cpu
+
+
+def table(results, cpu, commit, seeds):
+    lines = ["# Oscillation and reach under mismatch", "",
+             "This file is generated by `make mismatch` (benches/buffer.py --reach); do not edit it by hand.",
+             f"It was made from commit {commit} on the schematic netlists (pre-layout), with a 10 mV sigma threshold "
+             f"offset on every transistor of the oscillator, its loads and the output buffer, drawn per device per "
+             f"instance path, for seeds {seeds[0]} to {seeds[-1]}. The CPU time was {cpu:.0f} s.", "",
+             "A seed reaches a target when it oscillates and some band holds the target inside its fine span. "
+             "The fine span of each band comes from its measured frequency at fine code 0 and the ratio "
+             "between fine codes 1023 and 0 measured in the middle band of the search.", ""]
+    lines += ["| corner | target (GHz) | seeds reaching | failing seeds |", "|---|---|---|---|"]
+    for (corner, target), found in results.items():
+        failing = [seed for seed, value in found.items() if isinstance(value, str)]
+        lines.append(f"| {corner} | {target / 1e9:.1f} | {len(found) - len(failing)} of {len(found)} | "
+                     f"{', '.join(str(seed) for seed in failing) or 'none'} |")
+    for (corner, target), found in results.items():
+        lines += ["", f"## {corner}, {target / 1e9:.1f} GHz", "",
+                  "| seed | band | fine code | band at fine 0 (GHz) | band at fine 1023 (GHz) | failure |",
+                  "|---|---|---|---|---|---|"]
+        for seed, value in found.items():
+            if isinstance(value, str):
+                lines.append(f"| {seed} | | | | | {value} |")
+            else:
+                band, fine, low, high = value
+                lines.append(f"| {seed} | {band} | {fine} | {low / 1e9:.3f} | {high / 1e9:.3f} | |")
+    return "\n".join(lines) + "\n"
+
+
+def reach_table(arguments):
+    netlist = Path(arguments.netlist).resolve()
+    seeds = tuple(arguments.seeds) if arguments.seeds else SEEDS
+    results, cpu = {}, 0.0
+    for corner in arguments.corners:
+        for target in CORNERS[corner]["targets"]:
+            folder = Path(arguments.folder).resolve() / f"{corner}_{target / 1e9:.1f}ghz"
+            found, used = reach(corner_settings(corner, folder, netlist), target, seeds)
+            results[(corner, target)] = found
+            cpu += used
+            print(f"{corner} {target / 1e9:.1f} GHz: {sum(not isinstance(v, str) for v in found.values())} of "
+                  f"{len(found)} seeds reach", flush=True)
+    Path(arguments.out).write_text(table(results, cpu, arguments.commit, seeds))
+    print(f"cpu_s = {cpu:.1f}")
+    return 0 if all(not isinstance(v, str) for found in results.values() for v in found.values()) else 1
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, nargs="*", help="run these seeds only (a design aid, not the row)")
+    parser.add_argument("--reach", action="store_true", help="oscillation and reach at tt and ff, written as a table")
+    parser.add_argument("--corners", nargs="*", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--netlist", default="build/mismatch/netlist.sp", help="leaf cells for --reach")
+    parser.add_argument("--folder", default="build/mismatch", help="run folder for --reach")
+    parser.add_argument("--out", default="doc/mismatch.md")
+    parser.add_argument("--commit", default="unknown")
+    arguments = parser.parse_args()
+    if arguments.reach:
+        return reach_table(arguments)
+    global SEEDS
+    if arguments.seeds:
+        SEEDS = tuple(arguments.seeds)
+    return duty_bench(spice.environment())
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.BenchError, ValueError, OSError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

@@ -327,8 +327,11 @@ class _Nets:
             self.parent[max(first, second)] = min(first, second)
 
 
-def _walk(cells, lines, path, mapping, globals_, nets, devices, stack):
-    """Collect every transistor below these lines as (path, drain, gate, source, model) on flat nets."""
+def _walk(cells, lines, path, mapping, globals_, nets, devices, stack, seen=None):
+    """Collect every transistor below these lines as (path, drain, gate, source, model) on flat nets.
+
+    seen, when given, collects the flat name of every net on a transistor, resistor or capacitor.
+    """
 
     def flat(net):
         if net in globals_:
@@ -350,7 +353,7 @@ def _walk(cells, lines, path, mapping, globals_, nets, devices, stack):
             if cell in stack:
                 raise BenchError(f"{where}: subcircuit {cell} instantiates itself")
             child = dict(zip(cells[cell].ports, (flat(net) for net in child_nets)))
-            _walk(cells, cells[cell].lines, full, child, globals_, nets, devices, stack + [cell])
+            _walk(cells, cells[cell].lines, full, child, globals_, nets, devices, stack + [cell], seen)
         elif letter == "m":
             positional = _positional(fields)
             if any(KIT_MODELS.match(field) for field in positional[1:]):
@@ -359,13 +362,17 @@ def _walk(cells, lines, path, mapping, globals_, nets, devices, stack):
         elif letter == "n":
             (drain, gate, source), model = _transistor_parts(fields, where)
             devices.append((full, flat(drain), flat(gate), flat(source), model))
-        elif letter == "r":
+            if seen is not None:
+                seen.update(flat(net.lower()) for net in _positional(fields)[1:5])
+        elif letter in "rc":
             positional = _positional(fields)
             if len(positional) < 4:
-                raise BenchError(f"{where}: resistor line misses a node or its value: {' '.join(fields)}")
+                raise BenchError(f"{where}: {fields[0]} misses a node or its value: {' '.join(fields)}")
             value = spice_number(positional[3])
-            if value is not None and abs(value) < EXTRACTION_OHMS:
+            if letter == "r" and value is not None and abs(value) < EXTRACTION_OHMS:
                 nets.join(flat(positional[1].lower()), flat(positional[2].lower()))
+            if seen is not None:
+                seen.update(flat(net.lower()) for net in positional[1:3])
 
 
 def draws(text, seed, sigma=SIGMA_VOLTS):
@@ -389,6 +396,14 @@ def draws(text, seed, sigma=SIGMA_VOLTS):
         value = offset_volts(seed, min(members), sigma)
         offsets.update((member, value) for member in members)
     return offsets
+
+
+def flat_nets(text):
+    """Every net below the top level of text as ngspice names it (xosc.rail1), ground left out."""
+    cells, top, globals_ = _parse(text)
+    seen = set()
+    _walk(cells, top, "", {}, globals_, _Nets(), [], [], seen)
+    return sorted(seen - GROUND_NETS)
 
 
 def with_offsets(text, seed, sigma=SIGMA_VOLTS):

@@ -6,6 +6,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import buffer  # noqa: E402
+import measure  # noqa: E402
+
+
+def edges(time, value, level=0.35):
+    return measure.crossings(time, value, level, 1), measure.crossings(time, value, level, -1)
 
 
 def square_wave(duty, period=1e-9, cycles=14, edge=20e-12, vdd=0.7, start=0.1e-9):
@@ -21,54 +26,27 @@ def square_wave(duty, period=1e-9, cycles=14, edge=20e-12, vdd=0.7, start=0.1e-9
     return np.array(time), np.array(value)
 
 
-CELL = """.subckt probe a b vdd vss
-* pair
-N1 b a vss vss nmos_lvt l=21n nfin=2 $ sized for the load
-N2 b a vdd vdd pmos_lvt l=21n nfin=3
-+ $ continued
-R1 a b {1k*res_scale} $ bias
-.ends
-"""
-
-
-class Crossings(unittest.TestCase):
-    def test_linear_interpolation(self):
-        rising, falling = buffer.crossings([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 0.0], 0.25)
-        np.testing.assert_allclose(rising, [0.25])
-        np.testing.assert_allclose(falling, [2.75])
-
-    def test_missing_or_garbled_input_raises(self):
-        with self.assertRaises(ValueError):
-            buffer.crossings([], [], 0.35)
-        with self.assertRaises(ValueError):
-            buffer.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.35)
-        with self.assertRaises(ValueError):
-            buffer.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.35)
-        with self.assertRaises(ValueError):
-            buffer.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.35)
-
-
 class Duty(unittest.TestCase):
     def test_known_duty(self):
         time, value = square_wave(0.375)
-        rising, falling = buffer.crossings(time, value, 0.35)
+        rising, falling = edges(time, value)
         self.assertAlmostEqual(buffer.duty_pct(rising, falling, 12), 37.5, places=6)
 
     def test_low_duty_is_not_its_complement(self):
         time, value = square_wave(0.30)
-        rising, falling = buffer.crossings(time, value, 0.35)
+        rising, falling = edges(time, value)
         duty = buffer.duty_pct(rising, falling, 10)
         self.assertAlmostEqual(duty, 30.0, places=6)
 
     def test_extra_falling_crossing_raises(self):
         time, value = square_wave(0.4)
-        rising, falling = buffer.crossings(time, value, 0.35)
+        rising, falling = edges(time, value)
         with self.assertRaises(ValueError):
             buffer.duty_pct(rising, np.sort(np.concatenate([falling, rising[3:4] + 1e-12])), 12)
 
     def test_too_few_cycles_raise(self):
         time, value = square_wave(0.5, cycles=5)
-        rising, falling = buffer.crossings(time, value, 0.35)
+        rising, falling = edges(time, value)
         with self.assertRaises(ValueError):
             buffer.duty_pct(rising, falling, 10)
         with self.assertRaises(ValueError):
@@ -76,7 +54,7 @@ class Duty(unittest.TestCase):
 
     def test_clock_check(self):
         time, value = square_wave(0.5)
-        rising, _ = buffer.crossings(time, value, 0.35)
+        rising, _ = edges(time, value)
         buffer.check_clock(time, value, 0.7, rising, 1e9, 12)
         with self.assertRaises(ValueError):
             buffer.check_clock(time, value, 0.7, rising, 2e9, 12)
@@ -98,58 +76,112 @@ class Spread(unittest.TestCase):
                 buffer.spread(duties)
 
 
-class Offsets(unittest.TestCase):
-    def test_same_seed_same_offsets(self):
-        first, count = buffer.with_offsets(CELL, 7)
-        second, _ = buffer.with_offsets(CELL, 7)
-        other, _ = buffer.with_offsets(CELL, 8)
-        self.assertEqual(first, second)
-        self.assertNotEqual(first, other)
-        self.assertEqual(count, 2)
+def tank(frequency, cycles, step=1e-12, amplitude=0.08, chirp=0.0):
+    time = np.arange(0.0, cycles / frequency, step)
+    phase = 2 * np.pi * frequency * (time + 0.5 * chirp * time ** 2 * frequency)
+    return time, 0.3 + amplitude * np.sin(phase), 0.3 - amplitude * np.sin(phase)
 
-    def test_other_cells_leave_offsets_alone(self):
-        other = ".subckt other a vss\nN1 a a vss vss nmos_lvt l=21n nfin=1\n.ends\n"
-        alone, _ = buffer.with_offsets(CELL, 4)
-        together, count = buffer.with_offsets(other + CELL, 4)
-        self.assertTrue(together.endswith(alone))
-        self.assertEqual(count, 3)
 
-    def test_every_transistor_and_nothing_else(self):
-        text, _ = buffer.with_offsets(CELL, 3)
-        lines = text.splitlines()
-        devices = [line for line in lines if line.startswith("N")]
-        self.assertEqual(len(devices), 2)
-        for line in devices:
-            self.assertRegex(line, r"nfin=\d delvtrand=-?0\.\d{6}$")
-        self.assertFalse(any(line.startswith("+") for line in lines))
-        self.assertNotIn("delvtrand", "".join(line for line in lines if not line.startswith("N")))
+def nominal(band):
+    return (0.04 + 0.005 * band) ** -0.5 * 1e9
 
-    def test_sigma(self):
-        draws = [buffer.seeded_offset(5, f"cell/n{k}") for k in range(4000)]
-        self.assertAlmostEqual(float(np.std(draws)), buffer.SIGMA_VOLTS, delta=0.0005)
-        self.assertAlmostEqual(float(np.mean(draws)), 0.0, delta=0.0005)
 
-    def test_garbled_input_raises(self):
+class WindowFrequency(unittest.TestCase):
+    def test_known_frequency(self):
+        time, positive, negative = tank(4.5e9, 12)
+        frequency = buffer.window_frequency(time, positive, negative, 0.3e-9, 2.5e-9)
+        self.assertAlmostEqual(frequency / 4.5e9, 1.0, delta=1e-4)
+
+    def test_moving_frequency_fails(self):
+        time, positive, negative = tank(4.5e9, 12, chirp=0.03)
         with self.assertRaises(ValueError):
-            buffer.with_offsets("* no devices\nR1 a b 1k\n", 1)
+            buffer.window_frequency(time, positive, negative, 0.3e-9, 2.5e-9)
+
+    def test_stopped_tank_fails(self):
+        time, positive, negative = tank(4.5e9, 12, amplitude=0.01)
         with self.assertRaises(ValueError):
-            buffer.with_offsets("N1 d g s b nmos_lvt l=21n nfin=1 delvtrand=0.01\n", 1)
+            buffer.window_frequency(time, positive, negative, 0.3e-9, 2.5e-9)
+
+    def test_short_window_or_record_fails(self):
+        time, positive, negative = tank(4.5e9, 12)
         with self.assertRaises(ValueError):
-            buffer.seeded_offset(0, "cell/n1")
+            buffer.window_frequency(time, positive, negative, 0.3e-9, 0.9e-9)
+        with self.assertRaises(ValueError):
+            buffer.window_frequency(time, positive, negative, 0.3e-9, 5e-9)
 
 
-class KitCell(unittest.TestCase):
-    def test_devices_renamed(self):
-        kit = (".subckt PM_inv%A vss 1 2\nc1 1 vss 0.1f\n.ends\n"
-               ".subckt inv VSS VDD A Y\n"
-               "M0 Y A VSS VSS nmos_lvt L=2e-08 W=8.1e-08 nfin=3 $X=0.071 $Y=0.027\n"
-               "x_PM_inv%A vss A N_M0_g\n+ PM_inv%A\n.ends\n")
-        text = buffer.kit_cell(kit, "inv")
-        self.assertIn("N0 Y A VSS VSS nmos_lvt L=2e-08 nfin=3\n", text)
-        self.assertIn("x_PM_inv%A vss A N_M0_g PM_inv%A", text)
-        self.assertTrue(text.startswith(".subckt PM_inv%A"))
+class Choose(unittest.TestCase):
+    def test_middle_of_the_span_wins(self):
+        spans = {2: (4.30e9, 4.60e9), 1: (4.45e9, 4.75e9), 3: (4.10e9, 4.40e9)}
+        band, fine = buffer.choose(spans, 4.5e9)
+        self.assertEqual(band, 2)
+        self.assertEqual(fine, round(1023 * 2 / 3))
+        band, fine = buffer.choose(dict(reversed(list(spans.items()))), 4.5e9)
+        self.assertEqual((band, fine), (2, round(1023 * 2 / 3)))
+
+    def test_directions(self):
+        spans = {5: (4.0e9, 4.2e9), 6: (3.9e9, 4.1e9)}
+        self.assertEqual(buffer.choose(spans, 4.5e9), ("higher", None))
+        self.assertEqual(buffer.choose(spans, 3.5e9), ("lower", None))
+        self.assertEqual(buffer.next_bands(spans, "higher"), [2, 3, 4])
+        self.assertEqual(buffer.next_bands(spans, "lower"), [7, 8, 9])
+        self.assertEqual(buffer.next_bands({1: (4.0e9, 4.2e9)}, "higher"), [0])
+        self.assertEqual(buffer.next_bands({0: (4.0e9, 4.2e9)}, "higher"), [])
+
+    def test_gap_or_garbled_span_fails(self):
         with self.assertRaises(ValueError):
-            buffer.kit_cell(kit, "nokit")
+            buffer.choose({0: (4.6e9, 4.7e9), 1: (4.3e9, 4.45e9)}, 4.5e9)
+        with self.assertRaises(ValueError):
+            buffer.choose({0: (4.6e9, 4.4e9)}, 4.5e9)
+        with self.assertRaises(ValueError):
+            buffer.choose({}, 4.5e9)
+
+    def test_refine(self):
+        self.assertEqual(buffer.refine(500, 4.4e9, 4.5e9, 4.2e9, 4.6e9), 500 + round(100 * 523 / 200))
+        self.assertEqual(buffer.refine(500, 4.6e9, 4.5e9, 4.2e9, 4.8e9), 500 - round(100 * 500 / 400))
+        self.assertEqual(buffer.refine(1000, 4.4e9, 4.5e9, 4.2e9, 4.45e9), 1023)
+
+
+class Plan(unittest.TestCase):
+    def test_band_estimate(self):
+        # 1/f^2 linear in the band code
+        table = {band: (0.04 + 0.005 * band) ** -0.5 * 1e9 for band in (0, 8, 16, 32)}
+        target = (0.04 + 0.005 * 11) ** -0.5 * 1e9
+        self.assertEqual(buffer.band_estimate(table, target), 11)
+        self.assertEqual(buffer.band_estimate(table, 10e9), 0)
+        self.assertEqual(buffer.first_bands(table, target), [10, 11, 12])
+        self.assertEqual(buffer.first_bands(table, 10e9), [0, 1, 2])
+        with self.assertRaises(ValueError):
+            buffer.band_estimate({0: 4e9, 8: 5e9}, 4.5e9)
+        with self.assertRaises(ValueError):
+            buffer.band_estimate({0: 4e9}, 4.5e9)
+
+
+    def test_recentred(self):
+        table = {band: (0.04 + 0.005 * band) ** -0.5 * 1e9 for band in (0, 8, 16, 32)}
+        spans = {band: (0.8 * nominal(band) / 1.02, 0.8 * nominal(band) * 1.02) for band in (10, 11, 12)}
+        target = 0.8 * nominal(3)
+        self.assertEqual(buffer.recentred(spans, table, target, "higher"), [2, 3, 4])
+        spans = {band: (1.3 * nominal(band) / 1.02, 1.3 * nominal(band) * 1.02) for band in (10, 11, 12)}
+        self.assertEqual(buffer.recentred(spans, table, 1.3 * nominal(20), "lower"), [19, 20, 21])
+        # a scaled estimate that points back into the measured bands moves just past them
+        spans = {band: (nominal(band) / 1.01, nominal(band) * 1.01) for band in (10, 11, 12)}
+        self.assertEqual(buffer.recentred(spans, table, nominal(12) * 0.95, "lower"), [13, 14, 15])
+
+
+class Decks(unittest.TestCase):
+    def test_code_sources(self):
+        lines = buffer.code_sources([(0.0, 1, 0), (1e-9, 2, 1023)], 0.7)
+        self.assertIn("vband0 band0 vss pwl(0 0.7 1.000000e-09 0.7 1.025000e-09 0)", lines)
+        self.assertIn("vband1 band1 vss pwl(0 0 1.000000e-09 0 1.025000e-09 0.7)", lines)
+        self.assertIn("vband5 band5 vss pwl(0 0)", lines)
+        self.assertIn("vfine9 fine9 vss pwl(0 0 1.000000e-09 0 1.025000e-09 0.7)", lines)
+
+    def test_final_state(self):
+        log = "v(xosc.rail1)[last] = 6.1e-01\nv(a_p)[last] = -2.5e-02\n"
+        self.assertEqual(buffer.final_state(log, ["xosc.rail1", "a_p"]), {"xosc.rail1": 0.61, "a_p": -0.025})
+        with self.assertRaises(Exception):
+            buffer.final_state(log, ["xosc.rail1", "xosc.rail2"])
 
 
 if __name__ == "__main__":
