@@ -34,6 +34,7 @@ SETTLE_TIME = 0.8e-9
 SETTLE_CYCLES = 1
 FINE_EDGE = 25e-12
 ABSTOL = 1e-10
+VNTOL = 1e-5
 MAX_STEP = 7e-12
 GUARD_CYCLES = 1  # a window of N cycles needs N + 1 crossings, so up to one cycle more
 START_GRID = 4e-12  # breakpoint spacing while the supply and bias start
@@ -365,8 +366,10 @@ def deck(band, times, settings):
               f".ic v(a_p)={KICK_V} v(a_n)=0",
               "* An absolute current tolerance of 100 pA, against the default 1 pA, halves the Newton",
               "* iterations a step and moves no frequency in the fifth digit; the rail and tank currents",
-              "* are tens of microamperes.",
-              f".options method=trap abstol={ABSTOL:g}",
+              "* are tens of microamperes. The idle fine DAC cells sit a few microvolts above vss, where",
+              "* a 1 uV voltage tolerance kept Newton failing on the bias line until ngspice stopped",
+              "* with \"timestep too small\"; 10 uV lets them converge.",
+              f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g}",
               f".tran {times['max_step']:.4e} {times['stop']:.6e} 0 {times['max_step']:.4e} uic",
               "",
               ".control",
