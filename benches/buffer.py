@@ -31,10 +31,14 @@ FINE_SETTLE_S = 1.1e-9
 BAND_SETTLE_S = 0.4e-9
 PLAN_SETTLE_S = 1.0e-9
 WINDOW_CYCLES = 5
-SEARCH_STEPS = 50  # per cycle
-MAX_STEP_S = 4.0e-12  # longer steps stopped ngspice with "timestep too small" in the fastest bands
-PLAN_BANDS = (0, 6, 12, 24, 40)
-PLAN_WINDOW_S = 2.0e-9
+SEARCH_STEPS = 40  # per cycle of the fastest band a run can visit
+MAX_STEP_S = 4.0e-12
+# Steps of 1/25 of the fastest band's period stopped ngspice with "timestep too small" at the bias
+# node, at tt band 0 (6.9 GHz, 6.3 ps) and ff band 0 (10 GHz, 4 ps).
+PLAN_BANDS = (0, 6, 12, 24, 40, 63)
+PLAN_WINDOW_S = 2.0e-9  # band 0; longer in the slower bands
+PLAN_TOP_HZ = 8.4e9  # above band 0 at tt; divided by res_scale and cap_scale, it sets the plan run's step
+TOP_MARGIN = 1.2  # fine span and mismatch above a band's nominal mid-scale frequency
 PLAN_FINE = 512
 CANDIDATES = 3
 SEARCHES = 3
@@ -127,7 +131,12 @@ def band_estimate(table, target):
     inverse = np.array([table[int(band)] ** -2 for band in bands])
     if np.any(np.diff(inverse) <= 0):
         raise ValueError("frequency does not fall with the band code")
-    return int(np.clip(round(float(np.interp(target ** -2, inverse, bands))), 0, BANDS - 1))
+    wanted = target ** -2
+    if wanted > inverse[-1]:
+        band = bands[-1] + (wanted - inverse[-1]) * (bands[-1] - bands[-2]) / (inverse[-1] - inverse[-2])
+    else:
+        band = float(np.interp(wanted, inverse, bands))
+    return int(np.clip(round(band), 0, BANDS - 1))
 
 
 def choose(spans, target):
@@ -270,6 +279,7 @@ class Seed:
         self.folder = folder
         self.header = settings["header"]
         self.vdd = settings["vdd"]
+        self.settings = settings
         self.target = target
         self.cpu = 0.0
         self.runs = 0
@@ -282,10 +292,10 @@ class Seed:
         self.circuit = folder / f"circuit_{name}.sp"
         self.circuit.write_text(text)
 
-    def simulate(self, steps, stop, steps_per_cycle, start_state):
+    def simulate(self, steps, stop, steps_per_cycle, start_state, top_hz=None):
         self.runs += 1
         stem = f"{self.name}_run{self.runs}"
-        step = min(1.0 / (self.target * steps_per_cycle), MAX_STEP_S)
+        step = min(1.0 / (max(self.target, top_hz or 0.0) * steps_per_cycle), MAX_STEP_S)
         # breakpoints kept off the step grid, where ngspice can stop with "timestep too small"
         stop = float(f"{stop + 0.37e-12:.6e}")
         path = self.folder / f"{stem}.sp"
@@ -298,7 +308,7 @@ class Seed:
         time, (positive, negative, out, current) = measure.read_wrdata(self.folder / f"{stem}.txt", 4)
         return time, positive, negative, out, current
 
-    def spans(self, bands):
+    def spans(self, bands, top_hz=None):
         """{band: (f at fine 0, f at fine 1023)} for a run of adjacent bands.
 
         Every band is measured at fine 0 and the middle one also at fine 1023; the others take its
@@ -318,7 +328,7 @@ class Seed:
             steps.append((now, band, fine))
             windows.append((band, fine, now + settle, now + settle + window))
             now += settle + window
-        time, positive, negative, _, _ = self.simulate(steps, now, SEARCH_STEPS, self.state)
+        time, positive, negative, _, _ = self.simulate(steps, now, SEARCH_STEPS, self.state, top_hz)
         low, high = {}, None
         for band, fine, start, stop in windows:
             try:
@@ -339,9 +349,11 @@ class Seed:
         for band in bands:
             settle = START_S if not steps else PLAN_SETTLE_S
             steps.append((now, band, PLAN_FINE))
-            windows.append((band, now + settle, now + settle + PLAN_WINDOW_S))
-            now += settle + PLAN_WINDOW_S
-        time, positive, negative, _, _ = self.simulate(steps, now, SEARCH_STEPS, None)
+            window = PLAN_WINDOW_S * (1 + band / 40)
+            windows.append((band, now + settle, now + settle + window))
+            now += settle + window
+        top = PLAN_TOP_HZ / (self.settings["res_scale"] * self.settings["cap_scale"])
+        time, positive, negative, _, _ = self.simulate(steps, now, SEARCH_STEPS, None, top)
         table = {}
         for band, start, stop in windows:
             try:
@@ -359,7 +371,7 @@ class Seed:
         spans = {}
         bands = sorted(first)
         for _ in range(SEARCHES):
-            spans.update(self.spans(bands))
+            spans.update(self.spans(bands, top_frequency(plan, bands) if plan else None))
             try:
                 choice, fine = choose(spans, self.target)
             except ValueError as error:
@@ -398,6 +410,13 @@ class Seed:
             fine = refine(fine, frequency, self.target, low, high)
         raise spice.BenchError(f"{self.name}: band {band} fine {fine} runs at {frequency / 1e9:.4f} GHz, "
                                f"more than {100 * TOLERANCE:g}% from the target after {REFINEMENTS} refinements")
+
+
+def top_frequency(plan, bands):
+    """A bound on the frequency of these bands under mismatch, from the nominal plan, to size the step."""
+    known = sorted(plan)
+    inverse = float(np.interp(min(bands), known, [plan[band] ** -2 for band in known]))
+    return TOP_MARGIN * inverse ** -0.5
 
 
 def recentred(spans, plan, target, direction):
@@ -490,7 +509,8 @@ def corner_settings(corner, folder, netlist):
                       f".option seed=1 method=trap\n.temp {values['temp']}\n.param vdd={values['vdd']}\n"
                       f".param res_scale={values['scale']}\n.param cap_scale={values['scale']}\n"
                       f".param wire_ff={WIRE_FF}\n")
-    return {"header": header, "netlist": netlist, "dir": folder, "corner": corner, "vdd": values["vdd"]}
+    return {"header": header, "netlist": netlist, "dir": folder, "corner": corner, "vdd": values["vdd"],
+            "res_scale": values["scale"], "cap_scale": values["scale"]}
 
 
 def reach(settings, target, seeds):

@@ -149,6 +149,8 @@ class Plan(unittest.TestCase):
         target = (0.04 + 0.005 * 11) ** -0.5 * 1e9
         self.assertEqual(buffer.band_estimate(table, target), 11)
         self.assertEqual(buffer.band_estimate(table, 10e9), 0)
+        self.assertEqual(buffer.band_estimate(table, (0.04 + 0.005 * 40) ** -0.5 * 1e9), 40)
+        self.assertEqual(buffer.band_estimate(table, 0.1e9), 63)
         self.assertEqual(buffer.first_bands(table, target), [10, 11, 12])
         self.assertEqual(buffer.first_bands(table, 10e9), [0, 1, 2])
         with self.assertRaises(ValueError):
@@ -167,6 +169,12 @@ class Plan(unittest.TestCase):
         # a scaled estimate that points back into the measured bands moves just past them
         spans = {band: (nominal(band) / 1.01, nominal(band) * 1.01) for band in (10, 11, 12)}
         self.assertEqual(buffer.recentred(spans, table, nominal(12) * 0.95, "lower"), [13, 14, 15])
+
+
+    def test_top_frequency(self):
+        table = {band: nominal(band) for band in (0, 8, 16, 32)}
+        self.assertAlmostEqual(buffer.top_frequency(table, [5, 6, 7]), buffer.TOP_MARGIN * nominal(5), delta=1e3)
+        self.assertAlmostEqual(buffer.top_frequency(table, [7, 5]), buffer.TOP_MARGIN * nominal(5), delta=1e3)
 
 
 class Decks(unittest.TestCase):

@@ -8,3 +8,5 @@ At equal fins the NMOS is the stronger device in every corner (the trip point of
 
 ## Fix
 We added PMOS fins stage by stage and swept the fin counts against tt, ss and ff at the tank's own swing. The chosen sizes (3:2 in the inn-path inverter, the blend and the pre-driver, 6:4 in the output stage) give 50.03% at tt, 50.29% at ss and 49.76% at ff, and stay within 49.7% to 50.4% for swings from 35 to 150 mV (same deck, no mismatch).
+
+These figures are from the cell of commit 557e3ef, before the input stages were rebuilt as three self-biased inverters per tank phase. The fin counts of the inn-path inverter, the blend and the driver carried over unchanged.

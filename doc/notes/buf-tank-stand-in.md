@@ -6,5 +6,7 @@ The buffer bench was first built around dorilo_osc, with a short search for the 
 ## Cause
 The offsets reach the oscillator's current. In the operating point with the oscillator enabled, the supply current of dorilo_osc ranged from 0.18 to 1.65 mA over six seeds against 0.81 mA without mismatch, and the bias line moved from 162 to 257 mV. The constant-gm bias develops only a few tens of millivolts across its resistor, so a 10 mV offset on one of its single devices moves the bias current by tens of percent.
 
-## Fix
+## Fix (withdrawn)
 Until the oscillator holds its frequency and amplitude under mismatch, the bench drives inp and inn with antiphase sines at 4.5 GHz through 1.1 kOhm (the tank impedance 1/gm for the gyrator's 0.9 mS), with 0.30 V common mode and the single-ended swing of the nominal oscillator at 4.5 GHz (93 mV at tt, 48 mV at ss, 112 mV at ff). The stand-in agrees with the oscillator at ss: with the oscillator at nominal devices and mismatch on the buffer alone, the 30 seeds gave 48.96% to 51.32% (sigma 0.60%), against 48.99% to 51.38% (sigma 0.61%) from the stand-in.
+
+The stand-in has since been withdrawn. The buffer bench now drives out_buffer from dorilo_osc with every instance of both, and of the oscillator's loads, under mismatch, and each seed finds its own band and fine code before the duty is measured. A seed that does not oscillate or cannot reach 4.5 GHz fails the bench.
