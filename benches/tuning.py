@@ -35,6 +35,7 @@ SETTLE_CYCLES = 1
 FINE_EDGE = 25e-12
 ABSTOL = 1e-10
 VNTOL = 1e-5
+STEP_RETRIES = 2
 MAX_STEP = 7e-12
 GUARD_CYCLES = 1  # a window of N cycles needs N + 1 crossings, so up to one cycle more
 START_GRID = 4e-12  # breakpoint spacing while the supply and bias start
@@ -477,8 +478,20 @@ def run_band(band, low_ghz, high_ghz, margin, settings, patience=1):
     """
     times = schedule(low_ghz, high_ghz, margin, patience)
     path = settings["folder"] / f"tuning_band_{band:02d}.sp"
-    path.write_text(deck(band, times, settings))
-    _, cpu = spice.run(path, times["stop"])
+    # ngspice still stops now and then with "timestep too small" on the bias line, a few ns into a
+    # run, at one step size and not at a slightly shorter one; such a run is repeated with shorter
+    # steps, at most STEP_RETRIES times, and every repeat is logged.
+    for retry in range(STEP_RETRIES + 1):
+        path.write_text(deck(band, times, settings))
+        try:
+            _, cpu = spice.run(path, times["stop"])
+            break
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or retry == STEP_RETRIES:
+                raise
+            settings["log"](f"band {band}: {error}; run again with steps of {0.8 * times['max_step']:.3e} s")
+            settings["retries"].append(band)
+            times["max_step"] *= 0.8
     try:
         time, vectors = measure.read_wrdata(settings["folder"] / data_name(band), 1 + len(settings["rails"]))
     except ValueError as error:
@@ -556,6 +569,9 @@ def main():
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
+    settings["log"] = log
+    settings["retries"] = []
+
     table = {}
     rails = {}
     failures = {}
@@ -596,6 +612,7 @@ def main():
                              *(f"{value:.4f}" for value in rails[band])])
 
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+    print(f"step_retries = {len(settings['retries'])}")
     if failures:
         raise BenchError("the bench gives no figures: " + "; ".join(reason for _, reason in sorted(failures.items())))
     if not table:
