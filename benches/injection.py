@@ -42,7 +42,8 @@ MAP_CODES = (0, 512, 1023)
 MAP_SETTLE_S = 1.0e-9
 SETTLED_SPREAD = 3e-4  # stretches of a window must agree this closely
 MAP_BANDS_MAX = 4
-BAND_FIRST = {"tt": 12, "ss": 1, "ff": 20}
+BAND_FIRST = {"tt": 15, "ss": 1, "ff": 40}  # guesses at 4.5 GHz from the band plan
+BAND_STEP = 0.035  # rough relative step of one band, to aim the next map
 BAND_MAX = 63
 FINE_MAX = 1023
 
@@ -60,6 +61,7 @@ CURVE_HIGH_S = 1.2e-9
 # to the release with the free period.
 FIT_BEFORE_S = 1.0e-9
 FIT_MARGIN_S = 20e-12
+RESIDUAL_BEFORE_S = 2e-12  # V_A left by the switches is read this long before the release
 
 # LOCKED RUNS
 SETTLE_CYCLES = 1  # injected cycles before the check
@@ -68,7 +70,8 @@ CHECK_SLOTS = 2  # cycles compared with the same cycles one pattern period later
 LOCK_REPEAT_DEG = 30.0  # a slip moves the phase by 180 degrees
 SEARCH_START = 0.9  # first detuning, as a fraction of the edge the curve predicts
 SEARCH_STEP = 1.25  # until the edge is bracketed, then bisection
-LOCK_RUNS_MAX = 3  # a side
+LOCK_RUNS_MIN = 2  # a side; the search stops at the first bracket after these
+LOCK_RUNS_MAX = 3
 
 
 # PHASE FITS
@@ -480,9 +483,23 @@ def pulse_corrections(time, tank, pulse, vdd, expected, strobe_deg, stop):
         after = phase_at(*fits[index + 1], release) + strobe_deg
         window_before = (time >= starts[index] - FIT_BEFORE_S) & (time <= starts[index])
         window_after = (time >= ends[index] - FIT_BEFORE_S) & (time <= ends[index])
-        rows.append((error, correction(error, after), float(np.max(np.abs(tank[window_before]))),
-                     float(np.max(np.abs(tank[window_after])))))
+        swing = float(np.max(np.abs(tank[window_before])))
+        held = abs(float(np.interp(release - RESIDUAL_BEFORE_S, time, tank))) / swing
+        start_phase = phase_at(*fits[index], starts[index])
+        rows.append((error, correction(error, after), swing, float(np.max(np.abs(tank[window_after]))),
+                     100.0 * held, start_phase))
     return rows
+
+
+def collapse_pct(rows):
+    """Largest V_A left just before the release, in percent of the swing, over every pulse.
+
+    With V_A shorted the gyrator still drives gm2 V_B into the switches, so the largest share is
+    left by pulses that start near a crossing of V_A, where V_B is near its peak.
+    """
+    if not rows:
+        raise ValueError("no pulses")
+    return max(row[4] for row in rows)
 
 
 def read_environment():
@@ -501,6 +518,7 @@ class Tuning:
         self.bench = bench
         self.maps = {}
         self.clear = {}
+        self.extra = {}
         self.next_band = first_band
 
     def strobe_deg(self, band, fine):
@@ -509,9 +527,19 @@ class Tuning:
         clear = np.interp(fine, MAP_CODES, self.clear[band])
         return strobe_phase(whole, clear, 1.0 / REFERENCE_HZ), float(clear)
 
+    def add(self, band, fine, hz):
+        """A free-running frequency measured at another code, which refines the band's map."""
+        self.extra.setdefault(band, {})[fine] = hz
+
+    def points(self, band):
+        table = dict(zip(MAP_CODES, self.maps[band]))
+        table.update(self.extra.get(band, {}))
+        codes = sorted(table)
+        return codes, [table[code] for code in codes]
+
     def code(self, target_hz):
         for band in sorted(self.maps, key=lambda band: self.centring(band, target_hz)):
-            fine = fine_for(MAP_CODES, self.maps[band], target_hz)
+            fine = fine_for(*self.points(band), target_hz)
             if fine is not None:
                 return band, fine
         while len(self.maps) < MAP_BANDS_MAX:
@@ -537,8 +565,11 @@ class Tuning:
         below = [band for band, hz in self.maps.items() if hz[-1] < target_hz]
         if above and below and max(above) + 1 == min(below):
             raise BenchError(f"{target_hz / 1e9:.4f} GHz falls in the gap between bands {max(above)} and {min(below)}")
-        band = max(above) + 1 if above and not below else min(below) - 1 if below and not above else \
-            (max(above) + 1 if above else min(below) - 1)
+        nearest = min(self.maps, key=lambda band: abs(math.log(np.mean(self.maps[band]) / target_hz)))
+        jump = round(math.log(np.mean(self.maps[nearest]) / target_hz) / BAND_STEP)
+        band = nearest + (jump if jump else (1 if nearest in above else -1))
+        if above and below:
+            band = max(above) + 1 if nearest in above else min(below) - 1
         if not 0 <= band <= BAND_MAX or band in self.maps:
             raise BenchError(f"no band left to reach {target_hz / 1e9:.4f} GHz")
         return band
@@ -549,9 +580,9 @@ def write_curve(folder, rows):
     ordered = sorted(rows, key=lambda row: fold(row[0]))
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["phase_error_deg", "correction_deg", "swing_before_v", "swing_after_v"])
-        for error, removed, before, after in ordered:
-            writer.writerow([f"{fold(error):.2f}", f"{removed:.2f}", f"{before:.4f}", f"{after:.4f}"])
+        writer.writerow(["phase_error_deg", "correction_deg", "swing_before_v", "swing_after_v", "held_pct"])
+        for error, removed, before, after, held, _ in ordered:
+            writer.writerow([f"{fold(error):.2f}", f"{removed:.2f}", f"{before:.4f}", f"{after:.4f}", f"{held:.2f}"])
     return path
 
 
@@ -560,10 +591,11 @@ def edge_search(bench, tuning, side, predicted_pct, log):
     locks, fails = [], []
     trial = predicted_pct * SEARCH_START
     runs = 0
-    while runs < LOCK_RUNS_MAX:
+    while runs < LOCK_RUNS_MAX and not (locks and fails and runs >= LOCK_RUNS_MIN):
         band, fine = tuning.code(TARGET_HZ * (1 + side * trial / 100))
         tag = f"lock_{'high' if side > 0 else 'low'}_{runs}"
         free, repeat, _ = bench.locked(tag, band, fine)
+        tuning.add(band, fine, free)
         runs += 1
         detuning = 100 * (free / TARGET_HZ - 1) * side
         held = repeat <= LOCK_REPEAT_DEG
@@ -588,6 +620,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--every-pulse", action="store_true",
                         help="lock with a pulse in every reference cycle instead of the operating pattern")
+    parser.add_argument("--curve-only", action="store_true",
+                        help="stop after the correction curve (for the model at every corner)")
     parser.add_argument("--width", choices=["00", "01", "10", "11"], default=None,
                         help="width code w1 w0 (default: the operating code)")
     arguments = parser.parse_args()
@@ -612,6 +646,10 @@ def main():
     print(f"no_work_phase_deg = {no_work:.1f}")
     print(f"no_work_ps = {no_work / 360 / TARGET_HZ * 1e12:.2f}")
     reach_above, reach_below = reach([row[0] for row in rows], [row[1] for row in rows], no_work)
+    print(f"collapse_pct = {collapse_pct(rows):.2f}")
+    if arguments.curve_only:
+        print(f"cpu_s = {bench.cpu:.1f}")
+        return
 
     # locked runs at the edges
     # A fast tank gains phase on the release each period, which the positive side of the curve removes.

@@ -133,6 +133,13 @@ class PulseCorrections(unittest.TestCase):
         rows = injection.pulse_corrections(time, signal, pulse, vdd, 3, 0.0, time[-1])
         self.assertAlmostEqual(rows[0][0], 30.0, delta=0.2)
 
+    def test_collapse_is_the_worst_pulse(self):
+        rows = [(0, 0, 0.17, 0.17, 0.5, 5.0), (0, 0, 0.17, 0.17, 3.0, 80.0), (0, 0, 0.17, 0.17, 1.0, 40.0)]
+        self.assertEqual(injection.collapse_pct(rows), 3.0)
+        self.assertEqual(injection.collapse_pct(rows[::-1]), 3.0)
+        with self.assertRaises(ValueError):
+            injection.collapse_pct([])
+
     def test_missing_pulse_fails(self):
         time, signal, pulse, vdd, _ = self.record([10.0, 10.0, 10.0], [0.0])
         with self.assertRaises(BenchError):
@@ -217,6 +224,9 @@ class EdgeSearch(unittest.TestCase):
     class FakeTuning:
         def code(self, target_hz):
             return 1, int(round(target_hz / 1e6))
+
+        def add(self, band, fine, hz):
+            pass
 
     def test_edge_is_bracketed_on_each_side(self):
         for side in (1, -1):
