@@ -31,15 +31,22 @@ FINE_SETTLE_S = 1.1e-9
 BAND_SETTLE_S = 0.4e-9
 PLAN_SETTLE_S = 1.0e-9
 WINDOW_CYCLES = 5
-SEARCH_STEPS = 40  # per cycle of the fastest band a run can visit
-MAX_STEP_S = 4.0e-12
+
+# TIME STEP
 # Steps of 1/25 of the fastest band's period stopped ngspice with "timestep too small" at the bias
 # node, at tt band 0 (6.9 GHz, 6.3 ps) and ff band 0 (10 GHz, 4 ps).
+SEARCH_STEPS = 40  # per cycle of the fastest band a run can visit
+MAX_STEP_S = 4.0e-12
+MIN_STEP_S = 1.0e-12
+
+# NOMINAL BAND PLAN
 PLAN_BANDS = (0, 6, 12, 24, 40, 63)
 PLAN_WINDOW_S = 2.0e-9  # band 0; longer in the slower bands
 PLAN_TOP_HZ = 8.4e9  # above band 0 at tt; divided by res_scale and cap_scale, it sets the plan run's step
 TOP_MARGIN = 1.2  # fine span and mismatch above a band's nominal mid-scale frequency
 PLAN_FINE = 512
+
+# SEARCH PER SEED
 CANDIDATES = 3
 SEARCHES = 3
 REFINEMENTS = 2
@@ -299,11 +306,22 @@ class Seed:
         # breakpoints kept off the step grid, where ngspice can stop with "timestep too small"
         stop = float(f"{stop + 0.37e-12:.6e}")
         path = self.folder / f"{stem}.sp"
-        path.write_text(deck(f"dorilo_osc and out_buffer, {self.name}, run {self.runs}", self.header, self.circuit.name,
-                             code_sources(steps, self.vdd, start_state is None), stop, step, f"{stem}.txt",
-                             self.nets, start_state))
-        log, cpu = spice.run(path, stop)
-        self.cpu += cpu
+        while True:
+            path.write_text(deck(f"dorilo_osc and out_buffer, {self.name}, run {self.runs}", self.header,
+                                 self.circuit.name, code_sources(steps, self.vdd, start_state is None), stop, step,
+                                 f"{stem}.txt", self.nets, start_state))
+            try:
+                log, cpu = spice.run(path, stop)
+                self.cpu += cpu
+                break
+            except spice.BenchError as error:
+                self.cpu += getattr(error, "cpu_s", 0.0)
+                # A seed faster than its band's nominal frequency can still meet "timestep too small",
+                # so the run is repeated with half the step, down to 1 ps.
+                text = path.with_suffix(".log").read_text(errors="replace").lower()
+                if "timestep too small" not in text or step < MIN_STEP_S * 1.5:
+                    raise
+                step /= 2
         self.state = final_state(log, self.nets)
         time, (positive, negative, out, current) = measure.read_wrdata(self.folder / f"{stem}.txt", 4)
         return time, positive, negative, out, current

@@ -21,7 +21,7 @@ PROBLEM = re.compile(r"^\s*(error|fatal).*$|^.*(timestep too small|simulation in
 
 
 class BenchError(Exception):
-    pass
+    cpu_s = 0.0  # CPU seconds of the run that failed, where there was one
 
 
 # ENVIRONMENT
@@ -157,17 +157,21 @@ def run(deck, stop=None):
     process.returncode = code
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"{deck.name}: ngspice exited with {code}, see {log}")
-    problem = PROBLEM.search(text)
-    if problem:
-        raise BenchError(f"{deck.name}: {problem.group(0).strip()} (see {log})")
-    if stop is not None:
-        reached = end_time(text)
-        if reached is None:
-            raise BenchError(f"{deck.name}: no end_time printed, see {log}")
-        if reached < stop * (1 - 1e-6):
-            raise BenchError(f"{deck.name}: stopped at {reached:.6g} s, short of {stop:.6g} s")
+    try:
+        if code != 0:
+            raise BenchError(f"{deck.name}: ngspice exited with {code}, see {log}")
+        problem = PROBLEM.search(text)
+        if problem:
+            raise BenchError(f"{deck.name}: {problem.group(0).strip()} (see {log})")
+        if stop is not None:
+            reached = end_time(text)
+            if reached is None:
+                raise BenchError(f"{deck.name}: no end_time printed, see {log}")
+            if reached < stop * (1 - 1e-6):
+                raise BenchError(f"{deck.name}: stopped at {reached:.6g} s, short of {stop:.6g} s")
+    except BenchError as error:
+        error.cpu_s = cpu
+        raise
     return text, cpu
 
 

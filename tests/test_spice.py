@@ -188,8 +188,9 @@ class Run(unittest.TestCase):
 
     def test_run_short_of_its_stop_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(spice.BenchError):
+            with self.assertRaises(spice.BenchError) as caught:
                 spice.run(self.deck(folder, self.CONTROL), stop=2e-9)
+            self.assertGreater(caught.exception.cpu_s, 0.0)
             with self.assertRaises(spice.BenchError):
                 spice.run(self.deck(folder, ".tran 10p 1n\n.control\nrun\n.endc"), stop=1e-9)
 
