@@ -487,9 +487,15 @@ def run_band(band, low_ghz, high_ghz, margin, settings, patience=1):
             _, cpu = spice.run(path, times["stop"])
             break
         except BenchError as error:
-            if "timestep too small" not in str(error).lower() or retry == STEP_RETRIES:
-                raise
-            settings["log"](f"band {band}: {error}; run again with steps of {0.8 * times['max_step']:.3e} s")
+            # ngspice may exit 1 after the abort, and then the reason is only in the log
+            try:
+                problem = spice.PROBLEM.search(path.with_suffix(".log").read_text(errors="replace"))
+            except OSError:
+                problem = None
+            reason = f"{error} ({problem.group(0).strip()})" if problem else str(error)
+            if "timestep too small" not in reason.lower() or retry == STEP_RETRIES:
+                raise BenchError(f"band {band}: {reason}") from None
+            settings["log"](f"band {band}: {reason}; run again with steps of {0.8 * times['max_step']:.3e} s")
             settings["retries"].append(band)
             times["max_step"] *= 0.8
     try:

@@ -322,5 +322,53 @@ class Deck(unittest.TestCase):
         self.assertNotIn(" 1k", text)
 
 
+class StepRetries(unittest.TestCase):
+    def setUp(self):
+        import tempfile
+        self.folder = Path(tempfile.mkdtemp())
+        self.settings = {"header": "header.sp", "netlist": "cells.sp", "oscillator": "osc.spice",
+                         "vdd_defined": True, "vdd": 0.7, "present": set(), "rails": ["rail1"],
+                         "folder": self.folder, "log": lambda text: None, "retries": []}
+        self.steps = []
+        self.original = tuning.spice.run
+
+    def tearDown(self):
+        tuning.spice.run = self.original
+
+    def fake_run(self, failures, reason):
+        def run(path, stop):
+            text = Path(path).read_text()
+            self.steps.append(float(text.split(".tran ")[1].split()[0]))
+            if len(self.steps) <= failures:
+                Path(path).with_suffix(".log").write_text(f"doAnalyses: TRAN:  {reason}\n")
+                raise BenchError(f"{Path(path).name}: ngspice exited with 1")
+            time, swing, rail = record(3.3, stop_ns=stop * 1e9 + 0.01)
+            with open(self.folder / tuning.data_name(7), "w") as handle:
+                for row in zip(time, swing, rail):
+                    handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+            return "", 1.0
+        tuning.spice.run = run
+
+    def test_timestep_too_small_runs_again_with_shorter_steps(self):
+        self.fake_run(1, "Timestep too small; time = 2e-09")
+        low, high, _ = tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
+        self.assertAlmostEqual(low["ghz"], 3.3, places=3)
+        self.assertEqual(len(self.steps), 2)
+        self.assertAlmostEqual(self.steps[1], 0.8 * self.steps[0], delta=1e-16)
+        self.assertEqual(self.settings["retries"], [7])
+
+    def test_repeated_aborts_fail(self):
+        self.fake_run(tuning.STEP_RETRIES + 1, "Timestep too small; time = 2e-09")
+        with self.assertRaises(BenchError):
+            tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
+        self.assertEqual(len(self.steps), tuning.STEP_RETRIES + 1)
+
+    def test_other_failures_are_not_repeated(self):
+        self.fake_run(1, "Error: singular matrix")
+        with self.assertRaises(BenchError):
+            tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
+        self.assertEqual(len(self.steps), 1)
+
+
 if __name__ == "__main__":
     unittest.main()
