@@ -32,7 +32,6 @@ REFERENCE_EDGE_S = 30e-12
 REFERENCE_OHMS = 200
 REFERENCE_DELAY_S = 1e-9
 RESET_RELEASE_S = 0.5e-9
-CONTROL_OHMS = 1000  # search deck: control pins driven through a resistor
 CONTROL_EDGE_S = 20e-12
 
 # The free-running runs hold injection off with a settle count that cannot end within the run.
@@ -63,25 +62,31 @@ PRESET_TOLERANCE = 0.0004
 PRESET_RUNS = 4
 START_TOLERANCE_DEG = 3.0
 START_AIM_DEG = 1.0
+DELAY_PULL = 0.015
 # The successive approximation reaches twice its first step, which is set from the gain
-# that the search measured so that it reaches this share of f.
+# that the search measured so that it reaches this share of f. Once acquired, the tracker
+# steps by as many LSB as stay within the dither the fine LSB is allowed (0.02% of f), so
+# that it follows the tank's slow drift after start-up.
 ACQUIRE_REACH = 0.012
+TRACK_STEP = 0.0002
 
 # MEASUREMENT
 TOLERANCE_DEG = 5.0
 SETTLED_CYCLES = 8
 SLOPE_LIMIT_DEG = 0.3
-# Phases are read half a reference period after each edge, a whole number of output
-# cycles, so that no output edge is read while the pulse holds node A at zero.
-PHASE_OFFSET_CYCLES = RATIO // 2
+# Phases are read one output cycle after each reference edge, so that no output edge is read
+# while the pulse holds node A at zero, and a skipped cycle shows one period of free-running
+# drift, as its sampler does, rather than the one and a half of a read at mid-period.
+PHASE_OFFSET_CYCLES = 1
 
 # SAMPLER DEAD BAND
-# A decision is judged only when the tank's crossing lies further from the release than the
-# sampler can resolve: the aperture left after the release strobe's lead (about 3 ps at
-# every corner) plus the voltage the trim takes as offset (V_A held by the switches in trim
-# mode), turned into time by the tank's slope at its crossing in this run.
-APERTURE_RESIDUAL_S = 3e-12
-TRIM_RESIDUAL_V = {"tt": 8.3e-3, "ss": 2.0e-3, "ff": 4.6e-3}
+# A decision is judged only when the tank's crossing lies outside what the sampler is stated
+# to resolve. The sampler decides a few picoseconds after the release (its aperture less the
+# release strobe's lead, per corner), so a crossing up to that long after the release may be
+# called early; and the trim leaves up to 3 mV of offset either way, turned into time by the
+# tank's slope at its crossings in this run.
+APERTURE_RESIDUAL_S = {"tt": 5.0e-12, "ss": 5.3e-12, "ff": 3.6e-12}
+TRIM_RESIDUAL_V = 3e-3
 
 # inner nets of dorilo_ilcm
 TANK_P = "xdut.a_p"
@@ -176,7 +181,7 @@ def reference_source(vdd, ref_delay):
             f"{REFERENCE_EDGE_S:.3g} {high:.6e} {PERIOD:.6e})")
 
 
-def deck_tail(stop, wave, probes):
+def deck_tail(stop, wave, probes, options=""):
     step = 1.0 / (TARGET_HZ * STEPS_PER_CYCLE)
     return [
         "",
@@ -185,7 +190,7 @@ def deck_tail(stop, wave, probes):
         f"xload 0 vdd clk_out clk_out_load {KIT_INVERTER}",
         ".ic " + " ".join(f"v({node})={volts:.4g}" for node, volts in START_VOLTS.items()),
         "",
-        ".options method=trap chgtol=1e-16 rshunt=1e10",
+        f".options method=trap chgtol=1e-16 rshunt=1e10 {options}".rstrip(),
         f".tran {step:.4g} {stop:.9e} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
@@ -201,19 +206,22 @@ def deck_tail(stop, wave, probes):
 
 
 def control_source(name, level_at, vdd):
-    """A control pin driven through a resistor; level_at is [(time, 0 or 1), ...] from time zero."""
-    points = [f"0 {level_at[0][1] * vdd:.4g}"]
+    """A control pin driven as the logic drives it, through a kit inverter from an inverted source.
+
+    level_at is [(time, 0 or 1), ...] from time zero; the source ramps up with the supplies.
+    """
+    points = ["0 0", f"{SUPPLY_RAMP_S:.3g} {(1 - level_at[0][1]) * vdd:.4g}"]
     for (time, level), (_, previous) in zip(level_at[1:], level_at[:-1]):
         if level != previous:
-            points.append(f"{time:.6e} {previous * vdd:.4g}")
-            points.append(f"{time + CONTROL_EDGE_S:.6e} {level * vdd:.4g}")
-    return [f"v{name} {name}_source 0 pwl({' '.join(points)})",
-            f"r{name} {name}_source {name} {CONTROL_OHMS}"]
+            points.append(f"{time:.6e} {(1 - previous) * vdd:.4g}")
+            points.append(f"{time + CONTROL_EDGE_S:.6e} {(1 - level) * vdd:.4g}")
+    return [f"v{name} {name}_inverted 0 pwl({' '.join(points)})",
+            f"xout_{name} 0 vdd {name}_inverted {name} {KIT_INVERTER}"]
 
 
 # LOGIC IMAGE
 
-def compile_logic(settings, tag, band, fine, settle, acquire_shift):
+def compile_logic(settings, tag, band, fine, settle, gains):
     image = settings["dir"] / f"logic_{tag}.vvp"
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources or not WRAPPER.is_file():
@@ -223,7 +231,8 @@ def compile_logic(settings, tag, band, fine, settle, acquire_shift):
                f"-Pdorilo_ctrl_cosim.PRESET_FINE={fine}",
                f"-Pdorilo_ctrl_cosim.SETTLE_CYCLES={settle}",
                f"-Pdorilo_ctrl_cosim.GATE_PERIOD={GATE_PERIOD}",
-               f"-Pdorilo_ctrl_cosim.ACQUIRE_SHIFT={acquire_shift}",
+               f"-Pdorilo_ctrl_cosim.TRACK_GAIN={gains[0]}",
+               f"-Pdorilo_ctrl_cosim.ACQUIRE_SHIFT={gains[1]}",
                f"-Pdorilo_ctrl_cosim.RATIO={RATIO}",
                "-Pdorilo_ctrl_cosim.OSC_RUNNING=1"]
     result = subprocess.run(command + [str(path) for path in sources + [WRAPPER]],
@@ -312,11 +321,14 @@ class Runner:
         for name in ["clk_ref", "pd_early", "pd_polarity"]:
             lines.append(f"xin_{name} 0 vdd {name} {name}_inverted {KIT_INVERTER}")
         probes = ["v(ref_source)", f"v({TANK_P})", f"v({TANK_N})", f"v({PULSE})"]
-        time, waves = self.simulate(tag, lines + deck_tail(stop, f"{tag}.txt", probes), stop, probes)
+        # Without the logic's event breakpoints the search deck stalls on its time step at ff
+        # unless the relative tolerance is tightened.
+        time, waves = self.simulate(tag, lines + deck_tail(stop, f"{tag}.txt", probes, "reltol=1e-4"), stop,
+                                    probes)
         return time, waves, pulse_edge
 
-    def loop_run(self, tag, band, fine, settle, acquire_shift, ref_delay, stop, probes):
-        image = compile_logic(self.settings, tag, band, fine, settle, acquire_shift)
+    def loop_run(self, tag, band, fine, settle, gains, ref_delay, stop, probes):
+        image = compile_logic(self.settings, tag, band, fine, settle, gains)
         settings = dict(self.settings, ref_delay=ref_delay)
         lines = deck_head(settings, f"dorilo loop at {TARGET_HZ / 1e9:g} GHz, corner {settings['corner']}",
                           self.kit_cells)
@@ -427,8 +439,12 @@ def preset_code(found):
     return searched, preset
 
 
+def track_gain(gain):
+    return max(1, int(TRACK_STEP * TARGET_HZ / gain))
+
+
 def acquire_shift(gain):
-    steps = ACQUIRE_REACH / 2 * TARGET_HZ / gain
+    steps = ACQUIRE_REACH / 2 * TARGET_HZ / gain / track_gain(gain)
     return int(min(max(math.ceil(math.log2(steps)), 0), 9))
 
 
@@ -457,7 +473,7 @@ def free_runs(runner, found, band, fine, start_deg):
         edges = reference_edges(ref_delay, enable + 1)
         release = edges[enable] + found["release_delay"]
         stop = release + 0.5e-9
-        time, waves = runner.loop_run(f"free_{run}", band, fine, HOLD_OFF_SETTLE, 0, ref_delay, stop,
+        time, waves = runner.loop_run(f"free_{run}", band, fine, HOLD_OFF_SETTLE, (1, 0), ref_delay, stop,
                                       ["v(ref_source)", f"v({TANK_P})", f"v({TANK_N})"])
         try:
             frequency = measure.mean_frequency(time, tank(waves), 0.0, edges[enable - 1], edges[enable])
@@ -476,8 +492,9 @@ def free_runs(runner, found, band, fine, start_deg):
         if abs(miss) <= START_AIM_DEG:
             return {"time": time, "waves": waves, "ref_delay": ref_delay, "fine": fine,
                     "frequency": frequency, "vdd": vdd}
-        # a later reference moves the release later, so the tank's crossing comes earlier against it
-        ref_delay += measure.wrap(miss) / 360.0 / frequency
+        # A later reference moves the release later, so the tank's crossing comes earlier against
+        # it, and by 1 to 2% more than the shift, because the tank's half-period load moves too.
+        ref_delay += miss / 360.0 / frequency / (1 + DELAY_PULL)
     raise BenchError(f"the preset and start phase did not converge in {PRESET_RUNS} free runs")
 
 
@@ -489,11 +506,11 @@ def acquire_probes():
             + [f"v(fine{bit})" for bit in range(10)] + ["i(vip)"])
 
 
-def acquire(runner, band, fine, shift, ref_delay):
+def acquire(runner, band, fine, gains, ref_delay):
     enable = first_pulse_edge(ref_delay)
     count = enable + ACQUIRE_CYCLES + 1
     stop = reference_edges(ref_delay, count)[-1] + PERIOD / 2 + 0.3e-9
-    time, waves = runner.loop_run("acquire", band, fine, SETTLE_CYCLES, shift, ref_delay, stop, acquire_probes())
+    time, waves = runner.loop_run("acquire", band, fine, SETTLE_CYCLES, gains, ref_delay, stop, acquire_probes())
     return time, waves, enable
 
 
@@ -520,8 +537,12 @@ def figures(settings, time, waves, predicted_enable, free):
         raise ValueError(f"the first pulse follows edge {enable}, but the delay was set for edge {predicted_enable}")
 
     # PHASE AND LOCK
+    # Once locked, the phase repeats with the gating pattern: the cycle after a skipped pulse
+    # carries a period of free-running drift. Each cycle is held to the settled phase of its
+    # own place in the pattern; the pattern's own spread is the spur's business.
     phases = measure.cycle_phase(edges + PHASE_OFFSET_CYCLES * output_period, outputs, RATIO)
-    settled = measure.settled(phases, SETTLED_CYCLES)
+    settled = measure.pattern_settled(phases, GATE_PERIOD, SETTLED_CYCLES)
+    spread = float(np.ptp(measure.wrap(settled[-GATE_PERIOD:] - settled[-1])))
     slope = measure.phase_slope(phases, SETTLED_CYCLES)
     flag = measure.flag_cycle(edges, time[awake], waves["v(locked)"][awake], half)
     cycles = measure.lock_cycles(phases, settled, TOLERANCE_DEG, enable, flag)
@@ -572,16 +593,19 @@ def figures(settings, time, waves, predicted_enable, free):
     strobe_times = np.array([strobes[(strobes > edges[index])][0] for index in skipped])
     crossings = np.sort(np.concatenate([measure.crossings(time, tank(waves), 0.0, 1),
                                         measure.crossings(time, tank(waves), 0.0, -1)]))
-    trim = TRIM_RESIDUAL_V.get(settings["corner"])
-    if trim is None:
-        raise ValueError(f"no sampler trim residual stated for corner {settings['corner']}")
-    dead_band = APERTURE_RESIDUAL_S + trim / tank_slope(time, tank(waves), crossings)
+    aperture = APERTURE_RESIDUAL_S.get(settings["corner"])
+    if aperture is None:
+        raise ValueError(f"no sampler aperture residual stated for corner {settings['corner']}")
+    trim = TRIM_RESIDUAL_V / tank_slope(time, tank(waves), crossings)
+    dead_band = (-trim, aperture + trim)
     codes = measure.sample_code(time, [waves[f"v(fine{bit})"] for bit in range(10)], half, middles)
     moved = np.nonzero(np.diff(codes))[0] + 1
     change_times, change_steps = middles[moved], np.diff(codes)[moved - 1]
     window_s = 1.5 * PERIOD
-    decisions, wrong = measure.tracking_decisions(crossings, inferred, change_times, change_steps,
-                                                  window_s, output_period / 2, dead_band)
+    # the dead band as a margin about its middle
+    middle = (dead_band[0] + dead_band[1]) / 2
+    decisions, wrong = measure.tracking_decisions(crossings, inferred + middle, change_times, change_steps,
+                                                  window_s, output_period / 2, dead_band[1] - middle)
     _, wrong_strobe = measure.tracking_decisions(crossings, strobe_times, change_times, change_steps,
                                                  window_s, output_period / 2, 1e-12)
     rows = []
@@ -612,7 +636,8 @@ def figures(settings, time, waves, predicted_enable, free):
         "decision_rows": rows,
         "steady_ups": ups,
         "steady_downs": downs,
-        "settled_deg": settled,
+        "settled_deg": settled[-1],
+        "pattern_spread_deg": spread,
         "enable_edge": enable,
         "flag_edge": flag,
         "phases": phases,
@@ -634,7 +659,8 @@ def check(result, start_deg, searched):
                         f"{SETTLED_CYCLES} cycles")
     if result["wrong_decisions"]:
         problems.append(f"{result['wrong_decisions']} of {result['decisions']} tracker decisions have the "
-                        f"wrong sign outside the {result['dead_band'] * 1e12:.1f} ps dead band")
+                        f"wrong sign outside the dead band ({result['dead_band'][0] * 1e12:+.1f} to "
+                        f"{result['dead_band'][1] * 1e12:+.1f} ps from the release)")
     if not (result["steady_ups"] and result["steady_downs"]):
         problems.append(f"the steady window holds {result['steady_ups']} raising and {result['steady_downs']} "
                         "lowering decisions, not both")
@@ -667,15 +693,16 @@ def main():
     try:
         found = search(runner)
         searched, preset = preset_code(found)
-        shift = acquire_shift(found["gain"])
+        gains = (track_gain(found["gain"]), acquire_shift(found["gain"]))
         print(f"band {found['band']}, searched fine {searched}, preset {preset}, gain "
-              f"{found['gain'] / 1e3:.1f} kHz per LSB, first step {1 << shift}, release "
+              f"{found['gain'] / 1e3:.1f} kHz per LSB, first step {gains[0] << gains[1]}, tracking step "
+              f"{gains[0]}, release "
               f"{found['release_delay'] * 1e12:.1f} ps after the reference edge, width {found['width'] * 1e12:.1f} ps",
               file=sys.stderr)
         free = free_runs(runner, found, found["band"], preset, options.start_deg)
         # the loop deck's own searched code, should its frequency differ from the search deck's
         searched += free["fine"] - preset
-        time, waves, enable = acquire(runner, found["band"], free["fine"], shift, free["ref_delay"])
+        time, waves, enable = acquire(runner, found["band"], free["fine"], gains, free["ref_delay"])
         result = figures(settings, time, waves, enable, free)
     except ValueError as error:
         raise BenchError(str(error)) from None
@@ -694,12 +721,14 @@ def main():
           f"lock flag at edge {result['flag_edge']}, settled phase {result['settled_deg']:.1f} deg, final fine "
           f"{result['final_code']}, steady window {result['window'][0] * 1e9:.2f} to {result['window'][1] * 1e9:.2f} "
           f"ns, largest sideband at {result['spur_offset'] / 1e6:+.1f} MHz, dead band "
-          f"{result['dead_band'] * 1e12:.1f} ps, {runner.count} runs", file=sys.stderr)
+          f"{result['dead_band'][0] * 1e12:+.1f} to {result['dead_band'][1] * 1e12:+.1f} ps, {runner.count} runs",
+          file=sys.stderr)
 
     print(f"lock_cycles = {result['lock_cycles']}")
     print(f"start_error_deg = {result['start_error_deg']:.2f}")
     print(f"start_folded_deg = {measure.fold_half_turn(result['start_error_deg']):.2f}")
     print(f"phase_slope_deg = {result['slope']:.3f}")
+    print(f"pattern_spread_deg = {result['pattern_spread_deg']:.2f}")
     print(f"spur_dbc = {result['spur_dbc']:.2f}")
     print(f"power_mw = {result['power_mw']:.4f}")
     print(f"preset_offset_pct = {(free['frequency'] / TARGET_HZ - 1) * 100:.3f}")

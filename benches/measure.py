@@ -237,15 +237,41 @@ def flag_cycle(ref_edges, time, flag, level):
     return index
 
 
+def pattern_settled(phases, period, count):
+    """Settled phase of each position of a pattern that repeats every period cycles.
+
+    Returns one value per phase: the circular mean, over the last count phases, of the
+    phases at the same position in the pattern. count must be a whole number of periods.
+    """
+    phases = _series("phases", phases)
+    for name, value in (("period", period), ("count", count)):
+        if value is None or int(value) != value or value < 1:
+            raise ValueError(f"{name} must be a positive integer, not {value!r}")
+    period, count = int(period), int(count)
+    if count % period:
+        raise ValueError(f"count {count} is not a whole number of periods of {period}")
+    if count > phases.size:
+        raise ValueError(f"count {count} exceeds the {phases.size} phases given")
+    first = phases.size - count
+    means = [settled(phases[first + position::period][-count // period:], count // period)
+             for position in range(period)]
+    return np.array([means[(index - first) % period] for index in range(phases.size)])
+
+
 def lock_cycles(phases, settled_value, tolerance_deg, enable_index, flag_index):
     """Reference cycles from injection enable until the loop is locked.
 
-    The phase must stay within tolerance_deg of settled_value from that cycle
-    to the end of the record, and the lock flag must be asserted; the count is
-    the larger of the two.
+    The phase must stay within tolerance_deg of settled_value (one value, or
+    one for each phase) from that cycle to the end of the record, and the lock
+    flag must be asserted; the count is the larger of the two.
     """
     phases = _series("phases", phases)
-    settled_value = _number("settled value", settled_value)
+    if np.ndim(settled_value) == 0:
+        settled_value = _number("settled value", settled_value)
+    else:
+        settled_value = _series("settled values", settled_value)
+        if settled_value.size != phases.size:
+            raise ValueError(f"{settled_value.size} settled values for {phases.size} phases")
     tolerance_deg = _number("tolerance", tolerance_deg)
     if tolerance_deg <= 0:
         raise ValueError(f"tolerance must be positive, not {tolerance_deg:g}")
@@ -263,7 +289,8 @@ def lock_cycles(phases, settled_value, tolerance_deg, enable_index, flag_index):
     if flag_index >= phases.size:
         raise ValueError(f"the lock flag rises at cycle {flag_index}, past the {phases.size} phases")
 
-    error = np.abs(wrap(phases[enable_index:] - settled_value))
+    settled_value = np.broadcast_to(settled_value, phases.shape)
+    error = np.abs(wrap(phases[enable_index:] - settled_value[enable_index:]))
     outside = np.nonzero(error > tolerance_deg)[0]
     if outside.size and outside[-1] == error.size - 1:
         raise ValueError(

@@ -67,13 +67,20 @@ class PresetTest(unittest.TestCase):
         with self.assertRaises(BenchError):
             loop.preset_code({"code": 3.0 if loop.LOCK_ABOVE_FREE else 1020.0, "gain": 286e3})
 
+    def test_tracking_step(self):
+        self.assertEqual(loop.track_gain(286e3), 2)
+        self.assertEqual(loop.track_gain(584e3), 1)
+        self.assertEqual(loop.track_gain(2e6), 1)
+        self.assertEqual(loop.track_gain(100e3), 8)
+
     def test_acquire_shift_reaches_the_span(self):
         for gain in (100e3, 286e3, 800e3):
             shift = loop.acquire_shift(gain)
-            reach = 2 * (1 << shift) * gain / loop.TARGET_HZ
+            reach = 2 * (loop.track_gain(gain) << shift) * gain / loop.TARGET_HZ
             self.assertGreaterEqual(reach, loop.ACQUIRE_REACH)
             self.assertLess(reach, 2 * loop.ACQUIRE_REACH)
-        self.assertGreater(loop.acquire_shift(100e3), loop.acquire_shift(800e3))
+        first = [loop.track_gain(gain) << loop.acquire_shift(gain) for gain in (100e3, 800e3)]
+        self.assertGreater(first[0], first[1])
 
 
 class StartPhaseTest(unittest.TestCase):
@@ -105,8 +112,8 @@ class ScheduleTest(unittest.TestCase):
 
     def test_control_source(self):
         lines = loop.control_source("fine3", [(0.0, 1), (2e-9, 1), (5e-9, 0)], 0.7)
-        self.assertEqual(lines[0], "vfine3 fine3_source 0 pwl(0 0.7 5.000000e-09 0.7 5.020000e-09 0)")
-        self.assertEqual(lines[1], f"rfine3 fine3_source fine3 {loop.CONTROL_OHMS}")
+        self.assertEqual(lines[0], "vfine3 fine3_inverted 0 pwl(0 0 1e-10 0 5.000000e-09 0 5.020000e-09 0.7)")
+        self.assertEqual(lines[1], f"xout_fine3 0 vdd fine3_inverted fine3 {loop.KIT_INVERTER}")
 
     def test_first_pulse_edge(self):
         self.assertEqual(loop.first_pulse_edge(loop.REFERENCE_DELAY_S), 2)
@@ -119,7 +126,7 @@ class ScheduleTest(unittest.TestCase):
 class CheckTest(unittest.TestCase):
     def result(self, **changes):
         good = {"start_error_deg": 89.0, "past_lock": 22, "slope": 0.1, "wrong_decisions": 0, "decisions": 9,
-                "dead_band": 4e-12, "steady_ups": 2, "steady_downs": 3,
+                "dead_band": (-0.5e-12, 5.5e-12), "steady_ups": 2, "steady_downs": 3,
                 "final_code": 700 if loop.LOCK_ABOVE_FREE else 600}
         good.update(changes)
         return good

@@ -610,5 +610,31 @@ class SpurTest(unittest.TestCase):
             measure.spur_dbc(time, np.zeros(3), 0.0, time[-1], 4e9, 62.5e6)
 
 
+class PatternSettledTest(unittest.TestCase):
+    def test_each_position_has_its_own_value(self):
+        phases = np.concatenate([np.full(6, 200.0), np.tile([10.0, 10.0, 10.0, 18.0], 3)])
+        settled = measure.pattern_settled(phases, 4, 8)
+        np.testing.assert_allclose(settled[-4:], [10.0, 10.0, 10.0, 18.0])
+        np.testing.assert_allclose(settled[6:10], [10.0, 10.0, 10.0, 18.0])
+        np.testing.assert_allclose(settled[2:6], [10.0, 10.0, 10.0, 18.0])
+
+    def test_lock_cycles_against_the_pattern(self):
+        # the skipped cycle sits 8 degrees from the others: settled at once against its own
+        # position, never against one value
+        phases = np.concatenate([[100.0, 150.0, 60.0], np.tile([10.0, 10.0, 10.0, 18.0], 5)])
+        settled = measure.pattern_settled(phases, 4, 8)
+        self.assertEqual(measure.lock_cycles(phases, settled, 5.0, 1, 3), 2)
+        with self.assertRaises(ValueError):
+            measure.lock_cycles(phases, measure.settled(phases, 8), 5.0, 1, 3)
+
+    def test_bad_inputs(self):
+        with self.assertRaises(ValueError):
+            measure.pattern_settled(np.zeros(10), 4, 6)
+        with self.assertRaises(ValueError):
+            measure.pattern_settled(np.zeros(6), 4, 8)
+        with self.assertRaises(ValueError):
+            measure.lock_cycles(np.zeros(10), np.zeros(9), 5.0, 1, 3)
+
+
 if __name__ == "__main__":
     unittest.main()

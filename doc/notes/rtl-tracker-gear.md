@@ -1,5 +1,7 @@
 # Tracker: slow pull-in from the preset fine code
 
+Withdrawn: this gear was replaced by the successive approximation of "Tracker: acquisition by successive approximation". The note is kept as the history of the change.
+
 ## What was seen
 
 In the transistor loop at 4 GHz, the fine code preset from a short free-running run was about 32 LSB from the code where the skipped-cycle phase error is zero. The tracker moved 1 LSB per decision, and it decides once every 4 reference cycles, so it needed over 100 cycles to pull in. The specification allows 20 cycles for lock.

@@ -1,0 +1,44 @@
+# dorilo loop bench
+
+The loop bench (`benches/loop.py`, bench `loop`) runs the whole IP on transistors with the logic co-simulated, at 4 GHz (N = 16) and the corner's header, with trap integration and 50 steps an output cycle. One ngspice run is active at a time, and the bench prints `cpu_s`, the CPU seconds of all its runs.
+
+## Sequence of runs
+
+1. Band sweep. One free-running transient of the search deck steps the band code through 0, 21, 42 and 63 at fine 512 and reads the mean frequency over one whole reference period at each. The band is interpolated in 1/f.
+2. Fine sweep. A second transient steps the fine code through 0, 341, 682 and 1023 in that band. A cubic through the four points gives the searched code (free-running frequency on target) and the oscillator gain in Hz per LSB there. If the target lies outside the band, the next band is swept.
+3. Preset. The preset is the searched code moved by the counted search's resolution (0.2% of f) against the lock point, so that the tracker must cross the searched code. The lock point lies above the searched code because the tank slows by about 0.15% over the first 100 ns after its start. The tracking step (TRACK_GAIN) is the largest number of LSB within 0.02% of f, and the first acquisition step is set so that the successive approximation reaches 1.2% of f, both from the measured gain.
+4. Free runs of the loop deck. The whole deck, with injection held off, runs at the preset until just after the first release. It gives the preset's frequency in the loop deck (the code is corrected if it lies more than 0.04% from the aimed frequency) and the tank's crossing against the first release. The reference is delayed until that crossing lies at the asked start error within 1 degree, and the last free run serves as the record of the free-running tank. The release's delay after the reference edge comes from one pulse at the end of the band sweep.
+5. Acquire run. The same deck with injection enabled after one settle cycle runs 40 reference cycles from the first pulse.
+
+The search deck is dorilo_ilcm without the divider (which runs from clk_out and does not load the tank), with the control pins driven from sources through kit inverters instead of the logic: about half the devices of the loop deck. The loop deck's free run corrects any difference between the two.
+
+Frequencies are read over whole reference periods, because the free-running tank runs about 1.2% slower while the reference is high than while it is low (see "Loop: tank frequency follows the reference half-period").
+
+## Figures and checks
+
+| figure | how it is measured |
+|---|---|
+| lock_cycles | reference cycles from the first pulse until the output phase, read one output cycle after each reference edge, stays within 5 degrees of its settled value (mean of the last 8 cycles) and the lock flag is up |
+| start_error_deg | the free-running tank's rising crossing against the first pulse's release (falling edge of the pulse at mid-rail), from the free run at the same codes and delay; positive when the crossing comes after the release |
+| spur_dbc | largest sideband of clk_out around 4 GHz at a multiple of the pattern rate (62.5 MHz), out to 2 GHz either side, from an FFT over a whole number of pattern periods of the locked tail |
+| power_mw | supply power of dorilo_ilcm (every analog block) over the same window |
+| phase_slope_deg | mean phase of the last 4 cycles less that of the 4 before, over 4 |
+
+The bench fails when:
+
+- the start error lies more than 3 degrees from the asked value (+90 by default, -90 with `--start-deg -90`), folded to the nearer of the two lock points 180 degrees apart it must lie 87 to 90 degrees from it;
+- the tank before the first pulse departs from the free run's by more than 0.5 ps at any crossing;
+- the run ends less than 20 cycles after the reported lock;
+- the phase slope exceeds 0.3 degrees a cycle;
+- a tracker decision has the wrong sign while the tank's crossing lies outside the sampler's dead band from the release;
+- the steady window holds no decision of either sign;
+- the tracker ends on the preset's side of the searched code.
+
+Each decision is judged against the release inferred from the pulse: in a skipped cycle, the release of the last pulse carried forward by whole reference periods. The dead band is the sampler's aperture residual after the release strobe's lead (3 ps) plus its trim residual (8.3 mV at tt, 2.0 mV at ss, 4.6 mV at ff) turned into time by the tank's slope at its crossings in the run.
+
+The steady figures (spur, power, decisions of both signs) come from the acquire run's locked tail: the last whole pattern periods after the reported lock, at least 20 cycles. The tail starts in lock from the code the tracker holds, so no separate steady run is made.
+
+## Runs
+
+| corner | start | lock_cycles | spur_dbc | power_mw | cpu_s | run folder | cells |
+|---|---|---|---|---|---|---|---|

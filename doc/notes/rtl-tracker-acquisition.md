@@ -1,0 +1,19 @@
+# Tracker: acquisition by successive approximation
+
+## What was seen
+
+With the gear of "Tracker: slow pull-in from the preset fine code" (16 LSB first, halved only on a reversal, one decision in four cycles) the transistor loop at tt took 28 reference cycles to lock against a limit of 20 (the best of the three acquire runs at tt on the pending list before this change, schematic). Its first five decisions came at cycles 4, 8, 12, 16 and 20, so a code 40 LSB or more from the lock point could not settle before cycle 20, and equal decisions kept the step until the code overshot.
+
+## Cause
+
+A bang-bang tracker learns one sign a decision, and it decides only in a skipped cycle. At one skip in four it has five decisions in 20 cycles, which is not enough for a gear that only halves on a reversal.
+
+## Fix
+
+- Every decision now halves the step, whatever its sign, down to TRACK_GAIN: a successive approximation that covers twice its first step in ACQUIRE_SHIFT + 1 decisions.
+- While the step is above TRACK_GAIN (output `acquiring` of dorilo_track), dorilo_seq skips every other pulse, so decisions come every second cycle. The skip set up at the edge of the last acquiring decision is kept, and the pattern of one skip in GATE_PERIOD continues from there.
+- The first step is set from the oscillator gain measured by the fine search: the loop bench takes ACQUIRE_SHIFT so that twice the first step covers 1.2% of f.
+
+The lock detector is unchanged; its count of pulses with steady polarity simply sees fewer pulses while acquiring. With ACQUIRE_SHIFT = 0 the tracker steps by TRACK_GAIN from the start and skips one pulse in GATE_PERIOD, as before the gear.
+
+test_gear checks the halving at every decision for two gains, clipping at both ends and the gating pattern (every other edge up to edge 10, then every fourth). test_gate checks the acquiring pattern of a fourth instance, test_track_restart the `acquiring` output, and test_track and test_lock run without the gear. Run: tests/rtl/run.sh (9 of 9 pass), Verilator lint with -Wall and Yosys synthesis through read_slang (clean).
