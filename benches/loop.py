@@ -67,7 +67,7 @@ DELAY_PULL = 0.015
 # that the search measured so that it reaches this share of f. Once acquired, the tracker
 # steps by as many LSB as stay within the dither the fine LSB is allowed (0.02% of f), so
 # that it follows the tank's slow drift after start-up.
-ACQUIRE_REACH = 0.012
+ACQUIRE_REACH = 0.008
 TRACK_STEP = 0.0002
 
 # MEASUREMENT

@@ -50,26 +50,33 @@ module dorilo_seq #(
   end
 
   // PULSE GATING
-  // The first pulse after inj_en rises is never skipped, so the tracker always
-  // holds a measured polarity when it reads its first skipped cycle. While the
-  // tracker acquires, every other pulse is skipped, which doubles its decision
-  // rate; then one pulse in GATE_PERIOD.
+  // The first GATE_PERIOD - 1 pulses after inj_en rises are never skipped: they
+  // pull the tank in from its start error, which one pulse at 90 degrees cannot
+  // do, and give the tracker a measured polarity for its first skipped cycle.
+  // After that first skip, while the tracker acquires, every other pulse is
+  // skipped, which doubles its decision rate; then one pulse in GATE_PERIOD.
+  logic                   skipped_once;
+  logic                   fast;
   logic [PHASE_WIDTH-1:0] phase_last;
   logic [PHASE_WIDTH-1:0] phase_gate;
 
-  assign phase_last = acquiring ? PHASE_ONE : PHASE_LAST;
-  assign phase_gate = acquiring ? '0 : PHASE_GATE;
+  assign fast       = acquiring && skipped_once;
+  assign phase_last = fast ? PHASE_ONE : PHASE_LAST;
+  assign phase_gate = fast ? '0 : PHASE_GATE;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase <= '0;
-      gate  <= 1'b0;
+      phase        <= '0;
+      gate         <= 1'b0;
+      skipped_once <= 1'b0;
     end else if (!inj_en) begin
-      phase <= '0;
-      gate  <= 1'b0;
+      phase        <= '0;
+      gate         <= 1'b0;
+      skipped_once <= 1'b0;
     end else begin
-      phase <= (phase >= phase_last) ? '0 : phase + 1'b1;
-      gate  <= (phase == phase_gate);
+      phase        <= (phase >= phase_last) ? '0 : phase + 1'b1;
+      gate         <= (phase == phase_gate);
+      skipped_once <= skipped_once || gate;
     end
   end
 

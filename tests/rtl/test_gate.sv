@@ -20,17 +20,22 @@ module test_gate;
     return i == 3 ? 4 : 0;
   endfunction
 
-  // Gate high after edge enable + since. While acquiring, every other pulse is
-  // skipped; the skip set up at the edge of the last acquiring decision is kept,
-  // and the tracking pattern continues from there.
+  // Gate high after edge enable + since. The first skip follows period - 1
+  // pulses; then, while acquiring, every other pulse is skipped. The skip set up
+  // at the edge of the last acquiring decision is kept, and the tracking pattern
+  // continues from there.
   function automatic bit gate_expected(input int i, input int since);
-    int last_acquiring;
-    last_acquiring = 2 * shift_of(i) + 1;
+    int first;
+    int last_fast;
+    first = period_of(i) - 1;
+    if (since < first)
+      return 1'b0;
     if (shift_of(i) == 0)
-      return since >= period_of(i) - 1 && (since - (period_of(i) - 1)) % period_of(i) == 0;
-    if (since <= last_acquiring)
-      return since >= 1 && since % 2 == 1;
-    return since >= last_acquiring + 2 && (since - last_acquiring - 2) % period_of(i) == 0;
+      return (since - first) % period_of(i) == 0;
+    last_fast = first + 2 * shift_of(i) + 2;
+    if (since <= last_fast)
+      return (since - first) % 2 == 0;
+    return (since - last_fast) % period_of(i) == 0;
   endfunction
 
   logic clk = 1'b0;

@@ -6,9 +6,9 @@
 // whatever its sign. Each scenario starts from reset and scripts its decisions
 // and the step each instance must take; the bench moves its expected codes by
 // those steps and clips them at 0 and 1023. Edge n is the n-th rising edge
-// after inj_en rose, and pulse polarities are random. While the gear is above
-// TRACK_GAIN every other pulse is skipped (edges 2, 4, .., 10), then one in
-// four (edges 12, 16, ..).
+// after inj_en rose, and pulse polarities are random. The first skip comes at
+// edge 4; while the gear is above TRACK_GAIN every other pulse is skipped
+// (edges 6, 8, .., 14), then one in four (edges 18, 22, ..).
 module test_gear;
 
   logic       clk = 1'b0;
@@ -83,9 +83,9 @@ module test_gear;
   always #2 clk = ~clk;
 
   function automatic bit skip_expected(input int n);
-    if (n <= 10)
-      return n >= 2 && n % 2 == 0;
-    return n >= 12 && n % 4 == 0;
+    if (n <= 14)
+      return n >= 4 && n % 2 == 0;
+    return n % 4 == 2;
   endfunction
 
   task automatic run_scenario(input string name, input int preset);

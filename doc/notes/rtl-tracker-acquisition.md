@@ -11,9 +11,11 @@ A bang-bang tracker learns one sign a decision, and it decides only in a skipped
 ## Fix
 
 - Every decision now halves the step, whatever its sign, down to TRACK_GAIN: a successive approximation that covers twice its first step in ACQUIRE_SHIFT + 1 decisions.
-- While the step is above TRACK_GAIN (output `acquiring` of dorilo_track), dorilo_seq skips every other pulse, so decisions come every second cycle. The skip set up at the edge of the last acquiring decision is kept, and the pattern of one skip in GATE_PERIOD continues from there.
-- The first step is set from the oscillator gain measured by the fine search: the loop bench takes ACQUIRE_SHIFT so that twice the first step covers 1.2% of f.
+- The first GATE_PERIOD - 1 pulses are never skipped. After the first skip, while the step is above TRACK_GAIN (output `acquiring` of dorilo_track), dorilo_seq skips every other pulse, so decisions come every second cycle. The skip set up at the edge of the last acquiring decision is kept, and the pattern of one skip in GATE_PERIOD continues from there.
+- The first step is set from the oscillator gain measured by the fine search: the loop bench takes ACQUIRE_SHIFT so that twice the first step covers 0.8% of f, and TRACK_GAIN as the largest number of LSB within 0.02% of f.
+
+A first version skipped every other pulse from the first one. At ff (run a3_ff, schematic) the first skipped cycle then followed a single pulse from the 90 degree start, which collapses node A near its peak while node B is near zero, so the tank restarted from almost nothing. That cycle read the crossing 28 ps early, the first and largest step (64 LSB) went the wrong way, and the remaining steps could not bring the code back: the tracker settled 59 LSB (0.86%) below the searched code and the tank slipped for the rest of the run. Three pulses before the first skip, as in the pattern without the gear, give the tank time to restart.
 
 The lock detector is unchanged; its count of pulses with steady polarity simply sees fewer pulses while acquiring. With ACQUIRE_SHIFT = 0 the tracker steps by TRACK_GAIN from the start and skips one pulse in GATE_PERIOD, as before the gear.
 
-test_gear checks the halving at every decision for two gains, clipping at both ends and the gating pattern (every other edge up to edge 10, then every fourth). test_gate checks the acquiring pattern of a fourth instance, test_track_restart the `acquiring` output, and test_track and test_lock run without the gear. Run: tests/rtl/run.sh (9 of 9 pass), Verilator lint with -Wall and Yosys synthesis through read_slang (clean).
+test_gear checks the halving at every decision for two gains, clipping at both ends and the gating pattern (edge 4, every other edge up to edge 14, then every fourth). test_gate checks the acquiring pattern of a fourth instance, test_track_restart the `acquiring` output, and test_track and test_lock run without the gear. Run: tests/rtl/run.sh (9 of 9 pass), Verilator lint with -Wall and Yosys synthesis through read_slang (clean).
