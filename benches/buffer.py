@@ -388,8 +388,16 @@ class Seed:
         """
         spans = {}
         bands = sorted(first)
-        for _ in range(SEARCHES):
-            spans.update(self.spans(bands, top_frequency(plan, bands) if plan else None))
+        for attempt in range(SEARCHES):
+            top = top_frequency(plan, bands) if plan else None
+            try:
+                spans.update(self.spans(bands, top))
+            except spice.BenchError as error:
+                # A slow start can leave the first window still moving; the same bands are measured
+                # again from the state where that run ended.
+                if attempt or "still moving" not in str(error):
+                    raise
+                spans.update(self.spans(bands, top))
             try:
                 choice, fine = choose(spans, self.target)
             except ValueError as error:
