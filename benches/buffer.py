@@ -42,7 +42,7 @@ MIN_STEP_S = 1.0e-12
 # NOMINAL BAND PLAN
 PLAN_BANDS = (0, 6, 12, 24, 40, 63)
 PLAN_WINDOW_S = 2.0e-9  # band 0; longer in the slower bands
-PLAN_TOP_HZ = 8.4e9  # above band 0 at tt; divided by res_scale and cap_scale, it sets the plan run's step
+PLAN_TOP_HZ = 10e9  # above band 0 at tt; divided by res_scale and cap_scale, it sets the plan run's step
 TOP_MARGIN = 1.2  # fine span and mismatch above a band's nominal mid-scale frequency
 PLAN_FINE = 512
 
