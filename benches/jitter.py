@@ -26,12 +26,17 @@ OFFSET_HZ = 1e6
 # SEARCH RUNS
 BANDS = 64
 FINE_TOP = 1023
-SEARCH_BANDS = (0, 12, 24, 36, 48, 63)
+SEARCH_BANDS = (0, 10, 20, 30, 40, 50)
 SEARCH_FINE = (0, 256, 512, 768, 1023)
-SEGMENT_S = 2.0e-9
-FIRST_SEGMENT_S = 3.0e-9
+SEGMENT_S = 2.5e-9
+WINDOW_S = 1.5e-9
+FIRST_SEGMENT_S = 4.5e-9  # the bias and rails settle for about 4 ns after osc_en
 SEARCH_STEPS_PER_CYCLE = 40
 MIN_AMPLITUDE_V = 0.03
+# The tank settles for 1 to 2 ns after a band step; these spreads are enough to choose the
+# code, and the kick run measures the frequency itself.
+BAND_SPREAD = 0.02
+FINE_SPREAD = 0.005
 
 # KICKS
 KICK_NODES = ("a_p", "a_n", "b_p", "b_n", "rail1", "rail2")
@@ -42,20 +47,20 @@ KICK_WIDTH_S = 2e-12
 KICK_TANK_FRACTION = 0.05  # of the charge swing of a 40 fF node
 KICK_RAIL_C = 0.5e-15
 TANK_NODE_FARADS = 40e-15
-ISF_START_S = 3.5e-9
+ISF_START_S = 4.0e-9
 ISF_CLEAN_CYCLES = 6
-ISF_STEPS_PER_CYCLE = 80
+ISF_STEPS_PER_CYCLE = 64
 ISF_HARMONICS = 3
 RAIL_HARMONICS = 2
 
 # FROZEN PHASES
-PHASES = 12
+PHASES = 10
 SENSE_OHMS = 1.0
 NOISE_DECADES = 5  # noise points from f0 / 1e5 to f0, one a decade
 
 # REALIGNMENT RUN
 BETA_DETUNE = 0.003
-BETA_PERIODS = 6
+BETA_PERIODS = 5
 BETA_RECOVERY_CYCLES = 12  # the tank amplitude and rails settle for about 3 ns after a pulse
 BETA_STEPS_PER_CYCLE = 50
 REFERENCE_OHMS = 200
@@ -620,7 +625,7 @@ class Bench:
         probes = []
         self.inner = {}
         self.ports = {}
-        for name, text in (("dorilo_osc", whole), ("out_buffer", netlist_text),
+        for name, text in (("dorilo_osc", whole), ("out_buffer", netlist_text), ("sampler", netlist_text),
                            ("ref_buffer", netlist_text), ("pulse_gen", netlist_text)):
             block, ports, inner = probed(text, name)
             probes.append(block)
@@ -675,16 +680,15 @@ class Bench:
     def loads(self, injection=False):
         buffer_inner = " ".join(f"buf_{net}" for net in self.inner["out_buffer"])
         lines = ["", "* NEXT STAGES"]
-        if injection:
-            lines += ["xinj a_p a_n pulse vss inj_switch",
-                      "xsampler_a strobe_release a_p a_n vss vss vss trim_mid pd_early vdd vss sampler",
-                      "xsampler_b strobe_hold b_p b_n vss vss vss trim_mid pd_polarity vdd vss sampler"]
-        else:
-            lines += ["rpulse vss pulse 1k",
-                      "rstrobe vss strobe 1k",
-                      "xinj a_p a_n pulse vss inj_switch",
-                      "xsampler_a strobe a_p a_n vss vss vss trim_mid pd_early vdd vss sampler",
-                      "xsampler_b strobe b_p b_n vss vss vss trim_mid pd_polarity vdd vss sampler"]
+        release, hold = ("strobe_release", "strobe_hold") if injection else ("strobe", "strobe")
+        if not injection:
+            lines += ["rpulse vss pulse 1k", "rstrobe vss strobe 1k"]
+        lines += ["xinj a_p a_n pulse vss inj_switch"]
+        for name, clock, inputs, output in (("sa", release, ("a_p", "a_n"), "pd_early"),
+                                            ("sb", hold, ("b_p", "b_n"), "pd_polarity")):
+            nets = {"clk": clock, "inp": inputs[0], "inn": inputs[1], "t0": "vss", "t1": "vss", "t2": "vss",
+                    "t3": "trim_mid", "q": output, "vdd": "vdd", "vss": "vss"}
+            lines.append(self.instance(f"xsampler_{name[1]}", "sampler", nets, f"{name}_"))
         lines += ["rtrim vdd trim_mid 1k",
                   f"xbuffer a_p a_n clk_out vdd vss {buffer_inner} out_buffer_probed",
                   "cdivider clk_out vss {1f*cap_scale}",
@@ -723,7 +727,7 @@ class Bench:
 
     # FREE RUNS
 
-    def free_run(self, name, codes):
+    def free_run(self, name, codes, spread):
         """Frequency and single-ended amplitude at each (band, fine), one transient with the codes stepped."""
         schedule = []
         start = 0.0
@@ -739,7 +743,7 @@ class Bench:
         results = []
         for index, (segment_start, band, fine) in enumerate(schedule):
             end = schedule[index + 1][0] if index + 1 < len(schedule) else stop
-            begin = end - 1.2e-9
+            begin = end - WINDOW_S
             inside = (time >= begin) & (time <= end)
             swing = float(np.ptp(tank[inside])) / 4
             if swing < MIN_AMPLITUDE_V:
@@ -747,14 +751,20 @@ class Bench:
                 continue
             edges = np.sort(np.concatenate([measure.crossings(time[inside], tank[inside], 0.0, 1),
                                             measure.crossings(time[inside], tank[inside], 0.0, -1)]))
-            if edges.size < 3:
-                raise JitterError(f"band {band} fine {fine}: {edges.size} crossings in the window, 3 needed")
+            if edges.size < 5:
+                raise JitterError(f"band {band} fine {fine}: {edges.size} crossings in the window, 5 needed")
+            middle = edges.size // 2
+            first = middle / (2 * (edges[middle] - edges[0]))
+            second = (edges.size - 1 - middle) / (2 * (edges[-1] - edges[middle]))
+            if abs(second - first) > spread * first:
+                raise JitterError(f"band {band} fine {fine}: still settling, {first / 1e9:.4f} "
+                                  f"then {second / 1e9:.4f} GHz")
             results.append((band, fine, (edges.size - 1) / (2 * (edges[-1] - edges[0])), swing))
         return results
 
     def search(self):
         """Band and fine code nearest TARGET_HZ, with the frequency and swing measured there."""
-        measured = self.free_run("search_bands", [(band, 512) for band in SEARCH_BANDS])
+        measured = self.free_run("search_bands", [(band, 512) for band in SEARCH_BANDS], BAND_SPREAD)
         running = [(band, hertz) for band, _, hertz, _ in measured if hertz is not None]
         silent = [band for band, _, hertz, _ in measured if hertz is None]
         if silent:
@@ -771,7 +781,7 @@ class Bench:
         tried = set()
         for _ in range(3):
             tried.add(band)
-            table = self.free_run(f"search_fine_{band:02d}", [(band, fine) for fine in SEARCH_FINE])
+            table = self.free_run(f"search_fine_{band:02d}", [(band, fine) for fine in SEARCH_FINE], FINE_SPREAD)
             if any(hertz is None for *_, hertz, _ in table):
                 raise JitterError(f"band {band} does not oscillate at every fine code")
             frequencies = np.array([hertz for *_, hertz, _ in table])
@@ -822,8 +832,8 @@ class Bench:
                     points.append(f"{time - half:.6e} 0 {time:.6e} {2 * charge / KICK_WIDTH_S:.6e} {time + half:.6e} 0")
             lines.append(f"ikick_{node} vss {nets[node]} pwl({' '.join(points)})")
         held = [f"v({nets[node]})" for node in KICK_NODES]
-        buffer_nets = ["v(clk_out)"] + [f"v(buf_{net})" for net in self.inner["out_buffer"]]
-        time, waves = self.transient("isf", lines, stop, period / ISF_STEPS_PER_CYCLE, held + buffer_nets)
+        others = ["v(clk_out)"] + [f"v({net})" for net in self.guess_nets() if f"v({net})" not in held]
+        time, waves = self.transient("isf", lines, stop, period / ISF_STEPS_PER_CYCLE, held + others)
 
         tank = waves["v(a_p)"] - waves["v(a_n)"]
         up = measure.crossings(time, tank, 0.0, 1)
@@ -858,6 +868,19 @@ class Bench:
         return frequency, fits, cycle_start, time, waves, points
 
     # FROZEN PHASES
+
+    def guess_nets(self):
+        """Inner nets whose transient values seed the operating points of the frozen decks."""
+        return ([f"osc_{net}" for net in self.inner["dorilo_osc"]]
+                + [f"buf_{net}" for net in self.inner["out_buffer"]]
+                + [f"{name}_{net}" for name in ("sa", "sb") for net in self.inner["sampler"]])
+
+    def nodesets(self, time, waves, instant):
+        # Without a starting point every operating point needs gmin stepping: the samplers'
+        # latches, the self-biased buffer and the bias core all resist plain Newton steps.
+        values = [f"v({net})={float(np.interp(instant, time, waves[f'v({net})'])):.5f}"
+                  for net in self.guess_nets()]
+        return ["", "* STARTING POINT"] + [f".nodeset {value}" for value in values]
 
     def hold_lines(self, values, sensed):
         """Hold nets at values; sensed nets through 1 Ohm without noise, the rest directly."""
@@ -902,7 +925,9 @@ class Bench:
             self.sense[cases[int(match.group(1))][0]] = float(match.group(2)) / SENSE_OHMS
         results = {}
         for tag, _, _ in cases:
-            vectors = read_raw(self.folder / f"{name}_{tag}.raw")
+            path = self.folder / f"{name}_{tag}.raw"
+            vectors = read_raw(path)
+            path.unlink()
             if vectors["frequency"].size != decades + 1:
                 raise JitterError(f"{name}_{tag}: {vectors['frequency'].size} noise points, not {decades + 1}")
             results[tag] = vectors
@@ -920,6 +945,7 @@ class Bench:
         lines = self.head(f"dorilo_osc noise at frozen phases, band {band} fine {fine}")
         lines += self.codes([(0.0, band, fine)], transient=False) + self.oscillator() + self.loads()
         lines += self.hold_lines(values[0], set(nets.values()))
+        lines += self.nodesets(time, waves, instants[0])
         lines += ["", "* PAIR SUMS"]
         outputs = {node: f"v({nets[node]},hold_{nets[node]})" for node in KICK_NODES}
         pairs = [(first, second) for i, first in enumerate(KICK_NODES) for second in KICK_NODES[i + 1:]]
@@ -1244,11 +1270,13 @@ def plot(path, offsets, spectra, corner):
     import matplotlib.pyplot as pyplot
 
     figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
-    styles = {"oscillator free-running": ":", "oscillator": "-", "reference path": "-.",
-              "out_buffer": "--", "total": "-"}
+    styles = {"oscillator free-running": (":", 1.2), "oscillator": ("-", 3.0), "reference path": ("-.", 1.2),
+              "out_buffer": ("--", 1.2), "total": ("-", 1.2)}
+    labels = {"oscillator": "oscillator, realigned"}
     for name, spectrum in spectra.items():
-        axes.semilogx(offsets, dbc(spectrum), styles.get(name, "-"), label=name,
-                      linewidth=2.2 if name == "total" else 1.2)
+        style, width = styles.get(name, ("-", 1.2))
+        axes.semilogx(offsets, dbc(spectrum), style, label=labels.get(name, name), linewidth=width,
+                      color="black" if name == "total" else None)
     axes.set_xlabel("offset from 4 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"dorilo phase noise by source, {corner} (estimate)")
@@ -1272,14 +1300,18 @@ def main():
         raise JitterError(str(error)) from None
     bench = Bench(settings)
 
+    steps = {}
     band, fine, swing = bench.search()
+    steps["search"] = bench.cpu
     frequency, fits, cycle_start, time, waves, points = bench.isf(band, fine, swing)
+    steps["kicks"] = bench.cpu
     phases, frequencies, singles, pairs = bench.tank_noise(band, fine, frequency, fits, cycle_start, time, waves)
     rates = oscillator_noise(fits, phases, singles, pairs, list(KICK_NODES), frequencies)
     buffer, buffer_frequencies = bench.buffer_edges(time, waves, cycle_start, frequency)
-
+    steps["noise"] = bench.cpu
     beta, mean, time, waves, edges, releases = bench.realignment_run(band, fine, frequency)
     reference, reference_frequencies = bench.reference_edges(time, waves, edges[0], releases[0])
+    steps["realignment"] = bench.cpu
 
     offsets = offset_grid()
     reference_timing = edge_spectrum(reference, reference_frequencies, REFERENCE_HZ, offsets)
@@ -1309,6 +1341,10 @@ def main():
     print(f"jitter_ref_ps = {jitter['reference path'] * 1e12:.4f}")
     print(f"jitter_buffer_ps = {jitter['out_buffer'] * 1e12:.4f}")
     print(f"jitter_ps = {jitter['total'] * 1e12:.4f}")
+    before = 0.0
+    for step, total in steps.items():
+        print(f"cpu_{step}_s = {total - before:.1f}")
+        before = total
     print(f"cpu_s = {bench.cpu:.1f}")
     if arguments.plot:
         plot(arguments.plot, offsets, spectra, settings["corner"])
