@@ -2,6 +2,7 @@
 import argparse
 import csv
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -23,10 +24,12 @@ WIDTH_CODE = (0, 1)  # (w0, w1)
 REFERENCE_EDGE_S = 30e-12
 REFERENCE_OHMS = 200
 CONTROL_EDGE_S = 20e-12
-CONTROL_DELAY_S = 100.37e-12  # logic outputs change this long after a reference edge
+CONTROL_DELAY_S = 100.37e-12  # logic outputs change about this long after a reference edge, off the step grid
 KIT_INVERTER = "INVx1_ASAP7_75t_L"
 SAMPLER_TRIM_MID = 8
 STEP_S = 2e-12
+# ngspice can stop with "timestep too small" when the stop time sits on the step grid
+OFF_GRID_S = 0.37e-12
 
 # START
 # The tank is kicked by its .ic and settles within about 3 ns of osc_en.
@@ -64,9 +67,10 @@ FIT_MARGIN_S = 20e-12
 RESIDUAL_BEFORE_S = 2e-12  # V_A left by the switches is read this long before the release
 
 # LOCKED RUNS
-SETTLE_CYCLES = 1  # injected cycles before the check
+SETTLE_CYCLES = 5  # injected cycles before the check
 SKIP_SLOT = 1  # the first skipped pulse follows the first injected one
-CHECK_SLOTS = 2  # cycles compared with the same cycles one pattern period later: skipped and the one after
+CHECK_SLOTS = 3  # cycles compared with the same cycles one pattern period later
+LOCK_STEP_S = 2.5e-12
 LOCK_REPEAT_DEG = 30.0  # a slip moves the phase by 180 degrees
 SEARCH_START = 0.9  # first detuning, as a fraction of the edge the curve predicts
 SEARCH_STEP = 1.25  # until the edge is bracketed, then bisection
@@ -197,14 +201,18 @@ def repeat_error(phases, period, first, slots):
 
 
 def bisect_edge(locks, fails):
-    """Middle of the gap between the largest locked and the smallest failing detuning."""
+    """(largest locked detuning below the smallest failing one, smallest failing one).
+
+    Lock near the edge need not be monotonic in the detuning (the pulses can settle into a wide
+    orbit beyond a slip), so a lock above the first failure does not count.
+    """
     if not locks or not fails:
         raise ValueError("the edge needs a locked and a failing detuning")
-    held = max(locks)
     lost = min(fails)
-    if held >= lost:
-        raise ValueError(f"locked at {held:.3f}% but lost at {lost:.3f}%: lock is not monotonic")
-    return held, lost
+    below = [lock for lock in locks if lock < lost]
+    if not below:
+        raise ValueError(f"no lock below the first slip at {lost:.3f}%")
+    return max(below), lost
 
 
 def free_frequency(crossings, edges, start, period):
@@ -284,7 +292,7 @@ def code_bits(code, width):
     return [code >> bit & 1 for bit in range(width)]
 
 
-def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, wave):
+def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, wave, step=STEP_S):
     """fine is a code or a list of (time, code) steps; controls maps each logic input to its (time, level) changes."""
     vdd = settings["vdd"]
     lines = [title,
@@ -356,7 +364,7 @@ def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, w
               "* from zero with uic and a kick on node A, as the oscillator bench starts",
               ".ic v(a_p)=0.05 v(a_n)=0",
               ".options method=trap chgtol=1e-16 rshunt=1e10",
-              f".tran {STEP_S:.3g} {stop:.6e} 0 {STEP_S:.3g} uic",
+              f".tran {step:.3g} {stop + OFF_GRID_S:.6e} 0 {step:.3g} uic",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -393,12 +401,26 @@ class Bench:
         self.skip = True
         self.width = WIDTH_CODE
 
-    def simulate(self, tag, title, band, fine, edges, high_s, controls, stop):
+    def simulate(self, tag, title, band, fine, edges, high_s, controls, stop, step=STEP_S):
         wave = f"{tag}.txt"
         deck = self.folder / f"{tag}.sp"
-        deck.write_text(deck_text(self.settings, self.kit, title, band, fine, edges, high_s, controls, stop, wave))
-        _, cpu = spice.run(deck, stop)
-        self.cpu += cpu
+        deck.write_text(deck_text(self.settings, self.kit, title, band, fine, edges, high_s, controls, stop, wave, step))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            spice.run(deck, stop)
+        except BenchError as error:
+            # one retry with a shorter step, which ngspice usually gets through
+            log = deck.with_suffix(".log")
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            if "timestep too small" not in text.lower():
+                raise
+            print(f"{tag}: {error}; repeated with steps of {step / 2:.3g} s", file=sys.stderr)
+            deck.write_text(deck_text(self.settings, self.kit, title, band, fine, edges, high_s, controls, stop,
+                                      wave, step / 2))
+            spice.run(deck, stop)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         time, (tank, pulse) = measure.read_wrdata(self.folder / wave, 2)
         if time[-1] < stop * (1 - 1e-6):
             raise BenchError(f"{tag}: the record ends at {time[-1]:.4g} s, short of {stop:.4g} s")
@@ -449,7 +471,7 @@ class Bench:
         controls = {"inj_en": [(0.0, 0), (first - 0.25e-9, 1)], "gate": gate, **width_controls(self.width)}
         stop = first + (count - 0.5) * period + 0.3e-9
         time, tank, pulse = self.simulate(tag, f"injection bench, operating pattern at band {band}, fine {fine}",
-                                          band, fine, edges, period / 2, controls, stop)
+                                          band, fine, edges, period / 2, controls, stop, LOCK_STEP_S)
         rising = measure.crossings(time, tank, 0.0, 1)
         free, _ = free_frequency(rising, edges, START_S, period)
         injected = first + period * np.arange(count)
@@ -591,7 +613,10 @@ def edge_search(bench, tuning, side, predicted_pct, log):
     locks, fails = [], []
     trial = predicted_pct * SEARCH_START
     runs = 0
-    while runs < LOCK_RUNS_MAX and not (locks and fails and runs >= LOCK_RUNS_MIN):
+    def bracketed():
+        return bool(fails) and any(lock < min(fails) for lock in locks)
+
+    while runs < LOCK_RUNS_MAX and not (bracketed() and runs >= LOCK_RUNS_MIN):
         band, fine = tuning.code(TARGET_HZ * (1 + side * trial / 100))
         tag = f"lock_{'high' if side > 0 else 'low'}_{runs}"
         free, repeat, _ = bench.locked(tag, band, fine)
@@ -601,7 +626,7 @@ def edge_search(bench, tuning, side, predicted_pct, log):
         held = repeat <= LOCK_REPEAT_DEG
         (locks if held else fails).append(detuning)
         log.append((tag, band, fine, free, side * detuning, repeat, held))
-        if locks and fails:
+        if bracketed():
             held_pct, lost_pct = bisect_edge(locks, fails)
             trial = (held_pct + lost_pct) / 2
         elif fails:
@@ -609,8 +634,8 @@ def edge_search(bench, tuning, side, predicted_pct, log):
         else:
             trial = max(locks) * SEARCH_STEP
     side_name = "high" if side > 0 else "low"
-    if not locks:
-        raise BenchError(f"no lock on the {side_name} side down to {min(fails):.3f}%")
+    if fails and not bracketed():
+        raise BenchError(f"no lock on the {side_name} side below {min(fails):.3f}%")
     if not fails:
         raise BenchError(f"the {side_name} side still locks at {max(locks):.3f}%, edge not found")
     return bisect_edge(locks, fails)
@@ -647,6 +672,9 @@ def main():
     print(f"no_work_ps = {no_work / 360 / TARGET_HZ * 1e12:.2f}")
     reach_above, reach_below = reach([row[0] for row in rows], [row[1] for row in rows], no_work)
     print(f"collapse_pct = {collapse_pct(rows):.2f}")
+    every_pulse = min(predicted_edge_pct(peak_positive, reach_above, False),
+                      predicted_edge_pct(peak_negative, reach_below, False))
+    print(f"curve_every_pulse_pct = {every_pulse:.3f}")
     if arguments.curve_only:
         print(f"cpu_s = {bench.cpu:.1f}")
         return

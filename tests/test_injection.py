@@ -168,6 +168,8 @@ class LockCheck(unittest.TestCase):
     def test_bisect_edge(self):
         self.assertEqual(injection.bisect_edge([0.5, 0.6], [0.8, 0.7]), (0.6, 0.7))
         self.assertEqual(injection.bisect_edge([0.6, 0.5], [0.7, 0.8]), (0.6, 0.7))
+        # a lock beyond the first slip does not count
+        self.assertEqual(injection.bisect_edge([0.5, 0.9], [0.7]), (0.5, 0.7))
         with self.assertRaises(ValueError):
             injection.bisect_edge([0.7], [0.6])
         with self.assertRaises(ValueError):
@@ -236,6 +238,19 @@ class EdgeSearch(unittest.TestCase):
             self.assertLess(held, 0.62)
             self.assertGreaterEqual(lost, 0.62)
             self.assertLessEqual(bench.runs, injection.LOCK_RUNS_MAX)
+
+    def test_lock_beyond_a_slip_is_not_the_edge(self):
+        class Window(self.FakeBench):
+            def locked(self, tag, band, fine):
+                self.runs += 1
+                free = fine * 1e6
+                detuning = 100 * (free / injection.TARGET_HZ - 1)
+                held = detuning < 0.4 or 0.55 < detuning < 0.65
+                return free, (5.0 if held else 180.0), []
+        bench = Window(0.0, 1)
+        held, lost = injection.edge_search(bench, self.FakeTuning(), 1, 0.6, [])
+        self.assertLess(held, 0.4)
+        self.assertLess(lost, 0.55)
 
     def test_no_lock_at_all_fails(self):
         bench = self.FakeBench(0.0, 1)
