@@ -7,4 +7,4 @@ The first realignment runs of benches/jitter.py (cells of commit 557e3ef, tt, ba
 An evaluating sampler loads its inputs more than an idle one. The strobes were high for half of the reference period, so the samplers on A and B added capacitance to the tank for half of every period.
 
 ## Fix
-pulse_gen now makes short strobes (commit ee42701). The bench itself no longer assumes the free-running frequency: a first run with the strobes running and one pulse measures the mean frequency over a whole reference period and the delay from reference edge to release. The realignment run then places its first release on a crossing of the free-running tank, sets the reference 0.3% off the mean frequency, and cuts the crossing record at skipped edges as well as at pulses. On the cells of commit 557e3ef at tt the bench then gave a realignment factor of 1.46 (run folder /work/runs/jitter/run_tt): each pulse removes the error and overshoots by about half of it.
+pulse_gen now makes short strobes (commit ee42701). The bench itself no longer assumes the free-running frequency: a first run with the strobes running and one pulse measures the mean frequency over a whole reference period and the delay from reference edge to release. The realignment run then places its first release on a crossing of the free-running tank, sets the reference 0.3% off the mean frequency, and cuts the crossing record at skipped edges as well as at pulses. On the cells of commit 557e3ef at tt the bench then gave a realignment factor of 1.46: each pulse removes the error and overshoots by about half of it.
