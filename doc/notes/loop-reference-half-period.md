@@ -10,4 +10,4 @@ The samplers are clocked from the reference path (strobe_release on sampler_a ac
 
 ## Fix
 
-The bench reads every frequency as the mean over exactly one reference period (the phase from crossings interpolated at both ends of the window), so both halves count equally. The load step itself is left to the sampler design: as a triangle phase modulation of about 8 degrees peak at 250 MHz between pulses it can add a reference sideband, which the steady window's spur figure includes.
+The bench reads every frequency as the mean over exactly one reference period (the phase from crossings interpolated at both ends of the window), so both halves count equally. The load step itself belongs to the strobes: as a triangle phase modulation of about 8 degrees peak at 250 MHz between pulses it adds a reference sideband. pulse_gen has since made its strobes short (about 100 ps at tt), so a sampler loads the tank only around the release.
