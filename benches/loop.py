@@ -689,7 +689,15 @@ def main():
             raise BenchError(f"missing {analog / name}")
     settings["analog"] = analog
     runner = Runner(settings)
+    try:
+        run(runner, settings, options)
+    except (BenchError, ValueError):
+        # the CPU spent so far, also when the bench fails
+        print(f"cpu_s = {runner.cpu:.1f}")
+        raise
 
+
+def run(runner, settings, options):
     try:
         found = search(runner)
         searched, preset = preset_code(found)
@@ -707,7 +715,7 @@ def main():
     except ValueError as error:
         raise BenchError(str(error)) from None
 
-    folder = settings["dir"]
+    folder = runner.folder
     with open(folder / "phases.csv", "w") as output:
         output.write("edge,phase_deg,fine\n")
         for index, phase in enumerate(result["phases"]):
@@ -736,15 +744,15 @@ def main():
     print(f"decisions = {result['decisions']}")
     print(f"wrong_decisions = {result['wrong_decisions']}")
     print(f"wrong_against_strobe = {result['wrong_against_strobe']}")
-    print(f"cpu_s = {runner.cpu:.1f}")
     problems = check(result, options.start_deg, searched)
     if problems:
         raise BenchError("; ".join(problems))
+    print(f"cpu_s = {runner.cpu:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
