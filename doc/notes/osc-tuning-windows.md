@@ -1,0 +1,19 @@
+# Tuning testbench: windows timed from a typical-corner fit
+
+## What was seen
+
+In the CI run of commit 4731227 the tuning testbench gave no figures at three of its twelve conditions. At tt, -40 C the window at fine 0 ran past the fine step in bands 33 to 36, at ss, -40 C band 63 was reported as not oscillating, and at ff, -40 C with the doubled wire load a run stopped with "timestep too small" (see "Tuning testbench: runs stopped by timestep too small"). Each condition took 900 to 1,450 CPU seconds with four workers.
+
+## Cause
+
+Every window, step and stop time came from one fit of the band plan at tt (1/f = 0.147 + 0.00505 band, in ns, moved by 1/RC). At -40 C the bands run slower than that fit, so ten cycles at fine 0 did not fit before the step. Band 63 at ss, -40 C is the slowest case (0.87 GHz against 1.49 GHz from the fit). Started from the old 50 mV kick it begins to grow about 2.3 ns after osc_en and reaches full swing (0.28 V peak differential) about 5 ns after it, so a window placed from the fit saw a tank that was still starting. The cost came from ten-cycle windows, steps of at most 2 ps in every band, a start of 2.5 ns plus eight slow cycles, and the default 1 pA current tolerance, which took about 5.5 Newton iterations a time point.
+
+## Fix
+
+The testbench now measures the two end bands first, timed from the band plan (1.8 to 7.0 GHz at tt, moved by 1/RC) with a 30% margin. Every other band is timed from the two nearest measured bands, with 1/f interpolated linearly in the band code: both banks switch together, so f = gm / C and 1/f follows the switched capacitance. In the cells of commit 4731227 this estimate was within 0.5% for band 17 at tt, -40 C from the end bands alone. The tank starts from a 0.3 V differential kick, so it runs at full swing once the rails are up.
+
+Each band is one run with the fine code stepped from 0 to 1023. A phase waits 1.4 ns and three cycles after osc_en, or 0.8 ns and one cycle after the fine step, then measures the last six cycles before its end. The two halves of that window must agree within 0.1% in frequency and 2% in peak swing, otherwise the band is run once more, timed from the frequency it saw and waiting twice as long. A band with less than 50 mV of differential swing or fewer than three cycles fails the testbench. Steps are a fiftieth of the period at fine 1023, ngspice runs one at a time, and abstol is 100 pA, which moved no frequency in the fifth digit.
+
+On the cells of commit 4731227 (schematic, pre-layout) every one of the twelve conditions then gave its figures. The cost was 57 to 104 CPU seconds at ss, 123 to 140 at tt and 168 to 269 at ff, where the testbench measures 30 to 41 bands because so many of them reach into 3.0 to 4.5 GHz, each in its own run.
+
+We also tried visiting several bands in one run, with the fine code alternating between 0 and 1023 and the band changed in between. It saved little, because a band change needs about as long to settle as a fine step, and after a change of five bank bits (band 15 to 16) the frequency was still 0.2% off after 1 ns. That version was withdrawn.
