@@ -48,7 +48,6 @@ PLAN_HIGH_GHZ = 7.0
 GUESS_MARGIN = 0.7
 FAR_MARGIN = 0.9  # estimated from bands more than two codes away
 NEAR_MARGIN = 0.97
-STEP_MARGIN = 0.9
 GUESS_SPAN = 1.25  # f at fine 1023 over f at fine 0, before any band is measured
 
 NEXT_STAGES = ("inj_switch", "sampler", "out_buffer")
@@ -229,8 +228,8 @@ def schedule(low_ghz, high_ghz, margin, patience=1):
     """Times of one band's run from its estimated frequencies (GHz) at fine 0 and fine 1023.
 
     Each phase waits the start or settling time and cycles (times patience), then holds the
-    window and GUARD_CYCLES more at its estimate lowered by margin. Steps are a STEPS_PER_CYCLE-th of the
-    period at fine 1023, with that estimate raised by margin (at most by STEP_MARGIN).
+    window and GUARD_CYCLES more at its estimate lowered by margin. Steps are a STEPS_PER_CYCLE-th
+    of the period at fine 1023, with that estimate raised by margin.
     """
     if not 0 < margin <= 1 or not 0 < low_ghz < high_ghz or patience < 1:
         raise ValueError(f"no timing from {low_ghz!r} to {high_ghz!r} GHz with margin {margin!r}")
@@ -244,7 +243,7 @@ def schedule(low_ghz, high_ghz, margin, patience=1):
     stop = high_from + cycles / (margin * high_ghz * 1e9)
     stop = round(stop * 1e12) * 1e-12 + 0.37e-12
     # Steps above about 10 ps stopped runs of the bottom band with "timestep too small" on the bias line.
-    max_step = min(MAX_STEP, max(margin, STEP_MARGIN) / (high_ghz * 1e9 * STEPS_PER_CYCLE))
+    max_step = min(MAX_STEP, margin / (high_ghz * 1e9 * STEPS_PER_CYCLE))
     return {"low_from": low_from, "step_at": step_at, "high_from": high_from, "stop": stop, "max_step": max_step}
 
 
@@ -520,7 +519,8 @@ def measure_band(band, table, settings, log):
     """Figures of one band, timed from the bands measured before it.
 
     A window that missed the settled cycles is run once more, timed from the frequency it saw
-    and waiting twice as long.
+    and waiting twice as long; a run whose steps came out too long for the band's frequency is
+    run once more at its measured frequencies.
     """
     low, high, margin = guess(table, band, settings["res_scale"], settings["cap_scale"])
     try:
@@ -533,8 +533,18 @@ def measure_band(band, table, settings, log):
             else:
                 high = error.ghz
             high = max(high, 1.05 * low)
+        margin *= 0.9
         try:
-            fine_low, fine_high, cpu = run_band(band, low, high, 0.9 * margin, settings, patience=2)
+            fine_low, fine_high, cpu = run_band(band, low, high, margin, settings, patience=2)
+        except Unsettled as again:
+            raise BenchError(str(again)) from None
+
+    # a guess far below the band leaves too few steps a cycle, so the band is run again at its measure
+    steps = 1.0 / (schedule(low, high, margin)["max_step"] * fine_high["ghz"] * 1e9)
+    if steps < 0.9 * STEPS_PER_CYCLE:
+        log(f"band {band}: {steps:.0f} steps a cycle at fine {FINE_TOP}; run again")
+        try:
+            fine_low, fine_high, cpu = run_band(band, fine_low["ghz"], fine_high["ghz"], NEAR_MARGIN, settings)
         except Unsettled as again:
             raise BenchError(str(again)) from None
     rails = fine_low["rails_v"] + fine_high["rails_v"]
