@@ -302,7 +302,10 @@ class Seed:
     def simulate(self, steps, stop, steps_per_cycle, start_state, top_hz=None):
         self.runs += 1
         stem = f"{self.name}_run{self.runs}"
-        step = min(1.0 / (max(self.target, top_hz or 0.0) * steps_per_cycle), MAX_STEP_S)
+        # At ff and -40 C, 4 ps steps stopped ngspice with "timestep too small" in bands near 3 GHz,
+        # so the longest step shrinks with res_scale times cap_scale (2.6 ps at ff).
+        longest = MAX_STEP_S * min(1.0, self.settings["res_scale"] * self.settings["cap_scale"])
+        step = min(1.0 / (max(self.target, top_hz or 0.0) * steps_per_cycle), longest)
         # breakpoints kept off the step grid, where ngspice can stop with "timestep too small"
         stop = float(f"{stop + 0.37e-12:.6e}")
         path = self.folder / f"{stem}.sp"
@@ -318,9 +321,11 @@ class Seed:
                 self.cpu += getattr(error, "cpu_s", 0.0)
                 # A seed faster than its band's nominal frequency can still meet "timestep too small",
                 # so the run is repeated with half the step, down to 1 ps.
-                text = path.with_suffix(".log").read_text(errors="replace").lower()
+                log = path.with_suffix(".log")
+                text = log.read_text(errors="replace").lower()
                 if "timestep too small" not in text or step < MIN_STEP_S * 1.5:
                     raise
+                log.rename(log.with_suffix(f".{step * 1e12:.1f}ps.log"))
                 step /= 2
         self.state = final_state(log, self.nets)
         time, (positive, negative, out, current) = measure.read_wrdata(self.folder / f"{stem}.txt", 4)
