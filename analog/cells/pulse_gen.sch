@@ -58,22 +58,22 @@ C {lab_pin.sym} 240 140 0 0 {name=l30 lab=ref_n}
 C {lab_pin.sym} 280 170 0 0 {name=l31 lab=skip}
 C {lab_pin.sym} 280 140 0 0 {name=l32 lab=vdd}
 T {start path} 500 80 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 520 140 0 0 {name=N9 l=21n nfin=20 why="three in series act as 7 fins into N15 and N16; ref on top so the stack below is already discharged"}
+C {asap7/nfet_lvt.sym} 520 140 0 0 {name=N9 l=21n nfin=30 why="three in series act as 10 fins into N15 and N16; ref on top so the stack below is already discharged"}
 C {lab_pin.sym} 540 110 0 0 {name=l33 lab=start_n}
 C {lab_pin.sym} 500 140 0 0 {name=l34 lab=ref}
 C {lab_pin.sym} 540 170 0 0 {name=l35 lab=start_stack1}
 C {lab_pin.sym} 540 140 0 0 {name=l36 lab=vss}
-C {asap7/nfet_lvt.sym} 780 140 0 0 {name=N10 l=21n nfin=20 why="as N9"}
+C {asap7/nfet_lvt.sym} 780 140 0 0 {name=N10 l=21n nfin=30 why="as N9"}
 C {lab_pin.sym} 800 110 0 0 {name=l37 lab=start_stack1}
 C {lab_pin.sym} 760 140 0 0 {name=l38 lab=en}
 C {lab_pin.sym} 800 170 0 0 {name=l39 lab=start_stack2}
 C {lab_pin.sym} 800 140 0 0 {name=l40 lab=vss}
-C {asap7/nfet_lvt.sym} 1040 140 0 0 {name=N11 l=21n nfin=20 why="as N9"}
+C {asap7/nfet_lvt.sym} 1040 140 0 0 {name=N11 l=21n nfin=30 why="as N9"}
 C {lab_pin.sym} 1060 110 0 0 {name=l41 lab=start_stack2}
 C {lab_pin.sym} 1020 140 0 0 {name=l42 lab=fire}
 C {lab_pin.sym} 1060 170 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1060 140 0 0 {name=l44 lab=vss}
-C {asap7/pfet_lvt.sym} 1300 140 0 0 {name=N12 l=21n nfin=16 why="after ref falls set_n must rise before reset falls, else a second pulse appears; this gives 65 ps of margin"}
+C {asap7/pfet_lvt.sym} 1300 140 0 0 {name=N12 l=21n nfin=24 why="after ref falls set_n must rise before reset falls, else a second pulse appears; scaled with the start stack"}
 C {lab_pin.sym} 1320 110 0 0 {name=l45 lab=start_n}
 C {lab_pin.sym} 1280 140 0 0 {name=l46 lab=ref}
 C {lab_pin.sym} 1320 170 0 0 {name=l47 lab=vdd}
@@ -88,22 +88,22 @@ C {lab_pin.sym} 280 250 0 0 {name=l53 lab=start_n}
 C {lab_pin.sym} 240 280 0 0 {name=l54 lab=fire}
 C {lab_pin.sym} 280 310 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 280 280 0 0 {name=l56 lab=vdd}
-C {asap7/nfet_lvt.sym} 520 280 0 0 {name=N15 l=21n nfin=40 why="fanout 3.6 into N17 and N18"}
+C {asap7/nfet_lvt.sym} 520 280 0 0 {name=N15 l=21n nfin=60 why="fanout 5.5 into N17 and N18"}
 C {lab_pin.sym} 540 250 0 0 {name=l57 lab=start}
 C {lab_pin.sym} 500 280 0 0 {name=l58 lab=start_n}
 C {lab_pin.sym} 540 310 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 540 280 0 0 {name=l60 lab=vss}
-C {asap7/pfet_lvt.sym} 780 280 0 0 {name=N16 l=21n nfin=40 why="as N15"}
+C {asap7/pfet_lvt.sym} 780 280 0 0 {name=N16 l=21n nfin=60 why="as N15"}
 C {lab_pin.sym} 800 250 0 0 {name=l61 lab=start}
 C {lab_pin.sym} 760 280 0 0 {name=l62 lab=start_n}
 C {lab_pin.sym} 800 310 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 800 280 0 0 {name=l64 lab=vdd}
-C {asap7/nfet_lvt.sym} 1040 280 0 0 {name=N17 l=21n nfin=144 why="fanout 0.7 into the output stage, so set_n falls in 5 ps"}
+C {asap7/nfet_lvt.sym} 1040 280 0 0 {name=N17 l=21n nfin=332 why="scaled with the output stage, which it drives at fanout 1.4"}
 C {lab_pin.sym} 1060 250 0 0 {name=l65 lab=set_n}
 C {lab_pin.sym} 1020 280 0 0 {name=l66 lab=start}
 C {lab_pin.sym} 1060 310 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1060 280 0 0 {name=l68 lab=vss}
-C {asap7/pfet_lvt.sym} 1300 280 0 0 {name=N18 l=21n nfin=144 why="as N17"}
+C {asap7/pfet_lvt.sym} 1300 280 0 0 {name=N18 l=21n nfin=332 why="as N17"}
 C {lab_pin.sym} 1320 250 0 0 {name=l69 lab=set_n}
 C {lab_pin.sym} 1280 280 0 0 {name=l70 lab=start}
 C {lab_pin.sym} 1320 310 0 0 {name=l71 lab=vdd}
@@ -145,22 +145,22 @@ C {lab_pin.sym} 0 590 0 0 {name=l98 lab=vss}
 C {asap7/cap.sym} 260 560 0 0 {name=C2 value=4.4f why="two width steps, a little over twice C1 since N24 passes less of the swing"}
 C {lab_pin.sym} 260 530 0 0 {name=l99 lab=width1}
 C {lab_pin.sym} 260 590 0 0 {name=l100 lab=vss}
-C {asap7/nfet_lvt.sym} 520 560 0 0 {name=N25 l=21n nfin=64 why="fanout 2 into the reset gate"}
+C {asap7/nfet_lvt.sym} 520 560 0 0 {name=N25 l=21n nfin=98 why="fanout 2.7 into the reset gate"}
 C {lab_pin.sym} 540 530 0 0 {name=l101 lab=release_n}
 C {lab_pin.sym} 500 560 0 0 {name=l102 lab=delayed}
 C {lab_pin.sym} 540 590 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 540 560 0 0 {name=l104 lab=vss}
-C {asap7/pfet_lvt.sym} 780 560 0 0 {name=N26 l=21n nfin=64 why="as N25"}
+C {asap7/pfet_lvt.sym} 780 560 0 0 {name=N26 l=21n nfin=98 why="as N25"}
 C {lab_pin.sym} 800 530 0 0 {name=l105 lab=release_n}
 C {lab_pin.sym} 760 560 0 0 {name=l106 lab=delayed}
 C {lab_pin.sym} 800 590 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 800 560 0 0 {name=l108 lab=vdd}
-C {asap7/pfet_lvt.sym} 1040 560 0 0 {name=N27 l=21n nfin=224 why="two in series act as 112 fins into 250 fins of output stage; on the output side so reset_stack is already charged"}
+C {asap7/pfet_lvt.sym} 1040 560 0 0 {name=N27 l=21n nfin=516 why="two in series act as 258 fins into 570 fins of output stage; on the output side so reset_stack is already charged"}
 C {lab_pin.sym} 1060 530 0 0 {name=l109 lab=reset}
 C {lab_pin.sym} 1020 560 0 0 {name=l110 lab=release_n}
 C {lab_pin.sym} 1060 590 0 0 {name=l111 lab=reset_stack}
 C {lab_pin.sym} 1060 560 0 0 {name=l112 lab=vdd}
-C {asap7/pfet_lvt.sym} 1300 560 0 0 {name=N28 l=21n nfin=224 why="as N27"}
+C {asap7/pfet_lvt.sym} 1300 560 0 0 {name=N28 l=21n nfin=516 why="as N27"}
 C {lab_pin.sym} 1320 530 0 0 {name=l113 lab=reset_stack}
 C {lab_pin.sym} 1280 560 0 0 {name=l114 lab=hold}
 C {lab_pin.sym} 1320 590 0 0 {name=l115 lab=vdd}
@@ -176,22 +176,22 @@ C {lab_pin.sym} 240 700 0 0 {name=l122 lab=hold}
 C {lab_pin.sym} 280 730 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 280 700 0 0 {name=l124 lab=vss}
 T {output stage} 500 640 0 0 0.25 0.25 {layer=4}
-C {asap7/pfet_lvt.sym} 520 700 0 0 {name=N31 l=21n nfin=192 why="with N32 a 4 ps rising edge into about 16 fF of switch gate"}
+C {asap7/pfet_lvt.sym} 520 700 0 0 {name=N31 l=21n nfin=442 why="with N32 a 5 ps rising edge at tt into about 37 fF of switch gate"}
 C {lab_pin.sym} 540 670 0 0 {name=l125 lab=pulse}
 C {lab_pin.sym} 500 700 0 0 {name=l126 lab=set_n}
 C {lab_pin.sym} 540 730 0 0 {name=l127 lab=pulse_stack}
 C {lab_pin.sym} 540 700 0 0 {name=l128 lab=vdd}
-C {asap7/pfet_lvt.sym} 780 700 0 0 {name=N32 l=21n nfin=128 why="in series with N31, smaller to lighten reset"}
+C {asap7/pfet_lvt.sym} 780 700 0 0 {name=N32 l=21n nfin=294 why="in series with N31, smaller to lighten reset"}
 C {lab_pin.sym} 800 670 0 0 {name=l129 lab=pulse_stack}
 C {lab_pin.sym} 760 700 0 0 {name=l130 lab=reset}
 C {lab_pin.sym} 800 730 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 800 700 0 0 {name=l132 lab=vdd}
-C {asap7/nfet_lvt.sym} 1040 700 0 0 {name=N33 l=21n nfin=120 why="release edge, 4.2 ps from 90 to 10% into about 16 fF"}
+C {asap7/nfet_lvt.sym} 1040 700 0 0 {name=N33 l=21n nfin=276 why="release edge, 4.0 ps from 90 to 10% at tt into about 37 fF"}
 C {lab_pin.sym} 1060 670 0 0 {name=l133 lab=pulse}
 C {lab_pin.sym} 1020 700 0 0 {name=l134 lab=reset}
 C {lab_pin.sym} 1060 730 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1060 700 0 0 {name=l136 lab=vss}
-C {asap7/nfet_lvt.sym} 1300 700 0 0 {name=N34 l=21n nfin=16 why="ends a held pulse after ref falls, not timing critical"}
+C {asap7/nfet_lvt.sym} 1300 700 0 0 {name=N34 l=21n nfin=36 why="ends a held pulse after ref falls, not timing critical"}
 C {lab_pin.sym} 1320 670 0 0 {name=l137 lab=pulse}
 C {lab_pin.sym} 1280 700 0 0 {name=l138 lab=set_n}
 C {lab_pin.sym} 1320 730 0 0 {name=l139 lab=vss}
