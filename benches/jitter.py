@@ -49,7 +49,7 @@ KICK_RAIL_C = 0.5e-15
 TANK_NODE_FARADS = 40e-15
 ISF_START_S = 4.0e-9
 ISF_CLEAN_CYCLES = 6
-ISF_STEPS_PER_CYCLE = 64
+ISF_STEPS_PER_CYCLE = 50
 ISF_HARMONICS = 3
 RAIL_HARMONICS = 2
 
@@ -57,12 +57,13 @@ RAIL_HARMONICS = 2
 PHASES = 8
 SENSE_OHMS = 1.0
 NOISE_DECADES = 5  # noise points from f0 / 1e5 to f0, one a decade
+PAIR_FLOOR = 1e-3  # a pair is run when some source puts this share of the strongest power into both nets
 
 # REALIGNMENT RUN
 BETA_DETUNE = 0.003
 BETA_PERIODS = 5
 BETA_RECOVERY_CYCLES = 12  # the tank amplitude and rails settle for about 3 ns after a pulse
-BETA_STEPS_PER_CYCLE = 50
+BETA_STEPS_PER_CYCLE = 40
 REFERENCE_OHMS = 200
 REFERENCE_EDGE_S = 30e-12
 
@@ -702,7 +703,9 @@ class Bench:
     def transient(self, name, lines, stop, max_step, vectors, options=()):
         """Run a transient deck; returns (time, {vector: values})."""
         data = f"{name}.data"
-        lines = lines + list(options) + ["", "* START",
+        # With the default charge tolerance the first time steps can stall on the few-femtofarad
+        # nets (pulse_gen, or the oscillator at ff with steps near 4 ps).
+        lines = lines + list(options) + ["", ".options chgtol=1e-16", "", "* START",
                          "* The run starts from zero with uic, as the tuning bench does, and the offset",
                          "* on node A starts the tank.",
                          ".ic v(a_p)=0.05 v(a_n)=0",
@@ -752,7 +755,9 @@ class Bench:
             edges = np.sort(np.concatenate([measure.crossings(time[inside], tank[inside], 0.0, 1),
                                             measure.crossings(time[inside], tank[inside], 0.0, -1)]))
             if edges.size < 5:
-                raise JitterError(f"band {band} fine {fine}: {edges.size} crossings in the window, 5 needed")
+                # below about 1.7 GHz: far from the target, kept out of the interpolation
+                results.append((band, fine, None, swing))
+                continue
             middle = edges.size // 2
             first = middle / (2 * (edges[middle] - edges[0]))
             second = (edges.size - 1 - middle) / (2 * (edges[-1] - edges[middle]))
@@ -766,7 +771,7 @@ class Bench:
         """Band and fine code nearest TARGET_HZ, with the frequency and swing measured there."""
         measured = self.free_run("search_bands", [(band, 512) for band in SEARCH_BANDS], BAND_SPREAD)
         running = [(band, hertz) for band, _, hertz, _ in measured if hertz is not None]
-        silent = [band for band, _, hertz, _ in measured if hertz is None]
+        silent = [band for band, _, hertz, swing in measured if hertz is None and swing < MIN_AMPLITUDE_V]
         if silent:
             print(f"bands without oscillation in the search: {silent}", file=sys.stderr)
         if len(running) < 2:
@@ -953,16 +958,32 @@ class Bench:
             one, two = nets[first], nets[second]
             lines.append(f"bpair_{first}_{second} pair_{first}_{second} vss "
                          f"v = v({one}) - v(hold_{one}) + v({two}) - v(hold_{two})")
+
+        # Singles first; a pair is run only where some source reaches both of its nets.
         cases = []
         for k, held in enumerate(values):
-            alterations = [(f"vhold_{net}", volts) for net, volts in held.items()]
-            for node in KICK_NODES:
-                cases.append((f"{k:02d}_{node}", alterations, outputs[node]))
-                alterations = []
-            for first, second in pairs:
-                cases.append((f"{k:02d}_{first}_{second}", [], f"v(pair_{first}_{second})"))
+            cases += [(f"{k:02d}_{node}", [(f"vhold_{net}", volts) for net, volts in held.items()] if i == 0 else [],
+                       outputs[node]) for i, node in enumerate(KICK_NODES)]
         raw = self.noise_runs("tank_noise", lines, cases, frequencies)
-        return phases, frequencies, *noise_tables(raw, pairs)
+        singles = [{node: source_noise(raw[f"{k:02d}_{node}"]) for node in KICK_NODES} for k in range(PHASES)]
+        needed = shared_pairs(singles, pairs)
+        cases = []
+        for k, held in enumerate(values):
+            cases += [(f"{k:02d}_{first}_{second}",
+                       [(f"vhold_{net}", volts) for net, volts in held.items()] if i == 0 else [],
+                       f"v(pair_{first}_{second})") for i, (first, second) in enumerate(needed)]
+        raw = self.noise_runs("tank_pairs", lines, cases, frequencies) if cases else {}
+        self.pairs_run = len(needed)
+        pair_tables = []
+        for k in range(PHASES):
+            table = {}
+            for first, second in pairs:
+                if (first, second) in needed:
+                    table[(first, second)] = source_noise(raw[f"{k:02d}_{first}_{second}"])
+                else:
+                    table[(first, second)] = uncorrelated(singles[k][first], singles[k][second])
+            pair_tables.append(table)
+        return phases, frequencies, singles, pair_tables
 
 
     # EDGES
@@ -1078,9 +1099,7 @@ class Bench:
         path_nets += [f"pg_{net}" for net in self.inner["pulse_gen"]]
         vectors = ["v(a_p)", "v(a_n)"] + [f"v({net})" for net in path_nets]
         period = reference_period / RATIO
-        # With the default charge tolerance the first time steps stall on the few-femtofarad nets of pulse_gen.
-        time, waves = self.transient(name, lines, stop, period / BETA_STEPS_PER_CYCLE, vectors,
-                                     ["", ".options chgtol=1e-16"])
+        time, waves = self.transient(name, lines, stop, period / BETA_STEPS_PER_CYCLE, vectors)
         return edges, time, waves
 
     def realignment_run(self, band, fine, frequency):
@@ -1166,6 +1185,30 @@ def mean_frequency(crossings, start, stop):
     index = np.arange(crossings.size)
     position = np.interp([start, stop], crossings, index)
     return float((position[1] - position[0]) / (2 * (stop - start)))
+
+def shared_pairs(singles, pairs, floor=PAIR_FLOOR):
+    """Pairs of held nets into both of which some source puts a share of the strongest power."""
+    strongest = max(float(np.max(power[0])) for phase in singles for table in phase.values()
+                    for power in table.values())
+    needed = []
+    for first, second in pairs:
+        for phase in singles:
+            one, two = phase[first], phase[second]
+            if any(np.max(np.sqrt(one[source][0] * two[source][0])) >= floor * strongest
+                   for source in one.keys() & two.keys()):
+                needed.append((first, second))
+                break
+    return needed
+
+
+def uncorrelated(first, second):
+    """Pair table of two nets that share no source: the powers add."""
+    table = {}
+    for source in first.keys() | second.keys():
+        parts = [entry[source] for entry in (first, second) if source in entry]
+        table[source] = (sum(part[0] for part in parts), sum(part[1] for part in parts))
+    return table
+
 
 def noise_tables(raw, pairs):
     """Single-node and pair-sum noise tables of every phase from the raw vectors."""
@@ -1283,6 +1326,7 @@ def plot(path, offsets, spectra, corner):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
     pyplot.close(figure)
 
@@ -1324,13 +1368,16 @@ def main():
     groups = {}
     for source, (rate, _) in rates.items():
         groups[group_of(source)] = groups.get(group_of(source), 0.0) + rate
-    q_max = TANK_NODE_FARADS * swing
 
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"f_osc_ghz = {frequency / 1e9:.5f}")
     print(f"swing_v = {swing:.4f}")
-    print(f"gamma_rms_a = {isf_rms(fits['a_p']) * q_max:.4f}")
+    print(f"isf_rms_a_per_fc = {isf_rms(fits['a_p']) * 1e-15:.4f}")
+    print(f"isf_rms_b_per_fc = {isf_rms(fits['b_p']) * 1e-15:.4f}")
+    print(f"isf_dc_rail1_per_fc = {fits['rail1'][0] * 1e-15:.4f}")
+    print(f"isf_dc_rail2_per_fc = {fits['rail2'][0] * 1e-15:.4f}")
+    print(f"noise_pairs = {bench.pairs_run}")
     print(f"kick_fit_residual_fs = {points['residual_s'] * 1e15:.2f}")
     print(f"beta = {beta:.4f}")
     print(f"f_mean_strobed_ghz = {mean / 1e9:.5f}")

@@ -234,6 +234,17 @@ class FrozenNoise(unittest.TestCase):
         vectors = [m * np.array([1.0, -1.0]) for m in modulation]
         self.assertAlmostEqual(jitter.coherent_rate(np.array(self.tables(vectors)), weights), 0.0, places=9)
 
+    def test_pairs_only_where_a_source_is_shared(self):
+        zero = (np.zeros(2), np.zeros(2))
+        singles = [{"a": {"m1": (np.array([1.0, 1.0]), np.zeros(2)), "m2": zero},
+                    "b": {"m1": zero, "m2": (np.array([4.0, 4.0]), np.zeros(2))},
+                    "c": {"m1": (np.array([0.5, 0.5]), np.zeros(2)), "m2": (np.array([1e-9, 1e-9]), np.zeros(2))}}]
+        pairs = [("a", "b"), ("a", "c"), ("b", "c")]
+        self.assertEqual(jitter.shared_pairs(singles, pairs), [("a", "c")])
+        table = jitter.uncorrelated(singles[0]["a"], singles[0]["b"])
+        np.testing.assert_allclose(table["m2"][0], [4.0, 4.0])
+        np.testing.assert_allclose(table["m1"][0], [1.0, 1.0])
+
     def test_missing_pair_fails(self):
         singles = {"a": np.ones((1, 1)), "b": np.ones((1, 1))}
         with self.assertRaises(jitter.JitterError):
