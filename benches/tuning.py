@@ -36,6 +36,7 @@ FINE_EDGE = 25e-12
 ABSTOL = 1e-10
 VNTOL = 1e-5
 STEP_RETRIES = 2
+MAX_PATIENCE = 4
 MAX_STEP = 7e-12
 GUARD_CYCLES = 1  # a window of N cycles needs N + 1 crossings, so up to one cycle more
 START_GRID = 4e-12  # breakpoint spacing while the supply and bias start
@@ -54,11 +55,13 @@ NEXT_STAGES = ("inj_switch", "sampler", "out_buffer")
 
 
 class Unsettled(ValueError):
-    """No settled window of WINDOW_CYCLES periods in a phase; ghz is the frequency seen, if any."""
+    """No settled window of WINDOW_CYCLES periods in a phase; ghz is the frequency seen, if any,
+    and moving tells a phase still settling from one that was too short for its cycles."""
 
-    def __init__(self, message, ghz=None):
+    def __init__(self, message, ghz=None, moving=False):
         super().__init__(message)
         self.ghz = ghz
+        self.moving = moving
 
 
 # BAND TABLE FIGURES
@@ -212,11 +215,12 @@ def phase_figures(time, swing, rails, start, stop, cycles=WINDOW_CYCLES):
     first = half / (edges[half] - edges[0]) / 1e9
     second = half / (edges[-1] - edges[half]) / 1e9
     if abs(second - first) > SETTLED_SPREAD * second:
-        raise Unsettled(f"frequency still moving: {first:.4f} then {second:.4f} GHz", second)
+        raise Unsettled(f"frequency still moving: {first:.4f} then {second:.4f} GHz", second, moving=True)
     peaks = [float(np.max(np.abs(swing[(time >= begin) & (time <= end)])))
              for begin, end in ((edges[0], edges[half]), (edges[half], edges[-1]))]
     if abs(peaks[1] - peaks[0]) > AMPLITUDE_SPREAD * peaks[1]:
-        raise Unsettled(f"amplitude still moving: {1000 * peaks[0]:.1f} then {1000 * peaks[1]:.1f} mV", second)
+        raise Unsettled(f"amplitude still moving: {1000 * peaks[0]:.1f} then {1000 * peaks[1]:.1f} mV", second,
+                        moving=True)
     return {"ghz": cycles / (edges[-1] - edges[0]) / 1e9,
             "peak_v": max(peaks),
             "rails_v": [window_mean(time, rail, edges[0], edges[-1]) for rail in rails]}
@@ -224,22 +228,22 @@ def phase_figures(time, swing, rails, start, stop, cycles=WINDOW_CYCLES):
 
 # DECKS
 
-def schedule(low_ghz, high_ghz, margin, patience=1):
+def schedule(low_ghz, high_ghz, margin, patience=(1, 1)):
     """Times of one band's run from its estimated frequencies (GHz) at fine 0 and fine 1023.
 
-    Each phase waits the start or settling time and cycles (times patience), then holds the
-    window and GUARD_CYCLES more at its estimate lowered by margin. Steps are a STEPS_PER_CYCLE-th
+    Each phase waits the start or settling time and cycles (times its factor in patience), then
+    holds the window and GUARD_CYCLES more at its estimate lowered by margin. Steps are a STEPS_PER_CYCLE-th
     of the period at fine 1023, with that estimate raised by margin.
     """
-    if not 0 < margin <= 1 or not 0 < low_ghz < high_ghz or patience < 1:
+    if not 0 < margin <= 1 or not 0 < low_ghz < high_ghz or min(patience) < 1:
         raise ValueError(f"no timing from {low_ghz!r} to {high_ghz!r} GHz with margin {margin!r}")
     cycles = WINDOW_CYCLES + GUARD_CYCLES
-    low_from = ENABLE_AT + patience * (START_TIME + START_CYCLES / (low_ghz * 1e9))
+    low_from = ENABLE_AT + patience[0] * (START_TIME + START_CYCLES / (low_ghz * 1e9))
     step_at = low_from + cycles / (margin * low_ghz * 1e9)
     # ngspice can abort with "timestep too small" when a breakpoint sits on the step grid,
     # so the fine step and the stop time are moved off it.
     step_at = round(step_at * 1e12) * 1e-12 + 0.37e-12
-    high_from = step_at + FINE_EDGE + patience * (SETTLE_TIME + SETTLE_CYCLES / (high_ghz * 1e9))
+    high_from = step_at + FINE_EDGE + patience[1] * (SETTLE_TIME + SETTLE_CYCLES / (high_ghz * 1e9))
     stop = high_from + cycles / (margin * high_ghz * 1e9)
     stop = round(stop * 1e12) * 1e-12 + 0.37e-12
     # Steps above about 10 ps stopped runs of the bottom band with "timestep too small" on the bias line.
@@ -469,7 +473,7 @@ def more_bands(table):
 
 # RUNS
 
-def run_band(band, low_ghz, high_ghz, margin, settings, patience=1):
+def run_band(band, low_ghz, high_ghz, margin, settings, patience=(1, 1)):
     """One transient with the fine code stepped from 0 to 1023; returns (figures at 0, at 1023, CPU s).
 
     A window that misses the settled cycles raises Unsettled, with the fine code in code; a band
@@ -519,32 +523,41 @@ def measure_band(band, table, settings, log):
     """Figures of one band, timed from the bands measured before it.
 
     A window that missed the settled cycles is run once more, timed from the frequency it saw
-    and waiting twice as long; a run whose steps came out too long for the band's frequency is
-    run once more at its measured frequencies.
+    and waiting twice as long, and the later bands then wait as long too (settings["patience"]);
+    a run whose steps came out too long for the band's frequency is run once more at its
+    measured frequencies.
     """
     low, high, margin = guess(table, band, settings["res_scale"], settings["cap_scale"])
+    patience = settings.get("patience", (1, 1))
     try:
-        fine_low, fine_high, cpu = run_band(band, low, high, margin, settings)
+        fine_low, fine_high, cpu = run_band(band, low, high, margin, settings, patience)
     except Unsettled as error:
         log(f"{error}; run again")
+        phase = 0 if error.code == 0 else 1
         if error.ghz is not None:
-            if error.code == 0:
+            if phase == 0:
                 low = error.ghz
             else:
                 high = error.ghz
             high = max(high, 1.05 * low)
         margin *= 0.9
+        patience = tuple(min(2 * factor, MAX_PATIENCE) if index == phase else factor
+                         for index, factor in enumerate(patience))
         try:
-            fine_low, fine_high, cpu = run_band(band, low, high, margin, settings, patience=2)
+            fine_low, fine_high, cpu = run_band(band, low, high, margin, settings, patience)
         except Unsettled as again:
             raise BenchError(str(again)) from None
+        # a condition that settles slowly does so in every band, so the later bands wait as long
+        if error.moving:
+            settings["patience"] = patience
 
     # a guess far below the band leaves too few steps a cycle, so the band is run again at its measure
     steps = 1.0 / (schedule(low, high, margin)["max_step"] * fine_high["ghz"] * 1e9)
     if steps < 0.9 * STEPS_PER_CYCLE:
         log(f"band {band}: {steps:.0f} steps a cycle at fine {FINE_TOP}; run again")
         try:
-            fine_low, fine_high, cpu = run_band(band, fine_low["ghz"], fine_high["ghz"], NEAR_MARGIN, settings)
+            fine_low, fine_high, cpu = run_band(band, fine_low["ghz"], fine_high["ghz"], NEAR_MARGIN, settings,
+                                                patience)
         except Unsettled as again:
             raise BenchError(str(again)) from None
     rails = fine_low["rails_v"] + fine_high["rails_v"]

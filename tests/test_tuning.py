@@ -144,6 +144,7 @@ class PhaseFigures(unittest.TestCase):
         with self.assertRaises(tuning.Unsettled) as caught:
             tuning.phase_figures(time, 0.2 * np.sin(phase), [np.full(time.size, 0.6)], 5e-9, 9e-9)
         self.assertGreater(caught.exception.ghz, 3.5)
+        self.assertTrue(caught.exception.moving)
 
     def test_growing_swing_is_unsettled(self):
         time, swing, rail = record(4.0)
@@ -155,6 +156,7 @@ class PhaseFigures(unittest.TestCase):
         with self.assertRaises(tuning.Unsettled) as caught:
             tuning.phase_figures(time, swing, [rail], 8e-9, 9.2e-9)
         self.assertAlmostEqual(caught.exception.ghz, 4.0, places=2)
+        self.assertFalse(caught.exception.moving)
 
     def test_no_oscillation_raises(self):
         time, swing, rail = record(4.0)
@@ -195,6 +197,16 @@ class Schedule(unittest.TestCase):
         self.assertAlmostEqual(times["stop"], times["step_at"] + 2.825e-9, delta=1e-15)
         self.assertAlmostEqual(times["max_step"], 5e-12, delta=1e-18)
 
+    def test_patience_lengthens_only_its_own_phase(self):
+        plain = tuning.schedule(2.0, 4.0, 1.0)
+        slow_start = tuning.schedule(2.0, 4.0, 1.0, patience=(2, 1))
+        slow_settle = tuning.schedule(2.0, 4.0, 1.0, patience=(1, 2))
+        # start 1.4 ns + 3 cycles at 2 GHz is 2.9 ns; settling 0.8 ns + 1 cycle at 4 GHz is 1.05 ns
+        self.assertAlmostEqual(slow_start["low_from"] - plain["low_from"], 2.9e-9, delta=2e-12)
+        self.assertAlmostEqual(slow_start["stop"] - plain["stop"], 2.9e-9, delta=2e-12)
+        self.assertAlmostEqual(slow_settle["low_from"], plain["low_from"], delta=1e-15)
+        self.assertAlmostEqual(slow_settle["stop"] - plain["stop"], 1.05e-9, delta=2e-12)
+
     def test_breakpoints_sit_off_the_picosecond_grid(self):
         times = tuning.schedule(3.1, 3.6, 0.97)
         for name in ("step_at", "stop"):
@@ -210,7 +222,8 @@ class Schedule(unittest.TestCase):
         self.assertEqual(tuning.schedule(0.5, 0.6, 1.0)["max_step"], tuning.MAX_STEP)
 
     def test_bad_estimates_raise(self):
-        for args in ((3.0, 3.0, 1.0), (3.5, 3.0, 1.0), (0.0, 3.0, 1.0), (3.0, 3.5, 0.0), (3.0, 3.5, 1.2)):
+        for args in ((3.0, 3.0, 1.0), (3.5, 3.0, 1.0), (0.0, 3.0, 1.0), (3.0, 3.5, 0.0), (3.0, 3.5, 1.2),
+                     (3.0, 3.5, 1.0, (0, 1))):
             with self.subTest(args=args), self.assertRaises(ValueError):
                 tuning.schedule(*args)
 
