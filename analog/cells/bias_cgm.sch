@@ -11,7 +11,7 @@ C {opin.sym} -120 60 0 0 {name=p3 lab=ibias_p}
 C {iopin.sym} -120 90 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -120 120 0 0 {name=p5 lab=vss}
 T {supply switch drive} -20 -60 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 0 0 0 0 {name=N1 l=21n nfin=8 why="closes the fine_dac supply switch (about 40 fF of gate) within about 50 ps of en rising"}
+C {asap7/nfet_lvt.sym} 0 0 0 0 {name=N1 l=21n nfin=8 why="closes the fine_dac supply switch (about 40 fF of gate) within about 0.1 ns of en rising"}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}

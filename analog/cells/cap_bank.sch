@@ -15,14 +15,14 @@ C {ipin.sym} -120 180 0 0 {name=p7 lab=b4}
 C {ipin.sym} -120 210 0 0 {name=p8 lab=b5}
 C {iopin.sym} -120 240 0 0 {name=p9 lab=vss}
 T {fixed} -20 -60 0 0 0.25 0.25 {layer=4}
-C {asap7/cap.sym} 0 0 0 0 {name=C13 value=22f why="with about 30 fF of devices and loads puts band 0 at about 7.3 GHz at tt and 5.5 GHz at ss -40 C"}
+C {asap7/cap.sym} 0 0 0 0 {name=C13 value=22f why="with about 30 fF of devices and loads puts band 0 at about 7.3 GHz at tt and 4.8 GHz at ss -40 C, fine 0"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 C {asap7/cap.sym} 260 0 0 0 {name=C14 value=22f why="as C13"}
 C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=n}
 C {lab_pin.sym} 260 30 0 0 {name=l4 lab=vss}
 T {bit 0} 500 -60 0 0 0.25 0.25 {layer=4}
-C {asap7/cap.sym} 520 0 0 0 {name=C1 value=3.1f why="unit: a band step of about 3.5% of f at 4 GHz tt, under 6% at 4.5 GHz ss"}
+C {asap7/cap.sym} 520 0 0 0 {name=C1 value=3.1f why="unit: a band step of 3.5 to 4% of f at 4 GHz tt, 5 to 6% at 4.5 GHz ss"}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=p}
 C {lab_pin.sym} 520 30 0 0 {name=l6 lab=xp0}
 C {asap7/cap.sym} 780 0 0 0 {name=C2 value=3.1f why="as C1"}

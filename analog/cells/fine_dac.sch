@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 C {asap7/cap.sym} 260 0 0 0 {name=C1 value=200f why="holds the feed node through fine-code steps; without it ngspice stopped on the supply-switch gate line with timestep too small (ff -40 C)"}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=feed}
 C {lab_pin.sym} 260 30 0 0 {name=l6 lab=vss}
-C {asap7/res.sym} 520 0 0 0 {name=R1 value=0.4k why="fixed share of rail1, about 0.45 mA at tt from the 0.2 V above the rail; no device offset in the path"}
+C {asap7/res.sym} 520 0 0 0 {name=R1 value=0.4k why="fixed share of rail1, about 0.5 mA at tt from the 0.2 V above the rail; no device offset in the path"}
 C {lab_pin.sym} 520 -30 0 0 {name=l7 lab=feed}
 C {lab_pin.sym} 520 30 0 0 {name=l8 lab=rail1}
 C {asap7/res.sym} 780 0 0 0 {name=R2 value=0.32k why="20% below R1, since rail2 also feeds neg_res"}

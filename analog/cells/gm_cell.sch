@@ -13,7 +13,7 @@ C {opin.sym} -120 120 0 0 {name=p5 lab=rail}
 C {iopin.sym} -120 150 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -120 180 0 0 {name=p7 lab=vss}
 T {main inverters} -20 -60 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 0 0 0 0 {name=N1 l=21n nfin=56 why="with N2 about 2.3 mS a side at tt (rail 0.48 V, 1.5 uA a fin), 2.4 times the first core, for about 90 fF a node at 4 GHz"}
+C {asap7/nfet_lvt.sym} 0 0 0 0 {name=N1 l=21n nfin=56 why="with N2 about 2.4 mS a side at tt (rail 0.48 V, about 2 uA a fin), 2.4 times the first core, for about 90 fF a node at 4 GHz"}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}

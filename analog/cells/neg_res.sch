@@ -10,7 +10,7 @@ C {opin.sym} -120 30 0 0 {name=p2 lab=n}
 C {iopin.sym} -120 60 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -120 90 0 0 {name=p4 lab=vss}
 T {cross-coupled inverters} -20 -60 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 0 0 0 0 {name=N1 l=21n nfin=42 why="0.75 of the gm_cell main inverter: 0.12 V single-ended swing at ss 125 C and a start within 1 ns in band 63"}
+C {asap7/nfet_lvt.sym} 0 0 0 0 {name=N1 l=21n nfin=42 why="0.75 of the gm_cell main inverter: 0.12 V single-ended swing at ss 125 C and full swing within 1.2 ns of osc_en in band 63"}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=n}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
