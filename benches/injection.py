@@ -55,7 +55,8 @@ FINE_MAX = 1023
 # placed for a target phase error, assuming the last pulse left the tank CURVE_RESET_DEG ahead.
 # Each sweep runs out to the polarity flip and is followed by a small error, because a pulse near
 # the flip leaves little swing and the next error lands anywhere.
-CURVE_TARGETS_DEG = (-10, -30, -50, -65, -80, -95, 5, 20, 40, 60, 75, 90, 105, 120)
+CURVE_TARGETS_DEG = (-10, -30, -50, -65, -80, -95, -110, 5, 20, 40, 60, 75, 90, 105, 120)
+REACH_MAX_DEG = 90.0
 CURVE_RESET_DEG = 10.0
 CURVE_INTERVAL_S = 3.0e-9
 CURVE_HIGH_S = 1.2e-9
@@ -162,7 +163,8 @@ def predicted_edge_pct(peak_deg, reach_deg, skip=True):
 def reach(errors, corrections, no_work_deg):
     """Furthest error on each side of the no-work point up to the first flip: (above, below), in degrees.
 
-    The curve repeats every 180 degrees, so the walk may pass the end of the folded axis.
+    The curve repeats every 180 degrees, so the walk may pass the end of the folded axis. A curve
+    whose points never flip on one side is given REACH_MAX_DEG there.
     """
     folded = np.array([fold(error) for error in errors])
     corrections = np.asarray(corrections, dtype=float)
@@ -182,7 +184,7 @@ def reach(errors, corrections, no_work_deg):
             furthest = error
         if furthest is None:
             raise ValueError("the correction curve flips next to the no-work point")
-        result.append(abs(furthest - no_work_deg))
+        result.append(min(abs(furthest - no_work_deg), REACH_MAX_DEG))
     return tuple(result)
 
 

@@ -92,6 +92,8 @@ class CurvePeaks(unittest.TestCase):
         # -70 flips; walking up from 8 passes 80 and -85 (95 from the other polarity) before it
         self.assertEqual(injection.reach(errors, corrections, 8.0), (87.0, 58.0))
         self.assertEqual(injection.reach(errors[::-1], corrections[::-1], 8.0), (87.0, 58.0))
+        # no flip on either side
+        self.assertEqual(injection.reach([-60, 0, 60], [-70.0, 0.0, 40.0], 0.0), (90.0, 90.0))
 
 
 class PulseCorrections(unittest.TestCase):

@@ -17,7 +17,7 @@ Pulse widths from benches/pulse_gen.sp (schematic, run folder /work/runs/inj/pg)
 
 benches/injection.py drives dorilo_osc with inj_switch, pulse_gen and ref_buffer at ratio 18 (reference 250 MHz), with both samplers, out_buffer and a divider input as loads. The reference comes through 200 Ohm with 30 ps edges, and every logic input comes from a kit inverter. It runs in three steps:
 - A free run of the band that holds 4.5 GHz, with the fine code stepped inside the run, measures the free-running frequency over whole reference periods with the reference running. It also gives the phase step that the strobes take from the tank at each reference edge.
-- Fifteen single pulses on the free-running tank, a few nanoseconds apart and each placed for a chosen phase error, give the correction curve. The phase error is the free-running tank's phase at the release (the 50% point of the pulse's falling edge), positive when its rising crossing came first. The correction is judged from the settled tank just before the next pulse, carried back to the release, without the strobes' step. The curve repeats every 180 degrees and is written to correction_curve.csv in the run folder.
+- Sixteen single pulses on the free-running tank, a few nanoseconds apart and each placed for a chosen phase error, give the correction curve. The phase error is the free-running tank's phase at the release (the 50% point of the pulse's falling edge), positive when its rising crossing came first. The correction is judged from the settled tank just before the next pulse, carried back to the release, without the strobes' step. The curve repeats every 180 degrees and is written to correction_curve.csv in the run folder.
 - Locked runs with the operating pattern (a pulse skipped after the first one and then one in four, gate high in the cycle before the skipped pulse) at detunings set by the fine code. Each run measures its own free-running frequency over one reference period before injection starts. A run holds lock when the phase of the skipped cycle and of the cycle after it repeats within 30 degrees one pattern period later. The search starts from the edge the curve predicts and stops once a held and a slipped detuning bracket the edge on each side.
 
 The bench prints lock_range_pct (the smaller side), lock_range_high_pct and lock_range_low_pct (the largest detuning held), lost_high_pct and lost_low_pct (the smallest that slipped), the peak corrections, the no-work phase, the collapse and cpu_s. `--every-pulse` locks with a pulse in every cycle, `--width` sets another width code, and `--curve-only` stops after the curve.
