@@ -21,7 +21,12 @@ PERIOD = 1.0 / REFERENCE_HZ
 RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
 GATE_PERIOD = 4
+# Reference cycles the oscillator runs, after the cycle that enables it, before the first
+# pulse. The product waits far longer (bias settle and searches); at ss the core's frequency
+# still falls by about 0.2% a nanosecond 10 ns after its start, with a time constant near
+# 10 ns, so ss waits 12 cycles.
 SETTLE_CYCLES = 1
+SETTLE_CYCLES_AT = {"ss": 12}
 STEPS_PER_CYCLE = 50
 LOCK_LIMIT_CYCLES = 20
 PAST_LOCK_CYCLES = 20
@@ -83,10 +88,10 @@ PHASE_OFFSET_CYCLES = 1
 # A decision is judged only when the tank's crossing lies outside what the sampler is stated
 # to resolve. The sampler decides a few picoseconds after the release (its aperture less the
 # release strobe's lead, per corner), so a crossing up to that long after the release may be
-# called early; and the trim leaves up to 3 mV of offset either way, turned into time by the
-# tank's slope at its crossings in this run.
-APERTURE_RESIDUAL_S = {"tt": 5.0e-12, "ss": 5.3e-12, "ff": 3.6e-12}
-TRIM_RESIDUAL_V = 3e-3
+# called early; and the trim leaves a few millivolts of offset either way, turned into time by
+# the tank's slope at its crossings in this run.
+APERTURE_RESIDUAL_S = {"tt": 2.9e-12, "ss": 2.4e-12, "ff": 2.1e-12}
+TRIM_RESIDUAL_V = {"tt": 6e-3, "ss": 3e-3, "ff": 3e-3}
 
 # inner nets of dorilo_ilcm
 TANK_P = "xdut.a_p"
@@ -594,9 +599,10 @@ def figures(settings, time, waves, predicted_enable, free):
     crossings = np.sort(np.concatenate([measure.crossings(time, tank(waves), 0.0, 1),
                                         measure.crossings(time, tank(waves), 0.0, -1)]))
     aperture = APERTURE_RESIDUAL_S.get(settings["corner"])
-    if aperture is None:
-        raise ValueError(f"no sampler aperture residual stated for corner {settings['corner']}")
-    trim = TRIM_RESIDUAL_V / tank_slope(time, tank(waves), crossings)
+    trim = TRIM_RESIDUAL_V.get(settings["corner"])
+    if aperture is None or trim is None:
+        raise ValueError(f"no sampler dead band stated for corner {settings['corner']}")
+    trim /= tank_slope(time, tank(waves), crossings)
     dead_band = (-trim, aperture + trim)
     codes = measure.sample_code(time, [waves[f"v(fine{bit})"] for bit in range(10)], half, middles)
     moved = np.nonzero(np.diff(codes))[0] + 1
@@ -678,11 +684,20 @@ def main():
     parser.add_argument("--start-deg", type=float, default=90.0,
                         help="start error at the first pulse, tank crossing after the release (+90 or -90)")
     parser.add_argument("--analog", type=Path, default=spice.ANALOG)
+    parser.add_argument("--settle-cycles", type=int, default=None,
+                        help="reference cycles before the first pulse (default: by corner)")
     options = parser.parse_args()
     if abs(abs(options.start_deg) - 90.0) > 1e-9:
         raise BenchError("--start-deg must be 90 or -90")
 
     settings = spice.environment()
+    global SETTLE_CYCLES
+    if options.settle_cycles is not None:
+        SETTLE_CYCLES = options.settle_cycles
+    else:
+        SETTLE_CYCLES = SETTLE_CYCLES_AT.get(settings["corner"], SETTLE_CYCLES)
+    if not 1 <= SETTLE_CYCLES <= 40:
+        raise BenchError("--settle-cycles must be 1 to 40")
     analog = options.analog.resolve()
     for name in ["dorilo_osc.spice", "dorilo_div.spice", "dorilo_ilcm.spice"]:
         if not (analog / name).is_file():
