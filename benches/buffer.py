@@ -24,10 +24,11 @@ SETTLED = 0.003  # the two halves of a frequency window agree to 0.3%
 PLAN_SETTLED = 0.02
 
 # SEARCH TIMING
-# The first window follows the bias and rail start-up, a fine step settles the DAC rails, a band
-# step settles only the tank amplitude.
-START_S = 4.0e-9
-FINE_SETTLE_S = 1.1e-9
+# The first window follows the bias and rail start-up, a fine step settles the rails, a band step
+# settles only the tank amplitude. The oscillator runs steadily about 1.3 ns after osc_en rises and
+# 0.6 ns after a fine step; a slow start is measured again.
+START_S = 2.5e-9
+FINE_SETTLE_S = 0.7e-9
 BAND_SETTLE_S = 0.4e-9
 PLAN_SETTLE_S = 1.0e-9
 WINDOW_CYCLES = 5
@@ -53,7 +54,7 @@ REFINEMENTS = 2
 
 # DUTY RUN
 DUTY_STEPS = 60
-DUTY_SETTLE_S = 1.2e-9
+DUTY_SETTLE_S = 0.8e-9
 DUTY_CYCLES = 10
 DUTY_SETTLED = 0.2  # percent between the two halves of the window
 
@@ -385,24 +386,29 @@ class Seed:
                 raise spice.BenchError(f"{self.name}: band {band} at fine {PLAN_FINE}: {error}") from None
         return table
 
-    def search(self, first, plan=None):
+    def measured(self, bands, plan, first_run):
+        top = top_frequency(plan, bands) if plan else None
+        try:
+            return self.spans(bands, top)
+        except spice.BenchError as error:
+            # A slow start can leave the first window still moving; the same bands are measured
+            # again from the state where that run ended.
+            if not first_run or "still moving" not in str(error):
+                raise
+            return self.spans(bands, top)
+
+    def search(self, first, plan=None, known=None):
         """(band, fine code, spans) reaching the target, or a BenchError saying why not.
 
-        When no measured band holds the target, the next run is centred by the nominal band plan
-        scaled to this seed's measured frequency, or else takes the bands next to the measured ones.
+        known holds spans already measured, which stand in for the first run. When no measured band
+        holds the target, the next run is centred by the nominal band plan scaled to this seed's
+        measured frequency, or else takes the bands next to the measured ones.
         """
-        spans = {}
+        spans = dict(known or {})
         bands = sorted(first)
         for attempt in range(SEARCHES):
-            top = top_frequency(plan, bands) if plan else None
-            try:
-                spans.update(self.spans(bands, top))
-            except spice.BenchError as error:
-                # A slow start can leave the first window still moving; the same bands are measured
-                # again from the state where that run ended.
-                if attempt or "still moving" not in str(error):
-                    raise
-                spans.update(self.spans(bands, top))
+            if attempt or not known:
+                spans.update(self.measured(bands, plan, attempt == 0))
             try:
                 choice, fine = choose(spans, self.target)
             except ValueError as error:
@@ -544,21 +550,35 @@ def corner_settings(corner, folder, netlist):
             "res_scale": values["scale"], "cap_scale": values["scale"]}
 
 
-def reach(settings, target, seeds):
-    """{seed: (band, fine code, f at fine 0, f at fine 1023) or the reason it failed}, and CPU seconds."""
+def reach(settings, targets, seeds):
+    """{target: {seed: (band, fine code, f at fine 0, f at fine 1023) or the reason it failed}}, CPU seconds.
+
+    One run per seed measures the candidate bands of every target together; a target that none of
+    them holds gets its own searches.
+    """
     text = prepare(settings)
-    nominal = Seed(0, settings["dir"], settings, text, target)
+    nominal = Seed(0, settings["dir"], settings, text, min(targets))
     plan = nominal.plan(PLAN_BANDS)
-    first = first_bands(plan, target)
+    firsts = {target: first_bands(plan, target) for target in targets}
+    together = sorted(set().union(*firsts.values()))
     cpu = nominal.cpu
-    found = {}
+    found = {target: {} for target in targets}
     for seed in seeds:
-        runner = Seed(seed, settings["dir"], settings, text, target)
+        runner = Seed(seed, settings["dir"], settings, text, min(targets))
         try:
-            band, fine, spans = runner.search(first, plan)
-            found[seed] = (band, fine) + spans[band]
+            known = runner.measured(together, plan, True)
         except (spice.BenchError, ValueError) as error:
-            found[seed] = str(error).split(": ", 1)[-1]
+            known = str(error).split(": ", 1)[-1]
+        for target in targets:
+            if isinstance(known, str):
+                found[target][seed] = known
+                continue
+            runner.target = target
+            try:
+                band, fine, spans = runner.search(firsts[target], plan, known)
+                found[target][seed] = (band, fine) + spans[band]
+            except (spice.BenchError, ValueError) as error:
+                found[target][seed] = str(error).split(": ", 1)[-1]
         cpu += runner.cpu
     return found, cpu
 
@@ -595,13 +615,14 @@ def reach_table(arguments):
     seeds = tuple(arguments.seeds) if arguments.seeds else SEEDS
     results, cpu = {}, 0.0
     for corner in arguments.corners:
-        for target in CORNERS[corner]["targets"]:
-            folder = Path(arguments.folder).resolve() / f"{corner}_{target / 1e9:.1f}ghz"
-            found, used = reach(corner_settings(corner, folder, netlist), target, seeds)
-            results[(corner, target)] = found
-            cpu += used
-            print(f"{corner} {target / 1e9:.1f} GHz: {sum(not isinstance(v, str) for v in found.values())} of "
-                  f"{len(found)} seeds reach", flush=True)
+        targets = CORNERS[corner]["targets"]
+        folder = Path(arguments.folder).resolve() / corner
+        found, used = reach(corner_settings(corner, folder, netlist), targets, seeds)
+        cpu += used
+        for target in targets:
+            results[(corner, target)] = found[target]
+            print(f"{corner} {target / 1e9:.1f} GHz: {sum(not isinstance(v, str) for v in found[target].values())} "
+                  f"of {len(seeds)} seeds reach", flush=True)
     Path(arguments.out).write_text(table(results, cpu, arguments.commit, seeds))
     print(f"cpu_s = {cpu:.1f}")
     return 0 if all(not isinstance(v, str) for found in results.values() for v in found.values()) else 1
