@@ -11,3 +11,5 @@ Both transconductors are inverting for the common mode. The cross wiring of gm2 
 ## Fix
 
 The four common-mode inverters of gm_cell are 8 fins each, so g_cm is 1.6 times the main gm and the common-mode loop gain is about 0.4. Self-connected and cross-connected inverters are kept equal so their differential conductance cancels. The tank then oscillated with both common modes near half the rail (0.30 V).
+
+The resistor-fed core keeps the ratio, with 45-fin common-mode inverters against 56-fin main inverters.

@@ -1,5 +1,7 @@
 # Oscillator: slow settling after a fine-code step
 
+This note is history of the first oscillator core (beta-multiplier bias and PMOS current mirrors into the rails), which the resistor-fed core described in "Oscillator core" replaced. Its figures do not hold for the committed cells.
+
 ## What was seen
 
 In the tuning testbench at tt, band 0, a step of the fine code from 0 to 1023 moved the frequency from 6.47 GHz to 8.37 GHz at once, and it then took about 5 ns to settle at 7.44 GHz. The two halves of the 10-cycle window after the step differed by 0.5%, so the testbench refused the band. Start-up after osc_en was equally slow (about 5 ns to settle within 0.05%).

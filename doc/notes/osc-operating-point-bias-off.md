@@ -1,5 +1,7 @@
 # Oscillator: operating point fails with the bias off
 
+This note dates from the first oscillator core. The resistor-fed core described in "Oscillator core" has the same floating tank with osc_en low, since its supply switch then opens and the rails lose their feed, so the testbenches still start from uic.
+
 ## What was seen
 
 Once the inj_switch draft (two 110-fin NMOS across node A) was added to the tank load, a development deck at ss that starts with osc_en low stopped at time zero: gmin stepping, source stepping and the transient operating point all failed. Without inj_switch, or with osc_en high from the start, the same deck converged.

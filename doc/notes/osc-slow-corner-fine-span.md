@@ -2,12 +2,16 @@
 
 ## What was seen
 
-The tuning testbench at ss (0.665 V, 125 C, RC +20%) gave overlap_pct = -14.4 with low_ghz 1.10 and high_ghz 4.82. Every band's fine span was about 4.3% of f, against 9.2% at tt, while the band steps near the top of the range were 3.5 to 5%, so several neighbouring bands left gaps between 3.0 and 4.5 GHz.
+In the CI run of commit 4731227 the tuning testbench at ss (0.665 V, 125 C, RC +20%) gave overlap_pct = -14.4 with low_ghz 1.10 and high_ghz 4.82. Every band's fine span was about 4% of f, against 9% at tt, while the band steps near the top of the range were 3.5 to 5%, so neighbouring bands left gaps between 3.0 and 4.5 GHz. At ss, -40 C the highest band reached only 4.16 GHz, and at ff, 125 C the lowest band started at 3.10 GHz.
 
 ## Cause
 
-Two effects add up at the slow, hot corner. The gm_cell inverters there run closer to strong inversion, so f follows the rail current with a smaller exponent (about 0.2 against 0.5 at tt). The rails also sat at 0.61 to 0.62 V, only 45 to 55 mV below vdd, where the weak-inversion PMOS sources of fine_dac lose current as the rail rises (their drain voltage is under two thermal voltages at 125 C). Part of each added DAC current was then taken back from the fixed sources.
+The gm_cell rails sat at 0.61 to 0.62 V, only 45 to 55 mV below vdd, and the rail current came from PMOS mirrors in weak inversion. With under two thermal voltages across them the mirrors lost output resistance, so part of each added DAC current was taken back from the fixed sources as the rail rose. The inverters of the first core stacked an NMOS and a PMOS at about 4.4 uA a fin, which needs about 0.33 V a device, so the rail could not come down without wider devices.
+
+## A fix tried and withdrawn
+
+An earlier version of this note recorded wider gm_cell inverters (13 fins), a 74-fin code mirror, a 0.9 fF bank unit and 17 fF fixed capacitors, with 41% overlap at ss, 125 C. The cells were never committed with those sizes, and that fix is withdrawn: it left the rail sources in weak inversion with 65 to 70 mV across them.
 
 ## Fix
 
-The gm_cell main inverters went from 10 to 13 fins (common-mode inverters 8 to 10, neg_res 4 to 5 to keep the same ratios), which lowers the ss rails to about 0.60 V with 65 to 70 mV across the sources. The code mirror went from 66 to 74 fins per rail, the largest that keeps the LSB at tt under 0.02% of f at fine 0 (0.019%, band 17, pre-layout). The bank unit went from 1 fF to 0.9 fF, so every band step is 10% smaller, and the fixed tank capacitors from 13 fF to 17 fF to put the top band back near 7.1 GHz. The tuning testbench at ss 125 C then gave low_ghz 1.385, high_ghz 4.795 and overlap_pct 41.4, with a fine span of 6.4% in every band (schematic, pre-layout, with the inj_switch, sampler and out_buffer drafts as load). The fine span now changes by about three times over the corners (ss about 6%, tt 14%, ff at -40 C 21%), and at ff the LSB at fine 0 is 0.024% of f, above the 0.02% target.
+The rails are now fed from vdd through resistors and a switched-resistor fine DAC, as described in "Oscillator core". Nothing in the feed needs saturation, and the inverters are wide enough (56 fins) to keep the rails near 0.45 to 0.51 V at every corner, so at least 170 mV is left across the feed. The DAC adds conductance rather than current, so its share of the rail current is nearly the same at every corner. On the committed cells the tuning testbench gave, at ss, 125 C: low_ghz 0.990, high_ghz 6.126, overlap_pct 52.1, fine span at least 11.9% of f, rails 0.446 to 0.475 V, headroom 190 mV; at ss, -40 C: high_ghz 5.593, overlap_pct 58.7, headroom 171 mV (schematic, pre-layout, with the inj_switch, sampler and out_buffer cells as load; run folders /work/runs/osc/bench/ss_125 and ss_m40).

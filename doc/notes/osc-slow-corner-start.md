@@ -1,5 +1,7 @@
 # Oscillator: weak start in the bottom band at ss
 
+This note is history of the first oscillator core (beta-multiplier bias and PMOS current mirrors into the rails), which the resistor-fed core described in "Oscillator core" replaced. Its figures do not hold for the committed cells.
+
 ## What was seen
 
 At ss (0.665 V, 125 C, RC +20%) with a 3-fin neg_res, band 63 at fine 0 was still growing 12 ns after osc_en (V_A peak 0.09 V and rising), and band 0 settled at only 0.056 V single-ended.

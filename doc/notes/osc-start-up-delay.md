@@ -1,5 +1,7 @@
 # Oscillator: late start after osc_en
 
+This note is history of the first oscillator core (beta-multiplier bias and PMOS current mirrors into the rails), which the resistor-fed core described in "Oscillator core" replaced. Its figures do not hold for the committed cells.
+
 ## What was seen
 
 With 500 fF of decoupling on each gm_cell rail, the tank began to grow 1.7 ns after osc_en rose and reached full amplitude only 3.2 ns after it (tt, band 17, fine 512), which is too late for a start within about 2 ns.

@@ -1,0 +1,88 @@
+# Oscillator core
+
+dorilo_osc is a gyrator-C active-inductor oscillator. Two gm_cell transconductors form the gyrator between node A and node B, neg_res cancels the loss on node A, and one cap_bank on each node sets the band. The gyrator's current comes from vdd through resistors: a fixed resistor to each gm_cell rail and a 10-bit switched-resistor DAC that adds conductance for fine tuning. No current in the core is set by a device in weak inversion, and the rails stay below 0.52 V at every corner, which leaves at least 170 mV across the feed.
+
+We chose the resistor feed because the rail has no room for a saturated current source. At 0.665 V and -40 C an inverter pair under the rail needs about 0.48 V for its current, and a PMOS source in the remaining 0.18 V would run in weak inversion, where a 10 mV offset moves its current by about 30%. An ideal resistor carries no offset, and a PMOS switch that is fully on moves its resistance by about 3% for 10 mV. The cost is that the rail current follows vdd minus the rail voltage, so the supply must be quiet (see Supply).
+
+## Cells
+
+| cell | devices | size and reason |
+|---|---|---|
+| gm_cell | 4 main inverter devices, 8 common-mode inverter devices, rail capacitor | main 56 fins, common mode 45 fins (ratio 0.8 keeps the common-mode loop gain near 0.4), 280 fF on the rail |
+| neg_res | cross-coupled inverters on rail2 | 42 fins, 0.75 of the main inverter, for about 0.12 V single-ended swing at 125 C |
+| cap_bank | 22 fF fixed per side, 6 binary bits of 3.1 fF units | series switch 2 fins a fF (Q above 30 at 4 GHz), plate holders half that |
+| fine_dac | supply switch, 200 fF feed capacitor, two fixed resistors, 10 bits of inverter, PMOS switch and two resistors | see Rail feed and fine DAC |
+| bias_cgm | two inverters | drives the supply switch's gate (ibias_p) and a buffered osc_en (ibias_n) |
+
+The core has 99 transistors. bias_cgm keeps its name and ports, but it no longer holds a constant-gm bias. The gyrator's gm follows the rail resistors, so the frequency still follows 1/(RC) over process.
+
+## Rail feed and fine DAC
+
+A 560-fin PMOS switch connects vdd to the feed node while osc_en is high (about 15 Ohm, under 20 mV drop). From the feed, 0.40 kOhm goes to rail1 and 0.32 kOhm to rail2, which also carries neg_res. Bit k of the fine code closes a PMOS switch from the feed to a node with one resistor of 0.91 kOhm x 1023 / 2^k to each rail, so at full code the DAC adds 0.91 kOhm in parallel on each rail, and both rails move together. Each switch is scaled with its bit down to one fin and stays at about 5% of its bit's resistance, so the switch offsets keep the step at the most significant bit within one LSB. The code bits are inverted in the DAC, since the switches close on a low gate.
+
+The DAC adds conductance rather than current, so its share of the rail current is nearly the same at every corner, and the fine span stays between 12 and 15% of f. The LSB is largest at fine 0.
+
+| condition | least fine span over the bands measured | LSB at fine 0 (mean over the first 64 codes) |
+|---|---|---|
+| ss -40 C | 15.1% | |
+| ss 125 C | 11.9% | 0.015% (band 4) |
+| tt -40 C | 15.4% | |
+| tt 125 C | 12.2% | |
+| tt 25 C | | 0.018% (band 12) |
+| ff -40 C | 15.3% | 0.019% (band 40) |
+| ff 125 C | 12.2% | |
+
+The step from fine 511 to 512 at tt, band 14 is 0.013% of f, close to the mean LSB there (fine spans from the tuning testbench, LSB and step from quick decks, schematic, pre-layout, run folders /work/runs/osc/bench and /work/runs/osc/wip/checks).
+
+## Operating point
+
+Near 4 GHz, fine 512, with the tuning testbench's loads (inj_switch off, both samplers, out_buffer). C_A and C_B are taken from the frequency shift with 5 fF added to each node of A, then of B, and gm per side is 2 pi f sqrt(C_A C_B). Power is the core's alone. Figures are from the schematic, pre-layout (run folder /work/runs/osc/wip/op).
+
+| condition | band | f (GHz) | single-ended swing A / B (mV) | rail1 / rail2 (V) | power (mW) | C_A / C_B (fF) | gm per side (mS) |
+|---|---|---|---|---|---|---|---|
+| tt 25 C | 14 | 4.223 | 147 / 142 | 0.486 / 0.482 | 0.93 | 92 / 92 | 2.44 |
+| tt -40 C | 15 | 3.989 | 160 / 153 | 0.491 / 0.489 | 0.91 | 91 / 101 | 2.39 |
+| tt 125 C | 17 | 4.068 | 120 / 119 | 0.470 / 0.465 | 0.99 | 108 / 95 | 2.58 |
+| ss -40 C | 4 | 4.074 | 161 / 155 | 0.484 / 0.482 | 0.62 | 63 / 72 | 1.72 |
+| ss 125 C | 6 | 4.087 | 121 / 120 | 0.463 / 0.458 | 0.68 | 80 / 69 | 1.91 |
+| ff -40 C | 35 | 4.019 | 160 / 152 | 0.501 / 0.498 | 1.35 | 127 / 136 | 3.33 |
+| ff 125 C | 38 | 4.033 | 122 / 120 | 0.480 / 0.475 | 1.44 | 147 / 130 | 3.50 |
+
+Against the first core (35 to 40 fF a node, 93 mV at tt and 48 mV at ss) the tank has about 2.4 times the capacitance, 1.6 times the swing at tt and 2.5 times at ss. The core draws about 0.9 mW at tt, well inside its 6 mW share. The current density is set by the rail limit at ss, -40 C, so a larger current would need a proportionally larger tank and injection switch, since the switch's conductance must follow gm2 to collapse V_A to 1%.
+
+## Band plan
+
+Tuning testbench, one transient per band with the fine code stepped from 0 to 1023, schematic with the inj_switch, sampler and out_buffer cells as load, pre-layout (run folders /work/runs/osc/bench/CONDITION).
+
+| condition | band 0, fine 0 / 1023 (GHz) | band 63, fine 0 / 1023 (GHz) | least overlap | rails (V) | headroom (mV) |
+|---|---|---|---|---|---|
+| ss -40 C | 4.808 / 5.593 | 0.888 / 1.035 | 58.7% | 0.471 to 0.494 | 171 |
+| ss 125 C | 5.440 / 6.126 | 0.990 / 1.123 | 52.0% | 0.446 to 0.474 | 190 |
+| tt -40 C | 7.050 / 8.228 | 1.446 / 1.692 | 76.2% | 0.478 to 0.502 | 198 |
+| tt 125 C | 7.802 / 8.814 | 1.584 / 1.805 | 70.9% | 0.452 to 0.483 | 217 |
+| ff -40 C | 10.369 / 12.090 | 2.437 / 2.856 | 86.2% | 0.487 to 0.513 | 222 |
+| ff 125 C | 11.143 / 12.588 | 2.611 / 2.980 | 82.9% | 0.462 to 0.494 | 240 |
+
+With the doubled wire load (wire_ff 0.30) the highest frequency falls by at most 2.4% (5.46 GHz at ss, -40 C), the lowest moves by under 0.1%, and the least overlap is 50.9% (ss, 125 C).
+
+The plan spans about 1.45 to 8.8 GHz at tt, wider than 1.8 to 7.0 GHz, because temperature moves f by about 6% each way on top of the RC spread. The thinnest margins are the top at ss, -40 C (5.59 GHz against 4.5) and the bottom at ff, 125 C (2.61 GHz against 3.0). The bands that hold 4.5 GHz at ss are 2 and 3 (-40 C) and 4 and 5 (125 C), and those that hold 3.0 GHz at ff are 48 to 58 (-40 C) and 53 to 62 (125 C).
+
+## Mismatch
+
+Every transistor of the oscillator and its loads carried a 10 mV sigma threshold offset, drawn per device per instance path by the project's offset writer (so xgm1 and xgm2, and the two banks, differ). Every seed oscillated, none latched its common mode or ran near half frequency, and every seed reached 4.5 GHz at ss, -40 C in band 0 and 3.0 GHz at ff, 125 C in band 63 (schematic, pre-layout, run folder /work/runs/osc/wip/mm2).
+
+| condition, band, fine | seeds | f (GHz) | without offsets | single-ended swing (mV) | highest rail (V) |
+|---|---|---|---|---|---|
+| tt 25 C, band 14, 512 | 1 to 10 | 4.008 to 4.625 | 4.223 | 135 to 155 | 0.494 |
+| ss -40 C, band 0, 1023 | 1 to 10 | 5.304 to 6.152 | 5.593 | 148 to 169 | 0.502 |
+| ff 125 C, band 63, 0 | 1 to 10 | 2.485 to 2.824 | 2.611 | 109 to 132 | 0.473 |
+
+The worst seed at the bottom of ff, 125 C (2.82 GHz) leaves 6% against 3.0 GHz, the thinnest mismatch margin of the plan.
+
+## Start-up and enable
+
+With osc_en low the supply switch is open and the rails fall towards vss. When osc_en rises, the rails charge through the feed resistors in about 0.2 ns. In the tuning testbench (0.3 V differential on node A at the start, osc_en rising at 50 ps) every band of every condition reached 90% of its final swing within 1.3 ns (ss, -40 C, band 63, the slowest). From a 0.05 V kick with osc_en rising at 0.2 ns, band 63 reached 90% at 1.34 ns at ss, -40 C, 1.24 ns at ss, 125 C and 0.90 ns at tt (quick decks, run folder /work/runs/osc/wip/checks).
+
+## Supply
+
+The rail current is the feed conductance times the 0.17 to 0.24 V between vdd and the rails, so the frequency follows vdd closely: at tt, band 14, fine 512, raising vdd from 0.700 to 0.705 V moved f from 4.2235 to 4.2719 GHz, 0.23% a millivolt. A supply step of 4 mV is therefore as large as the lock range, and supply noise reaches the phase directly. Every testbench of the project uses an ideal supply, so no row sees this. The core needs a quiet supply of its own (a regulator or a filtered branch of vdd) before it meets a real one.
