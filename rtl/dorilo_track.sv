@@ -25,7 +25,7 @@ module dorilo_track #(
   localparam logic [10:0] GAIN        = 11'(TRACK_GAIN);
   localparam logic [3:0]  SHIFT_FIRST = 4'(ACQUIRE_SHIFT);
 
-  if ((TRACK_GAIN << ACQUIRE_SHIFT) > 1023) begin : step_check
+  if ((TRACK_GAIN << ACQUIRE_SHIFT) > 1023 || (TRACK_GAIN << 1) > 1023) begin : step_check
     $error("TRACK_GAIN << ACQUIRE_SHIFT exceeds the fine range");
   end
 
@@ -36,6 +36,9 @@ module dorilo_track #(
   logic        fine_ceiling;
   logic [3:0]  shift;
   logic [10:0] step;
+  logic [1:0]  run;             // equal decisions in a row, this one included, up to 3
+  logic [1:0]  run_next;
+  logic        last_early;
 
   // POLARITY OF THE LAST PULSE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -52,16 +55,30 @@ module dorilo_track #(
   // GEAR
   // Acquisition is a successive approximation: every decision moves by the
   // present step and halves it, down to TRACK_GAIN, where tracking continues.
-  assign step      = GAIN << shift;
+  // While tracking, the third and later equal decisions in a row move by twice
+  // TRACK_GAIN, so the tracker keeps up with a drifting tank without widening
+  // its dither once the decisions alternate.
+  assign run_next  = (run != '0 && decision_early == last_early) ?
+                     ((run == 2'd3) ? run : run + 2'd1) : 2'd1;
+  assign step      = (shift != '0) ? GAIN << shift :
+                     (run_next == 2'd3) ? GAIN << 1 : GAIN;
   assign acquiring = enable && shift != '0;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      shift <= SHIFT_FIRST;
-    else if (!enable)
-      shift <= SHIFT_FIRST;
-    else if (decision_valid && shift != '0)
-      shift <= shift - 4'd1;
+    if (!rst_n) begin
+      shift      <= SHIFT_FIRST;
+      run        <= '0;
+      last_early <= 1'b0;
+    end else if (!enable) begin
+      shift      <= SHIFT_FIRST;
+      run        <= '0;
+      last_early <= 1'b0;
+    end else if (decision_valid) begin
+      if (shift != '0)
+        shift <= shift - 4'd1;
+      run        <= run_next;
+      last_early <= decision_early;
+    end
   end
 
   // FINE INTEGRATOR

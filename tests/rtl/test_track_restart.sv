@@ -2,7 +2,8 @@
 
 // Drives dorilo_track alone, because only its enable input can fall without a
 // reset: the gear halves down to 1 LSB at every decision, enable falls, and
-// the first decision after enable rises again takes 16 LSB.
+// the first decision after enable rises again takes 16 LSB. While tracking, a
+// run of three equal decisions moves by 2 LSB.
 module test_track_restart;
 
   logic       clk = 1'b0;
@@ -85,13 +86,18 @@ module test_track_restart;
     decide(1'b1, 600);
 
     // SECOND TRACKING
-    // Equal decisions halve the step as well.
+    // Equal decisions halve the step as well. Once tracking, the third equal
+    // decision in a row and those after it move by two, and a reversal by one.
     @(negedge clk) enable = 1'b1;
     decide(1'b1, 584);
     decide(1'b1, 576);
     decide(1'b0, 580);
     decide(1'b0, 582);
-    decide(1'b0, 583);
+    decide(1'b0, 584);
+    decide(1'b0, 586);
+    decide(1'b1, 585);
+    decide(1'b1, 584);
+    decide(1'b1, 582);
 
     if (errors == 0)
       $display("PASS test_track_restart");

@@ -16,6 +16,8 @@ A bang-bang tracker learns one sign a decision, and it decides only in a skipped
 
 A first version skipped every other pulse from the first one. At ff (run a3_ff, schematic) the first skipped cycle then followed a single pulse from the 90 degree start, which collapses node A near its peak while node B is near zero, so the tank restarted from almost nothing. That cycle read the crossing 28 ps early, the first and largest step (64 LSB) went the wrong way, and the remaining steps could not bring the code back: the tracker settled 59 LSB (0.86%) below the searched code and the tank slipped for the rest of the run. Three pulses before the first skip, as in the pattern without the gear, give the tank time to restart.
 
+- While tracking, the third and later equal decisions in a row move by twice TRACK_GAIN. The tank drifts after its start (see "Loop: free-running frequency drifting after start-up"), and at tt on the frozen core (run f1_tt, schematic) the tracker ended its acquisition about 10 LSB short and then closed the gap by 1 LSB a decision, so every decision in the 24-cycle steady window raised the code. Alternating decisions still move by TRACK_GAIN, so the dither does not widen.
+
 The lock detector is unchanged; its count of pulses with steady polarity simply sees fewer pulses while acquiring. With ACQUIRE_SHIFT = 0 the tracker steps by TRACK_GAIN from the start and skips one pulse in GATE_PERIOD, as before the gear.
 
-test_gear checks the halving at every decision for two gains, clipping at both ends and the gating pattern (edge 4, every other edge up to edge 14, then every fourth). test_gate checks the acquiring pattern of a fourth instance, test_track_restart the `acquiring` output, and test_track and test_lock run without the gear. Run: tests/rtl/run.sh (9 of 9 pass), Verilator lint with -Wall and Yosys synthesis through read_slang (clean).
+test_gear checks the halving at every decision for two gains, clipping at both ends and the gating pattern (edge 4, every other edge up to edge 14, then every fourth). test_gate checks the acquiring pattern of a fourth instance, test_track_restart the `acquiring` output and the doubled step of a run of three, and test_track and test_lock run without the gear. Run: tests/rtl/run.sh (9 of 9 pass), Verilator lint with -Wall and Yosys synthesis through read_slang (clean).
