@@ -27,7 +27,7 @@ OFFSET_HZ = 1e6
 BANDS = 64
 FINE_TOP = 1023
 SEARCH_BANDS = (0, 12, 24, 36, 48)
-SEARCH_FINE = (0, 256, 512, 768, 1023)
+SEARCH_FINE = (0, 341, 682, 1023)
 SEGMENT_S = 2.5e-9
 WINDOW_S = 1.5e-9
 FIRST_SEGMENT_S = 4.5e-9  # the bias and rails settle for about 4 ns after osc_en
@@ -40,7 +40,7 @@ FINE_SPREAD = 0.005
 
 # KICKS
 KICK_NODES = ("a_p", "a_n", "b_p", "b_n", "rail1", "rail2")
-KICKS_PER_NODE = 8
+KICKS_PER_NODE = 7
 KICK_SPACING_CYCLES = 5
 KICK_SETTLE_CYCLES = 3
 KICK_WIDTH_S = 2e-12
@@ -57,13 +57,13 @@ RAIL_HARMONICS = 2
 PHASES = 8
 SENSE_OHMS = 1.0
 NOISE_DECADES = 5  # noise points from f0 / 1e5 to f0, one a decade
-PAIR_FLOOR = 1e-3  # a pair is run when some source puts this share of the strongest power into both nets
+PAIR_FLOOR = 1e-2  # a pair is run when some source puts this share of the strongest power into both nets
 
 # REALIGNMENT RUN
 BETA_DETUNE = 0.003
 BETA_PERIODS = 5
 BETA_RECOVERY_CYCLES = 12  # the tank amplitude and rails settle for about 3 ns after a pulse
-BETA_STEPS_PER_CYCLE = 40
+BETA_STEPS_PER_CYCLE = 32
 REFERENCE_OHMS = 200
 REFERENCE_EDGE_S = 30e-12
 
