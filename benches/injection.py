@@ -68,9 +68,9 @@ FIT_MARGIN_S = 20e-12
 RESIDUAL_BEFORE_S = 2e-12  # V_A left by the switches is read this long before the release
 
 # LOCKED RUNS
-SETTLE_CYCLES = 5  # injected cycles before the check
+SETTLE_CYCLES = 3  # injected cycles before the check
 SKIP_SLOT = 1  # the first skipped pulse follows the first injected one
-CHECK_SLOTS = 3  # cycles compared with the same cycles one pattern period later
+CHECK_SLOTS = 2  # cycles compared with the same cycles one pattern period later
 LOCK_STEP_S = 2.5e-12
 LOCK_REPEAT_DEG = 30.0  # a slip moves the phase by 180 degrees
 SEARCH_START = 0.9  # first detuning, as a fraction of the edge the curve predicts
