@@ -23,10 +23,10 @@ TARGET_HZ = REFERENCE_HZ * RATIO
 GATE_PERIOD = 4
 # Reference cycles the oscillator runs, after the cycle that enables it, before the first
 # pulse. The product waits far longer (bias settle and searches); at ss the core's frequency
-# still falls by about 0.2% a nanosecond 10 ns after its start, with a time constant near
-# 10 ns, so ss waits 12 cycles.
+# still falls by about 0.2% a nanosecond 9 ns after its start, with a time constant near
+# 10 ns, so ss waits 8 cycles.
 SETTLE_CYCLES = 1
-SETTLE_CYCLES_AT = {"ss": 12}
+SETTLE_CYCLES_AT = {"ss": 8}
 STEPS_PER_CYCLE = 50
 LOCK_LIMIT_CYCLES = 20
 PAST_LOCK_CYCLES = 20
@@ -64,7 +64,7 @@ BAND_TRIES = 2
 SEARCH_RESOLUTION = 0.002
 LOCK_ABOVE_FREE = True
 PRESET_TOLERANCE = 0.0004
-PRESET_RUNS = 4
+PRESET_RUNS = 6
 START_TOLERANCE_DEG = 3.0
 START_AIM_DEG = 1.0
 DELAY_PULL = 0.015
@@ -473,6 +473,7 @@ def free_runs(runner, found, band, fine, start_deg):
     vdd = runner.settings["vdd"]
     ref_delay = REFERENCE_DELAY_S
     aimed = TARGET_HZ * (1 - SEARCH_RESOLUTION if LOCK_ABOVE_FREE else 1 + SEARCH_RESOLUTION)
+    previous = None
     for run in range(PRESET_RUNS):
         enable = first_pulse_edge(ref_delay)
         edges = reference_edges(ref_delay, enable + 1)
@@ -488,18 +489,27 @@ def free_runs(runner, found, band, fine, start_deg):
         offset = frequency / aimed - 1
         print(f"free run {run}: fine {fine}, {frequency / 1e9:.5f} GHz ({offset * 100:+.3f}% from the aimed "
               f"preset), start {error_deg:+.2f} deg at reference delay {ref_delay * 1e9:.4f} ns", file=sys.stderr)
-        if abs(offset) > PRESET_TOLERANCE:
-            fine = int(round(fine - offset * aimed / found["gain"]))
-            if not 0 <= fine <= FINE_MAX:
-                raise BenchError(f"the preset fine code {fine} lies outside the fine range")
-            continue
         miss = measure.wrap(error_deg - start_deg)
-        if abs(miss) <= START_AIM_DEG:
+        if abs(offset) <= PRESET_TOLERANCE and abs(miss) <= START_AIM_DEG:
             return {"time": time, "waves": waves, "ref_delay": ref_delay, "fine": fine,
                     "frequency": frequency, "vdd": vdd}
+        if abs(offset) > PRESET_TOLERANCE:
+            # the gain between the last two codes of this deck, once there are two
+            if previous is not None and previous[0] != fine:
+                gain = (frequency - previous[1]) / (fine - previous[0])
+                if gain > 0:
+                    found = dict(found, gain=gain)
+            previous = (fine, frequency)
+            step = int(round(-offset * aimed / found["gain"]))
+            fine += step
+            if not 0 <= fine <= FINE_MAX:
+                raise BenchError(f"the preset fine code {fine} lies outside the fine range")
+            # the new code runs from the start, so the tank meets the release earlier by about
+            # the frequency change times the time to the release
+            miss -= 360.0 * step * found["gain"] * release
         # A later reference moves the release later, so the tank's crossing comes earlier against
         # it, and by 1 to 2% more than the shift, because the tank's half-period load moves too.
-        ref_delay += miss / 360.0 / frequency / (1 + DELAY_PULL)
+        ref_delay += measure.wrap(miss) / 360.0 / frequency / (1 + DELAY_PULL)
     raise BenchError(f"the preset and start phase did not converge in {PRESET_RUNS} free runs")
 
 
