@@ -17,8 +17,7 @@ REFERENCE_HZ = 250e6
 RATIO = 18
 TARGET_HZ = REFERENCE_HZ * RATIO
 GATE_PERIOD = 4
-# Width code 10 is the narrowest that collapses V_A to about 1% at ss; code 01 leaves several percent.
-WIDTH_CODE = (0, 1)  # (w0, w1)
+WIDTH_CODE = (0, 1)  # (w0, w1): code 10, the one the logic drives
 
 # STIMULUS
 REFERENCE_EDGE_S = 30e-12
@@ -48,7 +47,6 @@ MAP_BANDS_MAX = 4
 BAND_FIRST = {"tt": 12, "ss": 4, "ff": 30}  # guesses at 4.5 GHz from the band plan
 BAND_STEP = 0.035  # rough relative step of one band, to aim the next map
 BAND_MAX = 63
-FINE_MAX = 1023
 
 # CORRECTION CURVE
 # Single pulses a few nanoseconds apart. The first sets the tank's phase, and each later one is

@@ -21,3 +21,39 @@ benches/injection.py drives dorilo_osc with inj_switch, pulse_gen and ref_buffer
 - Locked runs with the operating pattern (a pulse skipped after the first one and then one in four, gate high in the cycle before the skipped pulse) at detunings set by the fine code. Each run measures its own free-running frequency over one reference period before injection starts. A run holds lock when the phase of the skipped cycle and of the cycle after it repeats within 30 degrees one pattern period later. The search starts from the edge the curve predicts and stops once a held and a slipped detuning bracket the edge on each side.
 
 The bench prints lock_range_pct (the smaller side), lock_range_high_pct and lock_range_low_pct (the largest detuning held), lost_high_pct and lost_low_pct (the smallest that slipped), the peak corrections, the no-work phase, the collapse and cpu_s. `--every-pulse` locks with a pulse in every cycle, `--width` sets another width code, and `--curve-only` stops after the curve.
+
+## Correction curve
+
+The curve at ss, 4.5 GHz, code 10, on the frozen core with the committed switches (schematic, run /work/runs/inj/final_ss):
+
+| phase error (deg) | -58.8 | -44.5 | -30.4 | -12.0 | 19.3 | 39.0 | 61.8 | 84.9 |
+|---|---|---|---|---|---|---|---|---|
+| correction (deg) | -103.7 | -68.1 | -44.2 | -19.9 | 13.0 | 30.1 | 44.9 | 45.0 |
+
+A tank at -74.7 degrees flips to the other polarity. A pulse does no work at +6.8 degrees (the free-running crossing 4.2 ps ahead of the release), and the switches leave at most 3.2% of the swing on node A. The curve is lopsided because the tank runs faster while its swing recovers after a pulse, which adds to the correction of a late tank and takes from that of an early one. At tt (run /work/runs/inj/final_tt_curve) the peaks are +41 and -103 degrees, the no-work point is +4.0 degrees and the collapse 2.2%.
+
+## Lock range
+
+The smaller side of the range held with the operating pattern sets lock_range_pct.
+
+| run | core and switches | code | held high | slipped high | held low | slipped low | lock_range_pct | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| final_ss | frozen, 2 x 252 fins | 10 | +0.432% | +0.545% | -0.565% | -0.702% | 0.432 | 792 |
+| ss_w11 | earlier, 2 x 110 fins | 11 | +0.377% | +0.448% | -0.244% | -0.309% | 0.244 | 695 |
+| ss2, ss3 | earlier, 2 x 110 fins | 10 | +0.408% | +0.563% | -0.382% | -0.403% | 0.382 | about 830 |
+
+All at ss, schematic. The runs on the earlier core judged lock over one settling cycle only, so their edges are less certain.
+
+The specification's 1.0% is out of reach with the operating pattern. A pulse can remove an error only up to the point where the tank flips to the other polarity, and the two flip points lie 180 degrees apart. The pulse after a skipped one sees two periods of drift, so the drifts per period that the two sides can hold add up to at most 90 degrees, and the smaller side is at most 45 degrees a period, 45 / (360 x 18) = 0.69%. Holding 1.0% would need 130 degrees of correction from one pulse. With a pulse in every cycle the curve predicts 0.70% (curve_every_pulse_pct, no locked run), also short of 1.0%.
+
+## Residuals for the tracker
+
+| item | tt | ss | ff |
+|---|---|---|---|
+| sampler aperture (benches/sampler.sp) | 9.4 ps | 12.2 ps | 7.0 ps |
+| strobe lead at code 10 (benches/pulse_gen.sp) | 6.5 ps | 9.8 ps | 4.9 ps |
+| sampler decides after the release by | 2.9 ps | 2.4 ps | 2.1 ps |
+| no-work point ahead of the release | 2.5 ps | 4.2 ps | not run |
+| offset taken in by the trim (benches/sampler_trim.sp) | 1 code | 1 code | not run |
+
+The sampler's balance point sits about 5.4 ps (tt) and 6.6 ps (ss) after the point where a pulse does no work, so in steady state every pulse keeps correcting. One trim code is about 6 mV, 0.8 ps at 4 GHz. Run folders are /work/runs/inj/sampler, /work/runs/inj/pg (k23 logs) and /work/runs/inj/trim/new.
