@@ -8,3 +8,5 @@ When ref falls, the release path clears reset (ref_n, delayed, release_n, reset)
 
 ## Fix
 The start_n pull-up on ref grew to 16 fins, and the devices that clear delayed and reset after ref falls shrank to 2 and 8 fins. set_n now rises about 65 ps before reset falls, and no second pulse appears (benches/pulse_gen.sp, tt, schematic).
+
+The 65 ps margin was not measured again after the start path was scaled with the pulse driver. benches/pulse_gen.sp still finds its pulses and strobes edge by edge at tt, ss and ff, which a second pulse would upset (run folder /work/runs/inj/pg, k23 logs).
