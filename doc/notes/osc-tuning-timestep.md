@@ -22,4 +22,6 @@ The code and control lines were driven through 1 kOhm into a few fF of gate, whi
 - vntol is 10 uV. In band 47 at ff, -40 C, 10 step limits from 4.6 to 7 ps ran clean with it, against 2 failures of 10 without.
 - A run that still stops with "timestep too small" is repeated with 0.8 times the step limit, at most twice. The testbench logs each repeat and prints the count as step_retries.
 
-In the twelve conditions run on the cells of commit 4731227, two runs were repeated, both at ff, -40 C (bands 60 and 62, each clean at the shorter step). The figures in this note come from development decks of the tuning testbench on those cells (schematic, pre-layout).
+In the twelve conditions run on the cells of commit 4731227, two runs were repeated, both at ff, -40 C (bands 60 and 62, each clean at the shorter step). The figures above come from development decks of the tuning testbench on those cells (schematic, pre-layout).
+
+The redesigned core of commit d840438 has no bias current line, yet in its twelve conditions three runs stopped in the same way, all at ff, -40 C (bands 57, 58 and 60, 1.7 to 5.5 ns into the run), now naming xosc.ibias_p, the gate line of the DAC's supply switch. Each was clean at the shorter step. The abort therefore follows the kit's models at ff, -40 C more than any one node of ours.
