@@ -24,4 +24,4 @@ The code and control lines were driven through 1 kOhm into a few fF of gate, whi
 
 In the twelve conditions run on the cells of commit 4731227, two runs were repeated, both at ff, -40 C (bands 60 and 62, each clean at the shorter step). The figures above come from development decks of the tuning testbench on those cells (schematic, pre-layout).
 
-The redesigned core of commit d840438 has no bias current line, yet in its twelve conditions three runs stopped in the same way, all at ff, -40 C (bands 57, 58 and 60, 1.7 to 5.5 ns into the run), now naming xosc.ibias_p, the gate line of the DAC's supply switch. Each was clean at the shorter step. The abort therefore follows the kit's models at ff, -40 C more than any one node of ours.
+The redesigned core of commit d840438 has no bias current line, yet in its twelve conditions three runs stopped in the same way, all at ff, -40 C (bands 57, 58 and 60, 1.7 to 5.5 ns into the run), now naming xosc.ibias_p, the gate line of the DAC's supply switch. Each was clean at the shorter step. The abort is therefore not tied to one node of either core, and every one seen came at -40 C.
