@@ -14,6 +14,6 @@ The testbench now measures the two end bands first, timed from the band plan (1.
 
 Each band is one run with the fine code stepped from 0 to 1023. A phase waits 1.4 ns and three cycles after osc_en, or 0.8 ns and one cycle after the fine step, then measures the last six cycles before its end. The two halves of that window must agree within 0.1% in frequency and 2% in peak swing, otherwise the band is run once more, timed from the frequency it saw and waiting twice as long in the phase that failed. When the phase was still settling, every later band of that condition waits as long, since a slow condition is slow in every band. A band with less than 50 mV of differential swing or fewer than three cycles fails the testbench. Steps are a fiftieth of the period at fine 1023, ngspice runs one at a time, and abstol is 100 pA, which moved no frequency in the fifth digit.
 
-On the cells of commit 4731227 (schematic, pre-layout) every one of the twelve conditions then gave its figures. The cost was 57 to 104 CPU seconds at ss, 123 to 140 at tt and 168 to 269 at ff, where the testbench measures 30 to 41 bands because so many of them reach into 3.0 to 4.5 GHz, each in its own run.
+On the cells of commit 4731227 (schematic, pre-layout) every one of the twelve conditions then gave its figures. The cost was 57 to 104 CPU seconds at ss, 123 to 140 at tt and 168 to 269 at ff. On the redesigned core of commit d840438 it was 95 to 113 at ss, 141 to 154 at tt and 206 to 258 at ff, about 33 CPU minutes for all twelve. The ff conditions cost most because 37 to 38 bands reach into 3.0 to 4.5 GHz there, and each band needs its own run with two settled windows.
 
 We also tried visiting several bands in one run, with the fine code alternating between 0 and 1023 and the band changed in between. It saved little, because a band change needs about as long to settle as a fine step, and after a change of five bank bits (band 15 to 16) the frequency was still 0.2% off after 1 ns. That version was withdrawn.
