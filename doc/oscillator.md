@@ -79,6 +79,10 @@ Every transistor of the oscillator and its loads carried a 10 mV sigma threshold
 
 The worst seed at the bottom of ff, 125 C (2.82 GHz) leaves 6% against 3.0 GHz, the thinnest mismatch margin of the plan.
 
+## Band changes
+
+A bank bit that turns on settles within a few cycles. A bit that turns off leaves its plates at vss, and they climb to their settled level (about 0.17 V at ss, 125 C) only through leakage and the rectification of the off switches, with a time constant near 10 ns. At ss, 125 C, bit 3 turning off left f 0.44% high 0.5 ns after the change and 0.1% high at 15 ns, against the re-band budget of 0.25%. The note "Oscillator: slow frequency drift after a bank bit turns off" records the runs and a candidate fix.
+
 ## Start-up and enable
 
 With osc_en low the supply switch is open and the rails fall towards vss. When osc_en rises, the rails charge through the feed resistors in about 0.2 ns. In the tuning testbench (0.3 V differential on node A at the start, osc_en rising at 50 ps) every band of every condition reached 90% of its final swing within 1.3 ns (ss, -40 C, band 63, the slowest). From a 0.05 V kick with osc_en rising at 0.2 ns, band 63 reached 90% at 1.34 ns at ss, -40 C, 1.24 ns at ss, 125 C and 0.90 ns at tt (quick decks, run folder /work/runs/osc/wip/checks).
