@@ -63,7 +63,7 @@ PAIR_FLOOR = 1e-2  # a pair is run when some source puts this share of the stron
 BETA_DETUNE = 0.003
 BETA_PERIODS = 5
 BETA_RECOVERY_CYCLES = 12  # the tank amplitude and rails settle for about 3 ns after a pulse
-BETA_STEPS_PER_CYCLE = 32
+BETA_STEPS_PER_CYCLE = 40  # at 32 the ff start-up stops with "timestep too small"
 REFERENCE_OHMS = 200
 REFERENCE_EDGE_S = 30e-12
 
