@@ -39,10 +39,11 @@ The smaller side of the range held with the operating pattern sets lock_range_pc
 | run | core and switches | code | held high | slipped high | held low | slipped low | lock_range_pct | cpu_s |
 |---|---|---|---|---|---|---|---|---|
 | final_ss | frozen, 2 x 252 fins | 10 | +0.432% | +0.545% | -0.565% | -0.702% | 0.432 | 792 |
+| final_ss_w01 | frozen, 2 x 252 fins | 01 | +0.410% | +0.511% | -0.621% | -0.781% | 0.410 | 506 |
 | ss_w11 | earlier, 2 x 110 fins | 11 | +0.377% | +0.448% | -0.244% | -0.309% | 0.244 | 695 |
 | ss2, ss3 | earlier, 2 x 110 fins | 10 | +0.408% | +0.563% | -0.382% | -0.403% | 0.382 | about 830 |
 
-All at ss, schematic. The runs on the earlier core judged lock over one settling cycle only, so their edges are less certain.
+All at ss, schematic. Run final_ss judged lock after five settling cycles over three compared cycles, and final_ss_w01 after three over two, as the bench now does. The runs on the earlier core judged lock after one settling cycle, so their edges are less certain.
 
 The specification's 1.0% is out of reach with the operating pattern. A pulse can remove an error only up to the point where the tank flips to the other polarity, and the two flip points lie 180 degrees apart. The pulse after a skipped one sees two periods of drift, so the drifts per period that the two sides can hold add up to at most 90 degrees, and the smaller side is at most 45 degrees a period, 45 / (360 x 18) = 0.69%. Holding 1.0% would need 130 degrees of correction from one pulse. With a pulse in every cycle the curve predicts 0.70% (curve_every_pulse_pct, no locked run), also short of 1.0%.
 
@@ -54,6 +55,6 @@ The specification's 1.0% is out of reach with the operating pattern. A pulse can
 | strobe lead at code 10 (benches/pulse_gen.sp) | 6.5 ps | 9.8 ps | 4.9 ps |
 | sampler decides after the release by | 2.9 ps | 2.4 ps | 2.1 ps |
 | no-work point ahead of the release | 2.5 ps | 4.2 ps | not run |
-| offset taken in by the trim (benches/sampler_trim.sp) | 1 code | 1 code | not run |
+| offset taken in by the trim (benches/sampler_trim.sp) | 1 code | 1 code | half a code |
 
 The sampler's balance point sits about 5.4 ps (tt) and 6.6 ps (ss) after the point where a pulse does no work, so in steady state every pulse keeps correcting. One trim code is about 6 mV, 0.8 ps at 4 GHz. Run folders are /work/runs/inj/sampler, /work/runs/inj/pg (k23 logs) and /work/runs/inj/trim/new.

@@ -1,7 +1,7 @@
 # inj_switch: V_A in hold mode is not exactly zero
 
 ## Seen
-benches/sampler_trim.sp holds V_A with a pulse in hold mode and searches the trim code twice, with a deliberate offset of +15 mV and of -15 mV in series with sampler_a. On the frozen core with the committed switches (schematic, run folder /work/runs/inj/trim/new) the decision flips between codes 3 and 4 and between 10 and 11 at tt, and between 6 and 7 and between 11 and 12 at ss. The two searches should sit symmetrically about code 8, so the trim takes in about one code of offset from the hold itself, of opposite sign at the two corners. One code is about 6 mV, 0.8 ps at the tank's zero-crossing slope at 4 GHz. V_A read at the 50% point of strobe_release is +7.2 mV at tt and -5.6 mV at ss.
+benches/sampler_trim.sp holds V_A with a pulse in hold mode and searches the trim code twice, with a deliberate offset of +15 mV and of -15 mV in series with sampler_a. On the frozen core with the committed switches (schematic, run folder /work/runs/inj/trim/new) the decision flips between codes 3 and 4 and between 10 and 11 at tt, between 6 and 7 and between 11 and 12 at ss, and between 5 and 6 and between 11 and 12 at ff. The two searches should sit symmetrically about code 8, so the trim takes in about one code of offset from the hold itself at tt and ss, of opposite sign, and half a code at ff. One code is about 6 mV, 0.8 ps at the tank's zero-crossing slope at 4 GHz. V_A read at the 50% point of strobe_release is +7.2 mV at tt, -5.6 mV at ss and -7.5 mV at ff.
 
 On the earlier core (run folder /work/runs/inj/trim) the same searches sat within half a code of 8 at tt, ss and ff, while V_A at the strobe read -30.4, -1.8 and +33.4 mV.
 
