@@ -10,4 +10,4 @@ The plates between a unit capacitor and its switches (xp and xn in cap_bank) hav
 
 ## Status
 
-Not fixed in the cells. The re-band budget asks for at most 0.25% error 0.5 ns after a band change, so this matters once band and fine move together while locked. A candidate is a resistor across each unit capacitor (plate to tank node), which puts the off plate at the tank's common mode with a time constant R C_u and draws almost no signal current while the bit is off, but loads the tank by 1/R while the bit is on: for a 2 ns time constant that is about 0.1 mS a node with every bit on, about 5% of gm at tt. The re-band testbench should measure the kick with and without it. Testbenches that start from an operating point with the supply ramped should start from uic, or set the off plates near 0.2 V, until then.
+Not fixed in the cells. The re-band budget asks for at most 0.25% error 0.5 ns after a band change, so this matters once band and fine move together while locked. We tried a resistor across each unit capacitor (plate to tank node, 2 ns divided by the unit's capacitance, from 645 kOhm for 3.1 fF to 20 kOhm for 99 fF), which puts an off plate at the tank's common mode and carries almost no signal current while its bit is off. In the same band change f was then 0.11% high 0.5 ns after the change, 0.04% at 1 ns and 0.01% at 2 ns, and band 7 settled 0.03% lower than without the resistors. The resistors load the tank while their bits are on: band 63 at ss, -40 C kept 0.156 V single-ended swing against 0.163 V without them (schematic, pre-layout, run folder /work/runs/osc/wip/drift_rx). Testbenches that start from an operating point with the supply ramped should start from uic, or set the off plates near 0.2 V, until the cells change.
