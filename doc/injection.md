@@ -6,12 +6,12 @@ The operating width code is 10 (w1 high, w0 low), and the logic drives it by def
 
 | width code | tt | ss | ff |
 |---|---|---|---|
-| 00 | 6.3 ps | 9.2 ps | 4.4 ps |
-| 01 | 9.5 ps | 14.4 ps | 6.4 ps |
-| 10 | 12.5 ps | 19.6 ps | 8.3 ps |
-| 11 | 15.6 ps | 24.7 ps | 10.1 ps |
+| 00 | 10.2 ps | 14.1 ps | 7.6 ps |
+| 01 | 13.1 ps | 19.2 ps | 9.4 ps |
+| 10 | 16.3 ps | 24.3 ps | 11.2 ps |
+| 11 | 19.2 ps | 29.5 ps | 13.0 ps |
 
-Pulse widths from benches/pulse_gen.sp (schematic, run folder /work/runs/inj/pg). Both strobes end an RC delay after they rise (108 ps at tt, 148 ps at ss, 76 ps at ff), because an evaluating sampler loads the tank.
+Pulse widths from benches/pulse_gen.sp with the committed cells (schematic, run folder /work/runs/inj/pg, k23 logs). Both strobes end an RC delay after they rise (108 ps at tt, 148 ps at ss, 76 ps at ff), because an evaluating sampler loads the tank.
 
 ## Testbench
 
@@ -24,7 +24,7 @@ The bench prints lock_range_pct (the smaller side), lock_range_high_pct and lock
 
 ## Correction curve
 
-The curve at ss, 4.5 GHz, code 10, on the frozen core with the committed switches (schematic, run /work/runs/inj/final_ss):
+The curve at ss, 4.5 GHz, code 10, on the frozen core with the committed switches (schematic, run /work/runs/inj/final_ss2):
 
 | phase error (deg) | -58.8 | -44.5 | -30.4 | -12.0 | 19.3 | 39.0 | 61.8 | 84.9 |
 |---|---|---|---|---|---|---|---|---|
@@ -38,12 +38,12 @@ The smaller side of the range held with the operating pattern sets lock_range_pc
 
 | run | core and switches | code | held high | slipped high | held low | slipped low | lock_range_pct | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| final_ss | frozen, 2 x 252 fins | 10 | +0.432% | +0.545% | -0.565% | -0.702% | 0.432 | 792 |
+| final_ss2 | frozen, 2 x 252 fins | 10 | +0.432% | +0.545% | -0.565% | -0.702% | 0.432 | 586 |
 | final_ss_w01 | frozen, 2 x 252 fins | 01 | +0.410% | +0.511% | -0.621% | -0.781% | 0.410 | 506 |
 | ss_w11 | earlier, 2 x 110 fins | 11 | +0.377% | +0.448% | -0.244% | -0.309% | 0.244 | 695 |
 | ss2, ss3 | earlier, 2 x 110 fins | 10 | +0.408% | +0.563% | -0.382% | -0.403% | 0.382 | about 830 |
 
-All at ss, schematic. Run final_ss judged lock after five settling cycles over three compared cycles, and final_ss_w01 after three over two, as the bench now does. The runs on the earlier core judged lock after one settling cycle, so their edges are less certain.
+All at ss, schematic, in /work/runs/inj. Runs final_ss2 and final_ss_w01 are the bench as committed (three settling cycles, two compared cycles). Run final_ss, with five settling cycles and three compared cycles, found the same edges for code 10 in 792 CPU seconds. The runs on the earlier core judged lock after one settling cycle, so their edges are less certain.
 
 The specification's 1.0% is out of reach with the operating pattern. A pulse can remove an error only up to the point where the tank flips to the other polarity, and the two flip points lie 180 degrees apart. The pulse after a skipped one sees two periods of drift, so the drifts per period that the two sides can hold add up to at most 90 degrees, and the smaller side is at most 45 degrees a period, 45 / (360 x 18) = 0.69%. Holding 1.0% would need 130 degrees of correction from one pulse. With a pulse in every cycle the curve predicts 0.70% (curve_every_pulse_pct, no locked run), also short of 1.0%.
 
