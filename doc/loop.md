@@ -48,5 +48,11 @@ The steady figures (spur, power, decisions of both signs) come from the acquire 
 
 ## Runs
 
-| corner | start | lock_cycles | spur_dbc | power_mw | cpu_s | run folder | cells |
-|---|---|---|---|---|---|---|---|
+Every run below is of the schematic (pre-layout), +90 degrees, one ngspice run at a time. "Cells" names the commit whose leaf cells were netlisted.
+
+| corner | start | lock_cycles | spur_dbc | power_mw | cpu_s | run folder | cells | bench result |
+|---|---|---|---|---|---|---|---|---|
+| tt | +90 | 14 | -28.7 | 1.00 | 1740 | /work/runs/loop/f1_tt | dde4b74 (frozen core, first injection switch) | fails: steady window 6 raising, 0 lowering decisions |
+| tt | +90 | 24 | -34.4 | 0.99 | 1561 | /work/runs/loop/g_tt | 3decfe9 (frozen core, resized switch) | fails: lock_cycles over 20, so 16 cycles past lock; steady window 4 raising, 0 lowering |
+
+In both tt runs the start error was 90.1 degrees, no decision was wrong outside the dead band, and the phase slope over the last 8 cycles was under 0.2 degrees a cycle. The steady figures come from the locked tail, not a separate steady run. What fails is the tank's drift after its start: in g_tt the tracker's code had to rise from 451 at cycle 10 to 471 at cycle 41 (0.28% of f), so it ends its acquisition short of the lock point, every decision of the tail raises the code, and the skipped cycle's phase comes within 5 degrees of its settled place only at cycle 26 (see "Loop: free-running frequency drifting after start-up").
