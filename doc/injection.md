@@ -30,7 +30,7 @@ The curve at ss, 4.5 GHz, code 10, on the frozen core with the committed switche
 |---|---|---|---|---|---|---|---|---|
 | correction (deg) | -103.7 | -68.1 | -44.2 | -19.9 | 13.0 | 30.1 | 44.9 | 45.0 |
 
-A tank at -74.7 degrees flips to the other polarity. A pulse does no work at +6.8 degrees (the free-running crossing 4.2 ps ahead of the release), and the switches leave at most 3.2% of the swing on node A. The curve is lopsided because the tank runs faster while its swing recovers after a pulse, which adds to the correction of a late tank and takes from that of an early one. At tt (run /work/runs/inj/final_tt_curve) the peaks are +41 and -103 degrees, the no-work point is +4.0 degrees and the collapse 2.2%.
+A tank at -74.7 degrees flips to the other polarity. A pulse does no work at +6.8 degrees (the free-running crossing 4.2 ps ahead of the release), and the switches leave at most 3.2% of the swing on node A. The curve is lopsided because the tank runs faster while its swing recovers after a pulse, which adds to the correction of a late tank and takes from that of an early one. At tt (run /work/runs/inj/final_tt_curve) the peaks are +41 and -103 degrees, the no-work point is +4.0 degrees and the collapse 2.2%. At ff (run /work/runs/inj/final_ff_curve, band 30) they are +37 and -149 degrees, +4.3 degrees and 1.8%.
 
 ## Lock range
 
@@ -54,7 +54,7 @@ The specification's 1.0% is out of reach with the operating pattern. A pulse can
 | sampler aperture (benches/sampler.sp) | 9.4 ps | 12.2 ps | 7.0 ps |
 | strobe lead at code 10 (benches/pulse_gen.sp) | 6.5 ps | 9.8 ps | 4.9 ps |
 | sampler decides after the release by | 2.9 ps | 2.4 ps | 2.1 ps |
-| no-work point ahead of the release | 2.5 ps | 4.2 ps | not run |
+| no-work point ahead of the release | 2.5 ps | 4.2 ps | 2.6 ps |
 | offset taken in by the trim (benches/sampler_trim.sp) | 1 code | 1 code | half a code |
 
-The sampler's balance point sits about 5.4 ps (tt) and 6.6 ps (ss) after the point where a pulse does no work, so in steady state every pulse keeps correcting. One trim code is about 6 mV, 0.8 ps at 4 GHz. Run folders are /work/runs/inj/sampler, /work/runs/inj/pg (k23 logs) and /work/runs/inj/trim/new.
+The sampler's balance point sits about 5.4 ps (tt), 6.6 ps (ss) and 4.7 ps (ff) after the point where a pulse does no work, so in steady state every pulse keeps correcting. One trim code is about 6 mV, 0.8 ps at 4 GHz. Run folders are /work/runs/inj/sampler, /work/runs/inj/pg (k23 logs) and /work/runs/inj/trim/new.
