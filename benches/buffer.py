@@ -57,6 +57,7 @@ DUTY_STEPS = 60
 DUTY_SETTLE_S = 0.8e-9
 DUTY_CYCLES = 10
 DUTY_SETTLED = 0.2  # percent between the two halves of the window
+DUTY_EXTENSIONS = 2
 
 OSCILLATOR = spice.ANALOG / "dorilo_osc.spice"
 DIVIDER_CLOCK_FF = 0.5  # gates of div_counter on the oscillator clock
@@ -427,7 +428,9 @@ class Seed:
         """(duty %, tank frequency Hz) at the target, the fine code refined from the measured frequency."""
         low, high = spans[band]
         window = DUTY_CYCLES / self.target
-        for attempt in range(REFINEMENTS + 1):
+        extensions = 0
+        attempt = 0
+        while attempt <= REFINEMENTS:
             stop = DUTY_SETTLE_S + window * 1.05
             time, positive, negative, out, _ = self.simulate([(0.0, band, fine)], stop, DUTY_STEPS, self.state)
             frequency = window_frequency(time, positive, negative, DUTY_SETTLE_S, stop)
@@ -441,10 +444,16 @@ class Seed:
                 duty = duty_pct(rising, falling, cycles)
                 early = duty_pct(rising[:-(cycles // 2)], falling, cycles // 2)
                 late = duty_pct(rising, falling, cycles // 2)
-                if abs(late - early) > DUTY_SETTLED:
+                if abs(late - early) <= DUTY_SETTLED:
+                    return duty, frequency, fine
+                # The first stage's bias (500 kOhm) can still be settling after a short search, so
+                # the same codes run on from where this run ended.
+                if extensions == DUTY_EXTENSIONS:
                     raise spice.BenchError(f"{self.name}: duty still moving, {early:.3f}% then {late:.3f}%")
-                return duty, frequency, fine
+                extensions += 1
+                continue
             fine = refine(fine, frequency, self.target, low, high)
+            attempt += 1
         raise spice.BenchError(f"{self.name}: band {band} fine {fine} runs at {frequency / 1e9:.4f} GHz, "
                                f"more than {100 * TOLERANCE:g}% from the target after {REFINEMENTS} refinements")
 
