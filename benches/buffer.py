@@ -170,12 +170,24 @@ def choose(spans, target):
         return "higher", None
     if all(low > target for low, _ in spans.values()):
         return "lower", None
+    above = max(band for band, (low, _) in spans.items() if low > target)
+    below = min(band for band, (_, high) in spans.items() if high < target)
+    if below - above > 1:
+        # Unmeasured bands lie between the last band above the target and the first below it; the
+        # search goes on next to the nearer of the two.
+        near_above = spans[above][0] / target < target / spans[below][1]
+        return ("after" if near_above else "before", above, below), None
     listed = ", ".join(f"band {band} {low / 1e9:.3f} to {high / 1e9:.3f}" for band, (low, high) in sorted(spans.items()))
     raise ValueError(f"{target / 1e9:.3f} GHz falls between the fine spans of adjacent bands ({listed} GHz)")
 
 
 def next_bands(spans, direction, count=CANDIDATES):
-    """Bands beyond the measured ones; band 0 is the highest in frequency."""
+    """Bands beyond the measured ones, or between two of them; band 0 is the highest in frequency."""
+    if isinstance(direction, tuple):
+        side, above, below = direction
+        if side == "after":
+            return list(range(above + 1, min(below, above + 1 + count)))
+        return list(range(max(above + 1, below - count), below))
     if direction == "higher":
         first = min(spans)
         return list(range(max(0, first - count), first))
@@ -347,7 +359,8 @@ class Seed:
         now = 0.0
         for index, (band, fine) in enumerate([(band, 0) for band in order] + [(middle, FINE_TOP)]):
             if index == 0:
-                settle = START_S if self.state is None else FINE_SETTLE_S
+                # a run that goes on from another may jump many bands, and the amplitude settles slowly
+                settle = START_S
             else:
                 settle = FINE_SETTLE_S if fine else BAND_SETTLE_S
             steps.append((now, band, fine))
@@ -416,7 +429,7 @@ class Seed:
                 raise spice.BenchError(f"{self.name}: {error}") from None
             if fine is not None:
                 return choice, fine, spans
-            bands = recentred(spans, plan, self.target, choice) if plan else []
+            bands = recentred(spans, plan, self.target, choice) if plan and isinstance(choice, str) else []
             if not bands or set(bands) <= set(spans):
                 bands = next_bands(spans, choice)
             if not bands:

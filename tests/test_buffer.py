@@ -128,6 +128,18 @@ class Choose(unittest.TestCase):
         self.assertEqual(buffer.next_bands({1: (4.0e9, 4.2e9)}, "higher"), [0])
         self.assertEqual(buffer.next_bands({0: (4.0e9, 4.2e9)}, "higher"), [])
 
+    def test_unmeasured_bands_between(self):
+        spans = {27: (4.85e9, 5.6e9), 28: (4.7e9, 5.5e9), 29: (4.6e9, 5.4e9),
+                 51: (3.2e9, 3.7e9), 52: (3.1e9, 3.6e9), 53: (3.0e9, 3.5e9)}
+        choice, fine = buffer.choose(spans, 4.5e9)
+        self.assertEqual((choice, fine), (("after", 29, 51), None))
+        self.assertEqual(buffer.next_bands(spans, choice), [30, 31, 32])
+        choice, _ = buffer.choose(spans, 3.75e9)
+        self.assertEqual(choice, ("before", 29, 51))
+        self.assertEqual(buffer.next_bands(spans, choice), [48, 49, 50])
+        self.assertEqual(buffer.next_bands(spans, ("after", 29, 31)), [30])
+        self.assertEqual(buffer.next_bands(spans, ("before", 29, 31)), [30])
+
     def test_gap_or_garbled_span_fails(self):
         with self.assertRaises(ValueError):
             buffer.choose({0: (4.6e9, 4.7e9), 1: (4.3e9, 4.45e9)}, 4.5e9)

@@ -1,0 +1,10 @@
+# Reach check: a target taken for a gap between bands that were never measured
+
+## What we saw
+In the reach table made at ff with the search of commit 9554ae8, seed 16 failed 4.5 GHz with "falls between the fine spans of adjacent bands". The bands listed were 27 to 29, all above 4.5 GHz (band 29 from 4.634 GHz at fine 0), and 51 to 53, all below it, so bands 30 to 50 had never been measured.
+
+## Cause
+At ff one run per seed measures the candidate bands of both targets, 3.0 and 4.5 GHz, and the 4.5 GHz search started from all six. Its band choice treated any target between a band above it and a band below it as a gap, although the two were 22 bands apart.
+
+## Fix
+A target between two measured bands that are not neighbours sends the search on to the unmeasured bands next to the nearer of the two. A gap is reported only between adjacent bands.
