@@ -362,7 +362,9 @@ class Seed:
                 # a run that goes on from another may jump many bands, and the amplitude settles slowly
                 settle = START_S
             else:
-                settle = FINE_SETTLE_S if fine else BAND_SETTLE_S
+                # the amplitude settles for longer after a jump of several bands
+                jump = abs(band - steps[-1][1])
+                settle = FINE_SETTLE_S if fine else BAND_SETTLE_S * min(jump, 4)
             steps.append((now, band, fine))
             windows.append((band, fine, now + settle, now + settle + window))
             now += settle + window

@@ -8,3 +8,5 @@ At ff one run per seed measures the candidate bands of both targets, 3.0 and 4.5
 
 ## Fix
 A target between two measured bands that are not neighbours sends the search on to the unmeasured bands next to the nearer of the two. A gap is reported only between adjacent bands.
+
+With that fix and longer settling after a jump of several bands (0.4 ns a band, up to 1.6 ns), seed 16 at ff reached 3.0 GHz in band 61, and its 4.5 GHz search went on to bands 30 to 32 but failed there with "frequency still moving" (4.507 then 4.475 GHz in band 31). This seed's amplitude settles more slowly than the others', and it remains open in the reach table.
