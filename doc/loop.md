@@ -59,3 +59,7 @@ Every run below is of the schematic (pre-layout), +90 degrees, one ngspice run a
 In both tt runs the start error was 90.1 degrees, no decision was wrong outside the dead band, and the phase slope over the last 8 cycles was under 0.2 degrees a cycle. The steady figures come from the locked tail, not a separate steady run. What fails is the tank's drift after its start: in g_tt the tracker's code had to rise from 451 at cycle 10 to 471 at cycle 41 (0.28% of f), so it ends its acquisition short of the lock point, every decision of the tail raises the code, and the skipped cycle's phase comes within 5 degrees of its settled place only at cycle 26 (see "Loop: free-running frequency drifting after start-up").
 
 At ss (g2_ss, eight settle cycles) the tracker settled by cycle 13 and then dithered between fine 461 and 462, with the skipped cycle's crossing 0.2 to 0.9 ps before the release. The largest sideband is at 62.5 MHz, the gating pattern's rate: the cycle after each skipped pulse sits 5.7 degrees from the other three. The injection bench finds that a pulse does no work when the crossing lies about 5.4 ps before the release at ss, so the tracker, which balances where the sampler does, holds the tank about 5 ps from the point where the pulses would leave it alone, and every pulse after a skip pulls it back. Moving the sampler's decision point by those 5 ps (the release strobe's lead) would take most of the pattern out.
+
+## CPU
+
+A corner costs 1,560 to 1,740 CPU seconds on the frozen core (g_tt, g2_ss), above the aim of about 1,200. The two search sweeps take about 100 s, each free run of the loop deck 50 s at tt and more where the wait before the first pulse is longer, and the acquire run, 40 cycles of the whole deck at about 420 time points a nanosecond, the rest. The lock point calibration run of the first bench is gone, and the steady figures come from the acquire run's tail instead of a second 40-cycle run.
