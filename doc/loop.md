@@ -55,8 +55,9 @@ Every run below is of the schematic (pre-layout), +90 degrees, one ngspice run a
 | tt | +90 | 14 | -28.7 | 1.00 | 1740 | /work/runs/loop/f1_tt | dde4b74 (frozen core, first injection switch) | fails: steady window 6 raising, 0 lowering decisions |
 | tt | +90 | 24 | -34.4 | 0.99 | 1561 | /work/runs/loop/g_tt | 3decfe9 (frozen core, resized switch) | fails: lock_cycles over 20, so 16 cycles past lock; steady window 4 raising, 0 lowering |
 | ss | +90 | 13 | -34.2 | 0.74 | 1730 | /work/runs/loop/g2_ss | 3decfe9 | passes its checks; spur misses the -35 dBc row by 0.8 dB |
+| ff | +90 | 15 | -41.4 | 1.41 | 1781 | /work/runs/loop/g_ff | 3decfe9 | passes its checks |
 
-In both tt runs the start error was 90.1 degrees, no decision was wrong outside the dead band, and the phase slope over the last 8 cycles was under 0.2 degrees a cycle. The steady figures come from the locked tail, not a separate steady run. What fails is the tank's drift after its start: in g_tt the tracker's code had to rise from 451 at cycle 10 to 471 at cycle 41 (0.28% of f), so it ends its acquisition short of the lock point, every decision of the tail raises the code, and the skipped cycle's phase comes within 5 degrees of its settled place only at cycle 26 (see "Loop: free-running frequency drifting after start-up").
+In both tt runs the start error was 90.1 degrees (89.3 at ss, 90.1 at ff), no decision was wrong outside the dead band, and the phase slope over the last 8 cycles was under 0.2 degrees a cycle. The steady figures come from the locked tail, not a separate steady run. Judged against the release strobe instead of the inferred release, 4 decisions would have counted wrong at ss and at ff, none against the release. What fails is the tank's drift after its start: in g_tt the tracker's code had to rise from 451 at cycle 10 to 471 at cycle 41 (0.28% of f), so it ends its acquisition short of the lock point, every decision of the tail raises the code, and the skipped cycle's phase comes within 5 degrees of its settled place only at cycle 26 (see "Loop: free-running frequency drifting after start-up").
 
 At ss (g2_ss, eight settle cycles) the tracker settled by cycle 13 and then dithered between fine 461 and 462, with the skipped cycle's crossing 0.2 to 0.9 ps before the release. The largest sideband is at 62.5 MHz, the gating pattern's rate: the cycle after each skipped pulse sits 5.7 degrees from the other three. The injection bench finds that a pulse does no work when the crossing lies about 5.4 ps before the release at ss, so the tracker, which balances where the sampler does, holds the tank about 5 ps from the point where the pulses would leave it alone, and every pulse after a skip pulls it back. Moving the sampler's decision point by those 5 ps (the release strobe's lead) would take most of the pattern out.
 
