@@ -6,19 +6,20 @@ The loop bench (`benches/loop.py`, bench `loop`) runs the whole IP on transistor
 
 1. Band sweep. One free-running transient of the search deck steps the band code through 0, 21, 42 and 63 at fine 512 and reads the mean frequency over one whole reference period at each. The band is interpolated in 1/f.
 2. Fine sweep. A second transient steps the fine code through 0, 341, 682 and 1023 in that band. A cubic through the four points gives the searched code (free-running frequency on target) and the oscillator gain in Hz per LSB there. If the target lies outside the band, the next band is swept.
-3. Preset. The preset is the searched code moved by the counted search's resolution (0.2% of f) against the lock point, so that the tracker must cross the searched code. The lock point lies above the searched code because the tank slows by about 0.15% over the first 100 ns after its start. The tracking step (TRACK_GAIN) is the largest number of LSB within 0.02% of f, and the first acquisition step is set so that the successive approximation reaches 1.2% of f, both from the measured gain.
+3. Preset. The preset is the searched code moved by the counted search's resolution (0.2% of f) against the lock point, so that the tracker must cross the searched code. The lock point lies above the searched code because the tank slows by about 0.15% over the first 100 ns after its start. The tracking step (TRACK_GAIN) is the largest number of LSB within 0.02% of f, and the first acquisition step is set so that the successive approximation reaches 0.8% of f, both from the measured gain.
 4. Free runs of the loop deck. The whole deck, with injection held off, runs at the preset until just after the first release. It gives the preset's frequency in the loop deck (the code is corrected if it lies more than 0.04% from the aimed frequency) and the tank's crossing against the first release. The reference is delayed until that crossing lies at the asked start error within 1 degree, and the last free run serves as the record of the free-running tank. A corrected code takes the gain from the last two free runs, and the reference moves with it by the phase the new frequency gains up to the release. The release's delay after the reference edge comes from one pulse at the end of the band sweep.
 5. Acquire run. The same deck with injection enabled after the settle cycles runs 40 reference cycles from the first pulse. The oscillator runs one settle cycle (about 9 ns from its start kick to the first pulse) at tt and ff, and eight at ss (about 37 ns), where the frozen core's frequency still falls by about 0.2% a nanosecond 9 ns after its start.
 
 The search deck is dorilo_ilcm without the divider (which runs from clk_out and does not load the tank), with the control pins driven from sources through kit inverters instead of the logic: about half the devices of the loop deck. The loop deck's free run corrects any difference between the two.
 
-Frequencies are read over whole reference periods, because the free-running tank runs about 1.2% slower while the reference is high than while it is low (see "Loop: tank frequency follows the reference half-period").
+Frequencies are read over whole reference periods, because with the first strobes the free-running tank ran about 1.2% slower while the reference was high than while it was low (see "Loop: tank frequency follows the reference half-period").
 
 ## Figures and checks
 
 | figure | how it is measured |
 |---|---|
-| lock_cycles | reference cycles from the first pulse until the output phase, read one output cycle after each reference edge, stays within 5 degrees of its settled value (mean of the last 8 cycles) and the lock flag is up |
+| lock_cycles | reference cycles from the first pulse until the output phase, read one output cycle after each reference edge, stays within 5 degrees of the settled phase of its place in the gating pattern (circular mean over the last two pattern periods) and the lock flag is up |
+| pattern_spread_deg | spread of the settled phases over the four places of the pattern |
 | start_error_deg | the free-running tank's rising crossing against the first pulse's release (falling edge of the pulse at mid-rail), from the free run at the same codes and delay; positive when the crossing comes after the release |
 | spur_dbc | largest sideband of clk_out around 4 GHz at a multiple of the pattern rate (62.5 MHz), out to 2 GHz either side, from an FFT over a whole number of pattern periods of the locked tail |
 | power_mw | supply power of dorilo_ilcm (every analog block) over the same window |
@@ -63,4 +64,4 @@ At ss (g2_ss, eight settle cycles) the tracker settled by cycle 13 and then dith
 
 ## CPU
 
-A corner costs 1,560 to 1,740 CPU seconds on the frozen core (g_tt, g2_ss), above the aim of about 1,200. The two search sweeps take about 100 s, each free run of the loop deck 50 s at tt and more where the wait before the first pulse is longer, and the acquire run, 40 cycles of the whole deck at about 420 time points a nanosecond, the rest. The lock point calibration run of the first bench is gone, and the steady figures come from the acquire run's tail instead of a second 40-cycle run.
+A corner costs 1,560 to 1,780 CPU seconds on the frozen core (g_tt, g2_ss, g_ff), above the aim of about 1,200. The two search sweeps take about 100 s, each free run of the loop deck 50 s at tt and more where the wait before the first pulse is longer, and the acquire run, 40 cycles of the whole deck at about 420 time points a nanosecond, the rest. The lock point calibration run of the first bench is gone, and the steady figures come from the acquire run's tail instead of a second 40-cycle run.
