@@ -49,7 +49,7 @@ The steady figures (spur, power, decisions of both signs) come from the acquire 
 
 ## Runs
 
-Every run below is of the schematic (pre-layout), +90 degrees, one ngspice run at a time. "Cells" names the commit whose leaf cells were netlisted.
+Every run below is of the schematic (pre-layout), one ngspice run at a time; -90 degrees was run at ss only. "Cells" names the commit whose leaf cells were netlisted.
 
 | corner | start | lock_cycles | spur_dbc | power_mw | cpu_s | run folder | cells | bench result |
 |---|---|---|---|---|---|---|---|---|
@@ -57,6 +57,7 @@ Every run below is of the schematic (pre-layout), +90 degrees, one ngspice run a
 | tt | +90 | 24 | -34.4 | 0.99 | 1561 | /work/runs/loop/g_tt | 3decfe9 (frozen core, resized switch) | fails: lock_cycles over 20, so 16 cycles past lock; steady window 4 raising, 0 lowering |
 | ss | +90 | 13 | -34.2 | 0.74 | 1730 | /work/runs/loop/g2_ss | 3decfe9 | passes its checks; spur misses the -35 dBc row by 0.8 dB |
 | ff | +90 | 15 | -41.4 | 1.41 | 1781 | /work/runs/loop/g_ff | 3decfe9 | passes its checks |
+| ss | -90 | 13 | -34.2 | 0.74 | 2041 | /work/runs/loop/m90_ss | 3decfe9 | fails: 1 of 13 decisions wrong outside the dead band |
 
 In both tt runs the start error was 90.1 degrees (89.3 at ss, 90.1 at ff), no decision was wrong outside the dead band, and the phase slope over the last 8 cycles was under 0.2 degrees a cycle. The steady figures come from the locked tail, not a separate steady run. Judged against the release strobe instead of the inferred release, 4 decisions would have counted wrong at ss and at ff, none against the release. What fails is the tank's drift after its start: in g_tt the tracker's code had to rise from 451 at cycle 10 to 471 at cycle 41 (0.28% of f), so it ends its acquisition short of the lock point, every decision of the tail raises the code, and the skipped cycle's phase comes within 5 degrees of its settled place only at cycle 26 (see "Loop: free-running frequency drifting after start-up").
 
