@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 KIT_CELLS := INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist kit rtl rtl-test unit test signoff loop tuning buffer benches clean
+.PHONY: all netlist kit rtl rtl-test unit test signoff loop tuning buffer injection model benches clean
 
 all: netlist kit rtl
 
@@ -52,6 +52,12 @@ tuning: netlist
 
 buffer: netlist
 	signoff sim signoff/dorilo.toml buffer --corner $(CORNER)
+
+injection: netlist
+	signoff sim signoff/dorilo.toml injection --corner $(CORNER)
+
+model: netlist
+	signoff sim signoff/dorilo.toml model --corner $(CORNER)
 
 clean:
 	rm -rf build
