@@ -154,3 +154,112 @@ Second review
        mismatch.
      - Not built yet (sequencer and registers); listed in
        ``signoff/pending``.
+
+Review of the first loop on transistors
+---------------------------------------
+
+The first loop on transistors was reviewed by reading its netlists, benches,
+notes and figures, with one CI run of commit 4731227. The ten faults below were
+answered in the design that followed. The figures are from the schematic
+(pre-layout) and name their runs, which are kept in the documents cited.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - The oscillator ran on 0.66 mW with every device in weak inversion.
+       The rails sat at 0.61 to 0.62 V at ss 125 C, 45 to 55 mV below the
+       supply, so the fine DAC lost the rail current and the band plan failed
+       at ss and ff.
+     - blocks ``band_low``, ``band_high``, ``band_overlap``
+     - The rails are fed from vdd through a supply switch, fixed resistors
+       and a 10-bit switched-resistor DAC. The highest rail is 0.513 V and at
+       least 171 mV is left across the feed at every corner and temperature.
+       The core is larger (about 2.4 times the tank capacitance). See the
+       document on the oscillator core.
+     - ``tuning`` bench at tt, ss and ff, -40 and 125 C, which prints the
+       rails, the headroom and every band's fine span.
+   * - 12
+     - The bias core, the DAC cells and the rail mirrors ran in weak
+       inversion, and 11 of 30 mismatch seeds did not oscillate or ran near
+       half frequency.
+     - blocks every row under mismatch
+     - No current in the core is set by a device in weak inversion. The DAC
+       switches are fully on in series with ideal resistors. The
+       constant-gm bias is no longer used by the core and is listed as not
+       built.
+     - ``buffer`` bench at ss (30 seeds reach 4.5 GHz); ``make mismatch`` at
+       tt and ff, recorded in the mismatch document.
+   * - 13
+     - Offsets were drawn per device line of a subcircuit, so both gm cells,
+       both banks and both samplers carried the same offsets, and parallel
+       copies averaged below 10 mV.
+     - mismatch figures read better than the circuit
+     - ``benches/spice.py`` draws one offset per device per instance path,
+       and parallel copies of a device (same gate, drain and source nets)
+       share one draw.
+     - ``tests/test_spice.py``; ``buffer`` bench.
+   * - 14
+     - The duty rows were measured with sines standing in for the tank.
+     - ``duty_low``, ``duty_high`` unproven
+     - The buffer bench drives ``out_buffer`` from ``dorilo_osc`` at 4.5 GHz,
+       ss, with every instance of both under mismatch, and each seed finds
+       its own band and fine code.
+     - ``duty_low``, ``duty_high``
+   * - 15
+     - The acquire deck accepted its start error within 15 degrees and at the
+       180-degree alias, preset the fine code at the searched point, and had
+       no slope check.
+     - ``lock`` rows could pass falsely
+     - The start error is measured at the first release, folded to the nearer
+       lock point, and must lie within 3 degrees of 90. The preset is the
+       searched code moved by 0.2% of f against the lock point. The run lasts
+       20 cycles past the reported lock, with the phase slope of the last 8
+       under 0.3 degrees a cycle.
+     - ``loop`` bench at tt, ss and ff; -90 degree runs recorded in the loop
+       document.
+   * - 16
+     - The tracker's pull-in (one decision in 4 cycles, steps of 16 down to 1
+       LSB) set a lock time of 28 cycles.
+     - blocks ``lock_typical``, ``lock``
+     - The tracker acquires by successive approximation from a first step set
+       by the measured gain, skipping every other pulse while acquiring and one
+       in four once its step reaches one LSB.
+     - ``lock_typical``, ``lock``; ``tests/rtl``.
+   * - 17
+     - A 48 mV swing on 35 to 40 fF at ss gave about -70 dBc/Hz at 1 MHz and
+       3 to 4 ps integrated.
+     - risks ``jitter``, fails ``jitter_stretch``
+     - The new core has about 2.4 times the capacitance and 1.6 to 2.5 times
+       the swing. The jitter budget (impulse sensitivity from charge kicks,
+       .noise at frozen phases, measured realignment) is in the model bench.
+     - ``jitter``, ``jitter_stretch`` at tt, ss and ff.
+   * - 18
+     - A note recorded a fix that the committed cells did not have.
+     - a figure no run backs
+     - The oscillator notes were rewritten for the committed cells, and the
+       withdrawn fix is said to be withdrawn. Notes of the first core are
+       marked as its history.
+     - Read at each review.
+   * - 19
+     - Benches started four ngspice workers each while signoff ran every
+       condition at once: 47 minutes on 8 cores and nearly 300 CPU minutes.
+     - CI overrun
+     - Every bench runs one ngspice process at a time and prints ``cpu_s``.
+       The tuning bench times its windows from bands measured at the
+       condition.
+     - CI time and CPU in the README.
+   * - 20
+     - The acquire deck counted 2 of 7 tracker decisions wrong at tt and 3 of
+       7 at ff, judged against the sampler's strobe.
+     - blocks ``spur``, weakens ``lock``
+     - The check read the wrong edge. Each decision is now judged against the
+       release inferred from the pulse, with the sampler's stated dead band
+       (2.9, 2.4 and 2.1 ps at tt, ss and ff, plus its trim residual).
+     - ``loop`` bench at every corner.
