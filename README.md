@@ -2,7 +2,7 @@
 
 dorilo is an injection-locked clock multiplier for the forwarded clock of a die-to-die parallel link. It multiplies a 250 MHz reference by N = 12 to 18 to give 3.0 to 4.5 GHz in 250 MHz steps. It is a pre-layout design on the ASAP7 predictive FinFET kit, with LVT devices at 0.7 V +-5% from -40 to 125 C.
 
-The oscillator has no coil. Its resonator is a floating gyrator-C active inductor: two pseudo-differential inverter transconductors in a loop with the capacitance of the inner node B, so node A sees L = C_B/(gm1 gm2). A cross-coupled pair on A cancels the loss, a switched capacitor bank on A and B sets the band, and a 10-bit current DAC on the transconductors' rail tunes finely. Once per reference period a narrow pulse shorts node A while node B holds its state, so the tank restarts from a zero crossing at the release of the pulse. One pulse in four is skipped; in that cycle a sampler strobed by a replica of the release edge tells whether the free-running tank came early or late, and the logic steers the fine code. A second sampler reads the sign of V_B inside the pulse, because the tank may lock with either polarity.
+The oscillator has no coil. Its resonator is a floating gyrator-C active inductor: two pseudo-differential inverter transconductors in a loop with the capacitance of the inner node B, so node A sees L = C_B/(gm1 gm2). A cross-coupled pair on A cancels the loss, a switched capacitor bank on A and B sets the band, and a 10-bit switched-resistor DAC on the transconductors' rails tunes finely (the rails are fed from the supply through resistors, so no current in the core is set by a device in weak inversion). Once per reference period a narrow pulse shorts node A while node B holds its state, so the tank restarts from a zero crossing at the release of the pulse. One pulse in four is skipped once locked (every other one while the tracker acquires); in a skipped cycle a sampler strobed by a replica of the release edge tells whether the free-running tank came early or late, and the logic steers the fine code. A second sampler reads the sign of V_B inside the pulse, because the tank may lock with either polarity.
 
 ```
 ref_in -> ref_buffer --clk_ref--> pulse_gen --pulse--> inj_switch (across node A)
@@ -20,21 +20,28 @@ ref_in -> ref_buffer --clk_ref--> pulse_gen --pulse--> inj_switch (across node A
 
 ## Results
 
-All figures are from the schematic (pre-layout) on transistors, except where a row says otherwise. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
+Every figure is from the schematic (pre-layout) on transistors, or from the jitter estimate built on it, and names the run that made it. The sign-off run of commit 1aaa84b is a run of `.ci/run` on a clean clone of that commit. Run folders under /work/runs are the design runs behind the documents in doc/, which give the details. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-| row | figure | corner | kind | run |
-|---|---|---|---|---|
-| lock_typical | 28 cycles (limit 20): not met | tt | transistors, logic co-simulated | `signoff sim signoff/dorilo.toml loop --corner tt` at commit e6b7571 |
-| lock (every corner) | 28 cycles at tt; ss and ff not brought up | tt | transistors | as above |
-| power | 0.66 mW (limit 12) | tt | transistors, locked at 4 GHz | as above, supply of dorilo_ilcm over the last 8 cycles |
-| band_low | 1.69 GHz at tt 25 C; 3.10 GHz at ff 125 C: not met | tt, ff | transistors, oscillator bench | `benches/tuning.py` in scratch runs: tt with capacitors standing in for the switch and samplers, ff 125 C (band 63) with the cells of commit e6b7571 |
-| band_high | 7.34 GHz at tt 25 C; 4.16 GHz at ss -40 C: not met | tt, ss | transistors, oscillator bench | as band_low; ss -40 C from band 0 |
-| band_overlap | 57% at tt 25 C; -14% at ss 125 C: not met | tt, ss | transistors, oscillator bench | `benches/tuning.py` in scratch runs of every band, with capacitors standing in for the switch and samplers |
-| duty_low, duty_high | 48.99% and 51.38% over 30 seeds (limits 47 and 53) | ss | transistors, buffer bench with a sine source standing in for the tank | `benches/buffer.py` in a scratch run at ss |
-| logic_reset | 0 unknown outputs | (logic) | RTL in Icarus | `signoff sim signoff/dorilo.toml logic` |
-| lock_range, spur, model_agreement, jitter, ramp_slips, ramp_detuning, model_start, model_lock, logic_bench, logic_scenarios, flow rows | not built yet | | | |
+| row | figure | limit | corner | kind | run |
+|---|---|---|---|---|---|
+| band_low | 0.883 / 0.985 GHz (ss -40 / 125 C), 1.436 / 1.574 (tt), 2.416 / 2.590 (ff) | at most 3.0 | every corner, -40 and 125 C | transistors, tuning bench | sign-off run of commit 1aaa84b (tuning bench) |
+| band_high | 5.430 / 5.975 GHz (ss), 7.968 / 8.576 (tt), 11.68 / 12.22 (ff) | at least 4.5 | as above | as above | as above |
+| band_overlap | 59.6 / 53.0% (ss), 76.8 / 71.5 (tt), 86.4 / 83.2 (ff) | at least 30 | as above | as above | as above |
+| band rows with doubled wire load (stretch) | low 2.588 GHz at worst (ff 125 C), high 5.304 GHz at worst (ss -40 C), overlap 52.0% at worst (ss 125 C) | as above | as above, wire_ff 0.30 | as above | as above |
+| lock_range | 0.432%: not met | at least 1.0 | ss | transistors, injection bench | sign-off run of commit 1aaa84b; design runs in /work/runs/inj |
+| lock_typical | 24 cycles: not met, and the bench then fails its own check at tt | at most 20 cycles | tt | transistors, logic co-simulated | loop bench, /work/runs/loop/g_tt |
+| lock | 24 cycles at tt: not met; 13 at ss, 15 at ff | at most 20 cycles | every corner | transistors, logic co-simulated | loop bench, /work/runs/loop/g_tt, g2_ss, g_ff |
+| spur | -34.2 dBc at 62.5 MHz: not met | at most -35 | ss | transistors, locked tail of the acquire run | loop bench, /work/runs/loop/g2_ss |
+| power | 0.99 mW, but no sign-off figure while the bench fails at tt | at most 12 mW | tt | transistors, locked tail | loop bench, /work/runs/loop/g_tt |
+| duty_low, duty_high | 49.14% and 51.09%, 30 seeds | 47 to 53% | ss | transistors, real oscillator under mismatch | sign-off run of commit 1aaa84b (buffer bench) |
+| jitter | 0.77 ps (tt), 1.28 (ss), 0.57 (ff) | at most 4.0 ps | every corner | estimate: impulse sensitivity and .noise with injection shaping | sign-off run of commit 1aaa84b (model bench, benches/jitter.py) |
+| jitter_stretch | as jitter | at most 3.0 ps | every corner | as jitter | as jitter |
+| logic_reset | 0 unknown outputs | 0 | (logic) | RTL in Icarus | logic bench |
+| model_agreement, ramp_slips, ramp_detuning, model_start, model_lock, logic_bench, logic_scenarios, flow rows | not built yet | | | | |
 
-In the acquire deck the loop locks on transistors from a 90 degree start error (measured start error -102 degrees against the settled phase), and the lock flag rises 14 reference cycles after injection is enabled. The output phase keeps moving by about 13 degrees while the tracker's acquisition steps settle, so it stays within 5 degrees of its final value only after 28 cycles. The run from -90 degrees was started once and stopped unfinished to give the CI run its cores, so its result is not recorded yet. The acquire deck takes about 2,070 CPU seconds at tt (search, lock-point run and the 30-cycle acquire run together).
+The oscillator core, the injection, the jitter budget and the loop runs are described in doc/oscillator.md, doc/injection.md, doc/jitter.md and doc/loop.md, and the mismatch reach of every seed at tt and ff in doc/mismatch.md (generated by `make mismatch`). The design review and its covering runs are in doc/design_review.rst. The phase noise by source at tt is plotted in doc/plots/phase_noise_tt.png.
+
+A rehearsal of `.ci/run` on a clean clone of commit 1aaa84b beside the shared folder, on 8 cores, took about 42 minutes; its benches used about 164 CPU minutes (tuning 36, loop 91, model 14, buffer 13, injection 11) and the fault's six tuning runs about 20 more. That is over the aims of 30 minutes and 150 CPU minutes: the loop bench costs 1,600 to 1,950 CPU seconds a corner, and the tuning bench 240 to 290 seconds a condition at ff. Both are listed in `signoff/pending`.
 
 ## Commands
 
@@ -45,6 +52,8 @@ Run the closed loop at the typical corner (the acquire deck, transistors with th
 Run the tests (unit tests, logic tests, then the whole sign-off):
 
     make test
+
+One bench at one corner runs with `make tuning`, `make injection`, `make buffer` or `make model` and `CORNER=tt`, `ss` or `ff`. `make mismatch` runs the 30 mismatch seeds at tt and ff (oscillation and reach) and writes doc/mismatch.md; it takes about 40 CPU minutes and is not part of CI.
 
 `make test` needs the sign-off tool `signoff`, installed on the machine, which judges every figure against the limits in `signoff/dorilo.limits.toml`. Only `SIGNOFF PASS`, the last line of its run, is signed off. Figures that are not met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
 
@@ -59,7 +68,7 @@ The tools the project needs are on the machine: ngspice 45 with the OSDI BSIM-CM
 | rtl | the logic in SystemVerilog |
 | benches | ngspice decks and the bench scripts that `signoff` runs, with the measurement code |
 | benches/dev | the development deck on behavioural stand-ins, not part of the product |
-| tests | unit tests of the measurement code, logic testbenches, test inputs in tests/cases |
+| tests | unit tests of the bench and measurement code, logic testbenches, the fault patches in tests/faults |
 | doc | design notes, the design review, and notes on each design failure |
 | signoff | the limits (an exact copy of the locked file), the configuration and the pending list |
 | tools | the cell placer, netlister and kit-cell copier |
