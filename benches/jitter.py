@@ -1038,18 +1038,22 @@ class Bench:
         nets = ["a_p", "a_n"] + recorded
         lines = self.head("ref_buffer and pulse_gen noise at their switching instants")
         lines += ["", "* BLOCKS",
-                  self.instance("xref", "ref_buffer", {"in": "ref_in", "out": "clk_ref", "vdd": "vdd", "vss": "vss"},
-                                "ref_"),
-                  self.instance("xpulse", "pulse_gen",
-                                {"ref": "clk_ref", "en": "inj_en", "gate": "gate", "w0": "w0", "w1": "w1",
-                                 "hold": "hold", "pulse": "pulse", "strobe_release": "strobe_release",
-                                 "strobe_hold": "strobe_hold", "vdd": "vdd", "vss": "vss"}, "pg_"),
+                  *self.reference_path(),
                   "xinj a_p a_n pulse vss inj_switch",
                   "rref_source vss ref_in {200*res_scale}"]
         frequencies = REFERENCE_HZ * 10.0 ** np.arange(-NOISE_DECADES + 1, 1)
         return self.edge_noise("reference_edges", lines, nets, time, waves, instants, frequencies), frequencies
 
     # REALIGNMENT
+
+    def reference_path(self):
+        """ref_buffer and pulse_gen with their inner nets probed under ref_ and pg_."""
+        return [self.instance("xref", "ref_buffer", {"in": "ref_in", "out": "clk_ref", "vdd": "vdd", "vss": "vss"},
+                              "ref_"),
+                self.instance("xpulse", "pulse_gen",
+                              {"ref": "clk_ref", "en": "inj_en", "gate": "gate", "w0": "w0", "w1": "w1",
+                               "hold": "hold", "pulse": "pulse", "strobe_release": "strobe_release",
+                               "strobe_hold": "strobe_hold", "vdd": "vdd", "vss": "vss"}, "pg_")]
 
     def instance(self, name, cell, nets, prefix):
         """An instance of a probed cell, ports by name and inner nets under prefix."""
@@ -1072,12 +1076,7 @@ class Bench:
                   f"vref ref_source vss pulse(0 {{vdd}} {first - REFERENCE_EDGE_S / 2:.6e} "
                   f"{REFERENCE_EDGE_S:.3e} {REFERENCE_EDGE_S:.3e} {high:.6e} {reference_period:.6e})",
                   f"rref ref_source ref_in {{{REFERENCE_OHMS}*res_scale}}",
-                  self.instance("xref", "ref_buffer", {"in": "ref_in", "out": "clk_ref", "vdd": "vdd", "vss": "vss"},
-                                "ref_"),
-                  self.instance("xpulse", "pulse_gen",
-                                {"ref": "clk_ref", "en": "inj_en", "gate": "gate", "w0": "w0", "w1": "w1",
-                                 "hold": "hold", "pulse": "pulse", "strobe_release": "strobe_release",
-                                 "strobe_hold": "strobe_hold", "vdd": "vdd", "vss": "vss"}, "pg_"),
+                  *self.reference_path(),
                   f"xclock vss vdd clk_ref clk_logic {KIT_INVERTER}",
                   "", "* CONTROLS",
                   "* the sources give the inverted level",
