@@ -189,3 +189,39 @@ C {lab_pin.sym} 0 1010 0 0 {name=l122 lab=vss}
 C {asap7/wire_load.sym} 260 980 0 0 {name=Cw_xn5}
 C {lab_pin.sym} 260 950 0 0 {name=l123 lab=xn5}
 C {lab_pin.sym} 260 1010 0 0 {name=l124 lab=vss}
+C {asap7/res.sym} 0 1120 0 0 {name=R1 value=645.2k why="parks the plate at the tank's common mode while bit 0 is off, 2 ns with C1 so a re-band settles within the budget; Q about 50 at 4 GHz while on"}
+C {lab_pin.sym} 0 1090 0 0 {name=l200 lab=p}
+C {lab_pin.sym} 0 1150 0 0 {name=l201 lab=xp0}
+C {asap7/res.sym} 260 1120 0 0 {name=R2 value=645.2k why="as R1"}
+C {lab_pin.sym} 260 1090 0 0 {name=l202 lab=n}
+C {lab_pin.sym} 260 1150 0 0 {name=l203 lab=xn0}
+C {asap7/res.sym} 520 1120 0 0 {name=R3 value=322.6k why="parks the plate at the tank's common mode while bit 1 is off, 2 ns with C3 so a re-band settles within the budget; Q about 50 at 4 GHz while on"}
+C {lab_pin.sym} 520 1090 0 0 {name=l204 lab=p}
+C {lab_pin.sym} 520 1150 0 0 {name=l205 lab=xp1}
+C {asap7/res.sym} 780 1120 0 0 {name=R4 value=322.6k why="as R3"}
+C {lab_pin.sym} 780 1090 0 0 {name=l206 lab=n}
+C {lab_pin.sym} 780 1150 0 0 {name=l207 lab=xn1}
+C {asap7/res.sym} 1040 1120 0 0 {name=R5 value=161.3k why="parks the plate at the tank's common mode while bit 2 is off, 2 ns with C5 so a re-band settles within the budget; Q about 50 at 4 GHz while on"}
+C {lab_pin.sym} 1040 1090 0 0 {name=l208 lab=p}
+C {lab_pin.sym} 1040 1150 0 0 {name=l209 lab=xp2}
+C {asap7/res.sym} 1300 1120 0 0 {name=R6 value=161.3k why="as R5"}
+C {lab_pin.sym} 1300 1090 0 0 {name=l210 lab=n}
+C {lab_pin.sym} 1300 1150 0 0 {name=l211 lab=xn2}
+C {asap7/res.sym} 0 1260 0 0 {name=R7 value=80.65k why="parks the plate at the tank's common mode while bit 3 is off, 2 ns with C7 so a re-band settles within the budget; Q about 50 at 4 GHz while on"}
+C {lab_pin.sym} 0 1230 0 0 {name=l212 lab=p}
+C {lab_pin.sym} 0 1290 0 0 {name=l213 lab=xp3}
+C {asap7/res.sym} 260 1260 0 0 {name=R8 value=80.65k why="as R7"}
+C {lab_pin.sym} 260 1230 0 0 {name=l214 lab=n}
+C {lab_pin.sym} 260 1290 0 0 {name=l215 lab=xn3}
+C {asap7/res.sym} 520 1260 0 0 {name=R9 value=40.32k why="parks the plate at the tank's common mode while bit 4 is off, 2 ns with C9 so a re-band settles within the budget; Q about 50 at 4 GHz while on"}
+C {lab_pin.sym} 520 1230 0 0 {name=l216 lab=p}
+C {lab_pin.sym} 520 1290 0 0 {name=l217 lab=xp4}
+C {asap7/res.sym} 780 1260 0 0 {name=R10 value=40.32k why="as R9"}
+C {lab_pin.sym} 780 1230 0 0 {name=l218 lab=n}
+C {lab_pin.sym} 780 1290 0 0 {name=l219 lab=xn4}
+C {asap7/res.sym} 1040 1260 0 0 {name=R11 value=20.16k why="parks the plate at the tank's common mode while bit 5 is off, 2 ns with C11 so a re-band settles within the budget; Q about 50 at 4 GHz while on"}
+C {lab_pin.sym} 1040 1230 0 0 {name=l220 lab=p}
+C {lab_pin.sym} 1040 1290 0 0 {name=l221 lab=xp5}
+C {asap7/res.sym} 1300 1260 0 0 {name=R12 value=20.16k why="as R11"}
+C {lab_pin.sym} 1300 1230 0 0 {name=l222 lab=n}
+C {lab_pin.sym} 1300 1290 0 0 {name=l223 lab=xn5}
