@@ -20,6 +20,11 @@ PROBLEM = re.compile(r"^\s*(error|fatal).*$|^.*(timestep too small|simulation in
                      re.IGNORECASE | re.MULTILINE)
 
 
+# why ngspice gave up, ahead of any other error line
+ABORT = re.compile(r"^.*(timestep too small|singular matrix|gmin stepping failed|source stepping failed"
+                   r"|simulation interrupted|aborted).*$", re.IGNORECASE | re.MULTILINE)
+
+
 class BenchError(Exception):
     cpu_s = 0.0  # CPU seconds of the run that failed, where there was one
 
@@ -158,11 +163,12 @@ def run(deck, stop=None):
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     try:
+        reason = abort_reason(text)
         if code != 0:
-            raise BenchError(f"{deck.name}: ngspice exited with {code}, see {log}")
-        problem = PROBLEM.search(text)
-        if problem:
-            raise BenchError(f"{deck.name}: {problem.group(0).strip()} (see {log})")
+            told = f": {reason}" if reason else ""
+            raise BenchError(f"{deck.name}: ngspice exited with {code}{told} (see {log})")
+        if reason:
+            raise BenchError(f"{deck.name}: {reason} (see {log})")
         if stop is not None:
             reached = end_time(text)
             if reached is None:
@@ -173,6 +179,17 @@ def run(deck, stop=None):
         error.cpu_s = cpu
         raise
     return text, cpu
+
+
+def abort_reason(text):
+    """The log line that says why ngspice stopped, with the time it stopped where the line gives
+    it, else its first error line, else None."""
+    found = ABORT.search(text) or PROBLEM.search(text)
+    if not found:
+        return None
+    # the transient's progress lines run into the abort line without a newline
+    line = re.sub(r"reference value\s*:\s*[-+0-9.]+(?:e[-+]?[0-9]+)?", "", found.group(0), flags=re.IGNORECASE)
+    return " ".join(line.split())
 
 
 def end_time(text):

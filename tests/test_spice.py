@@ -200,5 +200,49 @@ class Run(unittest.TestCase):
                 spice.run(self.deck(folder, "x1 a b nosuchcell\n" + self.CONTROL), stop=1e-9)
 
 
+ABORTED_LOG = """Operating point simulation skipped by 'uic',
+ Reference value :  3.23700e-11 Reference value :  1.04370e-10doAnalyses: TRAN:  Timestep too small; \
+time = 2.10688e-09, timestep = 6.67962e-24: trouble with node "xosc.ibias_n"
+
+run simulation(s) aborted
+Error: incomplete or empty netlist
+"""
+
+
+class AbortReason(unittest.TestCase):
+    def test_timestep_line_with_its_time(self):
+        reason = spice.abort_reason(ABORTED_LOG)
+        self.assertTrue(reason.startswith("doAnalyses: TRAN: Timestep too small; time = 2.10688e-09"), reason)
+        self.assertIn('"xosc.ibias_n"', reason)
+        self.assertNotIn("Reference value", reason)
+
+    def test_the_reason_comes_before_a_general_error_in_either_order(self):
+        first = "Error: incomplete or empty netlist\nWarning: singular matrix:  check node xa.b\n"
+        second = "Warning: singular matrix:  check node xa.b\nError: incomplete or empty netlist\n"
+        for text in (first, second):
+            self.assertEqual(spice.abort_reason(text), "Warning: singular matrix: check node xa.b")
+
+    def test_error_line_alone_and_a_clean_log(self):
+        self.assertEqual(spice.abort_reason("Error: unknown subckt: x1 a b nosuchcell\n"),
+                         "Error: unknown subckt: x1 a b nosuchcell")
+        self.assertIsNone(spice.abort_reason("end_time = 1.000000e-09\n"))
+        self.assertIsNone(spice.abort_reason(""))
+
+    def test_run_puts_the_reason_into_its_error(self):
+        with tempfile.TemporaryDirectory() as folder:
+            fake = Path(folder) / "ngspice"
+            fake.write_text("#!/bin/sh\ncat <<'LOG'\n" + ABORTED_LOG + "LOG\nexit 1\n")
+            fake.chmod(0o755)
+            deck = Path(folder) / "deck.sp"
+            deck.write_text("aborts\n.end\n")
+            with mock.patch.dict(os.environ, {"PATH": f"{folder}:{os.environ['PATH']}"}):
+                with self.assertRaises(spice.BenchError) as caught:
+                    spice.run(deck, stop=1e-9)
+            message = str(caught.exception)
+            self.assertIn("ngspice exited with 1", message)
+            self.assertIn("Timestep too small; time = 2.10688e-09", message)
+            self.assertIn(str(deck.with_suffix(".log")), message)
+
+
 if __name__ == "__main__":
     unittest.main()
