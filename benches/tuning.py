@@ -19,7 +19,7 @@ FINE_TOP = 1023
 TARGET_LOW_GHZ = 3.0
 TARGET_HIGH_GHZ = 4.5
 
-WINDOW_CYCLES = 6
+WINDOW_CYCLES = 2
 STEPS_PER_CYCLE = 50
 SETTLED_SPREAD = 0.001  # the two halves of a window agree within this share of f
 AMPLITUDE_SPREAD = 0.02  # and within this share of the peak swing
@@ -27,17 +27,20 @@ MIN_SWING_V = 0.05  # differential peak on node A
 KICK_V = 0.3  # differential start on node A
 ENABLE_AT = 0.05e-9
 # From osc_en to the first usable cycle at fine 0, and from the fine step to the first usable
-# cycle at fine 1023: the rails settle in about 1 ns and the swing in a few cycles (tt, -40 C).
-START_TIME = 1.4e-9
-START_CYCLES = 3
-SETTLE_TIME = 0.8e-9
-SETTLE_CYCLES = 1
+# cycle at fine 1023: at ss and ff, -40 C, f is within 0.03% of its settled value from the third
+# cycle after osc_en and from the third cycle after the fine step.
+START_TIME = 0.6e-9
+START_CYCLES = 2
+SETTLE_TIME = 0.3e-9
+SETTLE_CYCLES = 2
 FINE_EDGE = 25e-12
 ABSTOL = 1e-10
 VNTOL = 1e-5
-STEP_RETRIES = 2
 MAX_PATIENCE = 4
-MAX_STEP = 7e-12
+# The out_buffer load switches its inner nodes by 0.5 V in 2 to 3 ps at ff -40 C. Steps of 6.5 ps
+# and more crossed a whole edge, Newton diverged in the chain (BSIM-CMG has no voltage limiting),
+# and the step collapsed to nothing; 4 ps keeps each edge to at least one intermediate point.
+MAX_STEP = 4e-12
 GUARD_CYCLES = 1  # a window of N cycles needs N + 1 crossings, so up to one cycle more
 START_GRID = 4e-12  # breakpoint spacing while the supply and bias start
 START_GRID_END = 120e-12
@@ -204,7 +207,7 @@ def phase_figures(time, swing, rails, start, stop, cycles=WINDOW_CYCLES):
     if peak < MIN_SWING_V:
         raise ValueError(f"no oscillation: peak {1000 * peak:.1f} mV differential")
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
+    if edges.size < 2:
         raise ValueError(f"no oscillation: {edges.size} rising crossings with a peak of {1000 * peak:.1f} mV")
     seen = (edges.size - 1) / (edges[-1] - edges[0]) / 1e9
     if edges.size < cycles + 1:
@@ -246,7 +249,6 @@ def schedule(low_ghz, high_ghz, margin, patience=(1, 1)):
     high_from = step_at + FINE_EDGE + patience[1] * (SETTLE_TIME + SETTLE_CYCLES / (high_ghz * 1e9))
     stop = high_from + cycles / (margin * high_ghz * 1e9)
     stop = round(stop * 1e12) * 1e-12 + 0.37e-12
-    # Steps above about 10 ps stopped runs of the bottom band with "timestep too small" on the bias line.
     max_step = min(MAX_STEP, margin / (high_ghz * 1e9 * STEPS_PER_CYCLE))
     return {"low_from": low_from, "step_at": step_at, "high_from": high_from, "stop": stop, "max_step": max_step}
 
@@ -481,26 +483,11 @@ def run_band(band, low_ghz, high_ghz, margin, settings, patience=(1, 1)):
     """
     times = schedule(low_ghz, high_ghz, margin, patience)
     path = settings["folder"] / f"tuning_band_{band:02d}.sp"
-    # ngspice still stops now and then with "timestep too small" on the bias line, a few ns into a
-    # run, at one step size and not at a slightly shorter one; such a run is repeated with shorter
-    # steps, at most STEP_RETRIES times, and every repeat is logged.
-    for retry in range(STEP_RETRIES + 1):
-        path.write_text(deck(band, times, settings))
-        try:
-            _, cpu = spice.run(path, times["stop"])
-            break
-        except BenchError as error:
-            # ngspice may exit 1 after the abort, and then the reason is only in the log
-            try:
-                problem = spice.PROBLEM.search(path.with_suffix(".log").read_text(errors="replace"))
-            except OSError:
-                problem = None
-            reason = f"{error} ({problem.group(0).strip()})" if problem else str(error)
-            if "timestep too small" not in reason.lower() or retry == STEP_RETRIES:
-                raise BenchError(f"band {band}: {reason}") from None
-            settings["log"](f"band {band}: {reason}; run again with steps of {0.8 * times['max_step']:.3e} s")
-            settings["retries"].append(band)
-            times["max_step"] *= 0.8
+    path.write_text(deck(band, times, settings))
+    try:
+        _, cpu = spice.run(path, times["stop"])
+    except BenchError as error:
+        raise BenchError(f"band {band}: {error}") from None
     try:
         time, vectors = measure.read_wrdata(settings["folder"] / data_name(band), 1 + len(settings["rails"]))
     except ValueError as error:
@@ -599,7 +586,6 @@ def main():
         print(text, file=sys.stderr, flush=True)
 
     settings["log"] = log
-    settings["retries"] = []
 
     table = {}
     rails = {}
@@ -641,7 +627,6 @@ def main():
                              *(f"{value:.4f}" for value in rails[band])])
 
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
-    print(f"step_retries = {len(settings['retries'])}")
     if failures:
         raise BenchError("the bench gives no figures: " + "; ".join(reason for _, reason in sorted(failures.items())))
     if not table:

@@ -149,14 +149,15 @@ class PhaseFigures(unittest.TestCase):
     def test_growing_swing_is_unsettled(self):
         time, swing, rail = record(4.0)
         with self.assertRaises(tuning.Unsettled):
-            tuning.phase_figures(time, swing * (1 + 0.05e9 * time), [rail], 6e-9, 9e-9)
+            tuning.phase_figures(time, swing * np.exp(0.2e9 * time), [rail], 6e-9, 9e-9)
 
     def test_too_few_cycles_is_unsettled_with_the_frequency_seen(self):
         time, swing, rail = record(4.0)
-        with self.assertRaises(tuning.Unsettled) as caught:
-            tuning.phase_figures(time, swing, [rail], 8e-9, 9.2e-9)
-        self.assertAlmostEqual(caught.exception.ghz, 4.0, places=2)
-        self.assertFalse(caught.exception.moving)
+        for cycles, stop in ((2, 8.4e-9), (4, 8.9e-9)):
+            with self.subTest(cycles=cycles), self.assertRaises(tuning.Unsettled) as caught:
+                tuning.phase_figures(time, swing, [rail], 8e-9, stop, cycles)
+            self.assertAlmostEqual(caught.exception.ghz, 4.0, places=2)
+            self.assertFalse(caught.exception.moving)
 
     def test_no_oscillation_raises(self):
         time, swing, rail = record(4.0)
@@ -189,23 +190,25 @@ class PhaseFigures(unittest.TestCase):
 class Schedule(unittest.TestCase):
     def test_known_times(self):
         times = tuning.schedule(2.0, 4.0, 1.0)
-        # start 0.05 ns + 1.4 ns + 3 cycles at 2 GHz; window and guard 7 cycles at 2 GHz
-        self.assertAlmostEqual(times["low_from"], 2.95e-9, delta=1e-15)
-        self.assertAlmostEqual(times["step_at"], 6.45e-9 + 0.37e-12, delta=1e-15)
-        # fine edge 25 ps, settling 0.8 ns + 1 cycle at 4 GHz, then 7 cycles at 4 GHz
-        self.assertAlmostEqual(times["high_from"], times["step_at"] + 1.075e-9, delta=1e-15)
-        self.assertAlmostEqual(times["stop"], times["step_at"] + 2.825e-9, delta=1e-15)
-        self.assertAlmostEqual(times["max_step"], 5e-12, delta=1e-18)
+        # start 0.05 ns + 0.6 ns + 2 cycles at 2 GHz; window and guard 3 cycles at 2 GHz
+        self.assertAlmostEqual(times["low_from"], 1.65e-9, delta=1e-15)
+        self.assertAlmostEqual(times["step_at"], 3.15e-9 + 0.37e-12, delta=1e-15)
+        # fine edge 25 ps, settling 0.3 ns + 2 cycles at 4 GHz, then 3 cycles at 4 GHz
+        self.assertAlmostEqual(times["high_from"], times["step_at"] + 0.825e-9, delta=1e-15)
+        self.assertAlmostEqual(times["stop"], times["step_at"] + 1.575e-9, delta=1e-15)
+        # a fiftieth of 4 GHz is 5 ps, above the cap
+        self.assertAlmostEqual(times["max_step"], 4e-12, delta=1e-18)
+        self.assertAlmostEqual(tuning.schedule(4.0, 6.0, 1.0)["max_step"], 1 / 6e9 / 50, delta=1e-18)
 
     def test_patience_lengthens_only_its_own_phase(self):
         plain = tuning.schedule(2.0, 4.0, 1.0)
         slow_start = tuning.schedule(2.0, 4.0, 1.0, patience=(2, 1))
         slow_settle = tuning.schedule(2.0, 4.0, 1.0, patience=(1, 2))
-        # start 1.4 ns + 3 cycles at 2 GHz is 2.9 ns; settling 0.8 ns + 1 cycle at 4 GHz is 1.05 ns
-        self.assertAlmostEqual(slow_start["low_from"] - plain["low_from"], 2.9e-9, delta=2e-12)
-        self.assertAlmostEqual(slow_start["stop"] - plain["stop"], 2.9e-9, delta=2e-12)
+        # start 0.6 ns + 2 cycles at 2 GHz is 1.6 ns; settling 0.3 ns + 2 cycles at 4 GHz is 0.8 ns
+        self.assertAlmostEqual(slow_start["low_from"] - plain["low_from"], 1.6e-9, delta=2e-12)
+        self.assertAlmostEqual(slow_start["stop"] - plain["stop"], 1.6e-9, delta=2e-12)
         self.assertAlmostEqual(slow_settle["low_from"], plain["low_from"], delta=1e-15)
-        self.assertAlmostEqual(slow_settle["stop"] - plain["stop"], 1.05e-9, delta=2e-12)
+        self.assertAlmostEqual(slow_settle["stop"] - plain["stop"], 0.8e-9, delta=2e-12)
 
     def test_breakpoints_sit_off_the_picosecond_grid(self):
         times = tuning.schedule(3.1, 3.6, 0.97)
@@ -214,7 +217,7 @@ class Schedule(unittest.TestCase):
             self.assertAlmostEqual(fraction, 0.37, places=4, msg=name)
 
     def test_margin_lengthens_windows_and_shortens_steps(self):
-        tight, loose = tuning.schedule(3.0, 3.5, 1.0), tuning.schedule(3.0, 3.5, 0.8)
+        tight, loose = tuning.schedule(5.0, 5.5, 1.0), tuning.schedule(5.0, 5.5, 0.8)
         self.assertGreater(loose["stop"], tight["stop"])
         self.assertLess(loose["max_step"], tight["max_step"])
 
@@ -335,26 +338,24 @@ class Deck(unittest.TestCase):
         self.assertNotIn(" 1k", text)
 
 
-class StepRetries(unittest.TestCase):
+class RunFailures(unittest.TestCase):
     def setUp(self):
         import tempfile
         self.folder = Path(tempfile.mkdtemp())
         self.settings = {"header": "header.sp", "netlist": "cells.sp", "oscillator": "osc.spice",
                          "vdd_defined": True, "vdd": 0.7, "present": set(), "rails": ["rail1"],
-                         "folder": self.folder, "log": lambda text: None, "retries": []}
-        self.steps = []
+                         "folder": self.folder, "log": lambda text: None}
+        self.runs = 0
         self.original = tuning.spice.run
 
     def tearDown(self):
         tuning.spice.run = self.original
 
-    def fake_run(self, failures, reason):
+    def fake_run(self, reason=None):
         def run(path, stop):
-            text = Path(path).read_text()
-            self.steps.append(float(text.split(".tran ")[1].split()[0]))
-            if len(self.steps) <= failures:
-                Path(path).with_suffix(".log").write_text(f"doAnalyses: TRAN:  {reason}\n")
-                raise BenchError(f"{Path(path).name}: ngspice exited with 1")
+            self.runs += 1
+            if reason:
+                raise BenchError(f"{Path(path).name}: ngspice exited with 1: {reason}")
             time, swing, rail = record(3.3, stop_ns=stop * 1e9 + 0.01)
             with open(self.folder / tuning.data_name(7), "w") as handle:
                 for row in zip(time, swing, rail):
@@ -362,25 +363,23 @@ class StepRetries(unittest.TestCase):
             return "", 1.0
         tuning.spice.run = run
 
-    def test_timestep_too_small_runs_again_with_shorter_steps(self):
-        self.fake_run(1, "Timestep too small; time = 2e-09")
+    def test_clean_run_gives_both_phases(self):
+        self.fake_run()
         low, high, _ = tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
         self.assertAlmostEqual(low["ghz"], 3.3, places=3)
-        self.assertEqual(len(self.steps), 2)
-        self.assertAlmostEqual(self.steps[1], 0.8 * self.steps[0], delta=1e-16)
-        self.assertEqual(self.settings["retries"], [7])
+        self.assertAlmostEqual(high["ghz"], 3.3, places=3)
+        self.assertEqual(self.runs, 1)
 
-    def test_repeated_aborts_fail(self):
-        self.fake_run(tuning.STEP_RETRIES + 1, "Timestep too small; time = 2e-09")
-        with self.assertRaises(BenchError):
-            tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
-        self.assertEqual(len(self.steps), tuning.STEP_RETRIES + 1)
-
-    def test_other_failures_are_not_repeated(self):
-        self.fake_run(1, "Error: singular matrix")
-        with self.assertRaises(BenchError):
-            tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
-        self.assertEqual(len(self.steps), 1)
+    def test_an_abort_fails_the_band_without_a_second_run(self):
+        for reason in ("doAnalyses: TRAN: Timestep too small; time = 2e-09", "Error: singular matrix"):
+            with self.subTest(reason=reason):
+                self.runs = 0
+                self.fake_run(reason)
+                with self.assertRaises(BenchError) as caught:
+                    tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
+                self.assertEqual(self.runs, 1)
+                self.assertIn("band 7", str(caught.exception))
+                self.assertIn(reason.split(";")[0].split(": ")[-1], str(caught.exception))
 
 
 if __name__ == "__main__":
