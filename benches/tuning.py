@@ -21,7 +21,9 @@ TARGET_HIGH_GHZ = 4.5
 
 WINDOW_CYCLES = 2
 STEPS_PER_CYCLE = 50
-SETTLED_SPREAD = 0.001  # the two halves of a window agree within this share of f
+# The two halves of a window (one cycle each) agree within this share of f. At 125 C the start
+# leaves a tail with a time constant near 0.3 ns, which a 0.1% test let through as 0.03 to 0.05%.
+SETTLED_SPREAD = 0.0002
 AMPLITUDE_SPREAD = 0.02  # and within this share of the peak swing
 MIN_SWING_V = 0.05  # differential peak on node A
 KICK_V = 0.3  # differential start on node A

@@ -146,6 +146,19 @@ class PhaseFigures(unittest.TestCase):
         self.assertGreater(caught.exception.ghz, 3.5)
         self.assertTrue(caught.exception.moving)
 
+    def test_slow_tail_is_unsettled(self):
+        # 4 GHz with a tail of +2% decaying with 0.3 ns: still about 0.06% high at 1.1 ns
+        time = np.linspace(0.0, 3e-9, 24001)
+        frequency = 4e9 * (1 + 0.02 * np.exp(-time / 0.3e-9))
+        phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))))
+        swing = 0.2 * np.sin(phase)
+        with self.assertRaises(tuning.Unsettled) as caught:
+            tuning.phase_figures(time, swing, [np.full(time.size, 0.6)], 0.3e-9, 1.2e-9)
+        self.assertTrue(caught.exception.moving)
+        # within 0.001% after 2.5 ns
+        figures = tuning.phase_figures(time, swing, [np.full(time.size, 0.6)], 2.2e-9, 3.0e-9)
+        self.assertAlmostEqual(figures["ghz"], 4.0, places=3)
+
     def test_growing_swing_is_unsettled(self):
         time, swing, rail = record(4.0)
         with self.assertRaises(tuning.Unsettled):
