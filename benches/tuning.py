@@ -26,7 +26,7 @@ STEPS_PER_CYCLE = 50
 SETTLED_SPREAD = 0.0002
 AMPLITUDE_SPREAD = 0.02  # and within this share of the peak swing
 MIN_SWING_V = 0.05  # differential peak on node A
-KICK_V = 0.3  # differential start on node A
+KICK_V = 0.3  # differential start on node A for the first band; later bands start at the swing measured
 ENABLE_AT = 0.05e-9
 # From osc_en to the first usable cycle at fine 0, and from the fine step to the first usable
 # cycle at fine 1023: at ss and ff, -40 C, f is within 0.03% of its settled value from the third
@@ -370,8 +370,9 @@ def deck(band, times, settings):
               "* The run starts from zero with uic because the operating point with the bias off",
               "* leaves node A to leakage and can fail to converge. The kick on node A survives",
               "* until the bias runs, since nothing drives node A while osc_en is low, so the tank",
-              "* starts near full swing.",
-              f".ic v(a_p)={KICK_V} v(a_n)=0",
+              "* starts near full swing. After the first band the kick is the swing measured there:",
+              "* at 125 C a 0.3 V kick against 0.23 V of swing left a frequency tail of about 0.3 ns.",
+              f".ic v(a_p)={settings.get('kick_v', KICK_V):.4g} v(a_n)=0",
               "* An absolute current tolerance of 100 pA, against the default 1 pA, halves the Newton",
               "* iterations a step and moves no frequency in the fifth digit; the rail and tank currents",
               "* are tens of microamperes. The idle fine DAC cells sit about 1 uV above vss, and with the",
@@ -514,7 +515,7 @@ def measure_band(band, table, settings, log):
     A window that missed the settled cycles is run once more, timed from the frequency it saw
     and waiting twice as long, and the later bands then wait as long too (settings["patience"]);
     a run whose steps came out too long for the band's frequency is run once more at its
-    measured frequencies.
+    measured frequencies. Later bands start from the swing measured at fine 0 (settings["kick_v"]).
     """
     low, high, margin = guess(table, band, settings["res_scale"], settings["cap_scale"])
     patience = settings.get("patience", (1, 1))
@@ -549,6 +550,7 @@ def measure_band(band, table, settings, log):
                                                 patience)
         except Unsettled as again:
             raise BenchError(str(again)) from None
+    settings["kick_v"] = fine_low["peak_v"]
     rails = fine_low["rails_v"] + fine_high["rails_v"]
     log(f"band {band:2d}: {fine_low['ghz']:.4f} to {fine_high['ghz']:.4f} GHz, "
         f"peak {fine_low['peak_v']:.3f} and {fine_high['peak_v']:.3f} V, "

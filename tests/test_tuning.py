@@ -349,6 +349,9 @@ class Deck(unittest.TestCase):
         self.assertIn("wrdata tuning_band_05.dat swing v(xosc.rail1) v(xosc.rail2)", text)
         self.assertIn(f" {times['stop']:.6e} 0 ", text)
         self.assertNotIn(" 1k", text)
+        self.assertIn(f".ic v(a_p)={tuning.KICK_V:.4g} v(a_n)=0", text)
+        settings["kick_v"] = 0.2314
+        self.assertIn(".ic v(a_p)=0.2314 v(a_n)=0", tuning.deck(5, times, settings))
 
 
 class RunFailures(unittest.TestCase):
@@ -382,6 +385,12 @@ class RunFailures(unittest.TestCase):
         self.assertAlmostEqual(low["ghz"], 3.3, places=3)
         self.assertAlmostEqual(high["ghz"], 3.3, places=3)
         self.assertEqual(self.runs, 1)
+
+    def test_later_bands_start_at_the_measured_swing(self):
+        self.fake_run()
+        self.settings.update({"res_scale": 1.0, "cap_scale": 1.0})
+        tuning.measure_band(7, {6: (3.35, 3.9), 8: (3.25, 3.8)}, self.settings, lambda text: None)
+        self.assertAlmostEqual(self.settings["kick_v"], 0.25, places=3)
 
     def test_an_abort_fails_the_band_without_a_second_run(self):
         for reason in ("doAnalyses: TRAN: Timestep too small; time = 2e-09", "Error: singular matrix"):
