@@ -30,11 +30,12 @@ KICK_V = 0.3  # differential start on node A for the first band; later bands sta
 ENABLE_AT = 0.05e-9
 # From osc_en to the first usable cycle at fine 0, and from the fine step to the first usable
 # cycle at fine 1023: at ss and ff, -40 C, f is within 0.03% of its settled value from the third
-# cycle after osc_en and from the third cycle after the fine step.
+# cycle after osc_en, and at every corner within 0.02% from the first cycle that starts 0.45 ns
+# after the fine step.
 START_TIME = 0.6e-9
 START_CYCLES = 2
 SETTLE_TIME = 0.3e-9
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1
 FINE_EDGE = 25e-12
 ABSTOL = 1e-10
 VNTOL = 1e-5

@@ -206,9 +206,9 @@ class Schedule(unittest.TestCase):
         # start 0.05 ns + 0.6 ns + 2 cycles at 2 GHz; window and guard 3 cycles at 2 GHz
         self.assertAlmostEqual(times["low_from"], 1.65e-9, delta=1e-15)
         self.assertAlmostEqual(times["step_at"], 3.15e-9 + 0.37e-12, delta=1e-15)
-        # fine edge 25 ps, settling 0.3 ns + 2 cycles at 4 GHz, then 3 cycles at 4 GHz
-        self.assertAlmostEqual(times["high_from"], times["step_at"] + 0.825e-9, delta=1e-15)
-        self.assertAlmostEqual(times["stop"], times["step_at"] + 1.575e-9, delta=1e-15)
+        # fine edge 25 ps, settling 0.3 ns + 1 cycle at 4 GHz, then 3 cycles at 4 GHz
+        self.assertAlmostEqual(times["high_from"], times["step_at"] + 0.575e-9, delta=1e-15)
+        self.assertAlmostEqual(times["stop"], times["step_at"] + 1.325e-9, delta=1e-15)
         # a fiftieth of 4 GHz is 5 ps, above the cap
         self.assertAlmostEqual(times["max_step"], 4e-12, delta=1e-18)
         self.assertAlmostEqual(tuning.schedule(4.0, 6.0, 1.0)["max_step"], 1 / 6e9 / 50, delta=1e-18)
@@ -217,11 +217,11 @@ class Schedule(unittest.TestCase):
         plain = tuning.schedule(2.0, 4.0, 1.0)
         slow_start = tuning.schedule(2.0, 4.0, 1.0, patience=(2, 1))
         slow_settle = tuning.schedule(2.0, 4.0, 1.0, patience=(1, 2))
-        # start 0.6 ns + 2 cycles at 2 GHz is 1.6 ns; settling 0.3 ns + 2 cycles at 4 GHz is 0.8 ns
+        # start 0.6 ns + 2 cycles at 2 GHz is 1.6 ns; settling 0.3 ns + 1 cycle at 4 GHz is 0.55 ns
         self.assertAlmostEqual(slow_start["low_from"] - plain["low_from"], 1.6e-9, delta=2e-12)
         self.assertAlmostEqual(slow_start["stop"] - plain["stop"], 1.6e-9, delta=2e-12)
         self.assertAlmostEqual(slow_settle["low_from"], plain["low_from"], delta=1e-15)
-        self.assertAlmostEqual(slow_settle["stop"] - plain["stop"], 0.8e-9, delta=2e-12)
+        self.assertAlmostEqual(slow_settle["stop"] - plain["stop"], 0.55e-9, delta=2e-12)
 
     def test_breakpoints_sit_off_the_picosecond_grid(self):
         times = tuning.schedule(3.1, 3.6, 0.97)
