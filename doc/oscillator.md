@@ -1,6 +1,6 @@
 # Oscillator core
 
-dorilo_osc is a gyrator-C active-inductor oscillator. Two gm_cell transconductors form the gyrator between node A and node B, neg_res cancels the loss on node A, and one cap_bank on each node sets the band. The gyrator's current comes from vdd through resistors: a fixed resistor to each gm_cell rail and a 10-bit switched-resistor DAC that adds conductance for fine tuning. No current in the core is set by a device in weak inversion, and the rails stay below 0.52 V at every corner, which leaves at least 170 mV across the feed.
+dorilo_osc is a gyrator-C active-inductor oscillator. Two gm_cell transconductors form the gyrator between node A and node B, neg_res cancels the loss on node A, and one cap_bank on each node sets the band. The gyrator's current comes from vdd through resistors: a fixed resistor to each gm_cell rail and a 10-bit switched-resistor DAC that adds conductance for fine tuning. No current in the core is set by a device in weak inversion, and the rails stay below 0.52 V at every corner, which leaves at least 169 mV across the feed.
 
 We chose the resistor feed because the rail has no room for a saturated current source. At 0.665 V and -40 C an inverter pair under the rail needs about 0.48 V for its current, and a PMOS source in the remaining 0.18 V would run in weak inversion, where a 10 mV offset moves its current by about 30%. An ideal resistor carries no offset, and a PMOS switch that is fully on moves its resistance by about 3% for 10 mV. The cost is that the rail current follows vdd minus the rail voltage, so the supply must be quiet (see Supply).
 
@@ -10,7 +10,7 @@ We chose the resistor feed because the rail has no room for a saturated current 
 |---|---|---|
 | gm_cell | 4 main inverter devices, 8 common-mode inverter devices, rail capacitor | main 56 fins, common mode 45 fins (ratio 0.8 keeps the common-mode loop gain near 0.4), 280 fF on the rail |
 | neg_res | cross-coupled inverters on rail2 | 42 fins, 0.75 of the main inverter, for about 0.12 V single-ended swing at 125 C |
-| cap_bank | 22 fF fixed per side, 6 binary bits of 3.1 fF units | series switch 2 fins a fF (Q above 30 at 4 GHz), plate holders half that |
+| cap_bank | 22 fF fixed per side, 6 binary bits of 3.1 fF units, a resistor across each unit | series switch 2 fins a fF (Q above 30 at 4 GHz), plate holders half that, resistor 2 ns with its unit (parks an off bit's plates at the tank's common mode) |
 | fine_dac | supply switch, 200 fF feed capacitor, two fixed resistors, 10 bits of inverter, PMOS switch and two resistors | see Rail feed and fine DAC |
 | bias_cgm | two inverters | drives the supply switch's gate (ibias_p) and a buffered osc_en (ibias_n) |
 
@@ -24,15 +24,15 @@ The DAC adds conductance rather than current, so its share of the rail current i
 
 | condition | least fine span over the bands measured | LSB at fine 0 (mean over the first 64 codes) |
 |---|---|---|
-| ss -40 C | 15.1% | |
-| ss 125 C | 11.9% | 0.015% (band 4) |
-| tt -40 C | 15.4% | |
-| tt 125 C | 12.2% | |
+| ss -40 C | 15.3% | |
+| ss 125 C | 12.2% | 0.015% (band 4) |
+| tt -40 C | 15.6% | |
+| tt 125 C | 12.4% | |
 | tt 25 C | | 0.018% (band 12) |
-| ff -40 C | 15.3% | 0.019% (band 40) |
-| ff 125 C | 12.2% | |
+| ff -40 C | 15.5% | 0.019% (band 40) |
+| ff 125 C | 12.4% | |
 
-The step from fine 511 to 512 at tt, band 14 is 0.013% of f, close to the mean LSB there (fine spans from the tuning testbench, LSB and step from quick decks, schematic, pre-layout, run folders /work/runs/osc/bench and /work/runs/osc/wip/checks).
+The step from fine 511 to 512 at tt, band 14 is 0.013% of f, close to the mean LSB there (fine spans from the tuning testbench at wire_ff 0.15, run folder /work/runs/tuning/r4, commit cae8520; LSB and step from quick decks, run folder /work/runs/osc/wip/checks; schematic, pre-layout).
 
 ## Operating point
 
@@ -52,20 +52,20 @@ Against the first core (35 to 40 fF a node, 93 mV at tt and 48 mV at ss) the tan
 
 ## Band plan
 
-Tuning testbench, one transient per band with the fine code stepped from 0 to 1023, schematic with the inj_switch, sampler and out_buffer cells as load, pre-layout (run folders /work/runs/osc/bench/CONDITION).
+Tuning testbench, one transient per band with the fine code stepped from 0 to 1023, schematic with the inj_switch, sampler and out_buffer cells as load, pre-layout (run folder /work/runs/tuning/r4, commit cae8520, wire_ff 0.15). No run of the twelve conditions stopped.
 
 | condition | band 0, fine 0 / 1023 (GHz) | band 63, fine 0 / 1023 (GHz) | least overlap | rails (V) | headroom (mV) |
 |---|---|---|---|---|---|
-| ss -40 C | 4.808 / 5.593 | 0.888 / 1.035 | 58.7% | 0.471 to 0.494 | 171 |
-| ss 125 C | 5.440 / 6.126 | 0.990 / 1.123 | 52.0% | 0.446 to 0.474 | 190 |
-| tt -40 C | 7.050 / 8.228 | 1.446 / 1.692 | 76.2% | 0.478 to 0.502 | 198 |
-| tt 125 C | 7.802 / 8.814 | 1.584 / 1.805 | 70.9% | 0.452 to 0.483 | 217 |
-| ff -40 C | 10.369 / 12.090 | 2.437 / 2.856 | 86.2% | 0.487 to 0.513 | 222 |
-| ff 125 C | 11.143 / 12.588 | 2.611 / 2.980 | 82.9% | 0.462 to 0.494 | 240 |
+| ss -40 C | 4.656 / 5.425 | 0.863 / 1.011 | 59.4% | 0.472 to 0.496 | 169 |
+| ss 125 C | 5.275 / 5.957 | 0.978 / 1.112 | 54.0% | 0.447 to 0.475 | 190 |
+| tt -40 C | 6.811 / 7.962 | 1.412 / 1.659 | 77.0% | 0.479 to 0.504 | 196 |
+| tt 125 C | 7.551 / 8.553 | 1.567 / 1.789 | 72.0% | 0.453 to 0.483 | 217 |
+| ff -40 C | 9.994 / 11.675 | 2.386 / 2.806 | 86.6% | 0.488 to 0.515 | 220 |
+| ff 125 C | 10.768 / 12.190 | 2.584 / 2.954 | 83.4% | 0.463 to 0.495 | 240 |
 
-With the doubled wire load (wire_ff 0.30) the highest frequency falls by at most 2.4% (5.46 GHz at ss, -40 C), the lowest moves by under 0.1%, and the least overlap is 50.9% (ss, 125 C).
+With the doubled wire load (wire_ff 0.30) the highest frequency falls by at most 2.3% (5.30 GHz at ss, -40 C), the lowest moves by under 0.1%, and the least overlap is 53.0% (ss, 125 C).
 
-The plan spans about 1.45 to 8.8 GHz at tt, wider than 1.8 to 7.0 GHz, because temperature moves f by about 6% each way on top of the RC spread. The thinnest margins are the top at ss, -40 C (5.59 GHz against 4.5) and the bottom at ff, 125 C (2.61 GHz against 3.0). The bands that hold 4.5 GHz at ss are 2 and 3 (-40 C) and 4 and 5 (125 C), and those that hold 3.0 GHz at ff are 48 to 58 (-40 C) and 53 to 62 (125 C).
+The plan spans about 1.4 to 8.6 GHz at tt, wider than 1.8 to 7.0 GHz, because temperature moves f by about 6% each way on top of the RC spread. The thinnest margins are the top at ss, -40 C (5.43 GHz against 4.5) and the bottom at ff, 125 C (2.58 GHz against 3.0). The bands that hold 4.5 GHz at ss are 1 to 3 (-40 C) and 3 and 4 (125 C), and those that hold 3.0 GHz at ff are 47 to 57 (-40 C) and 52 to 61 (125 C).
 
 ## Mismatch
 
@@ -81,7 +81,7 @@ The worst seed at the bottom of ff, 125 C (2.82 GHz) leaves 6% against 3.0 GHz, 
 
 ## Band changes
 
-A bank bit that turns on settles within a few cycles. A bit that turns off leaves its plates at vss, and they climb to their settled level (about 0.17 V at ss, 125 C) only through leakage and the rectification of the off switches, with a time constant near 10 ns. At ss, 125 C, bit 3 turning off left f 0.44% high 0.5 ns after the change and 0.1% high at 15 ns, against the re-band budget of 0.25%. The note "Oscillator: slow frequency drift after a bank bit turns off" records the runs and a candidate fix.
+A bank bit that turns on settles within a few cycles. A bit that turns off leaves its plates at vss, and the resistor across each unit capacitor brings them to the tank's common mode with a time constant of 2 ns. At ss, 125 C and fine 567, f was 0.23% above its settled value 0.5 ns after the change from band 8 to 7 and 0.18% after the change from band 15 to 7 (both turn bit 3 off), against the re-band budget of 0.25% (benches/reband.sp, schematic, pre-layout, run folder /work/runs/tuning/reband, commit b0406be). The note "Oscillator: slow frequency drift after a bank bit turns off" records the runs.
 
 ## Start-up and enable
 

@@ -6,8 +6,17 @@ In the loop's search deck at ss (0.665 V, 125 C), band 7, fine 567, the free-run
 
 ## Cause
 
-The plates between a unit capacitor and its switches (xp and xn in cap_bank) have no DC path while the bit is off, apart from leakage and the rectification of the off switches. A plate that starts at vss, as it does in an operating point with the supply ramped from zero, or as it is left by the holders when its bit turns off, swings below vss with the tank, and the off switches then conduct for part of each cycle. The plate climbs towards its settled level (about 0.17 V mean at ss, 125 C) with a time constant near 10 ns, and the bank's off-state capacitance, and with it f, moves until it gets there. With the loop deck's plates started at 0.17 V by an initial condition, the frequency held 3.926 to 3.930 GHz from 1 ns.
+The plates between a unit capacitor and its switches (xp and xn in cap_bank) had no DC path while the bit was off, apart from leakage and the rectification of the off switches. A plate that starts at vss, as it does in an operating point with the supply ramped from zero, or as it is left by the holders when its bit turns off, swings below vss with the tank, and the off switches then conduct for part of each cycle. The plate climbed towards its settled level (about 0.17 V mean at ss, 125 C) with a time constant near 10 ns, and the bank's off-state capacitance, and with it f, moved until it got there.
 
-## Status
+## Fix
 
-Not fixed in the cells. The re-band budget asks for at most 0.25% error 0.5 ns after a band change, so this matters once band and fine move together while locked. We tried a resistor across each unit capacitor (plate to tank node, 2 ns divided by the unit's capacitance, from 645 kOhm for 3.1 fF to 20 kOhm for 99 fF), which puts an off plate at the tank's common mode and carries almost no signal current while its bit is off. In the same band change f was then 0.11% high 0.5 ns after the change, 0.04% at 1 ns and 0.01% at 2 ns, and band 7 settled 0.03% lower than without the resistors. The resistors load the tank while their bits are on: band 63 at ss, -40 C kept 0.156 V single-ended swing against 0.163 V without them (schematic, pre-layout, run folder /work/runs/osc/wip/drift_rx). Testbenches that start from an operating point with the supply ramped should start from uic, or set the off plates near 0.2 V, until the cells change.
+Commit 6434a54 puts a resistor across each unit capacitor (plate to tank node, 2 ns divided by the unit's capacitance, from 645 kOhm for 3.1 fF to 20 kOhm for 99 fF). It parks an off plate at the tank's common mode and carries almost no signal current while its bit is off. In a trial before that commit, f was 0.11% high 0.5 ns after the change from band 15 to 7, and band 63 at ss, -40 C kept 0.156 V single-ended swing against 0.163 V without the resistors (run folder /work/runs/osc/wip/drift_rx).
+
+The re-band deck (benches/reband.sp) runs the core with the tuning testbench's loads at ss, 125 C, fine 567, and changes the band at 8 ns. It measures f over the first full cycle that starts 0.5 ns or more after the change, against eight cycles from 14 ns after it. On commit b0406be (schematic, pre-layout, run folder /work/runs/tuning/reband):
+
+| change | bits | f 0.5 ns after (GHz) | settled (GHz) | error |
+|---|---|---|---|---|
+| band 8 to 7 | bit 3 off, bits 0 to 2 on | 3.8601 | 3.8512 | +0.23% |
+| band 15 to 7 | bit 3 off | 3.8583 | 3.8512 | +0.18% |
+
+Both meet the re-band budget of 0.25%, the adjacent step from band 8 to 7 by a small margin. The trial's 0.11% came from a development deck whose window is not recorded, so the two figures are not directly comparable. Bit 3 is the largest bit that turns off between adjacent bands reaching into 3.0 to 4.5 GHz at ss, 125 C (bands 0 to 14). At ff the output range spans bands 24 to 58, where bits 4 and 5 also turn off (band 32 to 31, for example). Those changes were not run.

@@ -20,8 +20,12 @@ The code and control lines were driven through 1 kOhm into a few fF of gate, whi
 - A source with breakpoints every 4 ps (0.37 ps off the picosecond grid, like the fine step and the stop time) holds the steps short for the first 120 ps. With it, 9 of 9 step limits from 4.1 to 8.1 ps started cleanly in the deck that failed above.
 - The step limit is at most 7 ps, which only affects bands below about 3 GHz at fine 1023.
 - vntol is 10 uV. In band 47 at ff, -40 C, 10 step limits from 4.6 to 7 ps ran clean with it, against 2 failures of 10 without.
-- A run that still stops with "timestep too small" is repeated with 0.8 times the step limit, at most twice. The testbench logs each repeat and prints the count as step_retries.
+- A run that still stopped with "timestep too small" was repeated with 0.8 times the step limit, at most twice. This repeat has since been withdrawn, because signoff voids a run whose output carries an abort (see "Tuning: a repeated run at ff -40 C leaves the band rows without a sign-off figure").
 
 In the twelve conditions run on the cells of commit 4731227, two runs were repeated, both at ff, -40 C (bands 60 and 62, each clean at the shorter step). The figures above come from development decks of the tuning testbench on those cells (schematic, pre-layout).
 
 The redesigned core of commit d840438 has no bias current line, yet in its twelve conditions three runs stopped in the same way, all at ff, -40 C (bands 57, 58 and 60, 1.7 to 5.5 ns into the run), now naming xosc.ibias_p, the gate line of the DAC's supply switch. Each was clean at the shorter step. The abort is therefore not tied to one node of either core, and every one seen came at -40 C.
+
+## Later finding
+
+The bias lines were never the cause. ngspice names the first node, in its own order, that fails the convergence check, and the bias lines come first in the core. The aborts inside a run came from steps longer than the edges of the out_buffer load (1.7 to 3.4 ps for 0.5 V at ff, -40 C), which is why they depended on the exact step limit and came only at -40 C. The testbench now limits its step to 4 ps, and the runs of the twelve conditions on commit 5f5a3b5 had no abort. The note named above gives the runs.

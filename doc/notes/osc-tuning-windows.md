@@ -10,9 +10,9 @@ Every window, step and stop time came from one fit of the band plan at tt (1/f =
 
 ## Fix
 
-The testbench now measures the two end bands first, timed from the band plan (1.8 to 7.0 GHz at tt, moved by 1/RC) with a 30% margin. Every other band is timed from the two nearest measured bands, with 1/f interpolated linearly in the band code: both banks switch together, so f = gm / C and 1/f follows the switched capacitance. In the cells of commit 4731227 this estimate was within 0.5% for band 17 at tt, -40 C from the end bands alone. The tank starts from a 0.3 V differential kick, so it runs at full swing once the rails are up.
+The testbench now measures the two end bands first, timed from the band plan (1.8 to 7.0 GHz at tt, moved by 1/RC) with a 30% margin. Every other band is timed from the two nearest measured bands, with 1/f interpolated linearly in the band code: both banks switch together, so f = gm / C and 1/f follows the switched capacitance. In the cells of commit 4731227 this estimate was within 0.5% for band 17 at tt, -40 C from the end bands alone. The first band starts from a 0.3 V differential kick, and every later band from the swing measured in the band before, so the tank runs near full swing once the rails are up.
 
-Each band is one run with the fine code stepped from 0 to 1023. A phase waits 1.4 ns and three cycles after osc_en, or 0.8 ns and one cycle after the fine step, then measures the last six cycles before its end. The two halves of that window must agree within 0.1% in frequency and 2% in peak swing, otherwise the band is run once more, timed from the frequency it saw and waiting twice as long in the phase that failed. When the phase was still settling, every later band of that condition waits as long, since a slow condition is slow in every band. A band with less than 50 mV of differential swing or fewer than three cycles fails the testbench. Steps are a fiftieth of the period at fine 1023, ngspice runs one at a time, and abstol is 100 pA, which moved no frequency in the fifth digit.
+Each band is one run with the fine code stepped from 0 to 1023. A phase waits 0.6 ns and two cycles after osc_en, or 0.3 ns and two cycles after the fine step, then measures the last two cycles before its end. The two halves of that window (one cycle each) must agree within 0.02% in frequency and 2% in peak swing, otherwise the band is run once more, timed from the frequency it saw and waiting twice as long in the phase that failed. When the phase was still settling, every later band of that condition waits as long, since a slow condition is slow in every band. A band with less than 50 mV of differential swing or fewer than two rising crossings in a window fails the testbench. Steps are a fiftieth of the period at fine 1023 and at most 4 ps (see "Tuning: a repeated run at ff -40 C leaves the band rows without a sign-off figure"), ngspice runs one at a time, and abstol is 100 pA, which moved no frequency in the fifth digit.
 
 On the cells of commit 4731227 (schematic, pre-layout) every one of the twelve conditions then gave its figures. The cost was 57 to 104 CPU seconds at ss, 123 to 140 at tt and 168 to 269 at ff. On the redesigned core of commit d840438 it was 95 to 113 at ss, 141 to 154 at tt and 206 to 258 at ff, about 33 CPU minutes for all twelve. The ff conditions cost most because 37 to 38 bands reach into 3.0 to 4.5 GHz there, and each band needs its own run with two settled windows.
 
