@@ -40,9 +40,10 @@ FINE_EDGE = 25e-12
 ABSTOL = 1e-10
 VNTOL = 1e-5
 MAX_PATIENCE = 4
-# The out_buffer load switches its inner nodes by 0.5 V in 2 to 3 ps at ff -40 C. Steps of 6.5 ps
-# and more crossed a whole edge, Newton diverged in the chain (BSIM-CMG has no voltage limiting),
-# and the step collapsed to nothing; 4 ps keeps each edge to at least one intermediate point.
+# The out_buffer load switches its inner nodes by 0.5 V in 2 to 3 ps at ff -40 C, and so do the
+# fine DAC's code inverters at the fine step. Steps of 6.5 ps and more crossed a whole edge, Newton
+# diverged in the chain (BSIM-CMG has no voltage limiting), and the step collapsed to nothing;
+# 4 ps keeps each edge to at least one intermediate point.
 MAX_STEP = 4e-12
 GUARD_CYCLES = 1  # a window of N cycles needs N + 1 crossings, so up to one cycle more
 START_GRID = 4e-12  # breakpoint spacing while the supply and bias start

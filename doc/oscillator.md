@@ -32,7 +32,7 @@ The DAC adds conductance rather than current, so its share of the rail current i
 | ff -40 C | 15.5% | 0.019% (band 40) |
 | ff 125 C | 12.4% | |
 
-The step from fine 511 to 512 at tt, band 14 is 0.013% of f, close to the mean LSB there (fine spans from the tuning testbench at wire_ff 0.15, run folder /work/runs/tuning/r4, commit cae8520; LSB and step from quick decks, run folder /work/runs/osc/wip/checks; schematic, pre-layout).
+The step from fine 511 to 512 at tt, band 14 is 0.013% of f, close to the mean LSB there (fine spans from the tuning testbench at wire_ff 0.15, run folder /work/runs/tuning/r5, commit 797174d; LSB and step from quick decks, run folder /work/runs/osc/wip/checks; schematic, pre-layout).
 
 ## Operating point
 
@@ -52,16 +52,16 @@ Against the first core (35 to 40 fF a node, 93 mV at tt and 48 mV at ss) the tan
 
 ## Band plan
 
-Tuning testbench, one transient per band with the fine code stepped from 0 to 1023, schematic with the inj_switch, sampler and out_buffer cells as load, pre-layout (run folder /work/runs/tuning/r4, commit cae8520, wire_ff 0.15). No run of the twelve conditions stopped.
+Tuning testbench, one transient per band with the fine code stepped from 0 to 1023, schematic with the inj_switch, sampler and out_buffer cells as load, pre-layout (run folder /work/runs/tuning/r5, commit 797174d, wire_ff 0.15). No run of the twelve conditions stopped.
 
 | condition | band 0, fine 0 / 1023 (GHz) | band 63, fine 0 / 1023 (GHz) | least overlap | rails (V) | headroom (mV) |
 |---|---|---|---|---|---|
 | ss -40 C | 4.656 / 5.425 | 0.863 / 1.011 | 59.4% | 0.472 to 0.496 | 169 |
-| ss 125 C | 5.275 / 5.957 | 0.978 / 1.112 | 54.0% | 0.447 to 0.475 | 190 |
+| ss 125 C | 5.275 / 5.958 | 0.978 / 1.112 | 54.0% | 0.447 to 0.475 | 190 |
 | tt -40 C | 6.811 / 7.962 | 1.412 / 1.659 | 77.0% | 0.479 to 0.504 | 196 |
 | tt 125 C | 7.551 / 8.553 | 1.567 / 1.789 | 72.0% | 0.453 to 0.483 | 217 |
 | ff -40 C | 9.994 / 11.675 | 2.386 / 2.806 | 86.6% | 0.488 to 0.515 | 220 |
-| ff 125 C | 10.768 / 12.190 | 2.584 / 2.954 | 83.4% | 0.463 to 0.495 | 240 |
+| ff 125 C | 10.768 / 12.189 | 2.584 / 2.954 | 83.4% | 0.463 to 0.495 | 240 |
 
 With the doubled wire load (wire_ff 0.30) the highest frequency falls by at most 2.3% (5.30 GHz at ss, -40 C), the lowest moves by under 0.1%, and the least overlap is 53.0% (ss, 125 C).
 

@@ -28,4 +28,4 @@ The redesigned core of commit d840438 has no bias current line, yet in its twelv
 
 ## Later finding
 
-The bias lines were never the cause. ngspice names the first node, in its own order, that fails the convergence check, and the bias lines come first in the core. The aborts inside a run came from steps longer than the edges of the out_buffer load (1.7 to 3.4 ps for 0.5 V at ff, -40 C), which is why they depended on the exact step limit and came only at -40 C. The testbench now limits its step to 4 ps, and the runs of the twelve conditions on commit 5f5a3b5 had no abort. The note named above gives the runs.
+The bias lines were never the cause. ngspice names the first node, in its own order, that fails the convergence check, and the bias lines come first in the core. The aborts inside a run came from steps longer than the logic edges of the deck, those of the out_buffer load in every cycle (1.7 to 3.4 ps for 0.5 V at ff, -40 C) and those of the fine DAC's code inverters at the fine step, which is why they depended on the exact step limit and came only at -40 C. The testbench now limits its step to 4 ps, and the runs of the twelve conditions on commits 5f5a3b5, 74aa7f5, cae8520 and 797174d had no abort. The note named above gives the runs.

@@ -16,4 +16,8 @@ Each band is one run with the fine code stepped from 0 to 1023. A phase waits 0.
 
 On the cells of commit 4731227 (schematic, pre-layout) every one of the twelve conditions then gave its figures. The cost was 57 to 104 CPU seconds at ss, 123 to 140 at tt and 168 to 269 at ff. On the redesigned core of commit d840438 it was 95 to 113 at ss, 141 to 154 at tt and 206 to 258 at ff, about 33 CPU minutes for all twelve. The ff conditions cost most because 37 to 38 bands reach into 3.0 to 4.5 GHz there, and each band needs its own run with two settled windows.
 
+On commit 797174d (schematic, pre-layout, run folder /work/runs/tuning/r5) every one of the twelve conditions gave its figures with no ngspice abort. An ff condition took about 40,000 time points over 37 to 38 bands, against 64,746 for the same 37 bands at ff, -40 C with the previous windows (commit 437d85d, run folder /work/runs/tuning/base_ff_m40), so about 38% fewer. The CPU seconds on this machine, shared with other runs at a load of 6 to 7 on 8 cores, were 67 to 129 at ss, 115 to 140 at tt and 193 to 244 at ff, 30 CPU minutes for all twelve. At that load a time point cost 5.9 ms at ff, against 4.1 ms in a quieter run. The previous version took 240 to 290 CPU seconds at ff in its sign-off runs, so at the same cost a point an ff condition should now take 150 to 180. Most bands at ff run at the 4 ps step limit, which takes 30 to 65% more points than a fiftieth of the period in the bands below 3.7 GHz at fine 1023.
+
+The shorter windows moved no frequency at ff, -40 C by more than 0.03% against the six-cycle windows, and that difference came from the 4 ps step limit (band 30 gave the same figures with the old windows and the new limit). At 125 C the tank leaves a start tail with a time constant near 0.4 ns (at ss, +0.3% about 0.9 ns after osc_en). With a 0.1% test on one-cycle halves, bands passed with 0.03 to 0.05% of that tail in their figures, so the halves must now agree within 0.02%. The first band that fails the test at ss, 125 C is run again, and every later band there waits twice as long. Starting each band from the swing measured in the band before removed about half of that tail but not all of it.
+
 We also tried visiting several bands in one run, with the fine code alternating between 0 and 1023 and the band changed in between. It saved little, because a band change needs about as long to settle as a fine step, and after a change of five bank bits (band 15 to 16) the frequency was still 0.2% off after 1 ns. That version was withdrawn.
