@@ -19,4 +19,11 @@ The re-band deck (benches/reband.sp) runs the core with the tuning testbench's l
 | band 8 to 7 | bit 3 off, bits 0 to 2 on | 3.8601 | 3.8512 | +0.23% |
 | band 15 to 7 | bit 3 off | 3.8583 | 3.8512 | +0.18% |
 
-Both meet the re-band budget of 0.25%, the adjacent step from band 8 to 7 by a small margin. The trial's 0.11% came from a development deck whose window is not recorded, so the two figures are not directly comparable. Bit 3 is the largest bit that turns off between adjacent bands reaching into 3.0 to 4.5 GHz at ss, 125 C (bands 0 to 14). At ff the output range spans bands 24 to 58, where bits 4 and 5 also turn off (band 32 to 31, for example). Those changes were not run.
+Both meet the re-band budget of 0.25%, the adjacent step from band 8 to 7 by a small margin. The trial's 0.11% came from a development deck whose window is not recorded, so the two figures are not directly comparable. Bit 3 is the largest bit that turns off between adjacent bands reaching into 3.0 to 4.5 GHz at ss, 125 C (bands 0 to 14). At ff the output range spans bands 24 to 58, where bits 4 and 5 also turn off. Two copies of the deck with the ff models, 0.735 V, -40 C, the ff scales and fine 512 ran those changes on commit 6b875a2 (schematic, pre-layout, run folder /work/runs/reband_ff). They needed a 2 ps step: at 4 ps ngspice stopped 9 ps into the start with "timestep too small".
+
+| change | bits | f 0.5 ns after (GHz) | settled (GHz) | error |
+|---|---|---|---|---|
+| band 32 to 31 | bit 5 off, bits 0 to 4 on | 4.2606 | 4.2615 | -0.02% |
+| band 48 to 47 | bit 4 off, bits 0 to 3 on | 3.2386 | 3.2388 | -0.01% |
+
+At ff the plates settle within the first window, since the resistors are scaled down with res_scale and the swing is larger. Corners other than ss 125 C and ff -40 C were not run.
