@@ -362,8 +362,10 @@ class Seed:
                 # a run that goes on from another may jump many bands, and the amplitude settles slowly
                 settle = START_S
             else:
-                # the amplitude settles for longer after a jump of several bands
-                jump = abs(band - steps[-1][1])
+                # the amplitude settles for longer after a jump of several bands, or a step that
+                # toggles several bank bits (33 to 31 kicks the tank as hard as a jump of 6 bands)
+                previous = steps[-1][1]
+                jump = max(abs(band - previous), bin(band ^ previous).count("1"))
                 settle = FINE_SETTLE_S if fine else BAND_SETTLE_S * min(jump, 4)
             steps.append((now, band, fine))
             windows.append((band, fine, now + settle, now + settle + window))
