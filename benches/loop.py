@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -59,10 +60,11 @@ BAND_TRIES = 2
 
 # PRESET
 # The product's counted search leaves the fine code within 0.2% of the target. The preset
-# is moved by that much against the lock point, which lies above the free-running code
-# (higher code, faster tank), so the tracker must cross the searched code.
+# is moved by that much against the lock point, so the tracker must cross the searched code.
+# The lock point lies below the free-running code (lower code, slower tank), because the
+# pulses speed the tank up after each collapse.
 SEARCH_RESOLUTION = 0.002
-LOCK_ABOVE_FREE = True
+LOCK_ABOVE_FREE = False
 PRESET_TOLERANCE = 0.0004
 PRESET_RUNS = 6
 START_TOLERANCE_DEG = 3.0
@@ -292,6 +294,7 @@ class Runner:
         _, cpu = spice.run(deck, stop)
         self.cpu += cpu
         self.count += 1
+        print(f"{tag}: {cpu:.1f} CPU s", file=sys.stderr)
         try:
             time, vectors = measure.read_wrdata(self.folder / wave, len(probes))
         except ValueError as error:
@@ -690,12 +693,14 @@ def check(result, start_deg, searched):
 # MAIN
 
 def main():
+    # CI runs the bench without options, so the environment can set the start for a whole sign-off run
     parser = argparse.ArgumentParser()
-    parser.add_argument("--start-deg", type=float, default=90.0,
-                        help="start error at the first pulse, tank crossing after the release (+90 or -90)")
+    parser.add_argument("--start-deg", type=float, default=float(os.environ.get("LOOP_START_DEG", "90")),
+                        help="start error at the first pulse, tank crossing after the release (+90 or -90); "
+                        "default LOOP_START_DEG or 90")
     parser.add_argument("--analog", type=Path, default=spice.ANALOG)
-    parser.add_argument("--settle-cycles", type=int, default=None,
-                        help="reference cycles before the first pulse (default: by corner)")
+    parser.add_argument("--settle-cycles", type=int, default=os.environ.get("LOOP_SETTLE_CYCLES"),
+                        help="reference cycles before the first pulse (default LOOP_SETTLE_CYCLES, else by corner)")
     options = parser.parse_args()
     if abs(abs(options.start_deg) - 90.0) > 1e-9:
         raise BenchError("--start-deg must be 90 or -90")
@@ -713,6 +718,7 @@ def main():
         if not (analog / name).is_file():
             raise BenchError(f"missing {analog / name}")
     settings["analog"] = analog
+    print(f"start {options.start_deg:+g} deg, {SETTLE_CYCLES} settle cycles", file=sys.stderr)
     runner = Runner(settings)
     try:
         run(runner, settings, options)
