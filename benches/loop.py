@@ -23,11 +23,9 @@ RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
 GATE_PERIOD = 4
 # Reference cycles the oscillator runs, after the cycle that enables it, before the first
-# pulse. The product waits far longer (bias settle and searches); at ss the core's frequency
-# still falls by about 0.2% a nanosecond 9 ns after its start, with a time constant near
-# 10 ns, so ss waits 8 cycles.
+# pulse. The product waits far longer (bias settle and searches). With the bank's plates
+# parked by their resistors, a second cycle at ss gave the same decisions one cycle later.
 SETTLE_CYCLES = 1
-SETTLE_CYCLES_AT = {"ss": 8}
 STEPS_PER_CYCLE = 50
 LOCK_LIMIT_CYCLES = 20
 PAST_LOCK_CYCLES = 20
@@ -54,6 +52,7 @@ FINE_MAX = 1023
 FREE_SETTLE_S = 4.5e-9  # the tank reaches full swing about 3 ns after its kick
 STEP_SETTLE_S = 1.0e-9  # the fine DAC settles within 1 ns of a code step
 BAND_TRIES = 2
+STOP_AFTER_WINDOW_S = 0.1e-9  # the fine sweep needs no pulse, so it ends with its last window
 # The tank runs about 1.5% faster in one half of the reference period than in the other
 # (the samplers' clocks load node A and B differently), so every frequency is read over a
 # whole reference period.
@@ -68,8 +67,7 @@ LOCK_ABOVE_FREE = False
 PRESET_TOLERANCE = 0.0004
 PRESET_RUNS = 6
 START_TOLERANCE_DEG = 3.0
-START_AIM_DEG = 1.0
-DELAY_PULL = 0.015
+START_AIM_DEG = 1.5
 # The successive approximation reaches twice its first step, which is set from the gain
 # that the search measured so that it reaches this share of f. Once acquired, the tracker
 # steps by as many LSB as stay within the dither the fine LSB is allowed (0.02% of f), so
@@ -303,17 +301,17 @@ class Runner:
             raise BenchError(f"{tag}: the record stops at {time[-1]:.4g} s, short of {stop:.4g} s")
         return time, dict(zip(probes, vectors))
 
-    def search_run(self, tag, schedule, pulse_after, ref_delay):
+    def search_run(self, tag, schedule, end, ref_delay, pulse=True):
         """Free-running run of the search deck; schedule is [(time, band, fine), ...] from time zero.
 
-        inj_en rises after pulse_after, so one pulse follows at the next reference edge; the
-        run stops just after its release.
+        With pulse, inj_en rises at end, so one pulse follows at the next reference edge, and the
+        run stops just after its release; without, the run stops at end.
         """
         vdd = self.settings["vdd"]
         settings = dict(self.settings, ref_delay=ref_delay)
         edges = reference_edges(ref_delay, 64)
-        pulse_edge = edges[np.searchsorted(edges, pulse_after + 0.2e-9)]
-        stop = pulse_edge + 0.4e-9
+        pulse_edge = edges[np.searchsorted(edges, end + 0.2e-9)]
+        stop = pulse_edge + 0.4e-9 if pulse else end
         lines = deck_head(settings, f"dorilo loop search at {TARGET_HZ / 1e9:g} GHz, corner "
                           f"{settings['corner']}", self.kit_cells, divider=False)
         lines.append("* CONTROL PINS")
@@ -322,8 +320,8 @@ class Runner:
         for bit in range(10):
             lines += control_source(f"fine{bit}", [(time, bits(fine, 10)[bit]) for time, _, fine in schedule], vdd)
         for name, level in HELD_LEVELS.items():
-            if name == "inj_en":
-                lines += control_source(name, [(0.0, 0), (pulse_after, 1)], vdd)
+            if name == "inj_en" and pulse:
+                lines += control_source(name, [(0.0, 0), (end, 1)], vdd)
             else:
                 lines += control_source(name, [(0.0, level)], vdd)
         for name in ["clk_ref", "pd_early", "pd_polarity"]:
@@ -369,12 +367,16 @@ def search_windows(count):
     return changes, windows
 
 
-def stepped_run(runner, tag, codes):
+def stepped_run(runner, tag, codes, pulse=True):
+    """Frequencies of the stepped codes and, with pulse, the release delay and width of one pulse."""
     changes, windows = search_windows(len(codes))
     schedule = [(change, band, fine) for change, (band, fine) in zip(changes, codes)]
-    time, waves, pulse_edge = runner.search_run(tag, schedule, windows[-1][1], REFERENCE_DELAY_S)
+    end = windows[-1][1] + (0.0 if pulse else STOP_AFTER_WINDOW_S)
+    time, waves, pulse_edge = runner.search_run(tag, schedule, end, REFERENCE_DELAY_S, pulse)
     try:
         frequencies = [measure.mean_frequency(time, tank(waves), 0.0, start, stop) for start, stop in windows]
+        if not pulse:
+            return np.array(frequencies), None, None
         release = release_after(time, waves, pulse_edge, runner.settings["vdd"])
         rise = measure.crossings(time, waves[f"v({PULSE})"], runner.settings["vdd"] / 2, 1)
         rise = rise[(rise > pulse_edge) & (rise < release)]
@@ -424,7 +426,7 @@ def search(runner):
     tried = set()
     for _ in range(BAND_TRIES):
         tried.add(band)
-        fines, _, _ = stepped_run(runner, f"search_fine_b{band}", [(band, fine) for fine in SEARCH_FINES])
+        fines, _, _ = stepped_run(runner, f"search_fine_b{band}", [(band, fine) for fine in SEARCH_FINES], False)
         code, gain = fine_fit(fines)
         if code is not None:
             return {"band": band, "code": code, "gain": gain, "release_delay": release_delay,
@@ -511,8 +513,8 @@ def free_runs(runner, found, band, fine, start_deg):
             # the frequency change times the time to the release
             miss -= 360.0 * step * found["gain"] * release
         # A later reference moves the release later, so the tank's crossing comes earlier against
-        # it, and by 1 to 2% more than the shift, because the tank's half-period load moves too.
-        ref_delay += measure.wrap(miss) / 360.0 / frequency / (1 + DELAY_PULL)
+        # it by the shift, to within 1% (the tank's half-period load moves with the reference).
+        ref_delay += measure.wrap(miss) / 360.0 / frequency
     raise BenchError(f"the preset and start phase did not converge in {PRESET_RUNS} free runs")
 
 
@@ -700,7 +702,7 @@ def main():
                         "default LOOP_START_DEG or 90")
     parser.add_argument("--analog", type=Path, default=spice.ANALOG)
     parser.add_argument("--settle-cycles", type=int, default=os.environ.get("LOOP_SETTLE_CYCLES"),
-                        help="reference cycles before the first pulse (default LOOP_SETTLE_CYCLES, else by corner)")
+                        help="reference cycles before the first pulse (default LOOP_SETTLE_CYCLES, else 1)")
     options = parser.parse_args()
     if abs(abs(options.start_deg) - 90.0) > 1e-9:
         raise BenchError("--start-deg must be 90 or -90")
@@ -709,8 +711,6 @@ def main():
     global SETTLE_CYCLES
     if options.settle_cycles is not None:
         SETTLE_CYCLES = options.settle_cycles
-    else:
-        SETTLE_CYCLES = SETTLE_CYCLES_AT.get(settings["corner"], SETTLE_CYCLES)
     if not 1 <= SETTLE_CYCLES <= 40:
         raise BenchError("--settle-cycles must be 1 to 40")
     analog = options.analog.resolve()
