@@ -52,7 +52,7 @@ FINE_MAX = 1023
 FREE_SETTLE_S = 4.5e-9  # the tank reaches full swing about 3 ns after its kick
 STEP_SETTLE_S = 1.0e-9  # the fine DAC settles within 1 ns of a code step
 BAND_TRIES = 2
-STOP_AFTER_WINDOW_S = 0.1e-9  # the fine sweep needs no pulse, so it ends with its last window
+STOP_AFTER_WINDOW_S = 0.4e-9  # the fine sweep needs no pulse; its last window needs one more crossing
 # The tank runs about 1.5% faster in one half of the reference period than in the other
 # (the samplers' clocks load node A and B differently), so every frequency is read over a
 # whole reference period.

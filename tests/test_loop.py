@@ -123,6 +123,39 @@ class ScheduleTest(unittest.TestCase):
         self.assertEqual(loop.bits(21, 6), [1, 0, 1, 0, 1, 0])
 
 
+class SteppedRunTest(unittest.TestCase):
+    class Runner:
+        """Stands in for the search deck: the tank runs at a frequency set by the fine code."""
+        settings = {"vdd": 0.7}
+
+        def __init__(self):
+            self.calls = []
+
+        def search_run(self, tag, schedule, end, ref_delay, pulse=True):
+            self.calls.append((end, pulse))
+            step = 1.0 / (4.2e9 * 200)
+            time = np.arange(int(end / step) + 1) * step
+            frequency = np.full(time.size, 3.9e9)
+            for change, _, fine in schedule:
+                frequency[time >= change] = 3.9e9 + 300e3 * fine
+            phase = 2 * math.pi * np.cumsum(frequency) * step
+            value = 0.1 * np.sin(phase)
+            return time, {f"v({loop.TANK_P})": value / 2 + 0.3, f"v({loop.TANK_N})": -value / 2 + 0.3}, None
+
+    def test_fine_sweep_without_pulse(self):
+        runner = self.Runner()
+        codes = [(10, fine) for fine in loop.SEARCH_FINES]
+        frequencies, release, width = loop.stepped_run(runner, "fine", codes, False)
+        self.assertIsNone(release)
+        self.assertIsNone(width)
+        expected = 3.9e9 + 300e3 * np.array(loop.SEARCH_FINES)
+        np.testing.assert_allclose(frequencies, expected, rtol=5e-4)
+        _, windows = loop.search_windows(len(codes))
+        end, pulse = runner.calls[0]
+        self.assertFalse(pulse)
+        self.assertGreater(end, windows[-1][1])
+
+
 class CheckTest(unittest.TestCase):
     def result(self, **changes):
         good = {"start_error_deg": 89.0, "past_lock": 22, "slope": 0.1, "wrong_decisions": 0, "decisions": 9,
