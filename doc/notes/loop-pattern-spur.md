@@ -8,6 +8,15 @@ The steady window of the loop run at ss on the frozen core (run g2_ss, cells of 
 
 The tracker balances where sampler_a's decision changes sign, close to the release. The injection bench's correction curve puts the point where a pulse does no work about 5.4 ps before the release at ss. So in the locked state the free-running tank drifts about 5 ps from where the pulses would leave it, the three pulses in a row hold it there, and the fourth, after the skipped cycle, moves it back by a period's worth of that drift. The repeated step at one cycle in four is the 62.5 MHz sideband.
 
+## With the plates parked
+
+On the cells of commit 6434a54 (bank plates parked by resistors, one settle cycle, preset above the searched code) the spur at ss grew to -30.6 dBc at 62.5 MHz (runs /work/runs/loop/r1_ss1, bench of commit dc95a09, and r2_ss, bench of commit 116555c, schematic), with a pattern spread of 6.1 degrees. Two things add up:
+
+- The successive approximation ends about 10 LSB (0.12% of f) below the lock point, because its decisions come every other cycle, while the phase still carries the last large step. The tracker then climbs by 2 LSB a decision (a run of equal decisions doubles the step) until edge 35, inside the steady window that starts at the reported lock (edge 18).
+- The offset between the sampler's balance point and the no-work point remains. The same record read from edge 34 to the end, after the climb, gives -34.1 dBc.
+
+At tt (run r1_tt) the pattern spread was 3.0 degrees and the spur -37.0 dBc. With the start at -90 degrees the ss spur was the same (-30.7 dBc, run r2_ss_m90).
+
 ## Fix
 
-Not applied. Either the sampler must decide about 5 ps earlier (the release strobe's lead over the release, in pulse_gen) so that its balance point meets the no-work point, or the logic must offset the sampler's threshold by the tank's slope times that time, with the sign of the pulse polarity, through the trim code. The loop bench reports the figure as measured.
+Not applied. Only moving the sampler's decision point takes the pattern out: the release strobe about 5 ps earlier against the release (6.6 ps at ss, 5.4 at tt, 4.7 at ff). The strobe already trips near the threshold of N35 on the ramp of delayed, so an earlier strobe cannot come from that ramp. The release can come later instead, by two more inverters between delayed and release_n. Their delay grows from ff to ss as the offset does. On a copy of the cell (benches/pulse_gen.sp, run /work/runs/loop/pg, schematic), with N25 and N26 driving a 40-fin inverter and then a 98-fin one, the strobe's lead at code 10 grew by 4.3, 6.6 and 3.2 ps at tt, ss and ff, and with a 24-fin first inverter by 5.9, 9.2 and 4.3 ps. Every pulse widens by 5 to 11 ps with it (code 00 of the 24-fin copy is 17.9 ps at tt, near the committed code 10), so the width capacitors or the width code must change too, and the injection, model and loop benches must be rerun before it is taken in. A faster climb after the successive approximation would take out the first part only, and the settled pattern would still miss -35 dBc.
