@@ -195,8 +195,7 @@ def deck_tail(stop, wave, probes, options=""):
         f"xload 0 vdd clk_out clk_out_load {KIT_INVERTER}",
         ".ic " + " ".join(f"v({node})={volts:.4g}" for node, volts in START_VOLTS.items()),
         "",
-        # KLU gives the same time points as the default solver and costs about 15% less a point
-        f".options method=trap chgtol=1e-16 rshunt=1e10 klu {options}".rstrip(),
+        f".options method=trap chgtol=1e-16 rshunt=1e10 {options}".rstrip(),
         f".tran {step:.4g} {stop:.9e} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
