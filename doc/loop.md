@@ -5,10 +5,10 @@ The loop bench (`benches/loop.py`, bench `loop`) runs the whole IP on transistor
 ## Sequence of runs
 
 1. Band sweep. One free-running transient of the search deck steps the band code through 0, 21, 42 and 63 at fine 512 and reads the mean frequency over one whole reference period at each. The band is interpolated in 1/f.
-2. Fine sweep. A second transient steps the fine code through 0, 341, 682 and 1023 in that band. A cubic through the four points gives the searched code (free-running frequency on target) and the oscillator gain in Hz per LSB there. If the target lies outside the band, the next band is swept.
-3. Preset. The preset is the searched code moved by the counted search's resolution (0.2% of f) against the lock point, so that the tracker must cross the searched code. The lock point lies above the searched code because the tank slows by about 0.15% over the first 100 ns after its start. The tracking step (TRACK_GAIN) is the largest number of LSB within 0.02% of f, and the first acquisition step is set so that the successive approximation reaches 0.8% of f, both from the measured gain.
-4. Free runs of the loop deck. The whole deck, with injection held off, runs at the preset until just after the first release. It gives the preset's frequency in the loop deck (the code is corrected if it lies more than 0.04% from the aimed frequency) and the tank's crossing against the first release. The reference is delayed until that crossing lies at the asked start error within 1 degree, and the last free run serves as the record of the free-running tank. A corrected code takes the gain from the last two free runs, and the reference moves with it by the phase the new frequency gains up to the release. The release's delay after the reference edge comes from one pulse at the end of the band sweep.
-5. Acquire run. The same deck with injection enabled after the settle cycles runs 40 reference cycles from the first pulse. The oscillator runs one settle cycle (about 9 ns from its start kick to the first pulse) at tt and ff, and eight at ss (about 37 ns), where the frozen core's frequency still falls by about 0.2% a nanosecond 9 ns after its start.
+2. Fine sweep. A second transient steps the fine code through 0, 341, 682 and 1023 in that band and stops 0.4 ns after its last window. A cubic through the four points gives the searched code (free-running frequency on target) and the oscillator gain in Hz per LSB there. If the target lies outside the band, the next band is swept.
+3. Preset. The preset is the searched code moved by the counted search's resolution (0.2% of f) against the lock point, so that the tracker must cross the searched code. The lock point lies below the searched code, because the pulses speed the tank up after each collapse (7 LSB, 0.08 to 0.10% of f, at tt and ss), so the preset lies above it. The tracking step (TRACK_GAIN) is the largest number of LSB within 0.02% of f, and the first acquisition step is set so that the successive approximation reaches 0.8% of f, both from the measured gain.
+4. Free runs of the loop deck. The whole deck, with injection held off, runs at the preset until just after the first release. It gives the preset's frequency in the loop deck (the code is corrected if it lies more than 0.04% from the aimed frequency) and the tank's crossing against the first release. The reference is delayed by the phase miss until that crossing lies at the asked start error within 1.5 degrees, which takes two free runs, and the last free run serves as the record of the free-running tank. A corrected code takes the gain from the last two free runs, and the reference moves with it by the phase the new frequency gains up to the release. The release's delay after the reference edge comes from one pulse at the end of the band sweep.
+5. Acquire run. The same deck with injection enabled after the settle cycles runs 40 reference cycles from the first pulse. The oscillator runs one settle cycle (about 9 ns from its start kick to the first pulse) at every corner. The bank's plates are parked by their resistors from the start, and a second settle cycle at ss gave the same decisions one cycle later.
 
 The search deck is dorilo_ilcm without the divider (which runs from clk_out and does not load the tank), with the control pins driven from sources through kit inverters instead of the logic: about half the devices of the loop deck. The loop deck's free run corrects any difference between the two.
 
@@ -27,7 +27,7 @@ Frequencies are read over whole reference periods, because with the first strobe
 
 The bench fails when:
 
-- the start error lies more than 3 degrees from the asked value (+90 by default, -90 with `--start-deg -90`), folded to the nearer of the two lock points 180 degrees apart it must lie 87 to 90 degrees from it;
+- the start error lies more than 3 degrees from the asked value (+90 by default, -90 with `--start-deg -90` or with LOOP_START_DEG=-90 in the environment of `signoff sim`), folded to the nearer of the two lock points 180 degrees apart it must lie 87 to 90 degrees from it;
 - the tank before the first pulse departs from the free run's by more than 0.5 ps at any crossing;
 - the run ends less than 20 cycles after the reported lock;
 - the phase slope exceeds 0.3 degrees a cycle;
@@ -45,24 +45,29 @@ Each decision is judged against the release inferred from the pulse: in a skippe
 
 The millivolts are turned into time by the tank's slope at its crossings in the run.
 
-The steady figures (spur, power, decisions of both signs) come from the acquire run's locked tail: the last whole pattern periods after the reported lock, at least 20 cycles. The tail starts in lock from the code the tracker holds, so no separate steady run is made.
+The steady figures (spur, power, decisions of both signs) come from the acquire run's locked tail: the last whole pattern periods after the reported lock, at least 20 cycles. No separate steady run is made. At tt the tail holds the code within 1 LSB, but at ss the code still climbs by 2 LSB a decision for the first 17 cycles of the tail, so there the tail is not the steady deck the specification describes (started in lock from the code the tracker holds, over whole pattern periods). That run is not built yet.
 
 ## Runs
 
-Every run below is of the schematic (pre-layout), one ngspice run at a time; -90 degrees was run at ss only. "Cells" names the commit whose leaf cells were netlisted.
+Every run below is of the schematic (pre-layout), one ngspice run at a time, and "bench" names the commit of the bench (the bench at the head of this change is the same). The ff runs were made by the bench script alone in signoff's environment for that corner, because under signoff the ff run stopped at the bench's 45-minute limit (see "Loop bench: CPU per corner").
 
-| corner | start | lock_cycles | spur_dbc | power_mw | cpu_s | run folder | cells | bench result |
-|---|---|---|---|---|---|---|---|---|
-| tt | +90 | 14 | -28.7 | 1.00 | 1740 | /work/runs/loop/f1_tt | dde4b74 (frozen core, first injection switch) | fails: steady window 6 raising, 0 lowering decisions |
-| tt | +90 | 24 | -34.4 | 0.99 | 1561 | /work/runs/loop/g_tt | 3decfe9 (frozen core, resized switch) | fails: lock_cycles over 20, so 16 cycles past lock; steady window 4 raising, 0 lowering |
-| ss | +90 | 13 | -34.2 | 0.74 | 1730 | /work/runs/loop/g2_ss | 3decfe9 | passes its checks; spur misses the -35 dBc row by 0.8 dB |
-| ff | +90 | 15 | -41.4 | 1.41 | 1781 | /work/runs/loop/g_ff | 3decfe9 | passes its checks |
-| ss | -90 | 13 | -34.2 | 0.74 | 2041 | /work/runs/loop/m90_ss | 3decfe9 | fails: 1 of 13 decisions wrong outside the dead band |
+| corner | start | lock_cycles | start_error_deg | past lock | phase_slope_deg | wrong decisions | spur_dbc | power_mw | cpu_s | run folder | bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | +90 | 15 | 90.05 | 25 | -0.076 | 0 of 12 | -36.97 | 0.9889 | 2183.8 | /work/runs/loop/r3_tt | 116555c |
+| tt | -90 | 15 | -89.91 | 25 | -0.060 | 0 of 12 | -36.80 | 0.9888 | 2444.6 | /work/runs/loop/r2_tt_m90 | 116555c |
+| ss | +90 | 16 | 90.38 | 24 | 0.041 | 0 of 13 | -30.64 | 0.7409 | 1869.4 | /work/runs/loop/r2_ss | 116555c |
+| ss | -90 | 16 | -89.64 | 24 | 0.047 | 0 of 13 | -30.68 | 0.7408 | 1934.7 | /work/runs/loop/r2_ss_m90 | 116555c |
+| ff | +90 | 15 | 90.93 | 25 | -0.106 | 0 of 12 | -39.82 | 1.4129 | 2302.8 | /work/runs/loop/d3_ff | 116555c |
+| ff | -90 | 15 | -88.94 | 25 | 0.126 | 0 of 12 | -41.50 | 1.4131 | 2543.2 | /work/runs/loop/d3_ff_m90 | 116555c |
 
-In both tt runs the start error was 90.1 degrees (89.3 at ss, 90.1 at ff), no decision was wrong outside the dead band, and the phase slope over the last 8 cycles was under 0.2 degrees a cycle. The steady figures come from the locked tail, not a separate steady run. Judged against the release strobe instead of the inferred release, 4 decisions would have counted wrong at ss and at ff, none against the release. What fails is the tank's drift after its start: in g_tt the tracker's code had to rise from 451 at cycle 10 to 471 at cycle 41 (0.28% of f), so it ends its acquisition short of the lock point, every decision of the tail raises the code, and the skipped cycle's phase comes within 5 degrees of its settled place only at cycle 26 (see "Loop: free-running frequency drifting after start-up").
+The cells are those of commit 6434a54 (bank plates parked by resistors) in every row. In every run the tracker ended below the searched code (fine 484 against a searched 491 at tt, 493 against 500 at ss, 494 against 498 at ff), and the steady window held decisions of both signs. Every run passes the bench's own checks; the spur at ss misses the -35 dBc row.
 
-At ss (g2_ss, eight settle cycles) the tracker settled by cycle 13 and then dithered between fine 461 and 462, with the skipped cycle's crossing 0.2 to 0.9 ps before the release. The largest sideband is at 62.5 MHz, the gating pattern's rate: the cycle after each skipped pulse sits 5.7 degrees from the other three. The injection bench finds that a pulse does no work when the crossing lies about 5.4 ps before the release at ss, so the tracker, which balances where the sampler does, holds the tank about 5 ps from the point where the pulses would leave it alone, and every pulse after a skip pulls it back. Moving the sampler's decision point by those 5 ps (the release strobe's lead) would take most of the pattern out.
+The -90 degree runs lock as fast as the +90 runs. The first three pulses come before the first skipped cycle, and by then the phase no longer depends on the start: at ss the decisions of the two runs agree within 0.1 ps.
+
+At ss the largest sideband is at 62.5 MHz, the gating pattern's rate, and the pattern spread is 4 to 6 degrees. The successive approximation ends about 10 LSB below the lock point, and the tracker climbs by 2 LSB a decision until cycle 35, inside the steady window. The same record read from cycle 34 gives -34.1 dBc, which is the part the sampler's balance point leaves, about 6.6 ps after the point where a pulse does no work (see "Loop: reference spur from the gating pattern at ss").
+
+Runs on the frozen core (cells of commit 3decfe9, bench before these changes): tt locked in 24 cycles (g_tt) and failed, ss in 13 (g2_ss, spur -34.2 dBc), ff in 15 (g_ff), and ss at -90 degrees in 13 with one decision wrong outside the dead band (m90_ss).
 
 ## CPU
 
-A corner costs 1,560 to 1,780 CPU seconds on the frozen core (g_tt, g2_ss, g_ff), above the aim of about 1,200. The two search sweeps take about 100 s, each free run of the loop deck 50 s at tt and more where the wait before the first pulse is longer, and the acquire run, 40 cycles of the whole deck at about 420 time points a nanosecond, the rest. The lock point calibration run of the first bench is gone, and the steady figures come from the acquire run's tail instead of a second 40-cycle run.
+With the bench of commit 116555c a corner costs 1,870 to 2,450 CPU seconds at tt and ss (table above), against the aim of about 1,200, and took 31 to 37 minutes of wall time on the shared machine. The band and fine sweeps take 230 to 390 s, the two free runs 130 to 210 s, and the acquire run, 40 cycles of the whole deck, 1,500 to 2,000 s. At ff the whole bench took 38 and 43 minutes at +90 and -90 degrees (d3_ff, 2,303 CPU s, and d3_ff_m90, 2,543 CPU s), close to the limit on a loaded machine; the first ff run under signoff (r1_ff, bench of commit dc95a09, with a third free run) was stopped at the bench's 45-minute limit. The cuts, what remains and the trials withdrawn are in "Loop bench: CPU per corner".

@@ -28,4 +28,5 @@ The acquire run alone is above the aim. It must last 40 cycles from the first pu
 
 - The search deck at the default reltol stops at ff ("Timestep too small", node ref_in, at 7.75 ns; run /work/runs/loop/reltol_ff). It keeps reltol=1e-4.
 - The loop deck with chgtol=1e-15 instead of 1e-16 took 40% fewer points and CPU seconds, but its tank crossings moved by 5.9 ps within 20 cycles (run /work/runs/loop/tol_ss). The acquire run keeps its tolerances.
+- The KLU solver instead of ngspice's older sparse solver: the free run of r2_ss took the same 3,388 time points, its tank crossings agreed within 0.001 ps, and it cost 55.7 CPU seconds against 65.6 (run /work/runs/loop/klu_ss). At ff, though, both the search deck and the loop deck printed "singular matrix" at their operating point (node xdut.xosc.rail1 and xdut.xsample_b.clk_n; runs /work/runs/loop/r4_ff and klu_ff), which the bench counts as a failed run, so the decks keep the sparse solver (commit 6a32f3c, reverted in bcc35cc).
 - A fine sweep of three codes (quadratic) found the measured codes within 2 LSB, but missed a strongly curved test curve by 9 LSB, so the sweep keeps four codes.
