@@ -16,4 +16,4 @@ We ran the bench at ss with an initial condition of 0.17 V on the twelve off pla
 
 cap_bank now has a resistor across each unit capacitor (2 ns with the capacitor), which parks an off bit's plates at the tank's common mode from the start (commit 6434a54). The bench presets the fine code above the searched code (LOCK_ABOVE_FREE is False), and waits one settle cycle at every corner.
 
-On these cells the tracker ended below the searched code, 7 LSB (0.10% of f) at tt and 7 LSB (0.08%) at ss (runs /work/runs/loop/r2_tt_m90, fine 484 against 491, and r2_ss, 493 against 500, bench of commit 116555c, schematic; the first runs with this preset, r1_tt and r1_ss1 on commit dc95a09, ended at the same codes). Both locked within 16 cycles and passed the bench's own checks. A second settle cycle at ss (run r1_ss2) gave the same decisions one cycle later, so the eight cycles ss waited before are gone.
+On these cells the tracker ended below the searched code at every corner: fine 484 against 491 at tt (0.10% of f), 493 against 500 at ss (0.08%) and 494 against 498 at ff (0.06%) (runs /work/runs/loop/r3_tt, r2_ss and d3_ff, bench of commit 116555c, schematic; the first runs with this preset, r1_tt and r1_ss1 on commit dc95a09, ended at the same codes). Every run locked within 16 cycles and passed the bench's own checks. A second settle cycle at ss (run r1_ss2) gave the same decisions one cycle later, so the eight cycles ss waited before are gone.
