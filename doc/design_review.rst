@@ -179,8 +179,9 @@ answered in the design that followed. The figures are from the schematic
        at ss and ff.
      - blocks ``band_low``, ``band_high``, ``band_overlap``
      - The rails are fed from vdd through a supply switch, fixed resistors
-       and a 10-bit switched-resistor DAC. The highest rail is 0.513 V and at
-       least 171 mV is left across the feed at every corner and temperature.
+       and a 10-bit switched-resistor DAC. The highest rail is 0.515 V and at
+       least 169 mV is left across the feed at every corner and temperature
+       (tuning bench, commit 797174d).
        The core is larger (about 2.4 times the tank capacitance). See the
        document on the oscillator core.
      - ``tuning`` bench at tt, ss and ff, -40 and 125 C, which prints the
@@ -231,6 +232,9 @@ answered in the design that followed. The figures are from the schematic
      - The tracker acquires by successive approximation from a first step set
        by the measured gain, skipping every other pulse while acquiring and one
        in four once its step reaches one LSB.
+       With the bank plates parked at the tank's common mode (commit
+       6434a54) it locks in 15, 16 and 15 cycles at tt, ss and ff, from +90
+       and -90 degrees.
      - ``lock_typical``, ``lock``; ``tests/rtl``.
    * - 17
      - A 48 mV swing on 35 to 40 fF at ss gave about -70 dBc/Hz at 1 MHz and
@@ -253,7 +257,9 @@ answered in the design that followed. The figures are from the schematic
      - CI overrun
      - Every bench runs one ngspice process at a time and prints ``cpu_s``.
        The tuning bench times its windows from bands measured at the
-       condition.
+       condition. Its step is held at 4 ps, below the output
+       buffer's edges at ff, so no run stops and none is repeated. The CI
+       budget is still missed (``ci_budget`` in ``signoff/pending``).
      - CI time and CPU in the README.
    * - 20
      - The acquire deck counted 2 of 7 tracker decisions wrong at tt and 3 of

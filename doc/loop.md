@@ -70,4 +70,4 @@ Runs on the frozen core (cells of commit 3decfe9, bench before these changes): t
 
 ## CPU
 
-With the bench of commit 116555c a corner costs 1,870 to 2,450 CPU seconds at tt and ss (table above), against the aim of about 1,200, and took 31 to 37 minutes of wall time on the shared machine. The band and fine sweeps take 230 to 390 s, the two free runs 130 to 210 s, and the acquire run, 40 cycles of the whole deck, 1,500 to 2,000 s. At ff the whole bench took 38 and 43 minutes at +90 and -90 degrees (d3_ff, 2,303 CPU s, and d3_ff_m90, 2,543 CPU s), close to the limit on a loaded machine; the first ff run under signoff (r1_ff, bench of commit dc95a09, with a third free run) was stopped at the bench's 45-minute limit. The cuts, what remains and the trials withdrawn are in "Loop bench: CPU per corner".
+With the bench of commit 116555c a corner costs 1,870 to 2,450 CPU seconds at tt and ss (table above), against the aim of about 1,200, and took 31 to 37 minutes of wall time on the shared machine. The band and fine sweeps take 230 to 390 s, the two free runs 130 to 210 s, and the acquire run, 40 cycles of the whole deck, 1,500 to 2,000 s. At ff the whole bench took 38 and 43 minutes at +90 and -90 degrees (d3_ff, 2,303 CPU s, and d3_ff_m90, 2,543 CPU s), close to the limit on a loaded machine; the first ff run under signoff (r1_ff, bench of commit dc95a09, with a third free run) was stopped at the bench's 45-minute limit, which is now 60 minutes. The cuts, what remains and the trials withdrawn are in "Loop bench: CPU per corner".

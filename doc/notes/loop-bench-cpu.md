@@ -22,7 +22,7 @@ On the cells of commit 6434a54 the loop bench cost 2,472 CPU seconds at tt and 2
 
 ## What remains
 
-The acquire run alone is above the aim. It must last 40 cycles from the first pulse, 20 past the 20-cycle limit. It holds about 385 time points a nanosecond at ss (65,828 in 171 ns), about twice the 200 that 50 steps an output cycle give, because the pulse, the strobes, clk_out and the divider have edges of a few picoseconds, and each point costs about 22 ms. At ff the whole bench takes close to signoff's 45 minutes on a loaded machine.
+The acquire run alone is above the aim. It must last 40 cycles from the first pulse, 20 past the 20-cycle limit. It holds about 385 time points a nanosecond at ss (65,828 in 171 ns), about twice the 200 that 50 steps an output cycle give, because the pulse, the strobes, clk_out and the divider have edges of a few picoseconds, and each point costs about 22 ms. At ff the whole bench took close to the bench's former 45-minute limit on a loaded machine, so the limit is now 60 minutes.
 
 ## Trials withdrawn
 
