@@ -403,7 +403,8 @@ def deck(band, times, settings):
 # in order extrapolates from its last two.
 
 def estimate(table, band):
-    """(f at fine 0, f at fine 1023) in GHz for band from the measured bands, or None with fewer than two."""
+    """(f at fine 0, f at fine 1023) in GHz for band from the measured bands, or None with fewer than two
+    or where the two nearest extrapolate to no frequency (a band plan that is not monotonic)."""
     if band in table:
         return table[band]
     if len(table) < 2:
@@ -414,7 +415,7 @@ def estimate(table, band):
         inverse_first, inverse_second = 1.0 / table[first][end], 1.0 / table[second][end]
         inverse = inverse_first + (inverse_second - inverse_first) * (band - first) / (second - first)
         if inverse <= 0:
-            raise ValueError(f"band {band} extrapolates to no frequency from bands {first} and {second}")
+            return None
         pair.append(1.0 / inverse)
     return tuple(pair)
 
@@ -434,7 +435,8 @@ def guess(table, band, res_scale, cap_scale):
     low = planned(band, res_scale, cap_scale)
     if not table:
         return low, GUESS_SPAN * low, GUESS_MARGIN
-    (known, (measured_low, measured_high)), = table.items()
+    known = min(sorted(table), key=lambda other: abs(other - band))
+    measured_low, measured_high = table[known]
     low *= measured_low / planned(known, res_scale, cap_scale)
     return low, low * measured_high / measured_low, GUESS_MARGIN
 

@@ -267,6 +267,18 @@ class Estimates(unittest.TestCase):
         self.assertAlmostEqual(low, 1 / 0.27, places=9)
         self.assertAlmostEqual(high, 1 / (2 * 0.23 - 1 / 4.5), places=9)
 
+    def test_a_plan_that_is_not_monotonic_falls_back_to_the_nearest_band(self):
+        # band 32 runs far faster than band 31, so 1/f extrapolates below zero at band 35
+        table = {0: (8.0, 9.0), 31: (1 / 0.300, 1 / 0.270), 32: (1 / 0.120, 1 / 0.110), 63: (1.6, 1.8)}
+        self.assertIsNone(tuning.estimate(table, 35))
+        low, high, margin = tuning.guess(table, 35, 1.0, 1.0)
+        planned = tuning.planned(35, 1.0, 1.0) / tuning.planned(32, 1.0, 1.0)
+        self.assertAlmostEqual(low, planned / 0.120, places=9)
+        self.assertAlmostEqual(high, low * 0.120 / 0.110, places=9)
+        self.assertEqual(margin, tuning.GUESS_MARGIN)
+        # on the other side the same pair still extrapolates to a frequency, and is used
+        self.assertAlmostEqual(tuning.guess(table, 28, 1.0, 1.0)[0], 1 / 0.840, places=9)
+
     def test_guess_without_bands_uses_the_plan_moved_by_rc(self):
         low, high, margin = tuning.guess({}, 63, 1.2, 1.2)
         self.assertAlmostEqual(low, 1.8 / 1.44, places=9)

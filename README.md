@@ -20,28 +20,28 @@ ref_in -> ref_buffer --clk_ref--> pulse_gen --pulse--> inj_switch (across node A
 
 ## Results
 
-Every figure is from the schematic (pre-layout) on transistors, or from the jitter estimate built on it, and names the run that made it. The sign-off run of commit 1aaa84b is a run of `.ci/run` on a clean clone of that commit. Run folders under /work/runs are the design runs behind the documents in doc/, which give the details. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+Every figure is from the schematic (pre-layout) on transistors, or from the jitter estimate built on it, and names the run that made it. The sign-off run of commit 90d621f is a run of `.ci/run` on a clean clone of that commit. Run folders under /work/runs are the design runs behind the documents in doc/, which give the details. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 | row | figure | limit | corner | kind | run |
 |---|---|---|---|---|---|
-| band_low | 0.883 / 0.985 GHz (ss -40 / 125 C), 1.436 / 1.574 (tt), 2.416 / 2.590 (ff) | at most 3.0 | every corner, -40 and 125 C | transistors, tuning bench | sign-off run of commit 1aaa84b (tuning bench) |
-| band_high | 5.430 / 5.975 GHz (ss), 7.968 / 8.576 (tt), 11.68 / 12.22 (ff) | at least 4.5 | as above | as above | as above |
-| band_overlap | 59.6 / 53.0% (ss), 76.8 / 71.5 (tt), 86.4 / 83.2 (ff) | at least 30 | as above | as above | as above |
-| band rows with doubled wire load (stretch) | low 2.588 GHz at worst (ff 125 C), high 5.304 GHz at worst (ss -40 C), overlap 52.0% at worst (ss 125 C) | as above | as above, wire_ff 0.30 | as above | as above |
-| lock_range | 0.432%: not met | at least 1.0 | ss | transistors, injection bench | sign-off run of commit 1aaa84b; design runs in /work/runs/inj |
-| lock_typical | 24 cycles: not met, and the bench then fails its own check at tt | at most 20 cycles | tt | transistors, logic co-simulated | loop bench, /work/runs/loop/g_tt |
-| lock | 24 cycles at tt: not met; 13 at ss, 15 at ff | at most 20 cycles | every corner | transistors, logic co-simulated | loop bench, /work/runs/loop/g_tt, g2_ss, g_ff |
-| spur | -34.2 dBc at 62.5 MHz: not met | at most -35 | ss | transistors, locked tail of the acquire run | loop bench, /work/runs/loop/g2_ss |
-| power | 0.99 mW, but no sign-off figure while the bench fails at tt | at most 12 mW | tt | transistors, locked tail | loop bench, /work/runs/loop/g_tt |
-| duty_low, duty_high | 49.14% and 51.09%, 30 seeds | 47 to 53% | ss | transistors, real oscillator under mismatch | sign-off run of commit 1aaa84b (buffer bench) |
-| jitter | 0.77 ps (tt), 1.28 (ss), 0.57 (ff) | at most 4.0 ps | every corner | estimate: impulse sensitivity and .noise with injection shaping | sign-off run of commit 1aaa84b (model bench, benches/jitter.py) |
+| band_low | 0.863 / 0.978 GHz (ss -40 / 125 C), 1.412 / 1.567 (tt), 2.386 / 2.584 (ff) | at most 3.0 | every corner, -40 and 125 C | transistors, tuning bench | sign-off run of commit 90d621f (tuning bench) |
+| band_high | 5.425 / 5.958 GHz (ss), 7.962 / 8.553 (tt), 11.67 / 12.19 (ff) | at least 4.5 | as above | as above | as above |
+| band_overlap | 59.4 / 54.0% (ss), 77.0 / 72.0 (tt), 86.6 / 83.4 (ff) | at least 30 | as above | as above | as above |
+| band rows with doubled wire load (stretch) | low 2.582 GHz at worst (ff 125 C), high 5.299 GHz at worst (ss -40 C), overlap 53.0% at worst (ss 125 C) | as above | as above, wire_ff 0.30 | as above | as above |
+| lock_range | 0.566% (low side; high side 0.700%): not met | at least 1.0 | ss | transistors, injection bench | sign-off run of commit 90d621f |
+| lock_typical | 15 cycles | at most 20 cycles | tt | transistors, logic co-simulated | sign-off run of commit 90d621f (loop bench) |
+| lock | 15 cycles (tt), 16 (ss), 15 (ff); from -90 degrees 15, 16 and 15 | at most 20 cycles | every corner | as above | sign-off run of commit 90d621f; -90 degree runs in doc/loop.md |
+| spur | -30.6 dBc at 62.5 MHz: not met | at most -35 | ss | transistors, locked tail of the acquire run | sign-off run of commit 90d621f (loop bench) |
+| power | 0.99 mW | at most 12 mW | tt | transistors, locked tail | as above |
+| duty_low, duty_high | 49.06% and 51.18%, 30 seeds | 47 to 53% | ss | transistors, real oscillator under mismatch | sign-off run of commit 90d621f (buffer bench) |
+| jitter | 0.78 ps (tt), 1.27 (ss), 0.59 (ff) | at most 4.0 ps | every corner | estimate: impulse sensitivity and .noise with injection shaping | sign-off run of commit 90d621f (model bench, benches/jitter.py) |
 | jitter_stretch | as jitter | at most 3.0 ps | every corner | as jitter | as jitter |
 | logic_reset | 0 unknown outputs | 0 | (logic) | RTL in Icarus | logic bench |
 | model_agreement, ramp_slips, ramp_detuning, model_start, model_lock, logic_bench, logic_scenarios, flow rows | not built yet | | | | |
 
-The oscillator core, the injection, the jitter budget and the loop runs are described in doc/oscillator.md, doc/injection.md, doc/jitter.md and doc/loop.md, and the mismatch reach of every seed at tt and ff in doc/mismatch.md (generated by `make mismatch`). The design review and its covering runs are in doc/design_review.rst. The phase noise by source at tt is plotted in doc/plots/phase_noise_tt.png.
+The oscillator core, the injection, the jitter budget and the loop runs are described in doc/oscillator.md, doc/injection.md, doc/jitter.md and doc/loop.md, and the mismatch reach of every seed at tt and ff in doc/mismatch.md (generated by `make mismatch`; all 30 seeds reach every target on commit 3278ba4). The design review and its covering runs are in doc/design_review.rst. The phase noise by source at tt is plotted in doc/plots/phase_noise_tt.png.
 
-A rehearsal of `.ci/run` on a clean clone of commit 1aaa84b beside the shared folder, on 8 cores, took 40 minutes and 179 CPU minutes in all; its benches used about 164 CPU minutes (tuning 36, loop 91, model 14, buffer 13, injection 11) and the fault's six tuning runs most of the rest. Its verdict was SIGNOFF FAIL, because the aborted tuning run at ff -40 C (below) and the fault it blocks were not yet on the pending list; they are now, and every other failing item of that run was on it. That is over the aims of 30 minutes and 150 CPU minutes: the loop bench costs 1,600 to 1,950 CPU seconds a corner, and the tuning bench 240 to 290 seconds a condition at ff. Both are listed in `signoff/pending`.
+A rehearsal of `.ci/run` on a clean clone of commit 90d621f beside the shared folder, on 8 cores, took 47 minutes and 196 CPU minutes in all: the loop bench 101 CPU minutes (1,610 to 2,400 s a corner), tuning 28, model 17, injection 16, buffer 16 and the fault's six tuning runs 14. That is over the aims of 30 minutes and 150 CPU minutes, and is listed in `signoff/pending`. Every specification row of that run ended as above, and its verdict was SIGNOFF FAIL on one item: the fault `bank_msb_copied` raised band_low to 3.236 GHz at ff 125 C, but the tuning bench stopped at tt with the fault, because its band estimate assumed a monotonic band plan, and signoff then counted no pass-to-fail change. The bench now falls back to the nearest measured band in that case, but with the fault it still fails at tt on two bands of the folded band plan, so the fault stands in `signoff/pending`. RERUNSENTENCE
 
 ## Commands
 

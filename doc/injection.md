@@ -38,14 +38,15 @@ The smaller side of the range held with the operating pattern sets lock_range_pc
 
 | run | core and switches | code | held high | slipped high | held low | slipped low | lock_range_pct | cpu_s |
 |---|---|---|---|---|---|---|---|---|
+| sign-off run of commit 90d621f | bank plates parked (commit 6434a54), 2 x 252 fins | 10 | +0.700% | +0.876% | -0.566% | -0.703% | 0.566 | 983 |
 | final_ss2 | frozen, 2 x 252 fins | 10 | +0.432% | +0.545% | -0.565% | -0.702% | 0.432 | 586 |
 | final_ss_w01 | frozen, 2 x 252 fins | 01 | +0.410% | +0.511% | -0.621% | -0.781% | 0.410 | 506 |
 | ss_w11 | earlier, 2 x 110 fins | 11 | +0.377% | +0.448% | -0.244% | -0.309% | 0.244 | 695 |
 | ss2, ss3 | earlier, 2 x 110 fins | 10 | +0.408% | +0.563% | -0.382% | -0.403% | 0.382 | about 830 |
 
-All at ss, schematic, in /work/runs/inj. Runs final_ss2 and final_ss_w01 are the bench as committed (three settling cycles, two compared cycles). Run final_ss, with five settling cycles and three compared cycles, found the same edges for code 10 in 792 CPU seconds. The runs on the earlier core judged lock after one settling cycle, so their edges are less certain.
+All at ss, schematic; the sign-off run is a run of `.ci/run` on a clean clone, the others are in /work/runs/inj. The parked plates take away the slow drift of the off bits, which widened both sides. Runs final_ss2 and final_ss_w01 are the bench as committed (three settling cycles, two compared cycles). Run final_ss, with five settling cycles and three compared cycles, found the same edges for code 10 in 792 CPU seconds. The runs on the earlier core judged lock after one settling cycle, so their edges are less certain.
 
-The specification's 1.0% is out of reach with the operating pattern. A pulse can remove an error only up to the point where the tank flips to the other polarity, and the two flip points lie 180 degrees apart. The pulse after a skipped one sees two periods of drift, so the drifts per period that the two sides can hold add up to at most 90 degrees, and the smaller side is at most 45 degrees a period, 45 / (360 x 18) = 0.69%. Holding 1.0% would need 130 degrees of correction from one pulse. With a pulse in every cycle the curve predicts 0.70% (curve_every_pulse_pct, no locked run), also short of 1.0%.
+The specification's 1.0% is out of reach with the operating pattern. A pulse can remove an error only up to the point where the tank flips to the other polarity, and the two flip points lie 180 degrees apart. The pulse after a skipped one sees two periods of drift, so the drifts per period that the two sides can hold add up to at most 90 degrees, and the smaller side is at most 45 degrees a period, 45 / (360 x 18) = 0.69%. The sign-off run of commit 90d621f holds 0.700 + 0.566 = 1.27% in all, 82 degrees. Holding 1.0% would need 130 degrees of correction from one pulse. With a pulse in every cycle the curve predicts 0.70% (curve_every_pulse_pct, no locked run), also short of 1.0%.
 
 ## Residuals for the tracker
 
