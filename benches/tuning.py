@@ -410,12 +410,20 @@ def estimate(table, band):
     if len(table) < 2:
         return None
     first, second = sorted(sorted(table), key=lambda other: abs(other - band))[:2]
+    outside = not min(first, second) < band < max(first, second)
     pair = []
     for end in range(2):
         inverse_first, inverse_second = 1.0 / table[first][end], 1.0 / table[second][end]
-        inverse = inverse_first + (inverse_second - inverse_first) * (band - first) / (second - first)
+        slope = (inverse_second - inverse_first) / (second - first)
+        inverse = inverse_first + slope * (band - first)
         if inverse <= 0:
             return None
+        # a pair whose slope differs from the end bands' by more than twice, or in sign, lies on a
+        # fold of the plan, and does not extrapolate (the sound plans stay within 0.9 to 1.4 of it)
+        if outside and 0 in table and BANDS - 1 in table:
+            whole = (1.0 / table[BANDS - 1][end] - 1.0 / table[0][end]) / (BANDS - 1)
+            if whole == 0 or not 0.5 <= slope / whole <= 2.0:
+                return None
         pair.append(1.0 / inverse)
     return tuple(pair)
 

@@ -276,8 +276,21 @@ class Estimates(unittest.TestCase):
         self.assertAlmostEqual(low, planned / 0.120, places=9)
         self.assertAlmostEqual(high, low * 0.120 / 0.110, places=9)
         self.assertEqual(margin, tuning.GUESS_MARGIN)
-        # on the other side the same pair still extrapolates to a frequency, and is used
-        self.assertAlmostEqual(tuning.guess(table, 28, 1.0, 1.0)[0], 1 / 0.840, places=9)
+        # on the other side the folded pair is not used either: band 28 takes band 31
+        self.assertAlmostEqual(tuning.guess(table, 28, 1.0, 1.0)[0],
+                               tuning.planned(28, 1.0, 1.0) / tuning.planned(31, 1.0, 1.0) / 0.300, places=9)
+
+    def test_a_folded_pair_does_not_extrapolate(self):
+        # bands 31 and 32 step 1/f down where the end bands step it up: band 33 takes band 32
+        table = {0: (1 / 0.150, 1 / 0.130), 31: (1 / 0.400, 1 / 0.350), 32: (1 / 0.300, 1 / 0.260),
+                 63: (1 / 0.654, 1 / 0.571)}
+        self.assertIsNone(tuning.estimate(table, 33))
+        self.assertEqual(tuning.guess(table, 33, 1.0, 1.0)[2], tuning.GUESS_MARGIN)
+        # between them it still interpolates, and a pair with the end bands' slope extrapolates
+        self.assertIsNotNone(tuning.estimate({**table, 34: (1 / 0.316, 1 / 0.275)}, 33))
+        self.assertAlmostEqual(tuning.estimate(ENDS, 10)[0], 1 / 0.230, places=9)
+        steep = {0: ENDS[0], 10: (1 / 0.230, 1 / 0.200), 11: (1 / 0.270, 1 / 0.240), 63: ENDS[63]}
+        self.assertIsNone(tuning.estimate(steep, 12))
 
     def test_guess_without_bands_uses_the_plan_moved_by_rc(self):
         low, high, margin = tuning.guess({}, 63, 1.2, 1.2)
