@@ -23,4 +23,4 @@ The abort came only at ff, -40 C, where these edges are fastest, and in the bott
 
 The tuning bench limits its step to 4 ps, so every such edge gets at least one intermediate point. A run that stops is no longer repeated, and any ngspice abort fails the band and the bench. The debugging decks are in run folder /work/runs/tuning/dbg (schematic, pre-layout).
 
-On commit 797174d the twelve conditions ran with no abort (run folder /work/runs/tuning/r5). band_low, band_high and band_overlap hold at every condition: the lowest frequency is at most 2.584 GHz (ff, 125 C), the highest at least 5.425 GHz (ss, -40 C) and the least overlap 54.0% (ss, 125 C). With the fault on the bank's top capacitors (tests/faults/bank_msb_copied.patch), band 63 at ff, 125 C starts at 3.236 GHz and band_low fails there (run folder /work/runs/tuning/r5/fault_ff_125_0.15).
+On commit 797174d the twelve conditions ran with no abort (run folder /work/runs/tuning/r5). band_low, band_high and band_overlap hold at every condition: the lowest frequency is at most 2.584 GHz (ff, 125 C), the highest at least 5.425 GHz (ss, -40 C) and the least overlap 54.0% (ss, 125 C). With the fault on the bank's top capacitors (tests/faults/bank_msb_copied.patch), band 63 at ff, 125 C starts at 3.236 GHz and band_low fails there (run folder /work/runs/tuning/r5/fault_ff_125_0.15). In the CI rehearsal of commit 90d621f the fault's runs at tt still stopped on the folded band plan that the fault makes; that is the subject of the note on a band plan that folds back.
