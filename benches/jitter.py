@@ -63,6 +63,12 @@ BETA_DETUNE = 0.003
 BETA_PERIODS = 5
 BETA_RECOVERY_CYCLES = 12  # the tank amplitude and rails settle for about 3 ns after a pulse
 BETA_STEPS_PER_CYCLE = 40  # at 32 the ff start-up stops with "timestep too small"
+
+# SUPPLY
+SUPPLY_STEP_MV = 5.0  # the two pushing runs sit this far either side of the corner's vdd
+SUPPLY_SPREAD = 5e-4
+SUPPLY_DENSITY_V = 10e-9  # white, at the core's supply pin: a quiet on-chip branch
+SENSITIVITY_DENSITY_V = 1e-6
 REFERENCE_OHMS = 200
 REFERENCE_EDGE_S = 30e-12
 
@@ -436,6 +442,35 @@ def injection_shaping(offsets, beta, carrier_hz, ratio=RATIO, skip_one_in=SKIP_O
     return oscillator, reference
 
 
+def supply_jitter(offsets, carrier_hz, beta, pushing_hz_per_v, density_v):
+    """rms jitter in seconds from white supply noise of density_v (V/rtHz, single-sided).
+
+    The supply moves the frequency by pushing_hz_per_v, so the free-running phase takes
+    S_phi = (K S_v) / f^2 with K squared, and the injection shapes it as it shapes the
+    oscillator's own noise.
+    """
+    offsets = _array("offsets", offsets)
+    carrier_hz = _positive("carrier", carrier_hz)
+    density_v = _positive("supply noise density", density_v)
+    try:
+        pushing_hz_per_v = float(pushing_hz_per_v)
+    except (TypeError, ValueError):
+        raise JitterError(f"the pushing is not a number: {pushing_hz_per_v!r}") from None
+    if not math.isfinite(pushing_hz_per_v):
+        raise JitterError("the pushing is not finite")
+    rate = (2 * math.pi * pushing_hz_per_v * density_v) ** 2
+    high_pass, _ = injection_shaping(offsets, beta, carrier_hz)
+    return rms_jitter(offsets, phase_spectrum(offsets, rate, None, None) * high_pass, carrier_hz)
+
+
+def pushing_slope(low_hz, high_hz, step_v):
+    """Hz per volt from two frequencies step_v below and above a supply (central difference)."""
+    low_hz = _positive("frequency below", low_hz)
+    high_hz = _positive("frequency above", high_hz)
+    step_v = _positive("supply step", step_v)
+    return (high_hz - low_hz) / (2 * step_v)
+
+
 def realignment_factor(before, after):
     """beta from the tank's lattice offset against each release, before and after the pulse.
 
@@ -639,7 +674,7 @@ class Bench:
 
     # COMMON LINES
 
-    def head(self, title):
+    def head(self, title, supply_mv=0.0):
         lines = [title,
                  f".include {self.settings['header']}",
                  f".include {self.settings['netlist']}",
@@ -647,7 +682,8 @@ class Bench:
                  f".include {self.kit_file}"]
         if not self.vdd_defined:
             lines.append(f".param vdd={self.settings['vdd']}")
-        return lines + ["", "* SUPPLY", "vvss vss 0 0", "vdd vdd vss {vdd}"]
+        supply = f"{{vdd+{supply_mv / 1000:.6g}}}" if supply_mv else "{vdd}"
+        return lines + ["", "* SUPPLY", "vvss vss 0 0", f"vdd vdd vss {supply}"]
 
     def codes(self, schedule, transient=True):
         """Band and fine bits through 1 kOhm from sources stepped by schedule [(time, band, fine)]."""
@@ -729,8 +765,11 @@ class Bench:
 
     # FREE RUNS
 
-    def free_run(self, name, codes, spread):
-        """Frequency and single-ended amplitude at each (band, fine), one transient with the codes stepped."""
+    def free_run(self, name, codes, spread, supply_mv=0.0):
+        """Frequency and single-ended amplitude at each (band, fine), one transient with the codes stepped.
+
+        supply_mv moves the supply pin alone; the codes and osc_en stay at the corner's vdd.
+        """
         schedule = []
         start = 0.0
         for index, (band, fine) in enumerate(codes):
@@ -739,7 +778,8 @@ class Bench:
         stop = start
         # steps sized for 8 GHz, above every band that 4 GHz can need
         max_step = 1 / (SEARCH_STEPS_PER_CYCLE * 8e9)
-        lines = self.head(f"dorilo_osc free run, {name}") + self.codes(schedule) + self.oscillator() + self.loads()
+        lines = (self.head(f"dorilo_osc free run, {name}", supply_mv) + self.codes(schedule) + self.oscillator()
+                 + self.loads())
         time, waves = self.transient(name, lines, stop, max_step, ["v(a_p)", "v(a_n)"])
         tank = waves["v(a_p)"] - waves["v(a_n)"]
         results = []
@@ -802,6 +842,19 @@ class Bench:
             if band in tried or not 0 <= band < BANDS:
                 break
         raise JitterError(f"no fine code reaches {TARGET_HZ / 1e9:g} GHz near band {band}")
+
+    # SUPPLY PUSHING
+
+    def pushing(self, band, fine):
+        """Frequencies in Hz at (band, fine) with the supply SUPPLY_STEP_MV below and above the corner's vdd."""
+        found = []
+        for sign, side in ((-1, "low"), (1, "high")):
+            (_, _, hertz, _), = self.free_run(f"supply_{side}", [(band, fine)], SUPPLY_SPREAD,
+                                              sign * SUPPLY_STEP_MV)
+            if hertz is None:
+                raise JitterError(f"band {band} fine {fine} does not oscillate at vdd {sign * SUPPLY_STEP_MV:+g} mV")
+            found.append(hertz)
+        return tuple(found)
 
     # IMPULSE SENSITIVITY
 
@@ -1354,11 +1407,18 @@ def main():
     beta, mean, time, waves, edges, releases = bench.realignment_run(band, fine, frequency)
     reference, reference_frequencies = bench.reference_edges(time, waves, edges[0], releases[0])
     steps["realignment"] = bench.cpu
+    low_hz, high_hz = bench.pushing(band, fine)
+    steps["supply"] = bench.cpu
 
     offsets = offset_grid()
     reference_timing = edge_spectrum(reference, reference_frequencies, REFERENCE_HZ, offsets)
     buffer_timing = edge_spectrum(buffer, buffer_frequencies, frequency, offsets)
     spectra, jitter = budget(offsets, frequency, beta, rates, frequencies, reference_timing, buffer_timing)
+
+    # The supply stays out of the total, which keeps its meaning; it has its own lines.
+    pushing_hz_per_v = pushing_slope(low_hz, high_hz, SUPPLY_STEP_MV / 1000)
+    supply_per_uv = supply_jitter(offsets, frequency, beta, pushing_hz_per_v, SENSITIVITY_DENSITY_V)
+    supply = supply_jitter(offsets, frequency, beta, pushing_hz_per_v, SUPPLY_DENSITY_V)
 
     white = sum(rate for rate, _ in rates.values())
     flicker = sum(values for _, values in rates.values())
@@ -1386,6 +1446,10 @@ def main():
     print(f"jitter_ref_ps = {jitter['reference path'] * 1e12:.4f}")
     print(f"jitter_buffer_ps = {jitter['out_buffer'] * 1e12:.4f}")
     print(f"jitter_ps = {jitter['total'] * 1e12:.4f}")
+    print(f"pushing_pct_per_mv = {100 * pushing_hz_per_v * 1e-3 / (0.5 * (low_hz + high_hz)):.4f}")
+    print(f"supply_ps_per_uv = {supply_per_uv * 1e12:.3f}")
+    print(f"supply_jitter_ps = {supply * 1e12:.4f}")
+    print(f"jitter_with_supply_ps = {math.hypot(jitter['total'], supply) * 1e12:.4f}")
     before = 0.0
     for step, total in steps.items():
         print(f"cpu_{step}_s = {total - before:.1f}")

@@ -208,6 +208,47 @@ class Shaping(unittest.TestCase):
         self.assertAlmostEqual(timing[0] / (2 * 1e-23 * 5e-12 / 2 / 1e-8 / 4e9), 1.0, places=9)
 
 
+class Supply(unittest.TestCase):
+    PUSHING = 9.2e9  # Hz/V: 0.23% per mV at 4 GHz
+
+    def test_white_frequency_noise_without_realignment(self):
+        # with almost no realignment S_phi = (K S_v) ** 2 / f ** 2 integrates to
+        # K S_v sqrt(1 / f1 - 1 / f2), over 2 pi f0
+        offsets = jitter.offset_grid()
+        density = 1e-6
+        found = jitter.supply_jitter(offsets, 4e9, 1e-6, self.PUSHING, density)
+        expected = self.PUSHING * density * math.sqrt(1 / 1e4 - 1 / 1e8) / (2 * math.pi * 4e9)
+        self.assertAlmostEqual(found / expected, 1.0, delta=0.01)
+
+    def test_jitter_follows_the_density_and_pushing(self):
+        offsets = jitter.offset_grid()
+        base = jitter.supply_jitter(offsets, 4e9, 1.1, self.PUSHING, 10e-9)
+        self.assertAlmostEqual(jitter.supply_jitter(offsets, 4e9, 1.1, self.PUSHING, 20e-9) / base, 2.0, places=9)
+        self.assertAlmostEqual(jitter.supply_jitter(offsets, 4e9, 1.1, 2 * self.PUSHING, 10e-9) / base, 2.0,
+                               places=9)
+        self.assertAlmostEqual(jitter.supply_jitter(offsets, 4e9, 1.1, -self.PUSHING, 10e-9) / base, 1.0, places=9)
+
+    def test_realignment_removes_most_of_it(self):
+        offsets = jitter.offset_grid()
+        free = jitter.supply_jitter(offsets, 4e9, 1e-6, self.PUSHING, 10e-9)
+        locked = jitter.supply_jitter(offsets, 4e9, 1.0, self.PUSHING, 10e-9)
+        self.assertLess(locked, 0.1 * free)
+
+    def test_garbled_inputs_fail(self):
+        offsets = jitter.offset_grid()
+        for pushing, density in ((float("nan"), 1e-8), ("x", 1e-8), (self.PUSHING, 0.0), (self.PUSHING, -1e-8)):
+            with self.assertRaises(jitter.JitterError):
+                jitter.supply_jitter(offsets, 4e9, 1.0, pushing, density)
+
+    def test_pushing_slope(self):
+        # 40 MHz over 10 mV, and the sign follows the order
+        self.assertAlmostEqual(jitter.pushing_slope(3.98e9, 4.02e9, 5e-3), 4e9, places=0)
+        self.assertAlmostEqual(jitter.pushing_slope(4.02e9, 3.98e9, 5e-3), -4e9, places=0)
+        for low, high, step in ((None, 4e9, 5e-3), (4e9, float("inf"), 5e-3), (4e9, 4.1e9, 0.0)):
+            with self.assertRaises(jitter.JitterError):
+                jitter.pushing_slope(low, high, step)
+
+
 class FrozenNoise(unittest.TestCase):
     NODES = ["a", "b"]
 
