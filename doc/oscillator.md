@@ -87,6 +87,22 @@ A bank bit that turns on settles within a few cycles. A bit that turns off leave
 
 With osc_en low the supply switch is open and the rails fall towards vss. When osc_en rises, the rails charge through the feed resistors in about 0.2 ns. In the tuning testbench (0.3 V differential on node A at the start, osc_en rising at 50 ps) every band of every condition reached 90% of its final swing within 1.3 ns (ss, -40 C, band 63, the slowest). From a 0.05 V kick with osc_en rising at 0.2 ns, band 63 reached 90% at 1.34 ns at ss, -40 C, 1.24 ns at ss, 125 C and 0.90 ns at tt (quick decks, run folder /work/runs/osc/wip/checks).
 
+benches/startup.py measures how the bias comes up. It ramps the supply from 0 to the corner's vdd in 1 us, with bias_cgm on a supply source of its own, so that its current is read alone, and loaded by what it drives in dorilo_osc (every instance that shares a net with its outputs, today the fine_dac and its supply switch). en comes from a kit inverter on the ramping supply. In the first case the inverter's input is held low, so en follows the supply. In the second the input falls 0.2 us after the ramp has ended, as the sequencer raises osc_en once the supply has settled. The bench runs the corner's temperature and -40 and 125 C itself, because each run is short.
+
+| figure | meaning |
+|---|---|
+| startup_ns, startup_ns_m40, startup_ns_125 | en following the supply: from the start of the ramp until the bias current stays within 5% of its final value (startup_ns is the worst temperature) |
+| enable_ns, enable_ns_m40, enable_ns_125 | en raised after the supply: the same, from the enable edge |
+| bias_ua, bias_ua_m40, bias_ua_125 | final bias current, the mean over the last 200 ns |
+
+A final current below 1 uA is a bias that never started, and a current that still moves by more than 1% over the last 200 ns has not settled. Both fail the bench. Today's bias_cgm is an inverter pair with no bias current, so the bench fails on it: at tt it read 0.001 uA at 25 C, 0.000 uA at -40 C and 0.066 uA at 125 C at the end of the run (schematic, pre-layout, run folder /work/runs/rail/tt/startup, commit 7a16839, 10.2 CPU seconds). On a resistor stand-in of about 15 uA, kept in the run folder only, it gave 972 ns from the start of the ramp, since such a bias follows the supply, and 4.1 ns from the enable edge.
+
 ## Supply
 
-The rail current is the feed conductance times the 0.17 to 0.24 V between vdd and the rails, so the frequency follows vdd closely: at tt, band 14, fine 512, raising vdd from 0.700 to 0.705 V moved f from 4.2235 to 4.2719 GHz, 0.23% a millivolt. A supply step of 4 mV is therefore as large as the lock range, and supply noise reaches the phase directly. Every testbench of the project uses an ideal supply, so no row sees this. The core needs a quiet supply of its own (a regulator or a filtered branch of vdd) before it meets a real one.
+The rail current is the feed conductance times the 0.17 to 0.24 V between vdd and the rails, so the frequency follows vdd closely. benches/supply.py measures this pushing at each corner from three free runs of dorilo_osc at vdd - 5 mV, vdd and vdd + 5 mV, with the loads of the tuning testbench, in a band near 4 GHz at fine 512. The band comes from a map of up to three bands at the corner's vdd. Only the supply pin moves, because the codes and osc_en come from the logic. Every run has the same 4 ps maximum step and counts 16 whole periods from 2.5 ns, so the step's bias on the frequency cancels between them.
+
+| condition | band | f at vdd (GHz) | below vdd (%/mV) | above vdd (%/mV) | CPU (s) |
+|---|---|---|---|---|---|
+| tt 25 C | 15 | 4.01347 | 0.2318 | 0.2312 | 30.0 |
+
+These figures are from the schematic, pre-layout (run folder /work/runs/rail/tt/supply, commit d299859). A supply step of 4 mV is therefore as large as the lock range, and supply noise reaches the phase directly. No row of the specification limits the pushing, and the other testbenches use an ideal supply. The jitter budget carries the supply as a separate term (see doc/jitter.md). The core needs a quiet supply of its own (a regulator or a filtered branch of vdd) before it meets a real one.
