@@ -17,6 +17,12 @@ The bench first finds the band and fine code for 4 GHz from its own free runs of
 
 The bench integrates 10 kHz to 100 MHz with power-law segments and prints jitter_ps and, by source, jitter_osc_ps, jitter_ref_ps and jitter_buffer_ps, with pn_1mhz_dbc (free-running L at 1 MHz), beta and cpu_s.
 
+## Supply
+
+The rails are fed from vdd through resistors, so white noise on the supply pin becomes white frequency noise. Two more free runs at the chosen band and fine code, with the supply pin 5 mV below and 5 mV above the corner's vdd and everything else as in the search, give the pushing K in Hz/V. A supply density S_v then gives a free-running phase spectrum of K^2 S_v / f^2, which takes the same injection shaping as the oscillator's own noise before it is integrated. We take the supply noise at the core's supply pin as 10 nV/rtHz, white, for a quiet on-chip branch of vdd. Pushing is taken as flat up to 100 MHz, since the rails settle in about 0.2 ns.
+
+The bench prints pushing_pct_per_mv, supply_ps_per_uv (integrated jitter for 1 uV/rtHz) and supply_jitter_ps (at 10 nV/rtHz). The supply is not part of jitter_ps, which keeps the meaning it has in the specification's row. The sum of both in power is printed on its own line as jitter_with_supply_ps. The two runs add about 14 CPU seconds, or 7% of the bench.
+
 ## Results
 
 The figures below are from benches/jitter.py at commit 512f6f8 on the leaf cells of commit dfbfcce (oscillator core of commit d840438, inj_switch of 2 x 252 fins), schematic, estimated. Every corner meets the specification's 4 ps and the 3 ps stretch goal. The worst corner is ss.
@@ -30,6 +36,14 @@ The figures below are from benches/jitter.py at commit 512f6f8 on the leaf cells
 The oscillator dominates at every corner. With beta near 1 the realigned oscillator jitter is close to the random walk of the free-running phase over one reference period, or two after a skipped pulse. It follows the free-running noise, about 12% of jitter for each dB of L(1 MHz). An earlier version of the bench on the core before the redesign (commit 557e3ef, 0.12 V swing on about 40 fF) gave -73.7 dBc/Hz and 2.07 ps at tt, which set the swing and capacitance of the present core.
 
 The reference path and out_buffer figures are upper estimates (see Method). The white noise of out_buffer reaches the band only through the sampling of its edges at 4 GHz, so about 5% of its edge variance falls between 10 kHz and 100 MHz.
+
+Supply term at tt, from benches/jitter.py at commit ebdb9d8 on the leaf cells of that commit (schematic, estimated, run folder /work/runs/rail/tt/model):
+
+| band | fine | pushing (%/mV) | sensitivity (ps per uV/rtHz) | supply at 10 nV/rtHz (ps) | jitter_ps (ps) | jitter_with_supply_ps (ps) | CPU of the supply runs (s) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| 15 | 489 | 0.2315 | 69.2 | 0.69 | 0.78 | 1.05 | 13.5 | 218.9 |
+
+At 10 nV/rtHz the supply adds almost as much as the whole budget without it, and about 57 nV/rtHz would take jitter_with_supply_ps to the specification's 4 ps. The ss and ff corners were not run with the supply term.
 
 ## Sources at tt
 
@@ -51,7 +65,7 @@ The gm_cell inverters carry the tank's current and set the noise. The rails matt
 
 ## What the estimate leaves out
 
-- The reference source itself, the supply, the logic and the tracker's code dither (deterministic, in the spur budget).
+- The reference source itself, the logic and the tracker's code dither (deterministic, in the spur budget). The supply is a separate term (see Supply) and reaches the estimate only through the oscillator's pushing.
 - Mismatch: the budget is for the nominal circuit.
 - White noise is taken at its value at the carrier for every harmonic that folds onto the carrier. Sources behind the bank's capacitors are then counted high at dc and low at the harmonics.
 - The flicker of a source is taken with one sign over the cycle, the sign of its strongest held net.
