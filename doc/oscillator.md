@@ -95,14 +95,16 @@ benches/startup.py measures how the bias comes up. It ramps the supply from 0 to
 | enable_ns, enable_ns_m40, enable_ns_125 | en raised after the supply: the same, from the enable edge |
 | bias_ua, bias_ua_m40, bias_ua_125 | final bias current, the mean over the last 200 ns |
 
-A final current below 1 uA is a bias that never started, and a current that still moves by more than 1% over the last 200 ns has not settled. Both fail the bench. Today's bias_cgm is an inverter pair with no bias current, so the bench fails on it: at tt it read 0.001 uA at 25 C, 0.000 uA at -40 C and 0.066 uA at 125 C at the end of the run (schematic, pre-layout, run folder /work/runs/rail/tt/startup, commit 7a16839, 10.2 CPU seconds). On a resistor stand-in of about 15 uA, kept in the run folder only, it gave 972 ns from the start of the ramp, since such a bias follows the supply, and 4.1 ns from the enable edge.
+A final current below 1 uA is a bias that never started, and a current that still moves by more than 1% over the last 200 ns has not settled. Both fail the bench. Today's bias_cgm is an inverter pair with no bias current, so the bench fails on it: at tt it read 0.001 uA at 25 C, 0.000 uA at -40 C and 0.066 uA at 125 C at the end of the run (schematic, pre-layout, run folder /work/runs/rail/tt/startup, commit 7a16839, 5.5 CPU seconds). At ss it read 0.048 uA at 125 C and at ff 0.090 uA at 125 C. On a resistor stand-in of about 15 uA, kept in the run folder only, it gave 972 ns from the start of the ramp, since such a bias follows the supply, and 4.1 ns from the enable edge.
 
 ## Supply
 
-The rail current is the feed conductance times the 0.17 to 0.24 V between vdd and the rails, so the frequency follows vdd closely. benches/supply.py measures this pushing at each corner from three free runs of dorilo_osc at vdd - 5 mV, vdd and vdd + 5 mV, with the loads of the tuning testbench, in a band near 4 GHz at fine 512. The band comes from a map of up to three bands at the corner's vdd. Only the supply pin moves, because the codes and osc_en come from the logic. Every run has the same 4 ps maximum step and counts 16 whole periods from 2.5 ns, so the step's bias on the frequency cancels between them.
+The rail current is the feed conductance times the 0.17 to 0.24 V between vdd and the rails, so the frequency follows vdd closely. benches/supply.py measures this pushing at each corner from three free runs of dorilo_osc at vdd - 5 mV, vdd and vdd + 5 mV, with the loads of the tuning testbench, in a band near 4 GHz at fine 512. The band comes from a map of up to three bands at the corner's vdd. Only the supply pin moves, because the codes and osc_en come from the logic. Every run has the same 4 ps maximum step and counts 16 whole periods from 4 ns after osc_en, so the step's bias on the frequency cancels between them.
 
 | condition | band | f at vdd (GHz) | below vdd (%/mV) | above vdd (%/mV) | CPU (s) |
 |---|---|---|---|---|---|
-| tt 25 C | 15 | 4.01347 | 0.2318 | 0.2312 | 30.0 |
+| tt 25 C | 15 | 4.01348 | 0.2318 | 0.2312 | 33.6 |
+| ss 125 C | 6 | 4.00611 | 0.2160 | 0.2154 | 33.9 |
+| ff -40 C | 34 | 4.01066 | 0.2298 | 0.2291 | 27.4 |
 
-These figures are from the schematic, pre-layout (run folder /work/runs/rail/tt/supply, commit d299859). A supply step of 4 mV is therefore as large as the lock range, and supply noise reaches the phase directly. No row of the specification limits the pushing, and the other testbenches use an ideal supply. The jitter budget carries the supply as a separate term (see doc/jitter.md). The core needs a quiet supply of its own (a regulator or a filtered branch of vdd) before it meets a real one.
+These figures are from the schematic, pre-layout (run folders /work/runs/rail/CORNER/supply, commit e9650e0). The other temperatures of each corner were not run. A supply step of 4 mV is therefore as large as the lock range, and supply noise reaches the phase directly. No row of the specification limits the pushing, and the other testbenches use an ideal supply. The jitter budget carries the supply as a separate term (see doc/jitter.md). The core needs a quiet supply of its own (a regulator or a filtered branch of vdd) before it meets a real one.
