@@ -107,4 +107,6 @@ The rail current is the feed conductance times the 0.17 to 0.24 V between vdd an
 | ss 125 C | 6 | 4.00611 | 0.2160 | 0.2154 | 33.9 |
 | ff -40 C | 34 | 4.01066 | 0.2298 | 0.2291 | 27.4 |
 
-These figures are from the schematic, pre-layout (run folders /work/runs/rail/CORNER/supply, commit e9650e0). The other temperatures of each corner were not run. A supply step of 4 mV is therefore as large as the lock range, and supply noise reaches the phase directly. No row of the specification limits the pushing, and the other testbenches use an ideal supply. The jitter budget carries the supply as a separate term (see doc/jitter.md). The core needs a quiet supply of its own (a regulator or a filtered branch of vdd) before it meets a real one.
+These figures are from the schematic, pre-layout (run folders /work/runs/rail/CORNER/supply, commit e9650e0). The other temperatures of each corner were not run.
+
+At about 0.23% a millivolt, a supply step of 4 mV is as large as the lock range, and supply noise reaches the phase directly. No row of the specification limits the pushing, and the other testbenches use an ideal supply. The jitter budget carries the supply as a separate term (see doc/jitter.md). The core needs a quiet supply of its own (a regulator or a filtered branch of vdd) before it meets a real one.
