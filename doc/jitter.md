@@ -37,13 +37,15 @@ The oscillator dominates at every corner. With beta near 1 the realigned oscilla
 
 The reference path and out_buffer figures are upper estimates (see Method). The white noise of out_buffer reaches the band only through the sampling of its edges at 4 GHz, so about 5% of its edge variance falls between 10 kHz and 100 MHz.
 
-Supply term at tt, from benches/jitter.py at commit ebdb9d8 on the leaf cells of that commit (schematic, estimated, run folder /work/runs/rail/tt/model):
+Supply term from benches/jitter.py at commit ebdb9d8 on the leaf cells of that commit, at each corner's own temperature (schematic, estimated, run folders /work/runs/rail/CORNER/model):
 
-| band | fine | pushing (%/mV) | sensitivity (ps per uV/rtHz) | supply at 10 nV/rtHz (ps) | jitter_ps (ps) | jitter_with_supply_ps (ps) | CPU of the supply runs (s) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| 15 | 489 | 0.2315 | 69.2 | 0.69 | 0.78 | 1.05 | 13.5 | 218.9 |
+| corner | band | fine | pushing (%/mV) | sensitivity (ps per uV/rtHz) | supply at 10 nV/rtHz (ps) | jitter_ps (ps) | jitter_with_supply_ps (ps) | CPU of the supply runs (s) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 489 | 0.2315 | 69.2 | 0.69 | 0.78 | 1.05 | 13.5 | 218.9 |
+| ss | 5 | 118 | 0.2125 | 63.5 | 0.64 | 1.27 | 1.42 | 12.7 | 202.1 |
+| ff | 34 | 496 | 0.2295 | 69.8 | 0.70 | 0.59 | 0.91 | 13.2 | 237.3 |
 
-At 10 nV/rtHz the supply adds almost as much as the whole budget without it, and about 57 nV/rtHz would take jitter_with_supply_ps to the specification's 4 ps. The ss and ff corners were not run with the supply term.
+At 10 nV/rtHz the supply term is 0.64 to 0.70 ps, close to the whole budget without it at tt and ff and half of it at ss. At tt about 57 nV/rtHz, and at ss about 60 nV/rtHz, would take jitter_with_supply_ps to the specification's 4 ps.
 
 ## Sources at tt
 
