@@ -66,15 +66,19 @@ FIT_MARGIN_S = 20e-12
 RESIDUAL_BEFORE_S = 2e-12  # V_A left by the switches is read this long before the release
 
 # LOCKED RUNS
-SETTLE_CYCLES = 3  # injected cycles before the check
-SKIP_SLOT = 1  # the first skipped pulse follows the first injected one
-CHECK_SLOTS = 2  # cycles compared with the same cycles one pattern period later
+# A run holds lock when the tank's phase half a reference period after each edge repeats within
+# HOLD_REPEAT_DEG, one pattern period apart, over CHECK_CYCLES after SETTLE_CYCLES, and its slope
+# over the last SLOPE_CYCLES of them stays under HOLD_SLOPE_DEG a cycle. A slip moves the phase by
+# 180 degrees, and a tank that is not held drifts.
+SETTLE_CYCLES = 8
+CHECK_CYCLES = 16
+HOLD_REPEAT_DEG = 3.0
+SLOPE_CYCLES = 8
+HOLD_SLOPE_DEG = 0.3
 LOCK_STEP_S = 2.5e-12
-LOCK_REPEAT_DEG = 30.0  # a slip moves the phase by 180 degrees
-SEARCH_START = 0.9  # first detuning, as a fraction of the edge the curve predicts
-SEARCH_STEP = 1.25  # until the edge is bracketed, then bisection
-LOCK_RUNS_MIN = 2  # a side; the search stops at the first bracket after these
-LOCK_RUNS_MAX = 3
+SKIP_SLOT = 1  # gated pattern: the first skipped pulse follows the first injected one
+BRACKET_PCT = 0.05  # first step from the predicted edge, and the widest bracket kept
+LOCK_RUNS_MAX = 5  # a side
 
 
 # PHASE FITS
@@ -191,13 +195,49 @@ def reach(errors, corrections, no_work_deg):
 def repeat_error(phases, period, first, slots):
     """Largest phase change in degrees between cycle k and cycle k + period, for k = first .. first + slots - 1."""
     phases = np.asarray(phases, dtype=float)
-    if first < 0 or slots < 1:
-        raise ValueError("the check needs a first cycle and at least one slot")
+    if first < 0 or slots < 1 or period < 1:
+        raise ValueError("the check needs a first cycle, a period and at least one slot")
     if phases.size < first + slots + period:
         raise ValueError(f"{phases.size} phases, {first + slots + period} needed")
+    if not np.all(np.isfinite(phases)):
+        raise ValueError("a phase is not finite")
     now = phases[first:first + slots]
     later = phases[first + period:first + period + slots]
     return float(np.max(np.abs(measure.wrap(later - now))))
+
+
+def hold_figures(phases, period, first=SETTLE_CYCLES, cycles=CHECK_CYCLES):
+    """(largest repeat error, slope over the last SLOPE_CYCLES) of the cycles first .. first + cycles - 1.
+
+    The slope compares the means of the two halves of the last SLOPE_CYCLES, so the gated pattern,
+    which repeats within each half, does not read as drift.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if cycles < SLOPE_CYCLES or cycles <= period:
+        raise ValueError(f"{cycles} checked cycles are too few")
+    if phases.size < first + cycles:
+        raise ValueError(f"{phases.size} phases, {first + cycles} needed")
+    window = phases[first:first + cycles]
+    repeat = repeat_error(window, period, 0, cycles - period)
+    return repeat, measure.phase_slope(window, SLOPE_CYCLES)
+
+
+def holds(repeat, slope):
+    return repeat <= HOLD_REPEAT_DEG and abs(slope) < HOLD_SLOPE_DEG
+
+
+def settling_cycle(phases, period):
+    """First cycle from which every later phase repeats within HOLD_REPEAT_DEG, or None."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size <= period or not np.all(np.isfinite(phases)):
+        raise ValueError("too few phases, or a phase that is not finite")
+    changes = np.abs(measure.wrap(phases[period:] - phases[:-period]))
+    outside = np.nonzero(changes > HOLD_REPEAT_DEG)[0]
+    if not outside.size:
+        return 0
+    if outside[-1] == changes.size - 1:
+        return None
+    return int(outside[-1]) + 1
 
 
 def bisect_edge(locks, fails):
@@ -398,7 +438,7 @@ class Bench:
                        or "* the netlist holds the kit inverter\n")
         self.kit = kit
         self.cpu = 0.0
-        self.skip = True
+        self.skip = False
         self.width = WIDTH_CODE
 
     def simulate(self, tag, title, band, fine, edges, high_s, controls, stop, step=STEP_S):
@@ -456,30 +496,30 @@ class Bench:
                                           band, fine, edges, CURVE_HIGH_S, controls, stop)
         return pulse_corrections(time, tank, pulse, self.settings["vdd"], len(edges), strobe_deg, stop)
 
-    # operating pattern at one fine code
-    def locked(self, tag, band, fine):
+    # injected run at one fine code
+    def locked(self, tag, band, fine, cycles=SETTLE_CYCLES + CHECK_CYCLES):
+        """(free-running frequency, phase half a reference period after each injected edge)."""
         period = 1.0 / REFERENCE_HZ
         first = FIRST_EDGE_S + period
-        count = SETTLE_CYCLES + GATE_PERIOD + CHECK_SLOTS
-        edges = [FIRST_EDGE_S] + [first + period * index for index in range(count + 1)]
+        edges = [FIRST_EDGE_S] + [first + period * index for index in range(cycles + 1)]
         gate = [(0.0, 0)]
-        for index in range(count + 1 if self.skip else 0):
+        for index in range(cycles + 1 if self.skip else 0):
             if index % GATE_PERIOD == SKIP_SLOT - 1:
                 gate.append((first + index * period + CONTROL_DELAY_S, 1))
             elif index % GATE_PERIOD == SKIP_SLOT:
                 gate.append((first + index * period + CONTROL_DELAY_S, 0))
         controls = {"inj_en": [(0.0, 0), (first - 0.25e-9, 1)], "gate": gate, **width_controls(self.width)}
-        stop = first + (count - 0.5) * period + 0.3e-9
-        time, tank, pulse = self.simulate(tag, f"injection bench, operating pattern at band {band}, fine {fine}",
+        stop = first + (cycles - 0.5) * period + 0.3e-9
+        pattern = "gated pattern" if self.skip else "a pulse every period"
+        time, tank, pulse = self.simulate(tag, f"injection bench, {pattern} at band {band}, fine {fine}",
                                           band, fine, edges, period / 2, controls, stop, LOCK_STEP_S)
         rising = measure.crossings(time, tank, 0.0, 1)
         free, _ = free_frequency(rising, edges, START_S, period)
-        injected = first + period * np.arange(count)
+        injected = first + period * np.arange(cycles)
         phases = measure.cycle_phase(injected + period / 2, rising, RATIO)
-        if phases.size < count:
+        if phases.size < cycles:
             raise BenchError(f"{tag}: the tank stopped before the end of the run")
-        spread = repeat_error(phases, GATE_PERIOD, SETTLE_CYCLES, CHECK_SLOTS)
-        return free, spread, phases
+        return free, phases
 
 
 def pulse_corrections(time, tank, pulse, vdd, expected, strobe_deg, stop):
@@ -608,43 +648,72 @@ def write_curve(folder, rows):
     return path
 
 
+def write_locked_runs(folder, log):
+    with open(folder / "locked_runs.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["run", "band", "fine", "free_ghz", "detuning_pct", "repeat_error_deg", "slope_deg",
+                         "settled_from_cycle", "locked"])
+        for tag, band, fine, free, detuning, repeat, slope, settled, held in log:
+            writer.writerow([tag, band, fine, f"{free / 1e9:.5f}", f"{detuning:.3f}", f"{repeat:.2f}",
+                             f"{slope:.3f}", "" if settled is None else settled, int(held)])
+
+
 def edge_search(bench, tuning, side, predicted_pct, log):
-    """Largest locked and smallest failing detuning in percent on one side (+1 high, -1 low)."""
+    """Largest held and smallest lost detuning in percent on one side (+1 high, -1 low).
+
+    The first run is at the predicted edge. Runs then step away from it by BRACKET_PCT, doubling
+    the step until a held and a lost run bracket the edge, and halve a bracket wider than about
+    BRACKET_PCT.
+    """
     locks, fails = [], []
-    trial = predicted_pct * SEARCH_START
-    runs = 0
+    trial = predicted_pct
+    step = BRACKET_PCT
+    side_name = "high" if side > 0 else "low"
+    lag = GATE_PERIOD if bench.skip else 1
+
     def bracketed():
         return bool(fails) and any(lock < min(fails) for lock in locks)
 
-    while runs < LOCK_RUNS_MAX and not (bracketed() and runs >= LOCK_RUNS_MIN):
+    for run in range(LOCK_RUNS_MAX):
+        if trial <= 0:
+            break
         band, fine = tuning.code(TARGET_HZ * (1 + side * trial / 100))
-        tag = f"lock_{'high' if side > 0 else 'low'}_{runs}"
-        free, repeat, _ = bench.locked(tag, band, fine)
+        tag = f"lock_{side_name}_{run}"
+        free, phases = bench.locked(tag, band, fine)
         tuning.add(band, fine, free)
-        runs += 1
         detuning = 100 * (free / TARGET_HZ - 1) * side
-        held = repeat <= LOCK_REPEAT_DEG
+        repeat, slope = hold_figures(phases, lag)
+        held = holds(repeat, slope)
         (locks if held else fails).append(detuning)
-        log.append((tag, band, fine, free, side * detuning, repeat, held))
+        log.append((tag, band, fine, free, side * detuning, repeat, slope, settling_cycle(phases, lag), held))
+        print(f"{tag}: band {band}, fine {fine}, {side * detuning:+.3f}%, repeat {repeat:.2f} deg, "
+              f"slope {slope:+.3f} deg a cycle, {'held' if held else 'lost'}", file=sys.stderr)
         if bracketed():
             held_pct, lost_pct = bisect_edge(locks, fails)
+            if lost_pct - held_pct <= 1.2 * BRACKET_PCT:
+                break
             trial = (held_pct + lost_pct) / 2
         elif fails:
-            trial = min(fails) / SEARCH_STEP
+            trial = min(fails) - step
+            step *= 2
         else:
-            trial = max(locks) * SEARCH_STEP
-    side_name = "high" if side > 0 else "low"
+            trial = max(locks) + step
+            step *= 2
     if fails and not bracketed():
         raise BenchError(f"no lock on the {side_name} side below {min(fails):.3f}%")
     if not fails:
-        raise BenchError(f"the {side_name} side still locks at {max(locks):.3f}%, edge not found")
-    return bisect_edge(locks, fails)
+        raise BenchError(f"the {side_name} side still holds at {max(locks):.3f}%, edge not found")
+    held_pct, lost_pct = bisect_edge(locks, fails)
+    if lost_pct - held_pct > 1.2 * BRACKET_PCT:
+        print(f"{side_name} side: the bracket {held_pct:.3f} to {lost_pct:.3f}% is still wider than "
+              f"{BRACKET_PCT}% after {LOCK_RUNS_MAX} runs", file=sys.stderr)
+    return held_pct, lost_pct
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--every-pulse", action="store_true",
-                        help="lock with a pulse in every reference cycle instead of the operating pattern")
+    parser.add_argument("--gated", action="store_true",
+                        help="lock with the gated pattern (one pulse in four skipped) instead of a pulse every period")
     parser.add_argument("--curve-only", action="store_true",
                         help="stop after the correction curve (for the model at every corner)")
     parser.add_argument("--width", choices=["00", "01", "10", "11"], default=None,
@@ -652,8 +721,7 @@ def main():
     arguments = parser.parse_args()
     settings = read_environment()
     bench = Bench(settings)
-    if arguments.every_pulse:
-        bench.skip = False
+    bench.skip = arguments.gated
     if arguments.width:
         bench.width = (int(arguments.width[1]), int(arguments.width[0]))
     tuning = Tuning(bench, BAND_FIRST.get(settings["corner"], BAND_FIRST["tt"]))
@@ -681,14 +749,13 @@ def main():
 
     # locked runs at the edges
     # A fast tank gains phase on the release each period, which the positive side of the curve removes.
+    print(f"settle_cycles = {SETTLE_CYCLES}")
     log = []
-    high = edge_search(bench, tuning, 1, predicted_edge_pct(peak_positive, reach_above, bench.skip), log)
-    low = edge_search(bench, tuning, -1, predicted_edge_pct(peak_negative, reach_below, bench.skip), log)
-    with open(settings["dir"] / "locked_runs.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["run", "band", "fine", "free_ghz", "detuning_pct", "repeat_error_deg", "locked"])
-        for tag, band_, fine_, free, detuning, repeat, held in log:
-            writer.writerow([tag, band_, fine_, f"{free / 1e9:.5f}", f"{detuning:.3f}", f"{repeat:.1f}", int(held)])
+    try:
+        high = edge_search(bench, tuning, 1, predicted_edge_pct(peak_positive, reach_above, bench.skip), log)
+        low = edge_search(bench, tuning, -1, predicted_edge_pct(peak_negative, reach_below, bench.skip), log)
+    finally:
+        write_locked_runs(settings["dir"], log)
 
     print(f"lock_range_high_pct = {high[0]:.3f}")
     print(f"lock_range_low_pct = {low[0]:.3f}")

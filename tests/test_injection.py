@@ -1,3 +1,5 @@
+import contextlib
+import io
 import sys
 import unittest
 from pathlib import Path
@@ -167,6 +169,80 @@ class LockCheck(unittest.TestCase):
         with self.assertRaises(ValueError):
             injection.repeat_error([1, 2, 3, 4, 5, 6], 4, 1, 3)
 
+
+class HoldJudgement(unittest.TestCase):
+    # every period injected: 8 settling cycles, then 16 judged
+    def settled_record(self, tail):
+        settling = [200.0, 120.0, 80.0, 60.0, 50.0, 45.0, 42.0, 40.5]
+        return np.array(settling + list(tail))
+
+    def test_held_phase_passes(self):
+        wobble = 40.0 + 0.4 * np.array([1, -1] * 8)
+        phases = self.settled_record(wobble)
+        repeat, slope = injection.hold_figures(phases, 1)
+        self.assertAlmostEqual(repeat, 0.8, places=9)
+        self.assertAlmostEqual(slope, 0.0, places=9)
+        self.assertTrue(injection.holds(repeat, slope))
+        self.assertEqual(injection.settling_cycle(phases, 1), 5)
+
+    def test_drift_of_half_a_degree_fails(self):
+        for sign in (1, -1):
+            phases = self.settled_record(40.0 + sign * 0.5 * np.arange(16))
+            repeat, slope = injection.hold_figures(phases, 1)
+            self.assertAlmostEqual(repeat, 0.5, places=9)
+            self.assertAlmostEqual(slope, sign * 0.5, places=9)
+            self.assertFalse(injection.holds(repeat, slope))
+
+    def test_drift_across_zero_is_unwrapped(self):
+        phases = self.settled_record(np.mod(356.0 + 0.5 * np.arange(16), 360.0))
+        repeat, slope = injection.hold_figures(phases, 1)
+        self.assertAlmostEqual(slope, 0.5, places=9)
+        self.assertFalse(injection.holds(repeat, slope))
+
+    def test_slip_fails_in_both_orders(self):
+        tail = np.full(16, 40.0)
+        late = tail.copy()
+        late[12:] += 180.0
+        early = tail.copy()
+        early[:3] += 180.0
+        for record in (late, early):
+            phases = self.settled_record(record)
+            repeat, slope = injection.hold_figures(phases, 1)
+            self.assertAlmostEqual(repeat, 180.0)
+            self.assertFalse(injection.holds(repeat, slope))
+        self.assertIsNone(injection.settling_cycle(self.settled_record(late)[:21], 1))
+
+    def test_limits_are_exact(self):
+        self.assertTrue(injection.holds(3.0, 0.29))
+        self.assertFalse(injection.holds(3.01, 0.0))
+        self.assertFalse(injection.holds(0.0, 0.3))
+        self.assertFalse(injection.holds(0.0, -0.3))
+
+    def test_gated_pattern_repeats_one_period_later(self):
+        pattern = np.array([40.0, 70.0, 44.0, 41.0] * 4)
+        phases = self.settled_record(pattern)
+        self.assertGreater(injection.hold_figures(phases, 1)[0], 20.0)
+        repeat, slope = injection.hold_figures(phases, 4)
+        self.assertAlmostEqual(repeat, 0.0)
+        self.assertAlmostEqual(slope, 0.0)
+
+    def test_short_or_garbled_record_fails(self):
+        phases = self.settled_record(np.full(16, 40.0))
+        with self.assertRaises(ValueError):
+            injection.hold_figures(phases[:-1], 1)
+        with self.assertRaises(ValueError):
+            injection.hold_figures([], 1)
+        garbled = phases.copy()
+        garbled[15] = np.nan
+        with self.assertRaises(ValueError):
+            injection.hold_figures(garbled, 1)
+        with self.assertRaises(ValueError):
+            injection.hold_figures(phases, 1, cycles=6)
+        with self.assertRaises(ValueError):
+            injection.settling_cycle(garbled, 1)
+
+
+class EdgeBracket(unittest.TestCase):
     def test_bisect_edge(self):
         self.assertEqual(injection.bisect_edge([0.5, 0.6], [0.8, 0.7]), (0.6, 0.7))
         self.assertEqual(injection.bisect_edge([0.6, 0.5], [0.7, 0.8]), (0.6, 0.7))
@@ -213,17 +289,29 @@ class FreeFrequency(unittest.TestCase):
 
 
 class EdgeSearch(unittest.TestCase):
+    def setUp(self):
+        # the search reports each run on stderr
+        quiet = contextlib.redirect_stderr(io.StringIO())
+        quiet.__enter__()
+        self.addCleanup(quiet.__exit__, None, None, None)
+
     class FakeBench:
+        skip = False
+
         def __init__(self, edge_pct, side):
             self.edge = edge_pct
             self.side = side
             self.runs = 0
 
+        def phases(self, detuning):
+            if detuning < self.edge:
+                return np.full(24, 40.0)
+            return 40.0 + 20.0 * np.arange(24)
+
         def locked(self, tag, band, fine):
             self.runs += 1
             free = fine * 1e6
-            detuning = 100 * (free / injection.TARGET_HZ - 1) * self.side
-            return free, (5.0 if detuning < self.edge else 180.0), []
+            return free, self.phases(100 * (free / injection.TARGET_HZ - 1) * self.side)
 
     class FakeTuning:
         def code(self, target_hz):
@@ -234,25 +322,43 @@ class EdgeSearch(unittest.TestCase):
 
     def test_edge_is_bracketed_on_each_side(self):
         for side in (1, -1):
-            bench = self.FakeBench(0.62, side)
-            log = []
-            held, lost = injection.edge_search(bench, self.FakeTuning(), side, 0.6, log)
-            self.assertLess(held, 0.62)
-            self.assertGreaterEqual(lost, 0.62)
-            self.assertLessEqual(bench.runs, injection.LOCK_RUNS_MAX)
+            for edge in (0.62, 0.66, 0.75, 0.48):
+                bench = self.FakeBench(edge, side)
+                log = []
+                held, lost = injection.edge_search(bench, self.FakeTuning(), side, 0.6, log)
+                self.assertLess(held, edge)
+                self.assertGreaterEqual(lost, edge)
+                self.assertLessEqual(lost - held, 1.2 * injection.BRACKET_PCT + 1e-9)
+                self.assertLessEqual(bench.runs, injection.LOCK_RUNS_MAX)
+                self.assertEqual(len(log), bench.runs)
+
+    def test_first_run_is_at_the_prediction(self):
+        bench = self.FakeBench(0.62, 1)
+        log = []
+        injection.edge_search(bench, self.FakeTuning(), 1, 0.6, log)
+        self.assertAlmostEqual(log[0][4], 0.6, delta=0.02)
+        self.assertEqual(bench.runs, 2)
+
+    def test_drift_is_not_lock(self):
+        class Drifting(self.FakeBench):
+            def phases(self, detuning):
+                if detuning < self.edge:
+                    return np.full(24, 40.0)
+                return 40.0 + 0.5 * np.arange(24)
+        bench = Drifting(0.62, 1)
+        held, lost = injection.edge_search(bench, self.FakeTuning(), 1, 0.6, [])
+        self.assertLess(held, 0.62)
+        self.assertGreaterEqual(lost, 0.62)
 
     def test_lock_beyond_a_slip_is_not_the_edge(self):
         class Window(self.FakeBench):
-            def locked(self, tag, band, fine):
-                self.runs += 1
-                free = fine * 1e6
-                detuning = 100 * (free / injection.TARGET_HZ - 1)
-                held = detuning < 0.4 or 0.55 < detuning < 0.65
-                return free, (5.0 if held else 180.0), []
+            def phases(self, detuning):
+                held = detuning < 0.5 or 0.62 < detuning < 0.7
+                return np.full(24, 40.0) if held else 40.0 + 20.0 * np.arange(24)
         bench = Window(0.0, 1)
         held, lost = injection.edge_search(bench, self.FakeTuning(), 1, 0.6, [])
-        self.assertLess(held, 0.4)
-        self.assertLess(lost, 0.55)
+        self.assertLess(held, 0.5)
+        self.assertLess(lost, 0.62)
 
     def test_no_lock_at_all_fails(self):
         bench = self.FakeBench(0.0, 1)
