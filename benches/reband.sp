@@ -80,14 +80,17 @@ cw_fine9 fine9 vss {wire_ff*cap_scale*1e-15}
 
 * START AND STEPS
 * From zero with uic and a kick on node A, as in the tuning bench. Steps of 4 ps resolve the
-* output buffer's edges; longer ones stopped ngspice with "timestep too small".
+* output buffer's edges; longer ones stopped ngspice with "timestep too small". The stop time is
+* kept off the step grid, because at ff with 2 ps steps ngspice stopped at exactly 26 ns the same way.
 .ic v(a_p)=0.3 v(a_n)=0
 .options method=trap abstol=1e-10 vntol=1e-5
-.tran 4p 26n 0 4p uic
+.tran 4p 26.00037n 0 4p uic
 
-* FREQUENCY BEFORE, 0.5 NS AFTER AND LONG AFTER THE CHANGE
-* f_after is the first full cycle that starts 0.5 ns or more after the change; f_settled counts
-* eight cycles from 14 ns after it, seven time constants of the bank plates' resistors.
+* FREQUENCY BEFORE, 0.5 NS AFTER, AT THE NEXT PULSE AND LONG AFTER THE CHANGE
+* The band changes just after a pulse, so the next pulse comes 4 ns later. f_after is the first
+* full cycle that starts 0.5 ns or more after the change, f_next counts four cycles from 3.5 ns
+* after it, which straddle the next pulse, and f_settled counts eight cycles from 14 ns after it,
+* seven time constants of the bank plates' resistors.
 bswing swing 0 v=v(a_p)-v(a_n)
 
 .control
@@ -96,16 +99,24 @@ run
 let change = 8e-9
 let from_before = change - 2.2e-9
 let from_after = change + 0.5e-9
+let from_next = change + 3.5e-9
 let from_settled = change + 14e-9
 meas tran period_before trig v(swing) val=0 rise=1 td=$&from_before targ v(swing) val=0 rise=9 td=$&from_before
 meas tran period_after trig v(swing) val=0 rise=1 td=$&from_after targ v(swing) val=0 rise=2 td=$&from_after
+meas tran period_next trig v(swing) val=0 rise=1 td=$&from_next targ v(swing) val=0 rise=5 td=$&from_next
 meas tran period_settled trig v(swing) val=0 rise=1 td=$&from_settled targ v(swing) val=0 rise=9 td=$&from_settled
 let f_before_ghz = 8/period_before/1e9
 let f_after_ghz = 1/period_after/1e9
+let f_next_ghz = 4/period_next/1e9
 let f_settled_ghz = 8/period_settled/1e9
 let reband_error_pct = 100*(f_after_ghz/f_settled_ghz - 1)
-print f_before_ghz f_after_ghz f_settled_ghz
+let next_pulse_error_pct = 100*(f_next_ghz/f_settled_ghz - 1)
+print f_before_ghz
+print f_after_ghz
+print f_next_ghz
+print f_settled_ghz
 print reband_error_pct
+print next_pulse_error_pct
 let end_time = time[length(time) - 1]
 print end_time
 .endc
