@@ -18,9 +18,13 @@ Pulse widths from benches/pulse_gen.sp with the committed cells (schematic, run 
 benches/injection.py drives dorilo_osc with inj_switch, pulse_gen and ref_buffer at ratio 18 (reference 250 MHz), with both samplers, out_buffer and a divider input as loads. The reference comes through 200 Ohm with 30 ps edges, and every logic input comes from a kit inverter. It runs in three steps:
 - A free run of the band that holds 4.5 GHz, with the fine code stepped inside the run, measures the free-running frequency over whole reference periods with the reference running. It also gives the phase step that the strobes take from the tank at each reference edge.
 - Sixteen single pulses on the free-running tank, a few nanoseconds apart and each placed for a chosen phase error, give the correction curve. The phase error is the free-running tank's phase at the release (the 50% point of the pulse's falling edge), positive when its rising crossing came first. The correction is judged from the settled tank just before the next pulse, carried back to the release, without the strobes' step. The curve repeats every 180 degrees and is written to correction_curve.csv in the run folder.
-- Locked runs with the operating pattern (a pulse skipped after the first one and then one in four, gate high in the cycle before the skipped pulse) at detunings set by the fine code. Each run measures its own free-running frequency over one reference period before injection starts. A run holds lock when the phase of the skipped cycle and of the cycle after it repeats within 30 degrees one pattern period later. The search starts from the edge the curve predicts and stops once a held and a slipped detuning bracket the edge on each side.
+- Locked runs with a pulse in every reference period at detunings set by the fine code. Each run measures its own free-running frequency over one reference period before injection starts, and then injects 24 periods. The tank's phase is read half a reference period after each edge.
 
-The bench prints lock_range_pct (the smaller side), lock_range_high_pct and lock_range_low_pct (the largest detuning held), lost_high_pct and lost_low_pct (the smallest that slipped), the peak corrections, the no-work phase, the collapse and cpu_s. `--every-pulse` locks with a pulse in every cycle, `--width` sets another width code, and `--curve-only` stops after the curve.
+A run holds lock when, over the 16 periods that follow the first 8, the phase repeats within 3 degrees from one period to the next and its slope over the last 8 periods stays under 0.3 degrees a period. A slip moves the phase by 180 degrees and a tank that is not held drifts, so either fails. The first run is placed at the edge that the curve predicts for a pulse every period. The next runs step away from it by 0.05% of detuning, doubling the step, until a held and a lost run bracket the edge, and a bracket wider than about 0.05% is halved. Every run is written to locked_runs.csv with its repeat error, slope and the period from which it stays within 3 degrees.
+
+The eight settling periods come from two development runs of 40 periods with the same deck at ss (schematic, run folder /work/runs/inj/dev). At +0.689% the phase stayed within 3 degrees from period 4, and at -0.761% from period 5, ringing about its settled value with the sign alternating. A run that needs more than eight periods is counted as lost, so the edges found are on the safe side.
+
+The bench prints lock_range_pct (the smaller side), lock_range_high_pct and lock_range_low_pct (the largest detuning held), lost_high_pct and lost_low_pct (the smallest that was lost), settle_cycles, the peak corrections, the no-work phase, the collapse, curve_every_pulse_pct (the edge the curve predicts) and cpu_s. `--gated` runs the earlier pattern (a pulse skipped after the first one and then one in four, gate high in the cycle before the skipped pulse) with the same judgement applied one pattern period apart, `--width` sets another width code, and `--curve-only` stops after the curve.
 
 ## Correction curve
 
@@ -34,7 +38,16 @@ A tank at -74.7 degrees flips to the other polarity. A pulse does no work at +6.
 
 ## Lock range
 
-The smaller side of the range held with the operating pattern sets lock_range_pct.
+With a pulse in every period the smaller side of the range sets lock_range_pct. The figures below come from `signoff sim signoff/dorilo.toml injection --corner ss` on commit 54d4b34, code 10, with the cells of commit 2da63f2 (schematic, pre-layout, log and locked_runs.csv in /work/runs/inj/signoff_ss).
+
+| side | held | lost | repeat error, held / lost | the lost run |
+|---|---|---|---|---|
+| high (fast tank) | +0.744% | +0.787% | 0.24 / 165.9 deg | slips twice in the 16 judged periods |
+| low (slow tank) | -0.980% | -1.028% | 2.24 / 10.24 deg | rings at half the reference rate, decaying by about 7% a period, and is still 3.9 degrees from one period to the next at the end |
+
+lock_range_pct is 0.744 against the specification's 1.0%, and the bench took 770.7 CPU seconds (map, curve and four locked runs). The curve of the same run peaks at +45.7 and -109.5 degrees, does no work at +6.4 degrees (3.97 ps) and leaves at most 3.16% of the swing on node A. It predicts 0.705% for a pulse every period, and the held run at +0.744% removes 48 degrees a period, a little more than the single-pulse peak. Note that the low side's lost run did not slip. Its edge is set by how fast the ringing dies within the window, so a longer window would move it out, but the high side is the smaller one either way. Holding 1.0% on the high side needs 65 degrees from each pulse, so the early peak of the curve must grow by about 18 degrees.
+
+Earlier runs used the gated pattern and a looser judgement (two compared cycles after three settling cycles, with a 30 degree repeat). They are kept for the record.
 
 | run | core and switches | code | held high | slipped high | held low | slipped low | lock_range_pct | cpu_s |
 |---|---|---|---|---|---|---|---|---|
@@ -44,9 +57,9 @@ The smaller side of the range held with the operating pattern sets lock_range_pc
 | ss_w11 | earlier, 2 x 110 fins | 11 | +0.377% | +0.448% | -0.244% | -0.309% | 0.244 | 695 |
 | ss2, ss3 | earlier, 2 x 110 fins | 10 | +0.408% | +0.563% | -0.382% | -0.403% | 0.382 | about 830 |
 
-All at ss, schematic; the sign-off run is a run of `.ci/run` on a clean clone, the others are in /work/runs/inj. The parked plates take away the slow drift of the off bits, which widened both sides. Runs final_ss2 and final_ss_w01 are the bench as committed (three settling cycles, two compared cycles). Run final_ss, with five settling cycles and three compared cycles, found the same edges for code 10 in 792 CPU seconds. The runs on the earlier core judged lock after one settling cycle, so their edges are less certain.
+All at ss, schematic. The sign-off run is a run of `.ci/run` on a clean clone, and the others were in /work/runs/inj. The parked plates take away the slow drift of the off bits, which widened both sides. The runs on the earlier core judged lock after one settling cycle, so their edges are less certain.
 
-The specification's 1.0% is out of reach with the operating pattern. A pulse can remove an error only up to the point where the tank flips to the other polarity, and the two flip points lie 180 degrees apart. The pulse after a skipped one sees two periods of drift, so the drifts per period that the two sides can hold add up to at most 90 degrees, and the smaller side is at most 45 degrees a period, 45 / (360 x 18) = 0.69%. The sign-off run of commit 90d621f holds 0.700 + 0.566 = 1.27% in all, 82 degrees. Holding 1.0% would need 130 degrees of correction from one pulse. With a pulse in every cycle the curve predicts 0.70% (curve_every_pulse_pct, no locked run), also short of 1.0%.
+The gated pattern cannot reach 1.0%. A pulse can remove an error only up to the point where the tank flips to the other polarity, and the two flip points lie 180 degrees apart. The pulse after a skipped one sees two periods of drift, so the drifts per period that the two sides can hold add up to at most 90 degrees, and the smaller side is at most 45 degrees a period, 45 / (360 x 18) = 0.69%.
 
 ## Residuals for the tracker
 

@@ -83,6 +83,16 @@ The worst seed at the bottom of ff, 125 C (2.82 GHz) leaves 6% against 3.0 GHz, 
 
 A bank bit that turns on settles within a few cycles. A bit that turns off leaves its plates at vss, and the resistor across each unit capacitor brings them to the tank's common mode with a time constant of 2 ns. At ss, 125 C and fine 567, f was 0.23% above its settled value 0.5 ns after the change from band 8 to 7 and 0.18% after the change from band 15 to 7 (both turn bit 3 off), against the re-band budget of 0.25% (benches/reband.sp, schematic, pre-layout, run folder /work/runs/tuning/reband, commit b0406be). The note "Oscillator: slow frequency drift after a bank bit turns off" records the runs.
 
+The band changes just after a pulse, so the off bits must have settled to within 0.05% of f by the next pulse, 4 ns later. The re-band deck reads f over four cycles from 3.5 ns after the change, which straddle that pulse, and benches/reband.py runs it at ss, 125 C and at ff, -40 C (schematic, pre-layout, run folder /work/runs/inj/reband, commit d790de2):
+
+| condition | change | bits | 0.5 ns after | at the next pulse |
+|---|---|---|---|---|
+| ss 125 C, fine 567 | band 8 to 7 | bit 3 off, bits 0 to 2 on | +0.232% | +0.0009% |
+| ff -40 C, fine 512 | band 32 to 31 | bit 5 off, bits 0 to 4 on | -0.021% | -0.0021% |
+| ff -40 C, fine 512 | band 48 to 47 | bit 4 off, bits 0 to 3 on | -0.008% | -0.0009% |
+
+Every change is within 0.05% at the next pulse.
+
 ## Start-up and enable
 
 With osc_en low the supply switch is open and the rails fall towards vss. When osc_en rises, the rails charge through the feed resistors in about 0.2 ns. In the tuning testbench (0.3 V differential on node A at the start, osc_en rising at 50 ps) every band of every condition reached 90% of its final swing within 1.3 ns (ss, -40 C, band 63, the slowest). From a 0.05 V kick with osc_en rising at 0.2 ns, band 63 reached 90% at 1.34 ns at ss, -40 C, 1.24 ns at ss, 125 C and 0.90 ns at tt (quick decks, run folder /work/runs/osc/wip/checks).

@@ -27,3 +27,5 @@ Both meet the re-band budget of 0.25%, the adjacent step from band 8 to 7 by a s
 | band 48 to 47 | bit 4 off, bits 0 to 3 on | 3.2386 | 3.2388 | -0.01% |
 
 At ff the plates settle within the first window, since the resistors are scaled down with res_scale and the swing is larger. Corners other than ss 125 C and ff -40 C were not run.
+
+The deck now also reads f over four cycles from 3.5 ns after the change, which straddle the next pulse, and benches/reband.py writes and runs its copies at ss, 125 C and ff, -40 C. At ff with 2 ps steps ngspice stopped with "timestep too small" at exactly the stop time of 26 ns, so the stop time was moved off the step grid (26.00037 ns). On commit d790de2 (schematic, pre-layout, run folder /work/runs/inj/reband) f was +0.0009% from its settled value at the next pulse after band 8 to 7 at ss, and -0.0021% and -0.0009% after bands 32 to 31 and 48 to 47 at ff, against 0.05%. The 0.5 ns figures repeat those above (+0.232%, -0.021%, -0.008%).
