@@ -59,6 +59,8 @@ Earlier runs used the gated pattern and a looser judgement (two compared cycles 
 
 All at ss, schematic. The sign-off run is a run of `.ci/run` on a clean clone, and the others were in /work/runs/inj. The parked plates take away the slow drift of the off bits, which widened both sides. The runs on the earlier core judged lock after one settling cycle, so their edges are less certain.
 
+The same bench with `--gated`, with the cells and header of the sign-off run above, held +0.366% and lost +0.466% on the high side, and held -0.602% and lost -0.658% on the low side, in 1,534 CPU seconds (schematic, run folder /work/runs/inj/gated_ss). The high side's bracket stayed 0.1% wide after five runs. Its lost run at +0.466% did not slip but stayed within 3 degrees only from period 12, after the settling window. The stricter judgement halves the high side that the looser one gave on the same cells.
+
 The gated pattern cannot reach 1.0%. A pulse can remove an error only up to the point where the tank flips to the other polarity, and the two flip points lie 180 degrees apart. The pulse after a skipped one sees two periods of drift, so the drifts per period that the two sides can hold add up to at most 90 degrees, and the smaller side is at most 45 degrees a period, 45 / (360 x 18) = 0.69%.
 
 ## Residuals for the tracker
