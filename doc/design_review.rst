@@ -269,3 +269,182 @@ answered in the design that followed. The figures are from the schematic
        release inferred from the pulse, with the sampler's stated dead band
        (2.9, 2.4 and 2.1 ps at tt, ss and ff, plus its trim residual).
      - ``loop`` bench at every corner.
+
+Review of every corner on transistors
+-------------------------------------
+
+The loop at every corner (commit 2da63f2) was reviewed by reading its
+netlists, benches, notes, pending list and the figures of its sign-off
+rehearsals, with one CI run on a clean clone. The plan's injection, bias,
+budget and verification sections changed with these findings. No limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - No constant-gm bias was built and the rails were fed from vdd through
+       resistors, so f moved 0.23% per mV of vdd (tt, band 14). The tracker
+       follows about 8 mV/us, so a 2.5 mV step faster than that slips the
+       tank at ss, and 1 mV gives about 9 ps of drift a period.
+     - no row saw it; no product runs on a 0.7 V +-5% rail like this
+     - A constant-gm core, a Vgs/R reference and a servo that holds the rail
+       current were built and measured at 0.006 to 0.008% per mV, but are not
+       in the committed core yet (note: servo rail feed built, not taken in).
+       The committed core still moves 0.23% per mV.
+     - ``supply`` bench at tt, ss and ff (``pushing_pct_per_mv``, in CI);
+       supply term in the ``model`` bench; ``supply_pushing`` and
+       ``constant_gm_bias`` in ``signoff/pending``. The start-up bench is
+       built and runs once the bias is in. The 10 mV step on the locked loop
+       comes with the steady deck.
+   * - 22
+     - With one pulse in four skipped, the pulse after a skip removes two
+       periods of drift between flip points 180 degrees apart, so a side holds
+       at most 0.69% at N = 18. The bench judged a locked run over 2 cycles
+       with a 30 degree repeat, which passes a drift of 7.5 degrees a cycle.
+     - blocks ``lock_range``; its best figure was unproven
+     - The injection bench locks with a pulse in every period, the pattern the
+       next detector runs in operation, and judges each run over 16 periods
+       after 8 with a 3 degree repeat and a slope under 0.3 degrees a period.
+       The smaller side is 0.744% at ss on the committed cells. The injection
+       model's amplitude state comes with the model.
+     - ``injection`` bench at ss (``lock_range_pct``, both sides printed);
+       ``lock_range`` stays in ``signoff/pending`` with its attempts.
+   * - 23
+     - The spur of -30.6 dBc at ss sits at 62.5 MHz, the skip pattern's rate,
+       and the tracker balances where ``sampler_a`` decides, 6.6 ps after the
+       point where a pulse does no work.
+     - blocks ``spur``
+     - No pulse is to be skipped in operation, and the detector's decision
+       point is to be trimmed to within 1 ps of that point and held there over
+       temperature, with a steady deck started in lock.
+     - The detector, its trim and the steady deck are the next circuit step;
+       ``spur`` stays in ``signoff/pending`` until then.
+   * - 24
+     - The overlap match is learned at the search's temperature and used at
+       another. Band ratios hold over temperature, but the fine span moved
+       from 15.3% to 12.2% of f at ss, so a match learned at -40 C lands
+       about 1.4% off at 125 C.
+     - blocks ``ramp_slips``, ``ramp_detuning`` at ss
+     - A flat span needs the rail feed: the resistor feed narrows it by about
+       20% of itself, the servo feed by 13.5 to 14%. Neither meets 3.5%; the
+       other way, a temperature code for the stored match, is open.
+     - ``tuning`` bench prints every band's span at -40 and 125 C;
+       ``fine_span_temperature`` in ``signoff/pending``. The re-band bench with
+       the match learned at the other end comes with the logic.
+   * - 25
+     - ``ramp_detuning`` allows 30% of the lock range, 0.17% at 0.566%, while
+       the tracker's held offset and the bank's off-bit settling already add
+       to 0.21 to 0.23%.
+     - blocks ``ramp_detuning`` at ss
+     - The bank's off bits settle to within 0.0009% (ss, bit 3) and 0.0021% (ff,
+       bit 5) of f by the next pulse, so the off-bit term is gone. The held
+       offset and the lock range follow the detector.
+     - ``benches/reband.py`` at ss 125 C and ff -40 C (``make reband``,
+       outside CI).
+   * - 26
+     - A clean clone of commit 2da63f2 took 131 CPU minutes and 32 minutes on
+       8 cores, and 85 minutes pinned to 2 cores; the planned steady deck,
+       the model's fits and three more faults would add about 150 CPU
+       minutes.
+     - no landing on a smaller machine
+     - One ngspice process a bench, the new benches kept short (supply about
+       35 CPU s a corner, the supply term about 13 s); the loop's time points and
+       the specification's two runs come with the detector step.
+     - CI time and CPU in the README; ``ci_budget`` in ``signoff/pending``
+       while it is missed.
+   * - 27
+     - The crossings (slow and cold, fast and hot at low supply, passives
+       against transistors) were never run, and the divider only at 4 GHz.
+     - the corners are not closed
+     - Each block's shortest bench is to run once at the crossings, the
+       divider at the band search's highest frequency (about 5.4 GHz at ss
+       -40 C) and at 3.0 GHz at ff 125 C.
+     - Not run yet; the crossings document comes with the detector step.
+   * - 28
+     - The jitter budget's realignment factor (1.12 at tt) was in effect a
+       two-point slope taken 10 to 22 ps from the crossing at a 0.3% detune,
+       not at the lock point held in operation.
+     - the oscillator's share of jitter understated by about a tenth at tt
+     - The factor is to be taken on the operating pattern at the lock point
+       the tracker holds, as a regression over at least 8 pulses with errors
+       of both signs, printed with its spread.
+     - Built with the every-period detector (next step); the model bench
+       still uses the two-point figure.
+
+Review of the every-period plan
+-------------------------------
+
+The plan's every-period injection, detector trim, bias and budget changes were
+reviewed by reading and arithmetic against the design of commit 2da63f2.
+Nothing was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 29
+     - The 1.09% budget left out the tank's speed-up while its swing
+       recovers: the single-pulse curve at ss peaks at +45.0 degrees for an
+       early tank and -103.7 for a late one, so with every period injected
+       the early side holds 0.69%. 1.09% needs about 71 degrees.
+     - ``lock_range`` unmet after the change made to meet it
+     - neg_res at 56 fins and longer pulse widths lift the early peak at ss from
+       45.7 to 67.8 degrees on the resistor feed. They are not in the committed
+       cells, because the skipped-cycle sampler then decides wrongly at ss; they
+       come with the detector. The rest of the phase gain is the rail's
+       response to the collapse (ideal rails give +98 degrees).
+     - ``injection`` bench at ss, both edges with every period injected;
+       ``tuning`` bench prints frequency against swing (``am_pm_30_pct``,
+       ``am_pm_60_pct``) at every condition.
+   * - 30
+     - A trim made against the skipped-cycle reading copies that reading's
+       offset (6.6 ps at ss), and a trim made in one polarity or at one ratio
+       is wrong in the other (1.6 ps between polarities, 2.5 ps between N = 12
+       and 16); a ``div_out`` reading multiplied by the polarity makes the loop
+       positive in one polarity.
+     - ``spur`` after every start-up; lock in one polarity with the ``div_out``
+       way
+     - The trim is to balance a reading one period after a pulse against one
+       two periods after, which holds only at zero drift whatever the
+       detector's offset, with one trim per polarity and per ratio.
+     - The trim bench comes with the detector (next step).
+   * - 31
+     - With a decision every period the code lags its decision by one period,
+       so a successive approximation acts on stale signs (lock at pulse 26
+       instead of 8) and the locked loop holds a +-3 LSB limit cycle.
+     - ``lock_typical``, ``lock``; an unbudgeted tone
+     - Decide on alternate periods while acquiring, or pipeline the search;
+       set the gear and the lock detector's run limit from the limit cycle at
+       the real lag.
+     - RTL with the detector (next step); the loop today still decides in
+       skipped cycles.
+   * - 32
+     - The overlap match cannot be rescaled while locked (``div_out`` counts
+       the same whatever the span, and a count with injection off slips), so
+       finding 24 stands unless the span itself holds.
+     - ``ramp_slips``, ``ramp_detuning`` at ss
+     - As finding 24: the span is not yet flat, and the temperature code is not
+       built.
+     - ``tuning`` bench span at -40 and 125 C; ``fine_span_temperature`` in
+       ``signoff/pending``.
+   * - 33
+     - On 2 cores a clean clone runs 0.65 minutes of wall time per CPU minute,
+       and the acquire run holds about 385 time points a ns, so a 40-cycle
+       steady deck at three corners alone passes the budget.
+     - no landing on a 2-core machine once the steady deck is in
+     - At most 135 CPU minutes on 8 cores; the steady deck at ss alone; the
+       loop decks at no more than 200 time points a ns.
+     - The steady deck and the 200-point decks come with the detector step;
+       CI time and CPU in the README.

@@ -4,6 +4,8 @@ dorilo is an injection-locked clock multiplier for the forwarded clock of a die-
 
 The oscillator has no coil. Its resonator is a floating gyrator-C active inductor: two pseudo-differential inverter transconductors in a loop with the capacitance of the inner node B, so node A sees L = C_B/(gm1 gm2). A cross-coupled pair on A cancels the loss, a switched capacitor bank on A and B sets the band, and a 10-bit switched-resistor DAC on the transconductors' rails tunes finely (the rails are fed from the supply through resistors, so no current in the core is set by a device in weak inversion). Once per reference period a narrow pulse shorts node A while node B holds its state, so the tank restarts from a zero crossing at the release of the pulse. One pulse in four is skipped once locked (every other one while the tracker acquires); in a skipped cycle a sampler strobed by a replica of the release edge tells whether the free-running tank came early or late, and the logic steers the fine code. A second sampler reads the sign of V_B inside the pulse, because the tank may lock with either polarity.
 
+The lock range is judged with a pulse in every period, the pattern of the detector that will read the error in an injected cycle; until that detector is built, the loop itself still skips one pulse in four. The rails follow the supply by about 0.23% of f per mV (the supply bench prints it at every corner, and the jitter budget carries it as a separate term); the constant-gm bias and a servo that holds the rail current are designed but not yet in the core (doc/notes/osc-servo-rail-feed.md).
+
 ```
 ref_in -> ref_buffer --clk_ref--> pulse_gen --pulse--> inj_switch (across node A)
                  |                  |  \--strobe_release--> sampler_a (sign of V_A) --pd_early----+
@@ -28,7 +30,7 @@ Every figure is from the schematic (pre-layout) on transistors, or from the jitt
 | band_high | 5.425 / 5.958 GHz (ss), 7.962 / 8.553 (tt), 11.67 / 12.19 (ff) | at least 4.5 | as above | as above | as above |
 | band_overlap | 59.4 / 54.0% (ss), 77.0 / 72.0 (tt), 86.6 / 83.4 (ff) | at least 30 | as above | as above | as above |
 | band rows with doubled wire load (stretch) | low 2.582 GHz at worst (ff 125 C), high 5.299 GHz at worst (ss -40 C), overlap 53.0% at worst (ss 125 C) | as above | as above, wire_ff 0.30 | as above | as above |
-| lock_range | 0.566% (low side; high side 0.700%): not met | at least 1.0 | ss | transistors, injection bench | sign-off run of commit 90d621f |
+| lock_range | 0.744% (high side; low side 0.980%), with a pulse in every period: not met | at least 1.0 | ss | transistors, injection bench | @CIRUN@ |
 | lock_typical | 15 cycles | at most 20 cycles | tt | transistors, logic co-simulated | sign-off run of commit 90d621f (loop bench) |
 | lock | 15 cycles (tt), 16 (ss), 15 (ff); from -90 degrees 15, 16 and 15 | at most 20 cycles | every corner | as above | sign-off run of commit 90d621f; -90 degree runs in doc/loop.md |
 | spur | -30.6 dBc at 62.5 MHz: not met | at most -35 | ss | transistors, locked tail of the acquire run | sign-off run of commit 90d621f (loop bench) |
@@ -53,7 +55,7 @@ Run the tests (unit tests, logic tests, then the whole sign-off):
 
     make test
 
-One bench at one corner runs with `make tuning`, `make injection`, `make buffer` or `make model` and `CORNER=tt`, `ss` or `ff`. `make mismatch` runs the 30 mismatch seeds at tt and ff (oscillation and reach) and writes doc/mismatch.md; it takes about 40 CPU minutes and is not part of CI.
+One bench at one corner runs with `make tuning`, `make injection`, `make buffer`, `make model` or `make supply` and `CORNER=tt`, `ss` or `ff`. `make reband` runs the re-band deck at ss 125 C and ff -40 C (outside CI). `make mismatch` runs the 30 mismatch seeds at tt and ff (oscillation and reach) and writes doc/mismatch.md; it takes about 40 CPU minutes and is not part of CI.
 
 `make test` needs the sign-off tool `signoff`, installed on the machine, which judges every figure against the limits in `signoff/dorilo.limits.toml`. Only `SIGNOFF PASS`, the last line of its run, is signed off. Figures that are not met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
 

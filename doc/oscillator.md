@@ -50,6 +50,21 @@ Near 4 GHz, fine 512, with the tuning testbench's loads (inj_switch off, both sa
 
 Against the first core (35 to 40 fF a node, 93 mV at tt and 48 mV at ss) the tank has about 2.4 times the capacitance, 1.6 times the swing at tt and 2.5 times at ss. The core draws about 0.9 mW at tt, well inside its 6 mW share. The current density is set by the rail limit at ss, -40 C, so a larger current would need a proportionally larger tank and injection switch, since the switch's conductance must follow gm2 to collapse V_A to 1%.
 
+## Frequency against swing
+
+The tank runs faster while its swing is small, which is what takes from the early side of the injection's correction curve. The tuning testbench measures it once per condition: it holds node A shorted through the inj_switch while the rails settle, kicks the tank, and reads the frequency of each half cycle against the single-ended swing as the tank grows. It prints the shift at 30% and 60% of the settled swing against the settled frequency (am_pm_30_pct, am_pm_60_pct), in the band that holds 4.5 GHz at ss and 4.0 GHz otherwise, for about 5 CPU seconds.
+
+| condition | f (GHz) | swing (mV) | at 30% | at 60% |
+|---|---|---|---|---|
+| ss -40 C | 4.521 | 158 | +31.5% | +29.7% |
+| ss 125 C | 4.518 | 118 | +18.1% | +13.6% |
+| tt -40 C | 4.020 | 157 | +34.6% | +25.9% |
+| tt 125 C | 4.018 | 116 | +17.6% | +12.4% |
+| ff -40 C | 4.019 | 155 | +34.2% | +22.5% |
+| ff 125 C | 4.018 | 115 | +16.3% | +11.3% |
+
+Tuning bench of commit b8a212b at ss, tt and ff, wire_ff 0.15, on the cells of commit 2da63f2 (schematic, pre-layout). The shift comes from the rails: the inverters run near weak inversion, so they draw less current at a small swing, the rails rise, and every gm rises with them. With both rails held by ideal sources the tank runs 5.0% slow at 30% of its swing instead (ss 125 C, band 4). The tank grows from the kick to its full swing in three to five half cycles, so the figures are interpolated between few points. The note "Injection: the early side of the correction curve and the rail" gives the attempts on the correction curve.
+
 ## Band plan
 
 Tuning testbench, one transient per band with the fine code stepped from 0 to 1023, schematic with the inj_switch, sampler and out_buffer cells as load, pre-layout (run folder /work/runs/tuning/r5, commit 797174d, wire_ff 0.15). No run of the twelve conditions stopped.
