@@ -531,3 +531,78 @@ def spur_dbc(time, value, start, stop, carrier, pattern, span=0.5):
             if worst is None or ratio_db > worst[0]:
                 worst = (ratio_db, sign * harmonic * pattern)
     return worst
+
+
+# FREQUENCY AGAINST SWING
+
+def half_cycles(time, value):
+    """Frequency and single-ended peak of every half cycle of a differential swing.
+
+    A half cycle runs from one zero crossing to the next, in either direction. Returns arrays
+    (mid time, frequency in Hz, peak in V), where the peak is half the largest differential value
+    inside the half cycle, the single-ended swing of a balanced pair.
+    """
+    time, value = _waveform(time, value)
+    edges = np.sort(np.concatenate((crossings(time, value, 0.0, 1), crossings(time, value, 0.0, -1))))
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} zero crossings, at least 2 needed for a half cycle")
+    middles = 0.5 * (edges[1:] + edges[:-1])
+    hertz = 0.5 / np.diff(edges)
+    peaks = np.empty(middles.size)
+    for index, (begin, end) in enumerate(zip(edges[:-1], edges[1:])):
+        inside = (time > begin) & (time < end)
+        peaks[index] = 0.5 * float(np.max(np.abs(value[inside]))) if inside.any() else 0.0
+    return middles, hertz, peaks
+
+
+def swing_frequency(time, value, start, fractions, settled_count=6, frequency_spread=0.002, swing_spread=0.02):
+    """Frequency at fractions of the settled swing against the settled frequency, in percent.
+
+    The record must hold an oscillation that grows from a small start after start and settles:
+    the last settled_count half cycles give the settled frequency and swing, and must agree within
+    frequency_spread and swing_spread of their means. For each fraction, the frequency is
+    interpolated in swing between the last half cycle of the growth below that share of the
+    settled swing and the first one at or above it. Returns (settled Hz, settled single-ended
+    swing in V, {fraction: percent}).
+    """
+    time, value = _waveform(time, value)
+    start = _number("start", start)
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:g} s is outside the record ({time[0]:g} to {time[-1]:g} s)")
+    if settled_count is None or int(settled_count) != settled_count or settled_count < 2:
+        raise ValueError(f"settled_count must be an integer of at least 2, not {settled_count!r}")
+    settled_count = int(settled_count)
+    fractions = [_number("fraction", fraction) for fraction in fractions]
+    if not fractions or any(not 0 < fraction < 1 for fraction in fractions):
+        raise ValueError(f"every fraction must lie between 0 and 1, not {fractions!r}")
+
+    inside = time >= start
+    middles, hertz, peaks = half_cycles(time[inside], value[inside])
+    if hertz.size < settled_count + 2:
+        raise ValueError(f"{hertz.size} half cycles after the start, {settled_count + 2} needed")
+    settled_hz = float(np.mean(hertz[-settled_count:]))
+    settled_v = float(np.mean(peaks[-settled_count:]))
+    if settled_v <= 0:
+        raise ValueError("no swing at the end of the record")
+    if np.ptp(hertz[-settled_count:]) > frequency_spread * settled_hz:
+        raise ValueError(f"the frequency has not settled: the last half cycles span "
+                         f"{100 * np.ptp(hertz[-settled_count:]) / settled_hz:.3f}% of f")
+    if np.ptp(peaks[-settled_count:]) > swing_spread * settled_v:
+        raise ValueError(f"the swing has not settled: the last half cycles span "
+                         f"{100 * np.ptp(peaks[-settled_count:]) / settled_v:.2f}% of the swing")
+
+    grown = np.nonzero(peaks >= 0.9 * settled_v)[0]
+    growth = int(grown[0]) + 1
+    if np.any(np.diff(peaks[:growth]) <= 0):
+        raise ValueError("the swing does not grow steadily from the start to 90% of its settled value")
+    shifts = {}
+    for fraction in fractions:
+        level = fraction * settled_v
+        above = int(np.argmax(peaks[:growth] >= level))
+        if above == 0:
+            raise ValueError(f"the record starts at {100 * peaks[0] / settled_v:.0f}% of the settled swing, "
+                             f"above {100 * fraction:.0f}%")
+        low, high = peaks[above - 1], peaks[above]
+        hz = hertz[above - 1] + (hertz[above] - hertz[above - 1]) * (level - low) / (high - low)
+        shifts[fraction] = 100.0 * (hz / settled_hz - 1.0)
+    return settled_hz, settled_v, shifts

@@ -60,6 +60,18 @@ GUESS_SPAN = 1.25  # f at fine 1023 over f at fine 0, before any band is measure
 
 NEXT_STAGES = ("inj_switch", "sampler", "out_buffer")
 
+# FREQUENCY AGAINST SWING
+# One more run per condition, in the band that holds the target at the middle of its fine span:
+# the inj_switch holds node A shorted while the rails settle, then a small kick starts the tank and
+# the half cycles of its growth give the frequency against the swing.
+AM_PM_TARGET_GHZ = {"ss": 4.5}
+AM_PM_TARGET_DEFAULT_GHZ = 4.0
+AM_PM_FRACTIONS = (0.3, 0.6)
+AM_PM_HOLD_S = 1.2e-9
+AM_PM_KICK_A = 20e-6
+AM_PM_KICK_S = 15e-12
+AM_PM_CYCLES = 24  # after the kick: growth within about 5 cycles, then a settled tail
+
 
 class Unsettled(ValueError):
     """No settled window of WINDOW_CYCLES periods in a phase; ghz is the frequency seen, if any,
@@ -286,12 +298,12 @@ def rail_nets(oscillator_text, netlist_text):
     return nets
 
 
-def loads(present):
+def loads(present, pulse="0"):
     # A missing next stage is replaced by capacitors; all three missing give 1.5 fF on each node of A and 0.5 fF on each node of B.
     lines = ["* NEXT STAGES"]
     local = []
     if "inj_switch" in present:
-        lines += ["vpulse inj_pulse vss 0",
+        lines += [f"vpulse inj_pulse vss {pulse}",
                   "xinj a_p a_n inj_pulse vss inj_switch"]
         local += ["inj_pulse"]
     else:
@@ -395,6 +407,87 @@ def deck(band, times, settings):
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def am_pm_data_name():
+    return "am_pm.dat"
+
+
+def am_pm_deck(band, fine, ghz, settings):
+    """Free run of one band and fine code from a small kick, after the tank is held still."""
+    step = 1.0 / (ghz * 1e9 * STEPS_PER_CYCLE)
+    kick_at = AM_PM_HOLD_S + 30e-12
+    stop = round((kick_at + AM_PM_CYCLES / (ghz * 1e9)) * 1e12) * 1e-12 + 0.37e-12
+    bits = " ".join(f"band{k}" for k in range(6))
+    fines = " ".join(f"fine{k}" for k in range(10))
+    lines = [f"dorilo_osc frequency against swing, band {band}, fine {fine}",
+             f".include {settings['header']}",
+             f".include {settings['netlist']}",
+             f".include {settings['oscillator']}"]
+    if not settings["vdd_defined"]:
+        lines.append(f".param vdd={settings['vdd']}")
+    lines += ["",
+              "* SUPPLY AND CODES",
+              "vvss vss 0 0",
+              "vdd vdd vss {vdd}",
+              f"ven osc_en vss pulse(0 {{vdd}} {ENABLE_AT:.3e} 25p 25p 1 2)"]
+    lines += [f"vband{k} band{k} vss {'{vdd}' if band >> k & 1 else 0}" for k in range(6)]
+    lines += [f"vfine{k} fine{k} vss {'{vdd}' if fine >> k & 1 else 0}" for k in range(10)]
+    lines += [f"vgrid start_grid vss pwl({start_grid()})",
+              "",
+              "* OSCILLATOR",
+              f"xosc a_p a_n b_p b_n {bits} {fines} osc_en vdd vss dorilo_osc",
+              ""]
+    hold = f"pwl(0 {{vdd}} {AM_PM_HOLD_S:.4e} {{vdd}} {AM_PM_HOLD_S + FINE_EDGE:.4e} 0)"
+    lines += loads(settings["present"], hold)
+    wire = "{wire_ff*cap_scale*1e-15}"
+    lines.append(f"Cw_osc_en osc_en vss {wire}")
+    lines += [f"Cw_band{k} band{k} vss {wire}" for k in range(6)]
+    lines += [f"Cw_fine{k} fine{k} vss {wire}" for k in range(10)]
+    lines += ["",
+              "* START",
+              f"ikick a_n a_p pulse(0 {AM_PM_KICK_A:g} {kick_at:.4e} 5p 5p {AM_PM_KICK_S:.3g} 1)",
+              ".ic v(a_p)=0 v(a_n)=0",
+              f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g}",
+              f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
+              "",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=9",
+              "run",
+              "let swing = v(a_p) - v(a_n)",
+              f"wrdata {am_pm_data_name()} swing",
+              "let end_time = time[length(time) - 1]",
+              "print end_time",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", kick_at, stop
+
+
+def am_pm_code(table, ghz):
+    """(band, fine) that holds ghz nearest the middle of its fine span, fine linear in f, or None."""
+    table = check_table(table)
+    holding = [band for band, (low, high) in table.items() if low <= ghz <= high]
+    if not holding:
+        return None
+    band = min(holding, key=lambda band: abs(ghz - sum(table[band]) / 2) / (table[band][1] - table[band][0]))
+    low, high = table[band]
+    return band, int(round(FINE_TOP * (ghz - low) / (high - low)))
+
+
+def run_am_pm(band, fine, ghz, settings):
+    """Settled frequency (GHz), settled swing (V) and {fraction: shift in %} of one band and fine code."""
+    text, kick_at, stop = am_pm_deck(band, fine, ghz, settings)
+    path = settings["folder"] / "am_pm.sp"
+    path.write_text(text)
+    try:
+        _, cpu = spice.run(path, stop)
+        time, (swing,) = measure.read_wrdata(settings["folder"] / am_pm_data_name(), 1)
+        settled_hz, settled_v, shifts = measure.swing_frequency(time, swing, kick_at, AM_PM_FRACTIONS)
+    except (BenchError, ValueError) as error:
+        raise BenchError(f"frequency against swing, band {band}, fine {fine}: {error}") from None
+    return settled_hz / 1e9, settled_v, shifts, cpu
 
 
 # BAND ESTIMATES
@@ -632,6 +725,19 @@ def main():
             if not todo:
                 break
             measure_some(todo)
+
+    # A chosen set of bands may not hold the target; the whole plan must.
+    swing = None
+    target = AM_PM_TARGET_GHZ.get(values["corner"], AM_PM_TARGET_DEFAULT_GHZ)
+    code = am_pm_code(table, target) if table and not failures else None
+    if code is not None:
+        swing = run_am_pm(*code, target, settings)
+        log(f"frequency against swing: band {code[0]}, fine {code[1]}, {swing[0]:.4f} GHz, "
+            f"{1000 * swing[1]:.1f} mV single-ended, {swing[3]:.1f} s")
+    elif table and not failures:
+        if not arguments.bands:
+            raise BenchError(f"no measured band holds {target:g} GHz for the frequency against swing")
+        log(f"no measured band holds {target:g} GHz: no frequency against swing")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
@@ -664,6 +770,12 @@ def main():
     for band, span in sorted(figures["spans"].items()):
         print(f"span_pct_band{band:02d} = {span:.3f}")
     print(f"span_min_pct = {figures['span_min_pct']:.3f}")
+    if swing is not None:
+        settled_ghz, settled_v, shifts, _ = swing
+        print(f"am_pm_ghz = {settled_ghz:.4f}")
+        print(f"am_pm_swing_mv = {1000 * settled_v:.1f}")
+        for fraction, shift in sorted(shifts.items()):
+            print(f"am_pm_{round(100 * fraction)}_pct = {shift:.2f}")
 
 
 if __name__ == "__main__":

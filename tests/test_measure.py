@@ -636,5 +636,62 @@ class PatternSettledTest(unittest.TestCase):
             measure.lock_cycles(np.zeros(10), np.zeros(9), 5.0, 1, 3)
 
 
+def growing(settled_hz=4e9, settled_v=0.12, start_v=0.004, shift=0.10, rise_cycles=6, cycles=90, points=400):
+    """Differential swing that grows from start_v to settled_v (single-ended) with f(A) = f_s (1 + shift (1 - A / A_s))."""
+    time = np.arange(cycles * points + 1) / (settled_hz * points)
+    rate = settled_hz / rise_cycles
+    ratio = settled_v / start_v - 1.0
+    amplitude = settled_v / (1.0 + ratio * np.exp(-rate * time))
+    hertz = settled_hz * (1.0 + shift * (1.0 - amplitude / settled_v))
+    phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(0.5 * (hertz[1:] + hertz[:-1]) * np.diff(time))))
+    return time, 2.0 * amplitude * np.sin(phase)
+
+
+class SwingFrequencyTest(unittest.TestCase):
+    def test_known_shift(self):
+        # f falls linearly from 10% above f_s at no swing, so 30% of the swing is 7% up and 60% is 4%
+        time, swing = growing()
+        hertz, volts, shifts = measure.swing_frequency(time, swing, 0.0, (0.3, 0.6))
+        self.assertAlmostEqual(hertz / 4e9, 1.0, places=4)
+        self.assertAlmostEqual(volts, 0.12, places=4)
+        self.assertAlmostEqual(shifts[0.3], 7.0, delta=0.05)
+        self.assertAlmostEqual(shifts[0.6], 4.0, delta=0.05)
+
+    def test_sign_follows_the_tank(self):
+        time, swing = growing(shift=-0.05)
+        _, _, shifts = measure.swing_frequency(time, swing, 0.0, (0.3,))
+        self.assertAlmostEqual(shifts[0.3], -3.5, delta=0.1)
+
+    def test_half_cycles_of_a_sine(self):
+        time, value = sine(2e9, 30.0, 10, amplitude=0.3)
+        middles, hertz, peaks = measure.half_cycles(time, value)
+        np.testing.assert_allclose(hertz, 2e9, rtol=1e-4)
+        np.testing.assert_allclose(peaks, 0.15, rtol=1e-3)
+        self.assertEqual(middles.size, 19)
+
+    def test_start_above_the_fraction_raises(self):
+        time, swing = growing(start_v=0.05)
+        with self.assertRaises(ValueError):
+            measure.swing_frequency(time, swing, 0.0, (0.3,))
+
+    def test_unsettled_end_raises(self):
+        time, swing = growing(cycles=20, rise_cycles=6)
+        with self.assertRaises(ValueError):
+            measure.swing_frequency(time, swing, 0.0, (0.3,))
+
+    def test_garbled_records_raise(self):
+        time, swing = growing()
+        broken = swing.copy()
+        broken[500] = np.nan
+        for args in ((time, broken), (time[:-1], swing), (time[::-1], swing), (time, np.zeros(time.size))):
+            with self.subTest(), self.assertRaises(ValueError):
+                measure.swing_frequency(*args, 0.0, (0.3,))
+        for fractions in ((), (0.0,), (1.2,), ("x",)):
+            with self.subTest(fractions=fractions), self.assertRaises(ValueError):
+                measure.swing_frequency(time, swing, 0.0, fractions)
+        with self.assertRaises(ValueError):
+            measure.swing_frequency(time, swing, time[-1] + 1e-9, (0.3,))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -429,5 +429,28 @@ class RunFailures(unittest.TestCase):
                 self.assertIn(reason.split(";")[0].split(": ")[-1], str(caught.exception))
 
 
+class SwingRunCode(unittest.TestCase):
+    def test_band_centred_on_the_target(self):
+        # 3.5 GHz: band 1 holds it at 0.375 of its span, band 0 misses it, band 2 misses it
+        self.assertEqual(tuning.am_pm_code(TABLE, 3.5), (1, round(1023 * 0.375)))
+        # 3.7 GHz: band 0 at 0.1, band 1 at 0.625; band 1 is nearer its middle
+        self.assertEqual(tuning.am_pm_code(TABLE, 3.7)[0], 1)
+
+    def test_target_outside_every_band(self):
+        self.assertIsNone(tuning.am_pm_code(TABLE, 5.0))
+
+    def test_deck_holds_then_kicks(self):
+        settings = {"header": "h.sp", "netlist": "n.sp", "oscillator": "o.sp", "vdd_defined": True,
+                    "present": {"inj_switch"}}
+        text, kick_at, stop = tuning.am_pm_deck(4, 600, 4.5, settings)
+        self.assertIn("vpulse inj_pulse vss pwl(0 {vdd}", text)
+        self.assertIn("ikick a_n a_p pulse(", text)
+        self.assertGreater(kick_at, tuning.AM_PM_HOLD_S)
+        self.assertAlmostEqual((stop - kick_at) * 4.5e9, tuning.AM_PM_CYCLES, delta=0.05)
+        # fine 600 is 1001011000 in binary
+        for bit in range(10):
+            self.assertIn(f"vfine{bit} fine{bit} vss {'{vdd}' if 600 >> bit & 1 else 0}", text)
+
+
 if __name__ == "__main__":
     unittest.main()
