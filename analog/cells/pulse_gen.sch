@@ -124,12 +124,12 @@ C {lab_pin.sym} 540 390 0 0 {name=l81 lab=delayed}
 C {lab_pin.sym} 500 420 0 0 {name=l82 lab=ref_n}
 C {lab_pin.sym} 540 450 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 540 420 0 0 {name=l84 lab=vss}
-C {asap7/pfet_lvt.sym} 780 420 0 0 {name=N22 l=21n nfin=9 why="charges C1 and C2 at about 3.2 ps per width step"}
+C {asap7/pfet_lvt.sym} 780 420 0 0 {name=N22 l=21n nfin=9 why="charges C1 and C2 at about 10 ps per width step at tt"}
 C {lab_pin.sym} 800 390 0 0 {name=l85 lab=delayed}
 C {lab_pin.sym} 760 420 0 0 {name=l86 lab=ref_n}
 C {lab_pin.sym} 800 450 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 800 420 0 0 {name=l88 lab=vdd}
-C {asap7/nfet_lvt.sym} 1040 420 0 0 {name=N23 l=21n nfin=6 why="about 2 ps of RC with C1, small against the step; delayed trips N25 and N26 below 0.4 V, where an NMOS passes well"}
+C {asap7/nfet_lvt.sym} 1040 420 0 0 {name=N23 l=21n nfin=6 why="about 6 ps of RC with C1, small against the step; delayed trips N25 and N26 below 0.4 V, where an NMOS passes well"}
 C {lab_pin.sym} 1060 390 0 0 {name=l89 lab=delayed}
 C {lab_pin.sym} 1020 420 0 0 {name=l90 lab=w0}
 C {lab_pin.sym} 1060 450 0 0 {name=l91 lab=width0}
@@ -139,10 +139,10 @@ C {lab_pin.sym} 1320 390 0 0 {name=l93 lab=delayed}
 C {lab_pin.sym} 1280 420 0 0 {name=l94 lab=w1}
 C {lab_pin.sym} 1320 450 0 0 {name=l95 lab=width1}
 C {lab_pin.sym} 1320 420 0 0 {name=l96 lab=vss}
-C {asap7/cap.sym} 0 560 0 0 {name=C1 value=2.1f why="one width step, 3.2 ps"}
+C {asap7/cap.sym} 0 560 0 0 {name=C1 value=6.3f why="one width step, about 10 ps at tt; code 10 then holds the tank about 45 ps at ss, which keeps the swing of an early tank and lifts its correction"}
 C {lab_pin.sym} 0 530 0 0 {name=l97 lab=width0}
 C {lab_pin.sym} 0 590 0 0 {name=l98 lab=vss}
-C {asap7/cap.sym} 260 560 0 0 {name=C2 value=4.4f why="two width steps, a little over twice C1 since N24 passes less of the swing"}
+C {asap7/cap.sym} 260 560 0 0 {name=C2 value=13.2f why="two width steps, a little over twice C1 since N24 passes less of the swing"}
 C {lab_pin.sym} 260 530 0 0 {name=l99 lab=width1}
 C {lab_pin.sym} 260 590 0 0 {name=l100 lab=vss}
 C {asap7/nfet_lvt.sym} 520 560 0 0 {name=N25 l=21n nfin=98 why="fanout 2.7 into the reset gate"}

@@ -7,11 +7,11 @@ The operating width code is 10 (w1 high, w0 low), and the logic drives it by def
 | width code | tt | ss | ff |
 |---|---|---|---|
 | 00 | 10.2 ps | 14.1 ps | 7.6 ps |
-| 01 | 13.1 ps | 19.2 ps | 9.4 ps |
-| 10 | 16.3 ps | 24.3 ps | 11.2 ps |
-| 11 | 19.2 ps | 29.5 ps | 13.0 ps |
+| 01 | 16.6 ps | 24.8 ps | 11.4 ps |
+| 10 | 24.3 ps | 38.2 ps | 15.7 ps |
+| 11 | 31.9 ps | 51.4 ps | 19.9 ps |
 
-Pulse widths from benches/pulse_gen.sp with the committed cells (schematic, run folder /work/runs/inj/pg, k23 logs). Both strobes end an RC delay after they rise (108 ps at tt, 148 ps at ss, 76 ps at ff), because an evaluating sampler loads the tank.
+Pulse widths from benches/pulse_gen.sp with the committed cells (schematic, run folder /work/runs/amp/pg, final_tt, final_ss and final_ff). The width capacitors were tripled so that code 10 holds an early tank long enough to keep its swing (note "Injection: the early side of the correction curve and the rail"). The strobe leads the release by 7.8 ps at tt, 12.6 ps at ss and 5.5 ps at ff at code 10. Both strobes end an RC delay after they rise (108 ps at tt, 148 ps at ss, 76 ps at ff), because an evaluating sampler loads the tank.
 
 ## Testbench
 
@@ -23,6 +23,8 @@ benches/injection.py drives dorilo_osc with inj_switch, pulse_gen and ref_buffer
 The bench prints lock_range_pct (the smaller side), lock_range_high_pct and lock_range_low_pct (the largest detuning held), lost_high_pct and lost_low_pct (the smallest that slipped), the peak corrections, the no-work phase, the collapse and cpu_s. `--every-pulse` locks with a pulse in every cycle, `--width` sets another width code, and `--curve-only` stops after the curve.
 
 ## Correction curve
+
+With neg_res at 56 fins and the wider code 10, the curve at ss, 4.5 GHz peaks at +67.8 degrees early and -121.5 late, the no-work point is +8.6 degrees, the collapse 2.31% and curve_every_pulse_pct 0.950 (schematic, run /work/runs/amp/a_neg56_pg3x_w10_ss). The early side stays short of the 71 degrees that 1.09% needs, because the rails rise while the swing recovers. The table and the lock range below are from the earlier cells.
 
 The curve at ss, 4.5 GHz, code 10, on the frozen core with the committed switches (schematic, run /work/runs/inj/final_ss2):
 

@@ -9,7 +9,7 @@ We chose the resistor feed because the rail has no room for a saturated current 
 | cell | devices | size and reason |
 |---|---|---|
 | gm_cell | 4 main inverter devices, 8 common-mode inverter devices, rail capacitor | main 56 fins, common mode 45 fins (ratio 0.8 keeps the common-mode loop gain near 0.4), 280 fF on the rail |
-| neg_res | cross-coupled inverters on rail2 | 42 fins, 0.75 of the main inverter, for about 0.12 V single-ended swing at 125 C |
+| neg_res | cross-coupled inverters on rail2 | 56 fins, equal to the main inverter, so the swing recovers quickly after an injection pulse |
 | cap_bank | 22 fF fixed per side, 6 binary bits of 3.1 fF units, a resistor across each unit | series switch 2 fins a fF (Q above 30 at 4 GHz), plate holders half that, resistor 2 ns with its unit (parks an off bit's plates at the tank's common mode) |
 | fine_dac | supply switch, 200 fF feed capacitor, two fixed resistors, 10 bits of inverter, PMOS switch and two resistors | see Rail feed and fine DAC |
 | bias_cgm | two inverters | drives the supply switch's gate (ibias_p) and a buffered osc_en (ibias_n) |
