@@ -50,6 +50,21 @@ Near 4 GHz, fine 512, with the tuning testbench's loads (inj_switch off, both sa
 
 Against the first core (35 to 40 fF a node, 93 mV at tt and 48 mV at ss) the tank has about 2.4 times the capacitance, 1.6 times the swing at tt and 2.5 times at ss. The core draws about 0.9 mW at tt, well inside its 6 mW share. The current density is set by the rail limit at ss, -40 C, so a larger current would need a proportionally larger tank and injection switch, since the switch's conductance must follow gm2 to collapse V_A to 1%.
 
+## Frequency against swing
+
+The tuning testbench holds node A shorted through the inj_switch while the rails settle, kicks the tank, and reads the frequency of each half cycle against the single-ended swing as the tank grows. It prints the shift at 30% and 60% of the settled swing against the settled frequency (am_pm_30_pct, am_pm_60_pct), one run a condition in the band that holds 4.5 GHz at ss and 4.0 GHz otherwise, at about 5 CPU seconds.
+
+| condition | cells | band, fine | f (GHz) | swing (mV) | at 30% | at 60% |
+|---|---|---|---|---|---|---|
+| tt 25 C | commit 2da63f2 | 15, 523 | 4.018 | 143 | +28.6% | +20.9% |
+| ss 125 C | commit 2da63f2 | 4, 676 | 4.516 | 118 | +18.1% | +13.6% |
+| ff -40 C | commit 2da63f2 | 34, 526 | 4.017 | 155 | +34.2% | +22.5% |
+| tt 25 C | neg_res 56 fins | 13, 600 | 4.018 | 155 | +29.6% | +22.0% |
+| ss 125 C | neg_res 56 fins | 2, 509 | 4.520 | 130 | +20.7% | +16.1% |
+| ff -40 C | neg_res 56 fins | 31, 535 | 4.018 | 167 | +34.0% | +23.8% |
+
+Schematic, pre-layout, `tuning.py --bands` around the target band (run folders /work/runs/amp/t_base_* and t_final_*). The tank runs fast at low swing because the rails rise when the inverters draw less current. With both rails held by ideal sources it runs 5.0% slow at 30% instead (ss 125 C, band 4). The tank grows from the kick to its full swing in three to five half cycles, so the figures are interpolated between few points, and at -40 C the frequency still lags the swing. The figures describe the slope, not the phase gained after an injection pulse, which also follows how fast the swing recovers: the stronger neg_res raises the figures a little and still lifts the early correction.
+
 ## Band plan
 
 Tuning testbench, one transient per band with the fine code stepped from 0 to 1023, schematic with the inj_switch, sampler and out_buffer cells as load, pre-layout (run folder /work/runs/tuning/r5, commit 797174d, wire_ff 0.15). No run of the twelve conditions stopped.

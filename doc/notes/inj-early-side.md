@@ -3,7 +3,7 @@
 ## Seen
 On the core of commit 2da63f2 the single-pulse curve at ss (4.5 GHz, N = 18, width code 10) peaks at +45.7 degrees for an early tank and -109.5 for a late one. The early side needs at least 71 degrees for 1% with a pulse every period.
 
-The tuning testbench now measures frequency against swing. The tank is held by the inj_switch while the rails settle, then kicked, and the half cycles of its growth give f against the swing. At ss 125 C, band 4, fine 676 (4.516 GHz, 118 mV single-ended) the tank runs 18.1% fast at 30% of its swing and 13.6% fast at 60%. At tt 25 C (band 15) the figures are +28.6% and +20.9%, and at ff -40 C (band 35) +34.2% and +22.5%.
+The tuning testbench now measures frequency against swing. The tank is held by the inj_switch while the rails settle, then kicked, and the half cycles of its growth give f against the swing. At ss 125 C, band 4, fine 676 (4.516 GHz, 118 mV single-ended) the tank runs 18.1% fast at 30% of its swing and 13.6% fast at 60%. At tt 25 C (band 15) the figures are +28.6% and +20.9%, and at ff -40 C (band 34) +34.2% and +22.5%.
 
 ## Cause
 The frequency shift comes from the rails. The inverters of gm_cell and neg_res run near weak inversion, so their mean current grows steeply with the swing. When the swing falls, the rail current falls and the rails rise, and the gm of every inverter rises with them. A start-up with both rails held by ideal sources at 0.447 V runs 5.0% slow at 30% of the swing and 3.2% slow at 60% (ss 125 C, band 4, fine 0), so without the rail the tank even runs slow while its swing recovers.
@@ -40,3 +40,6 @@ neg_res at 70 and 84 fins gave no curve (runs a_neg70_pg3x_w10_ss, a_neg84_ss). 
 neg_res grew from 42 to 56 fins, and the pulse_gen width capacitors grew three times (C1 6.3 fF, C2 13.2 fF). Code 10 is now 24.3 ps at tt, 38.2 ps at ss and 15.7 ps at ff (benches/pulse_gen.sp, run folder /work/runs/amp/pg/final_*). The early peak at ss is 67.8 degrees, short of 71. The larger switch added only 0.5 degrees and was not taken.
 
 The rest belongs to the rail feed. Every lever inside the cells works against the rail's DC conductance. A feed that holds the rail voltage stiffly would clear the early side (the ideal-rail run reaches +98 degrees), while a current-regulated feed removes the feed resistors' share of that conductance, so we expect the early side to get worse with it. The neg_res change and the width change do not depend on the feed, but their gain was measured on the resistor feed.
+
+## Results on the taken cells
+At tt 25 C (4.5 GHz, band 9) the curve peaks at +54.6 degrees early and -121.1 late (+41 and -103 before), with the no-work point at +5.3 degrees and a collapse of 1.81% (run f_final_tt). At ff -40 C (4.5 GHz, band 27) it peaks at +47.0 and -159.9 (+37 and -149 before), with +3.3 degrees and 1.66% (run f_final_ff). Code 10 is much shorter at ff (15.7 ps) than at ss, so the ff early side gains least. The whole tuning testbench gives 0.83 to 5.06 GHz with a least overlap of 60.6% at ss -40 C (run t_final_ssm40_full) and 2.36 to 10.94 GHz with 82.1% at ff 125 C (run t_final_ff125_full), against 5.43 and 2.58 GHz before. The core draws 0.98 mW at tt 25 C, band 12, fine 600 (run folder /work/runs/amp/power), and the jitter at ss is 1.32 ps (`signoff sim signoff/dorilo.toml model --corner ss`).
