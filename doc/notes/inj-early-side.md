@@ -43,3 +43,5 @@ The rest belongs to the rail feed. Every lever inside the cells works against th
 
 ## Results on the taken cells
 At tt 25 C (4.5 GHz, band 9) the curve peaks at +54.6 degrees early and -121.1 late (+41 and -103 before), with the no-work point at +5.3 degrees and a collapse of 1.81% (run f_final_tt). At ff -40 C (4.5 GHz, band 27) it peaks at +47.0 and -159.9 (+37 and -149 before), with +3.3 degrees and 1.66% (run f_final_ff). Code 10 is much shorter at ff (15.7 ps) than at ss, so the ff early side gains least. The whole tuning testbench gives 0.83 to 5.06 GHz with a least overlap of 60.6% at ss -40 C (run t_final_ssm40_full) and 2.36 to 10.94 GHz with 82.1% at ff 125 C (run t_final_ff125_full), against 5.43 and 2.58 GHz before. The core draws 0.98 mW at tt 25 C, band 12, fine 600 (run folder /work/runs/amp/power), and the jitter at ss is 1.32 ps (`signoff sim signoff/dorilo.toml model --corner ss`).
+
+With a pulse in every period (`benches/injection.py --every-pulse`, ss, run l_final_ss_every) the tank held +1.004% and slipped at +1.270% on the high side, and held -0.948% and slipped at -1.175% on the low side, so lock_range_pct is 0.948 after three runs a side. The high side, which the early side of the curve holds, passes 1.0% although the early peak is 67.8 degrees. The run with the operating pattern (run l_final_ss) gave no figure, because its low side still held at -0.572% after the three runs the search allows.
