@@ -9,7 +9,7 @@ We chose the resistor feed because the rail has no room for a saturated current 
 | cell | devices | size and reason |
 |---|---|---|
 | gm_cell | 4 main inverter devices, 8 common-mode inverter devices, rail capacitor | main 56 fins, common mode 45 fins (ratio 0.8 keeps the common-mode loop gain near 0.4), 280 fF on the rail |
-| neg_res | cross-coupled inverters on rail2 | 42 fins, 0.75 of the main inverter, for about 0.12 V single-ended swing at 125 C |
+| neg_res | cross-coupled inverters on rail2 | 56 fins, equal to the main inverter, so the swing recovers quickly after an injection pulse |
 | cap_bank | 22 fF fixed per side, 6 binary bits of 3.1 fF units, a resistor across each unit | series switch 2 fins a fF (Q above 30 at 4 GHz), plate holders half that, resistor 2 ns with its unit (parks an off bit's plates at the tank's common mode) |
 | fine_dac | supply switch, 200 fF feed capacitor, two fixed resistors, 10 bits of inverter, PMOS switch and two resistors | see Rail feed and fine DAC |
 | bias_cgm | two inverters | drives the supply switch's gate (ibias_p) and a buffered osc_en (ibias_n) |
@@ -49,6 +49,21 @@ Near 4 GHz, fine 512, with the tuning testbench's loads (inj_switch off, both sa
 | ff 125 C | 38 | 4.033 | 122 / 120 | 0.480 / 0.475 | 1.44 | 147 / 130 | 3.50 |
 
 Against the first core (35 to 40 fF a node, 93 mV at tt and 48 mV at ss) the tank has about 2.4 times the capacitance, 1.6 times the swing at tt and 2.5 times at ss. The core draws about 0.9 mW at tt, well inside its 6 mW share. The current density is set by the rail limit at ss, -40 C, so a larger current would need a proportionally larger tank and injection switch, since the switch's conductance must follow gm2 to collapse V_A to 1%.
+
+## Frequency against swing
+
+The tuning testbench holds node A shorted through the inj_switch while the rails settle, kicks the tank, and reads the frequency of each half cycle against the single-ended swing as the tank grows. It prints the shift at 30% and 60% of the settled swing against the settled frequency (am_pm_30_pct, am_pm_60_pct), one run a condition in the band that holds 4.5 GHz at ss and 4.0 GHz otherwise, at about 5 CPU seconds.
+
+| condition | cells | band, fine | f (GHz) | swing (mV) | at 30% | at 60% |
+|---|---|---|---|---|---|---|
+| tt 25 C | commit 2da63f2 | 15, 523 | 4.018 | 143 | +28.6% | +20.9% |
+| ss 125 C | commit 2da63f2 | 4, 676 | 4.516 | 118 | +18.1% | +13.6% |
+| ff -40 C | commit 2da63f2 | 34, 526 | 4.017 | 155 | +34.2% | +22.5% |
+| tt 25 C | neg_res 56 fins | 13, 600 | 4.018 | 155 | +29.6% | +22.0% |
+| ss 125 C | neg_res 56 fins | 2, 509 | 4.520 | 130 | +20.7% | +16.1% |
+| ff -40 C | neg_res 56 fins | 31, 535 | 4.018 | 167 | +34.0% | +23.8% |
+
+Schematic, pre-layout, `tuning.py --bands` around the target band (run folders /work/runs/amp/t_base_* and t_final_*). The tank runs fast at low swing because the rails rise when the inverters draw less current. With both rails held by ideal sources it runs 5.0% slow at 30% instead (ss 125 C, band 4). The tank grows from the kick to its full swing in three to five half cycles, so the figures are interpolated between few points, and at -40 C the frequency still lags the swing. The figures describe the slope, not the phase gained after an injection pulse, which also follows how fast the swing recovers: the stronger neg_res raises the figures a little and still lifts the early correction.
 
 ## Band plan
 
