@@ -1,10 +1,11 @@
 .subckt dorilo_osc a_p a_n b_p b_n band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en vdd vss
 
-* ENABLE AND RAIL FEED
-* The rails are fed from vdd through resistors and the switched-resistor fine DAC; ibias_p is the
-* gate line of the DAC's supply switch, low while osc_en is high.
+* BIAS AND RAIL FEED
+* The rail current is the reference drop of bias_cgm (ibias_p, vdd minus a Vgs/R current
+* through a resistor) across the conductance of fine_dac, held there by fine_dac's amplifier,
+* so it does not follow vdd.
 xbias osc_en ibias_n ibias_p vdd vss bias_cgm
-xdac fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 ibias_p rail1 rail2 vdd vss fine_dac
+xdac fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 osc_en ibias_n ibias_p rail1 rail2 vdd vss fine_dac
 
 * GYRATOR
 * gm1 inverts from A to B; gm2 has its outputs crossed so the current into A has the sign of V_B

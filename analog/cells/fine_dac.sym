@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 240 -60 240 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 300 -60 300 -60 -20 {}
 T {@symname} -40 -40 0 0 0.3 0.3 {}
 T {@name} -40 -60 0 0 0.2 0.2 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=f0 dir=in}
@@ -40,18 +40,24 @@ T {f8} -55 154 0 0 0.15 0.15 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=f9 dir=in}
 L 4 -80 180 -60 180 {}
 T {f9} -55 174 0 0 0.15 0.15 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=ibias dir=in}
+B 5 -82.5 197.5 -77.5 202.5 {name=en dir=in}
 L 4 -80 200 -60 200 {}
-T {ibias} -55 194 0 0 0.15 0.15 {}
+T {en} -55 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=ibias_n dir=in}
+L 4 -80 220 -60 220 {}
+T {ibias_n} -55 214 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=ibias_p dir=in}
+L 4 -80 240 -60 240 {}
+T {ibias_p} -55 234 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=rail1 dir=inout}
 L 4 80 0 60 0 {}
 T {rail1} 55 -6 0 1 0.15 0.15 {}
-B 5 77.5 17.5 82.5 22.5 {name=rail2 dir=inout}
+B 5 -82.5 257.5 -77.5 262.5 {name=rail2 dir=in}
+L 4 -80 260 -60 260 {}
+T {rail2} -55 254 0 0 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
 L 4 80 20 60 20 {}
-T {rail2} 55 14 0 1 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=vdd dir=inout}
+T {vdd} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
 L 4 80 40 60 40 {}
-T {vdd} 55 34 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=vss dir=inout}
-L 4 80 60 60 60 {}
-T {vss} 55 54 0 1 0.15 0.15 {}
+T {vss} 55 34 0 1 0.15 0.15 {}
