@@ -103,8 +103,10 @@ Every transistor of the oscillator, its loads and the feed carried a 10 mV sigma
 | tt 25 C, band 14, 512 | 4.106 | 3.508 to 5.299 | 100.9 to 140.1 | -21.9 to 6.1 |
 | ss -40 C, band 0, 1023 | 6.503 | 5.648 to 7.407 | 110.2 to 132.7 | -5.7 to 7.3 |
 | ff 125 C, band 63, 0 | 2.115 | 1.775 to 2.777 | 88.4 to 128.7 | -22.2 to 6.3 |
+| ss 125 C, band 0, 1023 | 6.006 | 5.192 to 7.438 | | |
+| ff -40 C, band 63, 0 | 2.239 | 1.897 to 2.973 | | |
 
-The rail current spreads by about -11% to +23% over these seeds at tt, and most of it is the amplifier's offset against a drop of about 0.11 V. With the resistor feed the same seeds moved f at tt by -5% to +10%. The band plan keeps its margins at both ends, 25% above 4.5 GHz at ss, -40 C and 7.4% below 3.0 GHz at ff, 125 C, the thinnest margin of the plan. The reach from band 0 at ss, 125 C and from band 63 at ff, -40 C under mismatch was not run.
+The rail current spreads by about -11% to +23% over these seeds at tt, and most of it is the amplifier's offset against a drop of about 0.11 V. With the resistor feed the same seeds moved f at tt by -5% to +10%. Every seed reached 4.5 GHz and 3.0 GHz at the four extremes. The top keeps 25% at ss, -40 C and 15% at ss, 125 C. The bottom keeps 7.4% at ff, 125 C and only 0.9% at ff, -40 C (seed 8, 2.973 GHz), which is now the thinnest margin of the plan, since band 63 sits higher at -40 C than at 125 C.
 
 ### Start-up and power
 
@@ -123,6 +125,6 @@ The rails take longer to settle after osc_en than they did with the resistor fee
 ## Open items
 
 - The fine span changes by 13 to 14% of itself between -40 and 125 C, against 3.5%.
-- The amplifier's offset dominates the rail-current spread under mismatch, and the bottom of band 63 at ff, 125 C keeps only 7.4%.
+- The amplifier's offset dominates the rail-current spread under mismatch, and the bottom of band 63 at ff, -40 C keeps only 0.9% for the worst of 10 seeds.
 - The settling after osc_en is about ten times slower than before; the tuning and loop testbenches must allow for it.
 - The pass device nearly drops out at ss, -40 C with the largest code and vdd 5 mV low.
