@@ -23,7 +23,7 @@ C {ipin.sym} -120 420 0 0 {name=p15 lab=rail2}
 C {iopin.sym} -120 450 0 0 {name=p16 lab=vdd}
 C {iopin.sym} -120 480 0 0 {name=p17 lab=vss}
 T {sense network and pass device} -20 -60 0 0 0.25 0.25 {layer=4}
-C {asap7/res.sym} 0 0 0 0 {name=R1 value=96 why="fixed share of the rail current, about 0.11 V across it"}
+C {asap7/res.sym} 0 0 0 0 {name=R1 value=105 why="fixed share of the rail current, about 0.11 V across it"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=x}
 C {asap7/pfet_lvt.sym} 260 0 0 0 {name=N1 l=21n nfin=3200 why="pass device, wide so the loop keeps its gain with 30 mV from x to the rail (ss -40 C)"}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 800 530 0 0 {name=l97 lab=s0}
 C {lab_pin.sym} 760 560 0 0 {name=l98 lab=g0}
 C {lab_pin.sym} 800 590 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 800 560 0 0 {name=l100 lab=vdd}
-C {asap7/res.sym} 1040 560 0 0 {name=R4 value=474.7k why="1 LSB"}
+C {asap7/res.sym} 1040 560 0 0 {name=R4 value=519.7k why="1 LSB"}
 C {lab_pin.sym} 1040 530 0 0 {name=l101 lab=s0}
 C {lab_pin.sym} 1040 590 0 0 {name=l102 lab=x}
 T {bit 1} 1280 500 0 0 0.25 0.25 {layer=4}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 280 670 0 0 {name=l111 lab=s1}
 C {lab_pin.sym} 240 700 0 0 {name=l112 lab=g1}
 C {lab_pin.sym} 280 730 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 280 700 0 0 {name=l114 lab=vdd}
-C {asap7/res.sym} 520 700 0 0 {name=R5 value=237.3k why="2 LSB"}
+C {asap7/res.sym} 520 700 0 0 {name=R5 value=259.8k why="2 LSB"}
 C {lab_pin.sym} 520 670 0 0 {name=l115 lab=s1}
 C {lab_pin.sym} 520 730 0 0 {name=l116 lab=x}
 T {bit 2} 760 640 0 0 0.25 0.25 {layer=4}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 1320 670 0 0 {name=l125 lab=s2}
 C {lab_pin.sym} 1280 700 0 0 {name=l126 lab=g2}
 C {lab_pin.sym} 1320 730 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 1320 700 0 0 {name=l128 lab=vdd}
-C {asap7/res.sym} 0 840 0 0 {name=R6 value=118.7k why="4 LSB"}
+C {asap7/res.sym} 0 840 0 0 {name=R6 value=129.9k why="4 LSB"}
 C {lab_pin.sym} 0 810 0 0 {name=l129 lab=s2}
 C {lab_pin.sym} 0 870 0 0 {name=l130 lab=x}
 T {bit 3} 240 780 0 0 0.25 0.25 {layer=4}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 800 810 0 0 {name=l139 lab=s3}
 C {lab_pin.sym} 760 840 0 0 {name=l140 lab=g3}
 C {lab_pin.sym} 800 870 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 800 840 0 0 {name=l142 lab=vdd}
-C {asap7/res.sym} 1040 840 0 0 {name=R7 value=59.33k why="8 LSB"}
+C {asap7/res.sym} 1040 840 0 0 {name=R7 value=64.96k why="8 LSB"}
 C {lab_pin.sym} 1040 810 0 0 {name=l143 lab=s3}
 C {lab_pin.sym} 1040 870 0 0 {name=l144 lab=x}
 T {bit 4} 1280 780 0 0 0.25 0.25 {layer=4}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 280 950 0 0 {name=l153 lab=s4}
 C {lab_pin.sym} 240 980 0 0 {name=l154 lab=g4}
 C {lab_pin.sym} 280 1010 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 280 980 0 0 {name=l156 lab=vdd}
-C {asap7/res.sym} 520 980 0 0 {name=R8 value=29.67k why="16 LSB"}
+C {asap7/res.sym} 520 980 0 0 {name=R8 value=32.48k why="16 LSB"}
 C {lab_pin.sym} 520 950 0 0 {name=l157 lab=s4}
 C {lab_pin.sym} 520 1010 0 0 {name=l158 lab=x}
 T {bit 5} 760 920 0 0 0.25 0.25 {layer=4}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 1320 950 0 0 {name=l167 lab=s5}
 C {lab_pin.sym} 1280 980 0 0 {name=l168 lab=g5}
 C {lab_pin.sym} 1320 1010 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 1320 980 0 0 {name=l170 lab=vdd}
-C {asap7/res.sym} 0 1120 0 0 {name=R9 value=14.83k why="32 LSB"}
+C {asap7/res.sym} 0 1120 0 0 {name=R9 value=16.24k why="32 LSB"}
 C {lab_pin.sym} 0 1090 0 0 {name=l171 lab=s5}
 C {lab_pin.sym} 0 1150 0 0 {name=l172 lab=x}
 T {bit 6} 240 1060 0 0 0.25 0.25 {layer=4}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 800 1090 0 0 {name=l181 lab=s6}
 C {lab_pin.sym} 760 1120 0 0 {name=l182 lab=g6}
 C {lab_pin.sym} 800 1150 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 800 1120 0 0 {name=l184 lab=vdd}
-C {asap7/res.sym} 1040 1120 0 0 {name=R10 value=7.417k why="64 LSB"}
+C {asap7/res.sym} 1040 1120 0 0 {name=R10 value=8.12k why="64 LSB"}
 C {lab_pin.sym} 1040 1090 0 0 {name=l185 lab=s6}
 C {lab_pin.sym} 1040 1150 0 0 {name=l186 lab=x}
 T {bit 7} 1280 1060 0 0 0.25 0.25 {layer=4}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 280 1230 0 0 {name=l195 lab=s7}
 C {lab_pin.sym} 240 1260 0 0 {name=l196 lab=g7}
 C {lab_pin.sym} 280 1290 0 0 {name=l197 lab=vdd}
 C {lab_pin.sym} 280 1260 0 0 {name=l198 lab=vdd}
-C {asap7/res.sym} 520 1260 0 0 {name=R11 value=3.708k why="128 LSB"}
+C {asap7/res.sym} 520 1260 0 0 {name=R11 value=4.06k why="128 LSB"}
 C {lab_pin.sym} 520 1230 0 0 {name=l199 lab=s7}
 C {lab_pin.sym} 520 1290 0 0 {name=l200 lab=x}
 T {bit 8} 760 1200 0 0 0.25 0.25 {layer=4}
@@ -306,7 +306,7 @@ C {lab_pin.sym} 1320 1230 0 0 {name=l209 lab=s8}
 C {lab_pin.sym} 1280 1260 0 0 {name=l210 lab=g8}
 C {lab_pin.sym} 1320 1290 0 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 1320 1260 0 0 {name=l212 lab=vdd}
-C {asap7/res.sym} 0 1400 0 0 {name=R12 value=1.854k why="256 LSB"}
+C {asap7/res.sym} 0 1400 0 0 {name=R12 value=2.03k why="256 LSB"}
 C {lab_pin.sym} 0 1370 0 0 {name=l213 lab=s8}
 C {lab_pin.sym} 0 1430 0 0 {name=l214 lab=x}
 T {bit 9} 240 1340 0 0 0.25 0.25 {layer=4}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 800 1370 0 0 {name=l223 lab=s9}
 C {lab_pin.sym} 760 1400 0 0 {name=l224 lab=g9}
 C {lab_pin.sym} 800 1430 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 800 1400 0 0 {name=l226 lab=vdd}
-C {asap7/res.sym} 1040 1400 0 0 {name=R13 value=0.9271k why="512 LSB"}
+C {asap7/res.sym} 1040 1400 0 0 {name=R13 value=1.015k why="512 LSB"}
 C {lab_pin.sym} 1040 1370 0 0 {name=l227 lab=s9}
 C {lab_pin.sym} 1040 1430 0 0 {name=l228 lab=x}
 C {asap7/wire_load.sym} 1300 1400 0 0 {name=Cw_x}

@@ -106,7 +106,7 @@ Every transistor of the oscillator, its loads and the feed carried a 10 mV sigma
 | ss 125 C, band 0, 1023 | 6.006 | 5.192 to 7.438 | | |
 | ff -40 C, band 63, 0 | 2.239 | 1.897 to 2.973 | | |
 
-The rail current spreads by about -11% to +23% over these seeds at tt, and most of it is the amplifier's offset against a drop of about 0.11 V. With the resistor feed the same seeds moved f at tt by -5% to +10%. Every seed reached 4.5 GHz and 3.0 GHz at the four extremes. The top keeps 25% at ss, -40 C and 15% at ss, 125 C. The bottom keeps 7.4% at ff, 125 C and only 0.9% at ff, -40 C (seed 8, 2.973 GHz), which is now the thinnest margin of the plan, since band 63 sits higher at -40 C than at 125 C.
+The rail current spreads by about -11% to +23% over these seeds at tt, and most of it is the amplifier's offset against a drop of about 0.11 V. With the resistor feed, seeds 1 to 10 moved f at tt by -5% to +10% (doc/oscillator.md). Every seed reached 4.5 GHz and 3.0 GHz at the four extremes. The top keeps 25% at ss, -40 C and 15% at ss, 125 C. The bottom keeps 7.4% at ff, 125 C and only 0.9% at ff, -40 C (seed 8, 2.973 GHz), which is now the thinnest margin of the plan, since band 63 sits higher at -40 C than at 125 C.
 
 ### Start-up and power
 
