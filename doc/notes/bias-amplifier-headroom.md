@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With a four-device stack of 16-fin inputs and a two-device stack of 4-fin PMOS loads, the error amplifier left x 9 to 24 mV away from the reference level at tt, ss, 125 C and ff, 125 C, and its offsets under mismatch spread by up to 44 mV (quick decks, schematic, pre-layout, run folders /work/runs/bias/t9 and /work/runs/bias/mm2).
+With a four-device stack of 16-fin inputs and a two-device stack of 4-fin PMOS loads, the error amplifier left x 9 to 24 mV away from the reference level at tt, ss, 125 C and ff, 125 C, and its offsets under mismatch spread by up to 44 mV (quick decks on draft cells before commit 7035711, schematic, pre-layout, run folders /work/runs/bias/t9 and /work/runs/bias/mm2).
 
 ## Cause
 

@@ -6,14 +6,14 @@ I_rail = (R2 / R1) x Vgs(N1) x G(code),
 
 where R1 and R2 are the reference resistors of bias_cgm, Vgs(N1) is the gate voltage of its reference device and G(code) the conductance of the sense network. The ratio R2 / R1 holds no absolute resistance, so the current follows 1 / res_scale through G, as the resistor feed did. rail2 is tied to rail1 through 10 Ohm inside fine_dac, so both gm cells and neg_res share one feed while the two rail nets stay apart for the testbenches that read or kick them.
 
-Every figure below is from the schematic, pre-layout, in quick decks with the tuning testbench's loads (inj_switch off, both samplers, out_buffer), run folder /work/runs/bias/final, commit f98ce89, unless a row names another folder. Frequencies are measured over 8 cycles after at least 10 ns (see Enable).
+Every figure below is from the schematic, pre-layout, in quick decks with the tuning testbench's loads (inj_switch off, both samplers, out_buffer), run folder /work/runs/bias/final, commit 8aecdb7, unless a row names another folder. Frequencies are measured over 8 cycles after at least 10 ns (see Enable).
 
 ## Cells
 
 | cell | devices | role |
 |---|---|---|
 | bias_cgm | 18 transistors, 5 resistors, 2 capacitors | Vgs/R reference with start-up, the reference level on ibias_p, the NMOS bias line on ibias_n |
-| fine_dac | 49 transistors, 14 resistors, 2 capacitors | sense network (96 Ohm fixed, 10 bits to 464 Ohm full scale), 3200-fin pass device, two-stage error amplifier, 10 Ohm rail tie |
+| fine_dac | 49 transistors, 14 resistors, 2 capacitors | sense network (105 Ohm fixed, 10 bits to 508 Ohm full scale), 3200-fin pass device, two-stage error amplifier, 10 Ohm rail tie |
 
 | port | cell | carries |
 |---|---|---|
@@ -32,7 +32,7 @@ The start-up device N9 lifts the follower's gate while the loop is at zero curre
 
 ## Servo
 
-The amplifier compares x (the sense network's bottom) with the reference level. Its inputs are stacks of four 128-fin NMOS, so each device draws its own offset, and its loads are stacks of two 64-fin PMOS. Both run in weak inversion to leave the input stack about 0.11 V at ss, -40 C. The second stage is a PMOS common source into an NMOS sink, with 100 fF of Miller compensation, and drives the pass device. The loop held x within 0.2 mV of the reference level at every corner and temperature below, and within 0.2 mV with the largest code at ss, -40 C and vdd 5 mV low, where the pass device had only 14 mV left.
+The amplifier compares x (the sense network's bottom) with the reference level. Its inputs are stacks of four 128-fin NMOS, so each device draws its own offset, and its loads are stacks of two 64-fin PMOS. Both run in weak inversion to leave the input stack about 0.11 V at ss, -40 C. The second stage is a PMOS common source into an NMOS sink, with 100 fF of Miller compensation, and drives the pass device. The loop held x within 0.2 mV of the reference level at every corner and temperature below, and within 0.1 mV with the largest code at ss, -40 C and vdd 5 mV low, where the pass device had 24 mV left.
 
 ## Results
 
@@ -42,10 +42,10 @@ Band near 4 GHz, fine 512, vdd stepped by 5 mV either side of the corner's suppl
 
 | condition | band | f (GHz) | pushing (% of f per mV) |
 |---|---|---|---|
-| tt 25 C | 14 | 4.106 | 0.0066 |
-| ss 125 C | 6 | 4.032 | 0.0063 |
-| ss -40 C | 6 | 4.304 | 0.0141 |
-| ff -40 C | 30 | 4.050 | 0.0073 |
+| tt 25 C | 14 | 3.833 | 0.0067 |
+| ss 125 C | 6 | 3.787 | 0.0062 |
+| ss -40 C | 6 | 4.010 | 0.0115 |
+| ff -40 C | 30 | 3.769 | 0.0073 |
 
 The resistor feed gave 0.23% a millivolt at tt and 0.226% at ff, -40 C.
 
@@ -53,14 +53,14 @@ The resistor feed gave 0.23% a millivolt at tt and 0.226% at ff, -40 C.
 
 | condition | band 0, fine 0 / 1023 (GHz) | band 63, fine 0 / 1023 (GHz) | rails (V) |
 |---|---|---|---|
-| ss -40 C | 5.659 / 6.503 | 1.034 / 1.194 | 0.497 to 0.525 |
-| ss 125 C | 5.326 / 6.006 | 0.982 / 1.116 | 0.447 to 0.477 |
-| tt -40 C | 7.232 / 8.313 | 1.468 / 1.701 | 0.487 to 0.514 |
-| tt 125 C | 6.774 / 7.638 | 1.390 / 1.580 | 0.432 to 0.460 |
-| ff -40 C | 9.610 / 11.019 | 2.239 / 2.592 | 0.485 to 0.511 |
-| ff 125 C | 8.968 / 10.090 | 2.115 / 2.404 | 0.427 to 0.456 |
+| ss -40 C | 5.274 / 6.075 | 0.960 / 1.112 | 0.488 to 0.515 |
+| ss 125 C | 5.005 / 5.654 | 0.920 / 1.047 | 0.436 to 0.465 |
+| tt -40 C | 6.741 / 7.764 | 1.363 / 1.582 | 0.479 to 0.504 |
+| tt 125 C | 6.369 / 7.194 | 1.301 / 1.482 | 0.421 to 0.449 |
+| ff -40 C | 8.968 / 10.305 | 2.079 / 2.412 | 0.476 to 0.501 |
+| ff 125 C | 8.442 / 9.515 | 1.981 / 2.255 | 0.417 to 0.444 |
 
-The lowest top is 6.01 GHz (ss, 125 C), 33% above 4.5 GHz, and the highest bottom is 2.24 GHz (ff, -40 C), 25% below 3.0 GHz. The resistor feed had 5.43 GHz and 2.58 GHz. Temperature now moves band 0 by 6 to 8% and band 63 by 5 to 6%, with f falling at 125 C. The overlap between adjacent bands was not measured here; it needs the tuning testbench's run over every band.
+The lowest top is 5.65 GHz (ss, 125 C), 26% above 4.5 GHz, and the highest bottom is 2.08 GHz (ff, -40 C), 31% below 3.0 GHz. The resistor feed had 5.43 GHz and 2.58 GHz. The split between the two ends was set for equal margins under mismatch (see Mismatch). Temperature now moves band 0 by 5 to 8% and band 63 by 4 to 6%, with f falling at 125 C. The overlap between adjacent bands was not measured here; it needs the tuning testbench's run over every band.
 
 ### Fine DAC
 
@@ -68,14 +68,14 @@ Band near 4 GHz. The LSB is the mean over the first 64 codes from fine 0.
 
 | condition | band | span (% of f at fine 0) | LSB at fine 0 |
 |---|---|---|---|
-| ss -40 C | 6 | 15.07 | 0.0156% |
-| ss 125 C | 6 | 13.13 | 0.0132% |
-| tt -40 C | 14 | 15.53 | 0.0156% |
-| tt 125 C | 14 | 13.37 | 0.0135% |
-| ff -40 C | 30 | 15.59 | 0.0157% |
-| ff 125 C | 30 | 13.48 | 0.0136% |
+| ss -40 C | 6 | 15.49 | 0.0155% |
+| ss 125 C | 6 | 13.34 | 0.0136% |
+| tt -40 C | 14 | 15.73 | 0.0158% |
+| tt 125 C | 14 | 13.55 | 0.0137% |
+| ff -40 C | 30 | 15.79 | 0.0158% |
+| ff 125 C | 30 | 13.66 | 0.0138% |
 
-The step from fine 511 to 512 at tt, band 14 is 0.0073% of f, against a mean LSB of about 0.014% there. The DAC is a resistor DAC switched from vdd, so it stays monotonic by construction. The span narrows by 13 to 14% of itself from -40 to 125 C, because the oscillator's gain from current to frequency falls with temperature while the DAC's share of the current does not change.
+The step from fine 511 to 512 at tt, band 14 is 0.0085% of f, against a mean LSB of about 0.015% there. The DAC is a resistor DAC switched from vdd, so it stays monotonic by construction. The span narrows by 13.5 to 14% of itself from -40 to 125 C, because the oscillator's gain from current to frequency falls with temperature while the DAC's share of the current does not change.
 
 ### Headroom
 
@@ -90,7 +90,7 @@ Smallest voltage across each current-defining element over the six corner and te
 | PMOS stack feeding N1 | 129 | ss -40 C |
 | N2 follower, drain to source | 219 | ss -40 C |
 | PMOS stack of the NMOS line | 207 | ss -40 C |
-| pass device, x to rail1 | 13.8 | ss -40 C, band 0, fine 1023, vdd 0.660 V |
+| pass device, x to rail1 | 23.9 | ss -40 C, band 0, fine 1023, vdd 0.660 V |
 
 The pass device is not current-defining; it is the element that runs out first. The degeneration of the NMOS line (R3) and of the tail carry 93 to 96 mV; they set only the amplifier's currents.
 
@@ -100,13 +100,13 @@ Every transistor of the oscillator, its loads and the feed carried a 10 mV sigma
 
 | condition, band, fine | f without offsets (GHz) | seeds (GHz) | drop across the sense network (mV) | amplifier error x minus reference (mV) |
 |---|---|---|---|---|
-| tt 25 C, band 14, 512 | 4.106 | 3.508 to 5.299 | 100.9 to 140.1 | -21.9 to 6.1 |
-| ss -40 C, band 0, 1023 | 6.503 | 5.648 to 7.407 | 110.2 to 132.7 | -5.7 to 7.3 |
-| ff 125 C, band 63, 0 | 2.115 | 1.775 to 2.777 | 88.4 to 128.7 | -22.2 to 6.3 |
-| ss 125 C, band 0, 1023 | 6.006 | 5.192 to 7.438 | | |
-| ff -40 C, band 63, 0 | 2.239 | 1.897 to 2.973 | | |
+| tt 25 C, band 14, 512 | 3.833 | 3.265 to 4.981 | 100.9 to 140.2 | -22.0 to 6.1 |
+| ss -40 C, band 0, 1023 | 6.075 | 5.259 to 7.129 | 110.2 to 138.5 | -8.3 to 5.8 |
+| ss 125 C, band 0, 1023 | 5.654 | 4.869 to 7.118 | | |
+| ff -40 C, band 63, 0 | 2.079 | 1.756 to 2.791 | | |
+| ff 125 C, band 63, 0 | 1.981 | 1.655 to 2.621 | 88.5 to 128.7 | -22.2 to 6.2 |
 
-The rail current spreads by about -11% to +23% over these seeds at tt, and most of it is the amplifier's offset against a drop of about 0.11 V. With the resistor feed, seeds 1 to 10 moved f at tt by -5% to +10% (doc/oscillator.md). Every seed reached 4.5 GHz and 3.0 GHz at the four extremes. The top keeps 25% at ss, -40 C and 15% at ss, 125 C. The bottom keeps 7.4% at ff, 125 C and only 0.9% at ff, -40 C (seed 8, 2.973 GHz), which is now the thinnest margin of the plan, since band 63 sits higher at -40 C than at 125 C.
+The rail current spreads by about -11% to +23% over these seeds at tt (the drop across the sense network against its 113.6 mV without offsets), and most of it is the amplifier's offset against a drop of about 0.11 V. With the resistor feed, seeds 1 to 10 moved f at tt by -5% to +10% (doc/oscillator.md). Every seed reached 4.5 GHz and 3.0 GHz at the four extremes. The top keeps 17% at ss, -40 C and 8.2% at ss, 125 C, and the bottom keeps 7.5% at ff, -40 C and 14% at ff, 125 C (seeds 6 and 8 are the worst). Before the fixed share went from 96 to 105 Ohm (commit f98ce89) the bottom at ff, -40 C kept only 0.9%, so the current was lowered until both ends kept about 8%. Under mismatch the drop across the sense network fell to 88.5 mV for one seed at ff, 125 C, below the 100 mV of headroom required at the nominal corners.
 
 ### Start-up and power
 
@@ -114,7 +114,7 @@ With vdd ramped from 0 to its corner value in 1 us and en tied to vdd (bias_cgm 
 
 | item | tt 25 C |
 |---|---|
-| core, bias and feed, band 14, fine 512 | 1.02 mW |
+| core, bias and feed, band 14, fine 512 | 0.95 mW |
 | bias and amplifier alone | 0.087 mW (124 uA) |
 | disabled, en low | 0.6 uA (18.6 uA at ss, 125 C and 34 uA at ff, 125 C, mostly pass-device leakage into the stand-in load) |
 
@@ -125,6 +125,6 @@ The rails take longer to settle after osc_en than they did with the resistor fee
 ## Open items
 
 - The fine span changes by 13 to 14% of itself between -40 and 125 C, against 3.5%.
-- The amplifier's offset dominates the rail-current spread under mismatch, and the bottom of band 63 at ff, -40 C keeps only 0.9% for the worst of 10 seeds.
+- The amplifier's offset dominates the rail-current spread under mismatch; the worst of 10 seeds leaves about 8% at both ends of the plan, against 6% for the resistor feed.
 - The settling after osc_en is about ten times slower than before; the tuning and loop testbenches must allow for it.
-- The pass device nearly drops out at ss, -40 C with the largest code and vdd 5 mV low.
+- The pass device keeps only 24 mV at ss, -40 C with the largest code and vdd 5 mV low.

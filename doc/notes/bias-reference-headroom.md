@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With the reference device at 4 fins (about 2.5 uA a fin) the pushing at ss, -40 C, band 6 was 0.23% a millivolt, as large as the resistor feed, while tt and ss, 125 C stayed below 0.03% (quick decks, schematic, pre-layout, run folder /work/runs/bias/push1).
+With the reference device at 4 fins (about 2.5 uA a fin) the pushing at ss, -40 C, band 6 was 0.23% a millivolt, as large as the resistor feed, while tt and ss, 125 C stayed below 0.03% (quick decks on draft cells before commit 7035711, schematic, pre-layout, run folder /work/runs/bias/push1).
 
 ## Cause
 
