@@ -38,93 +38,93 @@ C {asap7/cap.sym} 780 0 0 0 {name=C1 value=200f why="holds x against the rail's 
 C {lab_pin.sym} 780 -30 0 0 {name=l9 lab=x}
 C {lab_pin.sym} 780 30 0 0 {name=l10 lab=vss}
 T {error amplifier} 1020 -60 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 1040 0 0 0 {name=N2 l=21n nfin=128 why="input on x, a stack of 4: each device draws its own offset, so the pair's offset falls by about 2"}
+C {asap7/nfet_lvt.sym} 1040 0 0 0 {name=N2 l=21n nfin=256 why="input on x, a stack of 4: each device draws its own offset, so the pair's offset falls by about 2"}
 C {lab_pin.sym} 1060 -30 0 0 {name=l11 lab=a}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=x}
 C {lab_pin.sym} 1060 30 0 0 {name=l13 lab=ia1}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=vss}
-C {asap7/nfet_lvt.sym} 1300 0 0 0 {name=N3 l=21n nfin=128 why="as N2"}
+C {asap7/nfet_lvt.sym} 1300 0 0 0 {name=N3 l=21n nfin=256 why="as N2"}
 C {lab_pin.sym} 1320 -30 0 0 {name=l15 lab=ia1}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=x}
 C {lab_pin.sym} 1320 30 0 0 {name=l17 lab=ia2}
 C {lab_pin.sym} 1320 0 0 0 {name=l18 lab=vss}
-C {asap7/nfet_lvt.sym} 0 140 0 0 {name=N4 l=21n nfin=128 why="as N2"}
+C {asap7/nfet_lvt.sym} 0 140 0 0 {name=N4 l=21n nfin=256 why="as N2"}
 C {lab_pin.sym} 20 110 0 0 {name=l19 lab=ia2}
 C {lab_pin.sym} -20 140 0 0 {name=l20 lab=x}
 C {lab_pin.sym} 20 170 0 0 {name=l21 lab=ia3}
 C {lab_pin.sym} 20 140 0 0 {name=l22 lab=vss}
-C {asap7/nfet_lvt.sym} 260 140 0 0 {name=N5 l=21n nfin=128 why="as N2"}
+C {asap7/nfet_lvt.sym} 260 140 0 0 {name=N5 l=21n nfin=256 why="as N2"}
 C {lab_pin.sym} 280 110 0 0 {name=l23 lab=ia3}
 C {lab_pin.sym} 240 140 0 0 {name=l24 lab=x}
 C {lab_pin.sym} 280 170 0 0 {name=l25 lab=t}
 C {lab_pin.sym} 280 140 0 0 {name=l26 lab=vss}
-C {asap7/nfet_lvt.sym} 520 140 0 0 {name=N6 l=21n nfin=128 why="input on the reference level, as the stack on x"}
+C {asap7/nfet_lvt.sym} 520 140 0 0 {name=N6 l=21n nfin=256 why="input on the reference level, as the stack on x"}
 C {lab_pin.sym} 540 110 0 0 {name=l27 lab=o}
 C {lab_pin.sym} 500 140 0 0 {name=l28 lab=ibias_p}
 C {lab_pin.sym} 540 170 0 0 {name=l29 lab=ib1}
 C {lab_pin.sym} 540 140 0 0 {name=l30 lab=vss}
-C {asap7/nfet_lvt.sym} 780 140 0 0 {name=N7 l=21n nfin=128 why="as N6"}
+C {asap7/nfet_lvt.sym} 780 140 0 0 {name=N7 l=21n nfin=256 why="as N6"}
 C {lab_pin.sym} 800 110 0 0 {name=l31 lab=ib1}
 C {lab_pin.sym} 760 140 0 0 {name=l32 lab=ibias_p}
 C {lab_pin.sym} 800 170 0 0 {name=l33 lab=ib2}
 C {lab_pin.sym} 800 140 0 0 {name=l34 lab=vss}
-C {asap7/nfet_lvt.sym} 1040 140 0 0 {name=N8 l=21n nfin=128 why="as N6"}
+C {asap7/nfet_lvt.sym} 1040 140 0 0 {name=N8 l=21n nfin=256 why="as N6"}
 C {lab_pin.sym} 1060 110 0 0 {name=l35 lab=ib2}
 C {lab_pin.sym} 1020 140 0 0 {name=l36 lab=ibias_p}
 C {lab_pin.sym} 1060 170 0 0 {name=l37 lab=ib3}
 C {lab_pin.sym} 1060 140 0 0 {name=l38 lab=vss}
-C {asap7/nfet_lvt.sym} 1300 140 0 0 {name=N9 l=21n nfin=128 why="as N6"}
+C {asap7/nfet_lvt.sym} 1300 140 0 0 {name=N9 l=21n nfin=256 why="as N6"}
 C {lab_pin.sym} 1320 110 0 0 {name=l39 lab=ib3}
 C {lab_pin.sym} 1280 140 0 0 {name=l40 lab=ibias_p}
 C {lab_pin.sym} 1320 170 0 0 {name=l41 lab=t}
 C {lab_pin.sym} 1320 140 0 0 {name=l42 lab=vss}
-C {asap7/pfet_lvt.sym} 0 280 0 0 {name=N10 l=21n nfin=64 why="load diode, lower half of a stack of two"}
+C {asap7/pfet_lvt.sym} 0 280 0 0 {name=N10 l=21n nfin=128 why="load diode, lower half of a stack of two"}
 C {lab_pin.sym} 20 250 0 0 {name=l43 lab=a}
 C {lab_pin.sym} -20 280 0 0 {name=l44 lab=a}
 C {lab_pin.sym} 20 310 0 0 {name=l45 lab=pa}
 C {lab_pin.sym} 20 280 0 0 {name=l46 lab=vdd}
-C {asap7/pfet_lvt.sym} 260 280 0 0 {name=N11 l=21n nfin=64 why="upper half; the stack halves the load's share of the offset"}
+C {asap7/pfet_lvt.sym} 260 280 0 0 {name=N11 l=21n nfin=128 why="upper half; the stack halves the load's share of the offset"}
 C {lab_pin.sym} 280 250 0 0 {name=l47 lab=pa}
 C {lab_pin.sym} 240 280 0 0 {name=l48 lab=a}
 C {lab_pin.sym} 280 310 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 280 280 0 0 {name=l50 lab=vdd}
-C {asap7/pfet_lvt.sym} 520 280 0 0 {name=N12 l=21n nfin=64 why="load mirror, the first stage's output"}
+C {asap7/pfet_lvt.sym} 520 280 0 0 {name=N12 l=21n nfin=128 why="load mirror, the first stage's output"}
 C {lab_pin.sym} 540 250 0 0 {name=l51 lab=o}
 C {lab_pin.sym} 500 280 0 0 {name=l52 lab=a}
 C {lab_pin.sym} 540 310 0 0 {name=l53 lab=pb}
 C {lab_pin.sym} 540 280 0 0 {name=l54 lab=vdd}
-C {asap7/pfet_lvt.sym} 780 280 0 0 {name=N13 l=21n nfin=64 why="upper half"}
+C {asap7/pfet_lvt.sym} 780 280 0 0 {name=N13 l=21n nfin=128 why="upper half"}
 C {lab_pin.sym} 800 250 0 0 {name=l55 lab=pb}
 C {lab_pin.sym} 760 280 0 0 {name=l56 lab=a}
 C {lab_pin.sym} 800 310 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 800 280 0 0 {name=l58 lab=vdd}
-C {asap7/nfet_lvt.sym} 1040 280 0 0 {name=N14 l=21n nfin=8 why="tail, about 20 uA"}
+C {asap7/nfet_lvt.sym} 1040 280 0 0 {name=N14 l=21n nfin=16 why="tail, about 40 uA, for the first stage's gm"}
 C {lab_pin.sym} 1060 250 0 0 {name=l59 lab=t}
 C {lab_pin.sym} 1020 280 0 0 {name=l60 lab=ibias_n}
 C {lab_pin.sym} 1060 310 0 0 {name=l61 lab=n8}
 C {lab_pin.sym} 1060 280 0 0 {name=l62 lab=vss}
-C {asap7/res.sym} 1300 280 0 0 {name=R2 value=2.5k why="degeneration, 50 mV, the most the pair's headroom allows at ss -40 C"}
+C {asap7/res.sym} 1300 280 0 0 {name=R2 value=1.25k why="degeneration, 50 mV, the most the pair's headroom allows at ss -40 C"}
 C {lab_pin.sym} 1300 250 0 0 {name=l63 lab=n8}
 C {lab_pin.sym} 1300 310 0 0 {name=l64 lab=vss}
-C {asap7/pfet_lvt.sym} 0 420 0 0 {name=N15 l=21n nfin=128 why="second stage, twice the load for twice its current, so the amplifier has no systematic offset"}
+C {asap7/pfet_lvt.sym} 0 420 0 0 {name=N15 l=21n nfin=512 why="second stage, four times the load for four times its current, so the amplifier has no systematic offset"}
 C {lab_pin.sym} 20 390 0 0 {name=l65 lab=g}
 C {lab_pin.sym} -20 420 0 0 {name=l66 lab=o}
 C {lab_pin.sym} 20 450 0 0 {name=l67 lab=pc}
 C {lab_pin.sym} 20 420 0 0 {name=l68 lab=vdd}
-C {asap7/pfet_lvt.sym} 260 420 0 0 {name=N16 l=21n nfin=128 why="upper half"}
+C {asap7/pfet_lvt.sym} 260 420 0 0 {name=N16 l=21n nfin=512 why="upper half"}
 C {lab_pin.sym} 280 390 0 0 {name=l69 lab=pc}
 C {lab_pin.sym} 240 420 0 0 {name=l70 lab=o}
 C {lab_pin.sym} 280 450 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 280 420 0 0 {name=l72 lab=vdd}
-C {asap7/nfet_lvt.sym} 520 420 0 0 {name=N17 l=21n nfin=8 why="second-stage sink, as the tail"}
+C {asap7/nfet_lvt.sym} 520 420 0 0 {name=N17 l=21n nfin=32 why="second-stage sink, about 80 uA, so the pass device's gate slews fast and its pole stays above the loop's unity gain"}
 C {lab_pin.sym} 540 390 0 0 {name=l73 lab=g}
 C {lab_pin.sym} 500 420 0 0 {name=l74 lab=ibias_n}
 C {lab_pin.sym} 540 450 0 0 {name=l75 lab=n10}
 C {lab_pin.sym} 540 420 0 0 {name=l76 lab=vss}
-C {asap7/res.sym} 780 420 0 0 {name=R3 value=2.5k why="as R2"}
+C {asap7/res.sym} 780 420 0 0 {name=R3 value=625 why="as R2"}
 C {lab_pin.sym} 780 390 0 0 {name=l77 lab=n10}
 C {lab_pin.sym} 780 450 0 0 {name=l78 lab=vss}
-C {asap7/cap.sym} 1040 420 0 0 {name=C2 value=100f why="Miller compensation"}
+C {asap7/cap.sym} 1040 420 0 0 {name=C2 value=35f why="Miller compensation"}
 C {lab_pin.sym} 1040 390 0 0 {name=l79 lab=g}
 C {lab_pin.sym} 1040 450 0 0 {name=l80 lab=o}
 T {enable} 1280 360 0 0 0.25 0.25 {layer=4}
