@@ -63,16 +63,14 @@ C {asap7/res.sym} 1300 140 0 0 {name=R4 value=7.5k why="as R1"}
 C {lab_pin.sym} 1300 110 0 0 {name=l37 lab=xb}
 C {lab_pin.sym} 1300 170 0 0 {name=l38 lab=vss}
 T {NMOS bias line} -20 220 0 0 0.25 0.25 {layer=4}
-C {asap7/pfet_lvt.sym} 0 280 0 0 {name=N5 l=21n nfin=64 why="about 20 uA into the NMOS diode; its accuracy sets only the amplifier's currents"}
+C {asap7/pfet_lvt.sym} 0 280 0 0 {name=N5 l=21n nfin=8 why="copy of N25, about 10 uA into the NMOS diode at tt, rising with absolute temperature"}
 C {lab_pin.sym} 20 250 0 0 {name=l39 lab=ibias_n}
-C {lab_pin.sym} -20 280 0 0 {name=l40 lab=pb}
+C {lab_pin.sym} -20 280 0 0 {name=l40 lab=pg}
 C {lab_pin.sym} 20 310 0 0 {name=l41 lab=q1}
 C {lab_pin.sym} 20 280 0 0 {name=l42 lab=vdd}
-C {asap7/pfet_lvt.sym} 260 280 0 0 {name=N17 l=21n nfin=64 why="upper half of the stack"}
-C {lab_pin.sym} 280 250 0 0 {name=l43 lab=q1}
-C {lab_pin.sym} 240 280 0 0 {name=l44 lab=pb}
-C {lab_pin.sym} 280 310 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 280 280 0 0 {name=l46 lab=vdd}
+C {asap7/res.sym} 260 280 0 0 {name=R9 value=3k why="as R8"}
+C {lab_pin.sym} 260 250 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 260 310 0 0 {name=l110 lab=q1}
 C {asap7/nfet_lvt.sym} 520 280 0 0 {name=N6 l=21n nfin=8 why="upper half of the diode stack, copied by the tail and the second-stage sink in fine_dac"}
 C {lab_pin.sym} 540 250 0 0 {name=l47 lab=ibias_n}
 C {lab_pin.sym} 500 280 0 0 {name=l48 lab=ibias_n}
@@ -159,3 +157,106 @@ C {lab_pin.sym} 1040 730 0 0 {name=l106 lab=vss}
 C {asap7/wire_load.sym} 1300 700 0 0 {name=Cw_enb}
 C {lab_pin.sym} 1300 670 0 0 {name=l107 lab=enb}
 C {lab_pin.sym} 1300 730 0 0 {name=l108 lab=vss}
+T {constant-gm core} -20 820 0 0 0.25 0.25 {layer=4}
+C {asap7/nfet_lvt.sym} 0 880 0 0 {name=N20 l=21n nfin=8 why="core diode, a stack of four at about 0.3 uA a fin, in weak inversion like the amplifier's inputs"}
+C {lab_pin.sym} 20 850 0 0 {name=l111 lab=ng}
+C {lab_pin.sym} -20 880 0 0 {name=l112 lab=ng}
+C {lab_pin.sym} 20 910 0 0 {name=l113 lab=m1}
+C {lab_pin.sym} 20 880 0 0 {name=l114 lab=vss}
+C {asap7/nfet_lvt.sym} 260 880 0 0 {name=N21 l=21n nfin=8 why="as N20"}
+C {lab_pin.sym} 280 850 0 0 {name=l115 lab=m1}
+C {lab_pin.sym} 240 880 0 0 {name=l116 lab=ng}
+C {lab_pin.sym} 280 910 0 0 {name=l117 lab=m3}
+C {lab_pin.sym} 280 880 0 0 {name=l118 lab=vss}
+C {asap7/nfet_lvt.sym} 520 880 0 0 {name=N30 l=21n nfin=8 why="as N20"}
+C {lab_pin.sym} 540 850 0 0 {name=l119 lab=m3}
+C {lab_pin.sym} 500 880 0 0 {name=l120 lab=ng}
+C {lab_pin.sym} 540 910 0 0 {name=l121 lab=m4}
+C {lab_pin.sym} 540 880 0 0 {name=l122 lab=vss}
+C {asap7/nfet_lvt.sym} 780 880 0 0 {name=N31 l=21n nfin=8 why="as N20"}
+C {lab_pin.sym} 800 850 0 0 {name=l123 lab=m4}
+C {lab_pin.sym} 760 880 0 0 {name=l124 lab=ng}
+C {lab_pin.sym} 800 910 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 800 880 0 0 {name=l126 lab=vss}
+C {asap7/nfet_lvt.sym} 1040 880 0 0 {name=N22 l=21n nfin=128 why="wide side, 32 times N20 in W/L, so R6 carries at least 0.11 V at -40 C"}
+C {lab_pin.sym} 1060 850 0 0 {name=l127 lab=pg}
+C {lab_pin.sym} 1020 880 0 0 {name=l128 lab=ng}
+C {lab_pin.sym} 1060 910 0 0 {name=l129 lab=m2}
+C {lab_pin.sym} 1060 880 0 0 {name=l130 lab=vss}
+C {asap7/nfet_lvt.sym} 1300 880 0 0 {name=N23 l=21n nfin=128 why="as N22"}
+C {lab_pin.sym} 1320 850 0 0 {name=l131 lab=m2}
+C {lab_pin.sym} 1280 880 0 0 {name=l132 lab=ng}
+C {lab_pin.sym} 1320 910 0 0 {name=l133 lab=r6}
+C {lab_pin.sym} 1320 880 0 0 {name=l134 lab=vss}
+C {asap7/res.sym} 0 1020 0 0 {name=R6 value=14k why="sets gm of N20 to about 1/R6 and the core current to about 10 uA at tt"}
+C {lab_pin.sym} 0 990 0 0 {name=l135 lab=r6}
+C {lab_pin.sym} 0 1050 0 0 {name=l136 lab=vss}
+C {asap7/pfet_lvt.sym} 260 1020 0 0 {name=N24 l=21n nfin=8 why="core mirror, about 1.2 uA a fin at tt"}
+C {lab_pin.sym} 280 990 0 0 {name=l137 lab=ng}
+C {lab_pin.sym} 240 1020 0 0 {name=l138 lab=pg}
+C {lab_pin.sym} 280 1050 0 0 {name=l139 lab=k1}
+C {lab_pin.sym} 280 1020 0 0 {name=l140 lab=vdd}
+C {asap7/res.sym} 520 1020 0 0 {name=R7 value=3k why="degeneration of N24"}
+C {lab_pin.sym} 520 990 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 520 1050 0 0 {name=l142 lab=k1}
+C {asap7/pfet_lvt.sym} 780 1020 0 0 {name=N25 l=21n nfin=8 why="core mirror diode, as N24"}
+C {lab_pin.sym} 800 990 0 0 {name=l143 lab=pg}
+C {lab_pin.sym} 760 1020 0 0 {name=l144 lab=pg}
+C {lab_pin.sym} 800 1050 0 0 {name=l145 lab=k2}
+C {lab_pin.sym} 800 1020 0 0 {name=l146 lab=vdd}
+C {asap7/res.sym} 1040 1020 0 0 {name=R8 value=3k why="degeneration of N25"}
+C {lab_pin.sym} 1040 990 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 1040 1050 0 0 {name=l148 lab=k2}
+C {asap7/pfet_lvt.sym} 1300 1020 0 0 {name=N26 l=21n nfin=1 why="holds the core's PMOS line at vdd while disabled"}
+C {lab_pin.sym} 1320 990 0 0 {name=l149 lab=pg}
+C {lab_pin.sym} 1280 1020 0 0 {name=l150 lab=en}
+C {lab_pin.sym} 1320 1050 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 1320 1020 0 0 {name=l152 lab=vdd}
+C {asap7/nfet_lvt.sym} 0 1160 0 0 {name=N27 l=21n nfin=1 why="holds the core's NMOS line at vss while disabled"}
+C {lab_pin.sym} 20 1130 0 0 {name=l153 lab=ng}
+C {lab_pin.sym} -20 1160 0 0 {name=l154 lab=enb}
+C {lab_pin.sym} 20 1190 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 20 1160 0 0 {name=l156 lab=vss}
+C {asap7/res.sym} 260 1160 0 0 {name=R10 value=200k why="start-up pull-up from en, so a disabled cell draws nothing here"}
+C {lab_pin.sym} 260 1130 0 0 {name=l157 lab=en}
+C {lab_pin.sym} 260 1190 0 0 {name=l158 lab=st}
+C {asap7/nfet_lvt.sym} 520 1160 0 0 {name=N28 l=21n nfin=4 why="pulls st low once the core runs"}
+C {lab_pin.sym} 540 1130 0 0 {name=l159 lab=st}
+C {lab_pin.sym} 500 1160 0 0 {name=l160 lab=ng}
+C {lab_pin.sym} 540 1190 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 540 1160 0 0 {name=l162 lab=vss}
+C {asap7/nfet_lvt.sym} 780 1160 0 0 {name=N29 l=21n nfin=1 why="draws the core's PMOS line low while the core sits at zero current"}
+C {lab_pin.sym} 800 1130 0 0 {name=l163 lab=pg}
+C {lab_pin.sym} 760 1160 0 0 {name=l164 lab=st}
+C {lab_pin.sym} 800 1190 0 0 {name=l165 lab=vss}
+C {lab_pin.sym} 800 1160 0 0 {name=l166 lab=vss}
+C {asap7/wire_load.sym} 0 1300 0 0 {name=Cw_ng}
+C {lab_pin.sym} 0 1270 0 0 {name=l167 lab=ng}
+C {lab_pin.sym} 0 1330 0 0 {name=l168 lab=vss}
+C {asap7/wire_load.sym} 260 1300 0 0 {name=Cw_pg}
+C {lab_pin.sym} 260 1270 0 0 {name=l169 lab=pg}
+C {lab_pin.sym} 260 1330 0 0 {name=l170 lab=vss}
+C {asap7/wire_load.sym} 520 1300 0 0 {name=Cw_m1}
+C {lab_pin.sym} 520 1270 0 0 {name=l171 lab=m1}
+C {lab_pin.sym} 520 1330 0 0 {name=l172 lab=vss}
+C {asap7/wire_load.sym} 780 1300 0 0 {name=Cw_m3}
+C {lab_pin.sym} 780 1270 0 0 {name=l173 lab=m3}
+C {lab_pin.sym} 780 1330 0 0 {name=l174 lab=vss}
+C {asap7/wire_load.sym} 1040 1300 0 0 {name=Cw_m4}
+C {lab_pin.sym} 1040 1270 0 0 {name=l175 lab=m4}
+C {lab_pin.sym} 1040 1330 0 0 {name=l176 lab=vss}
+C {asap7/wire_load.sym} 1300 1300 0 0 {name=Cw_m2}
+C {lab_pin.sym} 1300 1270 0 0 {name=l177 lab=m2}
+C {lab_pin.sym} 1300 1330 0 0 {name=l178 lab=vss}
+C {asap7/wire_load.sym} 0 1440 0 0 {name=Cw_r6}
+C {lab_pin.sym} 0 1410 0 0 {name=l179 lab=r6}
+C {lab_pin.sym} 0 1470 0 0 {name=l180 lab=vss}
+C {asap7/wire_load.sym} 260 1440 0 0 {name=Cw_k1}
+C {lab_pin.sym} 260 1410 0 0 {name=l181 lab=k1}
+C {lab_pin.sym} 260 1470 0 0 {name=l182 lab=vss}
+C {asap7/wire_load.sym} 520 1440 0 0 {name=Cw_k2}
+C {lab_pin.sym} 520 1410 0 0 {name=l183 lab=k2}
+C {lab_pin.sym} 520 1470 0 0 {name=l184 lab=vss}
+C {asap7/wire_load.sym} 780 1440 0 0 {name=Cw_st}
+C {lab_pin.sym} 780 1410 0 0 {name=l185 lab=st}
+C {lab_pin.sym} 780 1470 0 0 {name=l186 lab=vss}

@@ -6,8 +6,8 @@ After a fine step from 0 to 1023 the frequency came within 0.02% of its final va
 
 ## Cause
 
-The amplifier ran on a 20 uA tail and a 20 uA second stage with 100 fF of Miller compensation, so its unity-gain frequency was a few hundred MHz and the pass device's gate moved slowly.
+The servo loop rings after the step. With an ideal current source in place of the feed, a step of 20% in the rail current settled within 0.02% in 0.18 ns at tt (run folder /work/runs/bias2/ideal), so the oscillator and its rails are not the limit. With the feed, x moves 5 mV at the step and rings back with a period of about 0.8 ns, while 0.02% of f is about 30 uV on the sense network's drop of 113 mV.
 
 ## Fix
 
-Partly fixed. The tail went to 40 uA, the second stage to 80 uA and the Miller capacitor to 35 fF. The step from 0 to 1023 now settles in 1.7 ns at tt, 2.2 ns at ss 125 C, 1.4 ns at ss -40 C and 0.8 ns at ff -40 C (run folder /work/runs/bias2/d3). A Miller capacitor of 25 fF (run folder /work/runs/bias2/d2) gave the same figures within 0.3 ns, so the remaining time is not set by the compensation capacitor alone. The target of 0.5 ns was not reached, and the next candidate is the x node (200 fF, C1) and the loop's phase margin, which has not been measured with an AC run.
+Partly fixed. The second stage went from 40 to 80 uA, the first stage's inputs and loads became twice as wide at the same 40 uA tail, and the Miller capacitor went from 100 to 35 fF. The step from 0 to 1023 then settled in 1.3 ns at tt, 2.3 ns at ss 125 C, 1.4 ns at ss -40 C and 0.8 ns at ff -40 C (run folder /work/runs/bias2/d3_long), and with the constant-gm core biasing the amplifier in 1.7, 1.5, 1.6 and 1.1 ns (run folder /work/runs/bias2/f1_settle). Miller capacitors of 25 fF and 100 fF (run folders /work/runs/bias2/d2 and d4) gave the same figures within 0.3 ns at tt, so the ringing is not set by the compensation capacitor alone. The target of 0.5 ns was not reached, and the next candidate is the x node (200 fF, C1) and the loop's phase margin, which has not been measured with an AC run.

@@ -6,33 +6,61 @@ I_rail = (R2 / R1) x Vgs(N1) x G(code),
 
 where R1 and R2 are the reference resistors of bias_cgm, Vgs(N1) is the gate voltage of its reference device and G(code) the conductance of the sense network. The ratio R2 / R1 holds no absolute resistance, so the current follows 1 / res_scale through G, as the resistor feed did. rail2 is tied to rail1 through 10 Ohm inside fine_dac, so both gm cells and neg_res share one feed while the two rail nets stay apart for the testbenches that read or kick them.
 
-Every figure below is from the schematic, pre-layout, in quick decks with the tuning testbench's loads (inj_switch off, both samplers, out_buffer), run folder /work/runs/bias/final, commit 8aecdb7, unless a row names another folder. Frequencies are measured over 8 cycles after at least 10 ns (see Enable).
+Every figure below is from the schematic, pre-layout, in quick decks with the tuning testbench's loads (inj_switch off, both samplers, out_buffer). Settling, supply pushing, the amplifier's gm, start-up and power are from commit COMMIT (run folder /work/runs/bias2). The band plan, fine DAC, headroom and mismatch tables are from commit 8aecdb7 (run folder /work/runs/bias/final) and were not rerun after the reference current, the amplifier and the NMOS bias line changed. At fine 512 near 4 GHz the new cells give the same frequency as commit eb14e74 within 0.02% at tt 25 C, ss -40 C, ss 125 C and ff -40 C (settling runs below). Frequencies in the older tables are measured over 8 cycles after at least 10 ns.
 
 ## Cells
 
 | cell | devices | role |
 |---|---|---|
-| bias_cgm | 18 transistors, 5 resistors, 2 capacitors | Vgs/R reference with start-up, the reference level on ibias_p, the NMOS bias line on ibias_n |
+| bias_cgm | 29 transistors, 10 resistors, 2 capacitors | Vgs/R reference with start-up, the reference level on ibias_p, a constant-gm core with start-up, the NMOS bias line on ibias_n |
 | fine_dac | 49 transistors, 14 resistors, 2 capacitors | sense network (105 Ohm fixed, 10 bits to 508 Ohm full scale), 3200-fin pass device, two-stage error amplifier, 10 Ohm rail tie |
 
 | port | cell | carries |
 |---|---|---|
 | en | bias_cgm | osc_en; low turns every branch off |
 | ibias_p | bias_cgm out, fine_dac in | the reference level, vdd minus about 0.1 to 0.12 V; a high-impedance node loaded only by gates |
-| ibias_n | bias_cgm out, fine_dac in | gate line of a degenerated NMOS diode stack at about 20 uA; sets the amplifier's tail and second-stage currents only |
+| ibias_n | bias_cgm out, fine_dac in | gate line of a degenerated NMOS diode stack carrying a copy of the constant-gm core's current (about 10 uA at tt); sets the amplifier's tail and second-stage currents only |
 | en | fine_dac | osc_en; low pulls the pass device's gate and the first-stage output to vdd |
 
-The core grew from 99 to 131 transistors (bias_cgm from 4 to 18, fine_dac from 31 to 49).
+The core grew from 99 to 142 transistors (bias_cgm from 4 to 29, fine_dac from 31 to 49).
 
 ## Reference
 
-N1 (two 8-fin devices in series) and R1 (30 kOhm) form a Vgs/R loop closed by the 256-fin follower N2. N2's drain current is exactly the current of R1, and it flows from vdd through R2 (11.5 kOhm), so the reference level carries no mirror error. A PMOS mirror, set by N16, a copy of the follower into its own 30 kOhm, feeds N1 with about the reference current. Its error moves Vgs(N1) only with the logarithm of the current. The reference device runs near 1.2 uA a fin, close to where its Vgs does not move with temperature, so the reference drop falls from 119 mV at -40 C to 103 mV at 125 C (tt). A constant-gm core was considered and not used, because its current rises with absolute temperature (see "Bias: a constant-gm current would move the band plan with temperature").
+N1 (two 32-fin devices in series) and R1 (7.5 kOhm) form a Vgs/R loop closed by the 1024-fin follower N2. N2's drain current, about 40 uA at tt, is exactly the current of R1, and it flows from vdd through R2 (2.875 kOhm), so the reference level carries no mirror error. The current is four times that of the first draft at the same current density, so the reference drop is unchanged while R2 and its 25 fF to vdd settle within about 0.1 ns. A PMOS mirror, set by N16, a copy of the follower into its own 30 kOhm, feeds N1 with about the reference current. Its error moves Vgs(N1) only with the logarithm of the current. The reference device runs near 1.2 uA a fin, close to where its Vgs does not move with temperature, so the reference drop falls from 119 mV at -40 C to 103 mV at 125 C (tt). The rail current is not taken from the constant-gm core, because that current rises with absolute temperature (see "Bias: a constant-gm current would move the band plan with temperature").
 
-The start-up device N9 lifts the follower's gate while the loop is at zero current. N8 turns it off once the reference node rises. Its pull-up is a 1 MOhm resistor from en, so a disabled cell draws nothing there.
+The start-up device N9 lifts the follower's gate while the loop is at zero current. N8 turns it off once the reference node rises. Its pull-up is a 50 kOhm resistor from en, so a disabled cell draws nothing there and the reference starts within about 0.3 ns of osc_en.
+
+## Constant-gm core
+
+A beta multiplier sets the amplifier's currents. Its diode N20 is a stack of four 8-fin NMOS and its wide side N22 a stack of two 128-fin NMOS (32 times the diode's W/L) over R6 (14 kOhm). A PMOS mirror of 8-fin devices, each over 3 kOhm, closes the loop. Both NMOS sides run in weak inversion, like the amplifier's inputs, so the core current is close to n kT/q ln(32) / R6 and the amplifier's gm follows 1 / R6 and not the temperature. N5, a copy of the mirror over its own 3 kOhm, feeds the NMOS diode stack of ibias_n. The start-up device N29 draws the PMOS line low while the core sits at zero current, and N28 turns it off once the diode's gate rises. Its pull-up is 200 kOhm from en. With en low, N26 and N27 hold both lines off.
+
+| condition | core current (uA) | drop across R6 (mV) | wide side, drain to R6 (mV) | amplifier tail (uA) |
+|---|---|---|---|---|
+| tt 25 C | 10.2 | 142 | 248 | 42 |
+| tt -40 C | 8.0 | 113 | 264 | 34 |
+| tt 125 C | 13.5 | 189 | 223 | 56 |
+| ss -40 C | 6.7 | 112 | 228 | 27 |
+| ss 125 C | 11.1 | 187 | 186 | 45 |
+| ff -40 C | 10.3 | 115 | 296 | 44 |
+| ff 125 C | 17.3 | 194 | 250 | 74 |
+
+The gm of the amplifier's input device next to the tail (N5 of fine_dac) and of the second stage (N15) at the end of a start-up ramp, with the stand-in rail loads and the largest code:
+
+| condition | input gm, core (mS) | second stage gm, core (mS) | input gm, Vgs/R line (mS) |
+|---|---|---|---|
+| tt 25 C | 0.614 | 2.70 | 0.592 |
+| tt -40 C | 0.617 | 2.74 | 0.700 |
+| tt 125 C | 0.615 | 2.67 | 0.473 |
+| ss -40 C | 0.496 | 2.19 | 0.580 |
+| ss 125 C | 0.495 | 2.14 | 0.393 |
+| ff -40 C | 0.799 | 3.59 | 0.876 |
+| ff 125 C | 0.790 | 3.49 | 0.596 |
+
+With the constant-gm core, the input gm is the same within 1.2% from -40 to 125 C at each process corner and moves with 1 / res_scale between corners (0.50 mS at ss, 0.80 mS at ff). With the Vgs/R line it fell by a third from -40 to 125 C and spread from 0.39 to 0.88 mS (run folder /work/runs/bias2/g1/gm_d3t).
 
 ## Servo
 
-The amplifier compares x (the sense network's bottom) with the reference level. Its inputs are stacks of four 128-fin NMOS, so each device draws its own offset, and its loads are stacks of two 64-fin PMOS. Both run in weak inversion to leave the input stack about 0.11 V at ss, -40 C. The second stage is a PMOS common source into an NMOS sink, with 100 fF of Miller compensation, and drives the pass device. The loop held x within 0.2 mV of the reference level at every corner and temperature below, and within 0.1 mV with the largest code at ss, -40 C and vdd 5 mV low, where the pass device had 24 mV left.
+The amplifier compares x (the sense network's bottom) with the reference level. Its inputs are stacks of four 256-fin NMOS, so each device draws its own offset, and its loads are stacks of two 128-fin PMOS. Both run in weak inversion to leave the input stack about 0.11 V at ss, -40 C. The tail carries four times the ibias_n line (about 40 uA at tt). The second stage is a PMOS common source into an NMOS sink of about 80 uA at tt, with 35 fF of Miller compensation, and drives the pass device. The loop held x within 0.2 mV of the reference level at every corner and temperature below, and within 0.1 mV with the largest code at ss, -40 C and vdd 5 mV low, where the pass device had 24 mV left.
 
 ## Results
 
@@ -43,11 +71,11 @@ Band near 4 GHz, fine 512, vdd stepped by 5 mV either side of the corner's suppl
 | condition | band | f (GHz) | pushing (% of f per mV) |
 |---|---|---|---|
 | tt 25 C | 14 | 3.833 | 0.0067 |
-| ss 125 C | 6 | 3.787 | 0.0062 |
-| ss -40 C | 6 | 4.010 | 0.0115 |
-| ff -40 C | 30 | 3.769 | 0.0073 |
+| ss 125 C | 6 | 3.789 | 0.0062 |
+| ss -40 C | 6 | 4.016 | 0.0083 |
+| ff -40 C | 30 | 3.770 | 0.0073 |
 
-The resistor feed gave 0.23% a millivolt at tt and 0.226% at ff, -40 C.
+These are from run folder /work/runs/bias2/f1/push. Commit 8aecdb7 gave 0.0067, 0.0062, 0.0115 and 0.0073. The resistor feed gave 0.23% a millivolt at tt and 0.226% at ff, -40 C.
 
 ### Band plan
 
@@ -92,7 +120,7 @@ Smallest voltage across each current-defining element over the six corner and te
 | PMOS stack of the NMOS line | 207 | ss -40 C |
 | pass device, x to rail1 | 23.9 | ss -40 C, band 0, fine 1023, vdd 0.660 V |
 
-The pass device is not current-defining; it is the element that runs out first. The degeneration of the NMOS line (R3) and of the tail carry 93 to 96 mV; they set only the amplifier's currents.
+The pass device is not current-defining; it is the element that runs out first. The rows above are from commit 8aecdb7. The constant-gm core keeps at least 112 mV across R6 and 186 mV across its wide side at every corner and temperature (see Constant-gm core). With the core, the degeneration of the NMOS line (R3) carries 40 to 72 mV and that of the tail 40 to 74 mV; they set only the amplifier's currents, and the core's own resistor defines them.
 
 ### Mismatch
 
@@ -110,21 +138,40 @@ The rail current spreads by about -11% to +23% over these seeds at tt (the drop 
 
 ### Start-up and power
 
-With vdd ramped from 0 to its corner value in 1 us and en tied to vdd (bias_cgm and fine_dac alone, the rails loaded by 380 Ohm and 560 fF each), the reference current came within 5% of its final value at 0.61 to 0.83 us and the rail current within 0.01 us after it, at tt, ss and ff, -40 and 125 C. The reference follows the ramp from about 0.45 to 0.55 V of supply, so it has started before the ramp ends (run folder /work/runs/bias/final/startup).
+With vdd ramped from 0 to its corner value in 1 us and en tied to vdd (bias_cgm and fine_dac alone, the rails loaded by 380 Ohm and 560 fF each), the reference current came within 5% of its final value at 0.64 to 0.83 us and the rail current within 0.01 us after it, at tt, ss and ff, -40 and 125 C (run folder /work/runs/bias2/f1/startup). The constant-gm core's current came within 5% at 0.81 to 0.86 us at the same points and at tt 25 C (run folder /work/runs/bias2/g1/c). The reference follows the ramp from about 0.45 to 0.55 V of supply, so it has started before the ramp ends.
 
 | item | tt 25 C |
 |---|---|
-| core, bias and feed, band 14, fine 512 | 0.95 mW |
-| bias and amplifier alone | 0.087 mW (124 uA) |
-| disabled, en low | 0.6 uA (18.6 uA at ss, 125 C and 34 uA at ff, 125 C, mostly pass-device leakage into the stand-in load) |
+| core, bias and feed, band 14, fine 512 | 0.95 mW (commit 8aecdb7, not rerun) |
+| bias and amplifier alone | 0.19 mW (274 uA; 124 uA at commit 8aecdb7) |
+| disabled, en low | 0.8 uA (21.9 uA at ss, 125 C and 40.9 uA at ff, 125 C, mostly pass-device leakage into the stand-in load) |
 
-### Enable
+### Settling
 
-The rails take longer to settle after osc_en than they did with the resistor feed: 90% of their voltage after about 3 ns at tt and 4 ns at ss, -40 C, and within 5 mV after about 6 and 10 ns (see "Bias: rails settle slowly after osc_en"). After a 5 mV step of vdd at tt, ss, -40 C and ff, -40 C, x stayed within the oscillation's ripple of about 4 mV around the reference level, with no growing or ringing error (commit 0de8ad4, run folder /work/runs/bias/final/step). The loop's phase margin was not measured with an AC run.
+Time from osc_en, and from each fine step, until f stays within 0.02% of its final value. f is read over two cycles from the zero crossings of a_p minus a_n (trap, 2 ps step), the final value is the mean over the last 2 ns before the next event, and events are 10 ns apart: osc_en with fine 511, then 511 to 512, 512 to 513, 513 to 545, 545 to 0 and 0 to 1023, each with a 25 ps edge. Band 14 at tt, 6 at ss and 30 at ff.
+
+Times in ns; run folders /work/runs/bias2/base and /work/runs/bias2/f1_settle.
+
+| condition | feed | osc_en | 511 to 512 | 512 to 513 | 513 to 545 | 545 to 0 | 0 to 1023 |
+|---|---|---|---|---|---|---|---|
+| tt 25 C | commit eb14e74 | over 10 | not settled before | 0.11 | 0.80 | 1.81 | 2.42 |
+| tt 25 C | this commit | 2.30 | 0.70 | 0.08 | 0.51 | 0.94 | 1.65 |
+| ss 125 C | commit eb14e74 | over 10 | not settled before | 0.13 | 0.94 | 2.65 | 3.00 |
+| ss 125 C | this commit | 3.44 | 1.13 | 0.10 | 0.39 | 1.50 | 1.47 |
+| ss -40 C | commit eb14e74 | over 10 | not settled before | 0.21 | 0.91 | 1.93 | 3.75 |
+| ss -40 C | this commit | 2.92 | 0.69 | 0.14 | 0.34 | 1.59 | 1.58 |
+| ff -40 C | commit eb14e74 | 6.73 | 0.76 | 0.04 | 0.11 | 0.99 | 1.39 |
+| ff -40 C | this commit | 3.01 | 0.22 | 0.03 | 0.10 | 1.27 | 1.13 |
+
+The steps of 1 and 32 LSB, which the loop's tracker makes once a reference period, are inside the loop testbench's 1 ns at every corner. The step from 511 to 512 takes up to 1.1 ns, and the steps 545 to 0 and 0 to 1023 up to 1.7 ns, against the 0.5 ns aimed at and the tuning testbench's 0.3 ns plus one cycle. With an ideal current source in place of the feed, a step of 20% settled in 0.18 ns and osc_en in 1.0 ns at tt (run folder /work/runs/bias2/ideal), so the remaining time belongs to the servo, which rings with a period of about 0.8 ns (see "Bias: fine steps settle in 1 to 2 ns with the servo feed"). Until that is fixed, the tuning testbench needs about 4 ns plus two cycles after osc_en and 2 ns plus one cycle after a fine step, and the loop testbench 1.2 ns for a step of 511 to 512.
+
+After a 5 mV step of vdd at tt, ss, -40 C and ff, -40 C, x stayed within the oscillation's ripple of about 4 mV around the reference level, with no growing or ringing error (commit 0de8ad4, run folder /work/runs/bias/final/step). The loop's phase margin was not measured with an AC run.
 
 ## Open items
 
 - The fine span changes by 13 to 14% of itself between -40 and 125 C, against 3.5%.
 - The amplifier's offset dominates the rail-current spread under mismatch; the worst of 10 seeds leaves about 8% at both ends of the plan, against 6% for the resistor feed.
-- The settling after osc_en is about ten times slower than before; the tuning and loop testbenches must allow for it.
+- The settling after osc_en (2.3 to 3.4 ns) and after large fine steps (up to 1.7 ns) misses 1.5 ns and 0.5 ns; the tuning and loop testbenches must allow for it.
+- The loop's phase margin has not been measured with an AC run.
+- The band plan, fine DAC, headroom and mismatch tables have not been rerun on the cells of commit COMMIT.
 - The pass device keeps only 24 mV at ss, -40 C with the largest code and vdd 5 mV low.
