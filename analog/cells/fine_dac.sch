@@ -126,7 +126,7 @@ C {lab_pin.sym} 780 390 0 0 {name=l77 lab=n10}
 C {lab_pin.sym} 780 450 0 0 {name=l78 lab=vss}
 C {asap7/cap.sym} 1040 420 0 0 {name=C2 value=35f why="Miller compensation"}
 C {lab_pin.sym} 1040 390 0 0 {name=l79 lab=g}
-C {lab_pin.sym} 1040 450 0 0 {name=l80 lab=o}
+C {lab_pin.sym} 1040 450 0 0 {name=l80 lab=oz}
 T {enable} 1280 360 0 0 0.25 0.25 {layer=4}
 C {asap7/pfet_lvt.sym} 1300 420 0 0 {name=N18 l=21n nfin=4 why="opens the pass device while disabled"}
 C {lab_pin.sym} 1320 390 0 0 {name=l81 lab=g}
@@ -436,3 +436,9 @@ C {lab_pin.sym} 780 2270 0 0 {name=l298 lab=vss}
 C {asap7/wire_load.sym} 1040 2240 0 0 {name=Cw_s9}
 C {lab_pin.sym} 1040 2210 0 0 {name=l299 lab=s9}
 C {lab_pin.sym} 1040 2270 0 0 {name=l300 lab=vss}
+C {asap7/res.sym} 1300 2240 0 0 {name=R51 value=2.5k why="nulling resistor in series with C2; damps the servo's ringing after a fine step"}
+C {lab_pin.sym} 1300 2210 0 0 {name=l301 lab=oz}
+C {lab_pin.sym} 1300 2270 0 0 {name=l302 lab=o}
+C {asap7/wire_load.sym} 0 2380 0 0 {name=Cw_oz}
+C {lab_pin.sym} 0 2350 0 0 {name=l303 lab=oz}
+C {lab_pin.sym} 0 2410 0 0 {name=l304 lab=vss}

@@ -10,4 +10,4 @@ Three loops start in turn: the Vgs/R reference, the reference level (R2 with 100
 
 ## Fix
 
-Partly fixed. The reference current went up four times (R1 and R4 7.5 kOhm, R2 2.875 kOhm, every device of the reference four times wider, so the current density and the reference drop stay as they were), C2 went to 25 fF, the start-up pull-up to 50 kOhm and the amplifier's second stage up as in "Bias: fine steps settle in 1 to 2 ns with the servo feed". With these changes f was within 0.02% of its final value 3.3 ns after osc_en at tt 25 C, 4.1 ns at ss 125 C, 4.0 ns at ss -40 C and 3.2 ns at ff -40 C (run folder /work/runs/bias2/d3_long). With the constant-gm core biasing the amplifier as well, the times are 2.3, 3.4, 2.9 and 3.0 ns (run folder /work/runs/bias2/f1_settle). The pass device's gate overshoots by about 0.1 V at ss -40 C while the reference is still starting. Removing the 100 fF on the reference level with the old currents settled it sooner but made the rail overshoot by 30 mV at tt, and was withdrawn. The target of 1.5 ns is not reached, so testbenches that measure soon after osc_en must wait about 4 ns.
+Partly fixed. The reference current went up four times (R1 and R4 7.5 kOhm, R2 2.875 kOhm, every device of the reference four times wider, so the current density and the reference drop stay as they were), C2 went to 25 fF, the start-up pull-up to 50 kOhm and the amplifier's second stage up as in "Bias: fine steps settle in 1 to 2 ns with the servo feed". With these changes f was within 0.02% of its final value 3.3 ns after osc_en at tt 25 C, 4.1 ns at ss 125 C, 4.0 ns at ss -40 C and 3.2 ns at ff -40 C (run folder /work/runs/bias2/d3_long). With the constant-gm core biasing the amplifier as well, the times are 2.3, 3.4, 2.9 and 3.0 ns (run folder /work/runs/bias2/f1_settle). With the 2.5 kOhm nulling resistor in series with the Miller capacitor they are 1.7, 3.7, 2.4 and 1.4 ns (run folder /work/runs/bias2/e2). The pass device's gate overshoots by about 0.1 V at ss -40 C while the reference is still starting. Removing the 100 fF on the reference level with the old currents settled it sooner but made the rail overshoot by 30 mV at tt, and was withdrawn. The target of 1.5 ns is met only at ff -40 C, so testbenches that measure soon after osc_en must wait about 4 ns.

@@ -6,14 +6,14 @@ I_rail = (R2 / R1) x Vgs(N1) x G(code),
 
 where R1 and R2 are the reference resistors of bias_cgm, Vgs(N1) is the gate voltage of its reference device and G(code) the conductance of the sense network. The ratio R2 / R1 holds no absolute resistance, so the current follows 1 / res_scale through G, as the resistor feed did. rail2 is tied to rail1 through 10 Ohm inside fine_dac, so both gm cells and neg_res share one feed while the two rail nets stay apart for the testbenches that read or kick them.
 
-Every figure below is from the schematic, pre-layout, in quick decks with the tuning testbench's loads (inj_switch off, both samplers, out_buffer). Settling, supply pushing, the amplifier's gm, start-up and power are from commit COMMIT (run folder /work/runs/bias2). The band plan, fine DAC, headroom and mismatch tables are from commit 8aecdb7 (run folder /work/runs/bias/final) and were not rerun after the reference current, the amplifier and the NMOS bias line changed. At fine 512 near 4 GHz the new cells give the same frequency as commit eb14e74 within 0.02% at tt 25 C, ss -40 C, ss 125 C and ff -40 C (settling runs below). Frequencies in the older tables are measured over 8 cycles after at least 10 ns.
+Every figure below is from the schematic, pre-layout, in quick decks with the tuning testbench's loads (inj_switch off, both samplers, out_buffer). Settling is from the commit that adds the nulling resistor (run folder /work/runs/bias2/e2). Supply pushing, the amplifier's gm, start-up and power are from commit 7a78b37 (run folder /work/runs/bias2), whose operating point the nulling resistor does not change. The band plan, fine DAC, headroom and mismatch tables are from commit 8aecdb7 (run folder /work/runs/bias/final) and were not rerun after the reference current, the amplifier and the NMOS bias line changed. At fine 512 near 4 GHz the new cells give the same frequency as commit eb14e74 within 0.02% at tt 25 C, ss -40 C, ss 125 C and ff -40 C (settling runs below). Frequencies in the older tables are measured over 8 cycles after at least 10 ns.
 
 ## Cells
 
 | cell | devices | role |
 |---|---|---|
 | bias_cgm | 29 transistors, 10 resistors, 2 capacitors | Vgs/R reference with start-up, the reference level on ibias_p, a constant-gm core with start-up, the NMOS bias line on ibias_n |
-| fine_dac | 49 transistors, 14 resistors, 2 capacitors | sense network (105 Ohm fixed, 10 bits to 508 Ohm full scale), 3200-fin pass device, two-stage error amplifier, 10 Ohm rail tie |
+| fine_dac | 49 transistors, 15 resistors, 2 capacitors | sense network (105 Ohm fixed, 10 bits to 508 Ohm full scale), 3200-fin pass device, two-stage error amplifier, 10 Ohm rail tie |
 
 | port | cell | carries |
 |---|---|---|
@@ -60,7 +60,7 @@ With the constant-gm core, the input gm is the same within 1.2% from -40 to 125 
 
 ## Servo
 
-The amplifier compares x (the sense network's bottom) with the reference level. Its inputs are stacks of four 256-fin NMOS, so each device draws its own offset, and its loads are stacks of two 128-fin PMOS. Both run in weak inversion to leave the input stack about 0.11 V at ss, -40 C. The tail carries four times the ibias_n line (about 40 uA at tt). The second stage is a PMOS common source into an NMOS sink of about 80 uA at tt, with 35 fF of Miller compensation, and drives the pass device. The loop held x within 0.2 mV of the reference level at every corner and temperature below, and within 0.1 mV with the largest code at ss, -40 C and vdd 5 mV low, where the pass device had 24 mV left.
+The amplifier compares x (the sense network's bottom) with the reference level. Its inputs are stacks of four 256-fin NMOS, so each device draws its own offset, and its loads are stacks of two 128-fin PMOS. Both run in weak inversion to leave the input stack about 0.11 V at ss, -40 C. The tail carries four times the ibias_n line (about 40 uA at tt). The second stage is a PMOS common source into an NMOS sink of about 80 uA at tt, with 35 fF of Miller compensation in series with a 2.5 kOhm nulling resistor, and drives the pass device. The loop held x within 0.2 mV of the reference level at every corner and temperature below, and within 0.1 mV with the largest code at ss, -40 C and vdd 5 mV low, where the pass device had 24 mV left.
 
 ## Results
 
@@ -150,20 +150,24 @@ With vdd ramped from 0 to its corner value in 1 us and en tied to vdd (bias_cgm 
 
 Time from osc_en, and from each fine step, until f stays within 0.02% of its final value. f is read over two cycles from the zero crossings of a_p minus a_n (trap, 2 ps step), the final value is the mean over the last 2 ns before the next event, and events are 10 ns apart: osc_en with fine 511, then 511 to 512, 512 to 513, 513 to 545, 545 to 0 and 0 to 1023, each with a 25 ps edge. Band 14 at tt, 6 at ss and 30 at ff.
 
-Times in ns; run folders /work/runs/bias2/base and /work/runs/bias2/f1_settle.
+Times in ns; run folders /work/runs/bias2/base, /work/runs/bias2/f1_settle and /work/runs/bias2/e2 (this commit).
 
-| condition | feed | osc_en | 511 to 512 | 512 to 513 | 513 to 545 | 545 to 0 | 0 to 1023 |
+| condition | cells | osc_en | 511 to 512 | 512 to 513 | 513 to 545 | 545 to 0 | 0 to 1023 |
 |---|---|---|---|---|---|---|---|
 | tt 25 C | commit eb14e74 | over 10 | not settled before | 0.11 | 0.80 | 1.81 | 2.42 |
-| tt 25 C | this commit | 2.30 | 0.70 | 0.08 | 0.51 | 0.94 | 1.65 |
+| tt 25 C | commit 7a78b37 | 2.30 | 0.70 | 0.08 | 0.51 | 0.94 | 1.65 |
+| tt 25 C | this commit | 1.74 | 0.65 | 0.04 | 0.20 | 0.61 | 0.64 |
 | ss 125 C | commit eb14e74 | over 10 | not settled before | 0.13 | 0.94 | 2.65 | 3.00 |
-| ss 125 C | this commit | 3.44 | 1.13 | 0.10 | 0.39 | 1.50 | 1.47 |
+| ss 125 C | commit 7a78b37 | 3.44 | 1.13 | 0.10 | 0.39 | 1.50 | 1.47 |
+| ss 125 C | this commit | 3.65 | 0.56 | 0.05 | 0.34 | 1.16 | 1.18 |
 | ss -40 C | commit eb14e74 | over 10 | not settled before | 0.21 | 0.91 | 1.93 | 3.75 |
-| ss -40 C | this commit | 2.92 | 0.69 | 0.14 | 0.34 | 1.59 | 1.58 |
+| ss -40 C | commit 7a78b37 | 2.92 | 0.69 | 0.14 | 0.34 | 1.59 | 1.58 |
+| ss -40 C | this commit | 2.38 | 0.39 | 0.10 | 0.30 | 0.74 | 1.07 |
 | ff -40 C | commit eb14e74 | 6.73 | 0.76 | 0.04 | 0.11 | 0.99 | 1.39 |
-| ff -40 C | this commit | 3.01 | 0.22 | 0.03 | 0.10 | 1.27 | 1.13 |
+| ff -40 C | commit 7a78b37 | 3.01 | 0.22 | 0.03 | 0.10 | 1.27 | 1.13 |
+| ff -40 C | this commit | 1.39 | 0.19 | 0.01 | 0.08 | 0.39 | 0.87 |
 
-The steps of 1 and 32 LSB, which the loop's tracker makes once a reference period, are inside the loop testbench's 1 ns at every corner. The step from 511 to 512 takes up to 1.1 ns, and the steps 545 to 0 and 0 to 1023 up to 1.7 ns, against the 0.5 ns aimed at and the tuning testbench's 0.3 ns plus one cycle. With an ideal current source in place of the feed, a step of 20% settled in 0.18 ns and osc_en in 1.0 ns at tt (run folder /work/runs/bias2/ideal), so the remaining time belongs to the servo, which rings with a period of about 0.8 ns (see "Bias: fine steps settle in 1 to 2 ns with the servo feed"). Until that is fixed, the tuning testbench needs about 4 ns plus two cycles after osc_en and 2 ns plus one cycle after a fine step, and the loop testbench 1.2 ns for a step of 511 to 512.
+The steps of 1 and 32 LSB, which the loop's tracker makes once a reference period, settle within 0.34 ns at every corner. The step from 511 to 512 takes up to 0.65 ns, and the steps 545 to 0 and 0 to 1023 up to 1.2 ns (ss 125 C), against the 0.5 ns aimed at and the tuning testbench's 0.3 ns plus one cycle. osc_en settles in 1.4 to 1.7 ns at ff -40 C and tt, 2.4 ns at ss -40 C and 3.7 ns at ss 125 C, against 1.5 ns. With an ideal current source in place of the feed, a step of 20% settled in 0.18 ns and osc_en in 1.0 ns at tt (run folder /work/runs/bias2/ideal), so the remaining time belongs to the servo, which rang with a period of about 0.8 ns before the nulling resistor (see "Bias: fine steps settle in 1 to 2 ns with the servo feed"). Until that is fixed, the tuning testbench needs about 4 ns plus two cycles after osc_en and 1.3 ns plus one cycle after a fine step. The loop testbench's 1 ns holds for steps up to 32 LSB and for 511 to 512.
 
 After a 5 mV step of vdd at tt, ss, -40 C and ff, -40 C, x stayed within the oscillation's ripple of about 4 mV around the reference level, with no growing or ringing error (commit 0de8ad4, run folder /work/runs/bias/final/step). The loop's phase margin was not measured with an AC run.
 
@@ -171,7 +175,8 @@ After a 5 mV step of vdd at tt, ss, -40 C and ff, -40 C, x stayed within the osc
 
 - The fine span changes by 13 to 14% of itself between -40 and 125 C, against 3.5%.
 - The amplifier's offset dominates the rail-current spread under mismatch; the worst of 10 seeds leaves about 8% at both ends of the plan, against 6% for the resistor feed.
-- The settling after osc_en (2.3 to 3.4 ns) and after large fine steps (up to 1.7 ns) misses 1.5 ns and 0.5 ns; the tuning and loop testbenches must allow for it.
+- The settling after osc_en (up to 3.7 ns at ss 125 C) and after large fine steps (up to 1.2 ns) misses 1.5 ns and 0.5 ns; the tuning testbench must allow for it.
+- The span's change with temperature was not worked on in this pass.
 - The loop's phase margin has not been measured with an AC run.
-- The band plan, fine DAC, headroom and mismatch tables have not been rerun on the cells of commit COMMIT.
+- The band plan, fine DAC, headroom and mismatch tables have not been rerun on the cells of commit 7a78b37.
 - The pass device keeps only 24 mV at ss, -40 C with the largest code and vdd 5 mV low.
