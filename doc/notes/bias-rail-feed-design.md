@@ -6,7 +6,7 @@ I_rail = (R2 / R1) x Vgs(N1) x G(code),
 
 where R1 and R2 are the reference resistors of bias_cgm, Vgs(N1) is the gate voltage of its reference device and G(code) the conductance of the sense network. The ratio R2 / R1 holds no absolute resistance, so the current follows 1 / res_scale through G, as the resistor feed did. rail2 is tied to rail1 through 10 Ohm inside fine_dac, so both gm cells and neg_res share one feed while the two rail nets stay apart for the testbenches that read or kick them.
 
-Every figure below is from the schematic, pre-layout, in quick decks with the tuning testbench's loads (inj_switch off, both samplers, out_buffer). Settling is from the commit that adds the nulling resistor (run folder /work/runs/bias2/e2). Supply pushing, the amplifier's gm, start-up and power are from commit 7a78b37 (run folder /work/runs/bias2), whose operating point the nulling resistor does not change. The band plan, fine DAC, headroom and mismatch tables are from commit 8aecdb7 (run folder /work/runs/bias/final) and were not rerun after the reference current, the amplifier and the NMOS bias line changed. At fine 512 near 4 GHz the new cells give the same frequency as commit eb14e74 within 0.02% at tt 25 C, ss -40 C, ss 125 C and ff -40 C (settling runs below). Frequencies in the older tables are measured over 8 cycles after at least 10 ns.
+Every figure below is from the schematic, pre-layout, in quick decks with the tuning testbench's loads (inj_switch off, both samplers, out_buffer). Settling is from commit d74eba5 (run folder /work/runs/bias2/e2). Supply pushing, the amplifier's gm, start-up and power are from commit 7a78b37 (run folder /work/runs/bias2), whose operating point the nulling resistor does not change. The band plan, fine DAC, headroom and mismatch tables are from commit 8aecdb7 (run folder /work/runs/bias/final) and were not rerun after the reference current, the amplifier and the NMOS bias line changed. At fine 512 near 4 GHz the new cells give the same frequency as commit eb14e74 within 0.02% at tt 25 C, ss -40 C, ss 125 C and ff -40 C (settling runs below). Frequencies in the older tables are measured over 8 cycles after at least 10 ns.
 
 ## Cells
 
@@ -32,7 +32,7 @@ The start-up device N9 lifts the follower's gate while the loop is at zero curre
 
 ## Constant-gm core
 
-A beta multiplier sets the amplifier's currents. Its diode N20 is a stack of four 8-fin NMOS and its wide side N22 a stack of two 128-fin NMOS (32 times the diode's W/L) over R6 (14 kOhm). A PMOS mirror of 8-fin devices, each over 3 kOhm, closes the loop. Both NMOS sides run in weak inversion, like the amplifier's inputs, so the core current is close to n kT/q ln(32) / R6 and the amplifier's gm follows 1 / R6 and not the temperature. N5, a copy of the mirror over its own 3 kOhm, feeds the NMOS diode stack of ibias_n. The start-up device N29 draws the PMOS line low while the core sits at zero current, and N28 turns it off once the diode's gate rises. Its pull-up is 200 kOhm from en. With en low, N26 and N27 hold both lines off.
+A beta multiplier sets the amplifier's currents. Its diode N20 is a stack of four 8-fin NMOS and its wide side N22 a stack of two 128-fin NMOS (32 times the diode's W/L) over R6 (14 kOhm). A PMOS mirror of 8-fin devices, each over 3 kOhm, closes the loop. Both NMOS sides run in weak inversion, like the amplifier's inputs, so the core current is close to n kT/q ln(32) / R6 and the amplifier's gm follows 1 / R6 and not the temperature. N5, a copy of the mirror over its own 3 kOhm, feeds the NMOS diode stack of ibias_n. The start-up device N29 draws the PMOS line low while the core sits at zero current, and N28 turns it off once the diode's gate rises. Its pull-up is 200 kOhm from en. With en low, N26 and N27 hold both lines off. The figures below are taken at the end of a start-up ramp with the stand-in rail loads (run folder /work/runs/bias2/g1/c, the same cells as commit 7a78b37).
 
 | condition | core current (uA) | drop across R6 (mV) | wide side, drain to R6 (mV) | amplifier tail (uA) |
 |---|---|---|---|---|
@@ -150,22 +150,22 @@ With vdd ramped from 0 to its corner value in 1 us and en tied to vdd (bias_cgm 
 
 Time from osc_en, and from each fine step, until f stays within 0.02% of its final value. f is read over two cycles from the zero crossings of a_p minus a_n (trap, 2 ps step), the final value is the mean over the last 2 ns before the next event, and events are 10 ns apart: osc_en with fine 511, then 511 to 512, 512 to 513, 513 to 545, 545 to 0 and 0 to 1023, each with a 25 ps edge. Band 14 at tt, 6 at ss and 30 at ff.
 
-Times in ns; run folders /work/runs/bias2/base, /work/runs/bias2/f1_settle and /work/runs/bias2/e2 (this commit).
+Times in ns; run folders /work/runs/bias2/base, /work/runs/bias2/f1_settle and /work/runs/bias2/e2 (commit d74eba5).
 
 | condition | cells | osc_en | 511 to 512 | 512 to 513 | 513 to 545 | 545 to 0 | 0 to 1023 |
 |---|---|---|---|---|---|---|---|
 | tt 25 C | commit eb14e74 | over 10 | not settled before | 0.11 | 0.80 | 1.81 | 2.42 |
 | tt 25 C | commit 7a78b37 | 2.30 | 0.70 | 0.08 | 0.51 | 0.94 | 1.65 |
-| tt 25 C | this commit | 1.74 | 0.65 | 0.04 | 0.20 | 0.61 | 0.64 |
+| tt 25 C | commit d74eba5 | 1.74 | 0.65 | 0.04 | 0.20 | 0.61 | 0.64 |
 | ss 125 C | commit eb14e74 | over 10 | not settled before | 0.13 | 0.94 | 2.65 | 3.00 |
 | ss 125 C | commit 7a78b37 | 3.44 | 1.13 | 0.10 | 0.39 | 1.50 | 1.47 |
-| ss 125 C | this commit | 3.65 | 0.56 | 0.05 | 0.34 | 1.16 | 1.18 |
+| ss 125 C | commit d74eba5 | 3.65 | 0.56 | 0.05 | 0.34 | 1.16 | 1.18 |
 | ss -40 C | commit eb14e74 | over 10 | not settled before | 0.21 | 0.91 | 1.93 | 3.75 |
 | ss -40 C | commit 7a78b37 | 2.92 | 0.69 | 0.14 | 0.34 | 1.59 | 1.58 |
-| ss -40 C | this commit | 2.38 | 0.39 | 0.10 | 0.30 | 0.74 | 1.07 |
+| ss -40 C | commit d74eba5 | 2.38 | 0.39 | 0.10 | 0.30 | 0.74 | 1.07 |
 | ff -40 C | commit eb14e74 | 6.73 | 0.76 | 0.04 | 0.11 | 0.99 | 1.39 |
 | ff -40 C | commit 7a78b37 | 3.01 | 0.22 | 0.03 | 0.10 | 1.27 | 1.13 |
-| ff -40 C | this commit | 1.39 | 0.19 | 0.01 | 0.08 | 0.39 | 0.87 |
+| ff -40 C | commit d74eba5 | 1.39 | 0.19 | 0.01 | 0.08 | 0.39 | 0.87 |
 
 The steps of 1 and 32 LSB, which the loop's tracker makes once a reference period, settle within 0.34 ns at every corner. The step from 511 to 512 takes up to 0.65 ns, and the steps 545 to 0 and 0 to 1023 up to 1.2 ns (ss 125 C), against the 0.5 ns aimed at and the tuning testbench's 0.3 ns plus one cycle. osc_en settles in 1.4 to 1.7 ns at ff -40 C and tt, 2.4 ns at ss -40 C and 3.7 ns at ss 125 C, against 1.5 ns. With an ideal current source in place of the feed, a step of 20% settled in 0.18 ns and osc_en in 1.0 ns at tt (run folder /work/runs/bias2/ideal), so the remaining time belongs to the servo, which rang with a period of about 0.8 ns before the nulling resistor (see "Bias: fine steps settle in 1 to 2 ns with the servo feed"). Until that is fixed, the tuning testbench needs about 4 ns plus two cycles after osc_en and 1.3 ns plus one cycle after a fine step. The loop testbench's 1 ns holds for steps up to 32 LSB and for 511 to 512.
 
