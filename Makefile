@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 KIT_CELLS := INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist kit rtl rtl-test unit test signoff loop tuning buffer injection model benches clean
+.PHONY: all netlist kit rtl rtl-test unit test signoff loop tuning buffer injection model startup supply reband benches clean
 
 all: netlist kit rtl
 
@@ -58,6 +58,17 @@ injection: netlist
 
 model: netlist
 	signoff sim signoff/dorilo.toml model --corner $(CORNER)
+
+startup: netlist
+	signoff sim signoff/dorilo.toml startup --corner $(CORNER)
+
+supply: netlist
+	signoff sim signoff/dorilo.toml supply --corner $(CORNER)
+
+# RE-BAND SETTLING at ss 125 C and ff -40 C, outside CI
+reband: netlist
+	mkdir -p build/reband
+	$(PYTHON) benches/reband.py build/reband
 
 clean:
 	rm -rf build
