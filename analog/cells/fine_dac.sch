@@ -40,12 +40,12 @@ C {asap7/pfet_lvt.sym} 7020 140 2 1 {name=N12 l=21n nfin=128 why="load mirror, t
 C {asap7/pfet_lvt.sym} 7020 60 2 1 {name=N13 l=21n nfin=128 why="upper half"}
 C {asap7/nfet_lvt.sym} 6700 590 0 1 {name=N14 l=21n nfin=16 why="tail, about 40 uA, for the first stage's gm"}
 C {asap7/res.sym} 6680 680 0 0 {name=R2 value=1.25k why="degeneration, 50 mV, the most the pair's headroom allows at ss -40 C"}
-C {asap7/pfet_lvt.sym} 7460 140 2 1 {name=N15 l=21n nfin=512 why="second stage, four times the load for four times its current, so the amplifier has no systematic offset"}
-C {asap7/pfet_lvt.sym} 7460 60 2 1 {name=N16 l=21n nfin=512 why="upper half"}
-C {asap7/nfet_lvt.sym} 7460 590 0 0 {name=N17 l=21n nfin=32 why="second-stage sink, about 80 uA, so the pass device's gate slews fast and its pole stays above the loop's unity gain"}
-C {asap7/res.sym} 7480 680 0 0 {name=R3 value=625 why="as R2"}
-C {asap7/cap.sym} 7380 250 2 0 {name=C2 value=35f why="Miller compensation"}
-C {asap7/pfet_lvt.sym} 7900 60 2 1 {name=N18 l=21n nfin=4 why="opens the pass device while disabled"}
+C {asap7/pfet_lvt.sym} 7540 140 2 1 {name=N15 l=21n nfin=512 why="second stage, four times the load for four times its current, so the amplifier has no systematic offset"}
+C {asap7/pfet_lvt.sym} 7540 60 2 1 {name=N16 l=21n nfin=512 why="upper half"}
+C {asap7/nfet_lvt.sym} 7540 590 0 0 {name=N17 l=21n nfin=32 why="second-stage sink, about 80 uA, so the pass device's gate slews fast and its pole stays above the loop's unity gain"}
+C {asap7/res.sym} 7560 680 0 0 {name=R3 value=625 why="as R2"}
+C {asap7/cap.sym} 7460 370 2 0 {name=C2 value=35f why="Miller compensation"}
+C {asap7/pfet_lvt.sym} 7980 60 2 1 {name=N18 l=21n nfin=4 why="opens the pass device while disabled"}
 C {asap7/pfet_lvt.sym} 7240 60 2 1 {name=N19 l=21n nfin=1 why="holds the second stage off while disabled"}
 C {asap7/nfet_lvt.sym} 40 130 0 0 {name=N20 l=21n nfin=1 why="inverts the code bit, since the switch closes on a low gate"}
 C {asap7/pfet_lvt.sym} 40 30 2 1 {name=N21 l=21n nfin=1 why="as N20"}
@@ -87,22 +87,22 @@ C {asap7/nfet_lvt.sym} 4720 130 0 0 {name=N47 l=21n nfin=1 why="inverts the code
 C {asap7/pfet_lvt.sym} 4720 30 2 1 {name=N48 l=21n nfin=1 why="as N47"}
 C {asap7/pfet_lvt.sym} 4940 80 2 1 {name=N49 l=21n nfin=150 why="scaled with the bit, about 5% of its resistance"}
 C {asap7/res.sym} 4960 160 0 0 {name=R13 value=1.015k why="512 LSB"}
-C {asap7/wire_load.sym} 8200 710 0 0 {name=Cw_x}
-C {asap7/wire_load.sym} 8280 710 0 0 {name=Cw_g}
-C {asap7/wire_load.sym} 8360 710 0 0 {name=Cw_a}
-C {asap7/wire_load.sym} 8440 710 0 0 {name=Cw_o}
-C {asap7/wire_load.sym} 8520 710 0 0 {name=Cw_t}
-C {asap7/wire_load.sym} 8600 710 0 0 {name=Cw_ia1}
-C {asap7/wire_load.sym} 8680 710 0 0 {name=Cw_ia2}
-C {asap7/wire_load.sym} 8760 710 0 0 {name=Cw_ia3}
-C {asap7/wire_load.sym} 8840 710 0 0 {name=Cw_ib1}
-C {asap7/wire_load.sym} 8920 710 0 0 {name=Cw_ib2}
-C {asap7/wire_load.sym} 9000 710 0 0 {name=Cw_ib3}
-C {asap7/wire_load.sym} 9080 710 0 0 {name=Cw_pa}
-C {asap7/wire_load.sym} 9160 710 0 0 {name=Cw_pb}
-C {asap7/wire_load.sym} 9240 710 0 0 {name=Cw_pc}
-C {asap7/wire_load.sym} 9320 710 0 0 {name=Cw_n8}
-C {asap7/wire_load.sym} 9400 710 0 0 {name=Cw_n10}
+C {asap7/wire_load.sym} 8280 710 0 0 {name=Cw_x}
+C {asap7/wire_load.sym} 8360 710 0 0 {name=Cw_g}
+C {asap7/wire_load.sym} 8440 710 0 0 {name=Cw_a}
+C {asap7/wire_load.sym} 8520 710 0 0 {name=Cw_o}
+C {asap7/wire_load.sym} 8600 710 0 0 {name=Cw_t}
+C {asap7/wire_load.sym} 8680 710 0 0 {name=Cw_ia1}
+C {asap7/wire_load.sym} 8760 710 0 0 {name=Cw_ia2}
+C {asap7/wire_load.sym} 8840 710 0 0 {name=Cw_ia3}
+C {asap7/wire_load.sym} 8920 710 0 0 {name=Cw_ib1}
+C {asap7/wire_load.sym} 9000 710 0 0 {name=Cw_ib2}
+C {asap7/wire_load.sym} 9080 710 0 0 {name=Cw_ib3}
+C {asap7/wire_load.sym} 9160 710 0 0 {name=Cw_pa}
+C {asap7/wire_load.sym} 9240 710 0 0 {name=Cw_pb}
+C {asap7/wire_load.sym} 9320 710 0 0 {name=Cw_pc}
+C {asap7/wire_load.sym} 9400 710 0 0 {name=Cw_n8}
+C {asap7/wire_load.sym} 9480 710 0 0 {name=Cw_n10}
 C {asap7/wire_load.sym} 140 710 0 0 {name=Cw_g0}
 C {asap7/wire_load.sym} 660 710 0 0 {name=Cw_g1}
 C {asap7/wire_load.sym} 1180 710 0 0 {name=Cw_g2}
@@ -123,6 +123,8 @@ C {asap7/wire_load.sym} 3320 710 0 0 {name=Cw_s6}
 C {asap7/wire_load.sym} 3840 710 0 0 {name=Cw_s7}
 C {asap7/wire_load.sym} 4360 710 0 0 {name=Cw_s8}
 C {asap7/wire_load.sym} 4880 710 0 0 {name=Cw_s9}
+C {asap7/res.sym} 7460 250 2 0 {name=R51 value=2.5k why="nulling resistor in series with C2; damps the servo's ringing after a fine step"}
+C {asap7/wire_load.sym} 9560 710 0 0 {name=Cw_oz}
 N 0 80 20 80 {lab=f0}
 N 20 30 20 80 {lab=f0}
 N 20 80 20 130 {lab=f0}
@@ -412,63 +414,67 @@ T {error amplifier} 6200 -60 0 0 0.25 0.25 {layer=4}
 N 7260 60 7260 30 {lab=vdd}
 N 7260 30 7260 0 {lab=vdd}
 N 7180 60 7220 60 {lab=en}
-N 7480 60 7480 30 {lab=vdd}
-N 7480 30 7480 0 {lab=vdd}
-C {lab_pin.sym} 7480 140 0 1 {name=l66 lab=vdd}
-N 7480 90 7480 100 {lab=pc}
-N 7480 100 7480 110 {lab=pc}
-C {lab_pin.sym} 7480 100 0 1 {name=l67 lab=pc}
+N 7560 60 7560 30 {lab=vdd}
+N 7560 30 7560 0 {lab=vdd}
+C {lab_pin.sym} 7560 140 0 1 {name=l66 lab=vdd}
+N 7560 90 7560 100 {lab=pc}
+N 7560 100 7560 110 {lab=pc}
+C {lab_pin.sym} 7560 100 0 1 {name=l67 lab=pc}
 N 7040 190 7160 190 {lab=o}
 N 7160 190 7260 190 {lab=o}
-N 7260 190 7380 190 {lab=o}
-N 7380 190 7420 190 {lab=o}
+N 7260 190 7460 190 {lab=o}
+N 7460 190 7500 190 {lab=o}
 N 7260 90 7260 190 {lab=o}
 C {lab_pin.sym} 7160 190 0 1 {name=l68 lab=o}
-N 7420 190 7420 100 {lab=o}
-N 7420 100 7440 100 {lab=o}
-N 7440 60 7440 100 {lab=o}
-N 7440 100 7440 140 {lab=o}
-N 7380 190 7380 220 {lab=o}
-N 7380 280 7380 320 {lab=g}
-N 7380 320 7480 320 {lab=g}
-N 7480 170 7480 240 {lab=g}
-N 7480 240 7480 320 {lab=g}
-N 7480 320 7480 560 {lab=g}
-C {lab_pin.sym} 7480 590 0 1 {name=l69 lab=vss}
-N 7480 620 7480 635 {lab=n10}
-N 7480 635 7480 650 {lab=n10}
-C {lab_pin.sym} 7480 635 0 1 {name=l70 lab=n10}
-N 7480 710 7480 740 {lab=vss}
+N 7500 190 7500 100 {lab=o}
+N 7500 100 7520 100 {lab=o}
+N 7520 60 7520 100 {lab=o}
+N 7520 100 7520 140 {lab=o}
+N 7460 190 7460 220 {lab=o}
+N 7460 280 7460 310 {lab=oz}
+N 7460 310 7460 340 {lab=oz}
+C {lab_pin.sym} 7460 310 0 1 {name=l69 lab=oz}
+N 7460 400 7460 420 {lab=g}
+N 7460 420 7560 420 {lab=g}
+N 7560 170 7560 240 {lab=g}
+N 7560 240 7560 420 {lab=g}
+N 7560 420 7560 560 {lab=g}
+C {lab_pin.sym} 7560 590 0 1 {name=l70 lab=vss}
+N 7560 620 7560 635 {lab=n10}
+N 7560 635 7560 650 {lab=n10}
+C {lab_pin.sym} 7560 635 0 1 {name=l71 lab=n10}
+N 7560 710 7560 740 {lab=vss}
 N 6720 590 7120 590 {lab=ibias_n}
-N 7120 590 7440 590 {lab=ibias_n}
+N 7120 590 7520 590 {lab=ibias_n}
 N 7080 640 7120 640 {lab=ibias_n}
 N 7120 640 7120 590 {lab=ibias_n}
-N 7920 60 7920 30 {lab=vdd}
-N 7920 30 7920 0 {lab=vdd}
-N 7840 60 7880 60 {lab=en}
-C {lab_pin.sym} 7840 60 0 0 {name=l71 lab=en}
-N 7920 90 7920 240 {lab=g}
-N 7920 240 7480 240 {lab=g}
-N 7920 240 8000 240 {lab=g}
-C {lab_pin.sym} 8000 240 0 1 {name=l72 lab=g}
+N 8000 60 8000 30 {lab=vdd}
+N 8000 30 8000 0 {lab=vdd}
+N 7920 60 7960 60 {lab=en}
+C {lab_pin.sym} 7920 60 0 0 {name=l72 lab=en}
+N 8000 90 8000 240 {lab=g}
+N 8000 240 7560 240 {lab=g}
+N 8000 240 8080 240 {lab=g}
+C {lab_pin.sym} 8080 240 0 1 {name=l73 lab=g}
 T {second stage and enable} 7200 -60 0 0 0.25 0.25 {layer=4}
-C {lab_pin.sym} 8200 680 0 0 {name=l73 lab=x}
-C {lab_pin.sym} 8280 680 0 0 {name=l74 lab=g}
-C {lab_pin.sym} 8360 680 0 0 {name=l75 lab=a}
-C {lab_pin.sym} 8440 680 0 0 {name=l76 lab=o}
-C {lab_pin.sym} 8520 680 0 0 {name=l77 lab=t}
-C {lab_pin.sym} 8600 680 0 0 {name=l78 lab=ia1}
-C {lab_pin.sym} 8680 680 0 0 {name=l79 lab=ia2}
-C {lab_pin.sym} 8760 680 0 0 {name=l80 lab=ia3}
-C {lab_pin.sym} 8840 680 0 0 {name=l81 lab=ib1}
-C {lab_pin.sym} 8920 680 0 0 {name=l82 lab=ib2}
-C {lab_pin.sym} 9000 680 0 0 {name=l83 lab=ib3}
-C {lab_pin.sym} 9080 680 0 0 {name=l84 lab=pa}
-C {lab_pin.sym} 9160 680 0 0 {name=l85 lab=pb}
-C {lab_pin.sym} 9240 680 0 0 {name=l86 lab=pc}
-C {lab_pin.sym} 9320 680 0 0 {name=l87 lab=n8}
-C {lab_pin.sym} 9400 680 0 0 {name=l88 lab=n10}
-T {wire loads} 8160 620 0 0 0.25 0.25 {layer=4}
+C {lab_pin.sym} 8280 680 0 0 {name=l74 lab=x}
+C {lab_pin.sym} 8360 680 0 0 {name=l75 lab=g}
+C {lab_pin.sym} 8440 680 0 0 {name=l76 lab=a}
+C {lab_pin.sym} 8520 680 0 0 {name=l77 lab=o}
+C {lab_pin.sym} 8600 680 0 0 {name=l78 lab=t}
+C {lab_pin.sym} 8680 680 0 0 {name=l79 lab=ia1}
+C {lab_pin.sym} 8760 680 0 0 {name=l80 lab=ia2}
+C {lab_pin.sym} 8840 680 0 0 {name=l81 lab=ia3}
+C {lab_pin.sym} 8920 680 0 0 {name=l82 lab=ib1}
+C {lab_pin.sym} 9000 680 0 0 {name=l83 lab=ib2}
+C {lab_pin.sym} 9080 680 0 0 {name=l84 lab=ib3}
+C {lab_pin.sym} 9160 680 0 0 {name=l85 lab=pa}
+C {lab_pin.sym} 9240 680 0 0 {name=l86 lab=pb}
+C {lab_pin.sym} 9320 680 0 0 {name=l87 lab=pc}
+C {lab_pin.sym} 9400 680 0 0 {name=l88 lab=n8}
+C {lab_pin.sym} 9480 680 0 0 {name=l89 lab=n10}
+C {lab_pin.sym} 9560 680 0 0 {name=l90 lab=oz}
+T {wire loads} 8240 620 0 0 0.25 0.25 {layer=4}
 N -100 0 60 0 {lab=vdd}
 N 60 0 280 0 {lab=vdd}
 N 280 0 580 0 {lab=vdd}
@@ -493,8 +499,8 @@ N 4960 0 5280 0 {lab=vdd}
 N 5280 0 6320 0 {lab=vdd}
 N 6320 0 7040 0 {lab=vdd}
 N 7040 0 7260 0 {lab=vdd}
-N 7260 0 7480 0 {lab=vdd}
-N 7480 0 7920 0 {lab=vdd}
+N 7260 0 7560 0 {lab=vdd}
+N 7560 0 8000 0 {lab=vdd}
 N -100 740 60 740 {lab=vss}
 N 60 740 140 740 {lab=vss}
 N 140 740 200 740 {lab=vss}
@@ -527,9 +533,8 @@ N 4740 740 4820 740 {lab=vss}
 N 4820 740 4880 740 {lab=vss}
 N 4880 740 5440 740 {lab=vss}
 N 5440 740 6680 740 {lab=vss}
-N 6680 740 7480 740 {lab=vss}
-N 7480 740 8200 740 {lab=vss}
-N 8200 740 8280 740 {lab=vss}
+N 6680 740 7560 740 {lab=vss}
+N 7560 740 8280 740 {lab=vss}
 N 8280 740 8360 740 {lab=vss}
 N 8360 740 8440 740 {lab=vss}
 N 8440 740 8520 740 {lab=vss}
@@ -544,6 +549,8 @@ N 9080 740 9160 740 {lab=vss}
 N 9160 740 9240 740 {lab=vss}
 N 9240 740 9320 740 {lab=vss}
 N 9320 740 9400 740 {lab=vss}
+N 9400 740 9480 740 {lab=vss}
+N 9480 740 9560 740 {lab=vss}
 N 280 220 800 220 {lab=x}
 N 800 220 1320 220 {lab=x}
 N 1320 220 1840 220 {lab=x}
