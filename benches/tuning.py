@@ -27,27 +27,26 @@ SETTLED_SPREAD = 0.0002
 AMPLITUDE_SPREAD = 0.02  # and within this share of the peak swing
 MIN_SWING_V = 0.05  # differential peak on node A
 KICK_V = 0.3  # differential start on node A for the first band; later bands start at the swing measured
-ENABLE_AT = 0.05e-9
-# From osc_en to the first usable cycle at fine 0, and from the fine step to the first usable
-# cycle at fine 1023: at ss and ff, -40 C, f is within 0.03% of its settled value from the third
-# cycle after osc_en, and at every corner within 0.02% from the first cycle that starts 0.45 ns
-# after the fine step.
-START_TIME = 0.6e-9
+# Each fine code is its own run, started from an operating point with osc_en high, so the rail
+# servo starts settled and only the tank's swing, kicked to the swing measured before, must settle.
+# The swing and the rail voltage then ring together with a period near 0.65 ns: at ss 125 C, band 6,
+# f came within 0.02% of its final value 2.5 ns after the start.
+START_TIME = 3.0e-9
 START_CYCLES = 2
-SETTLE_TIME = 0.3e-9
-SETTLE_CYCLES = 1
-FINE_EDGE = 25e-12
 ABSTOL = 1e-10
 VNTOL = 1e-5
 MAX_PATIENCE = 4
-# The out_buffer load switches its inner nodes by 0.5 V in 2 to 3 ps at ff -40 C, and so do the
-# fine DAC's code inverters at the fine step. Steps of 6.5 ps and more crossed a whole edge, Newton
-# diverged in the chain (BSIM-CMG has no voltage limiting), and the step collapsed to nothing;
-# 4 ps keeps each edge to at least one intermediate point.
+# Without a shunt on every node the operating point with osc_en high failed at ss 125 C (singular
+# matrix on a transistor's internal node, then every node NaN); 1 GOhm draws under 1 nA a node.
+# Gmin stepping then still met a singular matrix on the way, and source stepping alone did not.
+RSHUNT = 1e9
+OPERATING_POINT_OPTIONS = f"rshunt={RSHUNT:g} gminsteps=0"
+# The out_buffer load switches its inner nodes by 0.5 V in 2 to 3 ps at ff -40 C. Steps of 6.5 ps
+# and more crossed a whole edge, Newton diverged in the chain (BSIM-CMG has no voltage limiting),
+# and the step collapsed to nothing; 4 ps keeps each edge to at least one intermediate point.
 MAX_STEP = 4e-12
 GUARD_CYCLES = 1  # a window of N cycles needs N + 1 crossings, so up to one cycle more
-START_GRID = 4e-12  # breakpoint spacing while the supply and bias start
-START_GRID_END = 120e-12
+SENSE_NODE = "xosc.xdac.x"  # bottom of fine_dac's sense network, held at the reference level
 
 # Guesses for the first end band only: the band plan at tt (1.8 to 7.0 GHz) moved by 1/RC.
 # Every later window comes from the bands measured at this condition.
@@ -62,12 +61,12 @@ NEXT_STAGES = ("inj_switch", "sampler", "out_buffer")
 
 # FREQUENCY AGAINST SWING
 # One more run per condition, in the band that holds the target at the middle of its fine span:
-# the inj_switch holds node A shorted while the rails settle, then a small kick starts the tank and
-# the half cycles of its growth give the frequency against the swing.
+# the run starts from the balanced operating point with the rails settled, then a small kick starts
+# the tank and the half cycles of its growth give the frequency against the swing.
 AM_PM_TARGET_GHZ = {"ss": 4.5}
 AM_PM_TARGET_DEFAULT_GHZ = 4.0
 AM_PM_FRACTIONS = (0.3, 0.6)
-AM_PM_HOLD_S = 1.2e-9
+AM_PM_KICK_AT = 30e-12
 AM_PM_KICK_A = 20e-6
 AM_PM_KICK_S = 15e-12
 AM_PM_CYCLES = 24  # after the kick: growth within about 5 cycles, then a settled tail
@@ -162,16 +161,20 @@ def band_figures(table, need_overlap=True):
             "span_min_pct": min(spans.values()), "spans": spans}
 
 
-def rail_figures(rails, vdd):
-    """Lowest and highest mean rail voltage over every band and code, and the headroom left above the highest."""
-    if not rails:
-        raise ValueError("no rail voltages")
+def rail_figures(rails, senses, vdd):
+    """Lowest and highest mean rail voltage over every band and code, and the least drop from vdd
+    across fine_dac's sense network."""
+    if not rails or not senses:
+        raise ValueError("no rail or sense-node voltages")
     values = [_volts("rail voltage", value) for value in rails]
+    senses = [_volts("sense-node voltage", value) for value in senses]
     vdd = _volts("vdd", vdd)
     highest = max(values)
     if highest >= vdd:
         raise ValueError(f"a rail sits at {highest:.4f} V, at or above vdd {vdd:.4f} V")
-    return {"rail_min_v": min(values), "rail_max_v": highest, "headroom_mv": 1000.0 * (vdd - highest)}
+    if max(senses) >= vdd:
+        raise ValueError(f"the sense node sits at {max(senses):.4f} V, at or above vdd {vdd:.4f} V")
+    return {"rail_min_v": min(values), "rail_max_v": highest, "sense_drop_mv": 1000.0 * (vdd - max(senses))}
 
 
 def _volts(name, value):
@@ -247,26 +250,22 @@ def phase_figures(time, swing, rails, start, stop, cycles=WINDOW_CYCLES):
 
 # DECKS
 
-def schedule(low_ghz, high_ghz, margin, patience=(1, 1)):
-    """Times of one band's run from its estimated frequencies (GHz) at fine 0 and fine 1023.
+def schedule(ghz, margin, patience=1):
+    """Times of one run from its estimated frequency (GHz).
 
-    Each phase waits the start or settling time and cycles (times its factor in patience), then
-    holds the window and GUARD_CYCLES more at its estimate lowered by margin. Steps are a STEPS_PER_CYCLE-th
-    of the period at fine 1023, with that estimate raised by margin.
+    The run waits the start time and cycles (times patience), then holds the window and
+    GUARD_CYCLES more at the estimate lowered by margin. Steps are a STEPS_PER_CYCLE-th of the
+    period at the estimate raised by margin.
     """
-    if not 0 < margin <= 1 or not 0 < low_ghz < high_ghz or min(patience) < 1:
-        raise ValueError(f"no timing from {low_ghz!r} to {high_ghz!r} GHz with margin {margin!r}")
-    cycles = WINDOW_CYCLES + GUARD_CYCLES
-    low_from = ENABLE_AT + patience[0] * (START_TIME + START_CYCLES / (low_ghz * 1e9))
-    step_at = low_from + cycles / (margin * low_ghz * 1e9)
+    if not 0 < margin <= 1 or not ghz > 0 or patience < 1:
+        raise ValueError(f"no timing at {ghz!r} GHz with margin {margin!r}")
+    start = patience * (START_TIME + START_CYCLES / (ghz * 1e9))
+    stop = start + (WINDOW_CYCLES + GUARD_CYCLES) / (margin * ghz * 1e9)
     # ngspice can abort with "timestep too small" when a breakpoint sits on the step grid,
-    # so the fine step and the stop time are moved off it.
-    step_at = round(step_at * 1e12) * 1e-12 + 0.37e-12
-    high_from = step_at + FINE_EDGE + patience[1] * (SETTLE_TIME + SETTLE_CYCLES / (high_ghz * 1e9))
-    stop = high_from + cycles / (margin * high_ghz * 1e9)
+    # so the stop time is moved off it.
     stop = round(stop * 1e12) * 1e-12 + 0.37e-12
-    max_step = min(MAX_STEP, margin / (high_ghz * 1e9 * STEPS_PER_CYCLE))
-    return {"low_from": low_from, "step_at": step_at, "high_from": high_from, "stop": stop, "max_step": max_step}
+    max_step = min(MAX_STEP, margin / (ghz * 1e9 * STEPS_PER_CYCLE))
+    return {"start": start, "stop": stop, "max_step": max_step}
 
 
 def rail_nets(oscillator_text, netlist_text):
@@ -333,26 +332,27 @@ def loads(present, pulse="0"):
     return lines
 
 
-def start_grid():
-    count = int(round(START_GRID_END / START_GRID))
-    return " ".join(f"{k * START_GRID + 0.37e-12:.4e} 0" for k in range(count + 1))
+def data_name(band, code):
+    return f"tuning_band_{band:02d}_fine{code}.dat"
 
 
-def data_name(band):
-    return f"tuning_band_{band:02d}.dat"
+def codes(band, fine):
+    """Source lines that hold the band and fine codes."""
+    lines = [f"vband{k} band{k} vss {'{vdd}' if band >> k & 1 else 0}" for k in range(6)]
+    lines += [f"vfine{k} fine{k} vss {'{vdd}' if fine >> k & 1 else 0}" for k in range(10)]
+    return lines
 
 
-def deck(band, times, settings):
+def deck(band, code, kick_v, times, settings):
     bits = " ".join(f"band{k}" for k in range(6))
     fine = " ".join(f"fine{k}" for k in range(10))
-    lines = [f"dorilo_osc tuning, band {band}",
+    lines = [f"dorilo_osc tuning, band {band}, fine {code}",
              f".include {settings['header']}",
              f".include {settings['netlist']}",
              f".include {settings['oscillator']}"]
     if not settings["vdd_defined"]:
         lines.append(f".param vdd={settings['vdd']}")
 
-    step_at = times["step_at"]
     lines += ["",
               "* SUPPLY AND CODES",
               "* Every code and control line is driven straight from a source. Through 1 kOhm into a",
@@ -360,13 +360,8 @@ def deck(band, times, settings):
               "* \"timestep too small\" in the first picoseconds of the run.",
               "vvss vss 0 0",
               "vdd vdd vss {vdd}",
-              f"ven osc_en vss pulse(0 {{vdd}} {ENABLE_AT:.3e} 25p 25p 1 2)"]
-    lines += [f"vband{k} band{k} vss {'{vdd}' if band >> k & 1 else 0}" for k in range(6)]
-    lines += [f"vfine{k} fine{k} vss pwl(0 0 {step_at:.6e} 0 {step_at + FINE_EDGE:.6e} {{vdd}})" for k in range(10)]
-    lines += ["* Breakpoints every few ps hold the steps short while the supply and the bias start:",
-              "* with uic every node starts at 0 V, and full-length steps there stopped ngspice with",
-              "* \"timestep too small\" on the bias line. They sit off the step grid like the others.",
-              f"vgrid start_grid vss pwl({start_grid()})"]
+              "ven osc_en vss {vdd}"]
+    lines += codes(band, code)
 
     lines += ["",
               "* OSCILLATOR",
@@ -381,19 +376,18 @@ def deck(band, times, settings):
     rails = " ".join(f"v(xosc.{net})" for net in settings["rails"])
     lines += ["",
               "* START",
-              "* The run starts from zero with uic because the operating point with the bias off",
-              "* leaves node A to leakage and can fail to converge. The kick on node A survives",
-              "* until the bias runs, since nothing drives node A while osc_en is low, so the tank",
-              "* starts near full swing. After the first band the kick is the swing measured there:",
-              "* at 125 C a 0.3 V kick against 0.23 V of swing left a frequency tail of about 0.3 ns.",
-              f".ic v(a_p)={settings.get('kick_v', KICK_V):.4g} v(a_n)=0",
+              "* The operating point is solved with osc_en high and node A held at the kick, so the rail",
+              "* servo starts settled. The kick is the swing measured in the band before, or at fine 0",
+              "* of this band: at 125 C a 0.3 V kick against 0.23 V of swing left a frequency tail of",
+              "* about 0.3 ns.",
+              f".ic v(a_p)={kick_v:.4g} v(a_n)=0",
               "* An absolute current tolerance of 100 pA, against the default 1 pA, halves the Newton",
               "* iterations a step and moves no frequency in the fifth digit; the rail and tank currents",
               "* are tens of microamperes. The idle fine DAC cells sit about 1 uV above vss, and with the",
               "* default 1 uV voltage tolerance Newton failed on the bias line at fine 0 until ngspice",
               "* stopped with \"timestep too small\"; 10 uV removed those aborts.",
-              f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g}",
-              f".tran {times['max_step']:.4e} {times['stop']:.6e} 0 {times['max_step']:.4e} uic",
+              f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g} {OPERATING_POINT_OPTIONS}",
+              f".tran {times['max_step']:.4e} {times['stop']:.6e} 0 {times['max_step']:.4e}",
               "",
               ".control",
               "set wr_singlescale",
@@ -401,7 +395,7 @@ def deck(band, times, settings):
               "option numdgt=9",
               "run",
               "let swing = v(a_p) - v(a_n)",
-              f"wrdata {data_name(band)} swing {rails}",
+              f"wrdata {data_name(band, code)} swing {rails} v({SENSE_NODE})",
               "let end_time = time[length(time) - 1]",
               "print end_time",
               ".endc",
@@ -414,9 +408,9 @@ def am_pm_data_name():
 
 
 def am_pm_deck(band, fine, ghz, settings):
-    """Free run of one band and fine code from a small kick, after the tank is held still."""
+    """Free run of one band and fine code from a small kick on the balanced operating point."""
     step = 1.0 / (ghz * 1e9 * STEPS_PER_CYCLE)
-    kick_at = AM_PM_HOLD_S + 30e-12
+    kick_at = AM_PM_KICK_AT
     stop = round((kick_at + AM_PM_CYCLES / (ghz * 1e9)) * 1e12) * 1e-12 + 0.37e-12
     bits = " ".join(f"band{k}" for k in range(6))
     fines = " ".join(f"fine{k}" for k in range(10))
@@ -430,26 +424,23 @@ def am_pm_deck(band, fine, ghz, settings):
               "* SUPPLY AND CODES",
               "vvss vss 0 0",
               "vdd vdd vss {vdd}",
-              f"ven osc_en vss pulse(0 {{vdd}} {ENABLE_AT:.3e} 25p 25p 1 2)"]
-    lines += [f"vband{k} band{k} vss {'{vdd}' if band >> k & 1 else 0}" for k in range(6)]
-    lines += [f"vfine{k} fine{k} vss {'{vdd}' if fine >> k & 1 else 0}" for k in range(10)]
-    lines += [f"vgrid start_grid vss pwl({start_grid()})",
-              "",
+              "ven osc_en vss {vdd}"]
+    lines += codes(band, fine)
+    lines += ["",
               "* OSCILLATOR",
               f"xosc a_p a_n b_p b_n {bits} {fines} osc_en vdd vss dorilo_osc",
               ""]
-    hold = f"pwl(0 {{vdd}} {AM_PM_HOLD_S:.4e} {{vdd}} {AM_PM_HOLD_S + FINE_EDGE:.4e} 0)"
-    lines += loads(settings["present"], hold)
+    lines += loads(settings["present"])
     wire = "{wire_ff*cap_scale*1e-15}"
     lines.append(f"Cw_osc_en osc_en vss {wire}")
     lines += [f"Cw_band{k} band{k} vss {wire}" for k in range(6)]
     lines += [f"Cw_fine{k} fine{k} vss {wire}" for k in range(10)]
     lines += ["",
               "* START",
+              "* from the balanced operating point with osc_en high, so the rails start settled",
               f"ikick a_n a_p pulse(0 {AM_PM_KICK_A:g} {kick_at:.4e} 5p 5p {AM_PM_KICK_S:.3g} 1)",
-              ".ic v(a_p)=0 v(a_n)=0",
-              f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g}",
-              f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
+              f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g} {OPERATING_POINT_OPTIONS}",
+              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               "",
               ".control",
               "set wr_singlescale",
@@ -583,83 +574,90 @@ def more_bands(table):
 
 # RUNS
 
-def run_band(band, low_ghz, high_ghz, margin, settings, patience=(1, 1)):
-    """One transient with the fine code stepped from 0 to 1023; returns (figures at 0, at 1023, CPU s).
+def run_code(band, code, ghz, margin, kick_v, settings, patience=1):
+    """One transient at one fine code; returns (figures, CPU s).
 
-    A window that misses the settled cycles raises Unsettled, with the fine code in code; a band
-    that does not oscillate, or a run that fails, raises BenchError.
+    A window that misses the settled cycles raises Unsettled; a band that does not oscillate, or a
+    run that fails, raises BenchError.
     """
-    times = schedule(low_ghz, high_ghz, margin, patience)
-    path = settings["folder"] / f"tuning_band_{band:02d}.sp"
-    path.write_text(deck(band, times, settings))
+    times = schedule(ghz, margin, patience)
+    tag = f"band {band} at fine {code}"
+    path = settings["folder"] / data_name(band, code).replace(".dat", ".sp")
+    path.write_text(deck(band, code, kick_v, times, settings))
     try:
         _, cpu = spice.run(path, times["stop"])
-    except BenchError as error:
-        raise BenchError(f"band {band}: {error}") from None
+        time, vectors = measure.read_wrdata(settings["folder"] / data_name(band, code), 2 + len(settings["rails"]))
+    except (BenchError, ValueError) as error:
+        raise BenchError(f"{tag}: {error}") from None
     try:
-        time, vectors = measure.read_wrdata(settings["folder"] / data_name(band), 1 + len(settings["rails"]))
+        figures = phase_figures(time, vectors[0], vectors[1:], times["start"], times["stop"])
+    except Unsettled as error:
+        error.args = (f"{tag}: {error}",)
+        error.cpu_s = cpu
+        raise
     except ValueError as error:
-        raise BenchError(f"band {band}: {error}") from None
-    results = []
-    for code, start, stop in ((0, times["low_from"], times["step_at"]),
-                              (FINE_TOP, times["high_from"], times["stop"])):
-        try:
-            results.append(phase_figures(time, vectors[0], vectors[1:], start, stop))
-        except Unsettled as error:
-            error.args = (f"band {band} at fine {code}: {error}",)
-            error.code = code
-            raise
-        except ValueError as error:
-            raise BenchError(f"band {band} at fine {code}: {error}") from None
-    return results[0], results[1], cpu
+        raise BenchError(f"{tag}: {error}") from None
+    figures["sense_v"] = figures["rails_v"].pop()
+    return figures, cpu
 
 
-def measure_band(band, table, settings, log):
-    """Figures of one band, timed from the bands measured before it.
+def measure_code(band, code, ghz, margin, kick_v, settings, log):
+    """Figures of one fine code, run again once if unsettled or if its steps came out too long.
 
-    A window that missed the settled cycles is run once more, timed from the frequency it saw
-    and waiting twice as long, and the later bands then wait as long too (settings["patience"]);
-    a run whose steps came out too long for the band's frequency is run once more at its
-    measured frequencies. Later bands start from the swing measured at fine 0 (settings["kick_v"]).
+    A run that missed the settled cycles is run once more, timed from the frequency it saw and
+    waiting twice as long, and the later runs at this code then wait as long too
+    (settings["patience"]).
     """
-    low, high, margin = guess(table, band, settings["res_scale"], settings["cap_scale"])
-    patience = settings.get("patience", (1, 1))
+    phase = 0 if code == 0 else 1
+    patience = settings.setdefault("patience", [1, 1])[phase]
+    spent = 0.0
     try:
-        fine_low, fine_high, cpu = run_band(band, low, high, margin, settings, patience)
+        figures, cpu = run_code(band, code, ghz, margin, kick_v, settings, patience)
     except Unsettled as error:
         log(f"{error}; run again")
-        phase = 0 if error.code == 0 else 1
+        spent += getattr(error, "cpu_s", 0.0)
         if error.ghz is not None:
-            if phase == 0:
-                low = error.ghz
-            else:
-                high = error.ghz
-            high = max(high, 1.05 * low)
+            ghz = error.ghz
         margin *= 0.9
-        patience = tuple(min(2 * factor, MAX_PATIENCE) if index == phase else factor
-                         for index, factor in enumerate(patience))
+        patience = min(2 * patience, MAX_PATIENCE)
         try:
-            fine_low, fine_high, cpu = run_band(band, low, high, margin, settings, patience)
+            figures, cpu = run_code(band, code, ghz, margin, kick_v, settings, patience)
         except Unsettled as again:
             raise BenchError(str(again)) from None
         # a condition that settles slowly does so in every band, so the later bands wait as long
         if error.moving:
-            settings["patience"] = patience
+            settings["patience"][phase] = patience
+    spent += cpu
 
-    # a guess far below the band leaves too few steps a cycle, so the band is run again at its measure
-    steps = 1.0 / (schedule(low, high, margin)["max_step"] * fine_high["ghz"] * 1e9)
+    # a guess far below the band leaves too few steps a cycle, so the code is run again at its measure
+    steps = 1.0 / (schedule(ghz, margin)["max_step"] * figures["ghz"] * 1e9)
     if steps < 0.9 * STEPS_PER_CYCLE:
-        log(f"band {band}: {steps:.0f} steps a cycle at fine {FINE_TOP}; run again")
+        log(f"band {band}: {steps:.0f} steps a cycle at fine {code}; run again")
         try:
-            fine_low, fine_high, cpu = run_band(band, fine_low["ghz"], fine_high["ghz"], NEAR_MARGIN, settings,
-                                                patience)
+            figures, cpu = run_code(band, code, figures["ghz"], NEAR_MARGIN, kick_v, settings, patience)
         except Unsettled as again:
             raise BenchError(str(again)) from None
+        spent += cpu
+    return figures, spent
+
+
+def measure_band(band, table, settings, log):
+    """Figures at fine 0 and fine 1023 of one band, timed from the bands measured before it.
+
+    The run at fine 1023 is timed from the guess scaled by the frequency measured at fine 0, and
+    kicked to the swing measured there. Later bands start from that swing (settings["kick_v"]).
+    """
+    low, high, margin = guess(table, band, settings["res_scale"], settings["cap_scale"])
+    fine_low, cpu_low = measure_code(band, 0, low, margin, settings.get("kick_v", KICK_V), settings, log)
+    high *= fine_low["ghz"] / low
+    fine_high, cpu_high = measure_code(band, FINE_TOP, high, max(margin, FAR_MARGIN), fine_low["peak_v"],
+                                       settings, log)
     settings["kick_v"] = fine_low["peak_v"]
     rails = fine_low["rails_v"] + fine_high["rails_v"]
     log(f"band {band:2d}: {fine_low['ghz']:.4f} to {fine_high['ghz']:.4f} GHz, "
         f"peak {fine_low['peak_v']:.3f} and {fine_high['peak_v']:.3f} V, "
-        f"rails {min(rails):.3f} to {max(rails):.3f} V, {cpu:.1f} s")
+        f"rails {min(rails):.3f} to {max(rails):.3f} V, "
+        f"sense node {fine_low['sense_v']:.4f} and {fine_high['sense_v']:.4f} V, {cpu_low + cpu_high:.1f} s")
     return fine_low, fine_high
 
 
@@ -698,6 +696,7 @@ def main():
 
     table = {}
     rails = {}
+    senses = {}
     failures = {}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -711,6 +710,7 @@ def main():
                 continue
             table[band] = (low["ghz"], high["ghz"])
             rails[band] = low["rails_v"] + high["rails_v"]
+            senses[band] = [low["sense_v"], high["sense_v"]]
 
     # A failed band stops the widening but not the bands already planned, so that one run
     # shows every band that fails.
@@ -743,10 +743,11 @@ def main():
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         rail_names = [f"{net}_fine{code}_v" for code in (0, FINE_TOP) for net in settings["rails"]]
-        writer.writerow(["band", "f_fine0_ghz", f"f_fine{FINE_TOP}_ghz", *rail_names])
+        sense_names = [f"sense_fine{code}_v" for code in (0, FINE_TOP)]
+        writer.writerow(["band", "f_fine0_ghz", f"f_fine{FINE_TOP}_ghz", *rail_names, *sense_names])
         for band in sorted(table):
             writer.writerow([band, f"{table[band][0]:.5f}", f"{table[band][1]:.5f}",
-                             *(f"{value:.4f}" for value in rails[band])])
+                             *(f"{value:.4f}" for value in rails[band] + senses[band])])
 
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     if failures:
@@ -759,14 +760,15 @@ def main():
     figures = band_figures(table, need_overlap=not arguments.bands)
     if arguments.bands and not contiguous:
         figures["overlap_pct"] = None
-    supply = rail_figures([value for values in rails.values() for value in values], settings["vdd"])
+    supply = rail_figures([value for values in rails.values() for value in values],
+                          [value for values in senses.values() for value in values], settings["vdd"])
     print(f"low_ghz = {figures['low_ghz']:.4f}")
     print(f"high_ghz = {figures['high_ghz']:.4f}")
     if figures["overlap_pct"] is not None:
         print(f"overlap_pct = {figures['overlap_pct']:.2f}")
     print(f"rail_min_v = {supply['rail_min_v']:.4f}")
     print(f"rail_max_v = {supply['rail_max_v']:.4f}")
-    print(f"headroom_mv = {supply['headroom_mv']:.1f}")
+    print(f"sense_drop_mv = {supply['sense_drop_mv']:.1f}")
     for band, span in sorted(figures["spans"].items()):
         print(f"span_pct_band{band:02d} = {span:.3f}")
     print(f"span_min_pct = {figures['span_min_pct']:.3f}")
