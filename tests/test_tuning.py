@@ -95,23 +95,28 @@ class BandFigures(unittest.TestCase):
 
 class RailFigures(unittest.TestCase):
     def test_known_rails(self):
-        figures = tuning.rail_figures([0.52, 0.61, 0.55, 0.58], 0.665)
+        figures = tuning.rail_figures([0.52, 0.61, 0.55, 0.58], [0.556, 0.558], 0.665)
         self.assertAlmostEqual(figures["rail_min_v"], 0.52, places=9)
         self.assertAlmostEqual(figures["rail_max_v"], 0.61, places=9)
-        self.assertAlmostEqual(figures["headroom_mv"], 55.0, places=6)
+        self.assertAlmostEqual(figures["sense_drop_mv"], 107.0, places=6)
 
     def test_extremes_in_both_orders(self):
         for rails in ([0.40, 0.60], [0.60, 0.40]):
             with self.subTest(rails=rails):
-                figures = tuning.rail_figures(rails, 0.70)
+                figures = tuning.rail_figures(rails, rails, 0.70)
                 self.assertAlmostEqual(figures["rail_min_v"], 0.40, places=9)
-                self.assertAlmostEqual(figures["headroom_mv"], 100.0, places=6)
+                self.assertAlmostEqual(figures["sense_drop_mv"], 100.0, places=6)
 
     def test_missing_or_garbled_rails_raise(self):
         for rails, vdd in (([], 0.7), (None, 0.7), ([0.5, math.nan], 0.7), ([0.5, "x"], 0.7),
                            ([0.5, -0.1], 0.7), ([0.5], None), ([0.72], 0.7)):
             with self.subTest(rails=rails, vdd=vdd), self.assertRaises((ValueError, TypeError)):
-                tuning.rail_figures(rails, vdd)
+                tuning.rail_figures(rails, [0.6], vdd)
+
+    def test_missing_or_high_sense_node_raises(self):
+        for senses in ([], None, [0.71], [math.nan]):
+            with self.subTest(senses=senses), self.assertRaises((ValueError, TypeError)):
+                tuning.rail_figures([0.5], senses, 0.7)
 
 
 def record(ghz, stop_ns=10.0, points_per_cycle=200, amplitude=0.25, rail=0.55):
@@ -202,44 +207,33 @@ class PhaseFigures(unittest.TestCase):
 
 class Schedule(unittest.TestCase):
     def test_known_times(self):
-        times = tuning.schedule(2.0, 4.0, 1.0)
-        # start 0.05 ns + 0.6 ns + 2 cycles at 2 GHz; window and guard 3 cycles at 2 GHz
-        self.assertAlmostEqual(times["low_from"], 1.65e-9, delta=1e-15)
-        self.assertAlmostEqual(times["step_at"], 3.15e-9 + 0.37e-12, delta=1e-15)
-        # fine edge 25 ps, settling 0.3 ns + 1 cycle at 4 GHz, then 3 cycles at 4 GHz
-        self.assertAlmostEqual(times["high_from"], times["step_at"] + 0.575e-9, delta=1e-15)
-        self.assertAlmostEqual(times["stop"], times["step_at"] + 1.325e-9, delta=1e-15)
-        # a fiftieth of 4 GHz is 5 ps, above the cap
+        times = tuning.schedule(2.0, 1.0)
+        # start 3 ns + 2 cycles at 2 GHz; window and guard 3 cycles at 2 GHz
+        self.assertAlmostEqual(times["start"], 4.0e-9, delta=1e-15)
+        self.assertAlmostEqual(times["stop"], 5.5e-9 + 0.37e-12, delta=1e-15)
         self.assertAlmostEqual(times["max_step"], 4e-12, delta=1e-18)
-        self.assertAlmostEqual(tuning.schedule(4.0, 6.0, 1.0)["max_step"], 1 / 6e9 / 50, delta=1e-18)
+        self.assertAlmostEqual(tuning.schedule(6.0, 1.0)["max_step"], 1 / 6e9 / 50, delta=1e-18)
 
-    def test_patience_lengthens_only_its_own_phase(self):
-        plain = tuning.schedule(2.0, 4.0, 1.0)
-        slow_start = tuning.schedule(2.0, 4.0, 1.0, patience=(2, 1))
-        slow_settle = tuning.schedule(2.0, 4.0, 1.0, patience=(1, 2))
-        # start 0.6 ns + 2 cycles at 2 GHz is 1.6 ns; settling 0.3 ns + 1 cycle at 4 GHz is 0.55 ns
-        self.assertAlmostEqual(slow_start["low_from"] - plain["low_from"], 1.6e-9, delta=2e-12)
-        self.assertAlmostEqual(slow_start["stop"] - plain["stop"], 1.6e-9, delta=2e-12)
-        self.assertAlmostEqual(slow_settle["low_from"], plain["low_from"], delta=1e-15)
-        self.assertAlmostEqual(slow_settle["stop"] - plain["stop"], 0.55e-9, delta=2e-12)
+    def test_patience_lengthens_the_start(self):
+        plain = tuning.schedule(2.0, 1.0)
+        slow = tuning.schedule(2.0, 1.0, patience=2)
+        self.assertAlmostEqual(slow["start"] - plain["start"], 4.0e-9, delta=1e-15)
+        self.assertAlmostEqual(slow["stop"] - plain["stop"], 4.0e-9, delta=2e-12)
 
-    def test_breakpoints_sit_off_the_picosecond_grid(self):
-        times = tuning.schedule(3.1, 3.6, 0.97)
-        for name in ("step_at", "stop"):
-            fraction = times[name] * 1e12 % 1
-            self.assertAlmostEqual(fraction, 0.37, places=4, msg=name)
+    def test_stop_sits_off_the_picosecond_grid(self):
+        fraction = tuning.schedule(3.1, 0.97)["stop"] * 1e12 % 1
+        self.assertAlmostEqual(fraction, 0.37, places=4)
 
     def test_margin_lengthens_windows_and_shortens_steps(self):
-        tight, loose = tuning.schedule(5.0, 5.5, 1.0), tuning.schedule(5.0, 5.5, 0.8)
+        tight, loose = tuning.schedule(5.5, 1.0), tuning.schedule(5.5, 0.8)
         self.assertGreater(loose["stop"], tight["stop"])
         self.assertLess(loose["max_step"], tight["max_step"])
 
     def test_low_frequencies_keep_the_step_cap(self):
-        self.assertEqual(tuning.schedule(0.5, 0.6, 1.0)["max_step"], tuning.MAX_STEP)
+        self.assertEqual(tuning.schedule(0.6, 1.0)["max_step"], tuning.MAX_STEP)
 
     def test_bad_estimates_raise(self):
-        for args in ((3.0, 3.0, 1.0), (3.5, 3.0, 1.0), (0.0, 3.0, 1.0), (3.0, 3.5, 0.0), (3.0, 3.5, 1.2),
-                     (3.0, 3.5, 1.0, (0, 1))):
+        for args in ((0.0, 1.0), (-3.0, 1.0), (3.0, 0.0), (3.0, 1.2), (3.0, 1.0, 0)):
             with self.subTest(args=args), self.assertRaises(ValueError):
                 tuning.schedule(*args)
 
@@ -364,19 +358,20 @@ class Deck(unittest.TestCase):
     def test_codes_rails_and_stop(self):
         settings = {"header": "header.sp", "netlist": "cells.sp", "oscillator": "osc.spice",
                     "vdd_defined": True, "vdd": 0.7, "present": set(), "rails": ["rail1", "rail2"]}
-        times = tuning.schedule(3.1, 3.6, 0.97)
-        text = tuning.deck(5, times, settings)
+        times = tuning.schedule(3.6, 0.97)
+        text = tuning.deck(5, 1023, 0.2314, times, settings)
         # band 5 is bits 0 and 2
         self.assertIn("vband0 band0 vss {vdd}", text)
         self.assertIn("vband1 band1 vss 0", text)
         self.assertIn("vband2 band2 vss {vdd}", text)
-        self.assertIn(f"vfine9 fine9 vss pwl(0 0 {times['step_at']:.6e} 0", text)
-        self.assertIn("wrdata tuning_band_05.dat swing v(xosc.rail1) v(xosc.rail2)", text)
+        self.assertIn("vfine9 fine9 vss {vdd}", text)
+        self.assertIn("ven osc_en vss {vdd}", text)
+        self.assertIn("wrdata tuning_band_05_fine1023.dat swing v(xosc.rail1) v(xosc.rail2) v(xosc.xdac.x)", text)
         self.assertIn(f" {times['stop']:.6e} 0 ", text)
+        self.assertNotIn("uic", text)
         self.assertNotIn(" 1k", text)
-        self.assertIn(f".ic v(a_p)={tuning.KICK_V:.4g} v(a_n)=0", text)
-        settings["kick_v"] = 0.2314
-        self.assertIn(".ic v(a_p)=0.2314 v(a_n)=0", tuning.deck(5, times, settings))
+        self.assertIn(".ic v(a_p)=0.2314 v(a_n)=0", text)
+        self.assertIn("vfine9 fine9 vss 0", tuning.deck(5, 0, 0.3, times, settings))
 
 
 class RunFailures(unittest.TestCase):
@@ -398,17 +393,18 @@ class RunFailures(unittest.TestCase):
             if reason:
                 raise BenchError(f"{Path(path).name}: ngspice exited with 1: {reason}")
             time, swing, rail = record(3.3, stop_ns=stop * 1e9 + 0.01)
-            with open(self.folder / tuning.data_name(7), "w") as handle:
-                for row in zip(time, swing, rail):
+            with open(Path(path).with_suffix(".dat"), "w") as handle:
+                for row in zip(time, swing, rail, rail + 0.1):
                     handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
             return "", 1.0
         tuning.spice.run = run
 
-    def test_clean_run_gives_both_phases(self):
+    def test_clean_run_gives_figures(self):
         self.fake_run()
-        low, high, _ = tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
-        self.assertAlmostEqual(low["ghz"], 3.3, places=3)
-        self.assertAlmostEqual(high["ghz"], 3.3, places=3)
+        figures, _ = tuning.run_code(7, 0, 3.2, 0.97, 0.25, self.settings)
+        self.assertAlmostEqual(figures["ghz"], 3.3, places=3)
+        self.assertAlmostEqual(figures["sense_v"], 0.65, places=2)
+        self.assertEqual(len(figures["rails_v"]), 1)
         self.assertEqual(self.runs, 1)
 
     def test_later_bands_start_at_the_measured_swing(self):
@@ -416,14 +412,15 @@ class RunFailures(unittest.TestCase):
         self.settings.update({"res_scale": 1.0, "cap_scale": 1.0})
         tuning.measure_band(7, {6: (3.35, 3.9), 8: (3.25, 3.8)}, self.settings, lambda text: None)
         self.assertAlmostEqual(self.settings["kick_v"], 0.25, places=3)
+        self.assertEqual(self.runs, 2)
 
-    def test_an_abort_fails_the_band_without_a_second_run(self):
+    def test_an_abort_fails_the_code_without_a_second_run(self):
         for reason in ("doAnalyses: TRAN: Timestep too small; time = 2e-09", "Error: singular matrix"):
             with self.subTest(reason=reason):
                 self.runs = 0
                 self.fake_run(reason)
                 with self.assertRaises(BenchError) as caught:
-                    tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
+                    tuning.run_code(7, 0, 3.2, 0.97, 0.25, self.settings)
                 self.assertEqual(self.runs, 1)
                 self.assertIn("band 7", str(caught.exception))
                 self.assertIn(reason.split(";")[0].split(": ")[-1], str(caught.exception))
@@ -439,13 +436,14 @@ class SwingRunCode(unittest.TestCase):
     def test_target_outside_every_band(self):
         self.assertIsNone(tuning.am_pm_code(TABLE, 5.0))
 
-    def test_deck_holds_then_kicks(self):
+    def test_deck_kicks_from_the_operating_point(self):
         settings = {"header": "h.sp", "netlist": "n.sp", "oscillator": "o.sp", "vdd_defined": True,
                     "present": {"inj_switch"}}
         text, kick_at, stop = tuning.am_pm_deck(4, 600, 4.5, settings)
-        self.assertIn("vpulse inj_pulse vss pwl(0 {vdd}", text)
+        self.assertIn("vpulse inj_pulse vss 0", text)
         self.assertIn("ikick a_n a_p pulse(", text)
-        self.assertGreater(kick_at, tuning.AM_PM_HOLD_S)
+        self.assertNotIn("uic", text)
+        self.assertEqual(kick_at, tuning.AM_PM_KICK_AT)
         self.assertAlmostEqual((stop - kick_at) * 4.5e9, tuning.AM_PM_CYCLES, delta=0.05)
         # fine 600 is 1001011000 in binary
         for bit in range(10):
