@@ -22,11 +22,11 @@ MAP_BANDS = 3
 # number of whole periods from the first rising crossing after START_S.
 MAX_STEP_S = 4e-12  # 60 steps a cycle at 4.2 GHz
 MIN_STEPS_PER_CYCLE = 50
-# At ss 125 C f still fell by 0.03% between 2.5 and 5 ns after osc_en, and from 4 ns it held
-# within 0.01%.
+# The run starts from an operating point with osc_en high. The swing and the rail voltage then
+# ring together for about 2.5 ns at ss 125 C before f holds within 0.02%, so the window starts later.
 START_S = 4.0e-9
 CYCLES = 16
-STOP_S = START_S + 5.5e-9  # 16 periods and a guard down to 3.2 GHz
+STOP_S = START_S + 7.0e-9  # 16 periods and a guard down to 2.5 GHz, for the first band of the map
 SETTLED_SPREAD = 1e-4  # the two halves of the window agree within this share of f
 MIN_SWING_V = 0.05
 
@@ -122,12 +122,10 @@ def deck(band, offset_mv, settings):
               "* which has its own supply, so they stay at the corner's vdd.",
               "vvss vss 0 0",
               f"vdd vdd vss {{vdd+{offset_mv / 1000:.6g}}}",
-              f"ven osc_en vss pulse(0 {{vdd}} {tuning.ENABLE_AT:.3e} 25p 25p 1 2)"]
+              "ven osc_en vss {vdd}"]
     lines += [f"vband{k} band{k} vss {'{vdd}' if band >> k & 1 else 0}" for k in range(6)]
     lines += [f"vfine{k} fine{k} vss {'{vdd}' if FINE_CODE >> k & 1 else 0}" for k in range(10)]
-    lines += ["* breakpoints while the supply and the bias start, as in the tuning bench",
-              f"vgrid start_grid vss pwl({tuning.start_grid()})",
-              "",
+    lines += ["",
               "* OSCILLATOR",
               f"xosc a_p a_n b_p b_n {bits} {fine} osc_en vdd vss dorilo_osc",
               ""]
@@ -138,10 +136,10 @@ def deck(band, offset_mv, settings):
     lines += [f"Cw_fine{k} fine{k} vss {wire}" for k in range(10)]
     lines += ["",
               "* START",
-              "* from zero with uic and a kick on node A, as the tuning bench starts",
+              "* from an operating point with osc_en high and node A held at a kick, as the tuning bench starts",
               f".ic v(a_p)={tuning.KICK_V:g} v(a_n)=0",
-              f".options method=trap abstol={tuning.ABSTOL:g} vntol={tuning.VNTOL:g}",
-              f".tran {MAX_STEP_S:.4e} {STOP_S:.6e} 0 {MAX_STEP_S:.4e} uic",
+              f".options method=trap abstol={tuning.ABSTOL:g} vntol={tuning.VNTOL:g} {tuning.OPERATING_POINT_OPTIONS}",
+              f".tran {MAX_STEP_S:.4e} {STOP_S:.6e} 0 {MAX_STEP_S:.4e}",
               "",
               ".control",
               "set wr_singlescale",
