@@ -137,7 +137,7 @@ def deck(band, offset_mv, settings):
     lines += ["",
               "* START",
               "* from an operating point with osc_en high and node A held at a kick, as the tuning bench starts",
-              f".ic v(a_p)={tuning.KICK_V:g} v(a_n)=0",
+              tuning.kick_line(tuning.KICK_V),
               f".options method=trap abstol={tuning.ABSTOL:g} vntol={tuning.VNTOL:g} {tuning.OPERATING_POINT_OPTIONS}",
               f".tran {MAX_STEP_S:.4e} {STOP_S:.6e} 0 {MAX_STEP_S:.4e}",
               "",

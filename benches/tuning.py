@@ -27,6 +27,10 @@ SETTLED_SPREAD = 0.0002
 AMPLITUDE_SPREAD = 0.02  # and within this share of the peak swing
 MIN_SWING_V = 0.05  # differential peak on node A
 KICK_V = 0.3  # differential start on node A for the first band; later bands start at the swing measured
+# The kick is centred on node A's common mode, about 0.25 V. With a_n held at 0 V the gm cell that
+# drives it had no drain-source voltage, and the operating point met a singular matrix on its
+# transistors' internal node.
+KICK_COMMON_V = 0.25
 # Each fine code is its own run, started from an operating point with osc_en high, so the rail
 # servo starts settled and only the tank's swing, kicked to the swing measured before, must settle.
 # The swing and the rail voltage then ring together with a period near 0.65 ns: at ss 125 C, band 6,
@@ -36,9 +40,8 @@ START_CYCLES = 2
 ABSTOL = 1e-10
 VNTOL = 1e-5
 MAX_PATIENCE = 4
-# Without a shunt on every node the operating point with osc_en high failed at ss 125 C (singular
-# matrix on a transistor's internal node, then every node NaN); 1 GOhm draws under 1 nA a node.
-# Gmin stepping then still met a singular matrix on the way, and source stepping alone did not.
+# Without a shunt on every node Newton and gmin stepping failed on the operating point with osc_en
+# high at ss 125 C, while source stepping converged; 1 GOhm draws under 1 nA a node.
 RSHUNT = 1e9
 OPERATING_POINT_OPTIONS = f"rshunt={RSHUNT:g} gminsteps=0"
 # The out_buffer load switches its inner nodes by 0.5 V in 2 to 3 ps at ff -40 C. Steps of 6.5 ps
@@ -332,6 +335,10 @@ def loads(present, pulse="0"):
     return lines
 
 
+def kick_line(kick_v):
+    return f".ic v(a_p)={KICK_COMMON_V + kick_v / 2:.4g} v(a_n)={KICK_COMMON_V - kick_v / 2:.4g}"
+
+
 def data_name(band, code):
     return f"tuning_band_{band:02d}_fine{code}.dat"
 
@@ -380,7 +387,7 @@ def deck(band, code, kick_v, times, settings):
               "* servo starts settled. The kick is the swing measured in the band before, or at fine 0",
               "* of this band: at 125 C a 0.3 V kick against 0.23 V of swing left a frequency tail of",
               "* about 0.3 ns.",
-              f".ic v(a_p)={kick_v:.4g} v(a_n)=0",
+              kick_line(kick_v),
               "* An absolute current tolerance of 100 pA, against the default 1 pA, halves the Newton",
               "* iterations a step and moves no frequency in the fifth digit; the rail and tank currents",
               "* are tens of microamperes. The idle fine DAC cells sit about 1 uV above vss, and with the",

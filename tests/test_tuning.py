@@ -370,7 +370,7 @@ class Deck(unittest.TestCase):
         self.assertIn(f" {times['stop']:.6e} 0 ", text)
         self.assertNotIn("uic", text)
         self.assertNotIn(" 1k", text)
-        self.assertIn(".ic v(a_p)=0.2314 v(a_n)=0", text)
+        self.assertIn(".ic v(a_p)=0.3657 v(a_n)=0.1343", text)
         self.assertIn("vfine9 fine9 vss 0", tuning.deck(5, 0, 0.3, times, settings))
 
 
