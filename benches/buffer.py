@@ -24,11 +24,13 @@ SETTLED = 0.003  # the two halves of a frequency window agree to 0.3%
 PLAN_SETTLED = 0.02
 
 # SEARCH TIMING
-# The first window follows the bias and rail start-up, a fine step settles the rails, a band step
-# settles only the tank amplitude. The oscillator runs steadily about 1.3 ns after osc_en rises and
-# 0.6 ns after a fine step; a slow start is measured again.
-START_S = 2.5e-9
-FINE_SETTLE_S = 0.7e-9
+# The first window follows the bias and rail start-up, a fine step settles the rail servo, a band
+# step settles only the tank amplitude. The rail servo brings f within 0.02% about 4 ns after osc_en
+# at ss 125 C (6 ns at most at tt and ff), and within it 0.8 to 2.2 ns after a fine step from 0 to
+# 1023, so the windows start 6.3 ns after osc_en and 2.5 ns after a fine step; a slow start is
+# measured again.
+START_S = 6.5e-9
+FINE_SETTLE_S = 2.5e-9
 BAND_SETTLE_S = 0.4e-9
 PLAN_SETTLE_S = 1.0e-9
 WINDOW_CYCLES = 5
@@ -54,7 +56,7 @@ REFINEMENTS = 2
 
 # DUTY RUN
 DUTY_STEPS = 60
-DUTY_SETTLE_S = 0.8e-9
+DUTY_SETTLE_S = 2.5e-9  # the run starts with a fine step from the code where the search ended
 DUTY_CYCLES = 10
 DUTY_SETTLED = 0.2  # percent between the two halves of the window
 DUTY_EXTENSIONS = 2
