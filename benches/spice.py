@@ -25,6 +25,14 @@ ABORT = re.compile(r"^.*(timestep too small|singular matrix|gmin stepping failed
                    r"|simulation interrupted|aborted).*$", re.IGNORECASE | re.MULTILINE)
 
 
+# A singular matrix met by the operating point's first Newton attempt or inside its gmin or source
+# stepping, when ngspice then reports that stepping completed, is one that the stepping recovered from.
+RECOVERED = re.compile(r"^(?:Warning: singular matrix:[^\n]*\n\s*)?Note: Starting (?:dynamic gmin|true gmin|spice3 gmin|source) stepping\s*$"
+                       r"(?:\n(?!Note: )[^\n]*)*?\n^Note: (?:Dynamic gmin|True gmin|spice3 gmin|Source) stepping completed\s*$",
+                       re.IGNORECASE | re.MULTILINE)
+RECOVERED_LINE = re.compile(r"^Warning: singular matrix:.*$", re.IGNORECASE | re.MULTILINE)
+
+
 class BenchError(Exception):
     cpu_s = 0.0  # CPU seconds of the run that failed, where there was one
 
@@ -184,6 +192,7 @@ def run(deck, stop=None):
 def abort_reason(text):
     """The log line that says why ngspice stopped, with the time it stopped where the line gives
     it, else its first error line, else None."""
+    text = RECOVERED.sub(lambda block: RECOVERED_LINE.sub("", block.group(0)), text)
     found = ABORT.search(text) or PROBLEM.search(text)
     if not found:
         return None

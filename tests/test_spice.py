@@ -228,6 +228,21 @@ class AbortReason(unittest.TestCase):
         self.assertIsNone(spice.abort_reason("end_time = 1.000000e-09\n"))
         self.assertIsNone(spice.abort_reason(""))
 
+    def test_singular_matrix_recovered_by_stepping(self):
+        recovered = ("Note: Starting source stepping\n"
+                     "Warning: singular matrix:  check nodes xosc.xdac.g4 and vfine4#branch\n"
+                     "Note: Source stepping completed\nend_time = 4.4e-09\n")
+        self.assertIsNone(spice.abort_reason(recovered))
+        self.assertIsNone(spice.abort_reason("Warning: singular matrix:  check nodes n.xosc.xgm2.n1#t and a_n\n\n"
+                                             + recovered))
+        failed = ("Note: Starting source stepping\n"
+                  "Warning: singular matrix:  check node a\n"
+                  "Warning: source stepping failed\n")
+        self.assertIn("singular matrix", spice.abort_reason(failed))
+        outside = ("Note: Starting source stepping\nNote: Source stepping completed\n"
+                   "Warning: singular matrix:  check node a\n")
+        self.assertIn("singular matrix", spice.abort_reason(outside))
+
     def test_run_puts_the_reason_into_its_error(self):
         with tempfile.TemporaryDirectory() as folder:
             fake = Path(folder) / "ngspice"
