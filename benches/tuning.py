@@ -41,8 +41,9 @@ ABSTOL = 1e-10
 VNTOL = 1e-5
 MAX_PATIENCE = 4
 # Without a shunt on every node Newton and gmin stepping failed on the operating point with osc_en
-# high at ss 125 C, while source stepping converged; 1 GOhm draws under 1 nA a node.
-RSHUNT = 1e9
+# high at ss, and with 1 GOhm source stepping still failed in one band of 13 at -40 C or met a singular
+# matrix on the idle fine DAC inverters. 100 MOhm draws under 10 nA a node.
+RSHUNT = 1e8
 OPERATING_POINT_OPTIONS = f"rshunt={RSHUNT:g} gminsteps=0"
 # The out_buffer load switches its inner nodes by 0.5 V in 2 to 3 ps at ff -40 C. Steps of 6.5 ps
 # and more crossed a whole edge, Newton diverged in the chain (BSIM-CMG has no voltage limiting),
