@@ -18,4 +18,4 @@ With the kick written as a_p at 0.3 V and a_n at 0 V, the gm cell that drives a_
 - Every node carries 100 MOhm to ground (under 10 nA a node) and gmin stepping is off. Source stepping then converged without a warning in every band that had failed.
 - The run helper no longer fails a run on a singular-matrix warning that the operating point's gmin or source stepping then reports as recovered. Any other singular matrix, or stepping that fails, still fails the run.
 
-A kick from the balanced operating point (no .ic, start from numerical noise) settled to 0.02% only 4.3 ns after the start, and was not used.
+From the balanced operating point with no kick, the tank grew from numerical noise and f came within 0.02% only 4.3 ns after the start.
