@@ -52,7 +52,7 @@ Against the first core (35 to 40 fF a node, 93 mV at tt and 48 mV at ss) the tan
 
 ## Frequency against swing
 
-The tuning testbench holds node A shorted through the inj_switch while the rails settle, kicks the tank, and reads the frequency of each half cycle against the single-ended swing as the tank grows. It prints the shift at 30% and 60% of the settled swing against the settled frequency (am_pm_30_pct, am_pm_60_pct), one run a condition in the band that holds 4.5 GHz at ss and 4.0 GHz otherwise, at about 5 CPU seconds.
+The tuning testbench starts from the balanced operating point with osc_en high, so the rails start settled, kicks the tank, and reads the frequency of each half cycle against the single-ended swing as the tank grows. It prints the shift at 30% and 60% of the settled swing against the settled frequency (am_pm_30_pct, am_pm_60_pct), one run a condition in the band that holds 4.5 GHz at ss and 4.0 GHz otherwise, at about 5 CPU seconds.
 
 | condition | cells | band, fine | f (GHz) | swing (mV) | at 30% | at 60% |
 |---|---|---|---|---|---|---|
