@@ -48,6 +48,8 @@ OPERATING_POINT_OPTIONS = f"rshunt={RSHUNT:g} gminsteps=0"
 # The out_buffer load switches its inner nodes by 0.5 V in 2 to 3 ps at ff -40 C. Steps of 6.5 ps
 # and more crossed a whole edge, Newton diverged in the chain (BSIM-CMG has no voltage limiting),
 # and the step collapsed to nothing; 4 ps keeps each edge to at least one intermediate point.
+# From the operating point at ff -40 C, 4 ps steps stopped ngspice with "timestep too small" on the
+# bias line within 20 ps, so the longest step shrinks with res_scale times cap_scale (2.56 ps at ff).
 MAX_STEP = 4e-12
 GUARD_CYCLES = 1  # a window of N cycles needs N + 1 crossings, so up to one cycle more
 SENSE_NODE = "xosc.xdac.x"  # bottom of fine_dac's sense network, held at the reference level
@@ -254,7 +256,7 @@ def phase_figures(time, swing, rails, start, stop, cycles=WINDOW_CYCLES):
 
 # DECKS
 
-def schedule(ghz, margin, patience=1):
+def schedule(ghz, margin, patience=1, longest=MAX_STEP):
     """Times of one run from its estimated frequency (GHz).
 
     The run waits the start time and cycles (times patience), then holds the window and
@@ -268,7 +270,7 @@ def schedule(ghz, margin, patience=1):
     # ngspice can abort with "timestep too small" when a breakpoint sits on the step grid,
     # so the stop time is moved off it.
     stop = round(stop * 1e12) * 1e-12 + 0.37e-12
-    max_step = min(MAX_STEP, margin / (ghz * 1e9 * STEPS_PER_CYCLE))
+    max_step = min(longest, margin / (ghz * 1e9 * STEPS_PER_CYCLE))
     return {"start": start, "stop": stop, "max_step": max_step}
 
 
@@ -417,7 +419,7 @@ def am_pm_data_name():
 
 def am_pm_deck(band, fine, ghz, settings):
     """Free run of one band and fine code from a small kick on the balanced operating point."""
-    step = 1.0 / (ghz * 1e9 * STEPS_PER_CYCLE)
+    step = longest_step(settings) / MAX_STEP / (ghz * 1e9 * STEPS_PER_CYCLE)
     kick_at = AM_PM_KICK_AT
     stop = round((kick_at + AM_PM_CYCLES / (ghz * 1e9)) * 1e12) * 1e-12 + 0.37e-12
     bits = " ".join(f"band{k}" for k in range(6))
@@ -582,13 +584,17 @@ def more_bands(table):
 
 # RUNS
 
+def longest_step(settings):
+    return MAX_STEP * min(1.0, settings.get("res_scale", 1.0) * settings.get("cap_scale", 1.0))
+
+
 def run_code(band, code, ghz, margin, kick_v, settings, patience=1):
     """One transient at one fine code; returns (figures, CPU s).
 
     A window that misses the settled cycles raises Unsettled; a band that does not oscillate, or a
     run that fails, raises BenchError.
     """
-    times = schedule(ghz, margin, patience)
+    times = schedule(ghz, margin, patience, longest_step(settings))
     tag = f"band {band} at fine {code}"
     path = settings["folder"] / data_name(band, code).replace(".dat", ".sp")
     path.write_text(deck(band, code, kick_v, times, settings))
@@ -638,7 +644,7 @@ def measure_code(band, code, ghz, margin, kick_v, settings, log):
     spent += cpu
 
     # a guess far below the band leaves too few steps a cycle, so the code is run again at its measure
-    steps = 1.0 / (schedule(ghz, margin)["max_step"] * figures["ghz"] * 1e9)
+    steps = 1.0 / (schedule(ghz, margin, longest=longest_step(settings))["max_step"] * figures["ghz"] * 1e9)
     if steps < 0.9 * STEPS_PER_CYCLE:
         log(f"band {band}: {steps:.0f} steps a cycle at fine {code}; run again")
         try:
