@@ -20,7 +20,7 @@ MAP_BANDS = 3
 # RUN
 # Every run has the same step, since the step biases the frequency, and counts the same
 # number of whole periods from the first rising crossing after START_S.
-MAX_STEP_S = 4e-12  # 60 steps a cycle at 4.2 GHz
+MAX_STEP_S = 4e-12  # 60 steps a cycle at 4.2 GHz; shorter at ff, as in the tuning bench
 MIN_STEPS_PER_CYCLE = 50
 # The run starts from an operating point with osc_en high. The swing and the rail voltage then
 # ring together for about 2.5 ns at ss 125 C before f holds within 0.02%, so the window starts later.
@@ -139,7 +139,7 @@ def deck(band, offset_mv, settings):
               "* from an operating point with osc_en high and node A held at a kick, as the tuning bench starts",
               tuning.kick_line(tuning.KICK_V),
               f".options method=trap abstol={tuning.ABSTOL:g} vntol={tuning.VNTOL:g} {tuning.OPERATING_POINT_OPTIONS}",
-              f".tran {MAX_STEP_S:.4e} {STOP_S:.6e} 0 {MAX_STEP_S:.4e}",
+              f".tran {settings['step']:.4e} {STOP_S:.6e} 0 {settings['step']:.4e}",
               "",
               ".control",
               "set wr_singlescale",
@@ -172,7 +172,7 @@ def free_run(band, offset_mv, settings):
         hertz = whole_periods(time, swing, START_S)
     except (BenchError, ValueError) as error:
         raise BenchError(f"{tag}: {error}") from None
-    steps = 1 / (MAX_STEP_S * hertz)
+    steps = 1 / (settings["step"] * hertz)
     if steps < MIN_STEPS_PER_CYCLE:
         raise BenchError(f"{tag}: {hertz / 1e9:.4f} GHz leaves {steps:.0f} steps a cycle, "
                          f"fewer than {MIN_STEPS_PER_CYCLE}")
@@ -186,6 +186,7 @@ def main():
     spice.write_spiceinit(folder)
     netlist_text = values["netlist"].read_text()
     settings = {"header": values["header"], "netlist": values["netlist"], "folder": folder, "vdd": values["vdd"],
+                "step": tuning.longest_step(values),
                 "vdd_defined": spice.header_defines_vdd(values["header"].read_text()),
                 "present": set(spice.subcircuits(netlist_text)) & set(tuning.NEXT_STAGES)}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
