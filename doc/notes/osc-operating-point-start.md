@@ -21,3 +21,5 @@ With the kick written as a_p at 0.3 V and a_n at 0 V, the gm cell that drives a_
 - The run helper no longer fails a run on a singular-matrix warning that the operating point's gmin or source stepping then reports as recovered. Any other singular matrix, or stepping that fails, still fails the run.
 
 From the balanced operating point with no kick, the tank grew from numerical noise and f came within 0.02% only 4.3 ns after the start.
+
+The fix is not complete. At ff -40 C (commit 2a1803d, run folder /work/runs/t1/sim_tuning_ff2) source stepping failed in band 27 at fine 1023 after 41 bands had run, so that condition gave no figures. A start that does not rely on source stepping (for example .nodeset from the operating point of the run before) is the next candidate.
