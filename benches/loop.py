@@ -23,9 +23,10 @@ RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
 GATE_PERIOD = 4
 # Reference cycles the oscillator runs, after the cycle that enables it, before the first
-# pulse. The product waits far longer (bias settle and searches). With the bank's plates
-# parked by their resistors, a second cycle at ss gave the same decisions one cycle later.
-SETTLE_CYCLES = 1
+# pulse. The product waits far longer (bias settle and searches). The rail servo brings the
+# frequency within 0.02% about 6 ns after the supplies rise, so two cycles put the free run's
+# last period, which sets the preset and the start phase, 9 ns after the start.
+SETTLE_CYCLES = 2
 STEPS_PER_CYCLE = 50
 LOCK_LIMIT_CYCLES = 20
 PAST_LOCK_CYCLES = 20
@@ -49,8 +50,10 @@ SEARCH_FINES = (0, 341, 682, 1023)
 FINE_MID = 512
 BAND_MAX = 63
 FINE_MAX = 1023
-FREE_SETTLE_S = 4.5e-9  # the tank reaches full swing about 3 ns after its kick
-STEP_SETTLE_S = 1.0e-9  # the fine DAC settles within 1 ns of a code step
+# The rail servo brings the frequency within 0.02% about 6 ns after the supplies rise and
+# within 2.2 ns of a full-scale fine step, so the windows wait 9 ns and 2.5 ns.
+FREE_SETTLE_S = 9.0e-9
+STEP_SETTLE_S = 2.5e-9
 BAND_TRIES = 2
 STOP_AFTER_WINDOW_S = 0.4e-9  # the fine sweep needs no pulse; its last window needs one more crossing
 # The tank runs about 1.5% faster in one half of the reference period than in the other
@@ -702,7 +705,7 @@ def main():
                         "default LOOP_START_DEG or 90")
     parser.add_argument("--analog", type=Path, default=spice.ANALOG)
     parser.add_argument("--settle-cycles", type=int, default=os.environ.get("LOOP_SETTLE_CYCLES"),
-                        help="reference cycles before the first pulse (default LOOP_SETTLE_CYCLES, else 1)")
+                        help="reference cycles before the first pulse (default LOOP_SETTLE_CYCLES, else 2)")
     options = parser.parse_args()
     if abs(abs(options.start_deg) - 90.0) > 1e-9:
         raise BenchError("--start-deg must be 90 or -90")
