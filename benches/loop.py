@@ -56,6 +56,9 @@ FREE_SETTLE_S = 9.0e-9
 STEP_SETTLE_S = 2.5e-9
 BAND_TRIES = 2
 STOP_AFTER_WINDOW_S = 0.4e-9  # the fine sweep needs no pulse; its last window needs one more crossing
+# The band sweep's pulse comes at the first reference edge this long after its last window, so
+# that band 63, near 1 GHz at ss, still crosses once more before the pulse holds node A.
+PULSE_AFTER_WINDOW_S = 1.2e-9
 # The tank runs about 1.5% faster in one half of the reference period than in the other
 # (the samplers' clocks load node A and B differently), so every frequency is read over a
 # whole reference period.
@@ -313,7 +316,7 @@ class Runner:
         vdd = self.settings["vdd"]
         settings = dict(self.settings, ref_delay=ref_delay)
         edges = reference_edges(ref_delay, 64)
-        pulse_edge = edges[np.searchsorted(edges, end + 0.2e-9)]
+        pulse_edge = edges[np.searchsorted(edges, end + PULSE_AFTER_WINDOW_S)]
         stop = pulse_edge + 0.4e-9 if pulse else end
         lines = deck_head(settings, f"dorilo loop search at {TARGET_HZ / 1e9:g} GHz, corner "
                           f"{settings['corner']}", self.kit_cells, divider=False)

@@ -4,11 +4,11 @@ The loop bench (`benches/loop.py`, bench `loop`) runs the whole IP on transistor
 
 ## Sequence of runs
 
-1. Band sweep. One free-running transient of the search deck steps the band code through 0, 21, 42 and 63 at fine 512 and reads the mean frequency over one whole reference period at each. The band is interpolated in 1/f.
+1. Band sweep. One free-running transient of the search deck steps the band code through 0, 21, 42 and 63 at fine 512 and reads the mean frequency over one whole reference period at each, the first from 9 ns after the supply ramp and the others from 2.5 ns after their step, for the rail servo to settle. The band is interpolated in 1/f.
 2. Fine sweep. A second transient steps the fine code through 0, 341, 682 and 1023 in that band and stops 0.4 ns after its last window. A cubic through the four points gives the searched code (free-running frequency on target) and the oscillator gain in Hz per LSB there. If the target lies outside the band, the next band is swept.
 3. Preset. The preset is the searched code moved by the counted search's resolution (0.2% of f) against the lock point, so that the tracker must cross the searched code. The lock point lies below the searched code, because the pulses speed the tank up after each collapse (4 to 7 LSB, 0.06 to 0.10% of f), so the preset lies above it. The tracking step (TRACK_GAIN) is the largest number of LSB within 0.02% of f, and the first acquisition step is set so that the successive approximation reaches 0.8% of f, both from the measured gain.
 4. Free runs of the loop deck. The whole deck, with injection held off, runs at the preset until just after the first release. It gives the preset's frequency in the loop deck (the code is corrected if it lies more than 0.04% from the aimed frequency) and the tank's crossing against the first release. The reference is delayed by the phase miss until that crossing lies at the asked start error within 1.5 degrees, which takes two free runs, and the last free run serves as the record of the free-running tank. A corrected code takes the gain from the last two free runs, and the reference moves with it by the phase the new frequency gains up to the release. The release's delay after the reference edge comes from one pulse at the end of the band sweep.
-5. Acquire run. The same deck with injection enabled after the settle cycles runs 40 reference cycles from the first pulse. The oscillator runs one settle cycle (about 9 ns from its start kick to the first pulse) at every corner. The bank's plates are parked by their resistors from the start, and a second settle cycle at ss gave the same decisions one cycle later.
+5. Acquire run. The same deck with injection enabled after the settle cycles runs 40 reference cycles from the first pulse. The oscillator runs two settle cycles (about 13 ns from the supply ramp to the first pulse) at every corner, because the rail servo brings the frequency within 0.02% only about 6 ns after the supplies rise, and the free runs read the preset's frequency over the last reference period before the pulse.
 
 The search deck is dorilo_ilcm without the divider (which runs from clk_out and does not load the tank), with the control pins driven from sources through kit inverters instead of the logic: about half the devices of the loop deck. The loop deck's free run corrects any difference between the two.
 
