@@ -31,7 +31,8 @@ STEP_S = 2e-12
 OFF_GRID_S = 0.37e-12
 
 # START
-# The tank is kicked by its .ic and settles within about 3 ns of osc_en.
+# Every run starts from the operating point with osc_en high, so the rail servo starts settled
+# and only the tank's swing grows from the kick of its .ic, within about 3 ns.
 START_S = 3.5e-9
 FIRST_EDGE_S = START_S + 1.1e-9  # splits the first free window
 # An evaluating sampler loads the tank, so the strobes slow it for a moment at every reference edge.
@@ -41,7 +42,7 @@ STROBE_CLEAR_S = (50e-12, 600e-12)
 
 # FREE-RUNNING MAP
 MAP_CODES = (0, 512, 1023)
-MAP_SETTLE_S = 1.0e-9
+MAP_SETTLE_S = 2.5e-9  # the rail servo settles within 2.2 ns of a full-scale fine step
 SETTLED_SPREAD = 3e-4  # stretches of a window must agree this closely
 MAP_BANDS_MAX = 4
 BAND_FIRST = {"tt": 12, "ss": 4, "ff": 30}  # guesses at 4.5 GHz from the band plan
@@ -346,7 +347,7 @@ def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, w
              "vdd vdd vss {vdd}",
              "vhigh code_high vss {vdd}",
              "vlow code_low vss 0",
-             "ven enable_source vss pulse(0 {vdd} 0.2n 25p 25p 1 2)",
+             "ven enable_source vss {vdd}",
              "renable enable_source osc_en {1k*res_scale}"]
     for bit, level in enumerate(code_bits(band, 6)):
         lines.append(f"rband{bit} {'code_high' if level else 'code_low'} band{bit} {{1k*res_scale}}")
@@ -401,10 +402,10 @@ def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, w
 
     lines += ["",
               "* START",
-              "* from zero with uic and a kick on node A, as the oscillator bench starts",
-              ".ic v(a_p)=0.05 v(a_n)=0",
+              "* from the operating point with the tank held 50 mV apart about its common mode",
+              ".ic v(a_p)=0.325 v(a_n)=0.275",
               ".options method=trap chgtol=1e-16 rshunt=1e10",
-              f".tran {step:.3g} {stop + OFF_GRID_S:.6e} 0 {step:.3g} uic",
+              f".tran {step:.3g} {stop + OFF_GRID_S:.6e} 0 {step:.3g}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -630,6 +631,8 @@ class Tuning:
         nearest = min(self.maps, key=lambda band: abs(math.log(np.mean(self.maps[band]) / target_hz)))
         jump = round(math.log(np.mean(self.maps[nearest]) / target_hz) / BAND_STEP)
         band = nearest + (jump if jump else (1 if nearest in above else -1))
+        # a rough step can aim past the end of the plan, whose end band may still reach
+        band = min(max(band, 0), BAND_MAX)
         if above and below:
             band = max(above) + 1 if nearest in above else min(below) - 1
         if not 0 <= band <= BAND_MAX or band in self.maps:

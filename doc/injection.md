@@ -15,8 +15,8 @@ Pulse widths from benches/pulse_gen.sp with the committed cells (schematic, run 
 
 ## Testbench
 
-benches/injection.py drives dorilo_osc with inj_switch, pulse_gen and ref_buffer at ratio 18 (reference 250 MHz), with both samplers, out_buffer and a divider input as loads. The reference comes through 200 Ohm with 30 ps edges, and every logic input comes from a kit inverter. It runs in three steps:
-- A free run of the band that holds 4.5 GHz, with the fine code stepped inside the run, measures the free-running frequency over whole reference periods with the reference running. It also gives the phase step that the strobes take from the tank at each reference edge.
+benches/injection.py drives dorilo_osc with inj_switch, pulse_gen and ref_buffer at ratio 18 (reference 250 MHz), with both samplers, out_buffer and a divider input as loads. The reference comes through 200 Ohm with 30 ps edges, and every logic input comes from a kit inverter. Every run starts from the operating point with osc_en high, so the rail servo starts settled, and node A held 50 mV apart about its common mode starts the tank. It runs in three steps:
+- A free run of the band that holds 4.5 GHz, with the fine code stepped inside the run and each window read from 2.5 ns after its step, measures the free-running frequency over whole reference periods with the reference running. It also gives the phase step that the strobes take from the tank at each reference edge.
 - Sixteen single pulses on the free-running tank, a few nanoseconds apart and each placed for a chosen phase error, give the correction curve. The phase error is the free-running tank's phase at the release (the 50% point of the pulse's falling edge), positive when its rising crossing came first. The correction is judged from the settled tank just before the next pulse, carried back to the release, without the strobes' step. The curve repeats every 180 degrees and is written to correction_curve.csv in the run folder.
 - Locked runs with a pulse in every reference period at detunings set by the fine code. Each run measures its own free-running frequency over one reference period before injection starts, and then injects 24 periods. The tank's phase is read half a reference period after each edge.
 
