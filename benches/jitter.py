@@ -29,7 +29,7 @@ SEARCH_BANDS = (0, 12, 24, 36, 48)
 SEARCH_FINE = (0, 341, 682, 1023)
 SEGMENT_S = 2.5e-9
 WINDOW_S = 1.5e-9
-FIRST_SEGMENT_S = 4.5e-9  # the bias and rails settle for about 4 ns after osc_en
+FIRST_SEGMENT_S = 4.5e-9  # the tank grows from its kick for about 3 ns
 SEARCH_STEPS_PER_CYCLE = 40
 MIN_AMPLITUDE_V = 0.03
 # The tank settles for 1 to 2 ns after a band step; these spreads are enough to choose the
@@ -688,12 +688,8 @@ class Bench:
     def codes(self, schedule, transient=True):
         """Band and fine bits through 1 kOhm from sources stepped by schedule [(time, band, fine)]."""
         vdd = self.settings["vdd"]
-        lines = ["", "* CODES"]
-        if transient:
-            lines += ["ven enable_source vss pulse(0 {vdd} 0.2n 25p 25p 1 2)"]
-        else:
-            lines += ["ven enable_source vss dc {vdd}"]
-        lines += ["renable enable_source osc_en 1k"]
+        # every run starts from the operating point with osc_en high, so the rail servo starts settled
+        lines = ["", "* CODES", "ven enable_source vss dc {vdd}", "renable enable_source osc_en 1k"]
         bits = [(f"band{k}", 0, k) for k in range(6)] + [(f"fine{k}", 1, k) for k in range(10)]
         for net, field, bit in bits:
             levels = [vdd if entry[1 + field] >> bit & 1 else 0.0 for entry in schedule]
@@ -740,11 +736,11 @@ class Bench:
         data = f"{name}.data"
         # With the default charge tolerance the first time steps can stall on the few-femtofarad
         # nets (pulse_gen, or the oscillator at ff with steps near 4 ps).
-        lines = lines + list(options) + ["", ".options chgtol=1e-16", "", "* START",
-                         "* The run starts from zero with uic, as the tuning bench does, and the offset",
-                         "* on node A starts the tank.",
-                         ".ic v(a_p)=0.05 v(a_n)=0",
-                         f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e} uic",
+        lines = lines + list(options) + ["", ".options chgtol=1e-16 rshunt=1e10", "", "* START",
+                         "* The run starts from the operating point with osc_en high, and node A held",
+                         "* 50 mV apart about its common mode starts the tank.",
+                         ".ic v(a_p)=0.325 v(a_n)=0.275",
+                         f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
                          "", ".control", "run",
                          "set wr_singlescale",
                          f"wrdata {data} {' '.join(vectors)}",

@@ -6,7 +6,7 @@ The specification's limit is 4 ps rms at the worst corner, with 3 ps as a stretc
 
 ## Method
 
-The bench first finds the band and fine code for 4 GHz from its own free runs of dorilo_osc with its real loads: inj_switch off, both samplers idle, out_buffer, and 1 fF for the divider's input. It then takes the steps below.
+The bench first finds the band and fine code for 4 GHz from its own free runs of dorilo_osc with its real loads: inj_switch off, both samplers idle, out_buffer, and 1 fF for the divider's input. Every transient starts from the operating point with osc_en high, so the rail servo starts settled, and node A held 50 mV apart about its common mode starts the tank. It then takes the steps below.
 
 - **Impulse sensitivity.** One transient carries 42 charge kicks, 7 each on a_p, a_n, b_p, b_n and the two gm_cell rails. The kicks are 2 ps triangles 5 cycles apart, at phases spread by the golden ratio and of alternating sign. A tank kick carries 5% of the charge swing of a 40 fF node and a rail kick 0.5 fC. The zero crossings of V_A between kicks are fitted with one period and an offset for each segment, and the offset steps give the phase shift per unit charge h(x) in rad/C. Node A and node B are fitted with three harmonics (the n node is the p node half a cycle later), the rails with two.
 - **Device noise at frozen phases.** The four tank nets and both rails are held at their values at 8 phases of a clean cycle, each through a noiseless 1 Ohm sense resistor. At each phase .noise gives every source's current into each held net, and into the sum of each pair of nets that some source reaches with at least 1% of the strongest source's power (default sparse solver, because KLU breaks .noise). The pair sums give the real cross-spectra, so a source that feeds two nets is counted with the right sign. The operating point of every phase starts from the transient's values of the inner nets, and a 10 GOhm shunt on every net gives the floating ones a dc path.
