@@ -62,6 +62,15 @@ Every run below is of the schematic (pre-layout), one ngspice run at a time, and
 
 The cells are those of commit 6434a54 (bank plates parked by resistors) in every row. In every run the tracker ended below the searched code (fine 484 against a searched 491 at tt, 493 against 500 at ss, 494 against 498 at ff), and the steady window held decisions of both signs. Every run passes the bench's own checks; the spur at ss misses the -35 dBc row.
 
+With the servo rail feed (cells of merge b98979d) and two settle cycles (bench of commit e8efd43, start +90, run folders /work/runs/t2/loop_tt and /work/runs/t2/loop_ss), the loop was run once at tt and once at ss:
+
+| corner | lock_cycles | start_error_deg | phase_slope_deg | pattern_spread_deg | wrong decisions | spur_dbc | power_mw | cpu_s | result |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 17 | 89.68 | 0.067 | 4.88 | 0 of 12 | -37.05 | 1.0526 | 1605.4 | pass |
+| ss | 13 | 90.31 | 0.034 | 1.99 | 5 of 12 | -33.27 | 0.7994 | 1198.0 | fails on the decisions |
+
+At ss the tracker balances about 3.5 ps before the release, outside the stated dead band (see "Loop: at ss the tracker balances before the release"). ff and the -90 degree start were not run.
+
 The -90 degree runs lock as fast as the +90 runs. The first three pulses come before the first skipped cycle, and by then the phase no longer depends on the start: at ss the decisions of the two runs agree within 0.1 ps.
 
 At ss the largest sideband is at 62.5 MHz, the gating pattern's rate, and the pattern spread is 4 to 6 degrees. The successive approximation ends about 10 LSB below the lock point, and the tracker climbs by 2 LSB a decision until cycle 35, inside the steady window. The same record read from cycle 34 gives -34.1 dBc, which is the part the sampler's balance point leaves, about 6.6 ps after the point where a pulse does no work (see "Loop: reference spur from the gating pattern at ss").
