@@ -41,7 +41,7 @@ The best cells found were neg_res at 56 fins (from 42) and the pulse_gen width c
 
 The committed cells are still those of commit 2da63f2. The change waits for the detector that reads the error in an injected cycle, because the wider pulse moves the release against the strobe of today's skipped-cycle sampler: a loop run at ss with these cells (and the servo rail feed, see "Oscillator: servo rail feed built, not taken in") failed with 5 of 12 tracker decisions of the wrong sign outside the sampler's dead band (-0.5 to +2.9 ps from the release), while the same cells locked at tt in 17 cycles with no wrong decision (loop bench at ss and tt on commit 24187bf, cells of commits e8d3b80 and 08ca7af). The sampler's residuals, the dead band and the spur must be measured again with the new widths.
 
-The rest belongs to the rail feed. Every lever inside the cells works against the rail's DC conductance. A feed that holds the rail voltage stiffly would clear the early side (the ideal-rail run reaches +98 degrees), while a current-regulated feed removes the feed resistors' share of that conductance. With the servo feed the frequency-against-swing shift at ss 125 C doubled (+40% at 30% of the swing, against +20.7% with the resistor feed; tuning bench at ss on commit 8cf53e7), so the early side is expected to lose with it. That was not measured on the correction curve.
+The rest belongs to the rail feed. Every lever inside the cells works against the rail's DC conductance. A feed that holds the rail voltage stiffly would clear the early side (the ideal-rail run reaches +98 degrees), while a current-regulated feed removes the feed resistors' share of that conductance. With the servo feed the frequency-against-swing shift at ss 125 C doubled (+40% at 30% of the swing, against +20.7% with the resistor feed; tuning bench at ss on commit 8cf53e7), and the early side lost with it: on the merged cells the curve at ss peaked at +54.8 degrees early and -126.9 late, and the every-period runs held +0.819% and lost +0.869% on the high side before the bench stopped at its 30-minute limit with the low side not bracketed (injection bench at ss on commit ab93d88, cells of commits e8d3b80 and 08ca7af).
 
 ## Results on the changed cells
 At tt 25 C (4.5 GHz, band 9) the curve peaks at +54.6 degrees early and -121.1 late (+41 and -103 before), with the no-work point at +5.3 degrees and a collapse of 1.81% (run f_final_tt). At ff -40 C (4.5 GHz, band 27) it peaks at +47.0 and -159.9 (+37 and -149 before), with +3.3 degrees and 1.66% (run f_final_ff). The whole tuning testbench gives 0.83 to 5.06 GHz with a least overlap of 60.6% at ss -40 C (run t_final_ssm40_full) and 2.36 to 10.94 GHz with 82.1% at ff 125 C (run t_final_ff125_full), against 5.43 and 2.58 GHz before. The core draws 0.98 mW at tt 25 C, band 12, fine 600 (run folder /work/runs/amp/power), and the jitter at ss is 1.32 ps (model bench at ss).

@@ -15,7 +15,7 @@ Measured: pushing 0.0067, 0.0062, 0.0083 and 0.0073% per mV at tt 25 C, ss 125 C
 Merged with the stronger neg_res and wider pulses of the early-side work ("Injection: the early side of the correction curve and the rail"), the testbenches did not yet pass (commits 082cd2f and 647f862):
 - The rails settle after osc_en in 1.4 to 3.7 ns and after a full-scale fine step in up to 1.2 ns, against 0.2 ns with the resistor feed, so the tuning, buffer, injection, loop and model benches were re-timed, and the tuning bench was moved to runs from a DC operating point with osc_en high. That operating point did not converge at ff -40 C ("source stepping failed" at band 27), and the tuning bench then cost about 3,000 CPU s over its 12 conditions against 918.
 - The stronger neg_res lowers the band plan, and with the amplifier's offset the buffer bench's seeds at ss 125 C could not all reach 4.5 GHz (2 of 30), while 8 more failed on the re-timed duty run's settling.
-- The loop at ss decided wrongly (see the early-side note), and the frequency-against-swing shift doubled with a current-fed rail (+40% at 30% of the swing at ss 125 C), which works against the early side of the correction curve.
+- The loop at ss decided wrongly (see the early-side note), and the frequency-against-swing shift doubled with a current-fed rail (+40% at 30% of the swing at ss 125 C), which works against the early side of the correction curve: the early peak at ss fell from 67.8 to 54.8 degrees on the merged cells (injection bench at ss on commit ab93d88), and the injection bench at ss then passed its 30-minute limit.
 
 ## Next
 Re-centre the band plan with the sense network's fixed share for the stronger neg_res and the offset spread, seed the tuning bench's operating points from the band before, and measure the early side on the servo feed; a feed that is also stiff in voltage within a period would serve the early side (ideal rails reach +98 degrees).
