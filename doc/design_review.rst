@@ -298,8 +298,8 @@ eased.
        current were built and measured at 0.006 to 0.008% per mV, but are not
        in the committed core yet (note: servo rail feed built, not taken in).
        The committed core still moves 0.23% per mV.
-     - ``supply`` bench at tt, ss and ff (``pushing_pct_per_mv``, in CI);
-       supply term in the ``model`` bench; ``supply_pushing`` and
+     - ``model`` bench at tt, ss and ff prints the pushing and the supply's
+       jitter term in CI; ``supply`` bench (``make supply``); ``supply_pushing`` and
        ``constant_gm_bias`` in ``signoff/pending``. The start-up bench is
        built and runs once the bias is in. The 10 mV step on the locked loop
        comes with the steady deck.
