@@ -120,7 +120,7 @@ benches/startup.py measures how the bias comes up. It ramps the supply from 0 to
 | enable_ns, enable_ns_m40, enable_ns_125 | en raised after the supply: the same, from the enable edge |
 | bias_ua, bias_ua_m40, bias_ua_125 | final bias current, the mean over the last 200 ns |
 
-A final current below 1 uA is a bias that never started, and a current that still moves by more than 1% over the last 200 ns has not settled. Both fail the bench. Today's bias_cgm is an inverter pair with no bias current, so the bench fails on it: at tt it read 0.001 uA at 25 C, 0.000 uA at -40 C and 0.066 uA at 125 C at the end of the run (schematic, pre-layout, run folder /work/runs/rail/tt/startup, commit 7a16839, 5.5 CPU seconds). At ss it read 0.048 uA at 125 C and at ff 0.090 uA at 125 C. On a resistor stand-in of about 15 uA, kept in the run folder only, it gave 972 ns from the start of the ramp, since such a bias follows the supply, and 4.1 ns from the enable edge.
+A final current below 1 uA is a bias that never started, and a current that still moves by more than 1% over the last 200 ns has not settled. Both fail the bench. Today's bias_cgm is an inverter pair with no bias current, so the bench fails on it and is not in the sign-off configuration yet: at tt it read 0.001 uA at 25 C, 0.000 uA at -40 C and 0.066 uA at 125 C at the end of the run (schematic, pre-layout, run folder /work/runs/rail/tt/startup, commit 7a16839, 5.5 CPU seconds). At ss it read 0.048 uA at 125 C and at ff 0.090 uA at 125 C. On a resistor stand-in of about 15 uA, kept in the run folder only, it gave 972 ns from the start of the ramp, since such a bias follows the supply, and 4.1 ns from the enable edge.
 
 ## Supply
 
