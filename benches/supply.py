@@ -132,28 +132,14 @@ def deck(band, offset_mv, settings):
               f"xosc a_p a_n b_p b_n {bits} {fine} osc_en vdd vss dorilo_osc",
               ""]
     lines += tuning.loads(settings["present"])
-    wire = "{wire_ff*cap_scale*1e-15}"
-    lines.append(f"Cw_osc_en osc_en vss {wire}")
-    lines += [f"Cw_band{k} band{k} vss {wire}" for k in range(6)]
-    lines += [f"Cw_fine{k} fine{k} vss {wire}" for k in range(10)]
+    lines += tuning.control_wires()
     lines += ["",
               "* START",
               "* from zero with uic and a kick on node A, as the tuning bench starts",
               f".ic v(a_p)={tuning.KICK_V:g} v(a_n)=0",
               f".options method=trap abstol={tuning.ABSTOL:g} vntol={tuning.VNTOL:g}",
-              f".tran {MAX_STEP_S:.4e} {STOP_S:.6e} 0 {MAX_STEP_S:.4e} uic",
-              "",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=9",
-              "run",
-              "let swing = v(a_p) - v(a_n)",
-              f"wrdata {data_name(band, offset_mv)} swing",
-              "let end_time = time[length(time) - 1]",
-              "print end_time",
-              ".endc",
-              ".end"]
+              f".tran {MAX_STEP_S:.4e} {STOP_S:.6e} 0 {MAX_STEP_S:.4e} uic"]
+    lines += tuning.control_block(data_name(band, offset_mv))
     return "\n".join(lines) + "\n"
 
 

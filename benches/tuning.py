@@ -342,6 +342,29 @@ def data_name(band):
     return f"tuning_band_{band:02d}.dat"
 
 
+def control_wires():
+    """Wire loads on osc_en and the code lines."""
+    wire = "{wire_ff*cap_scale*1e-15}"
+    return ([f"Cw_osc_en osc_en vss {wire}"] + [f"Cw_band{k} band{k} vss {wire}" for k in range(6)]
+            + [f"Cw_fine{k} fine{k} vss {wire}" for k in range(10)])
+
+
+def control_block(data, vectors="swing"):
+    """The .control block: run, write the tank swing (and vectors) to data, print the end time."""
+    return ["",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            "run",
+            "let swing = v(a_p) - v(a_n)",
+            f"wrdata {data} {vectors}",
+            "let end_time = time[length(time) - 1]",
+            "print end_time",
+            ".endc",
+            ".end"]
+
+
 def deck(band, times, settings):
     bits = " ".join(f"band{k}" for k in range(6))
     fine = " ".join(f"fine{k}" for k in range(10))
@@ -373,10 +396,7 @@ def deck(band, times, settings):
               f"xosc a_p a_n b_p b_n {bits} {fine} osc_en vdd vss dorilo_osc",
               ""]
     lines += loads(settings["present"])
-    wire = "{wire_ff*cap_scale*1e-15}"
-    lines.append(f"Cw_osc_en osc_en vss {wire}")
-    lines += [f"Cw_band{k} band{k} vss {wire}" for k in range(6)]
-    lines += [f"Cw_fine{k} fine{k} vss {wire}" for k in range(10)]
+    lines += control_wires()
 
     rails = " ".join(f"v(xosc.{net})" for net in settings["rails"])
     lines += ["",
@@ -393,19 +413,8 @@ def deck(band, times, settings):
               "* default 1 uV voltage tolerance Newton failed on the bias line at fine 0 until ngspice",
               "* stopped with \"timestep too small\"; 10 uV removed those aborts.",
               f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g}",
-              f".tran {times['max_step']:.4e} {times['stop']:.6e} 0 {times['max_step']:.4e} uic",
-              "",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=9",
-              "run",
-              "let swing = v(a_p) - v(a_n)",
-              f"wrdata {data_name(band)} swing {rails}",
-              "let end_time = time[length(time) - 1]",
-              "print end_time",
-              ".endc",
-              ".end"]
+              f".tran {times['max_step']:.4e} {times['stop']:.6e} 0 {times['max_step']:.4e} uic"]
+    lines += control_block(data_name(band), f"swing {rails}")
     return "\n".join(lines) + "\n"
 
 
@@ -440,28 +449,14 @@ def am_pm_deck(band, fine, ghz, settings):
               ""]
     hold = f"pwl(0 {{vdd}} {AM_PM_HOLD_S:.4e} {{vdd}} {AM_PM_HOLD_S + FINE_EDGE:.4e} 0)"
     lines += loads(settings["present"], hold)
-    wire = "{wire_ff*cap_scale*1e-15}"
-    lines.append(f"Cw_osc_en osc_en vss {wire}")
-    lines += [f"Cw_band{k} band{k} vss {wire}" for k in range(6)]
-    lines += [f"Cw_fine{k} fine{k} vss {wire}" for k in range(10)]
+    lines += control_wires()
     lines += ["",
               "* START",
               f"ikick a_n a_p pulse(0 {AM_PM_KICK_A:g} {kick_at:.4e} 5p 5p {AM_PM_KICK_S:.3g} 1)",
               ".ic v(a_p)=0 v(a_n)=0",
               f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g}",
-              f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
-              "",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=9",
-              "run",
-              "let swing = v(a_p) - v(a_n)",
-              f"wrdata {am_pm_data_name()} swing",
-              "let end_time = time[length(time) - 1]",
-              "print end_time",
-              ".endc",
-              ".end"]
+              f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic"]
+    lines += control_block(am_pm_data_name())
     return "\n".join(lines) + "\n", kick_at, stop
 
 
