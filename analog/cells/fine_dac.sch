@@ -106,7 +106,7 @@ C {lab_pin.sym} 5080 110 0 1 {name=l48 lab=s5}
 C {asap7/res.sym} 4860 190 0 0 {name=R13 value=13.683k why="32 LSB"}
 C {asap7/res.sym} 5300 190 0 0 {name=R14 value=13.683k why="as R13, for rail2"}
 T {bit 6} 5420 -140 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 5500 100 0 0 {name=N21 l=21n nfin=2 why="drives the 49-fin switch gate within 40 ps at ss 125 C"}
+C {asap7/nfet_lvt.sym} 5500 100 0 0 {name=N21 l=21n nfin=2 why="drives the 49-fin switch gate within 45 ps at ss 125 C"}
 C {asap7/pfet_lvt.sym} 5500 20 2 1 {name=N22 l=21n nfin=2 why="as N21"}
 C {ipin.sym} 5420 60 0 0 {name=p7 lab=fine6}
 C {lab_pin.sym} 5660 60 0 1 {name=l49 lab=g6}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 5780 110 0 1 {name=l55 lab=s6}
 C {asap7/res.sym} 5560 190 0 0 {name=R15 value=6.8413k why="64 LSB"}
 C {asap7/res.sym} 6000 190 0 0 {name=R16 value=6.8413k why="as R15, for rail2"}
 T {bit 7} 6120 -140 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 6200 100 0 0 {name=N24 l=21n nfin=4 why="drives the 99-fin switch gate within 40 ps at ss 125 C"}
+C {asap7/nfet_lvt.sym} 6200 100 0 0 {name=N24 l=21n nfin=4 why="drives the 99-fin switch gate within 45 ps at ss 125 C"}
 C {asap7/pfet_lvt.sym} 6200 20 2 1 {name=N25 l=21n nfin=4 why="as N24"}
 C {ipin.sym} 6120 60 0 0 {name=p8 lab=fine7}
 C {lab_pin.sym} 6360 60 0 1 {name=l56 lab=g7}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 6480 110 0 1 {name=l62 lab=s7}
 C {asap7/res.sym} 6260 190 0 0 {name=R17 value=3.4207k why="128 LSB"}
 C {asap7/res.sym} 6700 190 0 0 {name=R18 value=3.4207k why="as R17, for rail2"}
 T {bit 8} 6820 -140 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 6900 100 0 0 {name=N27 l=21n nfin=9 why="drives the 198-fin switch gate within 40 ps at ss 125 C"}
+C {asap7/nfet_lvt.sym} 6900 100 0 0 {name=N27 l=21n nfin=9 why="drives the 198-fin switch gate within 45 ps at ss 125 C"}
 C {asap7/pfet_lvt.sym} 6900 20 2 1 {name=N28 l=21n nfin=9 why="as N27"}
 C {ipin.sym} 6820 60 0 0 {name=p9 lab=fine8}
 C {lab_pin.sym} 7060 60 0 1 {name=l63 lab=g8}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 7180 110 0 1 {name=l69 lab=s8}
 C {asap7/res.sym} 6960 190 0 0 {name=R19 value=1.7103k why="256 LSB"}
 C {asap7/res.sym} 7400 190 0 0 {name=R20 value=1.7103k why="as R19, for rail2"}
 T {bit 9} 7520 -140 0 0 0.25 0.25 {layer=4}
-C {asap7/nfet_lvt.sym} 7600 100 0 0 {name=N30 l=21n nfin=17 why="drives the 395-fin switch gate within 40 ps at ss 125 C"}
+C {asap7/nfet_lvt.sym} 7600 100 0 0 {name=N30 l=21n nfin=17 why="drives the 395-fin switch gate within 45 ps at ss 125 C"}
 C {asap7/pfet_lvt.sym} 7600 20 2 1 {name=N31 l=21n nfin=17 why="as N30"}
 C {ipin.sym} 7520 60 0 0 {name=p10 lab=fine9}
 C {lab_pin.sym} 7760 60 0 1 {name=l70 lab=g9}
