@@ -33,7 +33,7 @@ C {lab_pin.sym} 1320 100 0 1 {name=l11 lab=vss}
 C {asap7/pfet_lvt.sym} 1560 60 2 1 {name=N5 l=21n nfin=1 why="one fin, 8.4 kOhm with 0.6 V of gate drive: 3.9% of the bit's resistance"}
 C {lab_pin.sym} 1580 60 0 1 {name=l12 lab=vreg}
 C {lab_pin.sym} 1580 110 0 1 {name=l13 lab=s0}
-C {asap7/res.sym} 1360 190 0 0 {name=R3 value=437.84k why="LSB, 1023 x the 428 Ohm full scale: at most 0.0165% of f a code at fine 0"}
+C {asap7/res.sym} 1360 190 0 0 {name=R3 value=437.84k why="LSB, 1023 x the 428 Ohm full scale: at most 0.018% of f a code near fine 0"}
 C {asap7/res.sym} 1800 190 0 0 {name=R4 value=437.84k why="as R3, for rail2"}
 T {bit 1} 1920 -140 0 0 0.25 0.25 {layer=4}
 C {asap7/nfet_lvt.sym} 2000 100 0 0 {name=N6 l=21n nfin=1 why="as N3"}
