@@ -1,0 +1,30 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 80 -60 80 -60 -20 {}
+T {@symname} -40 -40 0 0 0.3 0.3 {}
+T {@name} -40 -60 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=en dir=in}
+L 4 -80 0 -60 0 {}
+T {en} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vref dir=in}
+L 4 -80 20 -60 20 {}
+T {vref} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=ibias_n dir=in}
+L 4 -80 40 -60 40 {}
+T {ibias_n} -55 34 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vreg dir=out}
+L 4 80 0 60 0 {}
+T {vreg} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
+L 4 80 20 60 20 {}
+T {vdd} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
+L 4 80 40 60 40 {}
+T {vss} 55 34 0 1 0.15 0.15 {}
