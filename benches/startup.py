@@ -20,6 +20,11 @@ ENABLE_AT_S = 1.2e-6  # the late case: the sequencer raises osc_en 0.2 us after 
 ENABLE_EDGE_S = 20e-12
 HOLD_S = 1e-6  # the run goes on this long after the last change
 MAX_STEP_S = 1e-9
+# The enable source holds a point every START_STEP_S for START_WINDOW_S after its edge. Each point
+# is a breakpoint, so the step stays short while the bias starts. A long step there can leave a
+# NaN in the solution, and ngspice keeps it through every retry until the step is too small.
+START_STEP_S = 20e-12
+START_WINDOW_S = 5e-9
 FINE_CODE = 512
 
 # SETTLING
@@ -177,7 +182,7 @@ def header_without_temperature(text):
 
 
 def source(name, plus, points):
-    return f"{name} {plus} vss pwl({' '.join(f'{time:.6e} {level:.6g}' for time, level in points)})"
+    return f"{name} {plus} vss pwl({' '.join(f'{time:.9e} {level:.6g}' for time, level in points)})"
 
 
 def deck(case, temperature, settings):
@@ -185,7 +190,10 @@ def deck(case, temperature, settings):
     ramp = [(0.0, 0.0), (RAMP_S, vdd)]
     if case == "late":
         stop = ENABLE_AT_S + HOLD_S
-        enable = ramp + [(ENABLE_AT_S, vdd), (ENABLE_AT_S + ENABLE_EDGE_S, 0.0)]
+        edge_end = ENABLE_AT_S + ENABLE_EDGE_S
+        enable = ramp + [(ENABLE_AT_S, vdd), (edge_end, 0.0)]
+        enable += [(edge_end + step * START_STEP_S, 0.0)
+                   for step in range(1, round(START_WINDOW_S / START_STEP_S) + 1)]
     else:
         stop = RAMP_S + HOLD_S
         enable = [(0.0, 0.0), (stop, 0.0)]
@@ -221,7 +229,9 @@ def deck(case, temperature, settings):
               "",
               "* ENABLE",
               "* en comes from a kit inverter on the ramping supply. Its input is held low when en",
-              "* follows the supply, and falls at the sequencer's edge in the late case.",
+              "* follows the supply, and falls at the sequencer's edge in the late case. The points",
+              "* after that edge keep en_n low and each is a breakpoint, so the step stays short while",
+              "* the bias starts.",
               source("ven", "en_n", enable),
               f"xenable vss vdd_logic en_n en {KIT_INVERTER}",
               "",

@@ -148,6 +148,38 @@ xfeed ibias_p a_p vdd vss feed
             startup.bias_load(".subckt dorilo_osc vdd vss\nxfeed a b vdd vss feed\n.ends\n", self.NETLIST)
 
 
+class Deck(unittest.TestCase):
+    SETTINGS = {"vdd": 0.7, "vdd_defined": True, "header": "header.spice", "netlist": "cells.spice",
+                "kit": "kit.spice", "load": "load.spice",
+                "mapping": {"en": "osc_en", "ibias_n": "ibias_n", "ibias_p": "ibias_p", "vdd": "vdd", "vss": "vss"},
+                "load_ports": ["fine0", "osc_en", "vdd", "vss", "ibias_n", "ibias_p"],
+                "outputs": {"ibias_n", "ibias_p"}, "bias_ports": ["en", "ibias_n", "ibias_p", "vdd", "vss"]}
+
+    @staticmethod
+    def enable_points(text):
+        line = next(line for line in text.splitlines() if line.startswith("ven "))
+        fields = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        return [(float(fields[k]), float(fields[k + 1])) for k in range(0, len(fields), 2)]
+
+    def test_late_edge_is_followed_by_short_steps(self):
+        text, stop = startup.deck("late", 25.0, self.SETTINGS)
+        points = self.enable_points(text)
+        times = [time for time, _ in points]
+        self.assertEqual(times, sorted(times))
+        self.assertIn((startup.ENABLE_AT_S, 0.7), points)
+        edge_end = startup.ENABLE_AT_S + startup.ENABLE_EDGE_S
+        after = [point for point in points if point[0] >= edge_end]
+        self.assertTrue(all(level == 0.0 for _, level in after))
+        self.assertAlmostEqual(after[-1][0], edge_end + startup.START_WINDOW_S, delta=1e-15)
+        gaps = [second[0] - first[0] for first, second in zip(after, after[1:])]
+        self.assertLessEqual(max(gaps), startup.START_STEP_S * (1 + 1e-6))
+        self.assertGreater(stop, after[-1][0] + startup.FINAL_WINDOW_S)
+
+    def test_enable_held_low_when_following_the_supply(self):
+        text, stop = startup.deck("supply", 25.0, self.SETTINGS)
+        self.assertEqual(self.enable_points(text), [(0.0, 0.0), (stop, 0.0)])
+
+
 class Header(unittest.TestCase):
     def test_temperature_line_is_dropped(self):
         text = startup.header_without_temperature(".include models\n.temp 125\n.param vdd=0.665\n")
