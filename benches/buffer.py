@@ -63,7 +63,7 @@ OSCILLATOR = spice.ANALOG / "dorilo_osc.spice"
 DIVIDER_CLOCK_FF = 0.5  # gates of div_counter on the oscillator clock
 COUNTER_FF = 1.0  # twelve counter clock gates on the prescaler output
 KIT = ["INVx1_ASAP7_75t_L"]
-CELLS = ["bias_cgm", "gm_cell", "fine_dac", "neg_res", "cap_bank", "inj_switch", "sampler", "tspc_23", "out_buffer"]
+CELLS = ["bias_cgm", "rail_reg", "gm_cell", "fine_dac", "neg_res", "cap_bank", "inj_switch", "sampler", "tspc_23", "out_buffer"]
 SOURCE_NETS = ["vdd", "vss", "code_high", "code_low", "osc_en"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(10)]
 
 

@@ -647,7 +647,7 @@ class Bench:
         self.vdd_defined = spice.header_defines_vdd(header_text)
         netlist_text = settings["netlist"].read_text()
         cells = spice.subcircuits(netlist_text)
-        needed = ["bias_cgm", "gm_cell", "fine_dac", "neg_res", "cap_bank", "inj_switch",
+        needed = ["bias_cgm", "rail_reg", "gm_cell", "fine_dac", "neg_res", "cap_bank", "inj_switch",
                   "sampler", "out_buffer", "ref_buffer", "pulse_gen"]
         missing = [cell for cell in needed if cell not in cells]
         if missing:
@@ -1287,7 +1287,7 @@ def group_of(source):
     if path[0] == "xosc" and len(path) > 1:
         inner = path[1]
         for prefix, group in (("xgm", "gm_cell"), ("xneg", "neg_res"), ("xbank", "cap_bank"),
-                              ("xdac", "fine_dac"), ("xbias", "bias_cgm")):
+                              ("xdac", "fine_dac"), ("xbias", "bias_cgm"), ("xreg", "rail_reg")):
             if inner.startswith(prefix):
                 return group
         return "oscillator, other"

@@ -1,6 +1,7 @@
 dorilo_osc re-band settling, a bank bit turning off at ss 125 C
 .include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
 .include build/netlist/bias_cgm.spice
+.include build/netlist/rail_reg.spice
 .include build/netlist/fine_dac.spice
 .include build/netlist/gm_cell.spice
 .include build/netlist/neg_res.spice

@@ -2,6 +2,7 @@ sampler_a trim on the running tank, V_A held at zero by a pulse in hold mode
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include build/kit/INVx1_ASAP7_75t_L.spice
 .include build/netlist/bias_cgm.spice
+.include build/netlist/rail_reg.spice
 .include build/netlist/gm_cell.spice
 .include build/netlist/fine_dac.spice
 .include build/netlist/neg_res.spice

@@ -19,12 +19,14 @@ RAMP_S = 1e-6
 ENABLE_AT_S = 1.2e-6  # the late case: the sequencer raises osc_en 0.2 us after the supply has settled
 ENABLE_EDGE_S = 20e-12
 HOLD_S = 1e-6  # the run goes on this long after the last change
-MAX_STEP_S = 1e-9
+# With rail_reg on the bias lines, steps of 1 ns left a NaN while the supply ramp passed about 0.27 V
+# (tt 25 C), as after the enable edge; 0.2 ns ran through at every corner.
+MAX_STEP_S = 0.2e-9
 # The enable source holds a point every START_STEP_S for START_WINDOW_S after its edge. Each point
 # is a breakpoint, so the step stays short while the bias starts. A long step there can leave a
 # NaN in the solution, and ngspice keeps it through every retry until the step is too small.
 START_STEP_S = 20e-12
-START_WINDOW_S = 5e-9
+START_WINDOW_S = 30e-9  # the bias and rail_reg settle within about 20 ns of the edge
 FINE_CODE = 512
 
 # SETTLING

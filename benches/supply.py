@@ -22,11 +22,11 @@ MAP_BANDS = 3
 # number of whole periods from the first rising crossing after START_S.
 MAX_STEP_S = 4e-12  # 60 steps a cycle at 4.2 GHz
 MIN_STEPS_PER_CYCLE = 50
-# At ss 125 C f still fell by 0.03% between 2.5 and 5 ns after osc_en, and from 4 ns it held
-# within 0.01%.
-START_S = 4.0e-9
+# The regulated feed (rail_reg) brings vreg within 0.5 mV of its final value 9 to 17 ns after osc_en,
+# and f holds within 0.01% from about 5 ns later.
+START_S = 24.0e-9
 CYCLES = 16
-STOP_S = START_S + 5.5e-9  # 16 periods and a guard down to 3.2 GHz
+STOP_S = START_S + 7.0e-9  # 16 periods and a guard down to 2.5 GHz, for the first band of the map
 SETTLED_SPREAD = 1e-4  # the two halves of the window agree within this share of f
 MIN_SWING_V = 0.05
 
