@@ -1,12 +1,13 @@
 PYTHON ?= python3
 CORNER ?= tt
+REGULATOR_CORNERS ?= tt ss ff
 
 CELLS := $(basename $(notdir $(wildcard analog/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 KIT_CELLS := INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist kit rtl rtl-test unit test signoff loop tuning buffer injection model supply reband benches clean
+.PHONY: all netlist kit rtl rtl-test unit test signoff loop tuning buffer injection model supply reband regulator benches clean
 
 all: netlist kit rtl
 
@@ -66,6 +67,13 @@ supply: netlist
 reband: netlist
 	mkdir -p build/reband
 	$(PYTHON) benches/reband.py build/reband
+
+# REGULATED FEED: loop gain, output impedance, supply rejection and settling of rail_reg with the
+# oscillator as its load, at tt, ss and ff, -40 and 125 C, outside CI
+regulator: netlist
+	mkdir -p build/regulator
+	cat $(NETLISTS) > build/regulator/cells.spice
+	$(PYTHON) benches/regulator.py build/regulator build/regulator/cells.spice $(REGULATOR_CORNERS)
 
 clean:
 	rm -rf build

@@ -245,9 +245,10 @@ def deck(case, temperature, settings):
     for net in sorted(outputs | {"en", "en_n"}):
         lines.append(f"Cw_{net} {net} vss {{wire_ff*cap_scale*1e-15}}")
     lines += ["",
-              "* Gear, unlike the trap rule of the oscillator benches: after the enable edge trap left",
-              "* the supply current ringing from step to step by 30% of its value, with nothing moving.",
-              ".options method=gear",
+              "* Trap, as the oscillator benches: gear stopped with a NaN 4.4 ns after the enable edge at",
+              "* ff -40 C even with 20 ps steps. An earlier bias_cgm rang from step to step under trap; the",
+              "* steadiness check on the final window would catch that again.",
+              ".options method=trap",
               f".tran {MAX_STEP_S:.3g} {stop:.6e} 0 {MAX_STEP_S:.3g}",
               "",
               ".control",
