@@ -228,7 +228,9 @@ def ac_deck(case, netlist, kind):
     # The operating point does not converge with the samplers and the output buffer on the tank, so the
     # AC runs take tuning's capacitors in their place; the tank rests at its balanced point.
     text += tuning.loads(set()) + tuning.control_wires()
-    text += ["", ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in NODESETS.items()), ""]
+    # At ss -40 C and 0.660 V the default 100 iterations gave up in gmin stepping.
+    text += ["", ".options itl1=500",
+             ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in NODESETS.items()), ""]
     probe = {"loop": "-v(xosc.xreg.fb_return)/v(xosc.xreg.fb)", "zout": "v(xosc.vreg)", "psrr": "v(xosc.vreg)",
              "gm": "i(v.xosc.xreg.vgm)/v(xosc.xreg.fb)"}[kind]
     text += [".control",
