@@ -26,7 +26,10 @@ CORNERS = {
     "ff": {"models": "7nm_FF.pm", "vdd": 0.735, "res_scale": 0.8, "cap_scale": 0.8, "temp": -40.0},
 }
 TEMPERATURES = (-40.0, 125.0)
-LOADS = {"least": (63, 0), "largest": (0, 1023)}  # (band, fine): the rail current is set by the fine code
+# (band, fine, extra load in Ohm): the rail current is set by the fine code. At the operating point the
+# tank rests and the rails draw 0.66 to 0.72 mA at tt 25 C, against 1.2 to 1.5 mA oscillating, so the
+# heavy case adds a resistor from vreg for the AC runs.
+LOADS = {"least": (63, 0, None), "largest": (0, 1023, None), "heavy": (0, 1023, 750.0)}
 DROPOUT_VDD = {"ss": 0.660}  # ss -40 C is also run at this supply, largest load
 
 # LOOP BREAK AND AC
@@ -187,6 +190,15 @@ def with_output_short(open_text, regulator=REGULATOR, node=AMPLIFIER_OUTPUT):
     return text
 
 
+def with_extra_load(netlist_text, ohm, regulator=REGULATOR, node="vreg"):
+    """The netlist with a resistor from the regulator's output to vss, for the oscillating tank's extra
+    rail current in the AC runs."""
+    text, count = re.subn(rf"(?im)^(\.subckt\s+{regulator}\s.*)$", r"\1\nRextra " + node + f" vss {ohm:g}", netlist_text)
+    if count != 1:
+        raise BenchError(f"the netlist holds {count} subcircuits {regulator}, one expected")
+    return text
+
+
 def with_current_source(netlist_text, regulator=REGULATOR, node="vreg"):
     """The netlist with a unit AC current source into the regulator's output, for its impedance."""
     text, count = re.subn(rf"(?im)^(\.subckt\s+{regulator}\s.*)$", r"\1\nIzout vss " + node + " dc 0 ac 1", netlist_text)
@@ -205,7 +217,7 @@ def header(corner, temperature, vdd):
 
 
 def circuit(load, vdd_ac=0):
-    band, fine = LOADS[load]
+    band, fine, extra = LOADS[load]
     bits = " ".join(f"band{k}" for k in range(6))
     codes = " ".join(f"fine{k}" for k in range(10))
     lines = ["* SUPPLY AND CODES",
@@ -213,12 +225,12 @@ def circuit(load, vdd_ac=0):
              f"vdd vdd vss dc {{vdd}} ac {vdd_ac}"]
     lines += [f"vband{k} band{k} vss {'{vdd}' if band >> k & 1 else 0}" for k in range(6)]
     lines += [f"vfine{k} fine{k} vss {'{vdd}' if fine >> k & 1 else 0}" for k in range(10)]
-    return lines, bits, codes
+    return lines, bits, codes, extra
 
 
 def ac_deck(case, netlist, kind):
     corner, temperature, load, vdd = case
-    lines, bits, codes = circuit(load, 1 if kind == "psrr" else 0)
+    lines, bits, codes, _ = circuit(load, 1 if kind == "psrr" else 0)
     text = [f"dorilo rail_reg {kind}, {load} load, {corner} {temperature:g} C, vdd {vdd:g} V"] + header(corner, temperature, vdd)
     text += [f".include {netlist}", f".include {OSCILLATOR}", ""] + lines
     text += ["vosc_en osc_en vss {vdd}",
@@ -253,7 +265,7 @@ def ac_deck(case, netlist, kind):
 
 def settle_deck(case, netlist):
     corner, temperature, load, vdd = case
-    lines, bits, codes = circuit(load)
+    lines, bits, codes, _ = circuit(load)
     text = [f"dorilo rail_reg settling after osc_en, {load} load, {corner} {temperature:g} C"] + header(corner, temperature, vdd)
     text += [f".include {netlist}", f".include {OSCILLATOR}", ""] + lines
     text += [f"vosc_en osc_en vss pulse(0 {{vdd}} {ENABLE_AT_S:.3e} 25p 25p 1 2)",
@@ -271,7 +283,7 @@ def settle_deck(case, netlist):
              "set wr_vecnames",
              "option numdgt=9",
              "run",
-             f"wrdata {data_name(case, 'settle')} v(xosc.vreg)",
+             f"wrdata {data_name(case, 'settle')} v(xosc.vreg) i(vdd)",
              "let end_time = time[length(time) - 1]",
              "print end_time",
              ".endc",
@@ -317,9 +329,14 @@ def headroom(voltages):
 
 def run_case(case, folder, netlists, settle=True):
     figures = {}
+    extra = LOADS[case[2]][2]
     for kind in ("loop", "zout", "psrr", "gm"):
+        netlist = netlists[kind]
+        if extra:
+            netlist = folder / f"{netlist.stem}_extra.spice"
+            netlist.write_text(with_extra_load(netlists[kind].read_text(), extra))
         path = folder / data_name(case, kind).replace(".dat", ".sp")
-        path.write_text(ac_deck(case, netlists[kind], kind))
+        path.write_text(ac_deck(case, netlist, kind))
         log, _ = spice.run(path, 1)
         voltages = operating_point(log)
         figures["vreg_v"], figures["vref_v"] = voltages["xosc.vreg"], voltages["xosc.vref"]
@@ -338,14 +355,16 @@ def run_case(case, folder, netlists, settle=True):
             figures["dvreg_dvdd"] = float(abs(np.interp(PSRR_HZ, frequency, np.abs(response))))
         else:
             figures["gm_input_ms"] = 1e3 * float(np.interp(PSRR_HZ, frequency, np.abs(response)))
-    if settle:
+    if settle and not extra:
         path = folder / data_name(case, "settle").replace(".dat", ".sp")
         path.write_text(settle_deck(case, netlists["closed"]))
         spice.run(path, SETTLE_STOP_S)
-        time, (vreg,) = measure.read_wrdata(folder / data_name(case, "settle"), 1)
+        time, (vreg, current) = measure.read_wrdata(folder / data_name(case, "settle"), 2)
         seconds, final = settling_time(time, vreg, ENABLE_AT_S)
         figures["settle_ns"] = 1e9 * seconds
         figures["vreg_final_v"] = final
+        last = np.asarray(time) >= time[-1] - FINAL_WINDOW_S
+        figures["supply_ma"] = -1e3 * float(np.mean(np.asarray(current)[last]))
     return figures
 
 

@@ -162,6 +162,12 @@ class OpenLoop(unittest.TestCase):
         with self.assertRaises(BenchError):
             regulator.open_loop(".subckt other a b\n.ends\n")
 
+    def test_extra_load_goes_inside_the_regulator(self):
+        text = regulator.with_extra_load(NETLIST, 750.0)
+        self.assertIn(".subckt rail_reg en vref ibias_n vreg vdd vss\nRextra vreg vss 750", text)
+        with self.assertRaises(BenchError):
+            regulator.with_extra_load(".subckt other a\n.ends\n", 750.0)
+
     def test_output_short_goes_inside_the_regulator(self):
         text = regulator.with_output_short(regulator.open_loop(NETLIST))
         self.assertIn(".subckt rail_reg en vref ibias_n vreg vdd vss\nVgm v1 v1_short 0\nCgm v1_short vss 1", text)
