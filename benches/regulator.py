@@ -247,7 +247,7 @@ def ac_deck(case, netlist, kind):
              "gm": "i(v.xosc.xreg.vgm)/v(xosc.xreg.fb)"}[kind]
     text += [".control",
              "op",
-             "print " + " ".join(f"v({node})" for node in NODES) + " i(vdd)",
+             "print " + " ".join(f"v({node})" for node in NODES) + " i(vdd)",  # the oscillator's current at rest
              f"ac dec {AC_POINTS} {AC_START_HZ:g} {AC_STOP_HZ:g}",
              f"let response = {probe}",
              "let real_part = real(response)",
@@ -270,9 +270,11 @@ def settle_deck(case, netlist):
     text += [f".include {netlist}", f".include {OSCILLATOR}", ""] + lines
     text += [f"vosc_en osc_en vss pulse(0 {{vdd}} {ENABLE_AT_S:.3e} 25p 25p 1 2)",
              f"vgrid start_grid vss pwl({tuning.start_grid()})",
+             "* the oscillator has its own supply source, so its current is read apart from the next stages'",
+             "vdd_osc vdd_osc vss {vdd}",
              "",
              "* OSCILLATOR",
-             f"xosc a_p a_n b_p b_n {bits} {codes} osc_en vdd vss dorilo_osc", ""]
+             f"xosc a_p a_n b_p b_n {bits} {codes} osc_en vdd_osc vss dorilo_osc", ""]
     text += tuning.loads(case_present(netlist)) + tuning.control_wires()
     text += ["",
              f".ic v(a_p)={tuning.KICK_V:g} v(a_n)=0",
@@ -283,7 +285,7 @@ def settle_deck(case, netlist):
              "set wr_vecnames",
              "option numdgt=9",
              "run",
-             f"wrdata {data_name(case, 'settle')} v(xosc.vreg) i(vdd)",
+             f"wrdata {data_name(case, 'settle')} v(xosc.vreg) i(vdd_osc)",
              "let end_time = time[length(time) - 1]",
              "print end_time",
              ".endc",
@@ -364,7 +366,7 @@ def run_case(case, folder, netlists, settle=True):
         figures["settle_ns"] = 1e9 * seconds
         figures["vreg_final_v"] = final
         last = np.asarray(time) >= time[-1] - FINAL_WINDOW_S
-        figures["supply_ma"] = -1e3 * float(np.mean(np.asarray(current)[last]))
+        figures["oscillator_ma"] = -1e3 * float(np.mean(np.asarray(current)[last]))
     return figures
 
 
