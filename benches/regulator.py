@@ -240,7 +240,8 @@ def ac_deck(case, netlist, kind):
     # The operating point does not converge with the samplers and the output buffer on the tank, so the
     # AC runs take tuning's capacitors in their place; the tank rests at its balanced point.
     text += tuning.loads(set()) + tuning.control_wires()
-    # At ss -40 C and 0.660 V the default 100 iterations gave up in gmin stepping.
+    # At ss -40 C and 0.660 V the default 100 iterations gave up in gmin stepping. At ff -40 C gmin
+    # stepping warns of a singular matrix on the core's diode stack and then completes (see run_ac).
     text += ["", ".options itl1=500",
              ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in NODESETS.items()), ""]
     probe = {"loop": "-v(xosc.xreg.fb_return)/v(xosc.xreg.fb)", "zout": "v(xosc.vreg)", "psrr": "v(xosc.vreg)",
@@ -305,6 +306,36 @@ def data_name(case, kind):
 
 # RUNS
 
+def benign_stop(log):
+    """True when every "singular matrix" in an operating point's log is followed by the gmin stepping
+    that completes it, and nothing else went wrong: ngspice warns, recovers, and exits 0."""
+    problems = [match.group(0) for match in spice.PROBLEM.finditer(log)]
+    problems += [match.group(0) for match in spice.ABORT.finditer(log)]
+    if not problems or any("singular matrix" not in problem.lower() for problem in problems):
+        return False
+    tail = log
+    while True:
+        found = re.search(r"singular matrix", tail, re.IGNORECASE)
+        if not found:
+            return True
+        tail = tail[found.end():]
+        done = re.search(r"gmin stepping completed", tail, re.IGNORECASE)
+        if not done or re.search(r"singular matrix", tail[:done.start()], re.IGNORECASE):
+            return False
+        tail = tail[done.end():]
+
+
+def run_ac(path):
+    """Run an AC deck; a singular matrix that gmin stepping recovers from is not a stop."""
+    try:
+        log, _ = spice.run(path, 1)
+    except BenchError:
+        log = path.with_suffix(".log").read_text(errors="replace")
+        if not benign_stop(log) or spice.end_time(log) is None:
+            raise
+    return log
+
+
 def read_complex(path):
     time, (real, imaginary) = measure.read_wrdata(path, 2)
     return time, np.asarray(real) + 1j * np.asarray(imaginary)
@@ -339,7 +370,7 @@ def run_case(case, folder, netlists, settle=True):
             netlist.write_text(with_extra_load(netlists[kind].read_text(), extra))
         path = folder / data_name(case, kind).replace(".dat", ".sp")
         path.write_text(ac_deck(case, netlist, kind))
-        log, _ = spice.run(path, 1)
+        log = run_ac(path)
         voltages = operating_point(log)
         figures["vreg_v"], figures["vref_v"] = voltages["xosc.vreg"], voltages["xosc.vref"]
         if kind == "psrr":

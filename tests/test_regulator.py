@@ -201,6 +201,21 @@ class OperatingPoint(unittest.TestCase):
             regulator.operating_point(self.LOG.replace("v(xosc.vref)", "v(xosc.other)"))
 
 
+class BenignStop(unittest.TestCase):
+    RECOVERED = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x.nnb2#t\n"
+                 "Note: Dynamic gmin stepping completed\n")
+
+    def test_recovered_singular_matrix_is_not_a_stop(self):
+        self.assertTrue(regulator.benign_stop(self.RECOVERED * 2))
+
+    def test_unrecovered_or_other_trouble_is_a_stop(self):
+        self.assertFalse(regulator.benign_stop("Warning: singular matrix:  check node x\n"))
+        self.assertFalse(regulator.benign_stop(self.RECOVERED + "Warning: singular matrix:  check node y\n"))
+        self.assertFalse(regulator.benign_stop(self.RECOVERED + "Warning: Dynamic gmin stepping failed\n"))
+        self.assertFalse(regulator.benign_stop(self.RECOVERED + "Error: timestep too small\n"))
+        self.assertFalse(regulator.benign_stop("all well\n"))
+
+
 class Cases(unittest.TestCase):
     def test_every_corner_runs_both_ends_and_its_own_temperature(self):
         for corner, setting in regulator.CORNERS.items():
