@@ -248,7 +248,7 @@ C {asap7/pfet_lvt.sym} 1920 300 2 0 {name=Npl2 l=21n nfin=256 why="as Npl0"}
 N 1900 250 1900 270 {}
 C {asap7/pfet_lvt.sym} 1920 380 2 0 {name=Npl3 l=21n nfin=256 why="as Npl0"}
 N 1900 330 1900 350 {}
-C {asap7/nfet_lvt.sym} 1920 460 0 1 {name=Nnl l=21n nfin=16 why="line diode, copied by the amplifier tail in rail_reg"}
+C {asap7/nfet_lvt.sym} 1920 460 0 1 {name=Nnl l=21n nfin=4 why="line diode at 4 uA a fin, out of weak inversion like the amplifier tail that copies it"}
 N 1900 410 1900 430 {}
 N 1900 0 1900 30 {}
 N 1900 490 1900 1520 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {rail_reg (edit here)} -60 -200 0 0 0.3 0.3 {}
 T {error amplifier: vref on the output side, fb on the diode side} 100 -60 0 0 0.25 0.25 {layer=4}
-C {asap7/pfet_lvt.sym} 320 60 2 0 {name=Npa0 l=21n nfin=16 why="load mirror, a stack of three in weak inversion so the first stage keeps a gain of about 20 at ss 125 C"}
+C {asap7/pfet_lvt.sym} 320 60 2 0 {name=Npa0 l=21n nfin=16 why="load mirror, a stack of three for output resistance, which sets most of the loop gain (29 or more at 125 C)"}
 C {asap7/pfet_lvt.sym} 320 140 2 0 {name=Npa1 l=21n nfin=16 why="as Npa0"}
 N 300 90 300 110 {}
 C {asap7/pfet_lvt.sym} 320 220 2 0 {name=Npa2 l=21n nfin=16 why="as Npa0"}
@@ -66,7 +66,7 @@ N 300 410 300 440 {lab=tail}
 N 300 440 500 440 {lab=tail}
 N 700 410 700 440 {lab=tail}
 N 700 440 500 440 {lab=tail}
-C {asap7/nfet_lvt.sym} 480 480 0 0 {name=Ntl l=21n nfin=12 why="tail, 0.75 times the bias line, about 20 uA at tt; out of weak inversion, 0.12 V or more across it"}
+C {asap7/nfet_lvt.sym} 480 480 0 0 {name=Ntl l=21n nfin=3 why="tail, 0.75 times the bias line, about 12 uA at tt; 4 uA a fin, out of weak inversion, 0.12 V or more across it"}
 N 500 440 500 450 {lab=tail}
 N 500 510 500 700 {}
 C {lab_pin.sym} 500 480 0 1 {name=l21 lab=vss}
