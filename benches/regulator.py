@@ -27,8 +27,8 @@ CORNERS = {
 }
 TEMPERATURES = (-40.0, 125.0)
 # (band, fine, extra load in Ohm): the rail current is set by the fine code. At the operating point the
-# tank rests and the rails draw 0.66 to 0.72 mA at tt 25 C, against 1.2 to 1.5 mA oscillating, so the
-# heavy case adds a resistor from vreg for the AC runs.
+# tank rests and the pass device carries 0.66 to 0.72 mA at tt 25 C; the oscillator draws 0.4 to 0.6 mA
+# more when the tank oscillates, so the heavy case adds 0.8 mA from vreg for the AC runs.
 LOADS = {"least": (63, 0, None), "largest": (0, 1023, None), "heavy": (0, 1023, 750.0)}
 DROPOUT_VDD = {"ss": 0.660}  # ss -40 C is also run at this supply, largest load
 
