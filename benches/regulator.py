@@ -30,7 +30,7 @@ TEMPERATURES = (-40.0, 125.0)
 # tank rests and the pass device carries 0.66 to 0.72 mA at tt 25 C; the oscillator draws 0.4 to 0.6 mA
 # more when the tank oscillates, so the heavy case adds 0.8 mA from vreg for the AC runs.
 LOADS = {"least": (63, 0, None), "largest": (0, 1023, None), "heavy": (0, 1023, 750.0)}
-DROPOUT_VDD = {"ss": 0.660}  # ss -40 C is also run at this supply, largest load
+DROPOUT_VDD = {"ss": 0.660}  # ss -40 C is also run at this supply, with the largest and the heavy load
 
 # LOOP BREAK AND AC
 BREAK_H = 1e3  # passes DC, open above 1 Hz
@@ -363,7 +363,9 @@ def headroom(voltages):
 def run_case(case, folder, netlists, settle=True):
     figures = {}
     extra = LOADS[case[2]][2]
-    for kind in ("loop", "zout", "psrr", "gm"):
+    # the input pair's gm is read at the corner's own supply only
+    kinds = ("loop", "zout", "psrr", "gm") if case[3] == CORNERS[case[0]]["vdd"] else ("loop", "zout", "psrr")
+    for kind in kinds:
         netlist = netlists[kind]
         if extra:
             netlist = folder / f"{netlist.stem}_extra.spice"
@@ -405,7 +407,7 @@ def cases_for(corner):
     temperatures = sorted({*TEMPERATURES, CORNERS[corner]["temp"]})
     cases = [(corner, temperature, load, CORNERS[corner]["vdd"]) for temperature in temperatures for load in LOADS]
     if corner in DROPOUT_VDD:
-        cases.append((corner, -40.0, "largest", DROPOUT_VDD[corner]))
+        cases += [(corner, -40.0, load, DROPOUT_VDD[corner]) for load in ("largest", "heavy")]
     return cases
 
 

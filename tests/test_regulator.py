@@ -222,7 +222,7 @@ class Cases(unittest.TestCase):
             temperatures = {case[1] for case in regulator.cases_for(corner)}
             self.assertTrue({-40.0, 125.0, setting["temp"]} <= temperatures)
         dropout = [case for case in regulator.cases_for("ss") if case[3] != regulator.CORNERS["ss"]["vdd"]]
-        self.assertEqual(dropout, [("ss", -40.0, "largest", 0.660)])
+        self.assertEqual(dropout, [("ss", -40.0, "largest", 0.660), ("ss", -40.0, "heavy", 0.660)])
 
 
 if __name__ == "__main__":
