@@ -27,10 +27,10 @@ CORNERS = {
 }
 TEMPERATURES = (-40.0, 125.0)
 # (band, fine, extra load in Ohm): the rail current is set by the fine code. At the operating point the
-# tank rests and the rails draw 0.66 to 0.72 mA at tt 25 C, against 1.2 to 1.5 mA oscillating, so the
-# heavy case adds a resistor from vreg for the AC runs.
+# tank rests and the pass device carries 0.66 to 0.72 mA at tt 25 C; the oscillator draws 0.4 to 0.6 mA
+# more when the tank oscillates, so the heavy case adds 0.8 mA from vreg for the AC runs.
 LOADS = {"least": (63, 0, None), "largest": (0, 1023, None), "heavy": (0, 1023, 750.0)}
-DROPOUT_VDD = {"ss": 0.660}  # ss -40 C is also run at this supply, largest load
+DROPOUT_VDD = {"ss": 0.660}  # ss -40 C is also run at this supply, with the largest and the heavy load
 
 # LOOP BREAK AND AC
 BREAK_H = 1e3  # passes DC, open above 1 Hz
@@ -240,14 +240,15 @@ def ac_deck(case, netlist, kind):
     # The operating point does not converge with the samplers and the output buffer on the tank, so the
     # AC runs take tuning's capacitors in their place; the tank rests at its balanced point.
     text += tuning.loads(set()) + tuning.control_wires()
-    # At ss -40 C and 0.660 V the default 100 iterations gave up in gmin stepping.
+    # At ss -40 C and 0.660 V the default 100 iterations gave up in gmin stepping. At ff -40 C gmin
+    # stepping warns of a singular matrix on the core's diode stack and then completes (see run_ac).
     text += ["", ".options itl1=500",
              ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in NODESETS.items()), ""]
     probe = {"loop": "-v(xosc.xreg.fb_return)/v(xosc.xreg.fb)", "zout": "v(xosc.vreg)", "psrr": "v(xosc.vreg)",
              "gm": "i(v.xosc.xreg.vgm)/v(xosc.xreg.fb)"}[kind]
     text += [".control",
              "op",
-             "print " + " ".join(f"v({node})" for node in NODES) + " i(vdd)",
+             "print " + " ".join(f"v({node})" for node in NODES) + " i(vdd)",  # the oscillator's current at rest
              f"ac dec {AC_POINTS} {AC_START_HZ:g} {AC_STOP_HZ:g}",
              f"let response = {probe}",
              "let real_part = real(response)",
@@ -270,9 +271,11 @@ def settle_deck(case, netlist):
     text += [f".include {netlist}", f".include {OSCILLATOR}", ""] + lines
     text += [f"vosc_en osc_en vss pulse(0 {{vdd}} {ENABLE_AT_S:.3e} 25p 25p 1 2)",
              f"vgrid start_grid vss pwl({tuning.start_grid()})",
+             "* the oscillator has its own supply source, so its current is read apart from the next stages'",
+             "vdd_osc vdd_osc vss {vdd}",
              "",
              "* OSCILLATOR",
-             f"xosc a_p a_n b_p b_n {bits} {codes} osc_en vdd vss dorilo_osc", ""]
+             f"xosc a_p a_n b_p b_n {bits} {codes} osc_en vdd_osc vss dorilo_osc", ""]
     text += tuning.loads(case_present(netlist)) + tuning.control_wires()
     text += ["",
              f".ic v(a_p)={tuning.KICK_V:g} v(a_n)=0",
@@ -283,7 +286,7 @@ def settle_deck(case, netlist):
              "set wr_vecnames",
              "option numdgt=9",
              "run",
-             f"wrdata {data_name(case, 'settle')} v(xosc.vreg) i(vdd)",
+             f"wrdata {data_name(case, 'settle')} v(xosc.vreg) i(vdd_osc)",
              "let end_time = time[length(time) - 1]",
              "print end_time",
              ".endc",
@@ -302,6 +305,36 @@ def data_name(case, kind):
 
 
 # RUNS
+
+def benign_stop(log):
+    """True when every "singular matrix" in an operating point's log is followed by the gmin stepping
+    that completes it, and nothing else went wrong: ngspice warns, recovers, and exits 0."""
+    problems = [match.group(0) for match in spice.PROBLEM.finditer(log)]
+    problems += [match.group(0) for match in spice.ABORT.finditer(log)]
+    if not problems or any("singular matrix" not in problem.lower() for problem in problems):
+        return False
+    tail = log
+    while True:
+        found = re.search(r"singular matrix", tail, re.IGNORECASE)
+        if not found:
+            return True
+        tail = tail[found.end():]
+        done = re.search(r"gmin stepping completed", tail, re.IGNORECASE)
+        if not done or re.search(r"singular matrix", tail[:done.start()], re.IGNORECASE):
+            return False
+        tail = tail[done.end():]
+
+
+def run_ac(path):
+    """Run an AC deck; a singular matrix that gmin stepping recovers from is not a stop."""
+    try:
+        log, _ = spice.run(path, 1)
+    except BenchError:
+        log = path.with_suffix(".log").read_text(errors="replace")
+        if not benign_stop(log) or spice.end_time(log) is None:
+            raise
+    return log
+
 
 def read_complex(path):
     time, (real, imaginary) = measure.read_wrdata(path, 2)
@@ -330,14 +363,16 @@ def headroom(voltages):
 def run_case(case, folder, netlists, settle=True):
     figures = {}
     extra = LOADS[case[2]][2]
-    for kind in ("loop", "zout", "psrr", "gm"):
+    # the input pair's gm is read at the corner's own supply only
+    kinds = ("loop", "zout", "psrr", "gm") if case[3] == CORNERS[case[0]]["vdd"] else ("loop", "zout", "psrr")
+    for kind in kinds:
         netlist = netlists[kind]
         if extra:
             netlist = folder / f"{netlist.stem}_extra.spice"
             netlist.write_text(with_extra_load(netlists[kind].read_text(), extra))
         path = folder / data_name(case, kind).replace(".dat", ".sp")
         path.write_text(ac_deck(case, netlist, kind))
-        log, _ = spice.run(path, 1)
+        log = run_ac(path)
         voltages = operating_point(log)
         figures["vreg_v"], figures["vref_v"] = voltages["xosc.vreg"], voltages["xosc.vref"]
         if kind == "psrr":
@@ -364,7 +399,7 @@ def run_case(case, folder, netlists, settle=True):
         figures["settle_ns"] = 1e9 * seconds
         figures["vreg_final_v"] = final
         last = np.asarray(time) >= time[-1] - FINAL_WINDOW_S
-        figures["supply_ma"] = -1e3 * float(np.mean(np.asarray(current)[last]))
+        figures["oscillator_ma"] = -1e3 * float(np.mean(np.asarray(current)[last]))
     return figures
 
 
@@ -372,7 +407,7 @@ def cases_for(corner):
     temperatures = sorted({*TEMPERATURES, CORNERS[corner]["temp"]})
     cases = [(corner, temperature, load, CORNERS[corner]["vdd"]) for temperature in temperatures for load in LOADS]
     if corner in DROPOUT_VDD:
-        cases.append((corner, -40.0, "largest", DROPOUT_VDD[corner]))
+        cases += [(corner, -40.0, load, DROPOUT_VDD[corner]) for load in ("largest", "heavy")]
     return cases
 
 
