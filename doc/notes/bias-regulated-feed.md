@@ -37,7 +37,7 @@ A third copy (a stack of four 256-fin PMOS over 3 kOhm) feeds the 4-fin NMOS lin
 | pass | 128-fin PMOS diode, 2048-fin pass device | a 16-to-1 mirror: the diode holds the pass gate at a low impedance, so its pole stays above the loop's unity gain |
 | output | Cout 200 pF, Rtop 4 kOhm, Rbot 5.45 kOhm, Cz 150 fF | dominant pole; fb = 0.577 vreg; a zero near 250 MHz |
 
-The first stage's output and the pass gate both follow vdd through their PMOS loads, and the second stage passes a current between them, so vdd reaches the loop mainly through the pass device's drain conductance. The loop is compensated at its output: Cout sets the dominant pole, the unity gain sits at 90 to 440 MHz, and the output impedance falls from the closed loop's 0.6 to 6 Ohm at DC to Cout's above the unity gain. The pass device keeps 47 mV with the largest load at ss -40 C and 0.660 V, where the loop still has a gain of 91. With en low, the pass gate and the first stage's output are held at vdd.
+The first stage's output and the pass gate both follow vdd through their PMOS loads, and the second stage passes a current between them, so vdd reaches the loop mainly through the pass device's drain conductance. The loop is compensated at its output: Cout sets the dominant pole, the unity gain sits at 90 to 440 MHz, and the output impedance falls from the closed loop's 0.6 to 6 Ohm at DC to Cout's above the unity gain. At ss -40 C and 0.660 V the pass device keeps 47 mV with the largest load and 48 mV with the heavy one (its gate at 0.35 V, vreg 0.9 mV lower), and the loop still has a gain of 91 and 65. With en low, the pass gate and the first stage's output are held at vdd.
 
 The divider makes vreg vref/0.577: 0.61 V at -40 C and 0.575 V at 125 C. The slope keeps 86 mV across the pass device at ss 125 C and 0.665 V, which the supply rejection needs (see "Bias: at 0.60 V and ss 125 C the pass device leaves too little drop for the supply rejection"), and it follows the gm cells' rails, which also fall with temperature.
 
@@ -73,7 +73,7 @@ The resistor feed gave 0.23% per mV. With dvreg/dvdd from the regulator bench, t
 
 ### Loop, output impedance and supply rejection
 
-Regulator bench (`make regulator`, commit f1172c1): AC runs at the operating point, the loop broken at fb by 1 kH and driven through 1 F; output impedance from a current into vreg up to 5 GHz; dvreg/dvdd at 10 kHz. The least load is band 63, fine 0, the largest band 0, fine 1023, and the heavy case adds 750 Ohm on vreg for the current the tank draws when it oscillates (at rest the oscillator draws 0.80 to 0.86 mA at tt 25 C; oscillating, 1.23 to 1.41 mA).
+Regulator bench (`make regulator`, commit f1172c1; the heavy case at ss -40 C and 0.660 V from commit f2dde11, which added it): AC runs at the operating point, the loop broken at fb by 1 kH and driven through 1 F; output impedance from a current into vreg up to 5 GHz; dvreg/dvdd at 10 kHz. The least load is band 63, fine 0, the largest band 0, fine 1023, and the heavy case adds 750 Ohm on vreg for the current the tank draws when it oscillates (at rest the oscillator draws 0.80 to 0.86 mA at tt 25 C; oscillating, 1.23 to 1.41 mA).
 
 | condition | load | unity gain (MHz) | phase margin (deg) | DC loop gain | Zout peak (Ohm at MHz) | Zout at DC (Ohm) | dvreg/dvdd |
 |---|---|---|---|---|---|---|---|
@@ -90,6 +90,7 @@ Regulator bench (`make regulator`, commit f1172c1): AC runs at the operating poi
 | ss -40 C | largest | 151 | 55.2 | 103 | 5.00 at 117 | 1.56 | 0.0129 |
 | ss -40 C | heavy | 276 | 57.2 | 79 | 2.67 at 166 | 0.83 | 0.0183 |
 | ss -40 C, 0.660 V | largest | 148 | 55.5 | 91 | 5.06 at 117 | 1.60 | 0.0141 |
+| ss -40 C, 0.660 V | heavy | 263 | 58.7 | 65 | 2.76 at 166 | 0.87 | 0.0210 |
 | ss 125 C | least | 91 | 72.8 | 30 | 6.33 at 74 | 5.54 | 0.0271 |
 | ss 125 C | largest | 100 | 71.7 | 30 | 5.85 at 83 | 4.83 | 0.0266 |
 | ss 125 C | heavy | 174 | 68.1 | 38 | 3.70 at 117 | 2.10 | 0.0282 |
