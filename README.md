@@ -2,9 +2,9 @@
 
 dorilo is an injection-locked clock multiplier for the forwarded clock of a die-to-die parallel link. It multiplies a 250 MHz reference by N = 12 to 18 to give 3.0 to 4.5 GHz in 250 MHz steps. It is a pre-layout design on the ASAP7 predictive FinFET kit, with LVT devices at 0.7 V +-5% from -40 to 125 C.
 
-The oscillator has no coil. Its resonator is a floating gyrator-C active inductor: two pseudo-differential inverter transconductors in a loop with the capacitance of the inner node B, so node A sees L = C_B/(gm1 gm2). A cross-coupled pair on A cancels the loss, a switched capacitor bank on A and B sets the band, and a 10-bit switched-resistor DAC on the transconductors' rails tunes finely (the rails are fed from the supply through resistors, so no current in the core is set by a device in weak inversion). Once per reference period a narrow pulse shorts node A while node B holds its state, so the tank restarts from a zero crossing at the release of the pulse. One pulse in four is skipped once locked (every other one while the tracker acquires); in a skipped cycle a sampler strobed by a replica of the release edge tells whether the free-running tank came early or late, and the logic steers the fine code. A second sampler reads the sign of V_B inside the pulse, because the tank may lock with either polarity.
+The oscillator has no coil. Its resonator is a floating gyrator-C active inductor: two pseudo-differential inverter transconductors in a loop with the capacitance of the inner node B, so node A sees L = C_B/(gm1 gm2). A cross-coupled pair on A cancels the loss, a switched capacitor bank on A and B sets the band, and a 10-bit switched-resistor DAC on the transconductors' rails tunes finely. The rails are fed through resistors from a regulated 0.6 V supply, which a regulator biased by a constant-gm core holds against vdd, so the tank sees a stiff rail and the frequency follows vdd by under 0.01% per mV. Once per reference period a narrow pulse shorts node A while node B holds its state, so the tank restarts from a zero crossing at the release of the pulse. One pulse in four is skipped once locked (every other one while the tracker acquires); in a skipped cycle a sampler strobed by a replica of the release edge tells whether the free-running tank came early or late, and the logic steers the fine code. A second sampler reads the sign of V_B inside the pulse, because the tank may lock with either polarity.
 
-The lock range is judged with a pulse in every period, the pattern of the detector that will read the error in an injected cycle; until that detector is built, the loop itself still skips one pulse in four. The rails follow the supply by about 0.23% of f per mV (the supply bench prints it at every corner, and the jitter budget carries it as a separate term); the constant-gm bias and a servo that holds the rail current are designed but not yet in the core (doc/notes/osc-servo-rail-feed.md).
+The lock range is judged with a pulse in every period, the pattern of the detector that will read the error in an injected cycle; until that detector is built, the loop itself still skips one pulse in four. The supply bench prints the pushing at every corner, and the jitter budget carries the supply as a separate term.
 
 ```
 ref_in -> ref_buffer --clk_ref--> pulse_gen --pulse--> inj_switch (across node A)
@@ -15,7 +15,7 @@ ref_in -> ref_buffer --clk_ref--> pulse_gen --pulse--> inj_switch (across node A
                           | band, fine, inj_en, gate, width, trim, hold, osc_en, div_p, div_s, div_sync
                           v            (through kit cells)
         dorilo_osc: node A <-> gm_cell x2 <-> node B, neg_res on A, cap_bank on A and B,
-                    fine_dac on the gm rails, bias_cgm
+                    fine_dac on the gm rails, fed from rail_reg (vreg), bias_cgm
                           |
                           +--> out_buffer --> clk_out --> dorilo_div (tspc_23 + div_counter) --> div_out
 ```
@@ -55,7 +55,7 @@ Run the tests (unit tests, logic tests, then the whole sign-off):
 
     make test
 
-One bench at one corner runs with `make tuning`, `make injection`, `make buffer`, `make model` or `make supply` and `CORNER=tt`, `ss` or `ff`. `make reband` runs the re-band deck at ss 125 C and ff -40 C (outside CI). `make mismatch` runs the 30 mismatch seeds at tt and ff (oscillation and reach) and writes doc/mismatch.md; it takes about 40 CPU minutes and is not part of CI.
+One bench at one corner runs with `make tuning`, `make injection`, `make buffer`, `make model` or `make supply` and `CORNER=tt`, `ss` or `ff`. `make reband` runs the re-band deck at ss 125 C and ff -40 C (outside CI). `make regulator` runs the regulator bench (loop gain, output impedance, supply rejection, headroom and settling of rail_reg at tt, ss and ff, outside CI). `make mismatch` runs the 30 mismatch seeds at tt and ff (oscillation and reach) and writes doc/mismatch.md; it takes about 40 CPU minutes and is not part of CI.
 
 `make test` needs the sign-off tool `signoff`, installed on the machine, which judges every figure against the limits in `signoff/dorilo.limits.toml`. Only `SIGNOFF PASS`, the last line of its run, is signed off. Figures that are not met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
 

@@ -1,8 +1,8 @@
 # Oscillator core
 
-dorilo_osc is a gyrator-C active-inductor oscillator. Two gm_cell transconductors form the gyrator between node A and node B, neg_res cancels the loss on node A, and one cap_bank on each node sets the band. The gyrator's current comes from vdd through resistors: a fixed resistor to each gm_cell rail and a 10-bit switched-resistor DAC that adds conductance for fine tuning. No current in the core is set by a device in weak inversion, and the rails stay below 0.52 V at every corner, which leaves at least 169 mV across the feed.
+dorilo_osc is a gyrator-C active-inductor oscillator. Two gm_cell transconductors form the gyrator between node A and node B, neg_res cancels the loss on node A, and one cap_bank on each node sets the band. The gyrator's current comes from vreg, a regulated supply of about 0.6 V that rail_reg holds against vdd, through fine_dac: a fixed share to each gm_cell rail and a 10-bit switched-resistor DAC that adds conductance for fine tuning. bias_cgm makes the regulator's reference and the constant-gm current of its amplifier. The rails stay below 0.52 V at every corner.
 
-We chose the resistor feed because the rail has no room for a saturated current source. At 0.665 V and -40 C an inverter pair under the rail needs about 0.48 V for its current, and a PMOS source in the remaining 0.18 V would run in weak inversion, where a 10 mV offset moves its current by about 30%. An ideal resistor carries no offset, and a PMOS switch that is fully on moves its resistance by about 3% for 10 mV. The cost is that the rail current follows vdd minus the rail voltage, so the supply must be quiet (see Supply).
+We feed the rails from a stiff voltage through resistors because the tank needs a rail that holds its voltage when its current changes. After an injection pulse the tank draws less current for a few cycles, the rail rises by the missing charge over the rail's DC conductance, and the gyrator runs fast. A servo that held the rail current was built and measured (0.007% of f per mV of vdd), but it made the rail a high-impedance node, the early side of the correction curve fell, and the loop at ss no longer locked (see "Oscillator: servo rail feed built, not taken in"). A current source would do the same, and it has no room under the rail (see Stacking at 0.7 V). The regulator keeps the feed's conductance and takes vdd out of it: the frequency follows vdd by under 0.01% per mV instead of 0.23%.
 
 ## Cells
 
@@ -11,28 +11,63 @@ We chose the resistor feed because the rail has no room for a saturated current 
 | gm_cell | 4 main inverter devices, 8 common-mode inverter devices, rail capacitor | main 56 fins, common mode 45 fins (ratio 0.8 keeps the common-mode loop gain near 0.4), 280 fF on the rail |
 | neg_res | cross-coupled inverters on rail2 | 42 fins, 0.75 of the main inverter, for about 0.12 V single-ended swing at 125 C |
 | cap_bank | 22 fF fixed per side, 6 binary bits of 3.1 fF units, a resistor across each unit | series switch 2 fins a fF (Q above 30 at 4 GHz), plate holders half that, resistor 2 ns with its unit (parks an off bit's plates at the tank's common mode) |
-| fine_dac | supply switch, 200 fF feed capacitor, two fixed resistors, 10 bits of inverter, PMOS switch and two resistors | see Rail feed and fine DAC |
-| bias_cgm | two inverters | drives the supply switch's gate (ibias_p) and a buffered osc_en (ibias_n) |
+| fine_dac | two fixed shares (an always-on PMOS and a resistor each), 10 bits of inverter, PMOS switch and two resistors | see Rail feed and fine DAC |
+| rail_reg | two-stage error amplifier, 2048-fin PMOS pass device, 200 pF on vreg, divider | see Regulated supply and bias |
+| bias_cgm | constant-gm core with its start-up, reference pair for vref, bias line | see Regulated supply and bias |
 
-The core has 99 transistors. bias_cgm keeps its name and ports, but it no longer holds a constant-gm bias. The gyrator's gm follows the rail resistors, so the frequency still follows 1/(RC) over process.
+The core has 168 transistors (bias_cgm 54, rail_reg 18, fine_dac 32). The gyrator's gm follows the feed resistors, so the frequency still follows 1/(RC) over process.
 
 ## Rail feed and fine DAC
 
-A 560-fin PMOS switch connects vdd to the feed node while osc_en is high (about 15 Ohm, under 20 mV drop). From the feed, 0.40 kOhm goes to rail1 and 0.32 kOhm to rail2, which also carries neg_res. Bit k of the fine code closes a PMOS switch from the feed to a node with one resistor of 0.91 kOhm x 1023 / 2^k to each rail, so at full code the DAC adds 0.91 kOhm in parallel on each rail, and both rails move together. Each switch is scaled with its bit down to one fin and stays at about 5% of its bit's resistance, so the switch offsets keep the step at the most significant bit within one LSB. The code bits are inverted in the DAC, since the switches close on a low gate.
+vreg feeds each rail through a fixed share, an always-on PMOS (gate at vss) in series with a resistor of about the same resistance: 82 fins and 104 Ohm to rail1, 102 fins and 83 Ohm to rail2, which also carries neg_res. Together they are about 210 Ohm to rail1 at tt 25 C, against 400 Ohm from vdd before, because the feed now drops about 0.1 V instead of 0.2 V. Bit k of the fine code closes a PMOS switch from vreg to a node with one resistor of 428 Ohm x 1023 / 2^k to each rail, so at full code the DAC adds 428 Ohm in parallel on each rail, and both rails move together. Each switch is scaled with its bit (1 to 395 fins) and stays at about 5% of its bit's resistance with vreg as gate drive. The code inverters stay on vdd, so an open switch sees its gate 65 to 135 mV above its source.
 
-The DAC adds conductance rather than current, so its share of the rail current is nearly the same at every corner, and the fine span stays between 12 and 15% of f. The LSB is largest at fine 0.
+The PMOS half of each fixed share holds the fine span over temperature. Its resistance rises about 35% from -40 to 125 C while the resistors' does not, so at 125 C the DAC carries a larger share of the rail conductance, which makes up for the oscillator's smaller gain from current to frequency there. With resistors alone the span at 4 GHz narrowed by 18% of itself from -40 to 125 C; with the PMOS it moves by +0.6%, +2.1% and -1.3% of itself at tt, ss and ff (tuning bench with an ideal 0.60 V vreg, fine_dac of commit ca5b0f9, note "Oscillator: rail feed from the regulated supply"). A 10 mV offset on the rail1 PMOS moves f by 0.26%, which the band and fine search take in.
 
-| condition | least fine span over the bands measured | LSB at fine 0 (mean over the first 64 codes) |
+SPAN_TABLE
+
+## Regulated supply and bias
+
+rail_reg compares vreg, divided by 0.577, with vref in a two-stage amplifier and drives a 2048-fin PMOS pass device from vdd. Its first stage has NMOS input stacks on ibias_n and PMOS stack loads; the second stage turns the first stage's output into the pull-down current of the pass gate through a 16-to-1 mirror, so the pass gate's pole stays above 1.5 GHz. 200 pF on vreg sets the dominant pole, and a 150 fF zero across the divider's upper resistor adds phase at the unity gain. With en (osc_en) low, the pass gate and the first stage are held at vdd.
+
+bias_cgm is a beta multiplier: a diode stack of four 16-fin NMOS against a wide side of eight 1024-fin NMOS over R6 (2.7 kOhm), 32 times the diode in W/L, closed by PMOS mirrors of eight 256-fin devices in series over 3 kOhm. R6 carries n Vt ln(32), 97 mV at -40 C and 166 mV at 125 C, so the amplifier's tail, a copy of the core current, gives its input pair a gm that holds within 2% from -40 to 125 C at each corner. vref is V(R6) plus the source-gate voltage of a pair of PMOS diodes at twice the core current; the pair's voltage falls with temperature a little faster than V(R6) rises, so vref falls by 22 mV from -40 to 125 C and vreg by 35 mV, which moves the band plan's limiting ends the right way (more current at ss, -40 C, less at ff, 125 C). A start-up comparator releases a kick on the core's PMOS line once the core carries a third of its current, so the zero-current state never holds. With en low every line is held off.
+
+Regulator bench (`make regulator`, outside CI, commit f1172c1, schematic, pre-layout): operating point with the least load (band 63, fine 0), the loop broken at the divider by a large inductor, the output impedance from a current into vreg up to 5 GHz, and vdd rejection at 10 kHz. The note "Bias: regulated feed supply" gives the largest and heavier loads, which change these figures little.
+
+| condition | vref (V) | vreg (V) | unity gain (MHz) | phase margin (deg) | DC loop gain | output impedance, peak (Ohm) | dvreg/dvdd | input gm (mS) |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 0.3505 | 0.6088 | 191 | 50.5 | 161 | 5.12 | 0.0106 | 0.201 |
+| tt 25 C | 0.3426 | 0.5957 | 180 | 52.3 | 120 | 5.19 | 0.0127 | 0.202 |
+| tt 125 C | 0.3284 | 0.5739 | 122 | 69.1 | 37 | 5.89 | 0.0198 | 0.200 |
+| ss -40 C | 0.3529 | 0.6127 | 146 | 54.6 | 114 | 5.21 | 0.0128 | 0.168 |
+| ss 125 C | 0.3315 | 0.5786 | 91 | 72.8 | 30 | 6.33 | 0.0271 | 0.166 |
+| ff -40 C | 0.3515 | 0.6107 | 256 | 45.6 | 161 | 5.18 | 0.0106 | 0.255 |
+| ff 125 C | 0.3310 | 0.5788 | 174 | 63.7 | 39 | 5.46 | 0.0190 | 0.253 |
+
+The input gm is read with the largest load. The oscillator moves by about 0.3 to 0.4% of f per mV of vreg, so the rejection above gives at most about 0.01% per mV of vdd (see Supply).
+
+## Stacking at 0.7 V
+
+At 0.665 V (ss, vdd 5% low) every block in the core had to be shaped around what one stack can hold.
+
+- Transconductors. A gm_cell side is one NMOS and one PMOS in series between the rail and vss. At ss, -40 C a pair carries its current only with about 0.48 V across it, so the rails sit at 0.47 to 0.51 V and leave 0.15 to 0.19 V of the supply for everything above them. Inverter pairs, rather than a differential pair with a tail, need no third device in the stack, and the common-mode inverters replace a common-mode loop.
+- Rail feed. A PMOS current source in 0.15 V would run in weak inversion, where a 10 mV offset moves its current by about 30%, and a cascode does not fit. The feed is therefore resistive: a fixed share and a DAC of conductances, whose switches are fully on with the whole of vreg as gate drive. What is left is split between the pass device and the feed. vreg sits at 0.61 V at -40 C, so at ss, -40 C and 0.660 V the pass device keeps 47 mV (regulator bench), and with vreg at 0.60 V the feed kept 88 mV above the highest rail (tuning bench with an ideal vreg).
+- Tuning. The band is set by switched capacitors on the tank nodes and the fine code by conductance in the feed, so no tuning element takes headroom from the stack. A varactor would have needed a control voltage inside the rail.
+- Bias. bias_cgm and rail_reg's amplifier sit across the whole supply, so their current-defining devices stack eight high to hold their ratios against vdd and still keep at least 129 mV.
+
+Least voltage across each current-defining stack over tt, ss and ff at -40 and 125 C (and tt 25 C), with the largest load, from the regulator bench of commit f1172c1; the stacks include their degeneration resistor.
+
+| element | least (mV) | where |
 |---|---|---|
-| ss -40 C | 15.3% | |
-| ss 125 C | 12.2% | 0.015% (band 4) |
-| tt -40 C | 15.6% | |
-| tt 125 C | 12.4% | |
-| tt 25 C | | 0.018% (band 12) |
-| ff -40 C | 15.5% | 0.019% (band 40) |
-| ff 125 C | 12.4% | |
+| core mirror output, eight PMOS over 3 kOhm | 340 | ss -40 C |
+| core wide side, eight NMOS | 268 | ss 125 C |
+| reference copy, four PMOS over 1.5 kOhm | 312 | ss -40 C |
+| bias line copy, four PMOS over 3 kOhm | 325 | ss 125 C |
+| amplifier tail (3 fins, about 4 uA a fin) | 129 | ss -40 C |
+| amplifier input stacks | 236 | ss 125 C |
+| amplifier loads, three PMOS | 158 | ff 125 C |
+| pass device (not current-defining) | 52 (47 at vdd 0.660 V) | ss -40 C |
 
-The step from fine 511 to 512 at tt, band 14 is 0.013% of f, close to the mean LSB there (fine spans from the tuning testbench at wire_ff 0.15, run folder /work/runs/tuning/r5, commit 797174d; LSB and step from quick decks, run folder /work/runs/osc/wip/checks; schematic, pre-layout).
+The core's resistor R6 carries its defining drop, n Vt ln(32), 97 mV at -40 C and 166 mV at 125 C. Every current-defining transistor is degenerated or runs out of weak inversion (the bias line and the tail at about 4 uA a fin). The core's diode stack, the amplifier's inputs and the reference pair run in weak inversion by design, since their currents are set by resistors.
 
 ## Operating point
 
