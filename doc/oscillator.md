@@ -145,28 +145,22 @@ Every change is within 0.05% at the next pulse.
 
 ## Start-up and enable
 
-With osc_en low the supply switch is open and the rails fall towards vss. When osc_en rises, the rails charge through the feed resistors in about 0.2 ns. In the tuning testbench (0.3 V differential on node A at the start, osc_en rising at 50 ps) every band of every condition reached 90% of its final swing within 1.3 ns (ss, -40 C, band 63, the slowest). From a 0.05 V kick with osc_en rising at 0.2 ns, band 63 reached 90% at 1.34 ns at ss, -40 C, 1.24 ns at ss, 125 C and 0.90 ns at tt (quick decks, run folder /work/runs/osc/wip/checks).
+osc_en enables bias_cgm and rail_reg together; there is no other switch in the feed. The bias core starts within 5.6 to 12.3 ns of osc_en, and vreg comes within 0.5 mV of its final value 8.5 to 16 ns after osc_en (16 ns at ss, 125 C), because the core has a slow mode of about 1 ns and the regulator's start kicks charge into vref (note "Bias: vreg settles 11 to 16 ns after osc_en, not 3 ns"). The sequencer waits 256 reference cycles (1 us) for the bias before its first count, so the product has time to spare. The testbenches do not wait: every run starts from the DC operating point with osc_en high, the tank held apart by an initial condition on node A and released at t = 0, so the bias and vreg have settled before the tank starts. SETTLE_SENTENCE
 
-benches/startup.py measures how the bias comes up. It ramps the supply from 0 to the corner's vdd in 1 us, with bias_cgm on a supply source of its own, so that its current is read alone, and loaded by what it drives in dorilo_osc (every instance that shares a net with its outputs, today the fine_dac and its supply switch). en comes from a kit inverter on the ramping supply. In the first case the inverter's input is held low, so en follows the supply. In the second the input falls 0.2 us after the ramp has ended, as the sequencer raises osc_en once the supply has settled. The bench runs the corner's temperature and -40 and 125 C itself, because each run is short.
+benches/startup.py measures how the bias comes up. It ramps the supply from 0 to the corner's vdd in 1 us, with bias_cgm on a supply source of its own, so that its current is read alone, and loaded by rail_reg. en comes from a kit inverter on the ramping supply. In the first case the inverter's input is held low, so en follows the supply. In the second the input falls 0.2 us after the ramp has ended, as the sequencer raises osc_en once the supply has settled. The bench runs the corner's temperature and -40 and 125 C itself, because each run is short, and prints startup_ns and enable_ns (the worst temperature), with the final bias current. A final current below 1 uA is a bias that never started, and a current that still moves by more than 1% over the last 200 ns has not settled; both fail the bench. The project rows bias_start (at most 1000 ns from the ramp) and bias_enable (at most 1024 ns from osc_en, the sequencer's wait) hold it in CI.
 
-| figure | meaning |
-|---|---|
-| startup_ns, startup_ns_m40, startup_ns_125 | en following the supply: from the start of the ramp until the bias current stays within 5% of its final value (startup_ns is the worst temperature) |
-| enable_ns, enable_ns_m40, enable_ns_125 | en raised after the supply: the same, from the enable edge |
-| bias_ua, bias_ua_m40, bias_ua_125 | final bias current, the mean over the last 200 ns |
+| corner | from the ramp at -40 / 25 / 125 C (ns) | from osc_en at -40 / 25 / 125 C (ns) | bias current at -40 / 25 / 125 C (uA) |
+|---|---|---|---|
+| tt | 601.6 / 624.5 / 660.7 | 10.3 / 8.9 / 6.6 | 58.8 / 74.8 / 99.5 |
+| ss | 638.9 / not run / 706.7 | 12.3 / not run / 8.1 | 49.4 / not run / 83.2 |
+| ff | 574.2 / not run / 630.4 | 8.6 / not run / 5.6 | 74.0 / not run / 125.7 |
 
-A final current below 1 uA is a bias that never started, and a current that still moves by more than 1% over the last 200 ns has not settled. Both fail the bench. Today's bias_cgm is an inverter pair with no bias current, so the bench fails on it and is not in the sign-off configuration yet: at tt it read 0.001 uA at 25 C, 0.000 uA at -40 C and 0.066 uA at 125 C at the end of the run (schematic, pre-layout, run folder /work/runs/rail/tt/startup, commit 7a16839, 5.5 CPU seconds). At ss it read 0.048 uA at 125 C and at ff 0.090 uA at 125 C. On a resistor stand-in of about 15 uA, kept in the run folder only, it gave 972 ns from the start of the ramp, since such a bias follows the supply, and 4.1 ns from the enable edge.
+Start-up bench through `signoff sim` at commit f1172c1 (schematic, pre-layout). The core follows the ramp and starts once the supply has passed about 0.45 V.
 
 ## Supply
 
-The rail current is the feed conductance times the 0.17 to 0.24 V between vdd and the rails, so the frequency follows vdd closely. benches/supply.py measures this pushing at each corner from three free runs of dorilo_osc at vdd - 5 mV, vdd and vdd + 5 mV, with the loads of the tuning testbench, in a band near 4 GHz at fine 512. The band comes from a map of up to three bands at the corner's vdd. Only the supply pin moves, because the codes and osc_en come from the logic. Every run has the same 4 ps maximum step and counts 16 whole periods from 4 ns after osc_en, so the step's bias on the frequency cancels between them.
+The rail current is the feed conductance times the 0.1 V between vreg and the rails, and vreg follows vdd by only 0.011 to 0.027 of a step (regulator bench), so the frequency moves by under 0.01% per mV of vdd. benches/supply.py measures the pushing at each corner from three free runs of dorilo_osc at vdd - 5 mV, vdd and vdd + 5 mV, with the loads of the tuning testbench, in a band near 4 GHz at fine 512. The band comes from a map of up to three bands at the corner's vdd. Only the supply pin moves, because the codes and osc_en come from the logic. Every run has the same 4 ps maximum step and counts 16 whole periods, so the step's bias on the frequency cancels between them. The project row supply_pushing (at most 0.02% per mV) holds it in CI.
 
-| condition | band | f at vdd (GHz) | below vdd (%/mV) | above vdd (%/mV) | CPU (s) |
-|---|---|---|---|---|---|
-| tt 25 C | 15 | 4.01348 | 0.2318 | 0.2312 | 33.6 |
-| ss 125 C | 6 | 4.00611 | 0.2160 | 0.2154 | 33.9 |
-| ff -40 C | 34 | 4.01066 | 0.2298 | 0.2291 | 27.4 |
+SUPPLY_TABLE
 
-These figures are from the schematic, pre-layout (run folders /work/runs/rail/CORNER/supply, commit e9650e0). The other temperatures of each corner were not run.
-
-At about 0.23% a millivolt, a supply step of 4 mV is as large as the lock range, and supply noise reaches the phase directly. No row of the specification limits the pushing, and the other testbenches use an ideal supply. The jitter budget carries the supply as a separate term (see doc/jitter.md). The core needs a quiet supply of its own (a regulator or a filtered branch of vdd) before it meets a real one.
+The resistor feed from vdd moved f by 0.232, 0.216 and 0.230% per mV (commit e9650e0). The residue with an ideal vreg is -0.0002 to -0.0003% per mV (loads and device bodies on vdd), so the regulator's rejection sets the pushing. The jitter budget carries the supply as a separate term (see doc/jitter.md).
