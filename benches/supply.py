@@ -22,11 +22,13 @@ MAP_BANDS = 3
 # number of whole periods from the first rising crossing after START_S.
 MAX_STEP_S = 4e-12  # 60 steps a cycle at 4.2 GHz
 MIN_STEPS_PER_CYCLE = 50
-# The regulated feed (rail_reg) brings vreg within 0.5 mV of its final value 9 to 17 ns after osc_en,
-# and f holds within 0.01% from about 5 ns later.
-START_S = 24.0e-9
+# Each run starts from the operating point (see deck). Held at the band's own levels, f is within
+# 0.001% of its value 15 ns later and the pushing within 0.00002% per mV from 1 ns on (tt 25 C,
+# ss 125 C, ff -40 C). The map runs start from the levels of the run before and may be 0.006% off,
+# which only picks the band, so the three runs that give the pushing are all held at the band's own.
+START_S = 1.0e-9
 CYCLES = 16
-STOP_S = START_S + 7.0e-9  # 16 periods and a guard down to 2.5 GHz, for the first band of the map
+WINDOW_S = 7.0e-9  # 16 periods and a guard down to 2.5 GHz, for the first band of the map
 SETTLED_SPREAD = 1e-4  # the two halves of the window agree within this share of f
 MIN_SWING_V = 0.05
 
@@ -107,7 +109,7 @@ def nearest_band(measured, target_hz=TARGET_HZ):
 
 # DECK
 
-def deck(band, offset_mv, settings):
+def deck(band, offset_mv, settings, stop, data, options=tuning.OPERATING_POINT_TRIES[0][0], shift=0.0):
     bits = " ".join(f"band{k}" for k in range(6))
     fine = " ".join(f"fine{k}" for k in range(10))
     lines = [f"dorilo_osc free run, band {band}, fine {FINE_CODE}, vdd {offset_mv:+g} mV",
@@ -122,48 +124,61 @@ def deck(band, offset_mv, settings):
               "* which has its own supply, so they stay at the corner's vdd.",
               "vvss vss 0 0",
               f"vdd vdd vss {{vdd+{offset_mv / 1000:.6g}}}",
-              f"ven osc_en vss pulse(0 {{vdd}} {tuning.ENABLE_AT:.3e} 25p 25p 1 2)"]
+              "ven osc_en vss {vdd}"]
     lines += [f"vband{k} band{k} vss {'{vdd}' if band >> k & 1 else 0}" for k in range(6)]
     lines += [f"vfine{k} fine{k} vss {'{vdd}' if FINE_CODE >> k & 1 else 0}" for k in range(10)]
-    lines += ["* breakpoints while the supply and the bias start, as in the tuning bench",
-              f"vgrid start_grid vss pwl({tuning.start_grid()})",
+    lines += [f"vgrid start_grid vss pwl({tuning.start_grid()})",
               "",
               "* OSCILLATOR",
               f"xosc a_p a_n b_p b_n {bits} {fine} osc_en vdd vss dorilo_osc",
               ""]
     lines += tuning.loads(settings["present"])
     lines += tuning.control_wires()
+    kick, common_a, common_b = settings.get("held", (tuning.KICK_V, tuning.COMMON_V, tuning.COMMON_V))
     lines += ["",
               "* START",
-              "* from zero with uic and a kick on node A, as the tuning bench starts",
-              f".ic v(a_p)={tuning.KICK_V:g} v(a_n)=0",
-              f".options method=trap abstol={tuning.ABSTOL:g} vntol={tuning.VNTOL:g}",
-              f".tran {MAX_STEP_S:.4e} {STOP_S:.6e} 0 {MAX_STEP_S:.4e} uic"]
-    lines += tuning.control_block(data_name(band, offset_mv))
+              "* from the operating point with the tank held as in the tuning bench, at the swing and",
+              "* common modes of the run before",
+              tuning.kick_line(kick, common_a + shift, common_b + shift),
+              *tuning.held_trims(settings["present"]),
+              f".options method=trap abstol={tuning.ABSTOL:g} vntol={tuning.VNTOL:g} {options}",
+              f".tran {MAX_STEP_S:.4e} {stop:.6e} 0 {MAX_STEP_S:.4e}"]
+    lines += tuning.control_block(data, "swing common_a common_b")
     return "\n".join(lines) + "\n"
 
 
-def data_name(band, offset_mv):
-    return f"supply_band{band:02d}_{'m' if offset_mv < 0 else 'p'}{abs(offset_mv):g}mv.dat"
+def data_name(band, offset_mv, kind="map"):
+    return f"supply_{kind}_band{band:02d}_{'m' if offset_mv < 0 else 'p'}{abs(offset_mv):g}mv.dat"
 
 
 # RUNS
 
-def free_run(band, offset_mv, settings):
-    """Frequency in Hz of band at FINE_CODE with the supply moved by offset_mv."""
-    path = settings["folder"] / data_name(band, offset_mv).replace(".dat", ".sp")
-    path.write_text(deck(band, offset_mv, settings))
+def free_run(band, offset_mv, settings, kind="map"):
+    """Frequency in Hz of band at FINE_CODE with the supply moved by offset_mv.
+
+    The run starts from settings["held"] and leaves there the swing and common modes it settled at.
+    """
+    name = data_name(band, offset_mv, kind)
+    path = settings["folder"] / name.replace(".dat", ".sp")
     tag = f"band {band} at vdd {offset_mv:+g} mV"
+    start = START_S
+    stop = start + WINDOW_S
     try:
-        spice.run(path, STOP_S)
-        time, (swing,) = measure.read_wrdata(settings["folder"] / data_name(band, offset_mv), 1)
-        hertz = whole_periods(time, swing, START_S)
+        tuning.run_from_operating_point(path, lambda options, shift, guided: deck(band, offset_mv, settings, stop, name,
+                                                                                  options, shift),
+                                        stop, lambda text: print(text, file=sys.stderr, flush=True))
+        time, (swing, common_a, common_b) = measure.read_wrdata(settings["folder"] / name, 3)
+        hertz = whole_periods(time, swing, start)
     except (BenchError, ValueError) as error:
         raise BenchError(f"{tag}: {error}") from None
     steps = 1 / (MAX_STEP_S * hertz)
     if steps < MIN_STEPS_PER_CYCLE:
         raise BenchError(f"{tag}: {hertz / 1e9:.4f} GHz leaves {steps:.0f} steps a cycle, "
                          f"fewer than {MIN_STEPS_PER_CYCLE}")
+    after = time >= start
+    settings["held"] = (float(np.max(np.abs(swing[after]))),
+                        tuning.window_mean(time, common_a, start, time[-1]),
+                        tuning.window_mean(time, common_b, start, time[-1]))
     print(f"{tag}: {hertz / 1e9:.5f} GHz", file=sys.stderr, flush=True)
     return hertz
 
@@ -180,23 +195,28 @@ def main():
     try:
         # band map at the corner's supply
         measured = {}
+        held = {}
         band = next_band(measured, TARGET_HZ, values["res_scale"], values["cap_scale"])
         while len(measured) < MAP_BANDS and band not in measured:
             measured[band] = free_run(band, 0.0, settings)
+            held[band] = settings["held"]
             band = next_band(measured, TARGET_HZ, values["res_scale"], values["cap_scale"])
         band = nearest_band(measured)
 
-        # supply moved both ways
-        low = free_run(band, -SUPPLY_STEP_MV, settings)
-        high = free_run(band, SUPPLY_STEP_MV, settings)
+        # the corner's supply and the supply moved both ways, each run held at the band's levels
+        runs = {}
+        for offset in (-SUPPLY_STEP_MV, 0.0, SUPPLY_STEP_MV):
+            settings["held"] = held[band]
+            runs[offset] = free_run(band, offset, settings, "held")
+        low, middle, high = runs[-SUPPLY_STEP_MV], runs[0.0], runs[SUPPLY_STEP_MV]
     finally:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
 
-    low_side, high_side, larger = pushing(low, measured[band], high)
+    low_side, high_side, larger = pushing(low, middle, high)
     print(f"band = {band}")
     print(f"fine = {FINE_CODE}")
-    print(f"f_ghz = {measured[band] / 1e9:.5f}")
+    print(f"f_ghz = {middle / 1e9:.5f}")
     print(f"f_low_ghz = {low / 1e9:.5f}")
     print(f"f_high_ghz = {high / 1e9:.5f}")
     print(f"pushing_low_pct_per_mv = {low_side:.4f}")

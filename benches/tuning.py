@@ -2,6 +2,7 @@
 import argparse
 import csv
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -27,26 +28,40 @@ SETTLED_SPREAD = 0.0002
 AMPLITUDE_SPREAD = 0.02  # and within this share of the peak swing
 MIN_SWING_V = 0.05  # differential peak on node A
 KICK_V = 0.3  # differential start on node A for the first band; later bands start at the swing measured
-ENABLE_AT = 0.05e-9
-# From osc_en to the first usable cycle at fine 0, and from the fine step to the first usable
-# cycle at fine 1023: at ss and ff, -40 C, f is within 0.03% of its settled value from the third
-# cycle after osc_en, and at every corner within 0.02% from the first cycle that starts 0.45 ns
-# after the fine step.
+COMMON_V = 0.23  # common mode of nodes A and B for the first band; later bands start at the levels measured
+# Each run starts from the operating point with the tank held near its own swing (see deck). From
+# the swing and common modes measured in the band before, f is within 0.02% of its settled value
+# in every window that starts 0.75 ns after the start or later (ss, tt and ff at -40 and 125 C,
+# bands 0 to 63, both fine codes). From the guesses above the first band needs up to 1.8 ns
+# (band 63, ss 125 C), since vreg then starts up to 0.2 mV off and recovers over about 3 ns.
 START_TIME = 0.6e-9
-START_CYCLES = 2
-SETTLE_TIME = 0.3e-9
-SETTLE_CYCLES = 1
-FINE_EDGE = 25e-12
+FIRST_START_TIME = 2.0e-9
+START_CYCLES = 1
+RELEASE_EDGE = 25e-12
 ABSTOL = 1e-10
 VNTOL = 1e-5
 MAX_PATIENCE = 4
-# The out_buffer load switches its inner nodes by 0.5 V in 2 to 3 ps at ff -40 C, and so do the
-# fine DAC's code inverters at the fine step. Steps of 6.5 ps and more crossed a whole edge, Newton
-# diverged in the chain (BSIM-CMG has no voltage limiting), and the step collapsed to nothing;
-# 4 ps keeps each edge to at least one intermediate point.
+# Gmin stepping from the first Newton iterate gave a singular-matrix warning in about 1% of the
+# operating points (bias core and DAC inverters at -40 C), and so did the plain Newton start in
+# about 4%, never both for the same deck; a run whose operating point warns is run again with the
+# next options, and the last also moves the held common mode by 1 mV. Each entry is (options,
+# shift of the held common modes in V, whether the nodesets of the run before guide Newton).
+OPERATING_POINT_TRIES = (("noopiter itl1=500", 0.0, False), ("itl1=500", 0.0, False),
+                         ("noopiter itl1=500", 1e-3, False))
+# Gmin stepping took about 900 Newton iterations, a third of a band's run. Started from the
+# operating point of the band before at the same fine code, with each bank plate taken from the
+# last band whose bit there had the same state, plain Newton took 6 (ss -40 C, band 8).
+GUIDED_TRY = ("itl1=500", 0.0, True)
+PLATE = re.compile(r"^xosc\.xbank_[ab]\.x[pn](\d)$")
+# The out_buffer load switches its inner nodes by 0.5 V in 2 to 3 ps at ff -40 C. Steps of 6.5 ps
+# and more crossed a whole edge, Newton diverged in the chain (BSIM-CMG has no voltage limiting),
+# and the step collapsed to nothing; 4 ps keeps each edge to at least one intermediate point.
 MAX_STEP = 4e-12
 GUARD_CYCLES = 1  # a window of N cycles needs N + 1 crossings, so up to one cycle more
-START_GRID = 4e-12  # breakpoint spacing while the supply and bias start
+# Breakpoints every few ps hold the first steps short. From the operating point, full-length steps
+# stopped ngspice with "timestep too small" on the bias enable line 9 to 14 ps into the run (ff -40 C,
+# bands 29 and 63), and from a zero start on the bias line.
+START_GRID = 4e-12
 START_GRID_END = 120e-12
 
 # Guesses for the first end band only: the band plan at tt (1.8 to 7.0 GHz) moved by 1/RC.
@@ -62,12 +77,14 @@ NEXT_STAGES = ("inj_switch", "sampler", "out_buffer")
 
 # FREQUENCY AGAINST SWING
 # One more run per condition, in the band that holds the target at the middle of its fine span:
-# the inj_switch holds node A shorted while the rails settle, then a small kick starts the tank and
-# the half cycles of its growth give the frequency against the swing.
+# the inj_switch holds node A shorted through the operating point and a short hold, then a small kick
+# starts the tank and the half cycles of its growth give the frequency against the swing.
 AM_PM_TARGET_GHZ = {"ss": 4.5}
 AM_PM_TARGET_DEFAULT_GHZ = 4.0
 AM_PM_FRACTIONS = (0.3, 0.6)
-AM_PM_HOLD_S = 1.2e-9
+# The operating point already holds the bias and vreg settled: a hold of 0.1 ns gave the same
+# figures as one of 1.2 ns in the fourth digit (ss 125 C band 6 fine 800, tt -40 C band 14 fine 512).
+AM_PM_HOLD_S = 0.1e-9
 AM_PM_KICK_A = 20e-6
 AM_PM_KICK_S = 15e-12
 AM_PM_CYCLES = 24  # after the kick: growth within about 5 cycles, then a settled tail
@@ -196,8 +213,8 @@ def window_mean(time, value, start, stop):
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)) / (stop - start))
 
 
-def phase_figures(time, swing, rails, start, stop, cycles=WINDOW_CYCLES):
-    """Frequency in GHz, differential peak and mean rail voltages over the last cycles periods in start..stop.
+def phase_figures(time, swing, rails, start, stop, cycles=WINDOW_CYCLES, commons=()):
+    """Frequency in GHz, differential peak, mean rail voltages and mean commons over the last cycles periods in start..stop.
 
     The window ends at the last rising zero crossing of swing before stop. Its two halves must give
     the same frequency within SETTLED_SPREAD and the same peak within AMPLITUDE_SPREAD, otherwise
@@ -214,7 +231,8 @@ def phase_figures(time, swing, rails, start, stop, cycles=WINDOW_CYCLES):
     if cycles < 2 or cycles % 2:
         raise ValueError(f"the window needs an even number of cycles, not {cycles!r}")
     rails = [np.asarray(rail, dtype=float) for rail in rails]
-    for rail in rails:
+    commons = [np.asarray(common, dtype=float) for common in commons]
+    for rail in rails + commons:
         if rail.shape != time.shape or not np.all(np.isfinite(rail)):
             raise ValueError(f"a rail record has {rail.size} points or a non-finite one, where time has {time.size}")
 
@@ -242,31 +260,33 @@ def phase_figures(time, swing, rails, start, stop, cycles=WINDOW_CYCLES):
                         moving=True)
     return {"ghz": cycles / (edges[-1] - edges[0]) / 1e9,
             "peak_v": max(peaks),
-            "rails_v": [window_mean(time, rail, edges[0], edges[-1]) for rail in rails]}
+            "rails_v": [window_mean(time, rail, edges[0], edges[-1]) for rail in rails],
+            "commons_v": [window_mean(time, common, edges[0], edges[-1]) for common in commons]}
 
 
 # DECKS
 
-def schedule(low_ghz, high_ghz, margin, patience=(1, 1)):
-    """Times of one band's run from its estimated frequencies (GHz) at fine 0 and fine 1023.
+def schedule(low_ghz, high_ghz, margin, patience=(1, 1), start_times=(START_TIME, START_TIME)):
+    """Times of one band's two runs, at fine 0 and fine 1023, from its estimated frequencies (GHz) there.
 
-    Each phase waits the start or settling time and cycles (times its factor in patience), then
-    holds the window and GUARD_CYCLES more at its estimate lowered by margin. Steps are a STEPS_PER_CYCLE-th
-    of the period at fine 1023, with that estimate raised by margin.
+    Each run waits its start time and START_CYCLES (times its factor in patience) from the operating
+    point, then holds the window and GUARD_CYCLES more at its estimate lowered by margin. Both runs
+    take steps of a STEPS_PER_CYCLE-th of the period at fine 1023, with that estimate raised by
+    margin, so that both ends of a band are read at the same step.
     """
-    if not 0 < margin <= 1 or not 0 < low_ghz < high_ghz or min(patience) < 1:
+    if not 0 < margin <= 1 or not 0 < low_ghz < high_ghz or min(patience) < 1 or min(start_times) < 0:
         raise ValueError(f"no timing from {low_ghz!r} to {high_ghz!r} GHz with margin {margin!r}")
     cycles = WINDOW_CYCLES + GUARD_CYCLES
-    low_from = ENABLE_AT + patience[0] * (START_TIME + START_CYCLES / (low_ghz * 1e9))
-    step_at = low_from + cycles / (margin * low_ghz * 1e9)
-    # ngspice can abort with "timestep too small" when a breakpoint sits on the step grid,
-    # so the fine step and the stop time are moved off it.
-    step_at = round(step_at * 1e12) * 1e-12 + 0.37e-12
-    high_from = step_at + FINE_EDGE + patience[1] * (SETTLE_TIME + SETTLE_CYCLES / (high_ghz * 1e9))
-    stop = high_from + cycles / (margin * high_ghz * 1e9)
-    stop = round(stop * 1e12) * 1e-12 + 0.37e-12
-    max_step = min(MAX_STEP, margin / (high_ghz * 1e9 * STEPS_PER_CYCLE))
-    return {"low_from": low_from, "step_at": step_at, "high_from": high_from, "stop": stop, "max_step": max_step}
+    times = {"max_step": min(MAX_STEP, margin / (high_ghz * 1e9 * STEPS_PER_CYCLE))}
+    for name, ghz, factor, start_time in (("low", low_ghz, patience[0], start_times[0]),
+                                           ("high", high_ghz, patience[1], start_times[1])):
+        start = factor * (start_time + START_CYCLES / (ghz * 1e9))
+        stop = start + cycles / (margin * ghz * 1e9)
+        # ngspice can abort with "timestep too small" when a breakpoint sits on the step grid,
+        # so the stop time is moved off it.
+        times[f"{name}_from"] = start
+        times[f"{name}_stop"] = round(stop * 1e12) * 1e-12 + 0.37e-12
+    return times
 
 
 def rail_nets(oscillator_text, netlist_text):
@@ -338,8 +358,98 @@ def start_grid():
     return " ".join(f"{k * START_GRID + 0.37e-12:.4e} 0" for k in range(count + 1))
 
 
-def data_name(band):
-    return f"tuning_band_{band:02d}.dat"
+def held_trims(present):
+    """.ic lines that hold the samplers' trim plates at 0 V through the operating point.
+
+    With the trim switches off the plates float, and without the hold the operating point failed at
+    -40 C with every solver setting tried.
+    """
+    if "sampler" not in present:
+        return []
+    plates = " ".join(f"v(xsampler_{side}.trim{bit})=0" for side in "ab" for bit in range(4))
+    return [f".ic {plates}"]
+
+
+def kick_line(kick_v, common_a=COMMON_V, common_b=COMMON_V):
+    """.ic line for the tank: node A at kick_v differential around common_a, node B balanced at common_b."""
+    return (f".ic v(a_p)={common_a + kick_v / 2:.4g} v(a_n)={common_a - kick_v / 2:.4g}"
+            f" v(b_p)={common_b:.4g} v(b_n)={common_b:.4g}")
+
+
+OPERATING_POINT_TROUBLE = re.compile(r"singular matrix|gmin stepping failed|source stepping failed|transient op failed",
+                                     re.IGNORECASE)
+
+
+def run_from_operating_point(path, text_for, stop, log=None, tries=OPERATING_POINT_TRIES):
+    """Write the deck that text_for(options, shift, guided) gives and run it; returns (log text, CPU seconds).
+
+    A run whose operating point warned or failed is written and run again with the next entry of
+    tries (see OPERATING_POINT_TRIES).
+    """
+    cpu = 0.0
+    for attempt, (options, shift, guided) in enumerate(tries):
+        path.write_text(text_for(options, shift, guided))
+        try:
+            text, seconds = spice.run(path, stop)
+            return text, cpu + seconds
+        except BenchError as error:
+            cpu += error.cpu_s
+            before = path.with_suffix(".log").read_text(errors="replace").split("Initial Transient Solution")[0]
+            if attempt == len(tries) - 1 or not OPERATING_POINT_TROUBLE.search(before):
+                error.cpu_s = cpu
+                raise
+            if log:
+                log(f"{path.name}: operating point: {error}; run again with {tries[attempt + 1][0]}")
+
+
+def operating_point(log_text):
+    """{node: V} of the subcircuit nodes in the initial transient solution that ngspice prints."""
+    if "Initial Transient Solution" not in log_text:
+        return {}
+    nodes = {}
+    for line in log_text.split("Initial Transient Solution", 1)[1].splitlines()[3:]:
+        fields = line.split()
+        if not fields:
+            if nodes:
+                break
+            continue
+        if len(fields) != 2:
+            break
+        try:
+            volts = float(fields[1])
+        except ValueError:
+            break
+        if "." in fields[0] and "#" not in fields[0] and math.isfinite(volts):
+            nodes[fields[0].lower()] = volts
+    return nodes
+
+
+def keep_guess(settings, band, code, nodes):
+    """Remember a run's operating point as the starting guess of the next run at code."""
+    guess = settings.setdefault("guesses", {}).setdefault(code, {"nodes": {}, "plates": {}})
+    for node, volts in nodes.items():
+        plate = PLATE.match(node)
+        if plate:
+            guess["plates"][node, band >> int(plate.group(1)) & 1] = volts
+        else:
+            guess["nodes"][node] = volts
+
+
+def nodeset_lines(settings, band, code):
+    """.nodeset lines from the guess kept at code, with the bank plates of this band's bit states."""
+    guess = settings.get("guesses", {}).get(code)
+    if not guess:
+        return []
+    values = dict(guess["nodes"])
+    for (node, state), volts in guess["plates"].items():
+        if band >> int(PLATE.match(node).group(1)) & 1 == state:
+            values[node] = volts
+    pairs = [f"v({node})={volts:.6g}" for node, volts in sorted(values.items())]
+    return [".nodeset " + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+
+
+def data_name(band, code):
+    return f"tuning_band_{band:02d}_fine{code}.dat"
 
 
 def control_wires():
@@ -358,6 +468,8 @@ def control_block(data, vectors="swing"):
             "option numdgt=9",
             "run",
             "let swing = v(a_p) - v(a_n)",
+            "let common_a = (v(a_p) + v(a_n)) / 2",
+            "let common_b = (v(b_p) + v(b_n)) / 2",
             f"wrdata {data} {vectors}",
             "let end_time = time[length(time) - 1]",
             "print end_time",
@@ -365,17 +477,16 @@ def control_block(data, vectors="swing"):
             ".end"]
 
 
-def deck(band, times, settings):
+def deck(band, code, times, settings, options=OPERATING_POINT_TRIES[0][0], shift=0.0, guided=False):
     bits = " ".join(f"band{k}" for k in range(6))
     fine = " ".join(f"fine{k}" for k in range(10))
-    lines = [f"dorilo_osc tuning, band {band}",
+    lines = [f"dorilo_osc tuning, band {band}, fine {code}",
              f".include {settings['header']}",
              f".include {settings['netlist']}",
              f".include {settings['oscillator']}"]
     if not settings["vdd_defined"]:
         lines.append(f".param vdd={settings['vdd']}")
 
-    step_at = times["step_at"]
     lines += ["",
               "* SUPPLY AND CODES",
               "* Every code and control line is driven straight from a source. Through 1 kOhm into a",
@@ -383,13 +494,10 @@ def deck(band, times, settings):
               "* \"timestep too small\" in the first picoseconds of the run.",
               "vvss vss 0 0",
               "vdd vdd vss {vdd}",
-              f"ven osc_en vss pulse(0 {{vdd}} {ENABLE_AT:.3e} 25p 25p 1 2)"]
+              "ven osc_en vss {vdd}"]
     lines += [f"vband{k} band{k} vss {'{vdd}' if band >> k & 1 else 0}" for k in range(6)]
-    lines += [f"vfine{k} fine{k} vss pwl(0 0 {step_at:.6e} 0 {step_at + FINE_EDGE:.6e} {{vdd}})" for k in range(10)]
-    lines += ["* Breakpoints every few ps hold the steps short while the supply and the bias start:",
-              "* with uic every node starts at 0 V, and full-length steps there stopped ngspice with",
-              "* \"timestep too small\" on the bias line. They sit off the step grid like the others.",
-              f"vgrid start_grid vss pwl({start_grid()})"]
+    lines += [f"vfine{k} fine{k} vss {'{vdd}' if code >> k & 1 else 0}" for k in range(10)]
+    lines += [f"vgrid start_grid vss pwl({start_grid()})"]
 
     lines += ["",
               "* OSCILLATOR",
@@ -398,23 +506,29 @@ def deck(band, times, settings):
     lines += loads(settings["present"])
     lines += control_wires()
 
+    kick, common_a, common_b = settings.get("held", {}).get(code, (KICK_V, COMMON_V, COMMON_V))
+    stop = times["low_stop" if code == 0 else "high_stop"]
     rails = " ".join(f"v(xosc.{net})" for net in settings["rails"])
     lines += ["",
               "* START",
-              "* The run starts from zero with uic because the operating point with the bias off",
-              "* leaves node A to leakage and can fail to converge. The kick on node A survives",
-              "* until the bias runs, since nothing drives node A while osc_en is low, so the tank",
-              "* starts near full swing. After the first band the kick is the swing measured there:",
-              "* at 125 C a 0.3 V kick against 0.23 V of swing left a frequency tail of about 0.3 ns.",
-              f".ic v(a_p)={settings.get('kick_v', KICK_V):.4g} v(a_n)=0",
+              "* The run starts from the operating point with osc_en high, so the bias and vreg are",
+              "* settled at time zero; from a zero start with osc_en rising vreg needed 11 to 16 ns.",
+              "* Through the operating point node A is held apart by the swing and node B balanced, each",
+              "* at its common mode, a point of the settled cycle, and both are let go at time zero.",
+              "* Held at the levels measured in the band before, the tank draws about its settled rail",
+              "* current, so vreg moves by less than 0.05 mV after time zero; from the guesses of the",
+              "* first band it moved by up to 0.2 mV.",
+              kick_line(kick, common_a + shift, common_b + shift),
+              *held_trims(settings["present"]),
+              *(nodeset_lines(settings, band, code) if guided else []),
               "* An absolute current tolerance of 100 pA, against the default 1 pA, halves the Newton",
               "* iterations a step and moves no frequency in the fifth digit; the rail and tank currents",
               "* are tens of microamperes. The idle fine DAC cells sit about 1 uV above vss, and with the",
               "* default 1 uV voltage tolerance Newton failed on the bias line at fine 0 until ngspice",
               "* stopped with \"timestep too small\"; 10 uV removed those aborts.",
-              f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g}",
-              f".tran {times['max_step']:.4e} {times['stop']:.6e} 0 {times['max_step']:.4e} uic"]
-    lines += control_block(data_name(band), f"swing {rails}")
+              f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g} {options}",
+              f".tran {times['max_step']:.4e} {stop:.6e} 0 {times['max_step']:.4e}"]
+    lines += control_block(data_name(band, code), f"swing common_a common_b {rails}")
     return "\n".join(lines) + "\n"
 
 
@@ -422,7 +536,7 @@ def am_pm_data_name():
     return "am_pm.dat"
 
 
-def am_pm_deck(band, fine, ghz, settings):
+def am_pm_deck(band, fine, ghz, settings, options=OPERATING_POINT_TRIES[0][0]):
     """Free run of one band and fine code from a small kick, after the tank is held still."""
     step = 1.0 / (ghz * 1e9 * STEPS_PER_CYCLE)
     kick_at = AM_PM_HOLD_S + 30e-12
@@ -439,7 +553,7 @@ def am_pm_deck(band, fine, ghz, settings):
               "* SUPPLY AND CODES",
               "vvss vss 0 0",
               "vdd vdd vss {vdd}",
-              f"ven osc_en vss pulse(0 {{vdd}} {ENABLE_AT:.3e} 25p 25p 1 2)"]
+              "ven osc_en vss {vdd}"]
     lines += [f"vband{k} band{k} vss {'{vdd}' if band >> k & 1 else 0}" for k in range(6)]
     lines += [f"vfine{k} fine{k} vss {'{vdd}' if fine >> k & 1 else 0}" for k in range(10)]
     lines += [f"vgrid start_grid vss pwl({start_grid()})",
@@ -447,15 +561,15 @@ def am_pm_deck(band, fine, ghz, settings):
               "* OSCILLATOR",
               f"xosc a_p a_n b_p b_n {bits} {fines} osc_en vdd vss dorilo_osc",
               ""]
-    hold = f"pwl(0 {{vdd}} {AM_PM_HOLD_S:.4e} {{vdd}} {AM_PM_HOLD_S + FINE_EDGE:.4e} 0)"
+    hold = f"pwl(0 {{vdd}} {AM_PM_HOLD_S:.4e} {{vdd}} {AM_PM_HOLD_S + RELEASE_EDGE:.4e} 0)"
     lines += loads(settings["present"], hold)
     lines += control_wires()
     lines += ["",
               "* START",
               f"ikick a_n a_p pulse(0 {AM_PM_KICK_A:g} {kick_at:.4e} 5p 5p {AM_PM_KICK_S:.3g} 1)",
-              ".ic v(a_p)=0 v(a_n)=0",
-              f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g}",
-              f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic"]
+              *held_trims(settings["present"]),
+              f".options method=trap abstol={ABSTOL:g} vntol={VNTOL:g} {options}",
+              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}"]
     lines += control_block(am_pm_data_name())
     return "\n".join(lines) + "\n", kick_at, stop
 
@@ -473,11 +587,11 @@ def am_pm_code(table, ghz):
 
 def run_am_pm(band, fine, ghz, settings):
     """Settled frequency (GHz), settled swing (V) and {fraction: shift in %} of one band and fine code."""
-    text, kick_at, stop = am_pm_deck(band, fine, ghz, settings)
+    _, kick_at, stop = am_pm_deck(band, fine, ghz, settings)
     path = settings["folder"] / "am_pm.sp"
-    path.write_text(text)
     try:
-        _, cpu = spice.run(path, stop)
+        _, cpu = run_from_operating_point(path, lambda options, shift, guided: am_pm_deck(band, fine, ghz, settings, options)[0],
+                                          stop, settings.get("log"))
         time, (swing,) = measure.read_wrdata(settings["folder"] / am_pm_data_name(), 1)
         settled_hz, settled_v, shifts = measure.swing_frequency(time, swing, kick_at, AM_PM_FRACTIONS)
     except (BenchError, ValueError) as error:
@@ -579,27 +693,32 @@ def more_bands(table):
 # RUNS
 
 def run_band(band, low_ghz, high_ghz, margin, settings, patience=(1, 1)):
-    """One transient with the fine code stepped from 0 to 1023; returns (figures at 0, at 1023, CPU s).
+    """Two transients, at fine 0 and fine 1023; returns (figures at 0, at 1023, CPU s).
 
     A window that misses the settled cycles raises Unsettled, with the fine code in code; a band
     that does not oscillate, or a run that fails, raises BenchError.
     """
-    times = schedule(low_ghz, high_ghz, margin, patience)
-    path = settings["folder"] / f"tuning_band_{band:02d}.sp"
-    path.write_text(deck(band, times, settings))
-    try:
-        _, cpu = spice.run(path, times["stop"])
-    except BenchError as error:
-        raise BenchError(f"band {band}: {error}") from None
-    try:
-        time, vectors = measure.read_wrdata(settings["folder"] / data_name(band), 1 + len(settings["rails"]))
-    except ValueError as error:
-        raise BenchError(f"band {band}: {error}") from None
+    held = settings.get("held", {})
+    times = schedule(low_ghz, high_ghz, margin, patience,
+                     tuple(START_TIME if code in held else FIRST_START_TIME for code in (0, FINE_TOP)))
     results = []
-    for code, start, stop in ((0, times["low_from"], times["step_at"]),
-                              (FINE_TOP, times["high_from"], times["stop"])):
+    cpu = 0.0
+    for code, start, stop in ((0, times["low_from"], times["low_stop"]),
+                              (FINE_TOP, times["high_from"], times["high_stop"])):
+        path = settings["folder"] / f"tuning_band_{band:02d}_fine{code}.sp"
+        tries = ((GUIDED_TRY,) if code in settings.get("guesses", {}) else ()) + OPERATING_POINT_TRIES
         try:
-            results.append(phase_figures(time, vectors[0], vectors[1:], start, stop))
+            text, seconds = run_from_operating_point(
+                path, lambda options, shift, guided: deck(band, code, times, settings, options, shift, guided), stop,
+                settings.get("log"), tries)
+            cpu += seconds
+            keep_guess(settings, band, code, operating_point(text))
+            time, vectors = measure.read_wrdata(settings["folder"] / data_name(band, code),
+                                                3 + len(settings["rails"]))
+        except (BenchError, ValueError) as error:
+            raise BenchError(f"band {band} at fine {code}: {error}") from None
+        try:
+            results.append(phase_figures(time, vectors[0], vectors[3:], start, stop, commons=vectors[1:3]))
         except Unsettled as error:
             error.args = (f"band {band} at fine {code}: {error}",)
             error.code = code
@@ -615,7 +734,8 @@ def measure_band(band, table, settings, log):
     A window that missed the settled cycles is run once more, timed from the frequency it saw
     and waiting twice as long, and the later bands then wait as long too (settings["patience"]);
     a run whose steps came out too long for the band's frequency is run once more at its
-    measured frequencies. Later bands start from the swing measured at fine 0 (settings["kick_v"]).
+    measured frequencies. Later bands start from the swing and common modes measured at each fine
+    code (settings["held"]).
     """
     low, high, margin = guess(table, band, settings["res_scale"], settings["cap_scale"])
     patience = settings.get("patience", (1, 1))
@@ -650,7 +770,8 @@ def measure_band(band, table, settings, log):
                                                 patience)
         except Unsettled as again:
             raise BenchError(str(again)) from None
-    settings["kick_v"] = fine_low["peak_v"]
+    settings["held"] = {code: (figures["peak_v"], *figures["commons_v"])
+                        for code, figures in ((0, fine_low), (FINE_TOP, fine_high))}
     rails = fine_low["rails_v"] + fine_high["rails_v"]
     log(f"band {band:2d}: {fine_low['ghz']:.4f} to {fine_high['ghz']:.4f} GHz, "
         f"peak {fine_low['peak_v']:.3f} and {fine_high['peak_v']:.3f} V, "

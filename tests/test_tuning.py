@@ -129,6 +129,15 @@ class PhaseFigures(unittest.TestCase):
         self.assertAlmostEqual(figures["peak_v"], 0.25, places=3)
         self.assertAlmostEqual(figures["rails_v"][0], 0.55, places=4)
         self.assertAlmostEqual(figures["rails_v"][1], 0.50, places=4)
+        self.assertEqual(figures["commons_v"], [])
+
+    def test_commons_average_over_the_window(self):
+        time, swing, rail = record(4.0)
+        figures = tuning.phase_figures(time, swing, [rail], 2e-9, 9e-9, commons=[rail * 0.4, rail - 0.3])
+        self.assertAlmostEqual(figures["commons_v"][0], 0.22, places=4)
+        self.assertAlmostEqual(figures["commons_v"][1], 0.25, places=4)
+        with self.assertRaises(ValueError):
+            tuning.phase_figures(time, swing, [rail], 2e-9, 9e-9, commons=[rail[:-1]])
 
     def test_window_takes_the_last_cycles(self):
         # 3 GHz up to 5 ns, then 4 GHz: the window ends at stop, in the 4 GHz part
@@ -203,35 +212,44 @@ class PhaseFigures(unittest.TestCase):
 class Schedule(unittest.TestCase):
     def test_known_times(self):
         times = tuning.schedule(2.0, 4.0, 1.0)
-        # start 0.05 ns + 0.6 ns + 2 cycles at 2 GHz; window and guard 3 cycles at 2 GHz
-        self.assertAlmostEqual(times["low_from"], 1.65e-9, delta=1e-15)
-        self.assertAlmostEqual(times["step_at"], 3.15e-9 + 0.37e-12, delta=1e-15)
-        # fine edge 25 ps, settling 0.3 ns + 1 cycle at 4 GHz, then 3 cycles at 4 GHz
-        self.assertAlmostEqual(times["high_from"], times["step_at"] + 0.575e-9, delta=1e-15)
-        self.assertAlmostEqual(times["stop"], times["step_at"] + 1.325e-9, delta=1e-15)
+        # 0.6 ns + 1 cycle at 2 GHz, then window and guard 3 cycles at 2 GHz
+        self.assertAlmostEqual(times["low_from"], 1.1e-9, delta=1e-15)
+        self.assertAlmostEqual(times["low_stop"], 2.6e-9 + 0.37e-12, delta=1e-15)
+        # 0.6 ns + 1 cycle at 4 GHz, then 3 cycles at 4 GHz
+        self.assertAlmostEqual(times["high_from"], 0.85e-9, delta=1e-15)
+        self.assertAlmostEqual(times["high_stop"], 1.6e-9 + 0.37e-12, delta=1e-15)
         # a fiftieth of 4 GHz is 5 ps, above the cap
         self.assertAlmostEqual(times["max_step"], 4e-12, delta=1e-18)
         self.assertAlmostEqual(tuning.schedule(4.0, 6.0, 1.0)["max_step"], 1 / 6e9 / 50, delta=1e-18)
 
-    def test_patience_lengthens_only_its_own_phase(self):
+    def test_first_band_waits_longer(self):
         plain = tuning.schedule(2.0, 4.0, 1.0)
-        slow_start = tuning.schedule(2.0, 4.0, 1.0, patience=(2, 1))
-        slow_settle = tuning.schedule(2.0, 4.0, 1.0, patience=(1, 2))
-        # start 0.6 ns + 2 cycles at 2 GHz is 1.6 ns; settling 0.3 ns + 1 cycle at 4 GHz is 0.55 ns
-        self.assertAlmostEqual(slow_start["low_from"] - plain["low_from"], 1.6e-9, delta=2e-12)
-        self.assertAlmostEqual(slow_start["stop"] - plain["stop"], 1.6e-9, delta=2e-12)
-        self.assertAlmostEqual(slow_settle["low_from"], plain["low_from"], delta=1e-15)
-        self.assertAlmostEqual(slow_settle["stop"] - plain["stop"], 0.55e-9, delta=2e-12)
+        first = tuning.schedule(2.0, 4.0, 1.0, start_times=(tuning.FIRST_START_TIME, tuning.START_TIME))
+        self.assertAlmostEqual(first["low_from"] - plain["low_from"], tuning.FIRST_START_TIME - tuning.START_TIME,
+                               delta=1e-15)
+        self.assertAlmostEqual(first["high_from"], plain["high_from"], delta=1e-15)
 
-    def test_breakpoints_sit_off_the_picosecond_grid(self):
+    def test_patience_lengthens_only_its_own_run(self):
+        plain = tuning.schedule(2.0, 4.0, 1.0)
+        slow_low = tuning.schedule(2.0, 4.0, 1.0, patience=(2, 1))
+        slow_high = tuning.schedule(2.0, 4.0, 1.0, patience=(1, 2))
+        # 0.6 ns + 1 cycle is 1.1 ns at 2 GHz and 0.85 ns at 4 GHz
+        self.assertAlmostEqual(slow_low["low_from"] - plain["low_from"], 1.1e-9, delta=1e-15)
+        self.assertAlmostEqual(slow_low["low_stop"] - plain["low_stop"], 1.1e-9, delta=2e-12)
+        self.assertAlmostEqual(slow_low["high_stop"], plain["high_stop"], delta=1e-15)
+        self.assertAlmostEqual(slow_high["low_stop"], plain["low_stop"], delta=1e-15)
+        self.assertAlmostEqual(slow_high["high_stop"] - plain["high_stop"], 0.85e-9, delta=2e-12)
+
+    def test_stop_times_sit_off_the_picosecond_grid(self):
         times = tuning.schedule(3.1, 3.6, 0.97)
-        for name in ("step_at", "stop"):
+        for name in ("low_stop", "high_stop"):
             fraction = times[name] * 1e12 % 1
             self.assertAlmostEqual(fraction, 0.37, places=4, msg=name)
 
     def test_margin_lengthens_windows_and_shortens_steps(self):
         tight, loose = tuning.schedule(5.0, 5.5, 1.0), tuning.schedule(5.0, 5.5, 0.8)
-        self.assertGreater(loose["stop"], tight["stop"])
+        self.assertGreater(loose["low_stop"], tight["low_stop"])
+        self.assertGreater(loose["high_stop"], tight["high_stop"])
         self.assertLess(loose["max_step"], tight["max_step"])
 
     def test_low_frequencies_keep_the_step_cap(self):
@@ -239,7 +257,7 @@ class Schedule(unittest.TestCase):
 
     def test_bad_estimates_raise(self):
         for args in ((3.0, 3.0, 1.0), (3.5, 3.0, 1.0), (0.0, 3.0, 1.0), (3.0, 3.5, 0.0), (3.0, 3.5, 1.2),
-                     (3.0, 3.5, 1.0, (0, 1))):
+                     (3.0, 3.5, 1.0, (0, 1)), (3.0, 3.5, 1.0, (1, 1), (-1e-9, 0.0))):
             with self.subTest(args=args), self.assertRaises(ValueError):
                 tuning.schedule(*args)
 
@@ -360,32 +378,100 @@ class RailNets(unittest.TestCase):
                 tuning.rail_nets(oscillator, netlist)
 
 
+SETTINGS = {"header": "header.sp", "netlist": "cells.sp", "oscillator": "osc.spice",
+            "vdd_defined": True, "vdd": 0.7, "present": set(), "rails": ["rail1", "rail2"]}
+
+
 class Deck(unittest.TestCase):
     def test_codes_rails_and_stop(self):
-        settings = {"header": "header.sp", "netlist": "cells.sp", "oscillator": "osc.spice",
-                    "vdd_defined": True, "vdd": 0.7, "present": set(), "rails": ["rail1", "rail2"]}
+        settings = dict(SETTINGS)
         times = tuning.schedule(3.1, 3.6, 0.97)
-        text = tuning.deck(5, times, settings)
+        text = tuning.deck(5, 0, times, settings)
         # band 5 is bits 0 and 2
         self.assertIn("vband0 band0 vss {vdd}", text)
         self.assertIn("vband1 band1 vss 0", text)
         self.assertIn("vband2 band2 vss {vdd}", text)
-        self.assertIn(f"vfine9 fine9 vss pwl(0 0 {times['step_at']:.6e} 0", text)
-        self.assertIn("wrdata tuning_band_05.dat swing v(xosc.rail1) v(xosc.rail2)", text)
-        self.assertIn(f" {times['stop']:.6e} 0 ", text)
+        self.assertIn("vfine9 fine9 vss 0", text)
+        self.assertIn("wrdata tuning_band_05_fine0.dat swing common_a common_b v(xosc.rail1) v(xosc.rail2)", text)
+        self.assertIn(f" {times['low_stop']:.6e} 0 ", text)
         self.assertNotIn(" 1k", text)
-        self.assertIn(f".ic v(a_p)={tuning.KICK_V:.4g} v(a_n)=0", text)
-        settings["kick_v"] = 0.2314
-        self.assertIn(".ic v(a_p)=0.2314 v(a_n)=0", tuning.deck(5, times, settings))
+        self.assertNotIn("uic", text)
+        self.assertIn("ven osc_en vss {vdd}", text)
+        high = tuning.deck(5, tuning.FINE_TOP, times, settings)
+        self.assertIn("vfine9 fine9 vss {vdd}", high)
+        self.assertIn(f" {times['high_stop']:.6e} 0 ", high)
+
+    def test_tank_held_at_the_measured_levels(self):
+        settings = dict(SETTINGS)
+        times = tuning.schedule(3.1, 3.6, 0.97)
+        first = tuning.COMMON_V
+        self.assertIn(f".ic v(a_p)={first + tuning.KICK_V / 2:.4g} v(a_n)={first - tuning.KICK_V / 2:.4g} "
+                      f"v(b_p)={first:.4g} v(b_n)={first:.4g}", tuning.deck(5, 0, times, settings))
+        settings["held"] = {0: (0.2314, 0.22, 0.225), tuning.FINE_TOP: (0.24, 0.23, 0.235)}
+        self.assertIn(".ic v(a_p)=0.3357 v(a_n)=0.1043 v(b_p)=0.225 v(b_n)=0.225", tuning.deck(5, 0, times, settings))
+        self.assertIn(".ic v(a_p)=0.35 v(a_n)=0.11 v(b_p)=0.235 v(b_n)=0.235",
+                      tuning.deck(5, tuning.FINE_TOP, times, settings))
+        # the last try moves both common modes
+        self.assertIn(".ic v(a_p)=0.3367 v(a_n)=0.1053 v(b_p)=0.226 v(b_n)=0.226",
+                      tuning.deck(5, 0, times, settings, "itl1=500", 1e-3))
+
+    def test_trim_plates_are_held_with_the_samplers_only(self):
+        times = tuning.schedule(3.1, 3.6, 0.97)
+        self.assertNotIn("trim0", tuning.deck(5, 0, times, SETTINGS))
+        text = tuning.deck(5, 0, times, {**SETTINGS, "present": {"sampler"}})
+        self.assertIn("v(xsampler_a.trim0)=0", text)
+        self.assertIn("v(xsampler_b.trim3)=0", text)
+
+
+class OperatingPointTries(unittest.TestCase):
+    def setUp(self):
+        import tempfile
+        self.folder = Path(tempfile.mkdtemp())
+        self.original = tuning.spice.run
+        self.options = []
+
+    def tearDown(self):
+        tuning.spice.run = self.original
+
+    def fake(self, logs):
+        def run(path, stop):
+            log = logs[len(self.options)]
+            self.options.append(Path(path).read_text())
+            Path(path).with_suffix(".log").write_text(log)
+            reason = tuning.spice.abort_reason(log)
+            if reason:
+                raise BenchError(f"{Path(path).name}: {reason}")
+            return log, 1.0
+        tuning.spice.run = run
+
+    def test_a_warning_in_the_operating_point_runs_again(self):
+        warned = "Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\n"
+        clean = "Initial Transient Solution\nend_time = 1e-9\n"
+        self.fake([warned, warned, clean])
+        text, _ = tuning.run_from_operating_point(self.folder / "d.sp", lambda options, shift, guided: f"{options} {shift:g}", 1e-9)
+        self.assertEqual(self.options, [f"{options} {shift:g}" for options, shift, _ in tuning.OPERATING_POINT_TRIES])
+        self.assertEqual(text, clean)
+
+    def test_a_failure_after_the_operating_point_does_not(self):
+        late = "Initial Transient Solution\ndoAnalyses: TRAN: Timestep too small; time = 1e-11\n"
+        self.fake([late])
+        with self.assertRaises(BenchError):
+            tuning.run_from_operating_point(self.folder / "d.sp", lambda options, shift, guided: options, 1e-9)
+        self.assertEqual(len(self.options), 1)
+
+    def test_the_last_try_fails_the_run(self):
+        warned = "Warning: singular matrix:  check node x\n"
+        self.fake([warned] * len(tuning.OPERATING_POINT_TRIES))
+        with self.assertRaises(BenchError):
+            tuning.run_from_operating_point(self.folder / "d.sp", lambda options, shift, guided: options, 1e-9)
+        self.assertEqual(len(self.options), len(tuning.OPERATING_POINT_TRIES))
 
 
 class RunFailures(unittest.TestCase):
     def setUp(self):
         import tempfile
         self.folder = Path(tempfile.mkdtemp())
-        self.settings = {"header": "header.sp", "netlist": "cells.sp", "oscillator": "osc.spice",
-                         "vdd_defined": True, "vdd": 0.7, "present": set(), "rails": ["rail1"],
-                         "folder": self.folder, "log": lambda text: None}
+        self.settings = {**SETTINGS, "rails": ["rail1"], "folder": self.folder, "log": lambda text: None}
         self.runs = 0
         self.original = tuning.spice.run
 
@@ -396,26 +482,34 @@ class RunFailures(unittest.TestCase):
         def run(path, stop):
             self.runs += 1
             if reason:
+                Path(path).with_suffix(".log").write_text(f"Initial Transient Solution\n{reason}\n")
                 raise BenchError(f"{Path(path).name}: ngspice exited with 1: {reason}")
+            code = tuning.FINE_TOP if "fine1023" in Path(path).name else 0
             time, swing, rail = record(3.3, stop_ns=stop * 1e9 + 0.01)
-            with open(self.folder / tuning.data_name(7), "w") as handle:
-                for row in zip(time, swing, rail):
+            with open(self.folder / tuning.data_name(7, code), "w") as handle:
+                for row in zip(time, swing, rail * 0.4, rail * 0.41, rail):
                     handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
             return "", 1.0
         tuning.spice.run = run
 
-    def test_clean_run_gives_both_phases(self):
+    def test_clean_run_gives_both_codes(self):
         self.fake_run()
-        low, high, _ = tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
+        low, high, cpu = tuning.run_band(7, 3.2, 3.4, 0.97, self.settings)
         self.assertAlmostEqual(low["ghz"], 3.3, places=3)
         self.assertAlmostEqual(high["ghz"], 3.3, places=3)
-        self.assertEqual(self.runs, 1)
+        self.assertAlmostEqual(low["commons_v"][0], 0.22, places=3)
+        self.assertEqual(self.runs, 2)
+        self.assertEqual(cpu, 2.0)
 
-    def test_later_bands_start_at_the_measured_swing(self):
+    def test_later_bands_start_at_the_measured_levels(self):
         self.fake_run()
         self.settings.update({"res_scale": 1.0, "cap_scale": 1.0})
         tuning.measure_band(7, {6: (3.35, 3.9), 8: (3.25, 3.8)}, self.settings, lambda text: None)
-        self.assertAlmostEqual(self.settings["kick_v"], 0.25, places=3)
+        for code in (0, tuning.FINE_TOP):
+            peak, common_a, common_b = self.settings["held"][code]
+            self.assertAlmostEqual(peak, 0.25, places=3)
+            self.assertAlmostEqual(common_a, 0.22, places=3)
+            self.assertAlmostEqual(common_b, 0.2255, places=3)
 
     def test_an_abort_fails_the_band_without_a_second_run(self):
         for reason in ("doAnalyses: TRAN: Timestep too small; time = 2e-09", "Error: singular matrix"):
@@ -444,6 +538,7 @@ class SwingRunCode(unittest.TestCase):
                     "present": {"inj_switch"}}
         text, kick_at, stop = tuning.am_pm_deck(4, 600, 4.5, settings)
         self.assertIn("vpulse inj_pulse vss pwl(0 {vdd}", text)
+        self.assertNotIn("uic", text)
         self.assertIn("ikick a_n a_p pulse(", text)
         self.assertGreater(kick_at, tuning.AM_PM_HOLD_S)
         self.assertAlmostEqual((stop - kick_at) * 4.5e9, tuning.AM_PM_CYCLES, delta=0.05)
