@@ -31,20 +31,32 @@ STEP_S = 2e-12
 OFF_GRID_S = 0.37e-12
 
 # START
-# The tank is kicked by its .ic and settles within about 3 ns of osc_en.
+# Every run starts from the operating point with osc_en high, so the bias and vreg start settled,
+# and the tank is held apart by its .ic until t = 0. With the tank released 220 mV apart the
+# frequency came within 0.012% of its value 8 ns later by 3.5 ns, and within 0.002% by 5.5 ns, while
+# vreg moved by 0.16 mV (ss, band 6, fine 0, cells of commit af7c61e).
 START_S = 3.5e-9
+TANK_START_V = (0.41, 0.19)
 FIRST_EDGE_S = START_S + 1.1e-9  # splits the first free window
 # An evaluating sampler loads the tank, so the strobes slow it for a moment at every reference edge.
 # Free-running frequencies are taken over whole reference periods with the reference running, and
 # the settling check compares stretches clear of the edges.
 STROBE_CLEAR_S = (50e-12, 600e-12)
+# The regulator's operating point needed up to 500 iterations in its own bench.
+START_OPTIONS = "itl1=500 rshunt=1e10"
+# A run whose gmin stepping fails while source stepping still finds the operating point is repeated
+# with 100 MOhm on every node and source stepping alone, and the runs after it start so.
+RETRY_START_OPTIONS = "itl1=500 rshunt=1e8 gminsteps=0"
 
 # FREE-RUNNING MAP
 MAP_CODES = (0, 512, 1023)
-MAP_SETTLE_S = 1.0e-9
+# After a step of half the fine range vreg dips by 0.1 mV and recovers over about 6 ns, and f came
+# within 0.012% of its settled value 4.5 ns after the step and within 0.005% after 5.5 ns (ss, band 6,
+# fine 0 to 512 and 512 to 1023, cells of commit af7c61e).
+MAP_SETTLE_S = 4.5e-9
 SETTLED_SPREAD = 3e-4  # stretches of a window must agree this closely
 MAP_BANDS_MAX = 4
-BAND_FIRST = {"tt": 12, "ss": 4, "ff": 30}  # guesses at 4.5 GHz from the band plan
+BAND_FIRST = {"tt": 12, "ss": 4, "ff": 30}  # guesses at 4.5 GHz; tt and ss held it in their maps on vreg
 BAND_STEP = 0.035  # rough relative step of one band, to aim the next map
 BAND_MAX = 63
 
@@ -64,6 +76,16 @@ CURVE_HIGH_S = 1.2e-9
 FIT_BEFORE_S = 1.0e-9
 FIT_MARGIN_S = 20e-12
 RESIDUAL_BEFORE_S = 2e-12  # V_A left by the switches is read this long before the release
+# A sweep whose tank is left far from CURVE_RESET_DEG, after a flip or a strong correction, misplaces
+# the pulses that follow it. Where that leaves a gap wider than CURVE_GAP_DEG between unflipped
+# points, a second run fills it. Its first pulse is the first run's, and each later one is placed
+# from the phase that the pulse before leaves, read off the first run's curve. Every pulse inside a
+# gap is followed by one aimed at FILL_RESET_DEG, where the curve is known, so that a wrong estimate
+# inside the gap does not carry on to the next.
+CURVE_GAP_DEG = 30.0
+FILL_SPACING_DEG = 12.0
+FILL_RESET_DEG = 0.0
+FILL_TARGETS_MAX = 6
 
 # LOCKED RUNS
 # A run holds lock when the tank's phase half a reference period after each edge repeats within
@@ -79,6 +101,15 @@ LOCK_STEP_S = 2.5e-12
 SKIP_SLOT = 1  # gated pattern: the first skipped pulse follows the first injected one
 BRACKET_PCT = 0.05  # first step from the predicted edge, and the widest bracket kept
 LOCK_RUNS_MAX = 5  # a side
+
+# EDGE GUESS
+# With a pulse every period the search starts where the correction curve, iterated, stops holding by
+# the same judgement. Near the low edge a late tank rings about its settled phase, because the late
+# side of the curve removes about two degrees for each degree of error, so the largest correction
+# alone overstates that side.
+GUESS_STARTS_DEG = (-40.0, -20.0, 0.0, 20.0, 40.0)  # first errors, about the no-work point
+GUESS_STEP_PCT = 0.01
+GUESS_MAX_PCT = 5.0
 
 
 # PHASE FITS
@@ -188,6 +219,88 @@ def reach(errors, corrections, no_work_deg):
             raise ValueError("the correction curve flips next to the no-work point")
         result.append(min(abs(furthest - no_work_deg), REACH_MAX_DEG))
     return tuple(result)
+
+
+def kept_curve(errors, corrections):
+    """Folded errors and corrections of the unflipped points, in order of error."""
+    folded = np.array([fold(error) for error in errors])
+    corrections = np.asarray(corrections, dtype=float)
+    if folded.size != corrections.size:
+        raise ValueError("the correction curve's columns differ in length")
+    kept = np.abs(measure.wrap(folded - corrections)) <= 90.0
+    order = np.argsort(folded[kept])
+    return folded[kept][order], corrections[kept][order]
+
+
+def iterated_edge_pct(errors, corrections, no_work_deg, side):
+    """Largest detuning in percent on one side (+1 high, -1 low) that the iterated curve holds.
+
+    Each period the error grows by one period of drift and the pulse removes the correction
+    interpolated between the curve's unflipped points. A detuning holds when, from every first error
+    in GUESS_STARTS_DEG, the errors pass the locked runs' check; an error outside the sampled points
+    is lost. The first detuning that fails ends the walk.
+    """
+    points, removed = kept_curve(errors, corrections)
+    if points.size < 3:
+        raise ValueError("the correction curve keeps fewer than three points")
+
+    def held(drift):
+        for start in GUESS_STARTS_DEG:
+            error = no_work_deg + start
+            errors = []
+            for _ in range(SETTLE_CYCLES + CHECK_CYCLES):
+                if not points[0] <= error <= points[-1]:
+                    return False
+                error += drift - float(np.interp(error, points, removed))
+                errors.append(error)
+            if not holds(*hold_figures(errors, 1)):
+                return False
+        return True
+
+    edge = 0.0
+    while edge + GUESS_STEP_PCT <= GUESS_MAX_PCT and held(side * (edge + GUESS_STEP_PCT) / 100 * 360.0 * RATIO):
+        edge += GUESS_STEP_PCT
+    return edge
+
+
+def gap_targets(errors, corrections):
+    """Errors that fill every gap wider than CURVE_GAP_DEG between unflipped points, widest gap first."""
+    points, _ = kept_curve(errors, corrections)
+    gaps = sorted(zip(np.diff(points), points[:-1]), reverse=True)
+    targets = []
+    for width, low in gaps:
+        if width <= CURVE_GAP_DEG:
+            break
+        count = math.ceil(width / FILL_SPACING_DEG) - 1
+        targets += [float(low + width * (index + 1) / (count + 1)) for index in range(count)]
+    return targets[:FILL_TARGETS_MAX]
+
+
+def fill_plan(rows, targets, strobe_deg):
+    """Phase shifts in degrees that place the fill run's pulses after its first one, and their errors.
+
+    The first pulse repeats the first run's. The phase a pulse leaves is its error less its correction
+    and the strobes' step, with the correction interpolated in the first run's curve, and the next
+    error is that phase plus the shift, plus the median miss of the first run's own placements. The
+    curve repeats every 180 degrees, so every phase is folded.
+    """
+    if len(rows) < 2:
+        raise ValueError("the first run has too few pulses to plan a fill")
+    points, removed = kept_curve([row[0] for row in rows], [row[1] for row in rows])
+    left = [fold(row[0]) - row[1] - strobe_deg for row in rows]
+    misses = [fold(fold(rows[index + 1][0]) - left[index] - (target - CURVE_RESET_DEG))
+              for index, target in enumerate(CURVE_TARGETS_DEG[:len(rows) - 1])]
+    miss = float(np.median(misses))
+    aims = []
+    for target in targets:
+        aims += [target, FILL_RESET_DEG]
+    shifts, errors = [], []
+    phase = left[0]
+    for aim in aims[:-1]:
+        shifts.append(fold(aim - phase - miss))
+        errors.append(aim)
+        phase = aim - float(np.interp(aim, points, removed)) - strobe_deg
+    return shifts, errors
 
 
 # LOCK CHECK
@@ -332,7 +445,8 @@ def code_bits(code, width):
     return [code >> bit & 1 for bit in range(width)]
 
 
-def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, wave, step=STEP_S):
+def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, wave, step=STEP_S,
+              start=START_OPTIONS):
     """fine is a code or a list of (time, code) steps; controls maps each logic input to its (time, level) changes."""
     vdd = settings["vdd"]
     lines = [title,
@@ -346,7 +460,7 @@ def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, w
              "vdd vdd vss {vdd}",
              "vhigh code_high vss {vdd}",
              "vlow code_low vss 0",
-             "ven enable_source vss pulse(0 {vdd} 0.2n 25p 25p 1 2)",
+             "ven enable_source vss {vdd}",
              "renable enable_source osc_en {1k*res_scale}"]
     for bit, level in enumerate(code_bits(band, 6)):
         lines.append(f"rband{bit} {'code_high' if level else 'code_low'} band{bit} {{1k*res_scale}}")
@@ -401,10 +515,10 @@ def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, w
 
     lines += ["",
               "* START",
-              "* from zero with uic and a kick on node A, as the oscillator bench starts",
-              ".ic v(a_p)=0.05 v(a_n)=0",
-              ".options method=trap chgtol=1e-16 rshunt=1e10",
-              f".tran {step:.3g} {stop + OFF_GRID_S:.6e} 0 {step:.3g} uic",
+              "* from the operating point with osc_en high and the tank held apart, released at t = 0",
+              f".ic v(a_p)={TANK_START_V[0]:.4g} v(a_n)={TANK_START_V[1]:.4g}",
+              f".options method=trap chgtol=1e-16 {start}",
+              f".tran {step:.3g} {stop + OFF_GRID_S:.6e} 0 {step:.3g}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -416,6 +530,20 @@ def deck_text(settings, kit, title, band, fine, edges, high_s, controls, stop, w
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def retry_for(log_text, step, start):
+    """(what changes, step, start options) of the one repeat that a failed run gets, or None.
+
+    A run stopped by a time step gets half the step. A run whose gmin stepping failed while source
+    stepping did not gets RETRY_START_OPTIONS, which the runs after it keep.
+    """
+    text = log_text.lower()
+    if "timestep too small" in text:
+        return f"steps of {step / 2:.3g} s", step / 2, start
+    if "gmin stepping failed" in text and "source stepping failed" not in text and start != RETRY_START_OPTIONS:
+        return f"options {RETRY_START_OPTIONS}, as will the runs after it", step, RETRY_START_OPTIONS
+    return None
 
 
 def steady(level):
@@ -440,27 +568,31 @@ class Bench:
         self.cpu = 0.0
         self.skip = False
         self.width = WIDTH_CODE
+        self.start = START_OPTIONS
 
     def simulate(self, tag, title, band, fine, edges, high_s, controls, stop, step=STEP_S):
         wave = f"{tag}.txt"
         deck = self.folder / f"{tag}.sp"
-        deck.write_text(deck_text(self.settings, self.kit, title, band, fine, edges, high_s, controls, stop, wave, step))
+        deck.write_text(deck_text(self.settings, self.kit, title, band, fine, edges, high_s, controls, stop, wave,
+                                  step, self.start))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             spice.run(deck, stop)
         except BenchError as error:
-            # one retry with a shorter step, which ngspice usually gets through
             log = deck.with_suffix(".log")
-            text = log.read_text(errors="replace") if log.is_file() else ""
-            if "timestep too small" not in text.lower():
+            retry = retry_for(log.read_text(errors="replace") if log.is_file() else "", step, self.start)
+            if retry is None:
                 raise
-            print(f"{tag}: {error}; repeated with steps of {step / 2:.3g} s", file=sys.stderr)
+            change, step, self.start = retry
+            print(f"{tag}: {error}; repeated with {change}", file=sys.stderr)
             deck.write_text(deck_text(self.settings, self.kit, title, band, fine, edges, high_s, controls, stop,
-                                      wave, step / 2))
+                                      wave, step, self.start))
             spice.run(deck, stop)
         finally:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            spent = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            self.cpu += spent
+        print(f"{tag}: {spent:.1f} CPU s", file=sys.stderr)
         time, (tank, pulse) = measure.read_wrdata(self.folder / wave, 2)
         if time[-1] < stop * (1 - 1e-6):
             raise BenchError(f"{tag}: the record ends at {time[-1]:.4g} s, short of {stop:.4g} s")
@@ -476,7 +608,9 @@ class Bench:
             steps.append((change, code))
             windows.append(change + MAP_SETTLE_S)
         stop = windows[-1] + period + 0.05e-9
-        edges = [start + FIRST_EDGE_S - START_S for start in windows]
+        # With the edges on the step grid ngspice stopped with "timestep too small" at the third
+        # reference edge at ss, and the repeat at half the step cost twice the map.
+        edges = [start + FIRST_EDGE_S - START_S + OFF_GRID_S for start in windows]
         off = {"inj_en": steady(0), "gate": steady(0), **width_controls(self.width)}
         time, tank, _ = self.simulate(f"map_band{band:02d}", f"injection bench, free run of band {band}",
                                       band, steps, edges, period / 2, off, stop)
@@ -484,15 +618,18 @@ class Bench:
         return [free_frequency(rising, edges, start, period) for start in windows]
 
     # single pulses on a free-running tank, one phase error each
-    def curve(self, band, fine, frequency, strobe_deg):
+    def curve(self, band, fine, frequency, strobe_deg, shifts=None, tag="curve"):
+        """Rows of pulse_corrections; shifts in degrees place each pulse after the first from the one before."""
         period = 1.0 / frequency
         cycles = round(CURVE_INTERVAL_S / period)
+        if shifts is None:
+            shifts = [target - CURVE_RESET_DEG for target in CURVE_TARGETS_DEG]
         edges = [START_S + FIT_BEFORE_S + 0.1e-9]
-        for target in CURVE_TARGETS_DEG:
-            edges.append(edges[-1] + (cycles + (target - CURVE_RESET_DEG) / 360.0) * period)
+        for shift in shifts:
+            edges.append(edges[-1] + (cycles + shift / 360.0) * period)
         stop = edges[-1] + CURVE_INTERVAL_S
         controls = {"inj_en": steady(1), "gate": steady(0), **width_controls(self.width)}
-        time, tank, pulse = self.simulate("curve", f"injection bench, single pulses at {frequency / 1e9:.4f} GHz",
+        time, tank, pulse = self.simulate(tag, f"injection bench, single pulses at {frequency / 1e9:.4f} GHz",
                                           band, fine, edges, CURVE_HIGH_S, controls, stop)
         return pulse_corrections(time, tank, pulse, self.settings["vdd"], len(edges), strobe_deg, stop)
 
@@ -630,6 +767,8 @@ class Tuning:
         nearest = min(self.maps, key=lambda band: abs(math.log(np.mean(self.maps[band]) / target_hz)))
         jump = round(math.log(np.mean(self.maps[nearest]) / target_hz) / BAND_STEP)
         band = nearest + (jump if jump else (1 if nearest in above else -1))
+        # a rough step can aim past the end of the plan, whose end band may still reach
+        band = min(max(band, 0), BAND_MAX)
         if above and below:
             band = max(above) + 1 if nearest in above else min(below) - 1
         if not 0 <= band <= BAND_MAX or band in self.maps:
@@ -731,6 +870,11 @@ def main():
     strobe_deg, clear_hz = tuning.strobe_deg(band, fine)
     print(f"strobe_step_deg = {strobe_deg:.2f}")
     rows = bench.curve(band, fine, clear_hz, strobe_deg)
+    targets = gap_targets([row[0] for row in rows], [row[1] for row in rows])
+    if targets:
+        shifts, aims = fill_plan(rows, targets, strobe_deg)
+        print("curve gaps filled at " + ", ".join(f"{aim:.1f}" for aim in aims) + " deg", file=sys.stderr)
+        rows += bench.curve(band, fine, clear_hz, strobe_deg, shifts, "curve_fill")[1:]
     write_curve(settings["dir"], rows)
     peak_positive, peak_negative = curve_peaks([row[0] for row in rows], [row[1] for row in rows])
     print(f"correction_peak_positive_deg = {peak_positive:.1f}")
@@ -750,10 +894,17 @@ def main():
     # locked runs at the edges
     # A fast tank gains phase on the release each period, which the positive side of the curve removes.
     print(f"settle_cycles = {SETTLE_CYCLES}")
+    guesses = [predicted_edge_pct(peak_positive, reach_above, bench.skip),
+               predicted_edge_pct(peak_negative, reach_below, bench.skip)]
+    if not bench.skip:
+        rows_errors, rows_corrections = [row[0] for row in rows], [row[1] for row in rows]
+        iterated = [iterated_edge_pct(rows_errors, rows_corrections, no_work, side) for side in (1, -1)]
+        guesses = [found or guess for found, guess in zip(iterated, guesses)]
+    print(f"first runs at +{guesses[0]:.3f}% and -{guesses[1]:.3f}%", file=sys.stderr)
     log = []
     try:
-        high = edge_search(bench, tuning, 1, predicted_edge_pct(peak_positive, reach_above, bench.skip), log)
-        low = edge_search(bench, tuning, -1, predicted_edge_pct(peak_negative, reach_below, bench.skip), log)
+        high = edge_search(bench, tuning, 1, guesses[0], log)
+        low = edge_search(bench, tuning, -1, guesses[1], log)
     finally:
         write_locked_runs(settings["dir"], log)
 

@@ -88,6 +88,39 @@ class CurvePeaks(unittest.TestCase):
         with self.assertRaises(ValueError):
             injection.predicted_edge_pct(0.0, 90.0)
 
+    def test_iterated_edge(self):
+        # a slope of one removes the whole error, so the edge is where the settled error leaves the points
+        errors = np.linspace(-89.0, 89.0, 15)
+        self.assertAlmostEqual(injection.iterated_edge_pct(errors, errors.copy(), 0.0, 1), 1.37, delta=0.015)
+        self.assertAlmostEqual(injection.iterated_edge_pct(errors, errors.copy(), 0.0, -1), 1.37, delta=0.015)
+        # a late side of slope 1.95 rings down by 5% a period, so only a small drift settles in time
+        late = np.where(errors < 0, 1.95 * errors, errors)
+        self.assertLess(injection.iterated_edge_pct(errors, late, 0.0, -1), 0.1)
+        # on the high side the first error of -40 degrees is thrown to 38 plus one drift
+        self.assertAlmostEqual(injection.iterated_edge_pct(errors, late, 0.0, 1), 0.78, delta=0.015)
+        with self.assertRaises(ValueError):
+            injection.iterated_edge_pct([0.0, 10.0], [0.0, 10.0], 0.0, 1)
+
+    def test_gap_targets(self):
+        errors = [-60, -40, -20, 0, 15, 70, 85]
+        corrections = [-120.0, -70.0, -30.0, -5.0, 8.0, 12.0, 10.0]
+        # the gap of 55 degrees gets four points 11 degrees apart; -20 to 0 and 0 to 15 are narrow
+        self.assertEqual([round(value, 6) for value in injection.gap_targets(errors, corrections)],
+                         [26.0, 37.0, 48.0, 59.0])
+        # a flipped point does not close a gap
+        self.assertEqual(len(injection.gap_targets(errors + [40], corrections + [150.0])), 4)
+        self.assertEqual(injection.gap_targets([-20, 0, 20], [-30.0, -5.0, 10.0]), [])
+
+    def test_fill_plan(self):
+        # a curve of slope one leaves the tank at 0 after every pulse, and the first run's pulses
+        # (aimed at -20, -40, -60, -75 and -90) came half a degree early
+        errors = (20.0, -20.5, -40.5, -60.5, -75.5, 89.5)
+        rows = [(error, error, 0.2, 0.2, 1.0, 0.0) for error in errors]
+        shifts, aims = injection.fill_plan(rows, [30.0, 50.0], 0.0)
+        self.assertEqual(aims, [30.0, 0.0, 50.0])
+        for shift, aim in zip(shifts, aims):
+            self.assertAlmostEqual(shift, aim + 0.5, places=6)
+
     def test_reach(self):
         errors = [-85, -70, -50, -20, 10, 40, 80]
         corrections = [-20.0, 140.0, -110.0, -30.0, 2.0, 30.0, 10.0]
@@ -364,6 +397,37 @@ class EdgeSearch(unittest.TestCase):
         bench = self.FakeBench(0.0, 1)
         with self.assertRaises(BenchError):
             injection.edge_search(bench, self.FakeTuning(), 1, 0.6, [])
+
+
+class RunStart(unittest.TestCase):
+    def deck(self, start=injection.START_OPTIONS):
+        settings = {"vdd": 0.7, "header": Path("header.spice"), "netlist": Path("cells.spice")}
+        controls = {"inj_en": injection.steady(0), "gate": injection.steady(0), **injection.width_controls()}
+        return injection.deck_text(settings, Path("kit.sp"), "title", 4, 512, [5e-9], 2e-9, controls, 10e-9,
+                                   "wave.txt", start=start).splitlines()
+
+    def test_operating_point_with_the_tank_held(self):
+        lines = self.deck()
+        tran = [line for line in lines if line.startswith(".tran")]
+        self.assertEqual(len(tran), 1)
+        self.assertNotIn("uic", tran[0])
+        self.assertIn("ven enable_source vss {vdd}", lines)
+        self.assertIn(".ic v(a_p)=0.41 v(a_n)=0.19", lines)
+        self.assertIn("itl1=500 rshunt=1e10", [line for line in lines if line.startswith(".options")][0])
+        retry = [line for line in self.deck(injection.RETRY_START_OPTIONS) if line.startswith(".options")][0]
+        self.assertIn("rshunt=1e8 gminsteps=0", retry)
+
+    def test_retry_for(self):
+        change, step, start = injection.retry_for("doAnalyses: TRAN:  Timestep too small", 2e-12, "a")
+        self.assertEqual((step, start), (1e-12, "a"))
+        gmin = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+        change, step, start = injection.retry_for(gmin, 2e-12, injection.START_OPTIONS)
+        self.assertEqual((step, start), (2e-12, injection.RETRY_START_OPTIONS))
+        # a second failure of the same kind, both steppings failed, or another error: no repeat
+        self.assertIsNone(injection.retry_for(gmin, 2e-12, injection.RETRY_START_OPTIONS))
+        self.assertIsNone(injection.retry_for(gmin + "Warning: source stepping failed", 2e-12, "a"))
+        self.assertIsNone(injection.retry_for("Error: singular matrix", 2e-12, "a"))
+        self.assertIsNone(injection.retry_for("", 2e-12, "a"))
 
 
 if __name__ == "__main__":
