@@ -404,7 +404,12 @@ def strobe_phase(whole, clear, period):
 
 
 def fine_for(map_codes, map_hz, target_hz):
-    """Fine code for target_hz by linear interpolation of the measured map, or None outside it."""
+    """Fine code for target_hz from the measured map, or None outside it.
+
+    The frequency bends over the fine range (about 0.16% of f between fine 0 and 512 at ss on vreg),
+    so a quadratic through the three measured points around the target is solved inside the pair
+    that brackets it. Two points, or a quadratic without a root in that pair, give a straight line.
+    """
     codes = np.asarray(map_codes, dtype=float)
     hz = np.asarray(map_hz, dtype=float)
     if codes.size < 2 or codes.size != hz.size:
@@ -413,7 +418,17 @@ def fine_for(map_codes, map_hz, target_hz):
         raise ValueError("the frequency does not rise with the fine code")
     if not hz[0] <= target_hz <= hz[-1]:
         return None
-    return int(round(float(np.interp(target_hz, hz, codes))))
+    line = float(np.interp(target_hz, hz, codes))
+    if codes.size < 3:
+        return int(round(line))
+    upper = min(max(int(np.searchsorted(hz, target_hz)), 1), codes.size - 1)
+    first = min(max(upper - 2, 0), codes.size - 3)
+    scale = codes[first + 2] - codes[first]
+    curve = np.polyfit((codes[first:first + 3] - codes[first]) / scale, hz[first:first + 3] - target_hz, 2)
+    low, high = codes[upper - 1], codes[upper]
+    roots = [codes[first] + scale * root.real for root in np.roots(curve) if abs(root.imag) < 1e-12]
+    inside = [root for root in roots if low - 1e-6 <= root <= high + 1e-6]
+    return int(round(inside[0] if inside else line))
 
 
 # DECK

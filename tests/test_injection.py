@@ -312,13 +312,25 @@ class FreeFrequency(unittest.TestCase):
             injection.free_frequency(crossings, [9.8e-9], 3.5e-9, 4e-9)
 
     def test_fine_for(self):
+        # a map that bends as a quadratic is read back exactly, where a line would be 20 codes off
+        def bent(code):
+            return 4.2e9 + 0.7e6 * code - 250.0 * code ** 2
         codes = (0, 512, 1023)
-        hz = (4.40e9, 4.50e9, 4.55e9)
-        self.assertEqual(injection.fine_for(codes, hz, 4.45e9), 256)
-        self.assertEqual(injection.fine_for(codes, hz, 4.525e9), 768)
-        self.assertIsNone(injection.fine_for(codes, hz, 4.6e9))
+        hz = [bent(code) for code in codes]
+        self.assertEqual(injection.fine_for(codes, hz, bent(300)), 300)
+        self.assertEqual(injection.fine_for(codes, hz, bent(800)), 800)
+        self.assertNotEqual(int(round(float(np.interp(bent(300), hz, codes)))), 300)
+        # points that the locked runs add between the map codes
+        codes = (0, 379, 389, 512, 1023)
+        self.assertEqual(injection.fine_for(codes, [bent(code) for code in codes], bent(383)), 383)
+        # two points give a line
+        self.assertEqual(injection.fine_for((0, 512), (4.40e9, 4.50e9), 4.45e9), 256)
+        self.assertIsNone(injection.fine_for((0, 512, 1023), (4.40e9, 4.50e9, 4.55e9), 4.6e9))
+        self.assertIsNone(injection.fine_for((0, 512, 1023), (4.40e9, 4.50e9, 4.55e9), 4.3e9))
         with self.assertRaises(ValueError):
-            injection.fine_for(codes, (4.5e9, 4.4e9, 4.6e9), 4.45e9)
+            injection.fine_for((0, 512, 1023), (4.5e9, 4.4e9, 4.6e9), 4.45e9)
+        with self.assertRaises(ValueError):
+            injection.fine_for((0, 512, 1023), (4.4e9, 4.5e9), 4.45e9)
 
 
 class EdgeSearch(unittest.TestCase):

@@ -17,10 +17,10 @@ Pulse widths from benches/pulse_gen.sp with the committed cells (schematic, run 
 
 benches/injection.py drives dorilo_osc with inj_switch, pulse_gen and ref_buffer at ratio 18 (reference 250 MHz), with both samplers, out_buffer and a divider input as loads. The reference comes through 200 Ohm with 30 ps edges, and every logic input comes from a kit inverter. It runs in three steps:
 - A free run of the band that holds 4.5 GHz, with the fine code stepped inside the run, measures the free-running frequency over whole reference periods with the reference running. It also gives the phase step that the strobes take from the tank at each reference edge.
-- Sixteen single pulses on the free-running tank, a few nanoseconds apart and each placed for a chosen phase error, give the correction curve. The phase error is the free-running tank's phase at the release (the 50% point of the pulse's falling edge), positive when its rising crossing came first. The correction is judged from the settled tank just before the next pulse, carried back to the release, without the strobes' step. The curve repeats every 180 degrees and is written to correction_curve.csv in the run folder.
+- Sixteen single pulses on the free-running tank, a few nanoseconds apart and each placed for a chosen phase error, give the correction curve. The phase error is the free-running tank's phase at the release (the 50% point of the pulse's falling edge), positive when its rising crossing came first. The correction is judged from the settled tank just before the next pulse, carried back to the release, without the strobes' step. The curve repeats every 180 degrees and is written to correction_curve.csv in the run folder. Each pulse is placed on the assumption that the one before left the tank 10 degrees ahead, which fails after a flip or a strong correction. Where that leaves more than 30 degrees between unflipped points, a second run fills the gap with pulses 12 degrees apart, each followed by one aimed at zero error. It repeats the first run's first pulse and places every later one from the phase that the pulse before leaves, read off the first run's curve.
 - Locked runs with a pulse in every reference period at detunings set by the fine code. Each run measures its own free-running frequency over one reference period before injection starts, and then injects 24 periods. The tank's phase is read half a reference period after each edge.
 
-A run holds lock when, over the 16 periods that follow the first 8, the phase repeats within 3 degrees from one period to the next and its slope over the last 8 periods stays under 0.3 degrees a period. A slip moves the phase by 180 degrees and a tank that is not held drifts, so either fails. The first run is placed at the edge that the curve predicts for a pulse every period. The next runs step away from it by 0.05% of detuning, doubling the step, until a held and a lost run bracket the edge, and a bracket wider than about 0.05% is halved. Every run is written to locked_runs.csv with its repeat error, slope and the period from which it stays within 3 degrees.
+A run holds lock when, over the 16 periods that follow the first 8, the phase repeats within 3 degrees from one period to the next and its slope over the last 8 periods stays under 0.3 degrees a period. A slip moves the phase by 180 degrees and a tank that is not held drifts, so either fails. The first run is placed where the curve, iterated period by period and judged in the same way from first errors up to 40 degrees either side of the no-work point, stops holding. The largest correction alone would overstate the low side, where a late tank rings about its settled phase because the curve's slope there is close to two. The next runs step away from it by 0.05% of detuning, doubling the step, until a held and a lost run bracket the edge, and a bracket wider than about 0.05% is halved. Every run is written to locked_runs.csv with its repeat error, slope and the period from which it stays within 3 degrees.
 
 The eight settling periods come from two development runs of 40 periods with the same deck at ss (schematic, run folder /work/runs/inj/dev). At +0.689% the phase stayed within 3 degrees from period 4, and at -0.761% from period 5, ringing about its settled value with the sign alternating. A run that needs more than eight periods is counted as lost, so the edges found are on the safe side.
 
