@@ -22,6 +22,8 @@ benches/injection.py drives dorilo_osc with inj_switch, pulse_gen and ref_buffer
 
 A run holds lock when, over the 16 periods that follow the first 8, the phase repeats within 3 degrees from one period to the next and its slope over the last 8 periods stays under 0.3 degrees a period. A slip moves the phase by 180 degrees and a tank that is not held drifts, so either fails. The first run is placed where the curve, iterated period by period and judged in the same way from first errors up to 40 degrees either side of the no-work point, stops holding. The largest correction alone would overstate the low side, where a late tank rings about its settled phase because the curve's slope there is close to two. The next runs step away from it by 0.05% of detuning, doubling the step, until a held and a lost run bracket the edge, and a bracket wider than about 0.05% is halved. Every run is written to locked_runs.csv with its repeat error, slope and the period from which it stays within 3 degrees.
 
+Every run starts from the DC operating point with osc_en high, so the bias and vreg are settled at t = 0, and the tank is held 220 mV apart by its initial condition during the operating point and released at t = 0. On the cells of commit af7c61e at ss, 125 C (band 6, schematic, a settling copy of the map deck without the reference) the frequency was within 0.012% of its value 8 ns later from 3.5 ns, where the first free window starts, and within 0.002% from 5.5 ns. A step of half the fine range dips vreg by about 0.1 mV, which the regulator recovers over about 6 ns, so the map waits 4.5 ns after each step (f within 0.012% of its settled value, 0.005% from 5.5 ns). The operating point is given 500 iterations. A run whose gmin stepping fails while source stepping does not is repeated with 100 MOhm on every node and gmin stepping off, and the runs after it start so.
+
 The eight settling periods come from two development runs of 40 periods with the same deck at ss (schematic, run folder /work/runs/inj/dev). At +0.689% the phase stayed within 3 degrees from period 4, and at -0.761% from period 5, ringing about its settled value with the sign alternating. A run that needs more than eight periods is counted as lost, so the edges found are on the safe side.
 
 The bench prints lock_range_pct (the smaller side), lock_range_high_pct and lock_range_low_pct (the largest detuning held), lost_high_pct and lost_low_pct (the smallest that was lost), settle_cycles, the peak corrections, the no-work phase, the collapse, curve_every_pulse_pct (the edge the curve predicts) and cpu_s. `--gated` runs the earlier pattern (a pulse skipped after the first one and then one in four, gate high in the cycle before the skipped pulse) with the same judgement applied one pattern period apart, `--width` sets another width code, and `--curve-only` stops after the curve.
