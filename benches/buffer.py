@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -10,8 +9,10 @@ import measure
 import spice
 
 # MISMATCH ON EVERY TRANSISTOR
-# Every transistor of the oscillator, the output buffer and their loads carries a threshold offset
-# of 10 mV sigma, drawn per device per instance path (benches/spice.py), for the fixed seeds 1 to 30.
+# Every transistor of the oscillator (bias_cgm and rail_reg included), the output buffer and their
+# loads carries a threshold offset of 10 mV sigma, drawn per device per instance path
+# (benches/spice.py), for the fixed seeds 1 to 30. The offsets of the regulator's amplifier and of the
+# reference move vreg, and with it f by about 0.3% per mV, which the band search takes in.
 SIGMA_VOLTS = 0.010
 SEEDS = tuple(range(1, 31))
 
@@ -24,11 +25,14 @@ SETTLED = 0.003  # the two halves of a frequency window agree to 0.3%
 PLAN_SETTLED = 0.02
 
 # SEARCH TIMING
-# The first window follows the bias and rail start-up, a fine step settles the rails, a band step
-# settles only the tank amplitude. The oscillator runs steadily about 1.3 ns after osc_en rises and
-# 0.6 ns after a fine step; a slow start is measured again.
-START_S = 2.5e-9
-FINE_SETTLE_S = 0.7e-9
+# Every run starts from the operating point with osc_en high, so the bias and vreg start settled and
+# only the tank grows from its kick. At ss 125 C (cells of commit af7c61e, seeds 0, 10, 19 and 22)
+# f came within 0.1% of its value 6 ns on by 1.5 ns, within 0.3% by 0.9 ns after a fine step from 0
+# to 1023, and within 0.3% by 0.5 ns after a band step, which moved vreg by 0.05 mV at most. The
+# fine step moves vreg by 0.6 to 2.3 mV, the most in the seeds whose vreg sits 15 to 20 mV under vdd.
+# A first window still moving is measured again with the start and the windows doubled.
+START_S = 1.5e-9
+FINE_SETTLE_S = 1.5e-9
 BAND_SETTLE_S = 0.4e-9
 PLAN_SETTLE_S = 1.0e-9
 WINDOW_CYCLES = 5
@@ -53,8 +57,13 @@ SEARCHES = 3
 REFINEMENTS = 2
 
 # DUTY RUN
+# From the operating point each self-biased stage of out_buffer must move its mean input off its
+# dc trip point, and the first (500 kOhm) does so with a time constant of about 1.4 ns at ss. Over
+# seven seeds at ss 125 C (cells of commit af7c61e) the duty of eight cycles was within 0.15% of its
+# final value from 4 ns and within 0.07% from 5 ns. A run still moving is repeated with the settle
+# doubled.
 DUTY_STEPS = 60
-DUTY_SETTLE_S = 0.8e-9
+DUTY_SETTLE_S = 4.5e-9
 DUTY_CYCLES = 10
 DUTY_SETTLED = 0.2  # percent between the two halves of the window
 DUTY_EXTENSIONS = 2
@@ -65,6 +74,19 @@ COUNTER_FF = 1.0  # twelve counter clock gates on the prescaler output
 KIT = ["INVx1_ASAP7_75t_L"]
 CELLS = ["bias_cgm", "rail_reg", "gm_cell", "fine_dac", "neg_res", "cap_bank", "inj_switch", "sampler", "tspc_23", "out_buffer"]
 SOURCE_NETS = ["vdd", "vss", "code_high", "code_low", "osc_en"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(10)]
+
+# START
+# The operating point of out_buffer's chain fails in source and gmin stepping, at tt and ff without
+# mismatch too, unless the blend node z is held through it. Gmin stepping is skipped, because where
+# it fails ngspice logs a failure even when source stepping then converges. The first 40 ps take
+# steps of 1 ps, because at ff the kick's release stopped ngspice with "timestep too small" at
+# xosc.xbias.enb with 4 ps steps.
+# A kick of 50 mV charges out_buffer's input capacitors less than a larger one: with 0.45 and
+# 0.15 V the duty was still 1.3% off at 3 ns against 0.02% (ss, nominal).
+KICK_V = (0.325, 0.275)  # a_p, a_n held through the operating point
+OPERATING_POINT = "itl1=500 rshunt=1e10 gminsteps=0"
+BREAKPOINT_S = 1e-12
+BREAKPOINTS = 40
 
 
 # WAVEFORM TO DUTY
@@ -235,15 +257,13 @@ def circuit(netlist_text, kit_text=""):
     return netlist_text + "\n" + OSCILLATOR.read_text() + "\n" + kit_text + "\n".join(top) + "\n"
 
 
-def code_sources(steps, vdd, ramp=True):
-    """Supply and PWL sources for the band and fine bits; steps is [(time, band, fine)] from time 0.
-
-    From zero the supply ramps over 100 ps, because the bias start-up with the full supply at once
-    can stop ngspice with "timestep too small".
-    """
-    supply = "pwl(0 0 100p {vdd})" if ramp else "{vdd}"
-    lines = ["vvss vss 0 0", f"vdd vdd vss {supply}", f"vhigh code_high vss {supply}", "vlow code_low vss 0",
-             "ven osc_en vss pwl(0 0 0.2n 0 0.225n {vdd})" if ramp else "ven osc_en vss {vdd}"]
+def code_sources(steps, vdd):
+    """Supply and PWL sources for the band and fine bits; steps is [(time, band, fine)] from time 0."""
+    # points on the constant low code are only breakpoints, which hold the step down while the tank
+    # is released
+    held = " ".join(f"{k * BREAKPOINT_S:.3e} 0" for k in range(BREAKPOINTS + 1))
+    lines = ["vvss vss 0 0", "vdd vdd vss {vdd}", "vhigh code_high vss {vdd}", f"vlow code_low vss pwl({held})",
+             "ven osc_en vss {vdd}"]
     for name, count, index in (("band", 6, 1), ("fine", 10, 2)):
         for k in range(count):
             points = []
@@ -259,35 +279,21 @@ def code_sources(steps, vdd, ramp=True):
     return lines
 
 
-def deck(title, header, circuit_file, sources, stop, step, wave, state_nets, start_state=None):
-    lines = [title, f".include {header}", f".include {circuit_file}", "", "* CODES", *sources, ""]
-    if start_state:
-        lines.append("* START FROM THE STATE WHERE THE LAST RUN ENDED")
-        lines += [f".ic v({net})={volts:.6g}" for net, volts in sorted(start_state.items())]
-    else:
-        lines += ["* START", "* The run starts from zero with uic, because the operating point of the self-biased",
-                  "* buffer chain and of the bias with its start-up can fail to converge.",
-                  ".ic v(a_p)=0.05 v(a_n)=0"]
-    lines += ["", ".options method=trap",
-              f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
-              ".control",
-              "save v(a_p) v(a_n) v(clk_out) i(vdd) " + " ".join(f"v({net})" for net in state_nets),
-              "run",
-              f"wrdata {wave} v(a_p) v(a_n) v(clk_out) i(vdd)",
-              "let last = length(time) - 1"]
-    lines += [f"print v({net})[last]" for net in state_nets]
-    lines += ["let end_time = time[last]", "print end_time", ".endc", ".end"]
+def deck(title, header, circuit_file, sources, stop, step, wave):
+    lines = [title, f".include {header}", f".include {circuit_file}", "", "* CODES", *sources, "",
+             "* START",
+             "* From the operating point with osc_en high, so the bias and vreg start settled. Node A and",
+             "* the blend node of out_buffer are held through the operating point and released at time zero.",
+             f".ic v(a_p)={KICK_V[0]:g} v(a_n)={KICK_V[1]:g} v(xbuffer.z)=0",
+             "", f".options method=trap {OPERATING_POINT}",
+             f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+             ".control",
+             "save v(a_p) v(a_n) v(clk_out) i(vdd)",
+             "run",
+             f"wrdata {wave} v(a_p) v(a_n) v(clk_out) i(vdd)",
+             "let end_time = time[length(time) - 1]",
+             "print end_time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def final_state(log, nets):
-    values = {}
-    for match in re.finditer(r"^v\(([^)]+)\)\[last\]\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE):
-        values[match.group(1).lower()] = float(match.group(2))
-    missing = [net for net in nets if net not in values]
-    if missing:
-        raise spice.BenchError(f"no final value for {len(missing)} nets, first {missing[0]}")
-    return {net: values[net] for net in nets}
 
 
 # RUNS
@@ -304,16 +310,14 @@ class Seed:
         self.target = target
         self.cpu = 0.0
         self.runs = 0
-        self.state = None
         name = f"s{seed:02d}" if seed else "nominal"
         self.name = name
-        self.nets = [net for net in spice.flat_nets(text) if net not in SOURCE_NETS]
         if seed:
             text, _ = spice.with_offsets(text, seed, SIGMA_VOLTS)
         self.circuit = folder / f"circuit_{name}.sp"
         self.circuit.write_text(text)
 
-    def simulate(self, steps, stop, steps_per_cycle, start_state, top_hz=None):
+    def simulate(self, steps, stop, steps_per_cycle, top_hz=None):
         self.runs += 1
         stem = f"{self.name}_run{self.runs}"
         # At ff and -40 C, 4 ps steps stopped ngspice with "timestep too small" in bands near 3 GHz,
@@ -325,10 +329,9 @@ class Seed:
         path = self.folder / f"{stem}.sp"
         while True:
             path.write_text(deck(f"dorilo_osc and out_buffer, {self.name}, run {self.runs}", self.header,
-                                 self.circuit.name, code_sources(steps, self.vdd, start_state is None), stop, step,
-                                 f"{stem}.txt", self.nets, start_state))
+                                 self.circuit.name, code_sources(steps, self.vdd), stop, step, f"{stem}.txt"))
             try:
-                log, cpu = spice.run(path, stop)
+                _, cpu = spice.run(path, stop)
                 self.cpu += cpu
                 break
             except spice.BenchError as error:
@@ -341,11 +344,10 @@ class Seed:
                     raise
                 log.rename(log.with_suffix(f".{step * 1e12:.1f}ps.log"))
                 step /= 2
-        self.state = final_state(log, self.nets)
         time, (positive, negative, out, current) = measure.read_wrdata(self.folder / f"{stem}.txt", 4)
         return time, positive, negative, out, current
 
-    def spans(self, bands, top_hz=None):
+    def spans(self, bands, top_hz=None, stretch=1):
         """{band: (f at fine 0, f at fine 1023)} for a run of adjacent bands.
 
         Every band is measured at fine 0 and the middle one also at fine 1023; the others take its
@@ -354,13 +356,12 @@ class Seed:
         """
         middle = bands[len(bands) // 2]
         order = [band for band in bands if band != middle] + [middle]
-        window = WINDOW_CYCLES / self.target
+        window = WINDOW_CYCLES / self.target * stretch
         steps, windows = [], []
         now = 0.0
         for index, (band, fine) in enumerate([(band, 0) for band in order] + [(middle, FINE_TOP)]):
             if index == 0:
-                # a run that goes on from another may jump many bands, and the amplitude settles slowly
-                settle = START_S
+                settle = START_S * stretch
             else:
                 # the amplitude settles for longer after a jump of several bands, or a step that
                 # toggles several bank bits (33 to 31 kicks the tank as hard as a jump of 6 bands)
@@ -370,7 +371,7 @@ class Seed:
             steps.append((now, band, fine))
             windows.append((band, fine, now + settle, now + settle + window))
             now += settle + window
-        time, positive, negative, _, _ = self.simulate(steps, now, SEARCH_STEPS, self.state, top_hz)
+        time, positive, negative, _, _ = self.simulate(steps, now, SEARCH_STEPS, top_hz)
         low, high = {}, None
         for band, fine, start, stop in windows:
             try:
@@ -395,7 +396,7 @@ class Seed:
             windows.append((band, now + settle, now + settle + window))
             now += settle + window
         top = PLAN_TOP_HZ / (self.settings["res_scale"] * self.settings["cap_scale"])
-        time, positive, negative, _, _ = self.simulate(steps, now, SEARCH_STEPS, None, top)
+        time, positive, negative, _, _ = self.simulate(steps, now, SEARCH_STEPS, top)
         table = {}
         for band, start, stop in windows:
             try:
@@ -409,11 +410,12 @@ class Seed:
         try:
             return self.spans(bands, top)
         except spice.BenchError as error:
-            # A slow start can leave the first window still moving; the same bands are measured
-            # again from the state where that run ended.
-            if not first_run or "still moving" not in str(error):
+            # A slow start can leave the first window still moving, and a seed far below the
+            # target can cross too few times in a window sized for it; the same bands are
+            # measured again with the start and the windows doubled.
+            if not first_run or not ("still moving" in str(error) or "rising crossings" in str(error)):
                 raise
-            return self.spans(bands, top)
+            return self.spans(bands, top, 2)
 
     def search(self, first, plan=None, known=None):
         """(band, fine code, spans) reaching the target, or a BenchError saying why not.
@@ -448,14 +450,21 @@ class Seed:
         extensions = 0
         attempt = 0
         while attempt <= REFINEMENTS:
-            stop = DUTY_SETTLE_S + window * 1.05
-            time, positive, negative, out, _ = self.simulate([(0.0, band, fine)], stop, DUTY_STEPS, self.state)
-            frequency = window_frequency(time, positive, negative, DUTY_SETTLE_S, stop)
+            settle = DUTY_SETTLE_S * 2 ** extensions
+            stop = settle + window * 1.05
+            time, positive, negative, out, _ = self.simulate([(0.0, band, fine)], stop, DUTY_STEPS)
+            try:
+                frequency = window_frequency(time, positive, negative, settle, stop)
+            except ValueError as error:
+                if "still moving" not in str(error) or extensions == DUTY_EXTENSIONS:
+                    raise
+                extensions += 1
+                continue
             if abs(frequency / self.target - 1.0) <= TOLERANCE:
                 rising = measure.crossings(time, out, vdd / 2, 1)
                 falling = measure.crossings(time, out, vdd / 2, -1)
-                rising = rising[rising > DUTY_SETTLE_S]
-                falling = falling[falling > DUTY_SETTLE_S]
+                rising = rising[rising > settle]
+                falling = falling[falling > settle]
                 cycles = DUTY_CYCLES - 2
                 check_clock(time, out, vdd, rising, frequency, cycles)
                 duty = duty_pct(rising, falling, cycles)
@@ -463,8 +472,6 @@ class Seed:
                 late = duty_pct(rising, falling, cycles // 2)
                 if abs(late - early) <= DUTY_SETTLED:
                     return duty, frequency, fine
-                # The first stage's bias (500 kOhm) can still be settling after a short search, so
-                # the same codes run on from where this run ended.
                 if extensions == DUTY_EXTENSIONS:
                     raise spice.BenchError(f"{self.name}: duty still moving, {early:.3f}% then {late:.3f}%")
                 extensions += 1

@@ -23,13 +23,25 @@ BAND_FROM_HZ = 10e3
 BAND_TO_HZ = 100e6
 OFFSET_HZ = 1e6
 
+# START
+# Every transient starts from the operating point with osc_en high, so the bias and vreg start
+# settled. With node A held 50 mV either side of 0.25 V the rails draw about what the running tank
+# draws, so vreg moved by 0.4 mV at most (tt, ss and ff, nominal, band and fine for 4 GHz,
+# cells of commit af7c61e), and f was within 0.005% of its final value from 0.6, 2.9 and 3.4 ns at
+# ss, tt and ff. The operating point options and the 1 ps steps over the first 40 ps follow
+# benches/buffer.py, which gives the reasons.
+KICK_V = (0.30, 0.20)  # a_p, a_n held through the operating point
+OPERATING_POINT = "itl1=500 rshunt=1e10 gminsteps=0"
+BREAKPOINT_S = 1e-12
+BREAKPOINTS = 40
+
 # SEARCH RUNS
 BANDS = 64
 SEARCH_BANDS = (0, 12, 24, 36, 48)
 SEARCH_FINE = (0, 341, 682, 1023)
 SEGMENT_S = 2.5e-9
 WINDOW_S = 1.5e-9
-FIRST_SEGMENT_S = 4.5e-9  # the bias and rails settle for about 4 ns after osc_en
+FIRST_SEGMENT_S = 3.0e-9  # f within 0.03% from 1.5 ns at every corner (see START)
 SEARCH_STEPS_PER_CYCLE = 40
 MIN_AMPLITUDE_V = 0.03
 # The tank settles for 1 to 2 ns after a band step; these spreads are enough to choose the
@@ -46,7 +58,7 @@ KICK_WIDTH_S = 2e-12
 KICK_TANK_FRACTION = 0.05  # of the charge swing of a 40 fF node
 KICK_RAIL_C = 0.5e-15
 TANK_NODE_FARADS = 40e-15
-ISF_START_S = 4.0e-9
+ISF_START_S = 3.0e-9  # f within 0.005% from 3.4 ns at every corner, with the first kick 1.5 ns later
 ISF_CLEAN_CYCLES = 6
 ISF_STEPS_PER_CYCLE = 50
 ISF_HARMONICS = 3
@@ -65,6 +77,8 @@ BETA_RECOVERY_CYCLES = 12  # the tank amplitude and rails settle for about 3 ns 
 BETA_STEPS_PER_CYCLE = 40  # at 32 the ff start-up stops with "timestep too small"
 
 # SUPPLY
+# The pushing read from windows 1.5 ns after the operating point agreed within 0.5% with windows
+# from 8.5 ns (ss and ff, nominal, cells of commit af7c61e).
 SUPPLY_STEP_MV = 5.0  # the two pushing runs sit this far either side of the corner's vdd
 SUPPLY_SPREAD = 5e-4
 SUPPLY_DENSITY_V = 10e-9  # white, at the core's supply pin: a quiet on-chip branch
@@ -688,12 +702,7 @@ class Bench:
     def codes(self, schedule, transient=True):
         """Band and fine bits through 1 kOhm from sources stepped by schedule [(time, band, fine)]."""
         vdd = self.settings["vdd"]
-        lines = ["", "* CODES"]
-        if transient:
-            lines += ["ven enable_source vss pulse(0 {vdd} 0.2n 25p 25p 1 2)"]
-        else:
-            lines += ["ven enable_source vss dc {vdd}"]
-        lines += ["renable enable_source osc_en 1k"]
+        lines = ["", "* CODES", "ven enable_source vss dc {vdd}", "renable enable_source osc_en 1k"]
         bits = [(f"band{k}", 0, k) for k in range(6)] + [(f"fine{k}", 1, k) for k in range(10)]
         for net, field, bit in bits:
             levels = [vdd if entry[1 + field] >> bit & 1 else 0.0 for entry in schedule]
@@ -740,11 +749,16 @@ class Bench:
         data = f"{name}.data"
         # With the default charge tolerance the first time steps can stall on the few-femtofarad
         # nets (pulse_gen, or the oscillator at ff with steps near 4 ps).
-        lines = lines + list(options) + ["", ".options chgtol=1e-16", "", "* START",
-                         "* The run starts from zero with uic, as the tuning bench does, and the offset",
-                         "* on node A starts the tank.",
-                         ".ic v(a_p)=0.05 v(a_n)=0",
-                         f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e} uic",
+        held = " ".join(f"{k * BREAKPOINT_S:.3e} 0" for k in range(BREAKPOINTS + 1))
+        lines = lines + list(options) + ["", f".options chgtol=1e-16 {OPERATING_POINT}", "", "* START",
+                         "* From the operating point with osc_en high, so the bias and vreg start settled.",
+                         "* Node A and the blend node of out_buffer are held through the operating point",
+                         "* and released at time zero. The points of the breakpoint source only hold the",
+                         "* step down while the tank is released.",
+                         f".ic v(a_p)={KICK_V[0]:g} v(a_n)={KICK_V[1]:g} v(buf_z)=0",
+                         f"vbreak breakpoints vss pwl({held})",
+                         "rbreak breakpoints vss 1k",
+                         f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
                          "", ".control", "run",
                          "set wr_singlescale",
                          f"wrdata {data} {' '.join(vectors)}",

@@ -197,11 +197,24 @@ class Decks(unittest.TestCase):
         self.assertIn("vband5 band5 vss pwl(0 0)", lines)
         self.assertIn("vfine9 fine9 vss pwl(0 0 1.000000e-09 0 1.025000e-09 0.7)", lines)
 
-    def test_final_state(self):
-        log = "v(xosc.rail1)[last] = 6.1e-01\nv(a_p)[last] = -2.5e-02\n"
-        self.assertEqual(buffer.final_state(log, ["xosc.rail1", "a_p"]), {"xosc.rail1": 0.61, "a_p": -0.025})
-        with self.assertRaises(Exception):
-            buffer.final_state(log, ["xosc.rail1", "xosc.rail2"])
+    def test_code_sources_start_settled(self):
+        lines = buffer.code_sources([(0.0, 1, 0)], 0.7)
+        self.assertIn("ven osc_en vss {vdd}", lines)
+        self.assertIn("vdd vdd vss {vdd}", lines)
+        low = next(line for line in lines if line.startswith("vlow "))
+        points = low[low.index("(") + 1:-1].split()
+        self.assertEqual(set(points[1::2]), {"0"})
+        self.assertEqual(len(points) // 2, buffer.BREAKPOINTS + 1)
+        self.assertAlmostEqual(float(points[-2]), buffer.BREAKPOINTS * buffer.BREAKPOINT_S)
+
+    def test_deck_starts_from_operating_point(self):
+        text = buffer.deck("title", "header.sp", "circuit.sp", buffer.code_sources([(0.0, 1, 0)], 0.7), 5e-9,
+                           4e-12, "wave.txt")
+        self.assertIn(".ic v(a_p)=0.325 v(a_n)=0.275 v(xbuffer.z)=0", text)
+        self.assertNotIn("uic", text)
+        self.assertIn("gminsteps=0", text)
+        self.assertIn("itl1=500", text)
+        self.assertIn(".tran 4.0000e-12 5.000000e-09 0 4.0000e-12\n", text)
 
 
 if __name__ == "__main__":

@@ -383,5 +383,53 @@ xo p q vdd vss other
             jitter.probed(self.TEXT, "nocell")
 
 
+class Decks(unittest.TestCase):
+    def bench(self, folder):
+        bench = object.__new__(jitter.Bench)
+        bench.settings = {"vdd": 0.7}
+        bench.folder = Path(folder)
+        bench.cpu = 0.0
+        return bench
+
+    def test_codes_hold_enable_high(self):
+        bench = self.bench(".")
+        lines = bench.codes([(0.0, 1, 2), (1e-9, 3, 4)])
+        self.assertIn("ven enable_source vss dc {vdd}", lines)
+        self.assertFalse(any("pulse(" in line for line in lines))
+        self.assertIn("vband1 band1_source vss pwl(0 0 1.000000e-09 0 1.025000e-09 0.7)", lines)
+        self.assertIn("vfine1 fine1_source vss pwl(0 0.7 1.000000e-09 0.7 1.025000e-09 0)", lines)
+        lines = bench.codes([(0.0, 1, 2)], transient=False)
+        self.assertIn("ven enable_source vss dc {vdd}", lines)
+        self.assertIn("vband0 band0_source vss dc 0.7", lines)
+
+    def test_transient_starts_from_operating_point(self):
+        with tempfile.TemporaryDirectory() as folder:
+            bench = self.bench(folder)
+            decks = []
+
+            def fake_run(deck, stop=None):
+                decks.append(Path(deck).read_text())
+                (Path(folder) / "probe.data").write_text("0 0.3\n1e-9 0.2\n")
+                return "", 2.5
+
+            real_run = jitter.spice.run
+            jitter.spice.run = fake_run
+            try:
+                time, waves = bench.transient("probe", ["probe deck"], 1e-9, 4e-12, ["v(a_p)"])
+            finally:
+                jitter.spice.run = real_run
+        text = decks[0]
+        self.assertNotIn("uic", text)
+        self.assertIn(".ic v(a_p)=0.3 v(a_n)=0.2 v(buf_z)=0", text)
+        self.assertIn("gminsteps=0", text)
+        self.assertIn(".tran 4.0000e-12 1.000000e-09 0 4.0000e-12\n", text)
+        breakpoints = next(line for line in text.splitlines() if line.startswith("vbreak "))
+        points = breakpoints[breakpoints.index("(") + 1:-1].split()
+        self.assertEqual(len(points), 2 * (jitter.BREAKPOINTS + 1))
+        self.assertEqual(set(points[1::2]), {"0"})
+        self.assertEqual(bench.cpu, 2.5)
+        self.assertEqual(list(waves["v(a_p)"]), [0.3, 0.2])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -8,3 +8,5 @@ The duty run starts from the state where the seed's search ended. The first stag
 
 ## Fix
 A duty window that is still moving now runs on from where it ended with the same codes, up to twice, and fails only after that. The seeds that settled the first time keep their figures.
+
+Since every run starts from the operating point (note: buffer and jitter benches, start from the operating point), a duty window still moving is repeated with its settle doubled instead.

@@ -13,4 +13,4 @@ At DC each input inverter sits at its own trip point through its feedback resist
 ## Fix
 The buffer bench ramps vdd from zero over 100 ps, so the transient starts from an all-zero operating point and never solves the biased chain directly. In the two ff seeds we compared, the duty agrees with a directly solved start to within 0.03%. Every deck that holds out_buffer (the loop decks included) should start the same way, or at least with `.options rshunt=1e12`, which also cured the failing seed.
 
-The buffer bench still starts every seed from zero with the supply ramped over 100 ps. Its duty run starts from the state where the seed's search run ended, written as `.ic` on every node, so the self-biased stages begin close to their own operating points. The three-stage cell of the current design converged in the small-signal operating point at tt and ss with `.options rshunt=1e12`.
+The buffer bench no longer starts from zero, since the rails are fed from the regulator. It solves the operating point with the blend node z held (note: buffer and jitter benches, start from the operating point). The three-stage cell of the current design converged in the small-signal operating point at tt and ss with `.options rshunt=1e12`.
