@@ -631,6 +631,18 @@ def probed(text, name):
     return "\n".join(lines) + "\n", ports, inner
 
 
+def instance_names(text, parent, cell):
+    """Names of the instances of cell inside parent, in lower case."""
+    names = []
+    for line in subcircuit_block(text, parent)[1:-1]:
+        fields = spice.strip_comment(line).split()
+        if fields and fields[0][0].lower() == "x" and fields[-1].lower() == cell:
+            names.append(fields[0].lower())
+    if not names:
+        raise JitterError(f"{parent} holds no {cell}")
+    return names
+
+
 def port_nets(text, parent, cell, port):
     """Nets on one port of every instance of cell inside parent."""
     ports = spice.subcircuits(text).get(cell)
@@ -680,6 +692,10 @@ class Bench:
             probes.append(block)
             self.inner[name] = inner
             self.ports[name] = ports
+        # inner nets of the bias and the regulator, read by their instance paths in the transients
+        self.core_nets = [f"xosc.{instance}.{net}" for cell in ("bias_cgm", "rail_reg")
+                          for instance in instance_names(whole, "dorilo_osc", cell)
+                          for net in probed(netlist_text, cell)[2]]
         self.probe_file = self.folder / "probed.spice"
         self.probe_file.write_text("\n".join(probes))
         spice.write_spiceinit(self.folder)
@@ -942,13 +958,15 @@ class Bench:
 
     def guess_nets(self):
         """Inner nets whose transient values seed the operating points of the frozen decks."""
-        return ([f"osc_{net}" for net in self.inner["dorilo_osc"]]
+        return ([f"osc_{net}" for net in self.inner["dorilo_osc"]] + self.core_nets
                 + [f"buf_{net}" for net in self.inner["out_buffer"]]
                 + [f"{name}_{net}" for name in ("sa", "sb") for net in self.inner["sampler"]])
 
     def nodesets(self, time, waves, instant):
         # Without a starting point every operating point needs gmin stepping: the samplers'
-        # latches, the self-biased buffer and the bias core all resist plain Newton steps.
+        # latches, the self-biased buffer and the bias core all resist plain Newton steps. Gmin
+        # stepping is still needed with it, and without the bias and regulator nets it met a
+        # singular matrix in bias_cgm at ff, which stops the run.
         values = [f"v({net})={float(np.interp(instant, time, waves[f'v({net})'])):.5f}"
                   for net in self.guess_nets()]
         return ["", "* STARTING POINT"] + [f".nodeset {value}" for value in values]

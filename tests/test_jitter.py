@@ -378,6 +378,12 @@ xo p q vdd vss other
         with self.assertRaises(jitter.JitterError):
             jitter.port_nets(self.TEXT, "top", "cell", "rail")
 
+    def test_instance_names(self):
+        self.assertEqual(jitter.instance_names(self.TEXT, "top", "cell"), ["xc1", "xc2"])
+        self.assertEqual(jitter.instance_names(self.TEXT, "top", "other"), ["xo"])
+        with self.assertRaises(jitter.JitterError):
+            jitter.instance_names(self.TEXT, "cell", "cell")
+
     def test_unknown_subcircuit_fails(self):
         with self.assertRaises(jitter.JitterError):
             jitter.probed(self.TEXT, "nocell")
