@@ -631,6 +631,23 @@ def probed(text, name):
     return "\n".join(lines) + "\n", ports, inner
 
 
+STEPPING_WARNING = re.compile(r"warning:\s*(singular matrix|(dynamic |true |spice3 )?gmin stepping failed"
+                              r"|source stepping failed)", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"gmin stepping completed|source stepping completed|transient op finished successfully",
+                           re.IGNORECASE)
+
+
+def stepping_recovered(log):
+    """True when every problem in an ngspice log is a stepping method that failed on its way to an
+    operating point, and each operating point that began stepping was found."""
+    problems = [match.group(0) for match in spice.PROBLEM.finditer(log)]
+    if not problems or not all(STEPPING_WARNING.search(line) for line in problems):
+        return False
+    started = len(re.findall(r"starting (dynamic gmin|source) stepping", log, re.IGNORECASE))
+    first = len(re.findall(r"starting dynamic gmin stepping", log, re.IGNORECASE)) or started
+    return len(STEPPING_DONE.findall(log)) >= first
+
+
 def instance_names(text, parent, cell):
     """Names of the instances of cell inside parent, in lower case."""
     names = []
@@ -965,8 +982,8 @@ class Bench:
     def nodesets(self, time, waves, instant):
         # Without a starting point every operating point needs gmin stepping: the samplers'
         # latches, the self-biased buffer and the bias core all resist plain Newton steps. Gmin
-        # stepping is still needed with it, and without the bias and regulator nets it met a
-        # singular matrix in bias_cgm at ff, which stops the run.
+        # stepping is still needed with it; the nets of bias_cgm and rail_reg spare it most of the
+        # singular matrices that it met at ff on its way.
         values = [f"v({net})={float(np.interp(instant, time, waves[f'v({net})'])):.5f}"
                   for net in self.guess_nets()]
         return ["", "* STARTING POINT"] + [f".nodeset {value}" for value in values]
@@ -1007,7 +1024,12 @@ class Bench:
         try:
             log, cpu = spice.run(deck)
         except spice.BenchError as error:
-            raise JitterError(str(error)) from None
+            # A stepping method that fails on its way to an operating point is logged even when
+            # the next method converges; such a run is kept, and its raw files are checked below.
+            log = deck.with_suffix(".log").read_text(errors="replace")
+            if "exited with" in str(error) or not stepping_recovered(log):
+                raise JitterError(str(error)) from None
+            cpu = error.cpu_s
         self.cpu += cpu
         self.sense = {}
         for match in re.finditer(r"^sense_(\d+)\s*=\s*([-+0-9.eE]+)", log, re.M):

@@ -389,6 +389,36 @@ xo p q vdd vss other
             jitter.probed(self.TEXT, "nocell")
 
 
+class Stepping(unittest.TestCase):
+    RECOVERED = ("Note: Starting dynamic gmin stepping\n"
+                 "Warning: singular matrix:  check nodes osc_vreg and vdd#branch\n"
+                 "Note: Dynamic gmin stepping completed\n"
+                 " Reference value :  0.00000e+00Note: Starting dynamic gmin stepping\n"
+                 "Warning: Dynamic gmin stepping failed\n"
+                 "Note: Starting true gmin stepping\n"
+                 "Warning: True gmin stepping failed\n"
+                 "Note: Starting source stepping\n"
+                 "Note: Source stepping completed\n")
+
+    def test_recovered_stepping_is_kept(self):
+        self.assertTrue(jitter.stepping_recovered(self.RECOVERED))
+        log = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n" \
+              "Note: Transient op finished successfully\n"
+        self.assertTrue(jitter.stepping_recovered(log))
+
+    def test_failed_operating_point_is_not(self):
+        failed = self.RECOVERED + ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                                   "Note: Starting source stepping\nWarning: source stepping failed\n"
+                                   "Note: Transient op started\nError: Transient op failed, timestep too small\n")
+        self.assertFalse(jitter.stepping_recovered(failed))
+        unfinished = self.RECOVERED + "Note: Starting dynamic gmin stepping\nWarning: singular matrix: check nodes a\n"
+        self.assertFalse(jitter.stepping_recovered(unfinished))
+        stalled = self.RECOVERED + "doAnalyses: TRAN: Timestep too small; time = 1e-11\n"
+        self.assertFalse(jitter.stepping_recovered(stalled))
+        self.assertFalse(jitter.stepping_recovered(""))
+        self.assertFalse(jitter.stepping_recovered("Note: Dynamic gmin stepping completed\n"))
+
+
 class Decks(unittest.TestCase):
     def bench(self, folder):
         bench = object.__new__(jitter.Bench)
