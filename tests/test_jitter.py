@@ -378,9 +378,93 @@ xo p q vdd vss other
         with self.assertRaises(jitter.JitterError):
             jitter.port_nets(self.TEXT, "top", "cell", "rail")
 
+    def test_instance_names(self):
+        self.assertEqual(jitter.instance_names(self.TEXT, "top", "cell"), ["xc1", "xc2"])
+        self.assertEqual(jitter.instance_names(self.TEXT, "top", "other"), ["xo"])
+        with self.assertRaises(jitter.JitterError):
+            jitter.instance_names(self.TEXT, "cell", "cell")
+
     def test_unknown_subcircuit_fails(self):
         with self.assertRaises(jitter.JitterError):
             jitter.probed(self.TEXT, "nocell")
+
+
+class Stepping(unittest.TestCase):
+    RECOVERED = ("Note: Starting dynamic gmin stepping\n"
+                 "Warning: singular matrix:  check nodes osc_vreg and vdd#branch\n"
+                 "Note: Dynamic gmin stepping completed\n"
+                 " Reference value :  0.00000e+00Note: Starting dynamic gmin stepping\n"
+                 "Warning: Dynamic gmin stepping failed\n"
+                 "Note: Starting true gmin stepping\n"
+                 "Warning: True gmin stepping failed\n"
+                 "Note: Starting source stepping\n"
+                 "Note: Source stepping completed\n")
+
+    def test_recovered_stepping_is_kept(self):
+        self.assertTrue(jitter.stepping_recovered(self.RECOVERED))
+        log = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n" \
+              "Note: Transient op finished successfully\n"
+        self.assertTrue(jitter.stepping_recovered(log))
+
+    def test_failed_operating_point_is_not(self):
+        failed = self.RECOVERED + ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                                   "Note: Starting source stepping\nWarning: source stepping failed\n"
+                                   "Note: Transient op started\nError: Transient op failed, timestep too small\n")
+        self.assertFalse(jitter.stepping_recovered(failed))
+        unfinished = self.RECOVERED + "Note: Starting dynamic gmin stepping\nWarning: singular matrix: check nodes a\n"
+        self.assertFalse(jitter.stepping_recovered(unfinished))
+        stalled = self.RECOVERED + "doAnalyses: TRAN: Timestep too small; time = 1e-11\n"
+        self.assertFalse(jitter.stepping_recovered(stalled))
+        self.assertFalse(jitter.stepping_recovered(""))
+        self.assertFalse(jitter.stepping_recovered("Note: Dynamic gmin stepping completed\n"))
+
+
+class Decks(unittest.TestCase):
+    def bench(self, folder):
+        bench = object.__new__(jitter.Bench)
+        bench.settings = {"vdd": 0.7}
+        bench.folder = Path(folder)
+        bench.cpu = 0.0
+        return bench
+
+    def test_codes_hold_enable_high(self):
+        bench = self.bench(".")
+        lines = bench.codes([(0.0, 1, 2), (1e-9, 3, 4)])
+        self.assertIn("ven enable_source vss dc {vdd}", lines)
+        self.assertFalse(any("pulse(" in line for line in lines))
+        self.assertIn("vband1 band1_source vss pwl(0 0 1.000000e-09 0 1.025000e-09 0.7)", lines)
+        self.assertIn("vfine1 fine1_source vss pwl(0 0.7 1.000000e-09 0.7 1.025000e-09 0)", lines)
+        lines = bench.codes([(0.0, 1, 2)], transient=False)
+        self.assertIn("ven enable_source vss dc {vdd}", lines)
+        self.assertIn("vband0 band0_source vss dc 0.7", lines)
+
+    def test_transient_starts_from_operating_point(self):
+        with tempfile.TemporaryDirectory() as folder:
+            bench = self.bench(folder)
+            decks = []
+
+            def fake_run(deck, stop=None):
+                decks.append(Path(deck).read_text())
+                (Path(folder) / "probe.data").write_text("0 0.3\n1e-9 0.2\n")
+                return "", 2.5
+
+            real_run = jitter.spice.run
+            jitter.spice.run = fake_run
+            try:
+                time, waves = bench.transient("probe", ["probe deck"], 1e-9, 4e-12, ["v(a_p)"])
+            finally:
+                jitter.spice.run = real_run
+        text = decks[0]
+        self.assertNotIn("uic", text)
+        self.assertIn(".ic v(a_p)=0.3 v(a_n)=0.2 v(buf_z)=0", text)
+        self.assertIn("gminsteps=0", text)
+        self.assertIn(".tran 4.0000e-12 1.000000e-09 0 4.0000e-12\n", text)
+        breakpoints = next(line for line in text.splitlines() if line.startswith("vbreak "))
+        points = breakpoints[breakpoints.index("(") + 1:-1].split()
+        self.assertEqual(len(points), 2 * (jitter.BREAKPOINTS + 1))
+        self.assertEqual(set(points[1::2]), {"0"})
+        self.assertEqual(bench.cpu, 2.5)
+        self.assertEqual(list(waves["v(a_p)"]), [0.3, 0.2])
 
 
 if __name__ == "__main__":
