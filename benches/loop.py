@@ -23,8 +23,9 @@ RATIO = 16
 TARGET_HZ = REFERENCE_HZ * RATIO
 GATE_PERIOD = 4
 # Reference cycles the oscillator runs, after the cycle that enables it, before the first
-# pulse. The product waits far longer (bias settle and searches). With the bank's plates
-# parked by their resistors, a second cycle at ss gave the same decisions one cycle later.
+# pulse. The product waits far longer (bias settle and searches). The tank runs from the
+# operating point, so the free run's last period, which sets the preset and the start phase,
+# lies 5 to 9 ns after the start, where f is within 0.007% of its settled value.
 SETTLE_CYCLES = 1
 STEPS_PER_CYCLE = 50
 LOCK_LIMIT_CYCLES = 20
@@ -49,10 +50,21 @@ SEARCH_FINES = (0, 341, 682, 1023)
 FINE_MID = 512
 BAND_MAX = 63
 FINE_MAX = 1023
-FREE_SETTLE_S = 4.5e-9  # the tank reaches full swing about 3 ns after its kick
-STEP_SETTLE_S = 1.0e-9  # the fine DAC settles within 1 ns of a code step
+# From the operating point the tank's frequency is within 0.007% of its value 12 ns later from
+# 4 ns on (0.002%, 0.004% and 0.006% at ss, tt and ff, fine 512): the swing's growth after the
+# kick pulls vreg down by up to 0.4 mV, which recovers over about 3 ns.
+START_SETTLE_S = 4.0e-9
+# The band is only chosen from the band sweep's figures. From the operating point the tank at
+# band 0 is within 0.02% from 0.5 ns, and a band step settles within 1 ns (0.0014% at band 21, ss).
+BAND_START_S = 0.5e-9
+STEP_SETTLE_S = 1.0e-9
+# The band sweep's pulse comes at the first reference edge this long after its last window, so
+# that band 63, near 1.07 GHz at ss, still crosses once more before the pulse holds node A.
+PULSE_AFTER_WINDOW_S = 1.2e-9
+# Each fine code runs from its own operating point, because a fine step moves the rails'
+# current from the regulator: after a step from 0 to 341 at ss, f was still 0.024% low 6 ns later.
 BAND_TRIES = 2
-STOP_AFTER_WINDOW_S = 0.4e-9  # the fine sweep needs no pulse; its last window needs one more crossing
+STOP_AFTER_WINDOW_S = 0.4e-9  # the fine runs need no pulse; their window needs one more crossing
 # The tank runs about 1.5% faster in one half of the reference period than in the other
 # (the samplers' clocks load node A and B differently), so every frequency is read over a
 # whole reference period.
@@ -102,12 +114,14 @@ RELEASE_STROBE = "xdut.strobe_release"
 # The tank is kicked at time zero so that it runs independently of the reference. A tank
 # that started only with osc_en would move with the reference, and its delay would then
 # leave the start error where it was.
-# A kick of 50 mV about the tank's common mode is enough; a larger one leaves the frequency
-# drifting by about 0.4% over the next 50 ns.
-START_VOLTS = {TANK_P: 0.325, TANK_N: 0.275}
-# The supplies ramp up from zero, because a direct operating point of the whole deck at full
-# supply does not converge.
-SUPPLY_RAMP_S = 100e-12
+# A kick of 50 mV about the tank's common mode (0.23 V at every corner) is enough. At ss a kick
+# of 150 mV left f 0.02% high for 3 ns, and one of 50 mV about 0.30 V 0.014% low at 3 ns.
+START_VOLTS = {TANK_P: 0.255, TANK_N: 0.205}
+# Every run starts from the operating point with osc_en high and the tank held at START_VOLTS,
+# so the bias and the regulator start settled. The divider's TSPC stages leave nets with no
+# DC path, on which Newton and gmin stepping failed at ss with a shunt of 10 GOhm on every
+# node; 100 MOhm draws under 10 nA a node.
+OPERATING_POINT_OPTIONS = "rshunt=1e8 itl1=500"
 
 # LOGIC PORTS
 # The wrapper's bits, most significant first: inputs, then outputs, then flags.
@@ -136,8 +150,9 @@ def reference_edges(ref_delay, count):
 
 
 def first_pulse_edge(ref_delay):
-    # osc_en rises at the first edge that sees reset released, inj_en SETTLE_CYCLES edges later,
-    # and pulse_gen acts on inj_en from the edge after that
+    # the sequencer's osc_en rises at the first edge that sees reset released (the pin is high
+    # from the start), inj_en SETTLE_CYCLES edges later, and pulse_gen acts on inj_en from the
+    # edge after that
     edges = reference_edges(ref_delay, 64)
     released = int(np.searchsorted(edges, RESET_RELEASE_S + REFERENCE_EDGE_S))
     return released + SETTLE_CYCLES + 1
@@ -169,8 +184,8 @@ def deck_head(settings, title, kit_cells, divider=True):
         f".include {analog / 'dorilo_ilcm.spice'}",
         "",
         "* SUPPLIES",
-        f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP_S:.3g} {settings['vdd']:.4g})",
-        f"vip vdd_ip 0 pwl(0 0 {SUPPLY_RAMP_S:.3g} {settings['vdd']:.4g})",
+        f"vdd vdd 0 {settings['vdd']:.4g}",
+        f"vip vdd_ip 0 {settings['vdd']:.4g}",
         "",
         "* REFERENCE",
         reference_source(settings["vdd"], settings["ref_delay"]),
@@ -195,7 +210,7 @@ def deck_tail(stop, wave, probes, options=""):
         f"xload 0 vdd clk_out clk_out_load {KIT_INVERTER}",
         ".ic " + " ".join(f"v({node})={volts:.4g}" for node, volts in START_VOLTS.items()),
         "",
-        f".options method=trap chgtol=1e-16 rshunt=1e10 {options}".rstrip(),
+        f".options method=trap chgtol=1e-16 {OPERATING_POINT_OPTIONS} {options}".rstrip(),
         f".tran {step:.4g} {stop:.9e} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
@@ -213,9 +228,9 @@ def deck_tail(stop, wave, probes, options=""):
 def control_source(name, level_at, vdd):
     """A control pin driven as the logic drives it, through a kit inverter from an inverted source.
 
-    level_at is [(time, 0 or 1), ...] from time zero; the source ramps up with the supplies.
+    level_at is [(time, 0 or 1), ...] from time zero, whose level also holds at the operating point.
     """
-    points = ["0 0", f"{SUPPLY_RAMP_S:.3g} {(1 - level_at[0][1]) * vdd:.4g}"]
+    points = [f"0 {(1 - level_at[0][1]) * vdd:.4g}"]
     for (time, level), (_, previous) in zip(level_at[1:], level_at[:-1]):
         if level != previous:
             points.append(f"{time:.6e} {(1 - previous) * vdd:.4g}")
@@ -226,8 +241,26 @@ def control_source(name, level_at, vdd):
 
 # LOGIC IMAGE
 
+def reset_levels(band, fine):
+    """Level of every logic output and flag at the analog side while reset holds."""
+    levels = dict(HELD_LEVELS)
+    levels.update({f"band{bit}": level for bit, level in enumerate(bits(band, 6))})
+    levels.update({f"fine{bit}": level for bit, level in enumerate(bits(fine, 10))})
+    levels.update({name: 0 for name in LOGIC_FLAGS})
+    return levels
+
+
+def true_mask(names, levels):
+    """Wrapper mask, MSB first, of the bits driven true: those whose reset level is low."""
+    mask = 0
+    for name in names:
+        mask = (mask << 1) | (1 - levels[name])
+    return mask
+
+
 def compile_logic(settings, tag, band, fine, settle, gains):
     image = settings["dir"] / f"logic_{tag}.vvp"
+    levels = reset_levels(band, fine)
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources or not WRAPPER.is_file():
         raise BenchError("the RTL or its cosimulation wrapper is missing")
@@ -239,7 +272,9 @@ def compile_logic(settings, tag, band, fine, settle, gains):
                f"-Pdorilo_ctrl_cosim.TRACK_GAIN={gains[0]}",
                f"-Pdorilo_ctrl_cosim.ACQUIRE_SHIFT={gains[1]}",
                f"-Pdorilo_ctrl_cosim.RATIO={RATIO}",
-               "-Pdorilo_ctrl_cosim.OSC_RUNNING=1"]
+               "-Pdorilo_ctrl_cosim.OSC_RUNNING=1",
+               f"-Pdorilo_ctrl_cosim.OUTPUTS_TRUE={true_mask(LOGIC_OUTPUTS, levels)}",
+               f"-Pdorilo_ctrl_cosim.FLAGS_TRUE={true_mask(LOGIC_FLAGS, levels)}"]
     result = subprocess.run(command + [str(path) for path in sources + [WRAPPER]],
                             capture_output=True, text=True)
     if result.returncode != 0 or not image.is_file():
@@ -247,12 +282,10 @@ def compile_logic(settings, tag, band, fine, settle, gains):
     return image
 
 
-def logic_lines(image, vdd):
+def logic_lines(image, vdd, levels):
     inputs_analog = [f"{name}_inverted" for name in LOGIC_INPUTS]
     inputs_digital = [f"{name}_digital" for name in LOGIC_INPUTS]
     outputs = LOGIC_OUTPUTS + LOGIC_FLAGS
-    outputs_digital = [f"{name}_digital" for name in outputs]
-    outputs_analog = [f"{name}_inverted" for name in outputs]
 
     lines = ["* LOGIC",
              f"vreset reset_n 0 pwl(0 0 {RESET_RELEASE_S:.4g} 0 {RESET_RELEASE_S + REFERENCE_EDGE_S:.4g} "
@@ -260,13 +293,21 @@ def logic_lines(image, vdd):
     for name in LOGIC_INPUTS:
         lines.append(f"xin_{name} 0 vdd {name} {name}_inverted {KIT_INVERTER}")
     lines.append(f"alogic_in [{' '.join(inputs_analog)}] [{' '.join(inputs_digital)}] logic_in")
-    lines.append(f"alogic [{' '.join(inputs_digital)}] [{' '.join(outputs_digital)}] logic")
-    lines.append(f"alogic_out [{' '.join(outputs_digital)}] [{' '.join(outputs_analog)}] logic_out")
+    lines.append(f"alogic [{' '.join(inputs_digital)}] [{' '.join(f'{name}_digital' for name in outputs)}] logic")
+    # The bridges hold every output at digital 0 through the operating point and for the first
+    # 10 ps of the run. A bit whose reset level is low is driven true by the wrapper into a bridge
+    # that inverts, so that this 0 stands for the reset level at every analog pin.
+    for model, level in [("logic_out", 1), ("logic_out_true", 0)]:
+        chosen = [name for name in outputs if levels[name] == level]
+        if chosen:
+            lines.append(f"a{model} [{' '.join(f'{name}_digital' for name in chosen)}] "
+                         f"[{' '.join(f'{name}_inverted' for name in chosen)}] {model}")
     for name in outputs:
         lines.append(f"xout_{name} 0 vdd {name}_inverted {name} {KIT_INVERTER}")
     lines += [
         f".model logic_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
         f".model logic_out dac_bridge out_low=0 out_high={vdd:.4g} t_rise=20p t_fall=20p",
+        f".model logic_out_true dac_bridge out_low={vdd:.4g} out_high=0 t_rise=20p t_fall=20p",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p',
     ]
     return lines
@@ -289,7 +330,11 @@ class Runner:
         wave = f"{tag}.txt"
         deck = self.folder / f"{tag}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        _, cpu = spice.run(deck, stop)
+        try:
+            _, cpu = spice.run(deck, stop)
+        except BenchError as error:
+            self.cpu += error.cpu_s
+            raise
         self.cpu += cpu
         self.count += 1
         print(f"{tag}: {cpu:.1f} CPU s", file=sys.stderr)
@@ -304,13 +349,15 @@ class Runner:
     def search_run(self, tag, schedule, end, ref_delay, pulse=True):
         """Free-running run of the search deck; schedule is [(time, band, fine), ...] from time zero.
 
-        With pulse, inj_en rises at end, so one pulse follows at the next reference edge, and the
-        run stops just after its release; without, the run stops at end.
+        With pulse, inj_en rises at end, or just after the edge before the pulse's where that is later,
+        so one pulse follows at the first reference edge PULSE_AFTER_WINDOW_S after end, and the run
+        stops just after its release; without, the run stops at end.
         """
         vdd = self.settings["vdd"]
         settings = dict(self.settings, ref_delay=ref_delay)
         edges = reference_edges(ref_delay, 64)
-        pulse_edge = edges[np.searchsorted(edges, end + 0.2e-9)]
+        pulse_edge = edges[np.searchsorted(edges, end + PULSE_AFTER_WINDOW_S)]
+        enable = max(end, pulse_edge - PERIOD + 0.1e-9)
         stop = pulse_edge + 0.4e-9 if pulse else end
         lines = deck_head(settings, f"dorilo loop search at {TARGET_HZ / 1e9:g} GHz, corner "
                           f"{settings['corner']}", self.kit_cells, divider=False)
@@ -321,7 +368,7 @@ class Runner:
             lines += control_source(f"fine{bit}", [(time, bits(fine, 10)[bit]) for time, _, fine in schedule], vdd)
         for name, level in HELD_LEVELS.items():
             if name == "inj_en" and pulse:
-                lines += control_source(name, [(0.0, 0), (end, 1)], vdd)
+                lines += control_source(name, [(0.0, 0), (enable, 1)], vdd)
             else:
                 lines += control_source(name, [(0.0, level)], vdd)
         for name in ["clk_ref", "pd_early", "pd_polarity"]:
@@ -338,7 +385,7 @@ class Runner:
         settings = dict(self.settings, ref_delay=ref_delay)
         lines = deck_head(settings, f"dorilo loop at {TARGET_HZ / 1e9:g} GHz, corner {settings['corner']}",
                           self.kit_cells)
-        lines += logic_lines(image, settings["vdd"])
+        lines += logic_lines(image, settings["vdd"], reset_levels(band, fine))
         return self.simulate(tag, lines + deck_tail(stop, f"{tag}.txt", probes), stop, probes)
 
 
@@ -357,9 +404,9 @@ def release_after(time, waves, edge, vdd):
 # FREE-RUNNING SEARCH
 
 def search_windows(count):
-    """Code change times and frequency windows (one reference period each) of a stepped run."""
+    """Code change times and frequency windows (one reference period each) of the band sweep."""
     changes = [0.0]
-    windows = [(FREE_SETTLE_S, FREE_SETTLE_S + PERIOD)]
+    windows = [(BAND_START_S, BAND_START_S + PERIOD)]
     for _ in range(count - 1):
         change = windows[-1][1] + 0.05e-9
         changes.append(change)
@@ -367,16 +414,13 @@ def search_windows(count):
     return changes, windows
 
 
-def stepped_run(runner, tag, codes, pulse=True):
-    """Frequencies of the stepped codes and, with pulse, the release delay and width of one pulse."""
+def stepped_run(runner, tag, codes):
+    """Frequencies of the stepped codes, and the release delay and width of one pulse after them."""
     changes, windows = search_windows(len(codes))
     schedule = [(change, band, fine) for change, (band, fine) in zip(changes, codes)]
-    end = windows[-1][1] + (0.0 if pulse else STOP_AFTER_WINDOW_S)
-    time, waves, pulse_edge = runner.search_run(tag, schedule, end, REFERENCE_DELAY_S, pulse)
+    time, waves, pulse_edge = runner.search_run(tag, schedule, windows[-1][1], REFERENCE_DELAY_S)
     try:
         frequencies = [measure.mean_frequency(time, tank(waves), 0.0, start, stop) for start, stop in windows]
-        if not pulse:
-            return np.array(frequencies), None, None
         release = release_after(time, waves, pulse_edge, runner.settings["vdd"])
         rise = measure.crossings(time, waves[f"v({PULSE})"], runner.settings["vdd"] / 2, 1)
         rise = rise[(rise > pulse_edge) & (rise < release)]
@@ -385,6 +429,21 @@ def stepped_run(runner, tag, codes, pulse=True):
     if rise.size == 0:
         raise BenchError(f"{tag}: the pulse has no rising edge")
     return np.array(frequencies), release - pulse_edge, release - rise[0]
+
+
+def fine_runs(runner, band, fines=SEARCH_FINES):
+    """Frequency at each fine code, each in its own run from the operating point."""
+    window = (START_SETTLE_S, START_SETTLE_S + PERIOD)
+    frequencies = []
+    for fine in fines:
+        tag = f"search_b{band}_f{fine}"
+        time, waves, _ = runner.search_run(tag, [(0.0, band, fine)], window[1] + STOP_AFTER_WINDOW_S,
+                                           REFERENCE_DELAY_S, pulse=False)
+        try:
+            frequencies.append(measure.mean_frequency(time, tank(waves), 0.0, *window))
+        except ValueError as error:
+            raise BenchError(f"{tag}: {error}") from None
+    return np.array(frequencies)
 
 
 def choose_band(frequencies, bands=SEARCH_BANDS):
@@ -400,7 +459,7 @@ def choose_band(frequencies, bands=SEARCH_BANDS):
 
 
 def fine_fit(frequencies, fines=SEARCH_FINES):
-    """Cubic through the stepped fine codes: (code for the target, gain in Hz per LSB there)."""
+    """Cubic through the searched fine codes: (code for the target, gain in Hz per LSB there)."""
     frequencies = np.asarray(frequencies)
     if np.any(np.diff(frequencies) <= 0):
         raise BenchError("the frequency does not rise steadily with the fine code: "
@@ -426,7 +485,7 @@ def search(runner):
     tried = set()
     for _ in range(BAND_TRIES):
         tried.add(band)
-        fines, _, _ = stepped_run(runner, f"search_fine_b{band}", [(band, fine) for fine in SEARCH_FINES], False)
+        fines = fine_runs(runner, band)
         code, gain = fine_fit(fines)
         if code is not None:
             return {"band": band, "code": code, "gain": gain, "release_delay": release_delay,
@@ -544,8 +603,8 @@ def figures(settings, time, waves, predicted_enable, free):
     half = vdd / 2
     output_period = PERIOD / RATIO
 
-    # The bridges hold every logic output low at the operating point, and the wrapper drives
-    # them inverted, so inj_en and the flag read high until the logic's first values arrive.
+    # The flag and inj_en are read from the first reference edge on, after the logic's first
+    # values have replaced what the bridges held at the operating point.
     edges = measure.crossings(time, waves["v(ref_source)"], half, 1)
     outputs = measure.crossings(time, waves["v(clk_out)"], half, 1)
     awake = time >= edges[0]
@@ -580,9 +639,9 @@ def figures(settings, time, waves, predicted_enable, free):
         raise ValueError("no pulse after the enable edge")
     start = rises[rises > edges[enable]][0]
     before = measure.crossings(time, tank(waves), 0.0, 1)
-    before = before[(before > FREE_SETTLE_S) & (before < start)]
+    before = before[(before > START_SETTLE_S) & (before < start)]
     reference = measure.crossings(free["time"], tank(free["waves"]), 0.0, 1)
-    reference = reference[(reference > FREE_SETTLE_S) & (reference < start)]
+    reference = reference[(reference > START_SETTLE_S) & (reference < start)]
     if before.size < 8 or before.size != reference.size:
         raise ValueError("the tank crossings before the first pulse do not match the free run's")
     mismatch = float(np.max(np.abs(before - reference)))

@@ -2,6 +2,7 @@ import math
 import os
 import sys
 import unittest
+from pathlib import Path
 
 import numpy as np
 
@@ -106,14 +107,17 @@ class ScheduleTest(unittest.TestCase):
         self.assertEqual(changes[0], 0.0)
         for change, (start, stop) in zip(changes, windows):
             self.assertAlmostEqual(stop - start, loop.PERIOD)
-            self.assertGreaterEqual(start - change, min(loop.STEP_SETTLE_S, loop.FREE_SETTLE_S) - 1e-15)
+            self.assertGreaterEqual(start - change, min(loop.STEP_SETTLE_S, loop.BAND_START_S) - 1e-15)
         for (_, stop), change in zip(windows, changes[1:]):
             self.assertGreater(change, stop)
 
     def test_control_source(self):
         lines = loop.control_source("fine3", [(0.0, 1), (2e-9, 1), (5e-9, 0)], 0.7)
-        self.assertEqual(lines[0], "vfine3 fine3_inverted 0 pwl(0 0 1e-10 0 5.000000e-09 0 5.020000e-09 0.7)")
+        self.assertEqual(lines[0], "vfine3 fine3_inverted 0 pwl(0 0 5.000000e-09 0 5.020000e-09 0.7)")
         self.assertEqual(lines[1], f"xout_fine3 0 vdd fine3_inverted fine3 {loop.KIT_INVERTER}")
+        # a low start holds the inverter's input high from the operating point on
+        lines = loop.control_source("inj_en", [(0.0, 0), (3e-9, 1)], 0.7)
+        self.assertEqual(lines[0], "vinj_en inj_en_inverted 0 pwl(0 0.7 3.000000e-09 0.7 3.020000e-09 0)")
 
     def test_first_pulse_edge(self):
         self.assertEqual(loop.first_pulse_edge(loop.REFERENCE_DELAY_S), 2)
@@ -123,7 +127,7 @@ class ScheduleTest(unittest.TestCase):
         self.assertEqual(loop.bits(21, 6), [1, 0, 1, 0, 1, 0])
 
 
-class SteppedRunTest(unittest.TestCase):
+class SearchRunTest(unittest.TestCase):
     class Runner:
         """Stands in for the search deck: the tank runs at a frequency set by the fine code."""
         settings = {"vdd": 0.7}
@@ -132,7 +136,7 @@ class SteppedRunTest(unittest.TestCase):
             self.calls = []
 
         def search_run(self, tag, schedule, end, ref_delay, pulse=True):
-            self.calls.append((end, pulse))
+            self.calls.append((schedule, end, pulse))
             step = 1.0 / (4.2e9 * 200)
             time = np.arange(int(end / step) + 1) * step
             frequency = np.full(time.size, 3.9e9)
@@ -142,18 +146,91 @@ class SteppedRunTest(unittest.TestCase):
             value = 0.1 * np.sin(phase)
             return time, {f"v({loop.TANK_P})": value / 2 + 0.3, f"v({loop.TANK_N})": -value / 2 + 0.3}, None
 
-    def test_fine_sweep_without_pulse(self):
+    def test_fine_runs_each_from_the_start(self):
         runner = self.Runner()
-        codes = [(10, fine) for fine in loop.SEARCH_FINES]
-        frequencies, release, width = loop.stepped_run(runner, "fine", codes, False)
-        self.assertIsNone(release)
-        self.assertIsNone(width)
+        frequencies = loop.fine_runs(runner, 10)
         expected = 3.9e9 + 300e3 * np.array(loop.SEARCH_FINES)
         np.testing.assert_allclose(frequencies, expected, rtol=5e-4)
-        _, windows = loop.search_windows(len(codes))
-        end, pulse = runner.calls[0]
-        self.assertFalse(pulse)
-        self.assertGreater(end, windows[-1][1])
+        self.assertEqual(len(runner.calls), len(loop.SEARCH_FINES))
+        for (schedule, end, pulse), fine in zip(runner.calls, loop.SEARCH_FINES):
+            self.assertEqual(schedule, [(0.0, 10, fine)])
+            self.assertFalse(pulse)
+            self.assertGreater(end, loop.START_SETTLE_S + loop.PERIOD)
+
+    def test_unequal_codes_in_both_orders(self):
+        runner = self.Runner()
+        fines = (700, 100)
+        frequencies = loop.fine_runs(runner, 10, fines)
+        self.assertGreater(frequencies[0], frequencies[1])
+        np.testing.assert_allclose(frequencies, 3.9e9 + 300e3 * np.array(fines), rtol=5e-4)
+
+    def test_run_too_short(self):
+        class Short(self.Runner):
+            def search_run(self, tag, schedule, end, ref_delay, pulse=True):
+                return super().search_run(tag, schedule, loop.START_SETTLE_S, ref_delay, pulse)
+        with self.assertRaises(BenchError):
+            loop.fine_runs(Short(), 10)
+
+
+class PulseEnableTest(unittest.TestCase):
+    def enable_and_pulse(self, end):
+        runner = object.__new__(loop.Runner)
+        runner.settings = {"vdd": 0.7, "corner": "tt", "analog": Path("analog"), "header": "h", "netlist": "n"}
+        runner.kit_cells = Path("kit_cells.sp")
+        captured = {}
+
+        def simulate(tag, lines, stop, probes):
+            captured["lines"] = lines
+            return None, None
+        runner.simulate = simulate
+        _, _, pulse_edge = runner.search_run("bands", [(0.0, 0, 512)], end, loop.REFERENCE_DELAY_S)
+        source = next(line for line in captured["lines"] if line.startswith("vinj_en "))
+        rise = float(source.split("pwl(")[1].split()[2])
+        return rise, pulse_edge
+
+    def test_pulse_at_the_first_edge_after_the_enable(self):
+        edges = loop.reference_edges(loop.REFERENCE_DELAY_S, 10)
+        # last window ending long before an edge, then just before one
+        for end in (edges[4] - 2.5e-9, edges[4] - 0.5e-9):
+            rise, pulse_edge = self.enable_and_pulse(end)
+            self.assertGreaterEqual(rise, end - 1e-15)
+            self.assertGreaterEqual(pulse_edge - end, loop.PULSE_AFTER_WINDOW_S)
+            previous = edges[edges < pulse_edge][-1]
+            self.assertGreater(rise, previous)
+            self.assertLess(rise, pulse_edge)
+
+
+class LevelTest(unittest.TestCase):
+    def test_reset_levels(self):
+        levels = loop.reset_levels(32, 512)
+        self.assertEqual(set(levels), set(loop.LOGIC_OUTPUTS + loop.LOGIC_FLAGS))
+        self.assertEqual(levels["band5"], 1)
+        self.assertEqual(sum(levels[f"band{bit}"] for bit in range(6)), 1)
+        self.assertEqual(levels["fine9"], 1)
+        self.assertEqual(sum(levels[f"fine{bit}"] for bit in range(10)), 1)
+        self.assertEqual((levels["osc_en"], levels["inj_en"], levels["gate"], levels["locked"]), (1, 0, 0, 0))
+
+    def test_mask_is_the_complement_of_the_reset_word(self):
+        levels = loop.reset_levels(32, 512)
+        # osc_en, inj_en, gate, width 10, trim 1000, hold, band 32, fine 512, div_p 1000, div_s, div_sync
+        word = int("1" "0" "0" "10" "1000" "0" "100000" "1000000000" "1000" "0" "1", 2)
+        self.assertEqual(loop.true_mask(loop.LOGIC_OUTPUTS, levels), word ^ 0xFFFFFFFF)
+        self.assertEqual(loop.true_mask(loop.LOGIC_FLAGS, levels), 0b111)
+
+    def test_bridges_follow_the_levels(self):
+        levels = loop.reset_levels(5, 3)
+        lines = loop.logic_lines(Path("logic.vvp"), 0.7, levels)
+        plain = next(line for line in lines if line.startswith("alogic_out "))
+        true = next(line for line in lines if line.startswith("alogic_out_true "))
+        self.assertIn("band0_inverted", plain)
+        self.assertIn("band1_inverted", true)
+        self.assertIn("fine1_inverted", plain)
+        self.assertIn("fine2_inverted", true)
+        self.assertIn("locked_inverted", true)
+        self.assertIn("osc_en_inverted", plain)
+        self.assertNotIn("osc_en_inverted", true)
+        model = next(line for line in lines if line.startswith(".model logic_out_true "))
+        self.assertIn("out_low=0.7 out_high=0", model)
 
 
 class CheckTest(unittest.TestCase):

@@ -10,14 +10,16 @@
 // therefore take two vectors: everything that drives an analog block, then
 // the status flags.
 module dorilo_ctrl_cosim #(
-    parameter int         SETTLE_CYCLES = 4,
-    parameter int         GATE_PERIOD   = 4,
-    parameter int         TRACK_GAIN    = 1,
-    parameter int         ACQUIRE_SHIFT = 4,
-    parameter logic [5:0] PRESET_BAND   = 6'd32,
-    parameter logic [9:0] PRESET_FINE   = 10'd512,
-    parameter logic [4:0] RATIO         = 5'd16,
-    parameter bit         OSC_RUNNING   = 1'b0
+    parameter int          SETTLE_CYCLES = 4,
+    parameter int          GATE_PERIOD   = 4,
+    parameter int          TRACK_GAIN    = 1,
+    parameter int          ACQUIRE_SHIFT = 4,
+    parameter logic [5:0]  PRESET_BAND   = 6'd32,
+    parameter logic [9:0]  PRESET_FINE   = 10'd512,
+    parameter logic [4:0]  RATIO         = 5'd16,
+    parameter bit          OSC_RUNNING   = 1'b0,
+    parameter logic [31:0] OUTPUTS_TRUE  = '0,
+    parameter logic [2:0]  FLAGS_TRUE    = '0
 ) (
     input  wire [3:0]  inputs_inverted,   // clk, rst_n, pd_early, pd_polarity
     output wire [31:0] outputs_inverted,  // osc_en, inj_en, gate, width, trim, hold, band, fine, div_p, div_s, div_sync
@@ -49,9 +51,12 @@ module dorilo_ctrl_cosim #(
   // runs from time zero and its phase does not follow the reference, whose delay
   // then sets the injection phase error. The logic's own osc_en sequence is
   // covered by the logic testbenches.
+  // A bit set in OUTPUTS_TRUE or FLAGS_TRUE is driven true, for a deck whose
+  // bridge on that bit inverts. Such a deck holds each pin at its reset level
+  // while the bridges still hold their starting 0, at the operating point.
   assign outputs_inverted = ~{osc_en | OSC_RUNNING, inj_en, gate, width, trim, hold, band, fine,
-                              div_p, div_s, div_sync};
-  assign flags_inverted   = ~{locked, ratio_error, fine_limit};
+                              div_p, div_s, div_sync} ^ OUTPUTS_TRUE;
+  assign flags_inverted   = ~{locked, ratio_error, fine_limit} ^ FLAGS_TRUE;
 
   dorilo_ctrl #(
       .SETTLE_CYCLES(SETTLE_CYCLES),

@@ -11,6 +11,11 @@ module test_cosim_order;
   logic        pd_polarity = 1'b1;
   logic [31:0] outputs_inverted;
   logic [2:0]  flags_inverted;
+  logic [31:0] outputs_masked;
+  logic [2:0]  flags_masked;
+
+  localparam logic [31:0] OUTPUTS_MASK = 32'h8e5a_0f31;
+  localparam logic [2:0]  FLAGS_MASK   = 3'b101;
 
   int errors = 0;
 
@@ -18,6 +23,16 @@ module test_cosim_order;
       .inputs_inverted (~{clk, rst_n, pd_early, pd_polarity}),
       .outputs_inverted(outputs_inverted),
       .flags_inverted  (flags_inverted)
+  );
+
+  // the same logic with some bits driven true
+  dorilo_ctrl_cosim #(
+      .OUTPUTS_TRUE(OUTPUTS_MASK),
+      .FLAGS_TRUE  (FLAGS_MASK)
+  ) masked (
+      .inputs_inverted (~{clk, rst_n, pd_early, pd_polarity}),
+      .outputs_inverted(outputs_masked),
+      .flags_inverted  (flags_masked)
   );
 
   always #2 clk = ~clk;
@@ -51,6 +66,8 @@ module test_cosim_order;
           "reset word differs from the documented order");
     check(deck_bit(16) === 1'b1 && deck_bit(25) === 1'b0, "fine9 or fine0 misplaced");
     check(deck_bit(26) === 1'b1 && deck_bit(31) === 1'b1, "div_p3 or div_sync misplaced");
+    check((outputs_masked ^ OUTPUTS_MASK) === outputs_inverted && (flags_masked ^ FLAGS_MASK) === flags_inverted,
+          "masked bits at reset are not the true levels");
 
     // RUNNING, BY NAME
     #0.9 rst_n = 1'b1;
@@ -64,6 +81,8 @@ module test_cosim_order;
       check(deck_bit(32) === wrapper.ctrl.locked, "deck bit 32 is not locked");
       for (int i = 0; i < 10; i++)
         check(deck_bit(25 - i) === wrapper.ctrl.fine[i], "fine bits misplaced");
+      check((outputs_masked ^ OUTPUTS_MASK) === outputs_inverted && (flags_masked ^ FLAGS_MASK) === flags_inverted,
+            "masked bits are not the true levels");
       if (enable_edge == 0 && deck_bit(1) === 1'b1)
         enable_edge = edge_number;
     end
