@@ -2,13 +2,21 @@
 
 The loop bench (`benches/loop.py`, bench `loop`) runs the whole IP on transistors with the logic co-simulated, at 4 GHz (N = 16) and the corner's header, with trap integration and 50 steps an output cycle. One ngspice run is active at a time, and the bench prints `cpu_s`, the CPU seconds of all its runs.
 
+## Start
+
+Every run starts from the operating point at full supply with osc_en high, so the constant-gm bias and the regulator that feeds the rails are settled at time zero. Node A is held 50 mV apart about its common mode (0.255 and 0.205 V) during the operating point and released at time zero, which kicks the tank. Started from 0 V with osc_en rising, vreg needs 9 to 17 ns to come within 0.5 mV of its final value, which would add two to four reference cycles to every run of the whole deck.
+
+The logic's bridges hold every output at digital 0 through the operating point and for the first 10 ps of the run. The wrapper therefore drives each bit that is low at reset true, into a bridge that inverts, so that every pin holds its reset level (the preset codes, osc_en high, injection off) from the operating point on. The divider's TSPC nets have no DC path, so the decks shunt every node with 100 MOhm (see "Loop deck: operating point at full supply").
+
+From the operating point the tank's frequency is within 0.007% of its settled value from 4 ns on (0.002%, 0.004% and 0.006% at ss, tt and ff, fine 512, search deck).
+
 ## Sequence of runs
 
-1. Band sweep. One free-running transient of the search deck steps the band code through 0, 21, 42 and 63 at fine 512 and reads the mean frequency over one whole reference period at each. The band is interpolated in 1/f.
-2. Fine sweep. A second transient steps the fine code through 0, 341, 682 and 1023 in that band and stops 0.4 ns after its last window. A cubic through the four points gives the searched code (free-running frequency on target) and the oscillator gain in Hz per LSB there. If the target lies outside the band, the next band is swept.
+1. Band sweep. One free-running transient of the search deck steps the band code through 0, 21, 42 and 63 at fine 512 and reads the mean frequency over one whole reference period at each, the first from 0.5 ns and the others 1 ns after their step. The band is interpolated in 1/f.
+2. Fine sweep. In that band each of the fine codes 0, 341, 682 and 1023 runs from its own operating point, and its frequency is read over the reference period from 4 ns. A fine step moves the rails' current from the regulator, and in a stepped run f was still 0.024% low 6 ns after a step from 0 to 341 (ss). A cubic through the four points gives the searched code (free-running frequency on target) and the oscillator gain in Hz per LSB there. If the target lies outside the band, the next band is swept.
 3. Preset. The preset is the searched code moved by the counted search's resolution (0.2% of f) against the lock point, so that the tracker must cross the searched code. The lock point lies below the searched code, because the pulses speed the tank up after each collapse (4 to 7 LSB, 0.06 to 0.10% of f), so the preset lies above it. The tracking step (TRACK_GAIN) is the largest number of LSB within 0.02% of f, and the first acquisition step is set so that the successive approximation reaches 0.8% of f, both from the measured gain.
 4. Free runs of the loop deck. The whole deck, with injection held off, runs at the preset until just after the first release. It gives the preset's frequency in the loop deck (the code is corrected if it lies more than 0.04% from the aimed frequency) and the tank's crossing against the first release. The reference is delayed by the phase miss until that crossing lies at the asked start error within 1.5 degrees, which takes two free runs, and the last free run serves as the record of the free-running tank. A corrected code takes the gain from the last two free runs, and the reference moves with it by the phase the new frequency gains up to the release. The release's delay after the reference edge comes from one pulse at the end of the band sweep.
-5. Acquire run. The same deck with injection enabled after the settle cycles runs 40 reference cycles from the first pulse. The oscillator runs one settle cycle (about 9 ns from its start kick to the first pulse) at every corner. The bank's plates are parked by their resistors from the start, and a second settle cycle at ss gave the same decisions one cycle later.
+5. Acquire run. The same deck with injection enabled after the settle cycles runs 40 reference cycles from the first pulse. The oscillator runs one settle cycle (about 9 ns from its start kick to the first pulse) at every corner, and the free run's last period, 5 to 9 ns after the start, lies where f has settled. The bank's plates are parked by their resistors from the start.
 
 The search deck is dorilo_ilcm without the divider (which runs from clk_out and does not load the tank), with the control pins driven from sources through kit inverters instead of the logic: about half the devices of the loop deck. The loop deck's free run corrects any difference between the two.
 
@@ -45,11 +53,31 @@ Each decision is judged against the release inferred from the pulse: in a skippe
 
 The millivolts are turned into time by the tank's slope at its crossings in the run.
 
-The steady figures (spur, power, decisions of both signs) come from the acquire run's locked tail: the last whole pattern periods after the reported lock, at least 20 cycles. No separate steady run is made. At tt the tail holds the code within 1 LSB, but at ss the code still climbs by 2 LSB a decision for the first 17 cycles of the tail, so there the tail is not the steady deck the specification describes (started in lock from the code the tracker holds, over whole pattern periods). That run is not built yet.
+The steady figures (spur, power, decisions of both signs) come from the acquire run's locked tail: the last whole pattern periods after the reported lock, at least 20 cycles. No separate steady run is made. On the regulated rail feed the tail holds the code within 2 LSB at ss and ff, but at tt the code still climbs by 2 LSB a decision for the first 12 cycles of the tail, so there the tail is not the steady deck the specification describes (started in lock from the code the tracker holds, over whole pattern periods). That run is not built yet.
 
 ## Runs
 
-Every run below is of the schematic (pre-layout), one ngspice run at a time, and "bench" names the commit of the bench (the bench at the head of this change is the same). The ff runs were made by the bench script alone in signoff's environment for that corner, because under signoff the ff run stopped at the bench's 45-minute limit (see "Loop bench: CPU per corner").
+Every run below is of the schematic (pre-layout), one ngspice run at a time, and "bench" names the commit of the bench.
+
+### Regulated rail feed
+
+The cells are those of commit af7c61e (rails fed from vreg through about 200 Ohm), and every run started from the operating point. The runs were made with `signoff sim signoff/dorilo.toml loop --corner X` at +90 degrees, on the shared machine with other benches beside them (load 1 to 5).
+
+| corner | lock_cycles | start_error_deg | past lock | phase_slope_deg | pattern_spread_deg | wrong decisions | final fine (searched) | spur_dbc | power_mw | cpu_s | bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 18 | 90.44 | 22 | 0.041 | 3.99 | 0 of 13 | 595 (602) | -33.25 | 1.2163 | 2951.7 | 83ade14 |
+| ss | 14 | 90.55 | 26 | 0.054 | 4.74 | 0 of 12 | 325 (331) | -36.53 | 0.8999 | 2390.4 | 83ade14 |
+| ff | 13 | 90.05 | 27 | -0.094 | 1.44 | 0 of 12 | 453 (456) | -42.03 | 1.6457 | 3547.0 | 83ade14 |
+
+Every run passes the bench's own checks, and the spur at ss meets -35 dBc. Counted against the release strobe instead of the inferred release, 2, 5 and 5 decisions have the wrong sign at tt, ss and ff, because the strobe leads the release by 7.3, 10.9 and 5.4 ps.
+
+At ss and ff the successive approximation ends within 2 LSB of the code the tracker then holds. At tt it does not. The skipped cycle of edge 9 had its crossing 0.4 ps after the release, inside the dead band (-0.9 to +3.8 ps), while the phase was still settling from the start, and the tracker lowered the code by 16 LSB. The approximation then ended at 583, 11 LSB below the held code of 594 to 595, and the tracker climbed by 2 LSB a decision until edge 32. The skipped cycle came within 5 degrees of its settled phase at edge 20, which sets the 18 cycles, and the climb inside the tail sets the spur of -33.25 dBc at tt (the spur row is held at ss only).
+
+Power is higher than on the resistor feed (0.90 against 0.74 mW at ss, 1.22 against 0.99 mW at tt), which includes the regulator and the constant-gm core.
+
+### Resistor feed
+
+The ff runs were made by the bench script alone in signoff's environment for that corner, because under signoff the ff run stopped at the bench's 45-minute limit (see "Loop bench: CPU per corner").
 
 | corner | start | lock_cycles | start_error_deg | past lock | phase_slope_deg | wrong decisions | spur_dbc | power_mw | cpu_s | run folder | bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -69,5 +97,7 @@ At ss the largest sideband is at 62.5 MHz, the gating pattern's rate, and the pa
 Runs on the frozen core (cells of commit 3decfe9, bench before these changes): tt locked in 24 cycles (g_tt) and failed, ss in 13 (g2_ss, spur -34.2 dBc), ff in 15 (g_ff), and ss at -90 degrees in 13 with one decision wrong outside the dead band (m90_ss).
 
 ## CPU
+
+On the regulated rail feed (bench of commit 83ade14) a corner cost 2,390, 2,952 and 3,547 CPU seconds at ss, tt and ff on the shared machine. The bench of commit f3b437d on its own cells cost 1,927 CPU seconds at ss on the same machine in the same hours (870 in CI on a quiet machine). The acquire run took the same number of time points (66,321 against 65,839 at ss) and 20% more CPU (1,864 against 1,553 s), as the cells now hold about 24% more devices. The search took 359 s against 259 s, because each fine code runs for 8.4 ns from its own operating point, and the two free runs 168 s against 115 s. The ff run took 59.5 minutes of wall time beside another loop run and other benches, at the edge of the bench's 60-minute limit.
 
 With the bench of commit 116555c a corner costs 1,870 to 2,450 CPU seconds at tt and ss (table above), against the aim of about 1,200, and took 31 to 37 minutes of wall time on the shared machine. The band and fine sweeps take 230 to 390 s, the two free runs 130 to 210 s, and the acquire run, 40 cycles of the whole deck, 1,500 to 2,000 s. At ff the whole bench took 38 and 43 minutes at +90 and -90 degrees (d3_ff, 2,303 CPU s, and d3_ff_m90, 2,543 CPU s), close to the limit on a loaded machine; the first ff run under signoff (r1_ff, bench of commit dc95a09, with a third free run) was stopped at the bench's 45-minute limit, which is now 60 minutes. The cuts, what remains and the trials withdrawn are in "Loop bench: CPU per corner".

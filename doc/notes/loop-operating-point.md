@@ -11,3 +11,5 @@ The divider's dynamic nodes leave the DC problem without a unique solution, as t
 ## Fix
 
 The loop deck ramps both supplies from zero over 100 ps, so the operating point is the trivial one, and runs with `.options chgtol=1e-16`. The deck then runs through every edge. The acquire run takes about 25% more time points.
+
+The ramp was withdrawn once the rails came from the regulator, whose settling it would have waited for in every run. The loop decks now start from the operating point at full supply with a shunt of 100 MOhm on every node (see "Loop deck: operating point at full supply"). The charge tolerance stays at 1e-16.

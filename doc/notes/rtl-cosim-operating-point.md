@@ -11,3 +11,5 @@ d_cosim starts each output at 0 and the simulation only sends values after the f
 ## Fix
 
 The smoke deck measures the gate falls after 20 ns and reports the arrival of the first values (first_values). A loop deck that includes the logic sees osc_en, inj_en and gate high and both codes at all ones at its operating point and for about 10 ps after it. Such a deck must hold its analog blocks with their own supply or enable ramp, or tolerate that start.
+
+The loop bench now starts from the operating point. Its wrapper drives each bit that is low at reset true, into a bridge that inverts, so every pin holds its reset level from the operating point on (see "Loop deck: operating point at full supply").
