@@ -13,5 +13,5 @@ The divider's TSPC stages leave nets with no DC path (see "dorilo_div: operating
 ## Fix
 
 - Every deck of the loop bench shunts each node with 100 MOhm (`rshunt=1e8`, 500 DC iterations), which draws under 10 nA a node. The operating point then converges in dynamic gmin stepping at tt, ss and ff, in the search deck and in the loop deck.
-- The wrapper drives each output bit that is low at reset true, and the deck gives those bits a bridge that inverts (out_low at vdd, out_high at 0). The bridges' starting 0 then stands for the reset level on every pin. In a 0.3 ns loop run at ss every code and control pin held its reset level from the operating point on, within 3 mV, and vreg did not move. osc_en stands at 0.637 V there, 28 mV below vdd, because bias_cgm's start-up resistor draws its current through the kit inverter.
+- The wrapper drives each output bit that is low at reset true, and the deck gives those bits a bridge that inverts (out_low at vdd, out_high at 0). The bridges' starting 0 then stands for the reset level on every pin. In a 0.3 ns loop run at ss every code and control pin held its reset level from the operating point on, within 3 mV, and vreg did not move. osc_en stands at 0.637 V there, 28 mV below vdd, because bias_cgm's start-up resistor draws about 7 uA from it through the kit inverter.
 - The tank is held 50 mV apart about its common mode (0.23 V at every corner) during the operating point and released at time zero. The former kick about 0.30 V left f 0.014% low 3 ns after the start at ss, against 0.006% about 0.23 V.
