@@ -51,18 +51,21 @@ FINE_MID = 512
 BAND_MAX = 63
 FINE_MAX = 1023
 # From the operating point the tank's frequency is within 0.007% of its value 12 ns later from
-# 4 ns on (0.002%, 0.004% and 0.006% at ss, tt and ff, fine 512): the swing's growth after the
-# kick pulls vreg down by up to 0.4 mV, which recovers over about 3 ns.
+# 4 ns on (0.002%, 0.004% and 0.006% at ss, tt and ff, fine 512, search deck of this bench on the
+# cells of commit af7c61e): the swing's growth after the kick pulls vreg down by up to 0.4 mV,
+# which recovers over about 3 ns.
 START_SETTLE_S = 4.0e-9
 # The band is only chosen from the band sweep's figures. From the operating point the tank at
-# band 0 is within 0.02% from 0.5 ns, and a band step settles within 1 ns (0.0014% at band 21, ss).
+# band 0 is within 0.02% from 0.5 ns, and a band step settles within 1 ns (0.0014% at band 21, ss,
+# same runs).
 BAND_START_S = 0.5e-9
 STEP_SETTLE_S = 1.0e-9
 # The band sweep's pulse comes at the first reference edge this long after its last window, so
 # that band 63, near 1.07 GHz at ss, still crosses once more before the pulse holds node A.
 PULSE_AFTER_WINDOW_S = 1.2e-9
 # Each fine code runs from its own operating point, because a fine step moves the rails'
-# current from the regulator: after a step from 0 to 341 at ss, f was still 0.024% low 6 ns later.
+# current from the regulator: after a step from 0 to 341 at ss, f was still 0.024% low 6 ns later
+# (stepped search deck, cells of commit af7c61e).
 BAND_TRIES = 2
 STOP_AFTER_WINDOW_S = 0.4e-9  # the fine runs need no pulse; their window needs one more crossing
 # The tank runs about 1.5% faster in one half of the reference period than in the other
