@@ -406,8 +406,13 @@ def operating_point(log_text):
     """{node: V} of the subcircuit nodes in the initial transient solution that ngspice prints."""
     if "Initial Transient Solution" not in log_text:
         return {}
+    lines = log_text.split("Initial Transient Solution", 1)[1].splitlines()
+    header = [index for index, line in enumerate(lines[:8]) if line.split() == ["Node", "Voltage"]]
+    if not header:
+        return {}
     nodes = {}
-    for line in log_text.split("Initial Transient Solution", 1)[1].splitlines()[3:]:
+    # the table starts after the header line and its underline
+    for line in lines[header[0] + 2:]:
         fields = line.split()
         if not fields:
             if nodes:

@@ -423,6 +423,21 @@ class Deck(unittest.TestCase):
         self.assertIn("v(xsampler_b.trim3)=0", text)
 
 
+class OperatingPointTable(unittest.TestCase):
+    # the layout of ngspice's table, as it prints it before a transient
+    LOG = ("Note: Dynamic gmin stepping completed\n\nInitial Transient Solution\n--------------------------\n\n"
+           "Node                                   Voltage\n----                                   -------\n"
+           "vss                                          0\nxosc.xbias.nd1                        0.3125\n"
+           "xosc.xreg.vfb                         0.34\nvdd#branch                         -0.0014\n\n"
+           "xosc.late                             0.1\n")
+
+    def test_the_subcircuit_nodes_are_read(self):
+        self.assertEqual(tuning.operating_point(self.LOG), {"xosc.xbias.nd1": 0.3125, "xosc.xreg.vfb": 0.34})
+
+    def test_a_log_without_the_table_gives_nothing(self):
+        self.assertEqual(tuning.operating_point("Initial Transient Solution\nend_time = 1e-9\n"), {})
+
+
 class OperatingPointTries(unittest.TestCase):
     def setUp(self):
         import tempfile
