@@ -50,7 +50,7 @@ def case_deck(name):
                                              f"cap_scale={setting['cap_scale']} wire_ff=0.15")
     text = replace_line(text, ".param band_from=", f".param band_from={band_from} band_to={band_to} fine={fine} change=8n")
     text = replace_line(text, ".temp ", f".temp {setting['temp']}")
-    text = replace_line(text, ".tran ", f".tran {setting['step']} 26.00037n 0 {setting['step']} uic")
+    text = replace_line(text, ".tran ", f".tran {setting['step']} 26.00037n 0 {setting['step']}")
     return text
 
 

@@ -18,7 +18,7 @@ dorilo_osc re-band settling, a bank bit turning off at ss 125 C
 * SUPPLY AND CODES
 vvss vss 0 0
 vdd vdd vss {vdd}
-ven osc_en vss pulse(0 {vdd} 50p 25p 25p 1 2)
+ven osc_en vss {vdd}
 vband0 band0 vss pwl(0 {vdd*bit(band_from,0)} {change} {vdd*bit(band_from,0)} {change+25p} {vdd*bit(band_to,0)})
 vband1 band1 vss pwl(0 {vdd*bit(band_from,1)} {change} {vdd*bit(band_from,1)} {change+25p} {vdd*bit(band_to,1)})
 vband2 band2 vss pwl(0 {vdd*bit(band_from,2)} {change} {vdd*bit(band_from,2)} {change+25p} {vdd*bit(band_to,2)})
@@ -80,12 +80,15 @@ cw_fine8 fine8 vss {wire_ff*cap_scale*1e-15}
 cw_fine9 fine9 vss {wire_ff*cap_scale*1e-15}
 
 * START AND STEPS
-* From zero with uic and a kick on node A, as in the tuning bench. Steps of 4 ps resolve the
-* output buffer's edges; longer ones stopped ngspice with "timestep too small". The stop time is
-* kept off the step grid, because at ff with 2 ps steps ngspice stopped at exactly 26 ns the same way.
-.ic v(a_p)=0.3 v(a_n)=0
-.options method=trap abstol=1e-10 vntol=1e-5
-.tran 4p 26.00037n 0 4p uic
+* From the DC operating point with osc_en high, so the bias and vreg have settled before the tank
+* starts, and node A held apart by its initial condition until t = 0 (no uic), as in the tuning
+* bench. Steps of 4 ps resolve the output buffer's edges; longer ones stopped ngspice with "timestep
+* too small". The stop time is kept off the step grid, because at ff with 2 ps steps ngspice stopped
+* at exactly 26 ns the same way.
+.ic v(a_p)=0.38 v(a_n)=0.08
+* 100 MOhm on every node, as in the loop bench: without it gmin and source stepping both failed at ss 125 C
+.options method=trap abstol=1e-10 vntol=1e-5 noopiter itl1=500 rshunt=1e8
+.tran 4p 26.00037n 0 4p
 
 * FREQUENCY BEFORE, 0.5 NS AFTER, AT THE NEXT PULSE AND LONG AFTER THE CHANGE
 * The band changes just after a pulse, so the next pulse comes 4 ns later. f_after is the first
