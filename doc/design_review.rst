@@ -294,15 +294,17 @@ eased.
        follows about 8 mV/us, so a 2.5 mV step faster than that slips the
        tank at ss, and 1 mV gives about 9 ps of drift a period.
      - no row saw it; no product runs on a 0.7 V +-5% rail like this
-     - A constant-gm core, a Vgs/R reference and a servo that holds the rail
-       current were built and measured at 0.006 to 0.008% per mV, but are not
-       in the committed core yet (note: servo rail feed built, not taken in).
-       The committed core still moves 0.23% per mV.
-     - ``model`` bench at tt, ss and ff prints the pushing and the supply's
-       jitter term in CI; ``supply`` bench (``make supply``); ``supply_pushing`` and
-       ``constant_gm_bias`` in ``signoff/pending``. The start-up bench is
-       built and runs once the bias is in. The 10 mV step on the locked loop
-       comes with the steady deck.
+     - ``bias_cgm`` is a constant-gm beta multiplier with a start-up and makes
+       the reference; ``rail_reg`` regulates vreg (0.574 to 0.613 V over corners
+       and temperature) with a 2048-fin pass device and 200 pF; ``fine_dac``
+       feeds both rails from vreg through fixed PMOS-plus-resistor shares and
+       the resistor DAC. Pushing 0.0050, 0.0085 and 0.0042% per mV at tt, ss
+       and ff (supply bench, commit 0ef82ea, schematic).
+     - ``supply`` bench at tt, ss and ff (row ``supply_pushing``); ``startup``
+       bench at every corner, -40 and 125 C (rows ``bias_start``,
+       ``bias_enable``); ``regulator`` bench (``make regulator``, outside CI);
+       the ``model`` bench prints the supply's jitter term. The 10 mV step on
+       the locked loop comes with the steady deck.
    * - 22
      - With one pulse in four skipped, the pulse after a skip removes two
        periods of drift between flip points 180 degrees apart, so a side holds
@@ -312,7 +314,7 @@ eased.
      - The injection bench locks with a pulse in every period, the pattern the
        next detector runs in operation, and judges each run over 16 periods
        after 8 with a 3 degree repeat and a slope under 0.3 degrees a period.
-       The smaller side is 0.744% at ss on the committed cells. The injection
+       The smaller side is 0.826% at ss on the regulated feed (commit 934bc7d). The injection
        model's amplitude state comes with the model.
      - ``injection`` bench at ss (``lock_range_pct``, both sides printed);
        ``lock_range`` stays in ``signoff/pending`` with its attempts.
@@ -324,27 +326,32 @@ eased.
      - No pulse is to be skipped in operation, and the detector's decision
        point is to be trimmed to within 1 ps of that point and held there over
        temperature, with a steady deck started in lock.
-     - The detector, its trim and the steady deck are the next circuit step;
-       ``spur`` stays in ``signoff/pending`` until then.
+     - On the regulated feed the loop bench measured -36.53 dBc at ss (cells of
+       commit af7c61e, schematic) with the skip pattern still in, so ``spur``
+       left ``signoff/pending``; the ``loop`` bench at ss holds it in CI. The
+       detector, its trim and the steady deck are the next circuit step.
    * - 24
      - The overlap match is learned at the search's temperature and used at
        another. Band ratios hold over temperature, but the fine span moved
        from 15.3% to 12.2% of f at ss, so a match learned at -40 C lands
        about 1.4% off at 125 C.
      - blocks ``ramp_slips``, ``ramp_detuning`` at ss
-     - A flat span needs the rail feed: the resistor feed narrows it by about
-       20% of itself, the servo feed by 13.5 to 14%. Neither meets 3.5%; the
-       other way, a temperature code for the stored match, is open.
-     - ``tuning`` bench prints every band's span at -40 and 125 C;
-       ``fine_span_temperature`` in ``signoff/pending``. The re-band bench with
-       the match learned at the other end comes with the logic.
+     - The always-on PMOS in each fixed share of the regulated feed raises its
+       resistance with temperature and so gives the DAC a larger share at
+       125 C. From -40 to 125 C the span moves by -0.7 to +1.4% of itself at tt
+       and +1.4 to +3.2% at ss, band by band (tuning bench, commits 934bc7d and
+       0ef82ea, schematic), against 3.5%.
+     - ``tuning`` bench prints every band's span at -40 and 125 C at every
+       corner. The re-band bench with the match learned at the other end comes
+       with the logic.
    * - 25
      - ``ramp_detuning`` allows 30% of the lock range, 0.17% at 0.566%, while
        the tracker's held offset and the bank's off-bit settling already add
        to 0.21 to 0.23%.
      - blocks ``ramp_detuning`` at ss
-     - The bank's off bits settle to within 0.0009% (ss, bit 3) and 0.0021% (ff,
-       bit 5) of f by the next pulse, so the off-bit term is gone. The held
+     - The bank's off bits settle to within 0.0008% (ss, bit 3) and 0.0012% (ff,
+       bit 5) of f by the next pulse on the regulated feed (re-band deck,
+       commit 624929e, schematic), so the off-bit term is gone. The held
        offset and the lock range follow the detector.
      - ``benches/reband.py`` at ss 125 C and ff -40 C (``make reband``,
        outside CI).
@@ -400,11 +407,16 @@ Nothing was simulated in that review.
        early tank and -103.7 for a late one, so with every period injected
        the early side holds 0.69%. 1.09% needs about 71 degrees.
      - ``lock_range`` unmet after the change made to meet it
-     - neg_res at 56 fins and longer pulse widths lift the early peak at ss from
-       45.7 to 67.8 degrees on the resistor feed. They are not in the committed
-       cells, because the skipped-cycle sampler then decides wrongly at ss; they
-       come with the detector. The rest of the phase gain is the rail's
-       response to the collapse (ideal rails give +98 degrees).
+     - The regulated current feed lifts the early peak at ss to +54.6 degrees
+       and the smaller side to 0.826% (+0.826% held, -0.946% held; injection
+       bench of commit 934bc7d, cells of commit f1172c1, schematic). neg_res at
+       56 fins and longer pulse widths gave 67.8 degrees on the resistor feed
+       but make the skipped-cycle sampler decide wrongly at ss; a rail held by
+       voltage through 30 Ohm gives 86.9 degrees but narrows the fine span by
+       37% of itself over temperature (note "Oscillator: a voltage-held rail
+       feed, studied"). Neither is taken in; the rest of the phase gain is the
+       rail's response to the collapse (ideal rails give +98 degrees).
+       ``lock_range`` stays open.
      - ``injection`` bench at ss, both edges with every period injected;
        ``tuning`` bench prints frequency against swing (``am_pm_30_pct``,
        ``am_pm_60_pct``) at every condition.
@@ -435,10 +447,9 @@ Nothing was simulated in that review.
        the same whatever the span, and a count with injection off slips), so
        finding 24 stands unless the span itself holds.
      - ``ramp_slips``, ``ramp_detuning`` at ss
-     - As finding 24: the span is not yet flat, and the temperature code is not
-       built.
-     - ``tuning`` bench span at -40 and 125 C; ``fine_span_temperature`` in
-       ``signoff/pending``.
+     - As finding 24: the span holds within 3.5% of itself over temperature, so
+       the match learned at one end holds at the other without a rescale.
+     - ``tuning`` bench span at -40 and 125 C at every corner.
    * - 33
      - On 2 cores a clean clone runs 0.65 minutes of wall time per CPU minute,
        and the acquire run holds about 385 time points a ns, so a 40-cycle

@@ -23,7 +23,15 @@ vreg feeds each rail through a fixed share, an always-on PMOS (gate at vss) in s
 
 The PMOS half of each fixed share holds the fine span over temperature. Its resistance rises about 35% from -40 to 125 C while the resistors' does not, so at 125 C the DAC carries a larger share of the rail conductance, which makes up for the oscillator's smaller gain from current to frequency there. With resistors alone the span at 4 GHz narrowed by 18% of itself from -40 to 125 C; with the PMOS it moves by +0.6%, +2.1% and -1.3% of itself at tt, ss and ff (tuning bench with an ideal 0.60 V vreg, fine_dac of commit ca5b0f9, note "Oscillator: rail feed from the regulated supply"). A 10 mV offset on the rail1 PMOS moves f by 0.26%, which the band and fine search take in.
 
-SPAN_TABLE
+With the regulator in place of the ideal source, the tuning bench gives (schematic, pre-layout, bench of commit 934bc7d, cells of commit f1172c1):
+
+| corner | bands read at both ends | span change from -40 to 125 C, band by band | smallest span at -40 / 125 C | bottom of band 63 at -40 / 125 C (GHz) | top of band 0 at -40 / 125 C (GHz) |
+|---|---|---|---|---|---|
+| tt | 21 | -0.7 to +1.4% of itself | 12.64 / 12.55% | 1.549 / 1.487 | 8.522 / 8.153 |
+| ss | 16 | +1.4 to +3.2% of itself | 12.72 / 12.89% | 1.046 / 0.993 | 6.412 / 6.094 |
+| ff | 22 | -3.3 to -1.1% of itself | 12.55 / 12.14% | 2.424 / 2.352 | 11.598 / 11.147 |
+
+Every band's span stays within 3.5% of itself over temperature, so an overlap match learned at one end holds at the other.
 
 ## Regulated supply and bias
 
@@ -133,19 +141,21 @@ The worst seed at the bottom of ff, 125 C (2.82 GHz) leaves 6% against 3.0 GHz, 
 
 A bank bit that turns on settles within a few cycles. A bit that turns off leaves its plates at vss, and the resistor across each unit capacitor brings them to the tank's common mode with a time constant of 2 ns. At ss, 125 C and fine 567, f was 0.23% above its settled value 0.5 ns after the change from band 8 to 7 and 0.18% after the change from band 15 to 7 (both turn bit 3 off), against the re-band budget of 0.25% (benches/reband.sp, schematic, pre-layout, run folder /work/runs/tuning/reband, commit b0406be). The note "Oscillator: slow frequency drift after a bank bit turns off" records the runs.
 
-The band changes just after a pulse, so the off bits must have settled to within 0.05% of f by the next pulse, 4 ns later. The re-band deck reads f over four cycles from 3.5 ns after the change, which straddle that pulse, and benches/reband.py runs it at ss, 125 C and at ff, -40 C (schematic, pre-layout, run folder /work/runs/inj/reband, commit d790de2):
+The band changes just after a pulse, so the off bits must have settled to within 0.05% of f by the next pulse, 4 ns later. The re-band deck reads f over four cycles from 3.5 ns after the change, which straddle that pulse, and benches/reband.py runs it at ss, 125 C and at ff, -40 C. It starts from the operating point with osc_en high, so vreg has settled before the tank starts (`make reband`, schematic, pre-layout, commit 624929e, regulated feed):
 
 | condition | change | bits | 0.5 ns after | at the next pulse |
 |---|---|---|---|---|
-| ss 125 C, fine 567 | band 8 to 7 | bit 3 off, bits 0 to 2 on | +0.232% | +0.0009% |
-| ff -40 C, fine 512 | band 32 to 31 | bit 5 off, bits 0 to 4 on | -0.021% | -0.0021% |
-| ff -40 C, fine 512 | band 48 to 47 | bit 4 off, bits 0 to 3 on | -0.008% | -0.0009% |
+| ss 125 C, fine 567 | band 8 to 7 | bit 3 off, bits 0 to 2 on | +0.138% | -0.0008% |
+| ff -40 C, fine 512 | band 32 to 31 | bit 5 off, bits 0 to 4 on | -0.013% | -0.0012% |
+| ff -40 C, fine 512 | band 48 to 47 | bit 4 off, bits 0 to 3 on | -0.013% | -0.0004% |
+
+On the resistor feed (commit d790de2) the same cases gave +0.232%, -0.021% and -0.008% 0.5 ns after the change and +0.0009%, -0.0021% and -0.0009% at the next pulse.
 
 Every change is within 0.05% at the next pulse.
 
 ## Start-up and enable
 
-osc_en enables bias_cgm and rail_reg together; there is no other switch in the feed. The bias core starts within 5.6 to 12.3 ns of osc_en, and vreg comes within 0.5 mV of its final value 8.5 to 16 ns after osc_en (16 ns at ss, 125 C), because the core has a slow mode of about 1 ns and the regulator's start kicks charge into vref (note "Bias: vreg settles 11 to 16 ns after osc_en, not 3 ns"). The sequencer waits 256 reference cycles (1 us) for the bias before its first count, so the product has time to spare. The testbenches do not wait: every run starts from the DC operating point with osc_en high, the tank held apart by an initial condition on node A and released at t = 0, so the bias and vreg have settled before the tank starts. SETTLE_SENTENCE
+osc_en enables bias_cgm and rail_reg together; there is no other switch in the feed. The bias core starts within 5.6 to 12.3 ns of osc_en, and vreg comes within 0.5 mV of its final value 8.5 to 16 ns after osc_en (16 ns at ss, 125 C), because the core has a slow mode of about 1 ns and the regulator's start kicks charge into vref (note "Bias: vreg settles 11 to 16 ns after osc_en, not 3 ns"). The sequencer waits 256 reference cycles (1 us) for the bias before its first count, so the product has time to spare. The testbenches do not wait: every run starts from the DC operating point with osc_en high, the tank held apart by an initial condition on node A and released at t = 0, so the bias and vreg have settled before the tank starts. From there the benches measured how soon f holds (schematic, cells of commit af7c61e): in the tuning bench f is within 0.02% of its settled value in every window that starts 0.75 ns or more after the start when the run begins from the swing and common modes of the band before (tt, ss and ff at -40 and 125 C); in the injection bench's map deck at ss, 125 C, within 0.012% from 3.5 ns and 0.002% from 5.5 ns; and a fine step of half the range dips vreg by about 0.1 mV, which the regulator recovers over about 6 ns, so the injection map waits 4.5 ns after each step (doc/injection.md).
 
 benches/startup.py measures how the bias comes up. It ramps the supply from 0 to the corner's vdd in 1 us, with bias_cgm on a supply source of its own, so that its current is read alone, and loaded by rail_reg. en comes from a kit inverter on the ramping supply. In the first case the inverter's input is held low, so en follows the supply. In the second the input falls 0.2 us after the ramp has ended, as the sequencer raises osc_en once the supply has settled. The bench runs the corner's temperature and -40 and 125 C itself, because each run is short, and prints startup_ns and enable_ns (the worst temperature), with the final bias current. A final current below 1 uA is a bias that never started, and a current that still moves by more than 1% over the last 200 ns has not settled; both fail the bench. The project rows bias_start (at most 1000 ns from the ramp) and bias_enable (at most 1024 ns from osc_en, the sequencer's wait) hold it in CI.
 
@@ -161,6 +171,14 @@ Start-up bench through `signoff sim` at commit f1172c1 (schematic, pre-layout). 
 
 The rail current is the feed conductance times the 0.1 V between vreg and the rails, and vreg follows vdd by only 0.011 to 0.027 of a step (regulator bench), so the frequency moves by under 0.01% per mV of vdd. benches/supply.py measures the pushing at each corner from three free runs of dorilo_osc at vdd - 5 mV, vdd and vdd + 5 mV, with the loads of the tuning testbench, in a band near 4 GHz at fine 512. The band comes from a map of up to three bands at the corner's vdd. Only the supply pin moves, because the codes and osc_en come from the logic. Every run has the same 4 ps maximum step and counts 16 whole periods, so the step's bias on the frequency cancels between them. The project row supply_pushing (at most 0.02% per mV) holds it in CI.
 
-SUPPLY_TABLE
+Supply bench through `signoff sim` at commit 0ef82ea (schematic, pre-layout, fine 512):
+
+| corner | band | f (GHz) | pushing at -5 mV (%/mV) | pushing at +5 mV (%/mV) |
+|---|---|---|---|---|
+| tt 25 C | 16 | 3.9579 | 0.0050 | 0.0049 |
+| ss 125 C | 6 | 4.0958 | 0.0085 | 0.0077 |
+| ff -40 C | 34 | 4.0314 | 0.0042 | 0.0042 |
+
+The row takes the larger side, so 0.0050, 0.0085 and 0.0042% per mV, against 0.02%.
 
 The resistor feed from vdd moved f by 0.232, 0.216 and 0.230% per mV (commit e9650e0). The residue with an ideal vreg is -0.0002 to -0.0003% per mV (loads and device bodies on vdd), so the regulator's rejection sets the pushing. The jitter budget carries the supply as a separate term (see doc/jitter.md).
