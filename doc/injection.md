@@ -49,6 +49,21 @@ With a pulse in every period the smaller side of the range sets lock_range_pct. 
 
 lock_range_pct is 0.744 against the specification's 1.0%, and the bench took 770.7 CPU seconds (map, curve and four locked runs). The curve of the same run peaks at +45.7 and -109.5 degrees, does no work at +6.4 degrees (3.97 ps) and leaves at most 3.16% of the swing on node A. It predicts 0.705% for a pulse every period, and the held run at +0.744% removes 48 degrees a period, a little more than the single-pulse peak. Note that the low side's lost run did not slip. Its edge is set by how fast the ringing dies within the window, so a longer window would move it out, but the high side is the smaller one either way. Holding 1.0% on the high side needs 65 degrees from each pulse, so the early peak of the curve must grow by about 18 degrees.
 
+### On the regulated feed
+
+The same bench on the regulated feed (bench of commit 934bc7d, cells of commit f1172c1, ss, code 10, schematic, pre-layout, run outside `signoff` with the header and netlist that `signoff sim` wrote, so without its time-out):
+
+| run | band, fine | detuning | repeat error (deg) | slope (deg a period) | within 3 deg from period | held |
+|---|---|---|---|---|---|---|
+| lock_high_0 | 4, 521 | +0.826% | 0.01 | -0.000 | 0 | yes |
+| lock_high_1 | 4, 525 | +0.875% | 177.82 | +7.223 | | no |
+| lock_low_0 | 4, 373 | -1.094% | 17.37 | +0.022 | | no |
+| lock_low_1 | 4, 377 | -1.040% | 7.61 | -0.006 | 14 | no |
+| lock_low_2 | 4, 384 | -0.946% | 1.53 | -0.001 | 7 | yes |
+| lock_low_3 | 4, 381 | -0.986% | 3.13 | -0.003 | 9 | no |
+
+lock_range_pct is 0.826 (high side; low side 0.946%). The curve peaks at +54.6 and -152.1 degrees, does no work at +5.4 degrees (3.31 ps), leaves at most 3.17% of the swing on node A and predicts 0.842% for a pulse every period. The regulated feed holds the rails stiffer through the collapse than the resistor feed, which took 9 degrees off the phase gained while the swing recovers; the early peak still needs about 71 degrees for 1.09%. The bench took 3,044 CPU seconds on a loaded 8-core machine: each locked run of 103 ns took 390 to 450 s, against about 130 s on the resistor feed.
+
 Earlier runs used the gated pattern and a looser judgement (two compared cycles after three settling cycles, with a 30 degree repeat). They are kept for the record.
 
 | run | core and switches | code | held high | slipped high | held low | slipped low | lock_range_pct | cpu_s |
