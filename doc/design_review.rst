@@ -365,7 +365,8 @@ eased.
        35 CPU s a corner, the supply term about 13 s); the loop's time points and
        the specification's two runs come with the detector step.
      - CI time and CPU in the README; ``ci_budget`` in ``signoff/pending``
-       while it is missed.
+       while it is missed. With the regulated feed a clean clone of commit
+       19e1298 took 71 minutes and 362 CPU minutes on 8 cores.
    * - 27
      - The crossings (slow and cold, fast and hot at low supply, passives
        against transistors) were never run, and the divider only at 4 GHz.

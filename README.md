@@ -22,28 +22,30 @@ ref_in -> ref_buffer --clk_ref--> pulse_gen --pulse--> inj_switch (across node A
 
 ## Results
 
-Every figure is from the schematic (pre-layout) on transistors, or from the jitter estimate built on it, and names the run that made it. The CI run of commit f3b437d is a run of `.ci/run` on a clean clone of that commit. Run folders under /work/runs are the design runs behind the documents in doc/, which give the details. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+Every figure is from the schematic (pre-layout) on transistors, or from the jitter estimate built on it, and names the run that made it. The CI run of commit 19e1298 is a run of `.ci/run` on a clean clone of that commit. The documents in doc/ give the details. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 | row | figure | limit | corner | kind | run |
 |---|---|---|---|---|---|
-| band_low | 0.863 / 0.978 GHz (ss -40 / 125 C), 1.412 / 1.567 (tt), 2.386 / 2.584 (ff) | at most 3.0 | every corner, -40 and 125 C | transistors, tuning bench | CI run of commit f3b437d (tuning bench) |
-| band_high | 5.425 / 5.958 GHz (ss), 7.962 / 8.553 (tt), 11.67 / 12.19 (ff) | at least 4.5 | as above | as above | as above |
-| band_overlap | 59.4 / 54.0% (ss), 77.0 / 72.0 (tt), 86.6 / 83.4 (ff) | at least 30 | as above | as above | as above |
-| band rows with doubled wire load (stretch) | low 2.582 GHz at worst (ff 125 C), high 5.299 GHz at worst (ss -40 C), overlap 53.0% at worst (ss 125 C) | as above | as above, wire_ff 0.30 | as above | as above |
-| lock_range | 0.744% (high side; low side 0.980%), with a pulse in every period: not met | at least 1.0 | ss | transistors, injection bench | CI run of commit f3b437d (every period; the loop itself still skips one pulse in four) |
-| lock_typical | 15 cycles | at most 20 cycles | tt | transistors, logic co-simulated | CI run of commit f3b437d (loop bench) |
-| lock | 15 cycles (tt), 16 (ss), 15 (ff); from -90 degrees 15, 16 and 15 | at most 20 cycles | every corner | as above | CI run of commit f3b437d; -90 degree runs in doc/loop.md |
-| spur | -30.6 dBc at 62.5 MHz: not met | at most -35 | ss | transistors, locked tail of the acquire run | CI run of commit f3b437d (loop bench) |
-| power | 0.99 mW | at most 12 mW | tt | transistors, locked tail | as above |
-| duty_low, duty_high | 49.06% and 51.18%, 30 seeds | 47 to 53% | ss | transistors, real oscillator under mismatch | CI run of commit f3b437d (buffer bench) |
-| jitter | 0.78 ps (tt), 1.27 (ss), 0.59 (ff) | at most 4.0 ps | every corner | estimate: impulse sensitivity and .noise with injection shaping | CI run of commit f3b437d (model bench, benches/jitter.py) |
+| band_low | 1.046 / 0.993 GHz (ss -40 / 125 C), 1.549 / 1.487 (tt), 2.424 / 2.352 (ff) | at most 3.0 | every corner, -40 and 125 C | transistors, tuning bench | CI run of commit 19e1298 (tuning bench) |
+| band_high | 6.412 / 6.094 GHz (ss), 8.522 / 8.153 (tt), 11.60 / 11.15 (ff) | at least 4.5 | as above | as above | as above |
+| band_overlap | 55.7 / 56.7% (ss), 72.2 / 71.2 (tt), 83.1 / 81.2 (ff) | at least 30 | as above | as above | as above |
+| band rows with doubled wire load (stretch) | low 2.422 GHz at worst (ff -40 C), high 5.954 GHz at worst (ss 125 C), overlap 54.7% at worst (ss -40 C) | as above | as above, wire_ff 0.30 | as above | as above |
+| lock_range | 0.826% (high side; low side 0.946%), with a pulse in every period: not met | at least 1.0 | ss | transistors, injection bench | CI run of commit 19e1298 (every period; the loop itself still skips one pulse in four) |
+| lock_typical | 18 cycles | at most 20 cycles | tt | transistors, logic co-simulated | CI run of commit 19e1298 (loop bench) |
+| lock | 18 cycles (tt), 14 (ss), 13 (ff) | at most 20 cycles | every corner | as above | as above |
+| spur | -36.45 dBc at 62.5 MHz | at most -35 | ss | transistors, locked tail of the acquire run | as above |
+| power | 1.22 mW | at most 12 mW | tt | transistors, locked tail | as above |
+| duty_low, duty_high | 49.24% and 51.02%, 30 seeds | 47 to 53% | ss | transistors, real oscillator under mismatch | CI run of commit 19e1298 (buffer bench) |
+| jitter | 0.79 ps (tt), 1.20 (ss), 0.60 (ff) | at most 4.0 ps | every corner | estimate: impulse sensitivity and .noise with injection shaping | CI run of commit 19e1298 (model bench, benches/jitter.py) |
 | jitter_stretch | as jitter | at most 3.0 ps | every corner | as jitter | as jitter |
 | logic_reset | 0 unknown outputs | 0 | (logic) | RTL in Icarus | logic bench |
 | model_agreement, ramp_slips, ramp_detuning, model_start, model_lock, logic_bench, logic_scenarios, flow rows | not built yet | | | | |
 
-The oscillator core, the injection, the jitter budget and the loop runs are described in doc/oscillator.md, doc/injection.md, doc/jitter.md and doc/loop.md, and the mismatch reach of every seed at tt and ff in doc/mismatch.md (generated by `make mismatch`; all 30 seeds reach every target on commit 3278ba4). The design review and its covering runs are in doc/design_review.rst. The phase noise by source at tt is plotted in doc/plots/phase_noise_tt.png.
+Project rows, in the same CI run: supply_pushing 0.0050, 0.0085 and 0.0042% per mV at tt, ss and ff (supply bench, at most 0.02); bias_start 660.7, 706.7 and 630.4 ns from the supply ramp (startup bench, worst temperature, at most 1000); bias_enable 10.3, 12.3 and 8.6 ns from osc_en (at most 1024). The supply's jitter term is 0.015, 0.024 and 0.013 ps at 10 nV/rtHz (model bench).
 
-`.ci/run` on a clean clone of commit f3b437d beside the shared folder, with an empty HOME, on a quiet 8-core machine, took 25 minutes and 113 CPU minutes in all (loop 1,075, 870 and 1,278 CPU s at tt, ss and ff; tuning 934 s over its 12 conditions; injection 785 s; buffer 617 s; model 186 to 240 s a corner; the fault's tuning runs 112 s of wall time). It ended SIGNOFF OPEN: every row met before was met with the same figures, the fault `bank_msb_copied` was caught, and every failing item was on the pending list. It was not timed on 2 cores. signoff does not run the `supply` bench, since no row uses its figures (`make supply CORNER=...` runs it); the pushing at each corner is printed in CI by the model bench (0.232, 0.213 and 0.230% per mV at tt, ss and ff), which also prints the supply's jitter term (0.69, 0.64 and 0.70 ps at 10 nV/sqrt(Hz)).
+The oscillator core, the injection, the jitter budget and the loop runs are described in doc/oscillator.md, doc/injection.md, doc/jitter.md and doc/loop.md, and the mismatch reach of every seed at tt and ff in doc/mismatch.md (generated by `make mismatch`; all 30 seeds reach every target on commit 3278ba4, before the regulated feed, and it was not run again on it). The design review and its covering runs are in doc/design_review.rst. The phase noise by source at tt is plotted in doc/plots/phase_noise_tt.png.
+
+`.ci/run` on a clean clone of commit 19e1298 beside the shared folder, with an empty HOME, on an 8-core machine with light other work, took 71 minutes and 362 CPU minutes in all (loop 2,921, 2,383 and 3,427 CPU s at tt, ss and ff; tuning 2,996 s over its 12 conditions; injection 3,181 s; buffer 2,109 s; model 564, 448 and 696 s; startup 319 s and supply 330 s over their three corners; the fault's tuning runs 470 s of wall time). This is over the budget of 30 minutes and 135 CPU minutes, and would not finish within CI's 120 minutes on 2 cores; `ci_budget` in `signoff/pending` carries it. It ended SIGNOFF OPEN: every row met before was met, spur is now met, the fault `bank_msb_copied` was caught (band_low 3.037 GHz at ff -40 C), and every failing item was on the pending list.
 
 ## Commands
 

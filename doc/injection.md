@@ -62,7 +62,7 @@ The same bench on the regulated feed (bench of commit 934bc7d, cells of commit f
 | lock_low_2 | 4, 384 | -0.946% | 1.53 | -0.001 | 7 | yes |
 | lock_low_3 | 4, 381 | -0.986% | 3.13 | -0.003 | 9 | no |
 
-lock_range_pct is 0.826 (high side; low side 0.946%). The curve peaks at +54.6 and -152.1 degrees, does no work at +5.4 degrees (3.31 ps), leaves at most 3.17% of the swing on node A and predicts 0.842% for a pulse every period. The regulated feed holds the rails stiffer through the collapse than the resistor feed, which took 9 degrees off the phase gained while the swing recovers; the early peak still needs about 71 degrees for 1.09%. The bench took 3,044 CPU seconds on a loaded 8-core machine: each locked run of 103 ns took 390 to 450 s, against about 130 s on the resistor feed.
+lock_range_pct is 0.826 (high side; low side 0.946%). The curve peaks at +54.6 and -152.1 degrees, does no work at +5.4 degrees (3.31 ps), leaves at most 3.17% of the swing on node A and predicts 0.842% for a pulse every period. The regulated feed holds the rails stiffer through the collapse than the resistor feed, which took 9 degrees off the phase gained while the swing recovers; the early peak still needs about 71 degrees for 1.09%. The bench took 3,044 CPU seconds on a loaded 8-core machine, with six locked runs of 103 ns at 390 to 450 s each; the resistor feed's bench (commit f3b437d) took 1,788 s on the same loaded machine with four locked runs.
 
 Earlier runs used the gated pattern and a looser judgement (two compared cycles after three settling cycles, with a 30 degree repeat). They are kept for the record.
 

@@ -19,7 +19,7 @@ The bench integrates 10 kHz to 100 MHz with power-law segments and prints jitter
 
 ## Supply
 
-The rails are fed from vdd through resistors, so white noise on the supply pin becomes white frequency noise. Two more free runs at the chosen band and fine code, with the supply pin 5 mV below and 5 mV above the corner's vdd and everything else as in the search, give the pushing K in Hz/V. A supply density S_v then gives a free-running phase spectrum of K^2 S_v / f^2, which takes the same injection shaping as the oscillator's own noise before it is integrated. We take the supply noise at the core's supply pin as 10 nV/rtHz, white, for a quiet on-chip branch of vdd. Pushing is taken as flat up to 100 MHz, since the rails settle in about 0.2 ns.
+The rails are fed from vreg, which rail_reg holds against vdd, so only the regulator's leak of supply noise becomes white frequency noise. Two more free runs at the chosen band and fine code, with the supply pin 5 mV below and 5 mV above the corner's vdd and everything else as in the search, give the pushing K in Hz/V. A supply density S_v then gives a free-running phase spectrum of K^2 S_v / f^2, which takes the same injection shaping as the oscillator's own noise before it is integrated. We take the supply noise at the core's supply pin as 10 nV/rtHz, white, for a quiet on-chip branch of vdd. Pushing is taken as flat up to 100 MHz, since the rails settle in about 0.2 ns.
 
 The bench prints pushing_pct_per_mv, supply_ps_per_uv (integrated jitter for 1 uV/rtHz) and supply_jitter_ps (at 10 nV/rtHz). The supply is not part of jitter_ps, which keeps the meaning it has in the specification's row. The sum of both in power is printed on its own line as jitter_with_supply_ps. The two runs add about 14 CPU seconds, or 7% of the bench.
 
@@ -45,7 +45,17 @@ Supply term from benches/jitter.py at commit ebdb9d8 on the leaf cells of that c
 | ss | 5 | 118 | 0.2125 | 63.5 | 0.64 | 1.27 | 1.42 | 12.7 | 202.1 |
 | ff | 34 | 496 | 0.2295 | 69.8 | 0.70 | 0.59 | 0.91 | 13.2 | 237.3 |
 
-At 10 nV/rtHz the supply term is 0.64 to 0.70 ps, close to the whole budget without it at tt and ff and half of it at ss. At tt about 57 nV/rtHz, and at ss about 60 nV/rtHz, would take jitter_with_supply_ps to the specification's 4 ps.
+On the resistor feed, at 10 nV/rtHz the supply term was 0.64 to 0.70 ps, close to the whole budget without it at tt and ff and half of it at ss.
+
+With the regulated feed (CI run of commit 19e1298, model bench, schematic, estimated; CPU on a loaded 8-core machine):
+
+| corner | band | fine | pushing (%/mV) | sensitivity (ps per uV/rtHz) | supply at 10 nV/rtHz (ps) | jitter_ps (ps) | jitter_with_supply_ps (ps) | CPU of the supply runs (s) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 321 | 0.0050 | 1.505 | 0.015 | 0.788 | 0.788 | 16.2 | 564.3 |
+| ss | 6 | 334 | 0.0079 | 2.353 | 0.024 | 1.195 | 1.195 | 21.4 | 448.1 |
+| ff | 34 | 452 | 0.0042 | 1.299 | 0.013 | 0.597 | 0.598 | 25.7 | 695.9 |
+
+The supply term is now 0.013 to 0.024 ps at 10 nV/rtHz; at ss about 1.6 uV/rtHz of white supply noise would take jitter_with_supply_ps to the specification's 4 ps.
 
 ## Sources at tt
 
