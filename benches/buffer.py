@@ -217,6 +217,29 @@ def next_bands(spans, direction, count=CANDIDATES):
     return list(range(last + 1, min(BANDS, last + 1 + count)))
 
 
+def bend_of(code, measured, low, high):
+    """Bow of a band's fine curve, k in s = x + k x (1 - x), from one point near the middle of its span.
+
+    x is the code as a share of the fine range and s the frequency as a share of the band's span.
+    Near either end the point says nothing of the bow, and None is returned.
+    """
+    place = code / FINE_TOP
+    if not 0.1 <= place <= 0.9 or not high > low:
+        return None
+    return ((measured - low) / (high - low) - place) / (place * (1.0 - place))
+
+
+def bent_code(code, bend):
+    """Fine code whose frequency is the one that code gives on a straight line, on a curve of that bow."""
+    share = code / FINE_TOP
+    if abs(bend) < 1e-9:
+        place = share
+    else:
+        # bend x^2 - (1 + bend) x + share = 0, the root inside the fine range
+        place = ((1.0 + bend) - np.sqrt((1.0 + bend) ** 2 - 4.0 * bend * share)) / (2.0 * bend)
+    return int(np.clip(round(place * FINE_TOP), 0, FINE_TOP))
+
+
 def refine(code, measured, target, low, high):
     """Next fine code from one measured point and the fine ends of its band (secant on the near side)."""
     if measured < target:
@@ -535,13 +558,23 @@ def duty_bench(settings):
                                                         for band, frequency in sorted(plan.items())), flush=True)
     cpu = nominal.cpu
     results, failures = {}, []
+    # The first duty run of a seed takes its fine code from a straight line between the band's fine
+    # ends, and the fine curve bows above that line: in the middle of the span it landed 0.6 to 0.9%
+    # above the target at ss, past the tolerance, so that most seeds needed a second duty run. Each
+    # seed's code is bent by the median bow of the seeds before it, read from their last duty runs.
+    bends = []
     with open(folder / "duty.csv", "w") as table:
         table.write("seed,band,fine,frequency_ghz,duty_pct,runs,cpu_s\n")
         for seed in SEEDS:
             runner = Seed(seed, folder, settings, text, TARGET_HZ)
             try:
                 band, fine, spans = runner.search(first, plan)
+                if bends:
+                    fine = bent_code(fine, float(np.median(bends)))
                 duty, frequency, fine = runner.duty(band, fine, spans, settings["vdd"])
+                bend = bend_of(fine, frequency, *spans[band])
+                if bend is not None:
+                    bends.append(bend)
                 results[seed] = duty
                 table.write(f"{seed},{band},{fine},{frequency / 1e9:.4f},{duty:.3f},{runner.runs},{runner.cpu:.1f}\n")
             except (spice.BenchError, ValueError) as error:

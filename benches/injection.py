@@ -97,7 +97,12 @@ CHECK_CYCLES = 16
 HOLD_REPEAT_DEG = 3.0
 SLOPE_CYCLES = 8
 HOLD_SLOPE_DEG = 0.3
-LOCK_STEP_S = 2.5e-12
+# The locked runs are timed by their longest step. With steps of 4 ps against 2.5 ps the run took 150
+# CPU s against 240, and the trapezoidal rule's own phase lag slowed the tank by 0.06% at fine 384, as
+# it does in the run's free window that the detuning is read from: the detuning moved from -0.946 to
+# -1.003% and the run's repeat from 1.53 to 3.82 degrees, ringing about the same settled phase to
+# within half a degree (ss, band 4, cells of commit f1172c1); at +0.77% both held with no repeat error.
+LOCK_STEP_S = 4e-12
 SKIP_SLOT = 1  # gated pattern: the first skipped pulse follows the first injected one
 BRACKET_PCT = 0.05  # first step from the predicted edge, and the widest bracket kept
 LOCK_RUNS_MAX = 5  # a side
@@ -742,18 +747,25 @@ class Tuning:
         return strobe_phase(whole, clear, 1.0 / REFERENCE_HZ), float(clear)
 
     def add(self, band, fine, hz):
-        """A free-running frequency measured at another code, which refines the band's map."""
+        """A free-running frequency read in a locked run, at another code of a mapped band."""
         self.extra.setdefault(band, {})[fine] = hz
 
-    def points(self, band):
-        table = dict(zip(MAP_CODES, self.maps[band]))
-        table.update(self.extra.get(band, {}))
-        codes = sorted(table)
-        return codes, [table[code] for code in codes]
+    def points(self, band, target_hz):
+        """The band's map, scaled to the locked run's reading nearest the target where there is one.
+
+        The locked runs take longer steps than the map, and the trapezoidal rule's phase lag slows
+        their tank by about 0.06%, so their readings move the map as a whole rather than join it.
+        """
+        hz = np.asarray(self.maps[band], dtype=float)
+        readings = self.extra.get(band)
+        if readings:
+            nearest = min(readings, key=lambda code: abs(readings[code] - target_hz))
+            hz = hz * readings[nearest] / np.polyval(np.polyfit(MAP_CODES, hz, len(MAP_CODES) - 1), nearest)
+        return list(MAP_CODES), list(hz)
 
     def code(self, target_hz):
         for band in sorted(self.maps, key=lambda band: self.centring(band, target_hz)):
-            fine = fine_for(*self.points(band), target_hz)
+            fine = fine_for(*self.points(band, target_hz), target_hz)
             if fine is not None:
                 return band, fine
         while len(self.maps) < MAP_BANDS_MAX:

@@ -217,5 +217,31 @@ class Decks(unittest.TestCase):
         self.assertIn(".tran 4.0000e-12 5.000000e-09 0 4.0000e-12\n", text)
 
 
+class FineBow(unittest.TestCase):
+    def curve(self, place, bend, low=4.0e9, high=4.6e9):
+        return low + (high - low) * (place + bend * place * (1 - place))
+
+    def test_bend_read_back(self):
+        code = 400
+        measured = self.curve(code / buffer.FINE_TOP, 0.25)
+        self.assertAlmostEqual(buffer.bend_of(code, measured, 4.0e9, 4.6e9), 0.25, places=6)
+
+    def test_bend_unread_near_the_ends(self):
+        self.assertIsNone(buffer.bend_of(50, 4.05e9, 4.0e9, 4.6e9))
+        self.assertIsNone(buffer.bend_of(1000, 4.59e9, 4.0e9, 4.6e9))
+
+    def test_bent_code_lands_on_the_straight_line_frequency(self):
+        for straight in (100, 400, 700, 950):
+            code = buffer.bent_code(straight, 0.25)
+            wanted = 4.0e9 + 0.6e9 * straight / buffer.FINE_TOP
+            self.assertLess(abs(self.curve(code / buffer.FINE_TOP, 0.25) - wanted), 0.6e9 / buffer.FINE_TOP)
+            self.assertLessEqual(code, straight)
+
+    def test_no_bend_keeps_the_code(self):
+        self.assertEqual(buffer.bent_code(512, 0.0), 512)
+        self.assertEqual(buffer.bent_code(0, 0.3), 0)
+        self.assertEqual(buffer.bent_code(buffer.FINE_TOP, 0.3), buffer.FINE_TOP)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -442,5 +442,32 @@ class RunStart(unittest.TestCase):
         self.assertIsNone(injection.retry_for("", 2e-12, "a"))
 
 
+class LockedReadings(unittest.TestCase):
+    def tuning(self):
+        tuning = injection.Tuning(None, 4)
+        codes = np.array(injection.MAP_CODES, dtype=float)
+        tuning.maps[4] = list(4.2e9 + 0.6e9 * codes / 1023 - 0.1e9 * (codes / 1023) ** 2)
+        tuning.clear[4] = list(tuning.maps[4])
+        return tuning
+
+    def test_map_alone(self):
+        tuning = self.tuning()
+        band, fine = tuning.code(4.5e9)
+        self.assertEqual(band, 4)
+        self.assertAlmostEqual(np.polyval(np.polyfit(injection.MAP_CODES, tuning.maps[4], 2), fine), 4.5e9, delta=0.4e6)
+
+    def test_reading_scales_the_whole_map(self):
+        tuning = self.tuning()
+        _, fine = tuning.code(4.5e9)
+        slow = 1 - 0.0006
+        tuning.add(4, fine, 4.5e9 * slow)
+        _, again = tuning.code(4.5e9 * slow)
+        self.assertEqual(again, fine)
+        # a target 1% away keeps the map's shape, slowed by the same share
+        _, far = tuning.code(4.455e9 * slow)
+        _, plain = self.tuning().code(4.455e9)
+        self.assertLessEqual(abs(far - plain), 1)
+
+
 if __name__ == "__main__":
     unittest.main()
