@@ -125,14 +125,6 @@ START_VOLTS = {TANK_P: 0.255, TANK_N: 0.205}
 # DC path, on which Newton and gmin stepping failed at ss with a shunt of 10 GOhm on every
 # node; 100 MOhm draws under 10 nA a node.
 OPERATING_POINT_OPTIONS = "rshunt=1e8 itl1=500"
-# The search deck, which has no XSPICE devices, runs under ngspice's truncation-error tolerance
-# trtol 7; at ff -40 C its default relative tolerance of 1e-3 stopped it on "timestep too small" at
-# ref_in, the reference pin behind its 200 Ohm source, 0.48 ns into the band sweep, and 5e-4 ran it
-# through at half the CPU of 1e-4. The loop deck keeps the defaults, under which its logic's bridges
-# make ngspice lower trtol to 1. With trtol 7 (set xtrtol) its acquire run stopped on "timestep too
-# small" at ff (9.1 ns) and tt (109 ns); with trtol 3 and reltol 5e-4 the first 14 ns at ff cost 8.6
-# CPU s a nanosecond, against 8.1 for the free run at ff under the defaults.
-SEARCH_RELTOL = 5e-4
 
 # LOGIC PORTS
 # The wrapper's bits, most significant first: inputs, then outputs, then flags.
@@ -385,8 +377,10 @@ class Runner:
         for name in ["clk_ref", "pd_early", "pd_polarity"]:
             lines.append(f"xin_{name} 0 vdd {name} {name}_inverted {KIT_INVERTER}")
         probes = ["v(ref_source)", f"v({TANK_P})", f"v({TANK_N})", f"v({PULSE})"]
-        time, waves = self.simulate(tag, lines + deck_tail(stop, f"{tag}.txt", probes, f"reltol={SEARCH_RELTOL:g}"),
-                                    stop, probes)
+        # Without the logic's event breakpoints the search deck stalls on its time step at ff
+        # unless the relative tolerance is tightened.
+        time, waves = self.simulate(tag, lines + deck_tail(stop, f"{tag}.txt", probes, "reltol=1e-4"), stop,
+                                    probes)
         return time, waves, pulse_edge
 
     def loop_run(self, tag, band, fine, settle, gains, ref_delay, stop, probes):

@@ -20,6 +20,8 @@ benches/injection.py drives dorilo_osc with inj_switch, pulse_gen and ref_buffer
 - Sixteen single pulses on the free-running tank, a few nanoseconds apart and each placed for a chosen phase error, give the correction curve. The phase error is the free-running tank's phase at the release (the 50% point of the pulse's falling edge), positive when its rising crossing came first. The correction is judged from the settled tank just before the next pulse, carried back to the release, without the strobes' step. The curve repeats every 180 degrees and is written to correction_curve.csv in the run folder. Each pulse is placed on the assumption that the one before left the tank 10 degrees ahead, which fails after a flip or a strong correction. Where that leaves more than 30 degrees between unflipped points, a second run fills the gap with pulses 12 degrees apart, each followed by one aimed at zero error. It repeats the first run's first pulse and places every later one from the phase that the pulse before leaves, read off the first run's curve.
 - Locked runs with a pulse in every reference period at detunings set by the fine code. Each run measures its own free-running frequency over one reference period before injection starts, and then injects 24 periods. The tank's phase is read half a reference period after each edge.
 
+The map and the curve take steps of at most 2 ps, and the locked runs steps of at most 4 ps, which cost 150 CPU s a run against 240 at 2.5 ps. The trapezoidal rule's phase lag slows the tank by about 0.06% more at 4 ps, in the locked run's own free window too, so each run's detuning is read at the step it is judged at. The map is scaled to the locked runs' readings of the band for aiming the next run, rather than taking them in as points.
+
 A run holds lock when, over the 16 periods that follow the first 8, the phase repeats within 3 degrees from one period to the next and its slope over the last 8 periods stays under 0.3 degrees a period. A slip moves the phase by 180 degrees and a tank that is not held drifts, so either fails. The first run is placed where the curve, iterated period by period and judged in the same way from first errors up to 40 degrees either side of the no-work point, stops holding. The largest correction alone would overstate the low side, where a late tank rings about its settled phase because the curve's slope there is close to two. The next runs step away from it by 0.05% of detuning, doubling the step, until a held and a lost run bracket the edge, and a bracket wider than about 0.05% is halved. Every run is written to locked_runs.csv with its repeat error, slope and the period from which it stays within 3 degrees.
 
 Every run starts from the DC operating point with osc_en high, so the bias and vreg are settled at t = 0, and the tank is held 220 mV apart by its initial condition during the operating point and released at t = 0. On the cells of commit af7c61e at ss, 125 C (band 6, schematic, a settling copy of the map deck without the reference) the frequency was within 0.012% of its value 8 ns later from 3.5 ns, where the first free window starts, and within 0.002% from 5.5 ns. A step of half the fine range dips vreg by about 0.1 mV, which the regulator recovers over about 6 ns, so the map waits 4.5 ns after each step (f within 0.012% of its settled value, 0.005% from 5.5 ns). The operating point is given 500 iterations. A run whose gmin stepping fails while source stepping does not is repeated with 100 MOhm on every node and gmin stepping off, and the runs after it start so.
@@ -62,7 +64,20 @@ The same bench on the regulated feed (bench of commit 934bc7d, cells of commit f
 | lock_low_2 | 4, 384 | -0.946% | 1.53 | -0.001 | 7 | yes |
 | lock_low_3 | 4, 381 | -0.986% | 3.13 | -0.003 | 9 | no |
 
-lock_range_pct is 0.826 (high side; low side 0.946%). The curve peaks at +54.6 and -152.1 degrees, does no work at +5.4 degrees (3.31 ps), leaves at most 3.17% of the swing on node A and predicts 0.842% for a pulse every period. The regulated feed holds the rails stiffer through the collapse than the resistor feed, which took 9 degrees off the phase gained while the swing recovers; the early peak still needs about 71 degrees for 1.09%. The bench took 3,044 CPU seconds on a loaded 8-core machine, with six locked runs of 103 ns at 390 to 450 s each; the resistor feed's bench (commit f3b437d) took 1,788 s on the same loaded machine with four locked runs.
+lock_range_pct is 0.826 (high side; low side 0.946%), with the locked runs at steps of 2.5 ps. The curve peaks at +54.6 and -152.1 degrees, does no work at +5.4 degrees (3.31 ps), leaves at most 3.17% of the swing on node A and predicts 0.842% for a pulse every period. The regulated feed holds the rails stiffer through the collapse than the resistor feed, which took 9 degrees off the phase gained while the swing recovers; the early peak still needs about 71 degrees for 1.09%. The bench took 3,044 CPU seconds on a loaded 8-core machine, with six locked runs of 103 ns at 390 to 450 s each; the resistor feed's bench (commit f3b437d) took 1,788 s on the same loaded machine with four locked runs.
+
+With the locked runs at steps of 4 ps (CI run of commit 7de3a8b, same cells, ss, code 10, schematic, pre-layout):
+
+| run | band, fine | detuning | repeat error (deg) | slope (deg a period) | held |
+|---|---|---|---|---|---|
+| lock_high_0 | 4, 521 | +0.765% | 0.00 | +0.000 | yes |
+| lock_high_1 | 4, 525 | +0.815% | 0.01 | -0.000 | yes |
+| lock_high_2 | 4, 533 | +0.914% | 117.99 | -21.669 | no |
+| lock_high_3 | 4, 529 | +0.864% | 127.34 | -1.351 | no |
+| lock_low_0 | 4, 386 | -0.976% | 2.10 | -0.002 | yes |
+| lock_low_1 | 4, 382 | -1.030% | 6.09 | -0.006 | no |
+
+lock_range_pct is 0.815 (high side; low side 0.976%), within the 0.05% bracket of the run at 2.5 ps, and the bench took 1,386 CPU s with six locked runs. The same code 521 reads +0.765% at 4 ps against +0.826% at 2.5 ps, which is the step's phase lag, not a change of the tank.
 
 Earlier runs used the gated pattern and a looser judgement (two compared cycles after three settling cycles, with a 30 degree repeat). They are kept for the record.
 
