@@ -460,3 +460,233 @@ Nothing was simulated in that review.
        loop decks at no more than 200 time points a ns.
      - The steady deck and the 200-point decks come with the detector step;
        CI time and CPU in the README.
+
+Detector review
+---------------
+
+The detector proposal (``doc/detector.md``) was reviewed by a reviewer given
+only the specification, the plan and the note, who worked the note's cases
+through it. Nothing was simulated in that review. The note's arithmetic was
+found consistent, and the faults below lie in the design and the sequence. Their
+figures are the note's, or estimates made from them. The scheme is to be revised
+against these findings before any cell is drawn, so every fix is proposed and
+every run is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 34
+     - ss, N = 18, trimmed at -40 C and run at 125 C. The bridge (26.0 ps)
+       holds the pulse width (24.3 ps), an inverter delay that nothing else in
+       the bridge tracks, while the network's ideal passives hold the lead at
+       26.0 ps, so every ps the bridge moves is a ps of decision-point error.
+       The note allows 0.5 ps (1.9% of the bridge). A 10% change of the width
+       is 2.4 ps, and the supply moves the bridge by about 0.4 ps per 10 mV, a
+       term the budget lacks (estimates). With finding 35 this passes the
+       2.45 ps that -35 dBc at 4 GHz leaves for drift. Fast start, rate select
+       and wake reuse stored codes at another temperature, and a steady deck
+       that finds its code at its own temperature will not show the fault.
+     - blocks ``spur`` at ss over temperature
+     - Proposed: track the lead in operation with gated skips, one pulse in
+       64 and only while the last 8 decisions show no run over 2 and no
+       re-band is pending. The reading two periods after a pulse is compared
+       with the one before it, and the fine lead moves a step per 8 net
+       disagreeing pairs (a 3.9 MHz tone of about -70 dBc, estimate). This
+       reverses finding 23's rule that no pulse is skipped in operation, so
+       the plan must be reviewed with it. Without skips, the lead trim is re-run
+       when the temperature code moves by a set amount (about 300 cycles out
+       of service).
+     - ``pulse_gen`` and ``sampler`` benches at tt, ss and ff, -40 and 125 C,
+       0.665 and 0.735 V, printing the width, strobe lead, aperture and
+       bridge. The model trimmed at -40 C and ramped to 125 C and back in
+       1 ms, tracking on and off (decision point within 1 ps of the null, no
+       slip). The steady deck at ss, 4 GHz, 125 C from the code found at
+       -40 C, without skips and with one in 64. Not built yet.
+   * - 35
+     - ss, N = 18. A sampler with about 40 mV of offset (3 sigma of the input
+       pair's 14 mV) lands below code 16, so the PMOS-switched 1.3 fF of bit
+       4 on side_n works against NMOS-switched bits on side_p. A capacitor
+       trim acts through the sense amplifier's integration and follows the
+       tail current and overdrive over temperature. The note allows 0.6 mV at
+       x (0.15 ps), 1.5% of the 40 mV trimmed, while a 10% change is 4 mV, or
+       1.2 ps at 3.5 mV/ps (estimates). The network's attenuation doubles the
+       offset in time against sampling node A.
+     - blocks ``spur`` at ss over temperature
+     - Proposed: the tracking of finding 34 removes the drift. Besides,
+       sampler_a's input pair is built from eight repeated instances a side
+       (about 5 mV sigma, 20 mV at 4 sigma), and the same NMOS-switched bits
+       sit on both sides with a sign bit, so a code near zero carries no large
+       switched capacitance.
+     - ``sampler`` bench at tt, ss and ff with 30 fixed seeds, each trimmed
+       at -40 C and read at 125 C with the same code, and the reverse (worst
+       of 30 at most 0.6 mV at x). Not built yet.
+   * - 36
+     - Both polarities at ss, N = 18 and ff, N = 12. The offset trim leaves 3
+       to 6 mV at x, which sets the two polarities' nulls 1.7 to 3.5 ps apart
+       at ss, 4.5 GHz (4 to 8 fine steps of a 7 ps span) and 2 to 4 ps apart
+       at ff, 3 GHz (of 5.2 ps). The second polarity keeps the first one's
+       branch and the fine span is only 1.13 branch steps, so its fine lead
+       runs off the span in 25 to 50% of parts at ss, 38 to 77% at ff and 57%
+       in the note's own 7 mV case (estimates). 3 ps left off the null gives
+       about -34 dBc at 4 GHz, in whichever polarity a start acquires.
+     - blocks ``spur`` in one polarity, at random
+     - Proposed, one or more of: a branch stored per polarity with the coarse
+       step run again for the second, a five-bit fine lead (about 2.3 branch
+       steps), or a finer offset trim (about 1.5 mV a code) that keeps the
+       polarities within 1 ps. A fine lead ending at 0 or 15 is flagged
+       (finding 42).
+     - The model trim at ss, N = 18 and ff, N = 12 with the offset at x
+       swept from -12 to +12 mV and the first landing swept across the span
+       (no saturation, each polarity within 0.5 ps of the null). The
+       transistor trim bench at ss, N = 18, 25 C with the first polarity at
+       fine code 13. Not built yet.
+   * - 37
+     - N = 18, ss, a tank held at +0.8% (51.8 degrees a period against the
+       54.6 degree early peak), as after a frequency step. It sits about 2.8
+       degrees from the flip, where the frozen V_B is about 12 mV of a 240 to
+       300 mV peak. sampler_b is tied to code 16 and keeps its whole offset
+       (14 to 22 mV sigma), so about 20% of parts at 14 mV misread the
+       polarity. The decision inverts, the fine code rises, the tank moves
+       nearer the flip and slips, and ``dorilo_lock`` reports a polarity flip.
+       With a 71 degree early peak and 1% detuning, 3 to 12% still misread
+       (estimates).
+     - blocks ``lock_range`` at its 1% case; false loss of lock
+     - Proposed: sampler_b is trimmed with its inputs held (``osc_en`` low
+       during the bias settle, the same 37-cycle successive approximation).
+       The tracker's sign and the lock detector act on a polarity change only
+       when two successive pulses agree, and the code holds for that period.
+     - ``injection`` bench at ss, 4.5 GHz, N = 18, -40 and 125 C, single
+       pulses stepped across the early flip in 1 degree steps with
+       sampler_b's offset at +56 and -56 mV. The model at 0.8% and 1.0%
+       detuning with the same offsets (no slip, no false loss of lock). Not
+       built yet.
+   * - 38
+     - The lead trim at ss, N = 18. The tracker balances the one-period
+       reading in steps of 0.8 ps of drift, so without noise the drift
+       alternates between the grid points either side of d, the decision
+       point's offset from the null. A pair disagrees only when the grid point
+       on the null's side lies within d/2 of d (about 28% at one fine step),
+       and any d under 1.6 ps can leave no disagreeing pair. The lead then
+       stalls, the successive approximation meets ties with no rule, and a
+       4 LSB gear widens the dead zone to 6.4 ps. ngspice transients and the
+       model are noiseless, so both show the dead zone or pass by luck, and
+       silicon rests on about 0.4 to 0.6 ps of reading noise that is only
+       estimated. The settle step stores the last code of a random walk.
+     - blocks ``spur`` (the 0.5 ps trim item); the trim bench proves nothing
+     - Proposed: a fine-code dither of up to 3 LSB with zero mean from a
+       fixed-seed LFSR during the lead steps, applied just after the pulse so
+       that both readings of a pair share it. The gear is forced to one LSB
+       before the coarse lead step, and the mean of the settle codes is
+       stored.
+     - The model trim at ss, N = 18 and ff, N = 12, reading noise off and on
+       (fixed seed), the offset at x swept from 0 to 8 mV in 0.5 mV steps
+       (within 0.5 ps of the null with noise off). The transistor trim bench
+       judged with the dither on. Not built yet.
+   * - 39
+     - The lowest branch (7.5 kOhm on 3.6 fF, 27 ps nominal) is exactly the
+       need at ss, N = 18, and the highest (317 ps) exactly that at ff,
+       N = 12, while the fine lead reaches upward only. x's wire load (0.9 ps,
+       1.8 ps doubled), an input capacitance above 1 fF, a longer bridge when
+       the trim runs at -40 or 125 C, a larger margin for delta, or the 38.2 ps
+       pulse each push the need out of range. The code then sticks at the end
+       with no flag.
+     - blocks ``spur`` at ss, N = 18 and at ff, N = 12
+     - Proposed: one more branch at each end (about 5.3 and 125 kOhm), with
+       every corner's need near mid-span at both temperatures and doubled wire
+       load. The network's loss peaks at omega R C_tot = 1 (16 uS), so a lower
+       R adds no new maximum.
+     - Detector bench at ss, 0.665 V, N = 18 and ff, 0.735 V, N = 12, at
+       -40 and 125 C with wire loads of 1 and 2 times, printing the branch and
+       fine lead at the null and the margin to each end (at least one branch
+       step). Not built yet.
+   * - 40
+     - ss, N = 18. The note does not say which branch is loaded during the
+       fine search, and the default branch is known only after the band
+       search. A fine search two branch steps away hands over 0.2% + 0.32% =
+       0.52%, 67 degrees over a skipped pair against the 54.6 degree early
+       peak, so the first pairs of the pull-in slip. With zero high, x is
+       shorted and each side of node A sees 2 fF instead of about 1.39 fF,
+       about 0.48% of f (estimate), which is harmless in the band search but
+       not in a count that is kept.
+     - blocks ``model_start``
+     - Proposed: the default branch and the fine lead's mid-code are loaded
+       after the band search and before the fine search, zero stays low in
+       every fine count, and the fast-start check counts with the stored lead
+       codes loaded.
+     - The logic bench asserts that branch and fine lead change between the
+       fine search and injection enable only through the coarse step. The
+       model start-up at ss, N = 18 prints the frequency error at injection
+       enable and the largest drift over a skipped pair against the early
+       peak. Not built yet.
+   * - 41
+     - ss. The bridge holds the pulse width, which is a register, while lead
+       codes are stored per ratio and polarity only. Code 10 gives 24.3 ps and
+       the early side's wider pulse 38.2 ps, so one width write moves the
+       decision point by several ps up to 13.9 ps, past the 7 ps fine span.
+     - blocks ``spur`` after a width write
+     - Proposed: a width write while locked drops lock, re-runs the lead trim
+       for the current ratio and marks the other ratios' lead codes stale.
+       Storing lead codes per width is the alternative.
+     - A logic bench case writes the width while locked and expects lock to
+       drop and the lead trim to run again. The model prints the decision
+       point against the null before and after. Not built yet.
+   * - 42
+     - Three cases end silently: a fine lead at 0 or 15 after the settle
+       step (findings 36 and 39), a null more than two branch steps from the
+       default, and a slip that does not bring the other polarity, after
+       which the note repeats the slip with no bound. The plan's
+       calibration-failed state covers only band and fine codes.
+     - blocks calibration (``logic_scenarios``, calibration that cannot
+       succeed)
+     - Proposed: a lead-failed flag per ratio and polarity, raised on a rail
+       code or a branch search that runs out. The slip is bounded to two
+       retries (0.3%, then 0.45%) before the flag, and the sequencer ends in
+       the calibration-failed state with the last codes kept.
+     - The logic bench around the model with the bridge 10 ps beyond the
+       branch range, and with the slip gain halved, printing the final state
+       and flags. The Icarus reset test covers the new states. Not built yet.
+   * - 43
+     - The note converts one offset code (6 mV) at node A's 7.5 mV/ps to
+       0.8 ps, but sampler_a sits on x at 3 to 4 mV/ps, so a code is 1.5 to
+       2 ps.
+     - understates findings 35 and 36
+     - Proposed: the figure is corrected, and the polarity separation and the
+       fine span needed are derived from it.
+     - No run; an arithmetic correction to the note, made in its revision.
+
+The review also lists figures and rules the note lacks, with the bench that
+would supply each where there is one:
+
+- delta, the difference between a skipped and a pulsed reading, at tt, ss and
+  ff, -40 and 125 C (detector bench). A trim pattern of pulse, pulse, skip
+  would remove it outright.
+- sampler_a's input capacitance at -40 and 125 C (``sampler`` bench), of
+  which the network's budget allows about 0.03 fF.
+- The select switches' resistance at ss, -40 C, where the gate overdrive is
+  small (``lead_net`` alone).
+- Node A's third harmonic at -40 and 125 C, since the network advances it by
+  16.8 degrees instead of 42.1, about 0.66 ps for each 1% change (detector
+  bench).
+- The tank phase left one and two periods after a single pulse, which must be
+  under 0.25 degree at N = 12 (``injection`` bench).
+- The null at 3 GHz and on the bands either side of a re-band, at -40 and
+  125 C (``injection`` bench).
+- Which lead code a fast start loads before the polarity is known, and after
+  a slip in operation (logic bench case).
+- The coarse step's stop rule and what a successive-approximation bit does
+  with no disagreeing pair.
+- The default branch's error at the crossings, which the trim survives up to
+  about 9.7 ps (detector bench).
+- The CPU time of the transistor trim, about 2.4 h a case at the plan's
+  22 ms a time point for 500 instances, so the transistor trim is a make
+  target and CI runs the model's trim, which must carry delta, the bridge's
+  coefficient, reading noise and the dither.
+- strobe_angle against the aperture over temperature (``pulse_gen`` bench).
+- kT/C noise, about 0.44 to 0.55 ps rms a reading against the note's 0.35 ps
+  (estimate), which helps the trim but should be restated.
