@@ -21,3 +21,6 @@ Run alone on a quiet machine (commit 936ce0b, schematic), the same benches took:
 - trtol 3 or 5 with reltol 5e-4: the first 14 ns of the ff acquire run cost 8.6 and 8.1 CPU s a nanosecond, against 8.1 for the free run under the defaults, so nothing was gained.
 
 The loop deck's cost a nanosecond is left as it was. Its acquire run of 171 ns is most of the loop bench at every corner.
+
+## Result
+The CI run of commit 40fb00b (clean clone, empty HOME, 8 cores) took 36 minutes and 173 CPU minutes and ended SIGNOFF OPEN with every row met before still met. The loop bench took 4,450 CPU s (tt 1,510, ss 1,178, ff 1,761, its acquire runs 1,165, 895 and 1,306), tuning 1,478, injection 1,265, buffer 856 and model 856. The budget is still missed: the loop decks must come to about a third of their cost before CI fits 135 CPU minutes and 30 minutes.
