@@ -18,6 +18,7 @@ Run alone on a quiet machine (commit 936ce0b, schematic), the same benches took:
 ## Tried and withdrawn
 - The loop bench's search deck at reltol 5e-4 instead of 1e-4: the search took 144 CPU s against 270 at tt and found fine 604 against 603. In the CI run of commit 7de3a8b the first free run then read +0.041% from the aimed preset, just past the 0.04% tolerance, the second ran at fine 618 instead of 620, and the acquire run locked in 22 cycles against the limit of 20 (lock_typical), where fine 620 had locked in 18. The search keeps reltol 1e-4. At 1e-3 it stopped at ff on "timestep too small" at ref_in 0.48 ns into the band sweep. The lock time's dependence on where the preset lands inside its tolerance is a finding of its own (note: Loop: lock time against the preset).
 - `set xtrtol=7`, which keeps trtol at 7 with XSPICE devices: the loop deck's free run at tt took 36.8 CPU s against 68.0, with its tank 0.046% slower, but the acquire run stopped on "timestep too small" at ff (9.09 ns, on a clk_out edge just after the first pulse) and at tt (109 ns). Adding reltol 5e-4, or adc_bridge delays of 10 ps, or xmu of 0.45 or 0.4, did not stop it.
+- Gear integration of order 2 with xtrtol 7 ran the first 14 ns of the ff acquire run of commit 40fb00b in 71 CPU s against 98 for the trapezoidal rule under trtol 1, without stopping. Its tank ran 0.32% slower than the trapezoidal one over the free stretch, with the same swing, and the first pulse left it half a tank period away from the trapezoidal run's phase, so it is no drop-in: the search and the free runs would have to use it too and every loop figure be judged again. Under trtol 1 it took 133 CPU s.
 - trtol 3 or 5 with reltol 5e-4: the first 14 ns of the ff acquire run cost 8.6 and 8.1 CPU s a nanosecond, against 8.1 for the free run under the defaults, so nothing was gained.
 
 The loop deck's cost a nanosecond is left as it was. Its acquire run of 171 ns is most of the loop bench at every corner.
