@@ -508,6 +508,12 @@ every run is not built yet.
        1 ms, tracking on and off (decision point within 1 ps of the null, no
        slip). The steady deck at ss, 4 GHz, 125 C from the code found at
        -40 C, without skips and with one in 64. Not built yet.
+       Measured since: ``benches/pulse_gen.sp`` with the corner's models,
+       supply, temperature and scales (schematic, deck of commit 5b2c193,
+       run outside CI) gives width code 10 at 20.2 ps at ss -40 C and 24.3 ps
+       at ss 125 C (+20%), 24.9 ps at 0.655 V and 125 C, and 11.2 and 13.1 ps
+       at ff -40 and 125 C. The bridge moves by about 4 ps over temperature,
+       eight times the allocation, so the scheme as proposed fails this case.
    * - 35
      - ss, N = 18. A sampler with about 40 mV of offset (3 sigma of the input
        pair's 14 mV) lands below code 16, so the PMOS-switched 1.3 fF of bit

@@ -1,6 +1,6 @@
 # Detector
 
-This note is a proposal. Nothing in it is built or simulated. Its review is recorded in the design review (Detector review, findings 34 to 43, with the figures the note lacks listed after them). The most serious finding (34) is that the bridge holds the pulse width, an inverter delay, so the decision point follows that delay's drift with temperature and supply, and nothing corrects it in operation. The scheme is to be revised against these findings before any cell is drawn.
+This note is a proposal. Nothing in it is built or simulated. Its review is recorded in the design review (Detector review, findings 34 to 43, with the figures the note lacks listed after them). The most serious finding (34) is that the bridge holds the pulse width, an inverter delay, so the decision point follows that delay's drift with temperature and supply, and nothing corrects it in operation. Since the review, the pulse_gen deck at ss gave width code 10 at 20.2 ps at -40 C and 24.3 ps at 125 C (deck of commit 5b2c193, schematic), so the bridge moves by about 4 ps over temperature against the 0.5 ps allocated below, and the scheme fails as proposed. The scheme is to be revised against these findings before any cell is drawn.
 
 With a pulse in every reference period, the frequency error shows only in the free-running tank before a pulse starts, because after a full collapse the crossing is set by the release. The detector therefore samples node A a fixed time ahead of the pulse's rising edge and carries that reading forward in angle to the null, the tank phase at which a pulse does no work (the free-running crossing 3.3 ps ahead of the release at ss, 4.5 GHz). sampler_a reads node A through lead_net, a passive phase-lead network whose lead equals the time from the sampling instant to the null, so its decision flips where a tank crossing at the null puts it. The tracker keeps the tank where the decisions balance. The lead is trimmed at start-up against a reading that balances only at zero drift, with one code per ratio and per tank polarity.
 
