@@ -25,3 +25,5 @@ The loop deck's cost a nanosecond is left as it was. Its acquire run of 171 ns i
 
 ## Result
 The CI run of commit 40fb00b (clean clone, empty HOME, 8 cores) took 36 minutes and 173 CPU minutes and ended SIGNOFF OPEN with every row met before still met. The loop bench took 4,450 CPU s (tt 1,510, ss 1,178, ff 1,761, its acquire runs 1,165, 895 and 1,306), tuning 1,478, injection 1,265, buffer 856 and model 856. The budget is still missed: the loop decks must come to about a third of their cost before CI fits 135 CPU minutes and 30 minutes.
+
+The CI run of commit c140835, which changes docs and pending only after 40fb00b, took 38 minutes and 183 CPU minutes with the same figures: loop 4,678 CPU s (tt 1,595, ss 1,274, ff 1,809), tuning 1,707, injection 1,353, buffer 870 and model 924.
