@@ -27,7 +27,9 @@ GATE_PERIOD = 4
 # operating point, so the free run's last period, which sets the preset and the start phase,
 # lies 5 to 9 ns after the start, where f is within 0.007% of its settled value.
 SETTLE_CYCLES = 1
-STEPS_PER_CYCLE = 50
+# 2 ps steps resolve the pulse and the sampler's decision. At 5 ps the pattern's phase step at ss
+# read 4.79 degrees against 5.5 and the spur 1.5 dB low; 1 ps agreed with 2 ps within 0.1 dB.
+STEPS_PER_CYCLE = 125
 LOCK_LIMIT_CYCLES = 20
 PAST_LOCK_CYCLES = 20
 ACQUIRE_CYCLES = LOCK_LIMIT_CYCLES + PAST_LOCK_CYCLES
@@ -583,7 +585,7 @@ def free_runs(runner, found, band, fine, start_deg):
 # ACQUIRE
 
 def acquire_probes():
-    return (["v(ref_source)", "v(clk_out)", f"v({TANK_P})", f"v({TANK_N})", f"v({PULSE})",
+    return (["v(ref_source)", "v(clk_ref)", "v(clk_out)", f"v({TANK_P})", f"v({TANK_N})", f"v({PULSE})",
              f"v({RELEASE_STROBE})", "v(locked)", "v(inj_en)", "v(gate)", "v(pd_early)", "v(pd_polarity)"]
             + [f"v(fine{bit})" for bit in range(10)] + ["i(vip)"])
 
