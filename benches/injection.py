@@ -86,6 +86,13 @@ CURVE_GAP_DEG = 30.0
 FILL_SPACING_DEG = 12.0
 FILL_RESET_DEG = 0.0
 FILL_TARGETS_MAX = 6
+# The first pulse lands wherever the free-running tank happens to be. One near the polarity flip
+# leaves little swing, and every later pulse of the sweep is then misplaced (at ss with the release
+# two inverters after the strobe's tap, the first pulse came at -89.6 degrees and the sweep never
+# reached a positive error). A first pulse further than FIRST_TOLERANCE_DEG from FILL_RESET_DEG
+# repeats the sweep with every edge moved so that the first error lands there; the tank is free
+# running up to the first pulse, so the move places it.
+FIRST_TOLERANCE_DEG = 30.0
 
 # LOCKED RUNS
 # A run holds lock when the tank's phase half a reference period after each edge repeats within
@@ -266,6 +273,17 @@ def iterated_edge_pct(errors, corrections, no_work_deg, side):
     while edge + GUESS_STEP_PCT <= GUESS_MAX_PCT and held(side * (edge + GUESS_STEP_PCT) / 100 * 360.0 * RATIO):
         edge += GUESS_STEP_PCT
     return edge
+
+
+def first_pulse_move(first_error_deg):
+    """Degrees of the tank's period to move the sweep's edges by, so that its first error lands at
+    FILL_RESET_DEG; zero when it already lies within FIRST_TOLERANCE_DEG of it.
+
+    A later edge meets the tank further on, which raises the error by the same angle. The curve
+    repeats every 180 degrees, so the move is folded.
+    """
+    move = fold(FILL_RESET_DEG - first_error_deg)
+    return 0.0 if abs(move) <= FIRST_TOLERANCE_DEG else move
 
 
 def gap_targets(errors, corrections):
@@ -638,13 +656,16 @@ class Bench:
         return [free_frequency(rising, edges, start, period) for start in windows]
 
     # single pulses on a free-running tank, one phase error each
-    def curve(self, band, fine, frequency, strobe_deg, shifts=None, tag="curve"):
-        """Rows of pulse_corrections; shifts in degrees place each pulse after the first from the one before."""
+    def curve(self, band, fine, frequency, strobe_deg, shifts=None, tag="curve", first_deg=0.0):
+        """Rows of pulse_corrections; shifts in degrees place each pulse after the first from the one before.
+
+        first_deg moves every edge later by that much of the tank's period.
+        """
         period = 1.0 / frequency
         cycles = round(CURVE_INTERVAL_S / period)
         if shifts is None:
             shifts = [target - CURVE_RESET_DEG for target in CURVE_TARGETS_DEG]
-        edges = [START_S + FIT_BEFORE_S + 0.1e-9]
+        edges = [START_S + FIT_BEFORE_S + 0.1e-9 + first_deg / 360.0 * period]
         for shift in shifts:
             edges.append(edges[-1] + (cycles + shift / 360.0) * period)
         stop = edges[-1] + CURVE_INTERVAL_S
@@ -897,11 +918,16 @@ def main():
     strobe_deg, clear_hz = tuning.strobe_deg(band, fine)
     print(f"strobe_step_deg = {strobe_deg:.2f}")
     rows = bench.curve(band, fine, clear_hz, strobe_deg)
+    first_deg = first_pulse_move(rows[0][0])
+    if first_deg:
+        print(f"first pulse at {rows[0][0]:.1f} deg; sweep repeated with its edges moved by {first_deg:.1f} deg",
+              file=sys.stderr)
+        rows = bench.curve(band, fine, clear_hz, strobe_deg, tag="curve_aimed", first_deg=first_deg)
     targets = gap_targets([row[0] for row in rows], [row[1] for row in rows])
     if targets:
         shifts, aims = fill_plan(rows, targets, strobe_deg)
         print("curve gaps filled at " + ", ".join(f"{aim:.1f}" for aim in aims) + " deg", file=sys.stderr)
-        rows += bench.curve(band, fine, clear_hz, strobe_deg, shifts, "curve_fill")[1:]
+        rows += bench.curve(band, fine, clear_hz, strobe_deg, shifts, "curve_fill", first_deg)[1:]
     write_curve(settings["dir"], rows)
     peak_positive, peak_negative = curve_peaks([row[0] for row in rows], [row[1] for row in rows])
     print(f"correction_peak_positive_deg = {peak_positive:.1f}")

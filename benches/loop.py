@@ -76,11 +76,10 @@ STOP_AFTER_WINDOW_S = 0.4e-9  # the fine runs need no pulse; their window needs 
 
 # PRESET
 # The product's counted search leaves the fine code within 0.2% of the target. The preset
-# is moved by that much against the lock point, so the tracker must cross the searched code.
-# The lock point lies below the free-running code (lower code, slower tank), because the
-# pulses speed the tank up after each collapse.
+# is moved by that much above the searched code, and the tracker must bring the code back
+# to the lock point. The sampler decides close to where a pulse does no work, so the lock
+# point lies within a few LSB of the searched code.
 SEARCH_RESOLUTION = 0.002
-LOCK_ABOVE_FREE = False
 PRESET_TOLERANCE = 0.0004
 PRESET_RUNS = 6
 START_TOLERANCE_DEG = 3.0
@@ -103,11 +102,11 @@ PHASE_OFFSET_CYCLES = 1
 
 # SAMPLER DEAD BAND
 # A decision is judged only when the tank's crossing lies outside what the sampler is stated
-# to resolve. The sampler decides a few picoseconds after the release (its aperture less the
-# release strobe's lead, per corner), so a crossing up to that long after the release may be
-# called early; and the trim leaves a few millivolts of offset either way, turned into time by
-# the tank's slope at its crossings in this run.
-APERTURE_RESIDUAL_S = {"tt": 2.9e-12, "ss": 2.4e-12, "ff": 2.1e-12}
+# to resolve. The sampler decides a few picoseconds before the release (its aperture less the
+# release strobe's lead, per corner, negative when ahead), so a crossing between the two may be
+# called either way; and the trim leaves a few millivolts of offset either way, turned into time
+# by the tank's slope at its crossings in this run.
+APERTURE_RESIDUAL_S = {"tt": -0.8e-12, "ss": -1.7e-12, "ff": -1.3e-12}
 TRIM_RESIDUAL_V = {"tt": 6e-3, "ss": 3e-3, "ff": 3e-3}
 
 # inner nets of dorilo_ilcm
@@ -507,7 +506,7 @@ def preset_code(found):
     """Searched code moved by the counted search's resolution against the lock point."""
     searched = int(round(found["code"]))
     offset = int(round(SEARCH_RESOLUTION * TARGET_HZ / found["gain"]))
-    preset = searched - offset if LOCK_ABOVE_FREE else searched + offset
+    preset = searched + offset
     if not 0 <= preset <= FINE_MAX:
         raise BenchError(f"the preset fine code {preset} lies outside the fine range")
     return searched, preset
@@ -541,7 +540,7 @@ def free_runs(runner, found, band, fine, start_deg):
     the first release start_deg from its crossing; returns the last run's record and delay."""
     vdd = runner.settings["vdd"]
     ref_delay = REFERENCE_DELAY_S
-    aimed = TARGET_HZ * (1 - SEARCH_RESOLUTION if LOCK_ABOVE_FREE else 1 + SEARCH_RESOLUTION)
+    aimed = TARGET_HZ * (1 + SEARCH_RESOLUTION)
     previous = None
     for run in range(PRESET_RUNS):
         enable = first_pulse_edge(ref_delay)
@@ -682,7 +681,7 @@ def figures(settings, time, waves, predicted_enable, free):
     if aperture is None or trim is None:
         raise ValueError(f"no sampler dead band stated for corner {settings['corner']}")
     trim /= tank_slope(time, tank(waves), crossings)
-    dead_band = (-trim, aperture + trim)
+    dead_band = (min(aperture, 0.0) - trim, max(aperture, 0.0) + trim)
     codes = measure.sample_code(time, [waves[f"v(fine{bit})"] for bit in range(10)], half, middles)
     moved = np.nonzero(np.diff(codes))[0] + 1
     change_times, change_steps = middles[moved], np.diff(codes)[moved - 1]
@@ -731,7 +730,7 @@ def figures(settings, time, waves, predicted_enable, free):
     }
 
 
-def check(result, start_deg, searched):
+def check(result, start_deg, searched, preset):
     problems = []
     if abs(measure.wrap(result["start_error_deg"] - start_deg)) > START_TOLERANCE_DEG:
         problems.append(f"the start error is {result['start_error_deg']:.1f} degrees, not {start_deg:g} "
@@ -749,10 +748,9 @@ def check(result, start_deg, searched):
     if not (result["steady_ups"] and result["steady_downs"]):
         problems.append(f"the steady window holds {result['steady_ups']} raising and {result['steady_downs']} "
                         "lowering decisions, not both")
-    crossed = result["final_code"] > searched if LOCK_ABOVE_FREE else result["final_code"] < searched
-    if not crossed:
-        problems.append(f"the tracker ends at fine {result['final_code']}, on the preset's side of the "
-                        f"searched code {searched}")
+    if abs(result["final_code"] - searched) > abs(preset - searched) / 2:
+        problems.append(f"the tracker ends at fine {result['final_code']}, more than half the way from the "
+                        f"searched code {searched} to the preset {preset}")
     return problems
 
 
@@ -839,7 +837,7 @@ def run(runner, settings, options):
     print(f"decisions = {result['decisions']}")
     print(f"wrong_decisions = {result['wrong_decisions']}")
     print(f"wrong_against_strobe = {result['wrong_against_strobe']}")
-    problems = check(result, options.start_deg, searched)
+    problems = check(result, options.start_deg, searched, free["fine"])
     if problems:
         raise BenchError("; ".join(problems))
     print(f"cpu_s = {runner.cpu:.1f}")

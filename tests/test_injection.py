@@ -101,6 +101,15 @@ class CurvePeaks(unittest.TestCase):
         with self.assertRaises(ValueError):
             injection.iterated_edge_pct([0.0, 10.0], [0.0, 10.0], 0.0, 1)
 
+    def test_first_pulse_move(self):
+        # a first pulse near the flip moves the sweep to put it at zero error, folded by half a turn
+        self.assertAlmostEqual(injection.first_pulse_move(-89.62), 89.62)
+        self.assertAlmostEqual(injection.first_pulse_move(60.0), -60.0)
+        self.assertEqual(injection.first_pulse_move(150.0), 0.0)
+        self.assertAlmostEqual(injection.first_pulse_move(130.0), -130.0 + 180.0)
+        self.assertEqual(injection.first_pulse_move(-20.0), 0.0)
+        self.assertEqual(injection.first_pulse_move(25.0), 0.0)
+
     def test_gap_targets(self):
         errors = [-60, -40, -20, 0, 15, 70, 85]
         corrections = [-120.0, -70.0, -30.0, -5.0, 8.0, 12.0, 10.0]

@@ -61,12 +61,12 @@ class PresetTest(unittest.TestCase):
         searched, preset = loop.preset_code({"code": 641.6, "gain": 286e3})
         self.assertEqual(searched, 642)
         offset = round(loop.SEARCH_RESOLUTION * loop.TARGET_HZ / 286e3)
-        self.assertEqual(preset, 642 - offset if loop.LOCK_ABOVE_FREE else 642 + offset)
+        self.assertEqual(preset, 642 + offset)
         self.assertEqual(abs(preset - searched), 28)
 
     def test_outside_the_range(self):
         with self.assertRaises(BenchError):
-            loop.preset_code({"code": 3.0 if loop.LOCK_ABOVE_FREE else 1020.0, "gain": 286e3})
+            loop.preset_code({"code": 1020.0, "gain": 286e3})
 
     def test_tracking_step(self):
         self.assertEqual(loop.track_gain(286e3), 2)
@@ -237,24 +237,26 @@ class CheckTest(unittest.TestCase):
     def result(self, **changes):
         good = {"start_error_deg": 89.0, "past_lock": 22, "slope": 0.1, "wrong_decisions": 0, "decisions": 9,
                 "dead_band": (-0.5e-12, 5.5e-12), "steady_ups": 2, "steady_downs": 3,
-                "final_code": 700 if loop.LOCK_ABOVE_FREE else 600}
+                "final_code": 645}
         good.update(changes)
         return good
 
     def test_good_run(self):
-        self.assertEqual(loop.check(self.result(), 90.0, 642), [])
+        self.assertEqual(loop.check(self.result(), 90.0, 642, 670), [])
 
     def test_each_failure(self):
-        self.assertEqual(len(loop.check(self.result(start_error_deg=86.5), 90.0, 642)), 1)
-        self.assertEqual(len(loop.check(self.result(start_error_deg=-88.0), 90.0, 642)), 1)
-        self.assertEqual(len(loop.check(self.result(start_error_deg=-88.0), -90.0, 642)), 0)
-        self.assertEqual(len(loop.check(self.result(past_lock=19), 90.0, 642)), 1)
-        self.assertEqual(len(loop.check(self.result(slope=-0.31), 90.0, 642)), 1)
-        self.assertEqual(len(loop.check(self.result(wrong_decisions=1), 90.0, 642)), 1)
-        self.assertEqual(len(loop.check(self.result(steady_ups=0), 90.0, 642)), 1)
-        self.assertEqual(len(loop.check(self.result(steady_downs=0), 90.0, 642)), 1)
-        wrong_side = 600 if loop.LOCK_ABOVE_FREE else 700
-        self.assertEqual(len(loop.check(self.result(final_code=wrong_side), 90.0, 642)), 1)
+        self.assertEqual(len(loop.check(self.result(start_error_deg=86.5), 90.0, 642, 670)), 1)
+        self.assertEqual(len(loop.check(self.result(start_error_deg=-88.0), 90.0, 642, 670)), 1)
+        self.assertEqual(len(loop.check(self.result(start_error_deg=-88.0), -90.0, 642, 670)), 0)
+        self.assertEqual(len(loop.check(self.result(past_lock=19), 90.0, 642, 670)), 1)
+        self.assertEqual(len(loop.check(self.result(slope=-0.31), 90.0, 642, 670)), 1)
+        self.assertEqual(len(loop.check(self.result(wrong_decisions=1), 90.0, 642, 670)), 1)
+        self.assertEqual(len(loop.check(self.result(steady_ups=0), 90.0, 642, 670)), 1)
+        self.assertEqual(len(loop.check(self.result(steady_downs=0), 90.0, 642, 670)), 1)
+        # the tracker must come back more than half the way from the preset
+        self.assertEqual(len(loop.check(self.result(final_code=657), 90.0, 642, 670)), 1)
+        self.assertEqual(len(loop.check(self.result(final_code=627), 90.0, 642, 670)), 1)
+        self.assertEqual(len(loop.check(self.result(final_code=630), 90.0, 642, 670)), 0)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ C {ipin.sym} 1020 210 0 0 {name=p2 lab=en}
 C {opin.sym} 20 160 2 0 {name=p3 lab=gate}
 C {ipin.sym} 700 750 0 0 {name=p4 lab=w0}
 C {ipin.sym} 1440 750 0 0 {name=p5 lab=w1}
-C {ipin.sym} 2080 590 0 0 {name=p6 lab=hold}
+C {ipin.sym} 2560 590 0 0 {name=p6 lab=hold}
 C {opin.sym} 2920 230 0 0 {name=p7 lab=pulse}
 C {opin.sym} 1020 1350 0 0 {name=p8 lab=strobe_release}
 C {opin.sym} 2400 1350 0 0 {name=p9 lab=strobe_hold}
@@ -34,7 +34,7 @@ C {asap7/nfet_lvt.sym} 1940 290 0 0 {name=N15 l=21n nfin=60 why="fanout 5.5 into
 C {asap7/pfet_lvt.sym} 1940 30 2 1 {name=N16 l=21n nfin=60 why="as N15"}
 C {asap7/nfet_lvt.sym} 2160 290 0 0 {name=N17 l=21n nfin=332 why="scaled with the output stage, which it drives at fanout 1.4"}
 C {asap7/pfet_lvt.sym} 2160 30 2 1 {name=N18 l=21n nfin=332 why="as N17"}
-C {asap7/nfet_lvt.sym} 80 850 0 0 {name=N19 l=21n nfin=3 why="with N22 sets the narrowest width, 6 ps"}
+C {asap7/nfet_lvt.sym} 80 850 0 0 {name=N19 l=21n nfin=3 why="with N22 sets the narrowest width, 10 ps at tt"}
 C {asap7/pfet_lvt.sym} 80 590 2 1 {name=N20 l=21n nfin=5 why="restores ref_n after ref falls, not timing critical"}
 C {asap7/nfet_lvt.sym} 380 850 0 0 {name=N21 l=21n nfin=2 why="clears delayed slowly after ref falls, see N12"}
 C {asap7/pfet_lvt.sym} 380 590 2 1 {name=N22 l=21n nfin=9 why="charges C1 and C2 at about 3.2 ps per width step"}
@@ -42,20 +42,20 @@ C {asap7/nfet_lvt.sym} 760 750 0 0 {name=N23 l=21n nfin=6 why="about 2 ps of RC 
 C {asap7/nfet_lvt.sym} 1500 750 0 0 {name=N24 l=21n nfin=12 why="twice N23 for twice the capacitor"}
 C {asap7/cap.sym} 780 830 0 0 {name=C1 value=2.1f why="one width step, 3.2 ps"}
 C {asap7/cap.sym} 1520 830 0 0 {name=C2 value=4.4f why="two width steps, a little over twice C1 since N24 passes less of the swing"}
-C {asap7/nfet_lvt.sym} 1920 850 0 0 {name=N25 l=21n nfin=98 why="fanout 2.7 into the reset gate"}
-C {asap7/pfet_lvt.sym} 1920 590 2 1 {name=N26 l=21n nfin=98 why="as N25"}
-C {asap7/pfet_lvt.sym} 2160 670 2 1 {name=N27 l=21n nfin=516 why="two in series act as 258 fins into 570 fins of output stage; on the output side so reset_stack is already charged"}
-C {asap7/pfet_lvt.sym} 2160 590 2 1 {name=N28 l=21n nfin=516 why="as N27"}
-C {asap7/nfet_lvt.sym} 2160 850 0 0 {name=N29 l=21n nfin=8 why="clears reset slowly after ref falls, see N12"}
-C {asap7/nfet_lvt.sym} 2420 850 0 0 {name=N30 l=21n nfin=2 why="holds reset low while hold is high, static"}
+C {asap7/nfet_lvt.sym} 1920 850 0 0 {name=N25 l=21n nfin=56 why="light gate load on delayed, whose ramp sets the width and the strobe"}
+C {asap7/pfet_lvt.sym} 1920 590 2 1 {name=N26 l=21n nfin=56 why="as N25"}
+C {asap7/pfet_lvt.sym} 2640 670 2 1 {name=N27 l=21n nfin=516 why="two in series act as 258 fins into 570 fins of output stage; on the output side so reset_stack is already charged"}
+C {asap7/pfet_lvt.sym} 2640 590 2 1 {name=N28 l=21n nfin=516 why="as N27"}
+C {asap7/nfet_lvt.sym} 2640 850 0 0 {name=N29 l=21n nfin=8 why="clears reset slowly after ref falls, see N12"}
+C {asap7/nfet_lvt.sym} 2900 850 0 0 {name=N30 l=21n nfin=2 why="holds reset low while hold is high, static"}
 C {asap7/pfet_lvt.sym} 2480 110 2 1 {name=N31 l=21n nfin=442 why="with N32 a 5 ps rising edge at tt into about 37 fF of switch gate"}
 C {asap7/pfet_lvt.sym} 2480 30 2 1 {name=N32 l=21n nfin=294 why="in series with N31, smaller to lighten reset"}
 C {asap7/nfet_lvt.sym} 2740 290 0 0 {name=N33 l=21n nfin=276 why="release edge, 4.0 ps from 90 to 10% at tt into about 37 fF"}
 C {asap7/nfet_lvt.sym} 2480 290 0 0 {name=N34 l=21n nfin=36 why="ends a held pulse after ref falls, not timing critical"}
-C {asap7/nfet_lvt.sym} 80 1410 0 0 {name=N35 l=21n nfin=12 why="strong against N36, so it trips early on the slow ramp of delayed, which follows the width code"}
+C {asap7/nfet_lvt.sym} 80 1410 0 0 {name=N35 l=21n nfin=8 why="against N36 sets where the strobe trips on the ramp of delayed, and with N25 and N51 in the release path a lead of 10 ps at tt, 14 at ss and 8 at ff, so the sampler decides where a pulse does no work"}
 C {asap7/pfet_lvt.sym} 80 1150 2 1 {name=N36 l=21n nfin=1 why="weak, only restores strobe_n after ref falls"}
 C {asap7/nfet_lvt.sym} 560 1410 0 0 {name=N37 l=21n nfin=8 why="sharp edge into one sampler clock input, about 1 fF"}
-C {asap7/pfet_lvt.sym} 560 1230 2 1 {name=N38 l=21n nfin=24 why="in series with N40 acts as 12 fins, which with N35 puts the strobe 6 ps ahead of the release at tt"}
+C {asap7/pfet_lvt.sym} 560 1230 2 1 {name=N38 l=21n nfin=24 why="in series with N40 acts as 12 fins, a sharp edge into one sampler clock input"}
 C {asap7/pfet_lvt.sym} 560 1150 2 1 {name=N40 l=21n nfin=24 why="as N38, on the supply side so release_stack is already charged"}
 C {asap7/nfet_lvt.sym} 820 1410 0 0 {name=N39 l=21n nfin=4 why="ends the strobe, not timing critical"}
 C {asap7/nfet_lvt.sym} 1240 1410 0 0 {name=N43 l=21n nfin=2 why="taps ref_n before the width capacitors, so the strobe follows the pulse start"}
@@ -236,34 +236,29 @@ N 1940 590 1940 560 {lab=vdd}
 N 1940 850 1940 880 {lab=vss}
 N 1900 590 1900 720 {lab=delayed}
 N 1900 720 1900 850 {lab=delayed}
-N 1940 620 1940 720 {lab=release_n}
-N 1940 720 1940 820 {lab=release_n}
 N 400 720 560 720 {lab=delayed}
 N 560 720 780 720 {lab=delayed}
 N 780 720 1520 720 {lab=delayed}
 N 1520 720 1900 720 {lab=delayed}
 C {lab_pin.sym} 560 720 0 1 {name=l33 lab=delayed}
-N 2180 590 2180 560 {lab=vdd}
-C {lab_pin.sym} 2180 670 0 1 {name=l34 lab=vdd}
-N 2180 850 2180 880 {lab=vss}
-N 2440 850 2440 880 {lab=vss}
-N 2180 620 2180 630 {lab=reset_stack}
-N 2180 630 2180 640 {lab=reset_stack}
-C {lab_pin.sym} 2180 630 0 1 {name=l35 lab=reset_stack}
-N 2140 670 2140 720 {lab=release_n}
-N 2140 720 2140 850 {lab=release_n}
-N 2180 700 2180 790 {lab=reset}
-N 2180 790 2180 820 {lab=reset}
-N 2180 790 2440 790 {lab=reset}
-N 2440 790 2440 820 {lab=reset}
-N 2440 790 2640 790 {lab=reset}
-N 1940 720 2040 720 {lab=release_n}
-N 2040 720 2140 720 {lab=release_n}
-C {lab_pin.sym} 2040 720 0 1 {name=l36 lab=release_n}
-N 2080 590 2140 590 {lab=hold}
-C {lab_pin.sym} 2400 850 0 0 {name=l37 lab=hold}
-C {lab_pin.sym} 2640 790 0 1 {name=l38 lab=reset}
-T {release strobe, ahead of the release by the sampler aperture} 0 1060 0 0 0.25 0.25 {layer=4}
+N 2660 590 2660 560 {lab=vdd}
+C {lab_pin.sym} 2660 670 0 1 {name=l34 lab=vdd}
+N 2660 850 2660 880 {lab=vss}
+N 2920 850 2920 880 {lab=vss}
+N 2660 620 2660 630 {lab=reset_stack}
+N 2660 630 2660 640 {lab=reset_stack}
+C {lab_pin.sym} 2660 630 0 1 {name=l35 lab=reset_stack}
+N 2620 670 2620 720 {lab=release_n}
+N 2620 720 2620 850 {lab=release_n}
+N 2660 700 2660 790 {lab=reset}
+N 2660 790 2660 820 {lab=reset}
+N 2660 790 2920 790 {lab=reset}
+N 2920 790 2920 820 {lab=reset}
+N 2920 790 3120 790 {lab=reset}
+N 2560 590 2620 590 {lab=hold}
+C {lab_pin.sym} 2880 850 0 0 {name=l37 lab=hold}
+C {lab_pin.sym} 3120 790 0 1 {name=l38 lab=reset}
+T {release strobe, ahead of the release by the sampler aperture and the no-work offset} 0 1060 0 0 0.25 0.25 {layer=4}
 N 100 1150 100 1120 {lab=vdd}
 N 100 1410 100 1440 {lab=vss}
 N 60 1150 60 1280 {lab=delayed}
@@ -390,17 +385,11 @@ N 100 560 400 560 {lab=vdd}
 N 400 560 780 560 {lab=vdd}
 N 780 560 1520 560 {lab=vdd}
 N 1520 560 1940 560 {lab=vdd}
-N 1940 560 2180 560 {lab=vdd}
-N 2180 560 2440 560 {lab=vdd}
-N 2440 560 2480 560 {lab=vdd}
 N -60 880 100 880 {lab=vss}
 N 100 880 400 880 {lab=vss}
 N 400 880 780 880 {lab=vss}
 N 780 880 1520 880 {lab=vss}
 N 1520 880 1940 880 {lab=vss}
-N 1940 880 2180 880 {lab=vss}
-N 2180 880 2440 880 {lab=vss}
-N 2440 880 2480 880 {lab=vss}
 C {lab_pin.sym} -60 560 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} -60 880 0 0 {name=l79 lab=vss}
 N -60 1120 100 1120 {lab=vdd}
@@ -448,5 +437,48 @@ N 2380 2000 2510 2000 {lab=vss}
 N 2510 2000 2640 2000 {lab=vss}
 N 2640 2000 2770 2000 {lab=vss}
 N 2770 2000 2900 2000 {lab=vss}
-N 2900 2000 2940 2000 {lab=vss}
 C {lab_pin.sym} -60 2000 0 0 {name=l82 lab=vss}
+C {asap7/nfet_lvt.sym} 2160 850 0 0 {name=N51 l=21n nfin=112 why="fanout 2 into N53; N25 and N51 delay the release behind the tap of the release strobe"}
+C {asap7/pfet_lvt.sym} 2160 590 2 1 {name=N52 l=21n nfin=112 why="as N51"}
+C {asap7/nfet_lvt.sym} 2400 850 0 0 {name=N53 l=21n nfin=98 why="fanout 2.7 into the reset gate"}
+C {asap7/pfet_lvt.sym} 2400 590 2 1 {name=N54 l=21n nfin=98 why="as N53"}
+C {asap7/wire_load.sym} 3030 1970 0 0 {name=Cw_delayed_n}
+C {asap7/wire_load.sym} 3160 1970 0 0 {name=Cw_delayed_b}
+N 1940 620 1940 720 {lab=delayed_n}
+N 1940 720 1940 820 {lab=delayed_n}
+N 1940 720 2040 720 {lab=delayed_n}
+N 2040 720 2140 720 {lab=delayed_n}
+C {lab_pin.sym} 2040 720 0 1 {name=l36 lab=delayed_n}
+N 2180 590 2180 560 {lab=vdd}
+N 2180 850 2180 880 {lab=vss}
+N 2140 590 2140 720 {lab=delayed_n}
+N 2140 720 2140 850 {lab=delayed_n}
+N 2180 620 2180 720 {lab=delayed_b}
+N 2180 720 2180 820 {lab=delayed_b}
+N 2180 720 2280 720 {lab=delayed_b}
+N 2280 720 2380 720 {lab=delayed_b}
+C {lab_pin.sym} 2280 720 0 1 {name=l83 lab=delayed_b}
+N 2420 590 2420 560 {lab=vdd}
+N 2420 850 2420 880 {lab=vss}
+N 2380 590 2380 720 {lab=delayed_b}
+N 2380 720 2380 850 {lab=delayed_b}
+N 2420 620 2420 720 {lab=release_n}
+N 2420 720 2420 820 {lab=release_n}
+N 2420 720 2520 720 {lab=release_n}
+N 2520 720 2620 720 {lab=release_n}
+C {lab_pin.sym} 2520 720 0 1 {name=l84 lab=release_n}
+N 1940 560 2180 560 {lab=vdd}
+N 2180 560 2420 560 {lab=vdd}
+N 2420 560 2660 560 {lab=vdd}
+N 2660 560 2920 560 {lab=vdd}
+N 2920 560 2960 560 {lab=vdd}
+N 1940 880 2180 880 {lab=vss}
+N 2180 880 2420 880 {lab=vss}
+N 2420 880 2660 880 {lab=vss}
+N 2660 880 2920 880 {lab=vss}
+N 2920 880 2960 880 {lab=vss}
+C {lab_pin.sym} 3030 1940 0 0 {name=l85 lab=delayed_n}
+C {lab_pin.sym} 3160 1940 0 0 {name=l86 lab=delayed_b}
+N 2900 2000 3030 2000 {lab=vss}
+N 3030 2000 3160 2000 {lab=vss}
+N 3160 2000 3200 2000 {lab=vss}
