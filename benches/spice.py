@@ -20,6 +20,11 @@ PROBLEM = re.compile(r"^\s*(error|fatal).*$|^.*(timestep too small|simulation in
                      re.IGNORECASE | re.MULTILINE)
 
 
+# A singular matrix in the first Newton iterations of the operating point that gmin or source
+# stepping then resolves leaves a converged operating point, so it is not counted as a problem.
+RECOVERED = re.compile(r"^[^\n]*singular matrix[^\n]*\n(?:[ \t]*\n)*[ \t]*Note: Starting (dynamic gmin|source) stepping"
+                       r"[ \t]*\n(?:[ \t]*\n)*[ \t]*Note: \1 stepping completed[^\n]*$", re.IGNORECASE | re.MULTILINE)
+
 # why ngspice gave up, ahead of any other error line
 ABORT = re.compile(r"^.*(timestep too small|singular matrix|gmin stepping failed|source stepping failed"
                    r"|simulation interrupted|aborted).*$", re.IGNORECASE | re.MULTILINE)
@@ -184,6 +189,7 @@ def run(deck, stop=None):
 def abort_reason(text):
     """The log line that says why ngspice stopped, with the time it stopped where the line gives
     it, else its first error line, else None."""
+    text = RECOVERED.sub("", text)
     found = ABORT.search(text) or PROBLEM.search(text)
     if not found:
         return None

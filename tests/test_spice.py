@@ -222,6 +222,19 @@ class AbortReason(unittest.TestCase):
         for text in (first, second):
             self.assertEqual(spice.abort_reason(text), "Warning: singular matrix: check node xa.b")
 
+    def test_singular_matrix_resolved_by_stepping(self):
+        recovered = ("Warning: singular matrix:  check node n.xout_div_p0.n1#t\n\n"
+                     "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+                     "end_time = 8.4e-09\n")
+        self.assertIsNone(spice.abort_reason(recovered))
+        stepped = recovered.replace("dynamic gmin", "source").replace("Dynamic gmin", "Source")
+        self.assertIsNone(spice.abort_reason(stepped))
+        failed = ("Warning: singular matrix:  check node xa.b\n\nNote: Starting dynamic gmin stepping\n"
+                  "Warning: Dynamic gmin stepping failed\n")
+        self.assertEqual(spice.abort_reason(failed), "Warning: singular matrix: check node xa.b")
+        later = recovered + "Warning: singular matrix:  check node xc.d\n"
+        self.assertEqual(spice.abort_reason(later), "Warning: singular matrix: check node xc.d")
+
     def test_error_line_alone_and_a_clean_log(self):
         self.assertEqual(spice.abort_reason("Error: unknown subckt: x1 a b nosuchcell\n"),
                          "Error: unknown subckt: x1 a b nosuchcell")
