@@ -32,6 +32,11 @@ OFFSET_HZ = 1e6
 # benches/buffer.py, which gives the reasons.
 KICK_V = (0.30, 0.20)  # a_p, a_n held through the operating point
 OPERATING_POINT = "itl1=500 rshunt=1e10 gminsteps=0"
+# A run that stops on its operating point or on its time step is repeated once with 100 MOhm on
+# every node, gmin stepping allowed and a tighter relative tolerance. On the cells of commit
+# be741f9 the strobed free run at ff failed its operating point (source stepping failed) and the
+# realignment run at tt stopped on "timestep too small" at 3.9 ns.
+RETRY_OPTIONS = "itl1=500 rshunt=1e8 reltol=1e-4"
 BREAKPOINT_S = 1e-12
 BREAKPOINTS = 40
 
@@ -783,26 +788,36 @@ class Bench:
         # With the default charge tolerance the first time steps can stall on the few-femtofarad
         # nets (pulse_gen, or the oscillator at ff with steps near 4 ps).
         held = " ".join(f"{k * BREAKPOINT_S:.3e} 0" for k in range(BREAKPOINTS + 1))
-        lines = lines + list(options) + ["", f".options chgtol=1e-16 {OPERATING_POINT}", "", "* START",
-                         "* From the operating point with osc_en high, so the bias and vreg start settled.",
-                         "* Node A and the blend node of out_buffer are held through the operating point",
-                         "* and released at time zero. The points of the breakpoint source only hold the",
-                         "* step down while the tank is released.",
-                         f".ic v(a_p)={KICK_V[0]:g} v(a_n)={KICK_V[1]:g} v(buf_z)=0",
-                         f"vbreak breakpoints vss pwl({held})",
-                         "rbreak breakpoints vss 1k",
-                         f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
-                         "", ".control", "run",
-                         "set wr_singlescale",
-                         f"wrdata {data} {' '.join(vectors)}",
-                         "let end_time = time[length(time) - 1]",
-                         "print end_time", ".endc", ".end"]
+        head = lines + list(options)
+        tail = ["", "* START",
+                "* From the operating point with osc_en high, so the bias and vreg start settled.",
+                "* Node A and the blend node of out_buffer are held through the operating point",
+                "* and released at time zero. The points of the breakpoint source only hold the",
+                "* step down while the tank is released.",
+                f".ic v(a_p)={KICK_V[0]:g} v(a_n)={KICK_V[1]:g} v(buf_z)=0",
+                f"vbreak breakpoints vss pwl({held})",
+                "rbreak breakpoints vss 1k",
+                f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
+                "", ".control", "run",
+                "set wr_singlescale",
+                f"wrdata {data} {' '.join(vectors)}",
+                "let end_time = time[length(time) - 1]",
+                "print end_time", ".endc", ".end"]
         deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n")
+        deck.write_text("\n".join(head + ["", f".options chgtol=1e-16 {OPERATING_POINT}"] + tail) + "\n")
         try:
             _, cpu = spice.run(deck, stop)
         except spice.BenchError as error:
-            raise JitterError(str(error)) from None
+            self.cpu += error.cpu_s
+            if not re.search(r"operating point|timestep too small|stepping failed", str(error), re.IGNORECASE):
+                raise JitterError(str(error)) from None
+            print(f"{name}: {error}; repeated with {RETRY_OPTIONS}", file=sys.stderr)
+            deck.write_text("\n".join(head + ["", f".options chgtol=1e-16 {RETRY_OPTIONS}"] + tail) + "\n")
+            try:
+                _, cpu = spice.run(deck, stop)
+            except spice.BenchError as again:
+                self.cpu += again.cpu_s
+                raise JitterError(str(again)) from None
         self.cpu += cpu
         try:
             time, columns = measure.read_wrdata(self.folder / data, len(vectors))
