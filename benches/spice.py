@@ -20,10 +20,12 @@ PROBLEM = re.compile(r"^\s*(error|fatal).*$|^.*(timestep too small|simulation in
                      re.IGNORECASE | re.MULTILINE)
 
 
-# A singular matrix in the first Newton iterations of the operating point that gmin or source
-# stepping then resolves leaves a converged operating point, so it is not counted as a problem.
-RECOVERED = re.compile(r"^[^\n]*singular matrix[^\n]*\n(?:[ \t]*\n)*[ \t]*Note: Starting (dynamic gmin|source) stepping"
-                       r"[ \t]*\n(?:[ \t]*\n)*[ \t]*Note: \1 stepping completed[^\n]*$", re.IGNORECASE | re.MULTILINE)
+# A singular matrix met in the first Newton iterations of the operating point, or inside gmin or
+# source stepping, that the stepping then completes leaves a converged operating point, so it is
+# not counted as a problem.
+RECOVERED = re.compile(r"^(?:[^\n]*singular matrix[^\n]*\n(?:[ \t]*\n)*)?[ \t]*Note: Starting (dynamic gmin|source) "
+                       r"stepping[ \t]*\n(?:(?![^\n]*(?:failed|too small))[^\n]*\n)*?[ \t]*Note: \1 stepping completed[^\n]*$",
+                       re.IGNORECASE | re.MULTILINE)
 
 # why ngspice gave up, ahead of any other error line
 ABORT = re.compile(r"^.*(timestep too small|singular matrix|gmin stepping failed|source stepping failed"

@@ -232,6 +232,9 @@ class AbortReason(unittest.TestCase):
         failed = ("Warning: singular matrix:  check node xa.b\n\nNote: Starting dynamic gmin stepping\n"
                   "Warning: Dynamic gmin stepping failed\n")
         self.assertEqual(spice.abort_reason(failed), "Warning: singular matrix: check node xa.b")
+        inside = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check nodes w1 and xb.c\n\n"
+                  "Note: Dynamic gmin stepping completed\n")
+        self.assertIsNone(spice.abort_reason(inside))
         later = recovered + "Warning: singular matrix:  check node xc.d\n"
         self.assertEqual(spice.abort_reason(later), "Warning: singular matrix: check node xc.d")
 

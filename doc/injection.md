@@ -6,18 +6,20 @@ The operating width code is 10 (w1 high, w0 low), and the logic drives it by def
 
 | width code | tt | ss | ff |
 |---|---|---|---|
-| 00 | 10.2 ps | 14.1 ps | 7.6 ps |
-| 01 | 13.1 ps | 19.2 ps | 9.4 ps |
-| 10 | 16.3 ps | 24.3 ps | 11.2 ps |
-| 11 | 19.2 ps | 29.5 ps | 13.0 ps |
+| 00 | 10.0 ps | 13.8 ps | 7.8 ps |
+| 01 | 12.9 ps | 18.7 ps | 9.7 ps |
+| 10 | 16.2 ps | 24.2 ps | 11.5 ps |
+| 11 | 19.3 ps | 29.7 ps | 13.2 ps |
 
-Pulse widths from benches/pulse_gen.sp with the committed cells (schematic, run folder /work/runs/inj/pg, k23 logs). Both strobes end an RC delay after they rise (108 ps at tt, 148 ps at ss, 76 ps at ff), because an evaluating sampler loads the tank.
+Pulse widths from benches/pulse_gen.sp with each corner's models, supply, temperature and scales (cells of commit be741f9, schematic). Both strobes end an RC delay after they rise (109 ps at tt, 150 ps at ss, 77 ps at ff), because an evaluating sampler loads the tank.
+
+The release comes three inverters after the node where the release strobe trips, so strobe_release leads the release by 10.2, 13.9 and 8.3 ps at tt, ss and ff (code 10). With the sampler's aperture this puts the skipped cycle's decision close to the point where a pulse does no work (see "Residuals for the tracker").
 
 ## Testbench
 
 benches/injection.py drives dorilo_osc with inj_switch, pulse_gen and ref_buffer at ratio 18 (reference 250 MHz), with both samplers, out_buffer and a divider input as loads. The reference comes through 200 Ohm with 30 ps edges, and every logic input comes from a kit inverter. It runs in three steps:
 - A free run of the band that holds 4.5 GHz, with the fine code stepped inside the run, measures the free-running frequency over whole reference periods with the reference running. It also gives the phase step that the strobes take from the tank at each reference edge.
-- Sixteen single pulses on the free-running tank, a few nanoseconds apart and each placed for a chosen phase error, give the correction curve. The phase error is the free-running tank's phase at the release (the 50% point of the pulse's falling edge), positive when its rising crossing came first. The correction is judged from the settled tank just before the next pulse, carried back to the release, without the strobes' step. The curve repeats every 180 degrees and is written to correction_curve.csv in the run folder. Each pulse is placed on the assumption that the one before left the tank 10 degrees ahead, which fails after a flip or a strong correction. Where that leaves more than 30 degrees between unflipped points, a second run fills the gap with pulses 12 degrees apart, each followed by one aimed at zero error. It repeats the first run's first pulse and places every later one from the phase that the pulse before leaves, read off the first run's curve.
+- Sixteen single pulses on the free-running tank, a few nanoseconds apart and each placed for a chosen phase error, give the correction curve. The phase error is the free-running tank's phase at the release (the 50% point of the pulse's falling edge), positive when its rising crossing came first. The correction is judged from the settled tank just before the next pulse, carried back to the release, without the strobes' step. The curve repeats every 180 degrees and is written to correction_curve.csv in the run folder. Each pulse is placed on the assumption that the one before left the tank 10 degrees ahead, which fails after a flip or a strong correction. The first pulse lands wherever the free-running tank is, so when its error lies more than 30 degrees from zero the sweep is repeated with every edge moved to put it at zero. Where that leaves more than 30 degrees between unflipped points, a second run fills the gap with pulses 12 degrees apart, each followed by one aimed at zero error. It repeats the first run's first pulse and places every later one from the phase that the pulse before leaves, read off the first run's curve.
 - Locked runs with a pulse in every reference period at detunings set by the fine code. Each run measures its own free-running frequency over one reference period before injection starts, and then injects 24 periods. The tank's phase is read half a reference period after each edge.
 
 The map and the curve take steps of at most 2 ps, and the locked runs steps of at most 4 ps, which cost 150 CPU s a run against 240 at 2.5 ps. The trapezoidal rule's phase lag slows the tank by about 0.06% more at 4 ps, in the locked run's own free window too, so each run's detuning is read at the step it is judged at. The map is scaled to the locked runs' readings of the band for aiming the next run, rather than taking them in as points.
@@ -78,6 +80,8 @@ With the locked runs at steps of 4 ps (CI run of commit 7de3a8b, same cells, ss,
 | lock_low_1 | 4, 382 | -1.030% | 6.09 | -0.006 | no |
 
 lock_range_pct is 0.815 (high side; low side 0.976%), within the 0.05% bracket of the run at 2.5 ps, and the bench took 1,386 CPU s with six locked runs. The same code 521 reads +0.765% at 4 ps against +0.826% at 2.5 ps, which is the step's phase lag, not a change of the tank.
+
+With the release two inverters after the strobe's tap (cells and bench of commit be741f9, ss, code 10, schematic, pre-layout, `signoff sim`), the six locked runs held and lost at the same codes, +0.815% and +0.865% on the high side and -0.976% and -1.030% on the low side, so lock_range_pct stays 0.815. The curve peaks at +54.5 and -157.4 degrees, does no work at +5.1 degrees (3.12 ps), leaves at most 2.75% of the swing on node A and predicts 0.841%. The first pulse of the sweep came at +134.2 degrees, so the sweep was repeated aimed. The bench took 2,697 CPU s on a loaded 8-core machine.
 
 Earlier runs used the gated pattern and a looser judgement (two compared cycles after three settling cycles, with a 30 degree repeat). They are kept for the record.
 
