@@ -102,11 +102,14 @@ PHASE_OFFSET_CYCLES = 1
 
 # SAMPLER DEAD BAND
 # A decision is judged only when the tank's crossing lies outside what the sampler is stated
-# to resolve. The sampler decides a few picoseconds before the release (its aperture less the
-# release strobe's lead, per corner, negative when ahead), so a crossing between the two may be
-# called either way; and the trim leaves a few millivolts of offset either way, turned into time
-# by the tank's slope at its crossings in this run.
-APERTURE_RESIDUAL_S = {"tt": -0.8e-12, "ss": -1.7e-12, "ff": -1.3e-12}
+# to resolve. The sampler decides a few picoseconds before the release, where a pulse does no
+# work, so a crossing between that instant and the release may be called either way; and the
+# trim leaves a few millivolts of offset either way, turned into time by the tank's slope at its
+# crossings in this run. The instants are the balance of the steady one-LSB dither in the runs of
+# this bench on the cells of commit be741f9 (tt and ff on that commit, ss on commit 0f88c7c).
+# benches/sampler.sp clocks the sampler from a kit inverter with slower edges than pulse_gen's
+# strobe and gives an aperture 1.3 to 1.7 ps longer.
+APERTURE_RESIDUAL_S = {"tt": -3.2e-12, "ss": -4.7e-12, "ff": -3.4e-12}
 TRIM_RESIDUAL_V = {"tt": 6e-3, "ss": 3e-3, "ff": 3e-3}
 
 # inner nets of dorilo_ilcm

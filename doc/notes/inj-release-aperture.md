@@ -9,4 +9,4 @@ The correction curve adds a second offset. A pulse does no work when the free-ru
 The sampler's own clock inverter, the turn-on of its tail and the integration window all come after the clock edge. strobe_release trips early on the slow ramp of the release delay node, which gains 5 to 10 ps, and the rest is left.
 
 ## Fix
-Not applied. An earlier tap cannot come from the same ramp, since the strobe inverter already trips near threshold, and delaying the release path widens the narrowest pulse by the same amount. A strobe taken from the start of the pulse, like strobe_hold, would sit close to the right place at code 10 but would no longer follow the width code, and in trim mode it would sample V_A before the held pulse has collapsed it. The tracker settles where the sampler's decisions balance, so the offset shows as a steady correction at every pulse and must be counted in the loop's dead band until the strobe is moved.
+The release now comes two inverters later than the node where strobe_release trips, with a lighter first inverter on that node so that the pulse widths stay as they were. In the loop the offset proved smaller than the 6.7 ps above, about 3.4 ps at ss, because the sampler clocked by pulse_gen's sharp strobe decides 1.3 to 1.7 ps sooner after its clock than in benches/sampler.sp. The sizes, the runs and the attempts that overshot are in "Loop: pattern spur at ss under-read at 5 ps steps".

@@ -19,4 +19,4 @@ At tt (run r1_tt) the pattern spread was 3.0 degrees and the spur -37.0 dBc. Wit
 
 ## Fix
 
-Not applied. Only moving the sampler's decision point takes the pattern out: the release strobe about 5 ps earlier against the release (6.6 ps at ss, 5.4 at tt, 4.7 at ff). The strobe already trips near the threshold of N35 on the ramp of delayed, so an earlier strobe cannot come from that ramp. The release can come later instead, by two more inverters between delayed and release_n. Their delay grows from ff to ss as the offset does. On a copy of the cell (benches/pulse_gen.sp, run /work/runs/loop/pg, schematic), with N25 and N26 driving a 40-fin inverter and then a 98-fin one, the strobe's lead at code 10 grew by 4.3, 6.6 and 3.2 ps at tt, ss and ff, and with a 24-fin first inverter by 5.9, 9.2 and 4.3 ps. Every pulse widens by 5 to 11 ps with it (code 00 of the 24-fin copy is 17.9 ps at tt, near the committed code 10), so the width capacitors or the width code must change too, and the injection, model and loop benches must be rerun before it is taken in. A faster climb after the successive approximation would take out the first part only, and the settled pattern would still miss -35 dBc.
+Applied on the cells of commit be741f9: the release comes two inverters after the strobe's tap, with N35 weaker, so that the strobe leads the release by about 4 ps more at ss with the widths unchanged. Read at 2 ps steps, the 5 ps runs above under-read the pattern, and the offset was about 3.4 ps at ss rather than 6.6. See "Loop: pattern spur at ss under-read at 5 ps steps".
