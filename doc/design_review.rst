@@ -64,10 +64,9 @@ First review
      - One pulse in 4 is skipped, and ``sampler_a``, strobed by a replica of
        the release edge, reads the free-running crossing in that cycle.
      - The acquire deck counts decisions of the wrong sign against the
-       waveform. The sampler decides about 9 ps after its clock at tt, so
-       ``strobe_release`` now leads the release by 6 ps (9 at ss, 4 at ff),
-       which leaves about 3 ps against the spur budget's 1 ps. Spur deck: not
-       built yet.
+       waveform. The release comes two inverters after the strobe's tap, so
+       the sampler balances near the no-work point; at 2 ps steps the spur at
+       ss is -39.3 dBc. Steady spur deck: not built yet.
    * - 6
      - The band search leaves fine at mid-scale, up to half a band step from
        the target, beyond what a bang-bang loop pulls in.

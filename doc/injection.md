@@ -103,10 +103,9 @@ The gated pattern cannot reach 1.0%. A pulse can remove an error only up to the 
 
 | item | tt | ss | ff |
 |---|---|---|---|
-| sampler aperture (benches/sampler.sp) | 9.4 ps | 12.2 ps | 7.0 ps |
-| strobe lead at code 10 (benches/pulse_gen.sp) | 6.5 ps | 9.8 ps | 4.9 ps |
-| sampler decides after the release by | 2.9 ps | 2.4 ps | 2.1 ps |
-| no-work point ahead of the release | 2.5 ps | 4.2 ps | 2.6 ps |
-| offset taken in by the trim (benches/sampler_trim.sp) | 1 code | 1 code | half a code |
+| sampler aperture (benches/sampler.sp, kit-inverter clock) | 9.4 ps | 12.2 ps | 7.0 ps |
+| strobe lead at code 10 (benches/pulse_gen.sp, cells of commit be741f9) | 10.2 ps | 13.9 ps | 8.3 ps |
+| sampler balances before the release (loop bench, steady dither) | 3.2 ps | 4.7 ps | 3.4 ps |
+| offset taken in by the trim (benches/sampler_trim.sp, earlier cells) | 1 code | 1 code | half a code |
 
-The sampler's balance point sits about 5.4 ps (tt), 6.6 ps (ss) and 4.7 ps (ff) after the point where a pulse does no work, so in steady state every pulse keeps correcting. One trim code is about 6 mV, 0.8 ps at 4 GHz. Run folders are /work/runs/inj/sampler, /work/runs/inj/pg (k23 logs) and /work/runs/inj/trim/new.
+In the loop the sampler, clocked by pulse_gen's strobe, balances 1.3 to 1.7 ps sooner after its clock than the sampler deck's aperture gives. The balance lies close to where a pulse does no work, and the pattern spread is 0.88, 1.53 and 2.55 degrees at tt, ss and ff (loop runs in doc/loop.md). One trim code is about 6 mV, 0.8 ps at 4 GHz.

@@ -1,6 +1,6 @@
 # dorilo loop bench
 
-The loop bench (`benches/loop.py`, bench `loop`) runs the whole IP on transistors with the logic co-simulated, at 4 GHz (N = 16) and the corner's header, with trap integration and 50 steps an output cycle. One ngspice run is active at a time, and the bench prints `cpu_s`, the CPU seconds of all its runs.
+The loop bench (`benches/loop.py`, bench `loop`) runs the whole IP on transistors with the logic co-simulated, at 4 GHz (N = 16) and the corner's header, with trap integration and 125 steps an output cycle (2 ps), which resolve the pulse and the sampler's decision. One ngspice run is active at a time, and the bench prints `cpu_s`, the CPU seconds of all its runs.
 
 ## Start
 
@@ -14,7 +14,7 @@ From the operating point the tank's frequency is within 0.007% of its settled va
 
 1. Band sweep. One free-running transient of the search deck steps the band code through 0, 21, 42 and 63 at fine 512 and reads the mean frequency over one whole reference period at each, the first from 0.5 ns and the others 1 ns after their step. The band is interpolated in 1/f.
 2. Fine sweep. In that band each of the fine codes 0, 341, 682 and 1023 runs from its own operating point, and its frequency is read over the reference period from 4 ns. A fine step moves the rails' current from the regulator, and in a stepped run f was still 0.024% low 6 ns after a step from 0 to 341 (ss). A cubic through the four points gives the searched code (free-running frequency on target) and the oscillator gain in Hz per LSB there. If the target lies outside the band, the next band is swept.
-3. Preset. The preset is the searched code moved by the counted search's resolution (0.2% of f) against the lock point, so that the tracker must cross the searched code. The lock point lies below the searched code, because the pulses speed the tank up after each collapse (4 to 7 LSB, 0.06 to 0.10% of f), so the preset lies above it. The tracking step (TRACK_GAIN) is the largest number of LSB within 0.02% of f, and the first acquisition step is set so that the successive approximation reaches 0.8% of f, both from the measured gain.
+3. Preset. The preset is the searched code moved by the counted search's resolution (0.2% of f) against the lock point, so that the tracker must cross the searched code. The sampler decides close to where a pulse does no work, so the lock point lies within a few LSB above the searched code, and the preset lies above it. The tracking step (TRACK_GAIN) is the largest number of LSB within 0.02% of f, and the first acquisition step is set so that the successive approximation reaches 0.8% of f, both from the measured gain.
 4. Free runs of the loop deck. The whole deck, with injection held off, runs at the preset until just after the first release. It gives the preset's frequency in the loop deck (the code is corrected if it lies more than 0.04% from the aimed frequency) and the tank's crossing against the first release. The reference is delayed by the phase miss until that crossing lies at the asked start error within 1.5 degrees, which takes two free runs, and the last free run serves as the record of the free-running tank. A corrected code takes the gain from the last two free runs, and the reference moves with it by the phase the new frequency gains up to the release. The release's delay after the reference edge comes from one pulse at the end of the band sweep.
 5. Acquire run. The same deck with injection enabled after the settle cycles runs 40 reference cycles from the first pulse. The oscillator runs one settle cycle (about 9 ns from its start kick to the first pulse) at every corner, and the free run's last period, 5 to 9 ns after the start, lies where f has settled. The bank's plates are parked by their resistors from the start.
 
@@ -41,39 +41,37 @@ The bench fails when:
 - the phase slope exceeds 0.3 degrees a cycle;
 - a tracker decision has the wrong sign while the tank's crossing lies outside the sampler's dead band from the release;
 - the steady window holds no decision of either sign;
-- the tracker ends on the preset's side of the searched code.
+- the tracker ends more than half the way from the searched code to the preset.
 
-Each decision is judged against the release inferred from the pulse: in a skipped cycle, the release of the last pulse carried forward by whole reference periods. The sampler decides a little after the release (its aperture less the release strobe's lead) and keeps an offset after trim, so a decision is not judged when the crossing lies between the trim residual before the release and the aperture residual plus the trim residual after it:
+Each decision is judged against the release inferred from the pulse: in a skipped cycle, the release of the last pulse carried forward by whole reference periods. The sampler decides a few picoseconds before the release, close to where a pulse does no work, and keeps an offset after trim, so a decision is not judged when the crossing lies between the decision instant less the trim residual and the release plus the trim residual:
 
-| corner | aperture residual | trim residual |
+| corner | decision before the release | trim residual |
 |---|---|---|
-| tt | 2.9 ps | 6 mV |
-| ss | 2.4 ps | 3 mV |
-| ff | 2.1 ps | 3 mV |
+| tt | 3.2 ps | 6 mV |
+| ss | 4.7 ps | 3 mV |
+| ff | 3.4 ps | 3 mV |
+
+The decision instants are the balance of the steady one-LSB dither in the runs below. benches/sampler.sp clocks the sampler from a kit inverter and gives an aperture 1.3 to 1.7 ps longer than pulse_gen's strobe gives.
 
 The millivolts are turned into time by the tank's slope at its crossings in the run.
 
-The steady figures (spur, power, decisions of both signs) come from the acquire run's locked tail: the last whole pattern periods after the reported lock, at least 20 cycles. No separate steady run is made. On the regulated rail feed the tail holds the code within 2 LSB at ss and ff, but at tt the code still climbs by 2 LSB a decision for the first 12 cycles of the tail, so there the tail is not the steady deck the specification describes (started in lock from the code the tracker holds, over whole pattern periods). That run is not built yet.
+The steady figures (spur, power, decisions of both signs) come from the acquire run's locked tail: the last whole pattern periods after the reported lock, at least 20 cycles. No separate steady run is made. On the current cells the tail holds the code within one LSB at every corner. It is still not the steady deck the specification describes (started in lock from the code the tracker holds, over whole pattern periods). That run is not built yet.
 
 ## Runs
 
 Every run below is of the schematic (pre-layout), one ngspice run at a time, and "bench" names the commit of the bench.
 
-### Regulated rail feed
+### Current cells
 
-The cells are those of commit af7c61e (rails fed from vreg through about 200 Ohm), and every run started from the operating point. The runs were made with `signoff sim signoff/dorilo.toml loop --corner X` at +90 degrees, on the shared machine with other benches beside them (load 1 to 5).
+The cells are those of commit be741f9 (release two inverters after the strobe's tap), with 2 ps steps, at +90 degrees, run with `signoff sim signoff/dorilo.toml loop --corner X` on a loaded 8-core machine. The dead band was judged offline on the same records with the figures of the table above, which the bench of commit 0b1ae87 holds.
 
-| corner | lock_cycles | start_error_deg | past lock | phase_slope_deg | pattern_spread_deg | wrong decisions | final fine (searched) | spur_dbc | power_mw | cpu_s | bench |
+| corner | lock_cycles | start_error_deg | phase_slope_deg | pattern_spread_deg | wrong decisions | final fine (searched) | spur_dbc | largest line | power_mw | cpu_s | bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 18 | 90.44 | 22 | 0.041 | 3.99 | 0 of 13 | 595 (602) | -33.25 | 1.2163 | 2951.7 | 83ade14 |
-| ss | 14 | 90.55 | 26 | 0.054 | 4.74 | 0 of 12 | 325 (331) | -36.53 | 0.8999 | 2390.4 | 83ade14 |
-| ff | 13 | 90.05 | 27 | -0.094 | 1.44 | 0 of 12 | 453 (456) | -42.03 | 1.6457 | 3547.0 | 83ade14 |
+| tt | 13 | 90.33 | 0.037 | 0.88 | 0 of 13 | 600 (597) | -42.29 | 250 MHz | 1.2184 | 3501.7 | be741f9 |
+| ss | 13 | 90.59 | -0.068 | 1.53 | 0 of 12 | 335 (332) | -39.31 | 250 MHz | 0.9011 | 2530.3 | 0f88c7c |
+| ff | 13 | 90.02 | 0.087 | 2.55 | 0 of 12 | 453 (450) | -40.36 | 250 MHz | 1.6477 | 4209.0 | be741f9 |
 
-Every run passes the bench's own checks, and the spur at ss meets -35 dBc. Counted against the release strobe instead of the inferred release, 2, 5 and 5 decisions have the wrong sign at tt, ss and ff, because the strobe leads the release by 7.3, 10.9 and 5.4 ps.
-
-At ss and ff the successive approximation ends within 2 LSB of the code the tracker then holds. At tt it does not. The skipped cycle of edge 9 had its crossing 0.4 ps after the release, inside the dead band (-0.9 to +3.8 ps), while the phase was still settling from the start, and the tracker lowered the code by 16 LSB. The approximation then ended at 583, 11 LSB below the held code of 594 to 595, and the tracker climbed by 2 LSB a decision until edge 32. The skipped cycle came within 5 degrees of its settled phase at edge 20, which sets the 18 cycles, and the climb inside the tail sets the spur of -33.25 dBc at tt (the spur row is held at ss only).
-
-Power is higher than on the resistor feed (0.90 against 0.74 mW at ss, 1.22 against 0.99 mW at tt), which includes the regulator and the constant-gm core.
+The line at 62.5 MHz, the gating pattern's rate, is no longer the largest at any corner. The runs on earlier cells below took 5 ps steps, which under-read the pattern (see "Loop: pattern spur at ss under-read at 5 ps steps").
 
 ### Resistor feed
 
