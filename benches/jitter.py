@@ -28,15 +28,12 @@ OFFSET_HZ = 1e6
 # settled. With node A held 50 mV either side of 0.25 V the rails draw about what the running tank
 # draws, so vreg moved by 0.4 mV at most (tt, ss and ff, nominal, band and fine for 4 GHz,
 # cells of commit af7c61e), and f was within 0.005% of its final value from 0.6, 2.9 and 3.4 ns at
-# ss, tt and ff. The operating point options and the 1 ps steps over the first 40 ps follow
-# benches/buffer.py, which gives the reasons.
+# ss, tt and ff. Skipping gmin stepping and the 1 ps steps over the first 40 ps follow
+# benches/buffer.py, which gives the reasons. The shunt is 100 MOhm on every node, as in the loop
+# bench: with 10 GOhm the strobed free run and the realignment run at ff failed their operating
+# point (source stepping failed, cells of commit be741f9). 100 MOhm passes 7 nA at 0.7 V.
 KICK_V = (0.30, 0.20)  # a_p, a_n held through the operating point
-OPERATING_POINT = "itl1=500 rshunt=1e10 gminsteps=0"
-# A run that stops on its operating point or on its time step is repeated once with 100 MOhm on
-# every node, gmin stepping allowed and a tighter relative tolerance. On the cells of commit
-# be741f9 the strobed free run at ff failed its operating point (source stepping failed) and the
-# realignment run at tt stopped on "timestep too small" at 3.9 ns.
-RETRY_OPTIONS = "itl1=500 rshunt=1e8 reltol=1e-4"
+OPERATING_POINT = "itl1=500 rshunt=1e8 gminsteps=0"
 BREAKPOINT_S = 1e-12
 BREAKPOINTS = 40
 
@@ -79,7 +76,10 @@ PAIR_FLOOR = 1e-2  # a pair is run when some source puts this share of the stron
 BETA_DETUNE = 0.003
 BETA_PERIODS = 5
 BETA_RECOVERY_CYCLES = 12  # the tank amplitude and rails settle for about 3 ns after a pulse
-BETA_STEPS_PER_CYCLE = 40  # at 32 the ff start-up stops with "timestep too small"
+# 2 ps steps at 4 GHz, as in the loop bench, resolve the 16 ps pulse and the fastest edges of
+# pulse_gen. At 40 steps a cycle (6.2 ps) the realignment run at ff stopped with "timestep too
+# small" 19.3 ns in (cells of commit be741f9, 100 MOhm shunts); 4 ps and 2 ps ran through.
+BETA_STEPS_PER_CYCLE = 125
 
 # SUPPLY
 # The pushing read from windows 1.5 ns after the operating point agreed within 0.5% with windows
@@ -809,15 +809,7 @@ class Bench:
             _, cpu = spice.run(deck, stop)
         except spice.BenchError as error:
             self.cpu += error.cpu_s
-            if not re.search(r"operating point|timestep too small|stepping failed", str(error), re.IGNORECASE):
-                raise JitterError(str(error)) from None
-            print(f"{name}: {error}; repeated with {RETRY_OPTIONS}", file=sys.stderr)
-            deck.write_text("\n".join(head + ["", f".options chgtol=1e-16 {RETRY_OPTIONS}"] + tail) + "\n")
-            try:
-                _, cpu = spice.run(deck, stop)
-            except spice.BenchError as again:
-                self.cpu += again.cpu_s
-                raise JitterError(str(again)) from None
+            raise JitterError(str(error)) from None
         self.cpu += cpu
         try:
             time, columns = measure.read_wrdata(self.folder / data, len(vectors))
