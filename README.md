@@ -36,7 +36,7 @@ Every figure is from the schematic (pre-layout) on transistors, or from the jitt
 | spur | -39.31 dBc (largest line at 250 MHz; pattern spread 1.53 degrees) | at most -35 | ss | transistors, locked tail of the acquire run, 2 ps steps | loop bench at ss, commit 0f88c7c |
 | power | 1.22 mW | at most 12 mW | tt | transistors, locked tail | loop bench at tt, commit be741f9 |
 | duty_low, duty_high | 49.20% and 50.95%, 30 seeds | 47 to 53% | ss | transistors, real oscillator under mismatch | CI run of commit c140835 (buffer bench) |
-| jitter | 0.79 ps (tt), 1.21 (ss), 0.60 (ff) | at most 4.0 ps | every corner | estimate: impulse sensitivity and .noise with injection shaping | model bench at tt, commit 7eff6a0; ss, commit be741f9; ff, commit 4a47e50 |
+| jitter | 0.79 ps (tt), 1.21 (ss), 0.59 (ff) | at most 4.0 ps | every corner | estimate: impulse sensitivity and .noise with injection shaping | model bench at tt, ss and ff, commit 4817e3b |
 | jitter_stretch | as jitter | at most 3.0 ps | every corner | as jitter | as jitter |
 | logic_reset | 0 unknown outputs | 0 | (logic) | RTL in Icarus | logic bench |
 | model_agreement, ramp_slips, ramp_detuning, model_start, model_lock, logic_bench, logic_scenarios, flow rows | not built yet | | | | |

@@ -11,7 +11,7 @@ The bench first finds the band and fine code for 4 GHz from its own free runs of
 - **Impulse sensitivity.** One transient carries 42 charge kicks, 7 each on a_p, a_n, b_p, b_n and the two gm_cell rails. The kicks are 2 ps triangles 5 cycles apart, at phases spread by the golden ratio and of alternating sign. A tank kick carries 5% of the charge swing of a 40 fF node and a rail kick 0.5 fC. The zero crossings of V_A between kicks are fitted with one period and an offset for each segment, and the offset steps give the phase shift per unit charge h(x) in rad/C. Node A and node B are fitted with three harmonics (the n node is the p node half a cycle later), the rails with two.
 - **Device noise at frozen phases.** The four tank nets and both rails are held at their values at 8 phases of a clean cycle, each through a noiseless 1 Ohm sense resistor. At each phase .noise gives every source's current into each held net, and into the sum of each pair of nets that some source reaches with at least 1% of the strongest source's power (default sparse solver, because KLU breaks .noise). The pair sums give the real cross-spectra, so a source that feeds two nets is counted with the right sign. The operating point of every phase starts from the transient's values of the inner nets, and a 10 GOhm shunt on every net gives the floating ones a dc path.
 - **Phase noise.** The white phase-rate density is the mean over the phases of w'C w with w = h(x) of the held nets, taken at the carrier, so the noise modulation over the cycle is part of C. The flicker part of each source is the square of the phase mean of its signed transfer weighted by h, which is the dc value of its effective ISF. Then S_phi(f) = rate / (2 pi f)^2 and L(f) = S_phi / 2. With h = Gamma / q_max this is the ISF form L = Gamma_rms^2 (i_n^2 / df) / (2 q_max^2 dw^2) of Low Phase Noise Voltage-Controlled Oscillator Design, section 5.3.2, and using h avoids choosing a q_max for a two-node tank.
-- **Realignment.** A second transient adds ref_buffer, pulse_gen (width code 10, one pulse in four skipped) and the strobed samplers. A first part measures the tank's mean frequency over a reference period with the strobes running, and the delay from reference edge to release. The realignment run then puts its first release on a crossing of the free-running tank, with the reference 0.3% off the mean frequency. The fraction beta of the phase error that one pulse removes is the slope of the offsets after against before the pulses. A beta above 1 means that the pulse overshoots.
+- **Realignment.** A second transient adds ref_buffer, pulse_gen (width code 10, one pulse in four skipped) and the strobed samplers. A first part measures the tank's mean frequency over a reference period with the strobes running, and the delay from reference edge to release. The realignment run then puts its first release on a crossing of the free-running tank, with the reference 0.3% off the mean frequency. The fraction beta of the phase error that one pulse removes is the slope of the offsets after against before the pulses. A beta above 1 means that the pulse overshoots. Both runs step at 2 ps, as the loop bench does, which resolves the 16 ps pulse and the fastest edges of pulse_gen; every transient of the bench shunts each node with 100 MOhm (see "Model bench: a repeated run leaves the model rows at tt without a sign-off figure").
 - **Injection shaping.** The phase error is modelled once a cycle as e[k] = c[k] (e[k-1] + w[k]), with c = 1 - beta on pulsed cycles and 1 elsewhere. The time-averaged spectrum of this periodically time-varying system gives the high-pass on the free-running noise and the low-pass on the reference edge timing (gain 1.5 at dc with one pulse in four skipped).
 - **Edges.** Each net of ref_buffer and pulse_gen that switches between the reference edge and the release, and each net of out_buffer that swings rail to rail, is frozen at its mid-rail crossing with every net of its block held. .noise gives the noise current into the switching net, and the operating point gives the current that charges it. Over the window w = (vdd / 2) / slope, white noise moves the edge by an rms of sqrt(S w / 2) / I, spread over half the edge rate, and flicker moves every edge by S_fl (w / I)^2 per hertz. Both estimates are conservative: every switching net of the reference path is summed, and the self-biased input stages of out_buffer, which sit at their trip points, have little net charging current.
 
@@ -21,7 +21,7 @@ The bench integrates 10 kHz to 100 MHz with power-law segments and prints jitter
 
 The rails are fed from vreg, which rail_reg holds against vdd, so only the regulator's leak of supply noise becomes white frequency noise. Two more free runs at the chosen band and fine code, with the supply pin 5 mV below and 5 mV above the corner's vdd and everything else as in the search, give the pushing K in Hz/V. A supply density S_v then gives a free-running phase spectrum of K^2 S_v / f^2, which takes the same injection shaping as the oscillator's own noise before it is integrated. We take the supply noise at the core's supply pin as 10 nV/rtHz, white, for a quiet on-chip branch of vdd. Pushing is taken as flat up to 100 MHz, since the rails settle in about 0.2 ns.
 
-The bench prints pushing_pct_per_mv, supply_ps_per_uv (integrated jitter for 1 uV/rtHz) and supply_jitter_ps (at 10 nV/rtHz). The supply is not part of jitter_ps, which keeps the meaning it has in the specification's row. The sum of both in power is printed on its own line as jitter_with_supply_ps. The two runs add about 14 CPU seconds, or 7% of the bench.
+The bench prints pushing_pct_per_mv, supply_ps_per_uv (integrated jitter for 1 uV/rtHz) and supply_jitter_ps (at 10 nV/rtHz). The supply is not part of jitter_ps, which keeps the meaning it has in the specification's row. The sum of both in power is printed on its own line as jitter_with_supply_ps. The two runs add about 30 CPU seconds, 3 to 4% of the bench (commit 4817e3b).
 
 ## Results
 
@@ -47,13 +47,13 @@ Supply term from benches/jitter.py at commit ebdb9d8 on the leaf cells of that c
 
 On the resistor feed, at 10 nV/rtHz the supply term was 0.64 to 0.70 ps, close to the whole budget without it at tt and ff and half of it at ss.
 
-With the regulated feed (CI run of commit 19e1298, model bench, schematic, estimated; CPU on a loaded 8-core machine):
+With the regulated feed (model bench at tt, ss and ff, commit 4817e3b, one bench at one corner, schematic, estimated; CPU on a loaded 8-core machine):
 
 | corner | band | fine | pushing (%/mV) | sensitivity (ps per uV/rtHz) | supply at 10 nV/rtHz (ps) | jitter_ps (ps) | jitter_with_supply_ps (ps) | CPU of the supply runs (s) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | 321 | 0.0050 | 1.505 | 0.015 | 0.788 | 0.788 | 16.2 | 564.3 |
-| ss | 6 | 334 | 0.0079 | 2.353 | 0.024 | 1.195 | 1.195 | 21.4 | 448.1 |
-| ff | 34 | 452 | 0.0042 | 1.299 | 0.013 | 0.597 | 0.598 | 25.7 | 695.9 |
+| tt | 15 | 323 | 0.0051 | 1.526 | 0.015 | 0.793 | 0.793 | 30.4 | 967.1 |
+| ss | 6 | 332 | 0.0080 | 2.396 | 0.024 | 1.215 | 1.215 | 32.3 | 762.7 |
+| ff | 34 | 456 | 0.0043 | 1.321 | 0.013 | 0.595 | 0.595 | 31.7 | 1076.5 |
 
 The supply term is now 0.013 to 0.024 ps at 10 nV/rtHz; at ss about 1.6 uV/rtHz of white supply noise would take jitter_with_supply_ps to the specification's 4 ps.
 

@@ -43,4 +43,4 @@ Runs on the committed cells (loop bench, schematic, 2 ps steps; tt and ff on com
 
 The injection bench at ss held and lost at the same codes as before (lock_range 0.815%, commit be741f9). In hold mode V_A is within 0.1 mV of zero at the sampling instant at tt and ff (benches/sampler_trim.sp copy on these cells), and at ss on the attempt with the larger lead of 17.0 ps; the committed cells were not run at ss in that deck.
 
-The new cells also showed three faults of the benches, which are fixed with them: the injection bench's first pulse of the curve can land near the polarity flip and misplace the whole sweep (it now repeats the sweep aimed), the loop's search deck stopped on a singular matrix that gmin stepping had resolved (such a warning no longer counts), and the model bench's runs at tt and ff stopped on the time step and on the operating point (each is repeated once with 100 MOhm on every node and reltol 1e-4).
+The new cells also showed three faults of the benches, which are fixed with them: the injection bench's first pulse of the curve can land near the polarity flip and misplace the whole sweep (it now repeats the sweep aimed), the loop's search deck stopped on a singular matrix that gmin stepping had resolved (such a warning no longer counts), and the model bench's runs at tt and ff stopped on the time step and on the operating point (see "Model bench: a repeated run leaves the model rows at tt without a sign-off figure").
