@@ -22,36 +22,34 @@ ref_in -> ref_buffer --clk_ref--> pulse_gen --pulse--> inj_switch (across node A
 
 ## Results
 
-Every figure is from the schematic (pre-layout) on transistors, or from the jitter estimate built on it, and names the run that made it. The CI run of commit c140835 is a run of `.ci/run` on a clean clone of that commit. The documents in doc/ give the details. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+Every figure is from the schematic (pre-layout) on transistors, or from the jitter estimate built on it, and names the run that made it. The CI run of commit ad57a90 is a run of `.ci/run` on a clean clone of that commit. The documents in doc/ give the details. Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 | row | figure | limit | corner | kind | run |
 |---|---|---|---|---|---|
-| band_low | 1.046 / 0.993 GHz (ss -40 / 125 C), 1.549 / 1.487 (tt), 2.424 / 2.352 (ff) | at most 3.0 | every corner, -40 and 125 C | transistors, tuning bench | CI run of commit c140835 (tuning bench) |
+| band_low | 1.046 / 0.993 GHz (ss -40 / 125 C), 1.549 / 1.487 (tt), 2.424 / 2.352 (ff) | at most 3.0 | every corner, -40 and 125 C | transistors, tuning bench | CI run of commit ad57a90 (tuning bench) |
 | band_high | 6.412 / 6.094 GHz (ss), 8.522 / 8.153 (tt), 11.60 / 11.15 (ff) | at least 4.5 | as above | as above | as above |
 | band_overlap | 55.7 / 56.7% (ss), 72.2 / 71.2 (tt), 83.1 / 81.2 (ff) | at least 30 | as above | as above | as above |
 | band rows with doubled wire load (stretch) | low 2.422 GHz at worst (ff -40 C), high 5.954 GHz at worst (ss 125 C), overlap 54.7% at worst (ss -40 C) | as above | as above, wire_ff 0.30 | as above | as above |
-| lock_range | 0.815% (high side; low side 0.976%), with a pulse in every period and the locked runs at 4 ps steps: not met | at least 1.0 | ss | transistors, injection bench | injection bench at ss, commit be741f9 (every period; the loop itself still skips one pulse in four) |
-| lock_typical | 13 cycles | at most 20 cycles | tt | transistors, logic co-simulated, 2 ps steps | loop bench at tt, commit be741f9 |
-| lock | 13 cycles (tt), 13 (ss), 13 (ff) | at most 20 cycles | every corner | as above | loop bench at tt and ff, commit be741f9; at ss, commit 0f88c7c |
-| spur | -39.31 dBc (largest line at 250 MHz; pattern spread 1.53 degrees) | at most -35 | ss | transistors, locked tail of the acquire run, 2 ps steps | loop bench at ss, commit 0f88c7c |
-| power | 1.22 mW | at most 12 mW | tt | transistors, locked tail | loop bench at tt, commit be741f9 |
-| duty_low, duty_high | 49.20% and 50.95%, 30 seeds | 47 to 53% | ss | transistors, real oscillator under mismatch | CI run of commit c140835 (buffer bench) |
-| jitter | 0.79 ps (tt), 1.21 (ss), 0.59 (ff) | at most 4.0 ps | every corner | estimate: impulse sensitivity and .noise with injection shaping | model bench at tt, ss and ff, commit 4817e3b |
+| lock_range | 0.815% (high side; low side 0.976%), with a pulse in every period and the locked runs at 4 ps steps: not met | at least 1.0 | ss | transistors, injection bench | CI run of commit ad57a90, injection bench (every period; the loop itself still skips one pulse in four) |
+| lock_typical | 13 cycles | at most 20 cycles | tt | transistors, logic co-simulated, 2 ps steps | CI run of commit ad57a90, loop bench |
+| lock | 13 cycles (tt), 13 (ss), 13 (ff) | at most 20 cycles | every corner | as above | as above |
+| spur | -39.31 dBc (largest line at 250 MHz; pattern spread 1.53 degrees) | at most -35 | ss | transistors, locked tail of the acquire run, 2 ps steps | as above |
+| power | 1.22 mW | at most 12 mW | tt | transistors, locked tail | CI run of commit ad57a90, loop bench |
+| duty_low, duty_high | 49.20% and 50.95%, 30 seeds | 47 to 53% | ss | transistors, real oscillator under mismatch | CI run of commit ad57a90 (buffer bench) |
+| jitter | 0.79 ps (tt), 1.21 (ss), 0.59 (ff) | at most 4.0 ps | every corner | estimate: impulse sensitivity and .noise with injection shaping | CI run of commit ad57a90, model bench |
 | jitter_stretch | as jitter | at most 3.0 ps | every corner | as jitter | as jitter |
 | logic_reset | 0 unknown outputs | 0 | (logic) | RTL in Icarus | logic bench |
 | model_agreement, ramp_slips, ramp_detuning, model_start, model_lock, logic_bench, logic_scenarios, flow rows | not built yet | | | | |
 
-The loop runs of commits be741f9 and 0f88c7c failed the bench's own dead-band check, which then stood about a decision instant taken from benches/sampler.sp. The same records, judged with the dead band that the bench of commit 0b1ae87 holds, pass every check of the bench (doc/loop.md).
-
-Project rows, in the CI run of commit c140835: supply_pushing 0.0050, 0.0085 and 0.0042% per mV at tt, ss and ff (supply bench, at most 0.02); bias_start 660.7, 706.7 and 630.4 ns from the supply ramp (startup bench, worst temperature, at most 1000); bias_enable 10.3, 12.3 and 8.6 ns from osc_en (at most 1024). The supply's jitter term is 0.015, 0.024 and 0.013 ps at 10 nV/rtHz (model bench, same runs as the jitter row).
+Project rows, in the CI run of commit ad57a90: supply_pushing 0.0050, 0.0085 and 0.0042% per mV at tt, ss and ff (supply bench, at most 0.02); bias_start 660.7, 706.7 and 630.4 ns from the supply ramp (startup bench, worst temperature, at most 1000); bias_enable 10.3, 12.3 and 8.6 ns from osc_en (at most 1024). The supply's jitter term is 0.015, 0.024 and 0.013 ps at 10 nV/rtHz (model bench, same runs as the jitter row).
 
 The oscillator core, the injection, the jitter budget and the loop runs are described in doc/oscillator.md, doc/injection.md, doc/jitter.md and doc/loop.md, and the mismatch reach of every seed at tt and ff in doc/mismatch.md (generated by `make mismatch`; all 30 seeds reach every target on commit 3278ba4, before the regulated feed, and it was not run again on it). The design review and its covering runs are in doc/design_review.rst. A detector that reads the frequency error in an injected cycle is proposed in doc/detector.md; it is not built, and its review (findings 34 to 43) found faults that the scheme must answer before any cell is drawn. The phase noise by source at tt is plotted in doc/plots/phase_noise_tt.png.
 
-`.ci/run` on a clean clone of commit c140835 beside the shared folder, with an empty HOME, on an 8-core machine, took 38 minutes and 183 CPU minutes in all (loop 1,595, 1,274 and 1,809 CPU s at tt, ss and ff; tuning 1,707 s over its 12 conditions; injection 1,353 s; buffer 870 s; model 306, 255 and 363 s; startup 194 s and supply 183 s over their three corners; the fault's tuning runs 227 s of wall time). This is still over the budget of 30 minutes and 135 CPU minutes: the loop bench alone takes 4,678 CPU s, and its ff corner 30 minutes. `ci_budget` in `signoff/pending` carries it, and the note "CI: over its budget on the regulated feed" gives the causes and every attempt. The run of commit 19e1298 had taken 71 and 362 minutes on a slower host. It ended SIGNOFF OPEN: every row met before was met, the fault `bank_msb_copied` was caught (band_low 3.037 GHz at ff -40 C), and every failing item was on the pending list. Every figure in the table above came out the same in the CI run of commit 40fb00b (36 minutes, 173 CPU minutes).
+`.ci/run` on a clean clone of commit ad57a90 beside the shared folder, with an empty HOME, on an 8-core machine, took 93 minutes and 440 CPU minutes in all (loop 3,921, 3,273 and 4,577 CPU s at tt, ss and ff; tuning 3,770 s over its 12 conditions; injection 3,328 s; buffer 2,315 s; model 848, 654 and 995 s; startup 421 s and supply 491 s over their three corners; the fault's tuning runs 345 s of wall time). This is three times the budget of 30 minutes and 135 CPU minutes, and on 2 cores it would pass the 120 minutes that CI is given: the loop bench at 2 ps steps alone takes 11,771 CPU s. `ci_budget` in `signoff/pending` carries it, and the note "CI: over its budget on the regulated feed" gives the causes and every attempt. The CI run of commit c140835, with the loop at 5 ps steps, had taken 38 minutes and 183 CPU minutes; the tuning and buffer benches, unchanged since, took over twice their CPU time of that run, so part of the rise is the host. The run of commit ad57a90 ended SIGNOFF OPEN: every row met before was met, the fault `bank_msb_copied` was caught, and every failing item was on the pending list.
 
 The logic reads pd_early and pd_polarity at the rising clk_ref edge that also strobes both samplers again, and uses the decisions of the edge before. It must capture them before they change: the insertion delay of the logic's clock from the clk_ref pin plus its flops' hold time must stay below the samplers' least clock-to-output delay, 35.5 ps for pd_polarity and 42.2 ps for pd_early after the rising clk_ref pin at ff (loop bench, acquire run at ff, commit be741f9, schematic; pd_polarity changed once in that run, pd_early 15 times). The flow's constraints must carry this as a hold requirement on those two inputs.
 
-The loop bench takes 2 ps steps, which resolve the pulse and the sampler's decision. At 5 ps steps the spur at ss read 1.5 dB low (note "Loop: pattern spur at ss under-read at 5 ps steps"). On the committed cells the loop bench cost 3,502, 2,530 and 4,209 CPU s at tt, ss and ff on a loaded 8-core machine, against 1,595, 1,274 and 1,809 s at 5 ps steps in the CI run of commit c140835, so CI is further over its budget. The whole of `.ci/run` has not been run on these cells.
+The loop bench takes 2 ps steps, which resolve the pulse and the sampler's decision. At 5 ps steps the spur at ss read 1.5 dB low (note "Loop: pattern spur at ss under-read at 5 ps steps"). It costs 3,921, 3,273 and 4,577 CPU s at tt, ss and ff in the CI run of commit ad57a90, against 1,595, 1,274 and 1,809 s at 5 ps steps in the CI run of commit c140835.
 
 ## Commands
 
