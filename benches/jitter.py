@@ -788,23 +788,22 @@ class Bench:
         # With the default charge tolerance the first time steps can stall on the few-femtofarad
         # nets (pulse_gen, or the oscillator at ff with steps near 4 ps).
         held = " ".join(f"{k * BREAKPOINT_S:.3e} 0" for k in range(BREAKPOINTS + 1))
-        head = lines + list(options)
-        tail = ["", "* START",
-                "* From the operating point with osc_en high, so the bias and vreg start settled.",
-                "* Node A and the blend node of out_buffer are held through the operating point",
-                "* and released at time zero. The points of the breakpoint source only hold the",
-                "* step down while the tank is released.",
-                f".ic v(a_p)={KICK_V[0]:g} v(a_n)={KICK_V[1]:g} v(buf_z)=0",
-                f"vbreak breakpoints vss pwl({held})",
-                "rbreak breakpoints vss 1k",
-                f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
-                "", ".control", "run",
-                "set wr_singlescale",
-                f"wrdata {data} {' '.join(vectors)}",
-                "let end_time = time[length(time) - 1]",
-                "print end_time", ".endc", ".end"]
+        lines = lines + list(options) + ["", f".options chgtol=1e-16 {OPERATING_POINT}", "", "* START",
+                         "* From the operating point with osc_en high, so the bias and vreg start settled.",
+                         "* Node A and the blend node of out_buffer are held through the operating point",
+                         "* and released at time zero. The points of the breakpoint source only hold the",
+                         "* step down while the tank is released.",
+                         f".ic v(a_p)={KICK_V[0]:g} v(a_n)={KICK_V[1]:g} v(buf_z)=0",
+                         f"vbreak breakpoints vss pwl({held})",
+                         "rbreak breakpoints vss 1k",
+                         f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}",
+                         "", ".control", "run",
+                         "set wr_singlescale",
+                         f"wrdata {data} {' '.join(vectors)}",
+                         "let end_time = time[length(time) - 1]",
+                         "print end_time", ".endc", ".end"]
         deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join(head + ["", f".options chgtol=1e-16 {OPERATING_POINT}"] + tail) + "\n")
+        deck.write_text("\n".join(lines) + "\n")
         try:
             _, cpu = spice.run(deck, stop)
         except spice.BenchError as error:
