@@ -21,7 +21,7 @@ The bench integrates 10 kHz to 100 MHz with power-law segments and prints jitter
 
 The rails are fed from vreg, which rail_reg holds against vdd, so only the regulator's leak of supply noise becomes white frequency noise. Two more free runs at the chosen band and fine code, with the supply pin 5 mV below and 5 mV above the corner's vdd and everything else as in the search, give the pushing K in Hz/V. A supply density S_v then gives a free-running phase spectrum of K^2 S_v / f^2, which takes the same injection shaping as the oscillator's own noise before it is integrated. We take the supply noise at the core's supply pin as 10 nV/rtHz, white, for a quiet on-chip branch of vdd. Pushing is taken as flat up to 100 MHz, since the rails settle in about 0.2 ns.
 
-The bench prints pushing_pct_per_mv, supply_ps_per_uv (integrated jitter for 1 uV/rtHz) and supply_jitter_ps (at 10 nV/rtHz). The supply is not part of jitter_ps, which keeps the meaning it has in the specification's row. The sum of both in power is printed on its own line as jitter_with_supply_ps. The two runs add about 30 CPU seconds, 3 to 4% of the bench (commit 4817e3b).
+The bench prints pushing_pct_per_mv, supply_ps_per_uv (integrated jitter for 1 uV/rtHz) and supply_jitter_ps (at 10 nV/rtHz). The supply is not part of jitter_ps, which keeps the meaning it has in the specification's row. The sum of both in power is printed on its own line as jitter_with_supply_ps. The two runs add about 30 CPU seconds, 3% of the bench at tt and ff and 4% at ss (commit 4817e3b).
 
 ## Results
 
